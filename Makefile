@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIG := signoff/teamclock.toml
+LEAVES := bias vco div2 pfd cp ugb lpf
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlist test loop signoff plots crossings clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || (echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1)
+
+test:
+	$(PYTHON) -m pytest -q
+
+loop: netlist
+	signoff sim $(CONFIG) loop --corner tt
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+plots: netlist
+	$(PYTHON) -m teamclock.plots
+
+clean:
+	rm -rf build

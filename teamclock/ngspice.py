@@ -1,0 +1,114 @@
+"""Writing and running the benches' ngspice decks inside a signoff run folder."""
+
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STANDINS = ROOT / "bench/standins.spice"
+
+FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                   r"unable to open|is not a valid .* line|too (few|many) parameters|undefined parameter|"
+                   r"could not find a valid modelname|no such vector")
+FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed)")
+MEASURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that gives no figure worth reporting."""
+
+
+@dataclass
+class Context:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    vdd: float
+    temp: float
+    standins: tuple = ()
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not started by signoff: {', '.join(missing)} unset")
+        context = cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                      Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "tt"),
+                      float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_TEMP", "27")))
+        for path in (context.header, context.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        standins = tuple(name for name in os.environ.get("TEAMCLOCK_STANDINS", "").split(",") if name)
+        if standins:
+            context.netlist = with_standins(context, standins)
+            context.standins = standins
+        return context
+
+    def includes(self, *extra):
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{path}"' for path in extra]
+        return "\n".join(lines)
+
+
+def with_standins(context, standins):
+    """A copy of the netlist that signoff gave, with the named cells replaced by their stand-ins."""
+    source = STANDINS.read_text()
+    blocks = {name: block for block, name in re.findall(r"(?ims)(^\.subckt\s+(\w+)\s.*?^\.ends\b[^\n]*$)", source)}
+    unknown = [name for name in standins if name not in blocks]
+    if unknown:
+        raise SimulationError(f"no stand-in for {', '.join(unknown)}")
+    text = context.netlist.read_text()
+    for name in standins:
+        text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", "", text)
+    models = [line for line in source.splitlines() if line.lower().startswith(".model")]
+    mixed = context.folder / "cells_with_standins.spice"
+    mixed.write_text(text + "\n" + "\n".join(models + [blocks[name] for name in standins]) + "\n")
+    return mixed
+
+
+def run(context, name, deck):
+    """Run one deck in the run folder; return its log. Any error or failed measure raises."""
+    path = context.folder / f"{name}.sp"
+    log = context.folder / f"{name}.log"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=context.folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {path}; see {log}")
+    if match := FATAL.search(text):
+        raise SimulationError(f"ngspice on {path}: {match.group(0).strip()}; see {log}")
+    if failed := [a or b for a, b in FAILED_MEASURE.findall(text)]:
+        raise SimulationError(f"measure {', '.join(failed)} failed in {path}; see {log}")
+    return text
+
+
+def measures(text, *names):
+    """The values that .meas or print put in a log, by name; a missing one raises."""
+    found = {name.lower(): float(value) for name, value in MEASURE.findall(text)}
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"no value for {', '.join(missing)} in the log")
+    return [found[name.lower()] for name in names]
+
+
+def cpu_minutes():
+    """CPU time of every finished child process, in minutes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def band_sources(band, prefix="band"):
+    """Rail-level sources on the four band bits."""
+    return "\n".join(f"vband{bit} {prefix}{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(4))
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,44 @@
+"""Phases bench: spacing of the ten phases and their edge rate at the samplers, at 500 MHz."""
+
+import sys
+
+from teamclock import measure, oscillator
+from teamclock.ngspice import Context, SimulationError, cpu_minutes, figure
+
+
+def main():
+    context = Context.from_environment()
+    band, middle, estimate = oscillator.middle_band(context)
+    guess = middle + (oscillator.TARGET_HZ - estimate) / 300e6
+    vctrl, found, slope = oscillator.find_vctrl(context, band, guess=guess)
+
+    # settle three cycles, then average the spacing over ten
+    time, signals = oscillator.simulate(context, "phases", band, vctrl, 16, found, step=4e-12)
+    level = context.vdd / 2
+    start = 3e-9 + 3 / found
+    edges = []
+    for k in range(10):
+        rising = measure.edge_times(time, signals[f"v(s{k})"], level, "rise")
+        edges.append(rising[rising > start])
+    worst, spacings = measure.spacing_error(edges, nominal=200e-12, min_cycles=8)
+
+    settled = time > start
+    slowest = max(measure.edge_rate(time[settled], signals[f"v(s{k})"][settled], 0, context.vdd) for k in range(10))
+
+    figure("band", band)
+    figure("vctrl_v", vctrl)
+    figure("frequency_mhz", found / 1e6)
+    figure("kvco_mhz_per_v", slope / 1e6)
+    for k, spacing in enumerate(spacings):
+        figure(f"spacing{k}_ps", spacing * 1e12)
+    figure("spacing_ps", worst * 1e12)
+    figure("edge_ps", slowest * 1e12)
+    figure("cpu_min", cpu_minutes())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasurementError) as error:
+        print(f"phases failed: {error}", file=sys.stderr)
+        sys.exit(1)
