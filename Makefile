@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/teamclock.toml
 LEAVES := bias vco div2 pfd cp ugb lpf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist test loop signoff plots crossings clean
+.PHONY: all netlist test tuning phases loop signoff plots clean
 
 all: netlist
 
@@ -20,13 +21,14 @@ build/xschem/%.spice: xschem/%.sch
 test:
 	$(PYTHON) -m pytest -q
 
-loop: netlist
-	signoff sim $(CONFIG) loop --corner tt
+tuning phases loop: netlist
+	signoff sim $(CONFIG) $@ --corner tt
 
 signoff: netlist
 	signoff run $(CONFIG)
 
-plots: netlist
+# reads the tt runs that make tuning and make loop leave in build/signoff
+plots:
 	$(PYTHON) -m teamclock.plots
 
 clean:

@@ -13,7 +13,6 @@ bband band 0 v = (v(band0) > 0.6) + 2*(v(band1) > 0.6) + 4*(v(band2) > 0.6) + 8*
 bomega omega 0 v = 2*pi*(6 + v(band))*29.0e6*(1 + 0.667*(v(vctrl) - 0.35))*1e-9
 cx x 0 1p
 cy y 0 1p
-ikick 0 x pulse(0 1u 0 10p 10p 1n 1)
 gx 0 x value={1p*1e9*(-v(omega)*v(y) + 0.1*(1 - v(x)*v(x) - v(y)*v(y))*v(x))}
 gy 0 y value={1p*1e9*(v(omega)*v(x) + 0.1*(1 - v(x)*v(x) - v(y)*v(y))*v(y))}
 bp0 ph0 vss v = v(vdd)*0.5*(1 + tanh(8*(v(y)*cos(0*pi/5) - v(x)*sin(0*pi/5))))

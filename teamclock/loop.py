@@ -15,8 +15,7 @@ JUDGED = 1e-6
 FILTER_NODE = "xpll.xlpf.c1"
 
 
-def deck(context, band, vctrl, reference, stop, save, listing=False):
-    kick = "" if "vco" in context.standins else f"v(xpll.xvco.ring0)=0 v(xpll.xvco.ring1)={context.vdd}"
+def deck(context, band, vctrl, reference, stop, save, listing=False, pump=True):
     return f"""* teamclock loop at {context.corner}, band {band}, vctrl preset {vctrl:.4f} V
 {context.includes(STDCELLS, ROOT / "spice/divider.spice", ROOT / "spice/pll.spice")}
 {oscillator.SPINE}
@@ -26,21 +25,21 @@ vddref vddref 0 {{vdd}}
 rsource source drive 50
 xdriver ref drive vddref 0 sg13g2_inv_2
 {band_sources(band)}
-vcp_en cp_en 0 {{vdd}}
+vcp_en cp_en 0 {'{vdd}' if pump else 0}
 vpreset preset 0 0
 vbias_en bias_en 0 {{vdd}}
 xpll vdd 0 ref {' '.join(oscillator.PHASES)} fb band3 band2 band1 band0 cp_en preset bias_en pll
 {oscillator.loads()}
-.ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f} {kick}
-.meas tran supply avg i(vdd) from={stop - JUDGED:.6g} to={stop:.6g}
+.ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f}
+{oscillator.kick(context, "xpll.xvco", ("xpll.xdivider.d1", "xpll.xdivider.d2", "xpll.xdivider.d3", "xpll.up", "xpll.dn"), ("fb",))}
+{f'.meas tran supply avg i(vdd) from={stop - JUDGED:.6g} to={stop:.6g}' if stop > JUDGED else ''}
 .options method=trap
-.tran 20p {stop:.6g}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 {'listing e' if listing else ''}
-run
+tran 20p {stop:.6g}
 wrdata {save} v(ref) v(fb) v(xpll.vctrl) v(ph0)
 .endc
 .end
@@ -54,9 +53,10 @@ def main():
     guess = middle + (oscillator.TARGET_HZ - estimate) / 300e6
     vctrl, found, slope = oscillator.find_vctrl(context, band, guess=guess)
 
-    # first feedback edge with the reference idle
+    # first feedback edge with the reference idle and the pump off; fb starts high, so its first
+    # rising edge is a count of the divider, and the detector starts clear
     idle = f"vsource source 0 {{vdd}}"
-    run(context, "loop_idle", deck(context, band, vctrl, idle, 2.5 * DIVIDE / found, "loop_idle.dat"))
+    run(context, "loop_idle", deck(context, band, vctrl, idle, 2.5 * DIVIDE / found, "loop_idle.dat", pump=False))
     time, signals = measure.read_waveforms(context.folder / "loop_idle.dat")
     feedback = measure.edge_times(time, signals["v(fb)"], context.vdd / 2, "rise")
     feedback = feedback[feedback > STEP + 1e-9]

@@ -74,7 +74,11 @@ def with_standins(context, standins):
 
 
 def run(context, name, deck):
-    """Run one deck in the run folder; return its log. Any error or failed measure raises."""
+    """Run one deck in the run folder; return its log. Any error or failed measure raises.
+
+    Decks give their analysis in the control block alone, because ngspice -b runs a dot analysis
+    as well as the block's own.
+    """
     path = context.folder / f"{name}.sp"
     log = context.folder / f"{name}.log"
     path.write_text(deck)

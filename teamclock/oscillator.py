@@ -22,6 +22,21 @@ def loads(prefix=""):
     return "\n".join(f"xspine{k} {prefix}ph{k} {prefix}s{k} spine" for k in range(10))
 
 
+def kick(context, vco, dividers=(), high=()):
+    """Start conditions: a ring out of its metastable point, and each divider output at a rail.
+
+    A tspc divider's static loop has no stable operating point with its clock at a rail, so its
+    outputs are set too. Nodes in `high` start at vdd, so that they can give no rising edge on release.
+    """
+    if "vco" in context.standins:
+        nodes = [f"v({vco}.x)=0", f"v({vco}.y)=-1"]
+    else:
+        nodes = [f"v({vco}.ring0)=0", f"v({vco}.ring1)={context.vdd}"]
+    nodes += [f"v({node})=0" for node in dividers]
+    nodes += [f"v({node})={context.vdd}" for node in high]
+    return ".ic " + " ".join(nodes)
+
+
 def deck(context, band, vctrl, stop, step, save):
     """The vco with the bias cell and its real loads: spine and sampler on each phase, a div2 on the tap."""
     return f"""* teamclock vco at band {band}, vctrl {vctrl:.4f} V
@@ -37,14 +52,13 @@ xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(PHASES)} tap vco
 xdiv vdd 0 tap q qb div2
 xnext vdd 0 q q2 q2b div2
 {loads()}
-{"" if "vco" in context.standins else f".ic v(xvco.ring0)=0 v(xvco.ring1)={context.vdd}"}
+{kick(context, "xvco", ("q", "q2"))}
 .options method=trap
-.tran {step:.3g} {stop:.4g}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-run
+tran {step:.3g} {stop:.4g}
 wrdata {save} {' '.join(f'v({node})' for node in save_nodes())}
 .endc
 .end

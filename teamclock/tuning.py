@@ -21,13 +21,13 @@ rsource source drive 50
 xdrive clk drive vdd 0 sg13g2_inv_2
 xdiv vdd 0 clk q qb div2
 xnext vdd 0 q q2 q2b div2
+.ic v(q)=0 v(q2)=0
 .options method=trap
-.tran {min(period / 200, 10e-12):.4g} {stop:.6g}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-run
+tran {min(period / 200, 10e-12):.4g} {stop:.6g}
 wrdata {save} v(clk) v(q)
 .endc
 .end

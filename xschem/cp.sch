@@ -15,7 +15,7 @@ C {ipin.sym} -400 -260 0 0 {name=p8 lab=en}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=out}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=dump}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-T {ib diode, two units of 5 uA} 40 -60 0 0 0.15 0.15 {}
+T {ib diode, two units, narrower than the copies to offset its higher vds} 40 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l12 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l13 lab=ib}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 300 0 0 0 {name=l16 lab=ib}
 C {lab_pin.sym} 340 30 0 0 {name=l17 lab=vcn}
 C {lab_pin.sym} 340 0 0 0 {name=l18 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode unit} 680 -60 0 0 0.15 0.15 {}
+T {same as a sink cascode unit} 680 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 660 -30 0 0 {name=l19 lab=vcn}
 C {lab_pin.sym} 620 0 0 0 {name=l20 lab=vcn}
 C {lab_pin.sym} 660 30 0 0 {name=l21 lab=vcn_x}
@@ -45,12 +45,13 @@ C {lab_pin.sym} 1260 0 0 0 {name=l28 lab=vcn}
 C {lab_pin.sym} 1300 30 0 0 {name=l29 lab=vcp_x}
 C {lab_pin.sym} 1300 0 0 0 {name=l30 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M6 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M4} 1640 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 -30 0 0 {name=l31 lab=vcp_x}
 C {lab_pin.sym} 1580 0 0 0 {name=l32 lab=vcn}
 C {lab_pin.sym} 1620 30 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=M7 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cascode unit} 1960 -60 0 0 0.15 0.15 {}
+T {same as a source cascode unit} 1960 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1940 -30 0 0 {name=l35 lab=vcp_y}
 C {lab_pin.sym} 1900 0 0 0 {name=l36 lab=vcp}
 C {lab_pin.sym} 1940 30 0 0 {name=l37 lab=vcp}
@@ -134,11 +135,13 @@ C {lab_pin.sym} 940 520 0 0 {name=l88 lab=vbn}
 C {lab_pin.sym} 980 550 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 980 520 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {enable inverter, static} 1320 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1300 490 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 1260 520 0 0 {name=l92 lab=en}
 C {lab_pin.sym} 1300 550 0 0 {name=l93 lab=enb}
 C {lab_pin.sym} 1300 520 0 0 {name=l94 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {enable inverter, static} 1640 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 490 0 0 {name=l95 lab=enb}
 C {lab_pin.sym} 1580 520 0 0 {name=l96 lab=en}
 C {lab_pin.sym} 1620 550 0 0 {name=l97 lab=vss}
@@ -150,6 +153,7 @@ C {lab_pin.sym} 1900 520 0 0 {name=l100 lab=up}
 C {lab_pin.sym} 1940 550 0 0 {name=l101 lab=up_out}
 C {lab_pin.sym} 1940 520 0 0 {name=l102 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 520 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {enable leg, static} 2280 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2260 490 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 2220 520 0 0 {name=l104 lab=en}
 C {lab_pin.sym} 2260 550 0 0 {name=l105 lab=up_out}
@@ -161,11 +165,13 @@ C {lab_pin.sym} -20 780 0 0 {name=l108 lab=up}
 C {lab_pin.sym} 20 810 0 0 {name=l109 lab=up_nand}
 C {lab_pin.sym} 20 780 0 0 {name=l110 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {series with M25, same size} 360 720 0 0 0.15 0.15 {}
 C {lab_pin.sym} 340 750 0 0 {name=l111 lab=up_nand}
 C {lab_pin.sym} 300 780 0 0 {name=l112 lab=en}
 C {lab_pin.sym} 340 810 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 340 780 0 0 {name=l114 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {series with M28, same size} 680 720 0 0 0.15 0.15 {}
 C {lab_pin.sym} 660 750 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 620 780 0 0 {name=l116 lab=enb}
 C {lab_pin.sym} 660 810 0 0 {name=l117 lab=up_nor}
@@ -183,11 +189,13 @@ C {lab_pin.sym} 1260 780 0 0 {name=l124 lab=upb}
 C {lab_pin.sym} 1300 810 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 1300 780 0 0 {name=l126 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {enable leg, static} 1640 720 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 750 0 0 {name=l127 lab=up_dump}
 C {lab_pin.sym} 1580 780 0 0 {name=l128 lab=enb}
 C {lab_pin.sym} 1620 810 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 1620 780 0 0 {name=l130 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 780 0 0 {name=M31 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {series with M32, same size} 1960 720 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1940 750 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 1900 780 0 0 {name=l132 lab=enb}
 C {lab_pin.sym} 1940 810 0 0 {name=l133 lab=dn_nor}
@@ -198,13 +206,14 @@ C {lab_pin.sym} 2260 750 0 0 {name=l135 lab=dn_nor}
 C {lab_pin.sym} 2220 780 0 0 {name=l136 lab=dnb}
 C {lab_pin.sym} 2260 810 0 0 {name=l137 lab=dn_out}
 C {lab_pin.sym} 2260 780 0 0 {name=l138 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fall matched to the up out rise} 40 980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M33 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fall matched to the up out rise over corners} 40 980 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1010 0 0 {name=l139 lab=dn_out}
 C {lab_pin.sym} -20 1040 0 0 {name=l140 lab=dnb}
 C {lab_pin.sym} 20 1070 0 0 {name=l141 lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l142 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1040 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {enable leg, static} 360 980 0 0 0.15 0.15 {}
 C {lab_pin.sym} 340 1010 0 0 {name=l143 lab=dn_out}
 C {lab_pin.sym} 300 1040 0 0 {name=l144 lab=enb}
 C {lab_pin.sym} 340 1070 0 0 {name=l145 lab=vss}
@@ -216,6 +225,7 @@ C {lab_pin.sym} 620 1040 0 0 {name=l148 lab=dn}
 C {lab_pin.sym} 660 1070 0 0 {name=l149 lab=dn_dump}
 C {lab_pin.sym} 660 1040 0 0 {name=l150 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1040 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {enable leg, static} 1000 980 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 1010 0 0 {name=l151 lab=vdd}
 C {lab_pin.sym} 940 1040 0 0 {name=l152 lab=en}
 C {lab_pin.sym} 980 1070 0 0 {name=l153 lab=dn_dump}
@@ -227,6 +237,7 @@ C {lab_pin.sym} 1260 1040 0 0 {name=l156 lab=dn}
 C {lab_pin.sym} 1300 1070 0 0 {name=l157 lab=dn_nand}
 C {lab_pin.sym} 1300 1040 0 0 {name=l158 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {series with M37, same size} 1640 980 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1010 0 0 {name=l159 lab=dn_nand}
 C {lab_pin.sym} 1580 1040 0 0 {name=l160 lab=en}
 C {lab_pin.sym} 1620 1070 0 0 {name=l161 lab=vss}

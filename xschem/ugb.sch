@@ -10,18 +10,19 @@ C {iopin.sym} -400 -360 0 0 {name=p3 lab=ib}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=in}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {ib diode, 10 uA} 40 -60 0 0 0.15 0.15 {}
+T {ib diode, long for a steady copy} 40 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l8 lab=ib}
 C {lab_pin.sym} 20 0 0 0 {name=l9 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as M1, feeds the nmos unit} 360 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 340 -30 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 300 0 0 0 {name=l11 lab=ib}
 C {lab_pin.sym} 340 30 0 0 {name=l12 lab=vbn}
 C {lab_pin.sym} 340 0 0 0 {name=l13 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {unit of 10 uA} 680 -60 0 0 0.15 0.15 {}
+T {nmos unit of 10 uA, long for output resistance} 680 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 660 -30 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 620 0 0 0 {name=l15 lab=vbn}
 C {lab_pin.sym} 660 30 0 0 {name=l16 lab=vss}
@@ -45,17 +46,19 @@ C {lab_pin.sym} 1580 0 0 0 {name=l27 lab=in}
 C {lab_pin.sym} 1620 30 0 0 {name=l28 lab=tail}
 C {lab_pin.sym} 1620 0 0 0 {name=l29 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=M7 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror load, same unit as M9} 1960 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1940 -30 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 1900 0 0 0 {name=l31 lab=mirror}
 C {lab_pin.sym} 1940 30 0 0 {name=l32 lab=mirror}
 C {lab_pin.sym} 1940 0 0 0 {name=l33 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=M8 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as M7} 2280 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2260 -30 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 2220 0 0 0 {name=l35 lab=mirror}
 C {lab_pin.sym} 2260 30 0 0 {name=l36 lab=stage}
 C {lab_pin.sym} 2260 0 0 0 {name=l37 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M9 l=0.5u w=5u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
-T {twelve times M8 at 60 uA for zero systematic offset} 40 200 0 0 0.15 0.15 {}
+T {twelve copies of M8 at 60 uA for no systematic offset} 40 200 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 230 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l39 lab=stage}
 C {lab_pin.sym} 20 290 0 0 {name=l40 lab=out}
@@ -66,12 +69,12 @@ C {lab_pin.sym} 340 230 0 0 {name=l42 lab=out}
 C {lab_pin.sym} 300 260 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 340 290 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 340 260 0 0 {name=l45 lab=vss}
-C {sg13g2_pr/rppd.sym} 640 260 0 0 {name=R1 w=0.5e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {nulling resistor above 1/gm of M9} 680 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 640 260 0 0 {name=R1 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 4 kOhm, puts the zero in the left half plane} 680 200 0 0 0.15 0.15 {}
 C {lab_pin.sym} 640 230 0 0 {name=l46 lab=stage}
 C {lab_pin.sym} 640 290 0 0 {name=l47 lab=comp}
 C {sg13g2_pr/cap_cmim.sym} 960 260 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-T {miller} 1000 200 0 0 0.15 0.15 {}
+T {miller, with R1 keeps the step overshoot near 10% or less} 1000 200 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 230 0 0 {name=l48 lab=comp}
 C {lab_pin.sym} 960 290 0 0 {name=l49 lab=out}
 C {sg13g2_pr/cap_cmim.sym} 1280 260 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}

@@ -1,0 +1,30 @@
+Closing the loop
+================
+
+The loop was first closed with behavioural stand-ins of every leaf (bench/standins.spice), and the leaves were then put in one at a time. Each run below is the loop bench at tt (`signoff sim` of the bench `loop` with TEAMCLOCK_STANDINS naming the cells still behavioural).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistor cells
+     - Result
+   * - none
+     - locked, phase error 9.2 ps
+   * - bias
+     - locked, phase error 9.2 ps
+   * - bias, lpf
+     - locked, phase error 8.8 ps
+   * - bias, lpf, cp, ugb
+     - locked, phase error 15.3 ps
+   * - bias, lpf, div2
+     - locked, phase error 27.2 ps, edge offsets within 52 ps of their mean
+
+Stand-in oscillator never started
+---------------------------------
+
+The first stand-in oscillator held its quadrature state at the origin, which is an equilibrium, and the initial condition on its capacitors applies only with uic. The ring output sat at mid-rail and the divider saw no edge. The stand-in now starts from the state (0, -1) set by .ic, on the unit circle.
+
+Divider swap failed at the operating point
+------------------------------------------
+
+With the transistor div2 in place and the stand-in oscillator's output at mid-rail, ngspice found no operating point (gmin and source stepping failed). A tspc divide-by-two has no stable static state with its clock at a rail: with the clock high its five inversions form a ring, and with the clock low one node floats. Every bench now sets each divider output low with .ic, and the oscillator's own start condition puts the tap at a rail.

@@ -1,0 +1,84 @@
+"""Datasheet plots from the run folders of `signoff sim` at tt: tuning curves and the lock transient."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from teamclock import measure  # noqa: E402
+from teamclock.ngspice import ROOT  # noqa: E402
+
+RUNS = ROOT / "build/signoff"
+OUT = ROOT / "doc/plots"
+
+
+def run_folder(bench, corner="tt"):
+    folder = RUNS / f"teamclock.sim.{bench}/spec/{bench}/{corner}"
+    if not folder.is_dir():
+        raise FileNotFoundError(f"{folder} is missing: run `signoff sim signoff/teamclock.toml {bench} --corner {corner}` first")
+    return folder
+
+
+def tuning_curves():
+    folder = run_folder("tuning")
+    curves = {}
+    for path in sorted(folder.glob("vco_b*_*mv.dat")):
+        band, millivolts = map(int, re.match(r"vco_b(\d+)_(\d+)mv", path.stem).groups())
+        time, signals = measure.read_waveforms(path)
+        vdd = max(signals["v(ph0)"])
+        edges = measure.edge_times(time, signals["v(ph0)"], vdd / 2, "rise")
+        edges = edges[edges > 3e-9]
+        curves.setdefault(band, []).append((millivolts / 1000, measure.frequency(edges[2:]) / 1e6))
+    if len(curves) != 16:
+        raise measure.MeasurementError(f"the tuning run holds {len(curves)} bands, not 16")
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for band, points in sorted(curves.items()):
+        points.sort()
+        axes.plot(*zip(*points), marker="o", markersize=3, label=f"{band}" if band % 3 == 0 else None)
+    axes.axhspan(440, 560, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("Tuning at tt, loaded schematic, 16 bands")
+    axes.legend(title="band", fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "tuning_tt.png")
+
+
+def lock_transient():
+    time, signals = measure.read_waveforms(run_folder("loop") / "loop.dat")
+    vdd = max(signals["v(ref)"])
+    ref = measure.edge_times(time, signals["v(ref)"], vdd / 2, "rise")
+    fb = measure.edge_times(time, signals["v(fb)"], vdd / 2, "rise")
+    offsets = measure.edge_offsets(ref, fb, ref[0], ref[-1])
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    upper.plot(time * 1e6, signals["v(xpll.vctrl)"] * 1e3, linewidth=0.6)
+    upper.set_ylabel("vctrl (mV)")
+    upper.set_title("Lock transient at tt, 2 ns reference step, transistors")
+    lower.plot(ref * 1e6, offsets * 1e12, marker=".", markersize=3, linewidth=0.6)
+    lower.set_ylabel("fb - ref (ps)")
+    lower.set_xlabel("time (us)")
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "lock_tt.png")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    tuning_curves()
+    lock_transient()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FileNotFoundError, measure.MeasurementError) as error:
+        print(f"plots failed: {error}", file=sys.stderr)
+        sys.exit(1)
