@@ -1,38 +1,72 @@
-"""Loop bench: the whole transistor PLL, preset near lock, answering a 2 ns reference phase step."""
+"""Loop bench: the PLL preset near lock, answering a 2 ns reference phase step.
 
+Two runs serve at every corner because one 3 us run of the whole transistor loop takes over 30 CPU
+minutes. The settling run has the pump, detector, buffer, filter and bias as transistors, with the
+oscillator and divider replaced by a model fitted to this corner's own vco runs. The transistor run
+has every block as transistors, starts in lock with the reference 100 ps ahead, and lasts 40
+reference cycles. TEAMCLOCK_LOOP=full runs the whole transistor loop for 3 us instead.
+"""
+
+import os
 import re
 import sys
+from dataclasses import dataclass
+
+import numpy as np
 
 from teamclock import measure, oscillator
 from teamclock.ngspice import ROOT, STDCELLS, Context, SimulationError, band_sources, cpu_minutes, figure, run
 from teamclock.netlist import foreign_elements
 
 REFERENCE_HZ = 31.25e6
+PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 16
 STEP = 2e-9
 STOP = 3e-6
 JUDGED = 1e-6
+HOLD_CYCLES = 40
+NUDGE = 100e-12
+FIRST_FEEDBACK = 10e-9
 FILTER_NODE = "xpll.xlpf.c1"
+PLL = ROOT / "spice/pll.spice"
+FITTED = ROOT / "bench/fitted.spice"
 
 
-def deck(context, band, vctrl, reference, stop, save, listing=False, pump=True):
-    return f"""* teamclock loop at {context.corner}, band {band}, vctrl preset {vctrl:.4f} V
-{context.includes(STDCELLS, ROOT / "spice/divider.spice", ROOT / "spice/pll.spice")}
-{oscillator.SPINE}
-vdd vdd 0 {{vdd}}
+@dataclass
+class Outcome:
+    locked: bool
+    phase_error: float
+    spread: float
+    frequency: float
+    offsets: np.ndarray
+    ref_edges: np.ndarray
+    fb_edges: np.ndarray
+    time: np.ndarray
+    signals: dict
+
+
+def reference(first_edge):
+    """The reference source: a 50 Ohm source with 100 ps edges; the kit inverter after it inverts."""
+    if first_edge is None:
+        return "vsource source 0 {vdd}"
+    return f"vsource source 0 pulse({{vdd}} 0 {first_edge:.6g} 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})"
+
+
+def surroundings(context, band, source, pump=True):
+    """Supplies, the reference driver and the control inputs around the pll instance."""
+    return f"""vdd vdd 0 {{vdd}}
 vddref vddref 0 {{vdd}}
-{reference}
+{source}
 rsource source drive 50
 xdriver ref drive vddref 0 sg13g2_inv_2
 {band_sources(band)}
 vcp_en cp_en 0 {'{vdd}' if pump else 0}
 vpreset preset 0 0
-vbias_en bias_en 0 {{vdd}}
-xpll vdd 0 ref {' '.join(oscillator.PHASES)} fb band3 band2 band1 band0 cp_en preset bias_en pll
-{oscillator.loads()}
-.ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f}
-{oscillator.kick(context, "xpll.xvco", ("xpll.xdivider.d1", "xpll.xdivider.d2", "xpll.xdivider.d3", "xpll.up", "xpll.dn"), ("fb",))}
-{f'.meas tran supply avg i(vdd) from={stop - JUDGED:.6g} to={stop:.6g}' if stop > JUDGED else ''}
+vbias_en bias_en 0 {{vdd}}"""
+
+
+def analysis(stop, save, nodes, listing=False):
+    return f"""{f'.meas tran supply avg i(vdd) from={stop - JUDGED:.6g} to={stop:.6g}' if stop > JUDGED else ''}
 .options method=trap
 .control
 set wr_singlescale
@@ -40,66 +74,157 @@ set wr_vecnames
 option numdgt=10
 {'listing e' if listing else ''}
 tran 20p {stop:.6g}
-wrdata {save} v(ref) v(fb) v(xpll.vctrl) v(ph0)
+wrdata {save} {' '.join(f'v({node})' for node in nodes)}
 .endc
 .end
 """
 
 
-def main():
-    context = Context.from_environment()
-    # preset from this corner's own oscillator
-    band, middle, estimate = oscillator.middle_band(context)
-    guess = middle + (oscillator.TARGET_HZ - estimate) / 300e6
-    vctrl, found, slope = oscillator.find_vctrl(context, band, guess=guess)
+def transistor_deck(context, band, vctrl, source, stop, save, listing=False, pump=True):
+    """The whole pll on transistors, with spine and sampler loads on the ten phases."""
+    dividers = ("xpll.xdivider.d1", "xpll.xdivider.d2", "xpll.xdivider.d3", "xpll.up", "xpll.dn")
+    return f"""* teamclock loop at {context.corner}, band {band}, vctrl preset {vctrl:.4f} V
+{context.includes(STDCELLS, ROOT / "spice/divider.spice", PLL)}
+{oscillator.SPINE}
+{surroundings(context, band, source, pump)}
+xpll vdd 0 ref {' '.join(oscillator.PHASES)} fb band3 band2 band1 band0 cp_en preset bias_en pll
+{oscillator.loads()}
+.ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f}
+{oscillator.kick(context, "xpll.xvco", dividers, ("fb",))}
+{analysis(stop, save, ["ref", "fb", "xpll.vctrl", FILTER_NODE, "ph0"], listing)}"""
 
-    # first feedback edge with the reference idle and the pump off; fb starts high, so its first
-    # rising edge is a count of the divider, and the detector starts clear
-    idle = f"vsource source 0 {{vdd}}"
-    run(context, "loop_idle", deck(context, band, vctrl, idle, 2.5 * DIVIDE / found, "loop_idle.dat", pump=False))
-    time, signals = measure.read_waveforms(context.folder / "loop_idle.dat")
-    feedback = measure.edge_times(time, signals["v(fb)"], context.vdd / 2, "rise")
-    feedback = feedback[feedback > STEP + 1e-9]
-    if not len(feedback):
-        raise SimulationError("the divider gave no feedback edge in the idle run")
 
-    # reference leads the first feedback edge by the step
-    start = feedback[0] - STEP
-    period = 1 / REFERENCE_HZ
-    reference = f"vsource source 0 pulse({{vdd}} 0 {start:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
-    before = cpu_minutes()
-    log = run(context, "loop", deck(context, band, vctrl, reference, STOP, "loop.dat", listing=True))
-    loop_cpu = cpu_minutes() - before
+def fitted_pll(f0, v0, kvco):
+    """The top cell with its oscillator and divider replaced by the fitted model."""
+    text = PLL.read_text()
+    header = re.search(r"(?m)^\.subckt pll .*$", text)
+    vco = re.search(r"(?m)^xvco .*$", text)
+    divider = re.search(r"(?m)^xdivider .*$", text)
+    tap = re.search(r"(?m)^cw_tap .*$", text)
+    if not (header and vco and divider and tap):
+        raise SimulationError(f"{PLL} no longer has the lines that the settling run replaces")
+    text = text.replace(header.group(0), ".subckt pll_fitted vdd vss ref fb band3 band2 band1 band0 cp_en preset bias_en")
+    text = text.replace(vco.group(0), f"xfit vdd vss vctrl fb vco_divider_fit f0={f0:.6g} v0={v0:.6g} kvco={kvco:.6g}")
+    text = text.replace(divider.group(0) + "\n", "").replace(tap.group(0) + "\n", "")
+    return text.replace(".ends pll", ".ends pll_fitted")
 
-    foreign, count = foreign_elements(log)
-    if foreign and not context.standins:
-        raise SimulationError(f"{len(foreign)} of {count} elements in the pll are not kit devices: {', '.join(foreign[:5])}")
 
-    time, signals = measure.read_waveforms(context.folder / "loop.dat")
+def settling_deck(context, band, f0, v0, kvco, stop, save):
+    """Transistor pump, detector, buffer, filter and bias around the fitted oscillator and divider."""
+    angle = -2 * np.pi * f0 / DIVIDE * FIRST_FEEDBACK
+    fitted = context.folder / "pll_fitted.spice"
+    fitted.write_text(fitted_pll(f0, v0, kvco))
+    return f"""* teamclock settling run at {context.corner}, oscillator fitted at {f0 / 1e6:.2f} MHz, {kvco / 1e6:.0f} MHz/V
+{context.includes(STDCELLS, FITTED, fitted)}
+{surroundings(context, band, reference(FIRST_FEEDBACK - STEP))}
+xpll vdd 0 ref fb band3 band2 band1 band0 cp_en preset bias_en pll_fitted
+.ic v(xpll.vctrl)={v0:.5f} v({FILTER_NODE})={v0:.5f} v(xpll.up)=0 v(xpll.dn)=0
+.ic v(xpll.xfit.x)={np.cos(angle):.6f} v(xpll.xfit.y)={np.sin(angle):.6f}
+{analysis(stop, save, ["ref", "fb", "xpll.vctrl", FILTER_NODE])}"""
+
+
+def judge(context, path, start, stop):
+    time, signals = measure.read_waveforms(path)
     level = context.vdd / 2
     ref_edges = measure.edge_times(time, signals["v(ref)"], level, "rise")
     fb_edges = measure.edge_times(time, signals["v(fb)"], level, "rise")
-    oscillator_edges = measure.edge_times(time, signals["v(ph0)"], level, "rise")
-    window = (STOP - JUDGED, STOP)
-    state = measure.lock_state(ref_edges, fb_edges, *window, target_hz=REFERENCE_HZ)
-    first_offset = measure.edge_offsets(ref_edges, fb_edges, 0, ref_edges[0] + 1e-9)[0]
-    spur = measure.spur_dbc(oscillator_edges, REFERENCE_HZ, *window)
-    supply = float(re.search(r"(?m)^supply\s*=\s*(\S+)", log).group(1))
+    state = measure.lock_state(ref_edges, fb_edges, start, stop, target_hz=REFERENCE_HZ)
+    offsets = measure.edge_offsets(ref_edges, fb_edges, ref_edges[0], stop)
+    return Outcome(state["locked"], state["phase_error_s"], state["spread_s"], state["frequency_hz"],
+                   offsets, ref_edges, fb_edges, time, signals)
 
+
+def first_feedback(context, band, vctrl, found):
+    """First feedback edge with the reference idle and the pump off.
+
+    fb starts high, so its first rising edge is a count of the divider, and the detector starts clear.
+    """
+    run(context, "loop_idle", transistor_deck(context, band, vctrl, reference(None), 2.5 * DIVIDE / found,
+                                              "loop_idle.dat", pump=False))
+    time, signals = measure.read_waveforms(context.folder / "loop_idle.dat")
+    edges = measure.edge_times(time, signals["v(fb)"], context.vdd / 2, "rise")
+    edges = edges[edges > STEP + 1e-9]
+    if not len(edges):
+        raise SimulationError("the divider gave no feedback edge in the idle run")
+    return edges[0]
+
+
+def transistor_run(context, band, vctrl, lead, stop):
+    """Every block on transistors, the reference leading the first feedback edge by `lead`."""
+    start = first_feedback(context, band, vctrl, oscillator.TARGET_HZ) - lead
+    before = cpu_minutes()
+    log = run(context, "loop", transistor_deck(context, band, vctrl, reference(start), start + stop, "loop.dat",
+                                               listing=True))
+    spent = cpu_minutes() - before
+    foreign, count = foreign_elements(log)
+    if foreign and not context.standins:
+        raise SimulationError(f"{len(foreign)} of {count} elements in the pll are not kit devices: {', '.join(foreign[:5])}")
+    supply = re.search(r"(?m)^supply\s*=\s*(\S+)", log)
+    if not supply:
+        raise SimulationError("the loop run gave no supply current")
+    end = start + stop
+    outcome = judge(context, context.folder / "loop.dat", end - JUDGED, end)
+    oscillator_edges = measure.edge_times(outcome.time, outcome.signals["v(ph0)"], context.vdd / 2, "rise")
+    spur = measure.spur_dbc(oscillator_edges, REFERENCE_HZ, end - JUDGED, end)
+    return outcome, spur, -float(supply.group(1)) * context.vdd, spent, count, len(foreign), start
+
+
+def window_count(outcome):
+    """Feedback edges counted over the first complete 32-cycle reference window."""
+    ref = outcome.ref_edges
+    if len(ref) < 33:
+        raise SimulationError(f"the run holds {len(ref)} reference edges, fewer than a 32-cycle window")
+    return int(np.sum((outcome.fb_edges >= ref[0]) & (outcome.fb_edges < ref[32])))
+
+
+def main():
+    context = Context.from_environment()
+
+    # preset and fit from this corner's own oscillator
+    band, middle, estimate = oscillator.middle_band(context)
+    guess = middle + (oscillator.TARGET_HZ - estimate) / 300e6
+    vctrl, found, kvco = oscillator.find_vctrl(context, band, guess=guess)
     figure("band", band)
     figure("vctrl_preset_v", vctrl)
-    figure("vctrl_final_v", signals["v(xpll.vctrl)"][-1])
-    figure("step_applied_ps", first_offset * 1e12)
-    figure("fb_mhz", state["frequency_hz"] / 1e6)
-    figure("spread_ps", state["spread_s"] * 1e12)
-    figure("locked", int(state["locked"]))
-    figure("phase_error_ps", abs(state["phase_error_s"]) * 1e12)
+    figure("kvco_mhz_per_v", kvco / 1e6)
+
+    if os.environ.get("TEAMCLOCK_LOOP") == "full":
+        outcome, spur, power, spent, count, foreign, _ = transistor_run(context, band, vctrl, STEP, STOP)
+        figure("step_applied_ps", outcome.offsets[0] * 1e12)
+        locked = outcome.locked
+    else:
+        # settling run
+        before = cpu_minutes()
+        run(context, "settling", settling_deck(context, band, found, vctrl, kvco, STOP, "settling.dat"))
+        figure("settling_cpu_min", cpu_minutes() - before)
+        settling = judge(context, context.folder / "settling.dat", STOP - JUDGED, STOP)
+        lock_voltage = float(np.mean(settling.signals[f"v({FILTER_NODE})"][settling.time > STOP - JUDGED]))
+        figure("settling_step_applied_ps", settling.offsets[0] * 1e12)
+        figure("settling_locked", int(settling.locked))
+        figure("settling_phase_error_ps", abs(settling.phase_error) * 1e12)
+        figure("settling_spread_ps", settling.spread * 1e12)
+        figure("settling_vctrl_v", lock_voltage)
+
+        # transistor run, started in lock with the reference nudged ahead
+        outcome, spur, power, spent, count, foreign, start = transistor_run(
+            context, band, lock_voltage, settling.phase_error + NUDGE, HOLD_CYCLES * PERIOD)
+        early = outcome.signals[f"v({FILTER_NODE})"][(outcome.time > start) & (outcome.time < start + 3 * PERIOD)]
+        correction = early[-1] - early[0]
+        fb_count = window_count(outcome)
+        figure("transistor_count", fb_count)
+        figure("transistor_correction_mv", correction * 1e3)
+        locked = settling.locked and outcome.locked and fb_count == 32 and correction > 0
+
+    figure("fb_mhz", outcome.frequency / 1e6)
+    figure("spread_ps", outcome.spread * 1e12)
+    figure("locked", int(locked))
+    figure("phase_error_ps", abs(outcome.phase_error) * 1e12)
     figure("spur_dbc", spur)
-    figure("power_mw", -supply * context.vdd * 1e3)
+    figure("power_mw", power * 1e3)
     figure("elements", count)
-    figure("foreign_elements", len(foreign))
-    figure("cpu_min", loop_cpu)
-    figure("cpu_total_min", cpu_minutes())
+    figure("foreign_elements", foreign)
+    figure("transistor_cpu_min", spent)
+    figure("cpu_min", cpu_minutes())
 
 
 if __name__ == "__main__":

@@ -32,6 +32,7 @@ class Context:
     vdd: float
     temp: float
     standins: tuple = ()
+    temperature: float = None
 
     @classmethod
     def from_environment(cls):
@@ -50,6 +51,13 @@ class Context:
             context.netlist = with_standins(context, standins)
             context.standins = standins
         return context
+
+    def temperature_line(self):
+        """A .temp after the header's own, where a bench runs away from the corner's temperature."""
+        return "" if self.temperature is None else f".temp {self.temperature:g}"
+
+    def temperature_tag(self):
+        return "" if self.temperature is None else f"_{self.temperature:g}c"
 
     def includes(self, *extra):
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']

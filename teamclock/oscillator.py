@@ -41,6 +41,7 @@ def deck(context, band, vctrl, stop, step, save):
     """The vco with the bias cell and its real loads: spine and sampler on each phase, a div2 on the tap."""
     return f"""* teamclock vco at band {band}, vctrl {vctrl:.4f} V
 {context.includes()}
+{context.temperature_line()}
 {SPINE}
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {vctrl:.6f}
@@ -78,9 +79,9 @@ def simulate(context, name, band, vctrl, cycles, guess_hz, step=None):
     return measure.read_waveforms(path)
 
 
-def frequency(context, band, vctrl, guess_hz=500e6, cycles=14, name=None):
+def frequency(context, band, vctrl, guess_hz=500e6, cycles=10, name=None):
     """Oscillation frequency at the first phase, skipping the start-up cycles."""
-    name = name or f"vco_b{band}_{vctrl * 1000:.0f}mv"
+    name = name or f"vco_b{band}_{vctrl * 1000:.0f}mv{context.temperature_tag()}"
     time, signals = simulate(context, name, band, vctrl, cycles, guess_hz)
     level = context.vdd / 2
     edges = measure.edge_times(time, signals["v(ph0)"], level, "rise")

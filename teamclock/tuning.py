@@ -88,7 +88,7 @@ def main():
 
     fastest = toggle_limit(context, 1.1 * fmax)
     slowest_stage_hz = fmin / 8
-    low_margin = max((m for m in (1.1, 2, 4) if divides(context, slowest_stage_hz / m, cycles=10)), default=None)
+    low_margin = max((m for m in (1.1, 2, 4) if divides(context, slowest_stage_hz / m)), default=None)
     if low_margin is None:
         raise SimulationError(f"div2 fails at {slowest_stage_hz / 1.1e6:.1f} MHz, the last stage's lowest clock")
 

@@ -4,7 +4,9 @@ pfd design failures
 Reset pulse too wide and corner dependent
 -----------------------------------------
 
-The first detector took the NAND of the two buffered flags and cleared both flip-flops through an inverter. With no delay element the reset pulse was already 165 ps at fast, 226 ps at tt and 316 ps at slow. Five gate delays in the loop set the pulse, and their spread across corners alone exceeded the 150 to 250 ps window. The reset is now the NOR of the two dynamic flag nodes, which takes the buffer and the inverter out of the loop. An rppd resistor between the NOR and the clear gates supplies the rest of the delay, because its spread across corners is smaller than that of a gate.
+The first detector took the NAND of the two buffered flags and cleared both flip-flops through an inverter. With no delay element the reset pulse was already 165 ps at fast, 226 ps at tt and 316 ps at slow. Five gate delays in the loop set the pulse, and their spread across corners alone exceeded the 150 to 250 ps window. An interim cell reset through a NOR of the two dynamic flag nodes, which took the buffer and the inverter out of the loop, with an rppd resistor ahead of the clear gates for the rest of the delay.
+
+The NOR was later replaced by a NAND, because the detector must reset its flip-flops through a NAND. The NAND now takes its own inverter on each flag, its inverter drives the clear gates through the rppd resistor, and the output inverter after each flag trims the pulse so that it stays within the window (see the notes below).
 
 Detector gain of three near zero
 --------------------------------
@@ -15,3 +17,19 @@ Offset from the NOR stack
 -------------------------
 
 A single series stack in the NOR loaded the two flag nodes differently and gave 9 ps of static offset with matched inputs. The pull-up is now two stacks with the inputs in swapped order, which brings the offset to zero with matched devices.
+
+Offset from the NAND stack
+--------------------------
+
+The NAND pull-down is two stacks with the inputs in swapped order, for the same reason as the NOR above. A single stack loads the two sense inverters differently and gives a static offset with matched inputs.
+
+NAND reset still too corner dependent
+-------------------------------------
+
+The NAND on the first inverters after the flags, with the delay resistor between its inverter and the clear gates, gave 166 ps at fast, 212 ps at tt and 281 ps at slow. The gate loop alone (flag, inverter, NAND, inverter, clear, lift) was 115 ps at fast and 216 ps at slow, and the resistor stage spread by about 1.3 as well. A delay resistor ahead of the inverter, or a MIM capacitor on the clear node, spread by 1.4 to 1.5 because the slow ramp meets a weaker clear transistor at slow. The fix trims the pulse at the outputs instead. The inverter that drives the output paths has a weak pull-up, so the output rise lags the NAND by a gate delay that is longer at slow than at fast, and the resistor is lengthened to recentre the pulse. The spread is now 171 to 214 ps over the five corners.
+
+Detector gain of 1.5 from a shared NAND input
+---------------------------------------------
+
+With the NAND and the output paths on the same inverter, weakening that inverter gave a gain of 1.4 to 1.56 (156 ps of up minus dn width for 100 ps of offset). The NAND gate loads the late input more when the early input is already high, so the late output rose later than at zero offset. The NAND now has its own inverter on each flag (ref_sense, fb_sense), and the gain through zero is 1.02 to 1.08.
+
