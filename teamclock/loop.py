@@ -52,15 +52,21 @@ def reference(first_edge):
     return f"vsource source 0 pulse({{vdd}} 0 {first_edge:.6g} 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})"
 
 
-def surroundings(context, band, source, pump=True):
-    """Supplies, the reference driver and the control inputs around the pll instance."""
+def surroundings(context, band, source, pump_on=None):
+    """Supplies, the reference driver and the control inputs around the pll instance.
+
+    The pump is enabled at pump_on, the first reference edge, as the sequencer does when it closes
+    the loop. The detector's flip-flops power up in either state, and an edge that one of them
+    held before the loop closed is cleared by that first reference edge without moving vctrl.
+    """
+    enable = "0" if pump_on is None else f"pwl(0 0 {pump_on - 50e-12:.6g} 0 {pump_on:.6g} {context.vdd})"
     return f"""vdd vdd 0 {{vdd}}
 vddref vddref 0 {{vdd}}
 {source}
 rsource source drive 50
 xdriver ref drive vddref 0 sg13g2_inv_2
 {band_sources(band)}
-vcp_en cp_en 0 {'{vdd}' if pump else 0}
+vcp_en cp_en 0 {enable}
 vpreset preset 0 0
 vbias_en bias_en 0 {{vdd}}"""
 
@@ -80,13 +86,13 @@ wrdata {save} {' '.join(f'v({node})' for node in nodes)}
 """
 
 
-def transistor_deck(context, band, vctrl, source, stop, save, listing=False, pump=True):
+def transistor_deck(context, band, vctrl, source, stop, save, listing=False, pump_on=None):
     """The whole pll on transistors, with spine and sampler loads on the ten phases."""
     dividers = ("xpll.xdivider.d1", "xpll.xdivider.d2", "xpll.xdivider.d3", "xpll.up", "xpll.dn")
     return f"""* teamclock loop at {context.corner}, band {band}, vctrl preset {vctrl:.4f} V
 {context.includes(STDCELLS, ROOT / "spice/divider.spice", PLL)}
 {oscillator.SPINE}
-{surroundings(context, band, source, pump)}
+{surroundings(context, band, source, pump_on)}
 xpll vdd 0 ref {' '.join(oscillator.PHASES)} fb band3 band2 band1 band0 cp_en preset bias_en pll
 {oscillator.loads()}
 .ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f}
@@ -116,7 +122,7 @@ def settling_deck(context, band, f0, v0, kvco, stop, save):
     fitted.write_text(fitted_pll(f0, v0, kvco))
     return f"""* teamclock settling run at {context.corner}, oscillator fitted at {f0 / 1e6:.2f} MHz, {kvco / 1e6:.0f} MHz/V
 {context.includes(STDCELLS, FITTED, fitted)}
-{surroundings(context, band, reference(FIRST_FEEDBACK - STEP))}
+{surroundings(context, band, reference(FIRST_FEEDBACK - STEP), FIRST_FEEDBACK - STEP)}
 xpll vdd 0 ref fb band3 band2 band1 band0 cp_en preset bias_en pll_fitted
 .ic v(xpll.vctrl)={v0:.5f} v({FILTER_NODE})={v0:.5f} v(xpll.up)=0 v(xpll.dn)=0
 .ic v(xpll.xfit.x)={np.cos(angle):.6f} v(xpll.xfit.y)={np.sin(angle):.6f}
@@ -140,7 +146,7 @@ def first_feedback(context, band, vctrl, found):
     fb starts high, so its first rising edge is a count of the divider, and the detector starts clear.
     """
     run(context, "loop_idle", transistor_deck(context, band, vctrl, reference(None), 2.5 * DIVIDE / found,
-                                              "loop_idle.dat", pump=False))
+                                              "loop_idle.dat"))
     time, signals = measure.read_waveforms(context.folder / "loop_idle.dat")
     edges = measure.edge_times(time, signals["v(fb)"], context.vdd / 2, "rise")
     edges = edges[edges > STEP + 1e-9]
@@ -154,7 +160,7 @@ def transistor_run(context, band, vctrl, lead, stop):
     start = first_feedback(context, band, vctrl, oscillator.TARGET_HZ) - lead
     before = cpu_minutes()
     log = run(context, "loop", transistor_deck(context, band, vctrl, reference(start), start + stop, "loop.dat",
-                                               listing=True))
+                                               listing=True, pump_on=start))
     spent = cpu_minutes() - before
     foreign, count = foreign_elements(log)
     if foreign and not context.standins:

@@ -54,11 +54,17 @@ def read_waveforms(path):
         raise MeasurementError(f"{path}:{number}: value not finite")
 
     time = data[:, 0]
-    backward = np.flatnonzero(np.diff(time) <= 0)
+    backward = np.flatnonzero(np.diff(time) < 0)
     if backward.size:
         number = rows[int(backward[0]) + 1][0]
-        raise MeasurementError(f"{path}:{number}: time not strictly increasing")
-    return time, {name: data[:, column] for column, name in enumerate(names[1:], start=1)}
+        raise MeasurementError(f"{path}:{number}: time not increasing")
+
+    # steps finer than the printed digits repeat a time; the last row of each run holds
+    last = np.append(np.diff(time) > 0, True)
+    data = data[last]
+    if len(data) < 2:
+        raise MeasurementError(f"{path}: fewer than 2 distinct times")
+    return data[:, 0], {name: data[:, column] for column, name in enumerate(names[1:], start=1)}
 
 
 def _trace(time, signal):

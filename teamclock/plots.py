@@ -16,10 +16,10 @@ RUNS = ROOT / "build/signoff"
 OUT = ROOT / "doc/plots"
 
 
-def run_folder(bench, corner="tt"):
-    folder = RUNS / f"teamclock.sim.{bench}/spec/{bench}/{corner}"
+def run_folder(bench, corner="tt", out=None):
+    folder = RUNS / (out or f"teamclock.sim.{bench}") / f"spec/{bench}/{corner}"
     if not folder.is_dir():
-        raise FileNotFoundError(f"{folder} is missing: run `signoff sim signoff/teamclock.toml {bench} --corner {corner}` first")
+        raise FileNotFoundError(f"{folder} is missing: run make {out or bench} first")
     return folder
 
 
@@ -51,7 +51,7 @@ def tuning_curves():
 
 
 def lock_transient():
-    time, signals = measure.read_waveforms(run_folder("loop") / "loop.dat")
+    time, signals = measure.read_waveforms(run_folder("loop", out="loop-full") / "loop.dat")
     vdd = max(signals["v(ref)"])
     ref = measure.edge_times(time, signals["v(ref)"], vdd / 2, "rise")
     fb = measure.edge_times(time, signals["v(fb)"], vdd / 2, "rise")
@@ -60,7 +60,7 @@ def lock_transient():
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     upper.plot(time * 1e6, signals["v(xpll.vctrl)"] * 1e3, linewidth=0.6)
     upper.set_ylabel("vctrl (mV)")
-    upper.set_title("Lock transient at tt, 2 ns reference step, transistors")
+    upper.set_title("Lock transient at tt, 2 ns reference step, whole loop on transistors")
     lower.plot(ref * 1e6, offsets * 1e12, marker=".", markersize=3, linewidth=0.6)
     lower.set_ylabel("fb - ref (ps)")
     lower.set_xlabel("time (us)")

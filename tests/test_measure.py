@@ -228,3 +228,9 @@ def test_edge_rate_needs_a_complete_transition():
         edge_rate(time, np.full(time.size, 0.6), 0, 1.2)
     with pytest.raises(MeasurementError):
         edge_rate(time, signals["v(slow_rise)"], 1.2, 0)
+
+
+def test_repeated_times_keep_the_last_row():
+    time, signals = read_waveforms(CASES / "repeated_time.txt")
+    assert list(time) == [0.0, 1e-12, 2e-12]
+    assert list(signals["v(a)"]) == [0.0, 0.4, 1.2]

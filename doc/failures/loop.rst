@@ -18,6 +18,8 @@ The loop was first closed with behavioural stand-ins of every leaf (bench/standi
      - locked, phase error 15.3 ps
    * - bias, lpf, div2
      - locked, phase error 27.2 ps, edge offsets within 52 ps of their mean
+   * - every cell but pfd
+     - locked, phase error 16.3 ps, spur -55.4 dBc, 4.0 mW, 50.6 CPU minutes for the 3 us run
 
 Stand-in oscillator never started
 ---------------------------------

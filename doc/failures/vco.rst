@@ -34,7 +34,32 @@ With input inverters of 1 um and 4.3 um, second stages of 2 um and 4 um and a 3 
 Frequency drift with temperature
 --------------------------------
 
-At a fixed band and control voltage the ring runs 25% faster at 125 C than at 27 C when it is fed from the bias cell, because the constant-gm current rises by 35% with temperature while the ring delay itself changes little. The band step is about 7%, so a band chosen at 27 C near mid-window cannot reach 500 MHz at 125 C. This is not fixed in the vco. A fixed share with a smaller temperature coefficient or a band search after loss of lock is needed.
+At a fixed band and control voltage the ring runs 49% faster at 125 C than at -40 C when it is fed from the bias cell. The fixed share is 2.4 times the constant-gm current, which rises by 66% over the range, and the tuning current at a fixed control voltage also rises by 29%, because the threshold voltage of the tuning transistor falls with temperature. With an ideal flat 20 uA bias current the frequency still rises by 15%. The per-band span of about 1.3 cannot absorb either drift, so a band chosen at one end of the range does not hold 500 MHz at the other.
+
+A fixed share with a negative temperature coefficient was tried. The mirrored share was cut to 0.8 times the bias current, and a replica of the tuning transistor (18 um by 0.5 um over a 3.6 kOhm rppd) was placed on the tuning mirror. Its gate sits on two stacked 20 um by 1 um diode NMOS fed with 4 uA from the filtered bias line, so the resistor carries about one gate-source voltage, and its current falls by about half from -40 to 125 C. Narrow diodes or a higher stack current give a much weaker coefficient, because the diodes then run near their zero-temperature-coefficient point. The fixed share still passes the existing RC filter, and no self-biased loop is added.
+
+.. list-table:: Band 7 at 0.575 V, tt process, with the bias cell
+   :header-rows: 1
+
+   * - Fixed share
+     - -40 C
+     - 27 C
+     - 125 C
+   * - 2.4 x constant-gm (schematic)
+     - 425 MHz
+     - 507 MHz
+     - 634 MHz
+   * - 0.8 x constant-gm plus replica
+     - 501 MHz
+     - 499 MHz
+     - 511 MHz
+
+With the replica a band chosen at either end of the range held 500 MHz at the other with at least 177 mV of margin to the window edge at the tt, slow and fast processes. The smallest span at the slow corner rose to 1.25 from 1.17, and Kvco at 500 MHz stayed within 250 to 410 MHz/V over the corners. The replica is in the schematic. It costs reach at the top of the slow corner (see the next note).
+
+Band 15 short at the slow corner with a flat fixed share
+--------------------------------------------------------
+
+With the temperature-flat fixed share band 15 at 0.80 V reached only 695 MHz at the slow corner, against 770 MHz. The slow corner is hot, and the schematic reaches 777 MHz there only because the constant-gm current is 35% higher at 125 C than at 27 C. With a flat share band 15 at 0.80 V at slow is 1.39 times the 500 MHz point at tt, while 1.54 is needed. Widening the starving units to 4 um and 16 um raised the frequency by 6 to 7% at both ends of the range and left that ratio unchanged. For 770 MHz the V-to-I must deliver about 82 uA at 0.80 V at the slow corner, nearly the 84 uA of the present share, so no mix of the two currents meets both targets. Holding 500 MHz over temperature and reaching 770 MHz at the slow corner therefore needs a wider band range, which is a change to the band plan. The flat share was kept, because a loop that loses lock as the chip warms is a functional failure, while 770 MHz is the margin for a wire-load estimate that is 20% optimistic. At 695 MHz the loaded schematic still clears range_high by 24%, which covers an estimate 19% optimistic. The unit current is re-centred from the extracted ring in any case.
 
 Band 15 short of 770 MHz at the slow corner
 -------------------------------------------

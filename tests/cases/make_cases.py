@@ -149,8 +149,14 @@ BROKEN = {
 }
 
 
+# ngspice prints steps finer than its digits at a breakpoint as repeated times
+REPEATED_TIME = ("time v(a)\n0.0000000000e+00 0\n1.0000000000e-12 0.2\n1.0000000000e-12 0.3\n"
+                 "1.0000000000e-12 0.4\n2.0000000000e-12 1.2\n")
+
+
 def cases():
     return {
+        "repeated_time.txt": REPEATED_TIME,
         "clock.txt": clock_case(),
         "delay.txt": delay_case(),
         "lock.txt": lock_case(),
