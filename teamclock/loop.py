@@ -115,14 +115,14 @@ def fitted_pll(f0, v0, kvco):
     return text.replace(".ends pll", ".ends pll_fitted")
 
 
-def settling_deck(context, band, f0, v0, kvco, stop, save):
+def settling_deck(context, band, f0, v0, kvco, stop, save, driver):
     """Transistor pump, detector, buffer, filter and bias around the fitted oscillator and divider."""
     angle = -2 * np.pi * f0 / DIVIDE * FIRST_FEEDBACK
     fitted = context.folder / "pll_fitted.spice"
     fitted.write_text(fitted_pll(f0, v0, kvco))
     return f"""* teamclock settling run at {context.corner}, oscillator fitted at {f0 / 1e6:.2f} MHz, {kvco / 1e6:.0f} MHz/V
 {context.includes(STDCELLS, FITTED, fitted)}
-{surroundings(context, band, reference(FIRST_FEEDBACK - STEP), FIRST_FEEDBACK - STEP)}
+{surroundings(context, band, reference(FIRST_FEEDBACK - STEP - driver), FIRST_FEEDBACK - STEP - driver)}
 xpll vdd 0 ref fb band3 band2 band1 band0 cp_en preset bias_en pll_fitted
 .ic v(xpll.vctrl)={v0:.5f} v({FILTER_NODE})={v0:.5f} v(xpll.up)=0 v(xpll.dn)=0
 .ic v(xpll.xfit.x)={np.cos(angle):.6f} v(xpll.xfit.y)={np.sin(angle):.6f}
@@ -141,23 +141,27 @@ def judge(context, path, start, stop):
 
 
 def first_feedback(context, band, vctrl, found):
-    """First feedback edge with the reference idle and the pump off.
+    """First feedback edge and the reference driver's delay, with the pump off.
 
-    fb starts high, so its first rising edge is a count of the divider, and the detector starts clear.
+    fb starts high, so its first rising edge is a count of the divider.
     """
-    run(context, "loop_idle", transistor_deck(context, band, vctrl, reference(None), 2.5 * DIVIDE / found,
+    probe = 1e-9
+    run(context, "loop_idle", transistor_deck(context, band, vctrl, reference(probe), 2.5 * DIVIDE / found,
                                               "loop_idle.dat"))
     time, signals = measure.read_waveforms(context.folder / "loop_idle.dat")
-    edges = measure.edge_times(time, signals["v(fb)"], context.vdd / 2, "rise")
+    level = context.vdd / 2
+    edges = measure.edge_times(time, signals["v(fb)"], level, "rise")
     edges = edges[edges > STEP + 1e-9]
-    if not len(edges):
-        raise SimulationError("the divider gave no feedback edge in the idle run")
-    return edges[0]
+    driven = measure.edge_times(time, signals["v(ref)"], level, "rise")
+    if not len(edges) or not len(driven):
+        raise SimulationError("the idle run gave no feedback or reference edge")
+    return edges[0], driven[0] - probe
 
 
-def transistor_run(context, band, vctrl, lead, stop):
-    """Every block on transistors, the reference leading the first feedback edge by `lead`."""
-    start = first_feedback(context, band, vctrl, oscillator.TARGET_HZ) - lead
+def transistor_run(context, band, vctrl, lead, stop, idle):
+    """Every block on transistors, the reference at the detector leading the first feedback edge by `lead`."""
+    feedback, driver = idle
+    start = feedback - lead - driver
     before = cpu_minutes()
     log = run(context, "loop", transistor_deck(context, band, vctrl, reference(start), start + stop, "loop.dat",
                                                listing=True, pump_on=start))
@@ -194,14 +198,17 @@ def main():
     figure("vctrl_preset_v", vctrl)
     figure("kvco_mhz_per_v", kvco / 1e6)
 
+    idle = first_feedback(context, band, vctrl, found)
+    figure("driver_delay_ps", idle[1] * 1e12)
+
     if os.environ.get("TEAMCLOCK_LOOP") == "full":
-        outcome, spur, power, spent, count, foreign, _ = transistor_run(context, band, vctrl, STEP, STOP)
+        outcome, spur, power, spent, count, foreign, _ = transistor_run(context, band, vctrl, STEP, STOP, idle)
         figure("step_applied_ps", outcome.offsets[0] * 1e12)
         locked = outcome.locked
     else:
         # settling run
         before = cpu_minutes()
-        run(context, "settling", settling_deck(context, band, found, vctrl, kvco, STOP, "settling.dat"))
+        run(context, "settling", settling_deck(context, band, found, vctrl, kvco, STOP, "settling.dat", idle[1]))
         figure("settling_cpu_min", cpu_minutes() - before)
         settling = judge(context, context.folder / "settling.dat", STOP - JUDGED, STOP)
         lock_voltage = float(np.mean(settling.signals[f"v({FILTER_NODE})"][settling.time > STOP - JUDGED]))
@@ -212,14 +219,19 @@ def main():
         figure("settling_vctrl_v", lock_voltage)
 
         # transistor run, started in lock with the reference nudged ahead
+        if abs(lock_voltage - vctrl) > 0.5e-3:
+            idle = first_feedback(context, band, lock_voltage, found)
         outcome, spur, power, spent, count, foreign, start = transistor_run(
-            context, band, lock_voltage, settling.phase_error + NUDGE, HOLD_CYCLES * PERIOD)
-        early = outcome.signals[f"v({FILTER_NODE})"][(outcome.time > start) & (outcome.time < start + 3 * PERIOD)]
-        correction = early[-1] - early[0]
+            context, band, lock_voltage, settling.phase_error + NUDGE, HOLD_CYCLES * PERIOD, idle)
+        # the first detector pulse must move vctrl the way that shortens the first offset
+        first = (outcome.time >= start) & (outcome.time <= start + 2e-9)
+        excursion = outcome.signals["v(xpll.vctrl)"][first] - outcome.signals["v(xpll.vctrl)"][first][0]
+        correction = excursion[np.argmax(np.abs(excursion))]
+        figure("transistor_first_offset_ps", outcome.offsets[0] * 1e12)
         fb_count = window_count(outcome)
         figure("transistor_count", fb_count)
         figure("transistor_correction_mv", correction * 1e3)
-        locked = settling.locked and outcome.locked and fb_count == 32 and correction > 0
+        locked = settling.locked and outcome.locked and fb_count == 32 and correction * outcome.offsets[0] > 0
 
     figure("fb_mhz", outcome.frequency / 1e6)
     figure("spread_ps", outcome.spread * 1e12)

@@ -30,3 +30,13 @@ Divider swap failed at the operating point
 ------------------------------------------
 
 With the transistor div2 in place and the stand-in oscillator's output at mid-rail, ngspice found no operating point (gmin and source stepping failed). A tspc divide-by-two has no stable static state with its clock at a rail: with the clock high its five inversions form a ring, and with the clock low one node floats. Every bench now sets each divider output low with .ic, and the oscillator's own start condition puts the tap at a rail.
+
+One transistor run took 50 CPU minutes
+--------------------------------------
+
+The whole loop on transistors (every cell but the detector, 542 elements) ran 3 us in 50.6 CPU minutes at tt, over the 30 minutes that a corner may take. The loop bench therefore runs two shorter runs at every corner. The settling run answers the 2 ns step for 3 us with the oscillator and divider replaced by a model fitted to the corner's own vco runs (bench/fitted.spice), and the transistor run holds lock on every cell for 40 reference cycles. The single 3 us run on transistors is kept as `make loop-full`.
+
+Transistor run started with a wrong correction
+----------------------------------------------
+
+The first transistor run, started in lock with the reference 140 ps ahead of the first feedback edge, pulled vctrl down by 60 mV in three cycles and ended 1.8 ns off with 31 feedback edges in a 32-cycle window. The pump was enabled from time zero, and the detector's feedback flip-flop powered up holding an edge (fb starts high), so a dn pulse ran until the first reference edge arrived 35 ns later. The pump is now enabled at the first reference edge, as the sequencer does when it closes the loop, and that edge clears whatever the detector held.
