@@ -19,12 +19,12 @@ Findings of the first review
      - With a base leg of eight units and a span of 1.2, band 15 reached 836 MHz on the loaded schematic, so an extracted ring at 0.56 of the loaded schematic would top out at 470 MHz at tt, below range_high.
      - critical
      - Base leg of six units. Wire loads sized so that the loaded schematic runs at about 0.65 of the bare one, with band 15 at 0.80 V above 770 MHz at slow and band 0 at 0.35 V below 330 MHz at fast. The unit current is re-centred after extraction.
-     - tuning bench at the five corners (schematic), printing reach_band15_high_mhz and reach_band0_low_mhz. The extracted vco is not drawn yet.
+     - tuning bench at the five corners (schematic), printing reach_band15_high_mhz and reach_band0_low_mhz. Band 0 at 0.35 V is 228 MHz at fast. Band 15 at 0.80 V is 697 MHz at slow, short of the plan's 770 MHz since the fixed share was made flat over temperature (C1), which covers a wire-load estimate up to 19% optimistic instead of 20% or more. The extracted vco is not drawn yet.
    * - R2
      - At 150 MHz/V the per-band span is 1.145 and band 0 overlaps by 14%, and the fixed share rises 1.22 times at 125 C with the wcs resistor. At 300 MHz/V with the pump 26% high, phase margin falls to 40 deg.
      - major
      - Span 1.3 at tt and at least 1.22 at every corner. Icp 35 uA, R 20 kOhm, C1 24 pF, C2 0.5 pF.
-     - tuning bench overlap_pct at five corners. The bandwidth and phase margin rows need the model, which is not built yet.
+     - tuning bench overlap_pct at five corners (worst 53.9% at slow), and Kvco at 500 MHz from 273 to 364 MHz/V in the phases bench. The bandwidth and phase margin rows need the model, which is not built yet.
    * - R3
      - With the preset at half the supply, the search keeps a band that reaches only 491 MHz at 0.80 V, and LOCKING never ends.
      - major
@@ -39,12 +39,12 @@ Findings of the first review
      - The loop run sat at the 30-minute threshold, the fallback's ten cycles could not hold a monitor window, and faults rerunning rows made CI about 350 CPU minutes.
      - major
      - CPU table with the whole of CI under 200 CPU minutes. The loop bench prints its CPU time. Faults aim at short benches.
-     - loop bench cpu_min at tt, slow and fast. The monitor row waits for the logic.
+     - loop bench cpu_min at tt, slow and fast. One 3 us transistor run took 50.6 CPU minutes, so the loop bench runs the plan's two shorter runs. The monitor row waits for the logic.
    * - R6
      - A 380 Ohm spine into 100 fF gives 53 ps from 20 to 80% with an ideal driver, so the buffer power was understated.
      - minor
      - Double-width Metal4 spine, modelled as a pi of 63 fF, 190 Ohm and 63 fF, edges at most 80 ps at slow, buffers 3.5 mW.
-     - phases bench edge_ps at five corners. Power row of the loop bench.
+     - phases bench edge_ps at five corners (worst 73.5 ps at slow). Power row of the loop bench.
 
 Cases of the second reading
 ---------------------------
@@ -61,8 +61,8 @@ Cases of the second reading
    * - C1
      - A band chosen at 27 C near the bottom of the window loses 500 MHz when the chip warms to 125 C, because the constant-gm share of the ring current rises with temperature. Every row starts and ends at one temperature, so none shows it.
      - major
-     - Pending.
-     - Pending.
+     - The vco's fixed share is 0.8 of the bias current plus a replica branch whose current falls with temperature (two gate-source voltages across an rppd), so band 7 at 0.575 V runs at 501, 499 and 511 MHz at -40, 27 and 125 C at tt. The search rule keeps the band nearest the target at mid-window.
+     - Own row temperature_hold (drift bench at tt, slow and fast): a band chosen at one end of the range keeps 500 MHz at least 8.2% inside its window at the other end (slow). Before the change the margin was -31% at tt.
    * - C2
      - The bias cell's output noise, amplified by the beta multiplier's own loop, reaches the ring through its fixed share and alone exceeds the jitter limit. The jitter budget and the model left it out.
      - critical

@@ -45,11 +45,22 @@ class Outcome:
     signals: dict
 
 
-def reference(first_edge):
-    """The reference source: a 50 Ohm source with 100 ps edges; the kit inverter after it inverts."""
+def reference(first_edge, clear=None, stop=None, vdd=None):
+    """The reference source: a 50 Ohm source with 100 ps edges; the kit inverter after it inverts.
+
+    A clearing edge at `clear`, before the first, pairs with a feedback edge that the divider gave
+    while it started, so that the detector holds no edge when the loop closes.
+    """
     if first_edge is None:
         return "vsource source 0 {vdd}"
-    return f"vsource source 0 pulse({{vdd}} 0 {first_edge:.6g} 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})"
+    if clear is None:
+        return f"vsource source 0 pulse({{vdd}} 0 {first_edge:.6g} 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})"
+    edge, high = 100e-12, f"{vdd:g}"
+    points = [(0, high), (clear, high), (clear + edge, 0), (clear + 2e-9, 0), (clear + 2e-9 + edge, high)]
+    for cycle in range(int((stop - first_edge) / PERIOD) + 2):
+        start = first_edge + cycle * PERIOD
+        points += [(start, high), (start + edge, 0), (start + PERIOD / 2, 0), (start + PERIOD / 2 + edge, high)]
+    return "vsource source 0 pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
 
 
 def surroundings(context, band, source, pump_on=None):
@@ -155,16 +166,21 @@ def first_feedback(context, band, vctrl, found):
     driven = measure.edge_times(time, signals["v(ref)"], level, "rise")
     if not len(edges) or not len(driven):
         raise SimulationError("the idle run gave no feedback or reference edge")
-    return edges[0], driven[0] - probe
+    starting = measure.edge_times(time, signals["v(fb)"], level, "rise")
+    starting = starting[starting < edges[0]]
+    return edges[0], driven[0] - probe, starting[-1] if len(starting) else None
 
 
 def transistor_run(context, band, vctrl, lead, stop, idle):
     """Every block on transistors, the reference at the detector leading the first feedback edge by `lead`."""
-    feedback, driver = idle
+    feedback, driver, starting = idle
     start = feedback - lead - driver
+    clear = None if starting is None else starting + 1e-9 - driver
+    if clear is not None and clear + 3e-9 > start:
+        raise SimulationError(f"a feedback edge at {starting * 1e9:.2f} ns leaves no room to clear the detector")
     before = cpu_minutes()
-    log = run(context, "loop", transistor_deck(context, band, vctrl, reference(start), start + stop, "loop.dat",
-                                               listing=True, pump_on=start))
+    log = run(context, "loop", transistor_deck(context, band, vctrl, reference(start, clear, start + stop, context.vdd),
+                                               start + stop, "loop.dat", listing=True, pump_on=start))
     spent = cpu_minutes() - before
     foreign, count = foreign_elements(log)
     if foreign and not context.standins:
@@ -180,11 +196,11 @@ def transistor_run(context, band, vctrl, lead, stop, idle):
 
 
 def window_count(outcome):
-    """Feedback edges counted over the first complete 32-cycle reference window."""
+    """Feedback edges counted over the last complete 32-cycle reference window."""
     ref = outcome.ref_edges
     if len(ref) < 33:
         raise SimulationError(f"the run holds {len(ref)} reference edges, fewer than a 32-cycle window")
-    return int(np.sum((outcome.fb_edges >= ref[0]) & (outcome.fb_edges < ref[32])))
+    return int(np.sum((outcome.fb_edges >= ref[-33]) & (outcome.fb_edges < ref[-1])))
 
 
 def main():

@@ -16,7 +16,25 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 
 ## Results
 
-RESULTS
+| Row | Limit | Worst value | Corner | From | Run |
+|---|---|---|---|---|---|
+| range_low | at most 440 MHz | 227.7 MHz | fast | schematic | tuning, 5 corners |
+| range_high | at least 560 MHz | 697.1 MHz | slow | schematic | tuning, 5 corners |
+| band_overlap | at least 20% | 53.9% | slow | schematic | tuning, 5 corners |
+| divider_margin | at least 1.1 | 4 (bound of the search) | every corner | schematic | tuning, 5 corners |
+| phase_spacing | at most 20 ps | 19.3 ps | tt, seed 16 | schematic | phases, 20 mismatch samples |
+| phase_spacing_corners | at most 20 ps | 12.5 ps | skew_fs | schematic | phases, 5 corners |
+| temperature_hold (own row) | at least 0% | 8.2% | slow | schematic | drift, 3 corners |
+| lock_typical | locked | LOOPLOCK | tt | schematic | loop, two runs |
+| lock | locked | LOOPLOCKALL | tt, slow, fast | schematic | loop, two runs |
+| phase_error | at most 200 ps | LOOPPE | LOOPPEC | schematic | loop, transistor run |
+| spur | at most -32 dBc | LOOPSPUR | LOOPSPURC | schematic | loop, transistor run |
+| power | at most 20 mW | LOOPPOWER | tt | schematic | loop, transistor run |
+| jitter, cold_start, loss_of_lock, bandwidth, phase_margin | | not built | | model | pending |
+| monitor, model_agreement | | not built | | | pending |
+| logic_bench, logic_reset, route, slack rows | | not built | | | pending |
+
+Other figures of the same runs: edges at the samplers at most 73.5 ps from 20 to 80% (slow), Kvco at 500 MHz from 273 MHz/V (slow) to 364 MHz/V (fast), divider toggle limit 3.6 GHz or more, and a band chosen at either end of the temperature range keeps 500 MHz at least 8.2% inside its window at the other end.
 
 Every figure is from the schematic (xschem netlist with estimated wire loads, simulated in ngspice 45) unless the table says otherwise. Rows still open are listed in signoff/pending with their reasons.
 
@@ -44,9 +62,19 @@ The benches are Python commands in the package `teamclock` that write their own 
 |---|---|---|---|
 | tuning | python3 -m teamclock.tuning | bias, vco, div2 | fmin_mhz fmax_mhz overlap_pct divider_margin, and kvco_mhz_per_v, the reach of bands 15 and 0, every band's ends |
 | phases | python3 -m teamclock.phases | bias, vco, div2 | spacing_ps edge_ps, at 500 MHz found within 0.2% in a middle band |
+| drift | python3 -m teamclock.drift | bias, vco, div2 | margin_pct |
 | loop | python3 -m teamclock.loop | every leaf | locked phase_error_ps spur_dbc power_mw cpu_min |
 
-The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. The loop bench first finds the band and control voltage for 500 MHz on the oscillator at the same corner, presets the filter to it, finds the first feedback edge in a short run with the pump off, and then runs the whole transistor loop for 3 us with the reference leading that edge by 2 ns. The reference comes from a 50 Ohm source with 100 ps edges through a kit inverter (sg13g2_inv_2). The loop bench reads ngspice's expanded listing of the deck it ran and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim or estimated wire load.
+The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
+
+One 3 us run of the whole loop on transistors took 50.6 CPU minutes at tt, over the 30 minutes that a corner may take, so the loop bench runs two shorter runs in its place at every corner, as the plan allows. Both start from the band and control voltage that the bench finds for 500 MHz on the oscillator at the same corner.
+
+| Run | Blocks | What it does | Figures |
+|---|---|---|---|
+| settling | bias, pfd, cp, ugb and lpf on transistors; oscillator and divide-by-16 replaced by a model fitted to the corner's own vco runs (bench/fitted.spice) | answers a 2 ns reference phase step for 3 us, judged over the last 1 us | settling_locked, settling_phase_error_ps, settling_vctrl_v |
+| transistor | every block on transistors, ten phases on their spine and sampler loads | starts in lock at the settling run's vctrl with the reference 100 ps ahead of its locked offset, runs 40 reference cycles, judged over the last 1 us | transistor_count (feedback edges in the first 32-cycle window), transistor_correction_mv, phase_error_ps, spur_dbc, power_mw |
+
+locked is 1 when the settling run locks, and the transistor run holds the divided clock within 0.1% of 31.25 MHz with every reference-to-feedback offset within 100 ps of their mean, counts 32 edges in 32 reference cycles and first moves vctrl the way that shortens the first offset. The reference comes from a 50 Ohm source with 100 ps edges through a kit inverter (sg13g2_inv_2), whose delay the bench measures and takes out, and the pump is enabled at the first reference edge. The transistor run reads ngspice's expanded listing of the deck it ran and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim or estimated wire load. `make loop-full` runs the single 3 us transistor run instead (TEAMCLOCK_LOOP=full).
 
 bench/standins.spice holds behavioural stand-ins of every leaf, used only while closing the loop (TEAMCLOCK_STANDINS=vco,pfd in the environment of a bench). doc/failures/loop.rst records the order in which they were replaced.
 
@@ -67,7 +95,7 @@ The tests:
 
     make test
 
-Other targets: `make netlist` (xschem netlists into build/xschem), `make tuning` and `make phases` (one bench at tt), `make signoff` (the whole sign-off, as CI runs it) and `make plots` (doc/plots from the tt runs of `make tuning` and `make loop`). CI runs .ci/run.
+Other targets: `make netlist` (xschem netlists into build/xschem), `make tuning`, `make phases` and `make drift` (one bench at tt), `make loop-full` (the single 3 us transistor run, about 50 CPU minutes), `make signoff` (the whole sign-off, as CI runs it) and `make plots` (doc/plots from the tt runs of `make tuning` and `make loop-full`). CI runs .ci/run.
 
 ## Documents
 
