@@ -66,7 +66,7 @@ Cases of the second reading
    * - C2
      - The bias cell's output noise, amplified by the beta multiplier's own loop, reaches the ring through its fixed share and alone exceeds the jitter limit. The jitter budget and the model left it out.
      - critical
-     - The fixed share's mirror gate in the vco is filtered by an rppd and cap_cmim pole well below the loop bandwidth. The model must carry bias and V-to-I noise as sources of their own.
+     - The fixed share's mirror gate in the vco is filtered by a 200 kOhm rppd and a 2.8 pF cap_cmim (pole near 290 kHz), and the replica branch takes its gate from the filtered line. The replica's own device and resistor noise is not filtered. The model must carry bias, V-to-I and replica noise as sources of their own.
      - The bias cell's .noise at tt gave 6.1 pA/sqrt(Hz) at 1 MHz into a PMOS diode (3.1e-7 of 20 uA), so the case holds for an unfiltered share. The jitter row needs the model, not built yet.
    * - C3
      - The preset drives vctrl, but C1 charges through R with a time constant of 480 ns. Released after 0.5 us, vctrl falls towards the C1 voltage and the search can keep a band that locks below the window.

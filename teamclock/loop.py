@@ -195,12 +195,11 @@ def transistor_run(context, band, vctrl, lead, stop, idle):
     return outcome, spur, -float(supply.group(1)) * context.vdd, spent, count, len(foreign), start
 
 
-def window_count(outcome):
+def window_count(ref, fb):
     """Feedback edges counted over the last complete 32-cycle reference window."""
-    ref = outcome.ref_edges
     if len(ref) < 33:
-        raise SimulationError(f"the run holds {len(ref)} reference edges, fewer than a 32-cycle window")
-    return int(np.sum((outcome.fb_edges >= ref[-33]) & (outcome.fb_edges < ref[-1])))
+        raise measure.MeasurementError(f"{len(ref)} reference edges, fewer than a 32-cycle window")
+    return int(np.sum((fb >= ref[-33]) & (fb < ref[-1])))
 
 
 def main():
@@ -243,11 +242,12 @@ def main():
         first = (outcome.time >= start) & (outcome.time <= start + 2e-9)
         excursion = outcome.signals["v(xpll.vctrl)"][first] - outcome.signals["v(xpll.vctrl)"][first][0]
         correction = excursion[np.argmax(np.abs(excursion))]
-        figure("transistor_first_offset_ps", outcome.offsets[0] * 1e12)
-        fb_count = window_count(outcome)
+        first_offset = measure.edge_offsets(outcome.ref_edges, outcome.fb_edges, start, start + PERIOD)[0]
+        figure("transistor_first_offset_ps", first_offset * 1e12)
+        fb_count = window_count(outcome.ref_edges, outcome.fb_edges)
         figure("transistor_count", fb_count)
         figure("transistor_correction_mv", correction * 1e3)
-        locked = settling.locked and outcome.locked and fb_count == 32 and correction * outcome.offsets[0] > 0
+        locked = settling.locked and outcome.locked and fb_count == 32 and correction * first_offset > 0
 
     figure("fb_mhz", outcome.frequency / 1e6)
     figure("spread_ps", outcome.spread * 1e12)
