@@ -1,10 +1,9 @@
 """Loop bench: the PLL preset near lock, answering a 2 ns reference phase step.
 
-Two runs serve at every corner because one 3 us run of the whole transistor loop takes over 30 CPU
-minutes. The settling run has the pump, detector, buffer, filter and bias as transistors, with the
-oscillator and divider replaced by a model fitted to this corner's own vco runs. The transistor run
-has every block as transistors, starts in lock with the reference 100 ps ahead, and lasts 40
-reference cycles. TEAMCLOCK_LOOP=full runs the whole transistor loop for 3 us instead.
+One 3 us run of the whole transistor loop takes over 30 CPU minutes, so two runs serve at each
+corner: a settling run with the oscillator and divider fitted to the corner's own vco runs, and
+40 reference cycles with every block on transistors, started in lock. TEAMCLOCK_LOOP=full runs
+the single 3 us transistor run instead.
 """
 
 import os
@@ -217,8 +216,8 @@ def main():
     figure("driver_delay_ps", idle[1] * 1e12)
 
     if os.environ.get("TEAMCLOCK_LOOP") == "full":
-        outcome, spur, power, spent, count, foreign, _ = transistor_run(context, band, vctrl, STEP, STOP, idle)
-        figure("step_applied_ps", outcome.offsets[0] * 1e12)
+        outcome, spur, power, spent, count, foreign, start = transistor_run(context, band, vctrl, STEP, STOP, idle)
+        figure("step_applied_ps", measure.edge_offsets(outcome.ref_edges, outcome.fb_edges, start, start + PERIOD)[0] * 1e12)
         locked = outcome.locked
     else:
         # settling run

@@ -39,11 +39,12 @@ def tuning_curves():
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band, points in sorted(curves.items()):
         points.sort()
-        axes.plot(*zip(*points), marker="o", markersize=3, label=f"{band}" if band % 3 == 0 else None)
+        axes.plot(*zip(*points), marker="o", markersize=3, color=plt.cm.viridis(band / 15),
+                  label=f"{band}" if band % 3 == 0 else None)
     axes.axhspan(440, 560, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Tuning at tt, loaded schematic, 16 bands")
+    axes.set_title("Tuning bench at tt, loaded schematic, 16 bands")
     axes.legend(title="band", fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
