@@ -25,18 +25,18 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 | phase_spacing | at most 20 ps | 19.3 ps | tt, seed 16 | schematic | phases, 20 mismatch samples |
 | phase_spacing_corners | at most 20 ps | 12.5 ps | skew_fs | schematic | phases, 5 corners |
 | temperature_hold (own row) | at least 0% | 8.2% | slow | schematic | drift, 3 corners |
-| lock_typical | locked | LOOPLOCK | tt | schematic | loop, two runs |
-| lock | locked | LOOPLOCKALL | tt, slow, fast | schematic | loop, two runs |
-| phase_error | at most 200 ps | LOOPPE | LOOPPEC | schematic | loop, transistor run |
-| spur | at most -32 dBc | LOOPSPUR | LOOPSPURC | schematic | loop, transistor run |
-| power | at most 20 mW | LOOPPOWER | tt | schematic | loop, transistor run |
+| lock_typical | locked | 1 | tt | schematic | loop, two runs |
+| lock | locked | 1 | tt, slow, fast | schematic | loop, two runs |
+| phase_error | at most 200 ps | 44.5 ps | tt | schematic | loop, transistor run |
+| spur | at most -32 dBc | -58.5 dBc | tt | schematic | loop, transistor run |
+| power | at most 20 mW | 4.69 mW | tt | schematic | loop, transistor run |
 | jitter, cold_start, loss_of_lock, bandwidth, phase_margin | | not built | | model | pending |
 | monitor, model_agreement | | not built | | | pending |
 | logic_bench, logic_reset, route, slack rows | | not built | | | pending |
 
 Other figures of the same runs: edges at the samplers at most 73.5 ps from 20 to 80% (slow), Kvco at 500 MHz from 273 MHz/V (slow) to 364 MHz/V (fast), divider toggle limit 3.6 GHz or more, and a band chosen at either end of the temperature range keeps 500 MHz at least 8.2% inside its window at the other end.
 
-Every figure is from the schematic (xschem netlist with estimated wire loads, simulated in ngspice 45) unless the table says otherwise. Rows still open are listed in signoff/pending with their reasons.
+Every figure is from the schematic (xschem netlist with estimated wire loads, simulated in ngspice 45) and from `signoff sim` runs of the named bench at the named corners. The loop figures at tt come from the tt run, those at slow and fast (locked, phase error 40.8 and 21.3 ps, spur -65.9 and -79.6 dBc) from the slow and fast runs. Rows still open are listed in signoff/pending with their reasons.
 
 ## Blocks
 
