@@ -5,7 +5,7 @@ LEAVES := bias vco div2 pfd cp ugb lpf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist test tuning phases drift loop loop-full signoff plots clean
+.PHONY: all netlist test tuning phases drift loop loop-split signoff plots clean
 
 all: netlist
 
@@ -24,14 +24,14 @@ test:
 tuning phases drift loop: netlist
 	signoff sim $(CONFIG) $@ --corner tt
 
-# the whole transistor loop for 3 us in one run, about 45 CPU minutes at tt
-loop-full: netlist
-	TEAMCLOCK_LOOP=full signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt) --out build/signoff/loop-full
+# the settling run with a fitted oscillator and 40 cycles on transistors, in place of the 3 us run
+loop-split: netlist
+	TEAMCLOCK_LOOP=split signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt) --out build/signoff/loop-split
 
 signoff: netlist
 	signoff run $(CONFIG)
 
-# reads the tt runs that make tuning and make loop-full leave in build/signoff
+# reads the tt runs that make tuning and make loop leave in build/signoff
 plots:
 	$(PYTHON) -m teamclock.plots
 

@@ -1,9 +1,8 @@
-"""Loop bench: the PLL preset near lock, answering a 2 ns reference phase step.
+"""Loop bench: the whole transistor PLL, preset near lock, answering a 2 ns reference phase step.
 
-One 3 us run of the whole transistor loop takes over 30 CPU minutes, so two runs serve at each
-corner: a settling run with the oscillator and divider fitted to the corner's own vco runs, and
-40 reference cycles with every block on transistors, started in lock. TEAMCLOCK_LOOP=full runs
-the single 3 us transistor run instead.
+TEAMCLOCK_LOOP=split runs the two shorter runs that serve where one 3 us run would take over
+30 CPU minutes at a corner: a settling run with the oscillator and divider fitted to the corner's
+own vco runs, and 40 reference cycles with every block on transistors, started in lock.
 """
 
 import os
@@ -215,7 +214,7 @@ def main():
     idle = first_feedback(context, band, vctrl, found)
     figure("driver_delay_ps", idle[1] * 1e12)
 
-    if os.environ.get("TEAMCLOCK_LOOP") == "full":
+    if os.environ.get("TEAMCLOCK_LOOP") != "split":
         outcome, spur, power, spent, count, foreign, start = transistor_run(context, band, vctrl, STEP, STOP, idle)
         figure("step_applied_ps", measure.edge_offsets(outcome.ref_edges, outcome.fb_edges, start, start + PERIOD)[0] * 1e12)
         locked = outcome.locked

@@ -51,17 +51,21 @@ def tuning_curves():
     figure.savefig(OUT / "tuning_tt.png")
 
 
-def lock_transient():
-    time, signals = measure.read_waveforms(run_folder("loop", out="loop-full") / "loop.dat")
+def lock_transient(folder=None):
+    time, signals = measure.read_waveforms((folder or run_folder("loop")) / "loop.dat")
     vdd = max(signals["v(ref)"])
     ref = measure.edge_times(time, signals["v(ref)"], vdd / 2, "rise")
     fb = measure.edge_times(time, signals["v(fb)"], vdd / 2, "rise")
+
+    # a clearing edge ahead of the reference train is not part of the step
+    if abs(ref[1] - ref[0] - 32e-9) > 1e-9:
+        ref = ref[1:]
     offsets = measure.edge_offsets(ref, fb, ref[0], ref[-1])
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     upper.plot(time * 1e6, signals["v(xpll.vctrl)"] * 1e3, linewidth=0.6)
     upper.set_ylabel("vctrl (mV)")
-    upper.set_title("Lock transient at tt, 2 ns reference step, whole loop on transistors")
+    upper.set_title("Loop bench at tt: 2 ns reference step, every block on transistors", fontsize=10)
     lower.plot(ref * 1e6, offsets * 1e12, marker=".", markersize=3, linewidth=0.6)
     lower.set_ylabel("fb - ref (ps)")
     lower.set_xlabel("time (us)")

@@ -34,9 +34,14 @@ With the transistor div2 in place and the stand-in oscillator's output at mid-ra
 One transistor run took 50 CPU minutes
 --------------------------------------
 
-The whole loop on transistors (every cell but the detector, 542 elements) ran 3 us in 50.6 CPU minutes at tt, over the 30 minutes that a corner may take. The loop bench therefore runs two shorter runs at every corner. The settling run answers the 2 ns step for 3 us with the oscillator and divider replaced by a model fitted to the corner's own vco runs (bench/fitted.spice), and the transistor run holds lock on every cell for 40 reference cycles. The single 3 us run on transistors is kept as `make loop-full`.
+The whole loop on transistors but the detector (542 elements, the detector a stand-in) ran 3 us in 50.6 CPU minutes at tt, on a machine running seven other simulations, over the 30 minutes that a corner may take. The two shorter runs of the plan were built for that case (`make loop-split`): a settling run that answers the 2 ns step for 3 us with the oscillator and divider replaced by a model fitted to the corner's own vco runs (bench/fitted.spice), and 40 reference cycles with every cell on transistors, started in lock. With the final cells the single 3 us run on transistors took 19.2 CPU minutes at tt, so the loop bench runs it at every corner and the two shorter runs stay as the fallback.
 
 Transistor run started with a wrong correction
 ----------------------------------------------
 
-The first transistor run, started in lock with the reference 140 ps ahead of the first feedback edge, pulled vctrl down by 60 mV in three cycles and ended 1.8 ns off with 31 feedback edges in a 32-cycle window. The pump was enabled from time zero, and the detector's feedback flip-flop powered up holding an edge (fb starts high), so a dn pulse ran until the first reference edge arrived 35 ns later. The pump is now enabled at the first reference edge, as the sequencer does when it closes the loop, and that edge clears whatever the detector held.
+The first transistor run of the two-run form, started in lock with the reference 140 ps ahead of the first feedback edge, pulled vctrl down by 60 mV in three cycles and ended 1.8 ns off with 31 feedback edges in a 32-cycle window. The pump was enabled from time zero, and the detector's feedback flip-flop powered up holding an edge (fb starts high), so a dn pulse ran until the first reference edge arrived 35 ns later. The pump is now enabled at the first reference edge, as the sequencer does when it closes the loop, and that edge clears whatever the detector held.
+
+Detector held the divider's start-up edge
+-----------------------------------------
+
+With the pump enabled at the first reference edge, the transistor run still began with a 21 mV drop of vctrl. The last div2 gives a rising edge 0.8 ns after the start, whatever its output is set to, and the detector's feedback flip-flop held it until the first reference edge, which then paired with it. The real first feedback edge, 60 ps later, was left unpaired. The idle run now reports the divider's start-up edges, and one clearing reference edge 1 ns after the last of them pairs with it while the pump is still off.

@@ -25,18 +25,18 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 | phase_spacing | at most 20 ps | 19.3 ps | tt, seed 16 | schematic | phases, 20 mismatch samples |
 | phase_spacing_corners | at most 20 ps | 12.5 ps | skew_fs | schematic | phases, 5 corners |
 | temperature_hold (own row) | at least 0% | 8.2% | slow | schematic | drift, 3 corners |
-| lock_typical | locked | 1 | tt | schematic | loop, two runs |
-| lock | locked | 1 | tt, slow, fast | schematic | loop, two runs |
-| phase_error | at most 200 ps | 44.5 ps | tt | schematic | loop, transistor run |
-| spur | at most -32 dBc | -58.5 dBc | tt | schematic | loop, transistor run |
-| power | at most 20 mW | 4.69 mW | tt | schematic | loop, transistor run |
+| lock_typical | locked | 1 | tt | schematic | loop |
+| lock | locked | 1 | tt, slow, fast | schematic | loop |
+| phase_error | at most 200 ps | 33.2 ps | tt | schematic | loop |
+| spur | at most -32 dBc | -80.4 dBc | tt | schematic | loop |
+| power | at most 20 mW | 4.69 mW | tt | schematic | loop |
 | jitter, cold_start, loss_of_lock, bandwidth, phase_margin | | not built | | model | pending |
 | monitor, model_agreement | | not built | | | pending |
 | logic_bench, logic_reset, route, slack rows | | not built | | | pending |
 
 Other figures of the same runs: edges at the samplers at most 73.5 ps from 20 to 80% (slow), Kvco at 500 MHz from 273 MHz/V (slow) to 364 MHz/V (fast), divider toggle limit 3.6 GHz or more, and a band chosen at either end of the temperature range keeps 500 MHz at least 8.2% inside its window at the other end.
 
-Every figure is from the schematic (xschem netlist with estimated wire loads, simulated in ngspice 45) and from `signoff sim` runs of the named bench at the named corners. The loop figures at tt come from the tt run, those at slow and fast (locked, phase error 40.8 and 21.3 ps, spur -65.9 and -79.6 dBc) from the slow and fast runs. Rows still open are listed in signoff/pending with their reasons.
+Every figure is from the schematic (xschem netlist with estimated wire loads, simulated in ngspice 45) and from `signoff sim` runs of the named bench at the named corners. The loop figures come from the 3 us transistor run at tt (`make loop`, 19.2 CPU minutes). Rows still open are listed in signoff/pending with their reasons.
 
 ## Blocks
 
@@ -67,14 +67,16 @@ The benches are Python commands in the package `teamclock` that write their own 
 
 The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
 
-One 3 us run of the whole loop on transistors took 50.6 CPU minutes at tt, over the 30 minutes that a corner may take, so the loop bench runs two shorter runs in its place at every corner, as the plan allows. Both start from the band and control voltage that the bench finds for 500 MHz on the oscillator at the same corner.
+The loop bench finds the band and control voltage for 500 MHz on the oscillator at the same corner, presets the filter to them, finds the first feedback edge and the reference driver's delay in a short run with the pump off, and then runs the whole transistor loop for 3 us with the reference leading that edge by 2 ns at the detector. The reference comes from a 50 Ohm source with 100 ps edges through a kit inverter (sg13g2_inv_2), and the pump is enabled at the first reference edge, as the sequencer does when it closes the loop. Where the divider gives a rising edge while it starts, one clearing reference edge before the train pairs with it, so that the detector holds no edge when the loop closes. locked is 1 when, over the last 1 us, the divided clock is within 0.1% of 31.25 MHz and every reference-to-feedback offset stays within 100 ps of their mean. The bench reads ngspice's expanded listing of the deck it ran and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim or estimated wire load.
+
+The 3 us run took 19.2 CPU minutes at tt. Where a corner would take over 30 minutes, `make loop-split` (TEAMCLOCK_LOOP=split) runs the plan's two shorter runs in its place.
 
 | Run | Blocks | What it does | Figures |
 |---|---|---|---|
-| settling | bias, pfd, cp, ugb and lpf on transistors; oscillator and divide-by-16 replaced by a model fitted to the corner's own vco runs (bench/fitted.spice) | answers a 2 ns reference phase step for 3 us, judged over the last 1 us | settling_locked, settling_phase_error_ps, settling_vctrl_v |
-| transistor | every block on transistors, ten phases on their spine and sampler loads | starts in lock at the settling run's vctrl with the reference 100 ps ahead of its locked offset, runs 40 reference cycles, judged over the last 1 us | transistor_count (feedback edges in the first 32-cycle window), transistor_correction_mv, phase_error_ps, spur_dbc, power_mw |
+| settling | bias, pfd, cp, ugb and lpf on transistors; oscillator and divide-by-16 replaced by a model fitted to the corner's own vco runs (bench/fitted.spice) | answers the 2 ns reference step for 3 us, judged over the last 1 us | settling_locked, settling_phase_error_ps, settling_vctrl_v |
+| transistor | every block on transistors | starts in lock at the settling run's vctrl with the reference 100 ps ahead of its locked offset, runs 40 reference cycles, judged over the last 1 us | transistor_count (feedback edges in the last 32-cycle window), transistor_correction_mv, phase_error_ps, spur_dbc, power_mw |
 
-locked is 1 when the settling run locks, and the transistor run holds the divided clock within 0.1% of 31.25 MHz with every reference-to-feedback offset within 100 ps of their mean, counts 32 edges in 32 reference cycles and first moves vctrl the way that shortens the first offset. The reference comes from a 50 Ohm source with 100 ps edges through a kit inverter (sg13g2_inv_2), whose delay the bench measures and takes out, and the pump is enabled at the first reference edge. The transistor run reads ngspice's expanded listing of the deck it ran and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim or estimated wire load. `make loop-full` runs the single 3 us transistor run instead (TEAMCLOCK_LOOP=full).
+In that form locked is 1 when the settling run locks and the transistor run holds lock, counts 32 edges in 32 reference cycles and first moves vctrl the way that shortens the first offset.
 
 bench/standins.spice holds behavioural stand-ins of every leaf, used only while closing the loop (TEAMCLOCK_STANDINS=vco,pfd in the environment of a bench). doc/failures/loop.rst records the order in which they were replaced.
 
@@ -95,7 +97,7 @@ The tests:
 
     make test
 
-Other targets: `make netlist` (xschem netlists into build/xschem), `make tuning`, `make phases` and `make drift` (one bench at tt), `make loop-full` (the single 3 us transistor run, about 50 CPU minutes), `make signoff` (the whole sign-off, as CI runs it) and `make plots` (doc/plots from the tt runs of `make tuning` and `make loop-full`). CI runs .ci/run.
+Other targets: `make netlist` (xschem netlists into build/xschem), `make tuning`, `make phases` and `make drift` (one bench at tt), `make loop-split` (the two shorter runs), `make signoff` (the whole sign-off, as CI runs it) and `make plots` (doc/plots from the tt runs of `make tuning` and `make loop`). CI runs .ci/run.
 
 ## Documents
 
