@@ -1,9 +1,8 @@
 """Drift bench: a band chosen at one end of the temperature range must hold 500 MHz at the other."""
 
-import sys
 
-from teamclock import measure, oscillator
-from teamclock.ngspice import Context, SimulationError, cpu_minutes, figure
+from teamclock import oscillator
+from teamclock.ngspice import Context, command, cpu_minutes, figure
 
 COLD, HOT = -40.0, 125.0
 
@@ -43,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"drift failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "drift")

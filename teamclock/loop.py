@@ -7,13 +7,12 @@ own vco runs, and 40 reference cycles with every block on transistors, started i
 
 import os
 import re
-import sys
 from dataclasses import dataclass
 
 import numpy as np
 
 from teamclock import measure, oscillator
-from teamclock.ngspice import ROOT, STDCELLS, Context, SimulationError, band_sources, cpu_minutes, figure, run
+from teamclock.ngspice import ROOT, STDCELLS, Context, SimulationError, band_sources, command, cpu_minutes, figure, run
 from teamclock.netlist import foreign_elements
 
 REFERENCE_HZ = 31.25e6
@@ -260,8 +259,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"loop failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "loop")

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -124,3 +125,15 @@ def band_sources(band, prefix="band"):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def command(main, name, *expected):
+    """Run a bench's main; a failed simulation or measurement ends it with a message and exit 1."""
+    from teamclock.measure import MeasurementError
+    from teamclock.netlist import NetlistError
+
+    try:
+        main()
+    except (SimulationError, MeasurementError, NetlistError, *expected) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

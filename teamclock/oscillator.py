@@ -1,7 +1,7 @@
 """Open-loop oscillator runs: frequency at a band and control voltage, and the search for 500 MHz."""
 
 from teamclock import measure
-from teamclock.ngspice import ROOT, SimulationError, band_sources, run
+from teamclock.ngspice import SimulationError, band_sources, run
 
 PHASES = [f"ph{k}" for k in range(10)]
 TARGET_HZ = 500e6

@@ -1,9 +1,8 @@
 """Phases bench: spacing of the ten phases and their edge rate at the samplers, at 500 MHz."""
 
-import sys
 
 from teamclock import measure, oscillator
-from teamclock.ngspice import Context, SimulationError, cpu_minutes, figure
+from teamclock.ngspice import Context, command, cpu_minutes, figure
 
 
 def main():
@@ -37,8 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"phases failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "phases")

@@ -1,8 +1,6 @@
 """Datasheet plots from the run folders of `signoff sim` at tt: tuning curves and the lock transient."""
 
 import re
-import sys
-from pathlib import Path
 
 import matplotlib
 
@@ -10,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from teamclock import measure  # noqa: E402
-from teamclock.ngspice import ROOT  # noqa: E402
+from teamclock.ngspice import ROOT, command  # noqa: E402
 
 RUNS = ROOT / "build/signoff"
 OUT = ROOT / "doc/plots"
@@ -82,8 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (FileNotFoundError, measure.MeasurementError) as error:
-        print(f"plots failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "plots", FileNotFoundError)

@@ -1,9 +1,8 @@
 """Tuning bench: every band at both ends of the control window, and the divider's range against the ring's."""
 
-import sys
 
 from teamclock import measure, oscillator
-from teamclock.ngspice import STDCELLS, Context, SimulationError, cpu_minutes, figure, run
+from teamclock.ngspice import STDCELLS, Context, SimulationError, command, cpu_minutes, figure, run
 
 LOW, HIGH = oscillator.WINDOW
 
@@ -112,8 +111,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"tuning failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "tuning")
