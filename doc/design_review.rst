@@ -39,7 +39,7 @@ Findings of the first review
      - The loop run sat at the 30-minute threshold, the fallback's ten cycles could not hold a monitor window, and faults rerunning rows made CI about 350 CPU minutes.
      - major
      - CPU table with the whole of CI under 200 CPU minutes. The loop bench prints its CPU time. Faults aim at short benches.
-     - loop bench cpu_min at tt, slow and fast. One 3 us transistor run took 50.6 CPU minutes, so the loop bench runs the plan's two shorter runs. The monitor row waits for the logic.
+     - loop bench cpu_min at tt, slow and fast. The 3 us run on transistors took 19.2 CPU minutes at tt, and the plan's two shorter runs are kept as `make loop-split` for a corner that would take over 30. The monitor row waits for the logic.
    * - R6
      - A 380 Ohm spine into 100 fF gives 53 ps from 20 to 80% with an ideal driver, so the buffer power was understated.
      - minor
