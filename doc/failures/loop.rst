@@ -20,6 +20,8 @@ The loop was first closed with behavioural stand-ins of every leaf (bench/standi
      - locked, phase error 27.2 ps, edge offsets within 52 ps of their mean
    * - every cell but pfd
      - locked, phase error 16.3 ps, spur -55.4 dBc, 4.0 mW, 50.6 CPU minutes for the 3 us run
+   * - every cell
+     - locked at tt, slow and fast, phase error 33.2, 50.6 and 20.7 ps, in the sign-off run
 
 Stand-in oscillator never started
 ---------------------------------

@@ -26,9 +26,9 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 | phase_spacing_corners | at most 20 ps | 12.5 ps | skew_fs | schematic | phases, 5 corners |
 | temperature_hold (own row) | at least 0% | 8.2% | slow | schematic | drift, 3 corners |
 | lock_typical | locked | 1 | tt | schematic | loop |
-| lock | locked | 1 | tt, slow, fast | schematic | loop |
-| phase_error | at most 200 ps | 33.2 ps | tt | schematic | loop |
-| spur | at most -32 dBc | -80.4 dBc | tt | schematic | loop |
+| lock | locked | 1 | tt, slow, fast | schematic | loop, 3 corners |
+| phase_error | at most 200 ps | 50.6 ps | slow | schematic | loop, 3 corners |
+| spur | at most -32 dBc | -74.9 dBc | fast | schematic | loop, 3 corners |
 | power | at most 20 mW | 4.69 mW | tt | schematic | loop |
 | jitter, cold_start, loss_of_lock, bandwidth, phase_margin | | not built | | model | pending |
 | monitor, model_agreement | | not built | | | pending |
@@ -36,7 +36,7 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 
 Other figures of the same runs: edges at the samplers at most 73.5 ps from 20 to 80% (slow), Kvco at 500 MHz from 273 MHz/V (slow) to 364 MHz/V (fast), divider toggle limit 3.6 GHz or more, and a band chosen at either end of the temperature range keeps 500 MHz at least 8.2% inside its window at the other end.
 
-Every figure is from the schematic (xschem netlist with estimated wire loads, simulated in ngspice 45) and from `signoff sim` runs of the named bench at the named corners. The loop figures come from the 3 us transistor run at tt (`make loop`, 19.2 CPU minutes). Rows still open are listed in signoff/pending with their reasons.
+Every figure is from the schematic (xschem netlist with estimated wire loads, simulated in ngspice 45), in the whole sign-off run that .ci/run makes (SIGNOFF OPEN, 34 minutes on 8 cores, 134 CPU minutes). The 3 us loop run on transistors locked at every corner with a phase error of 33.2, 50.6 and 20.7 ps, a reference spur of -80.4, -75.2 and -74.9 dBc and 4.69, 4.17 and 5.41 mW (tt, slow, fast), in 20.4, 17.2 and 26.1 CPU minutes. Rows still open are listed in signoff/pending with their reasons.
 
 ## Blocks
 
@@ -69,7 +69,7 @@ The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm wi
 
 The loop bench finds the band and control voltage for 500 MHz on the oscillator at the same corner, presets the filter to them, finds the first feedback edge and the reference driver's delay in a short run with the pump off, and then runs the whole transistor loop for 3 us with the reference leading that edge by 2 ns at the detector. The reference comes from a 50 Ohm source with 100 ps edges through a kit inverter (sg13g2_inv_2), and the pump is enabled at the first reference edge, as the sequencer does when it closes the loop. Where the divider gives a rising edge while it starts, one clearing reference edge before the train pairs with it, so that the detector holds no edge when the loop closes. locked is 1 when, over the last 1 us, the divided clock is within 0.1% of 31.25 MHz and every reference-to-feedback offset stays within 100 ps of their mean. The bench reads ngspice's expanded listing of the deck it ran and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim or estimated wire load.
 
-The 3 us run took 19.2 CPU minutes at tt. Where a corner would take over 30 minutes, `make loop-split` (TEAMCLOCK_LOOP=split) runs the plan's two shorter runs in its place.
+The 3 us run takes 17 to 26 CPU minutes a corner. Where a corner would take over 30 minutes, `make loop-split` (TEAMCLOCK_LOOP=split) runs the plan's two shorter runs in its place.
 
 | Run | Blocks | What it does | Figures |
 |---|---|---|---|
