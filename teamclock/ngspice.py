@@ -17,7 +17,6 @@ FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s
                    r"unable to open|is not a valid .* line|too (few|many) parameters|undefined parameter|"
                    r"could not find a valid modelname|no such vector")
 FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed)")
-MEASURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)")
 
 
 class SimulationError(RuntimeError):
@@ -31,7 +30,6 @@ class Context:
     folder: Path
     corner: str
     vdd: float
-    temp: float
     standins: tuple = ()
     temperature: float = None
 
@@ -43,7 +41,7 @@ class Context:
             raise SimulationError(f"not started by signoff: {', '.join(missing)} unset")
         context = cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                       Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "tt"),
-                      float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_TEMP", "27")))
+                      float(os.environ["SIGNOFF_VDD"]))
         for path in (context.header, context.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} does not exist")
@@ -101,15 +99,6 @@ def run(context, name, deck):
     if failed := [a or b for a, b in FAILED_MEASURE.findall(text)]:
         raise SimulationError(f"measure {', '.join(failed)} failed in {path}; see {log}")
     return text
-
-
-def measures(text, *names):
-    """The values that .meas or print put in a log, by name; a missing one raises."""
-    found = {name.lower(): float(value) for name, value in MEASURE.findall(text)}
-    missing = [name for name in names if name.lower() not in found]
-    if missing:
-        raise SimulationError(f"no value for {', '.join(missing)} in the log")
-    return [found[name.lower()] for name in names]
 
 
 def cpu_minutes():
