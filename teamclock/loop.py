@@ -63,9 +63,8 @@ def reference(first_edge, clear=None, stop=None, vdd=None):
 def surroundings(context, band, source, pump_on=None):
     """Supplies, the reference driver and the control inputs around the pll instance.
 
-    The pump is enabled at pump_on, the first reference edge, as the sequencer does when it closes
-    the loop. The detector's flip-flops power up in either state, and an edge that one of them
-    held before the loop closed is cleared by that first reference edge without moving vctrl.
+    The pump is enabled at pump_on, the first edge of the reference train, as the sequencer does
+    when it closes the loop, so that no charge reaches vctrl while the detector starts up.
     """
     enable = "0" if pump_on is None else f"pwl(0 0 {pump_on - 50e-12:.6g} 0 {pump_on:.6g} {context.vdd})"
     return f"""vdd vdd 0 {{vdd}}
