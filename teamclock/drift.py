@@ -9,10 +9,12 @@ COLD, HOT = -40.0, 125.0
 
 def chosen_band(context):
     """The band whose frequency at mid-window lies nearest 500 MHz, checked against its neighbours."""
-    band, middle, _ = oscillator.middle_band(context)
-    frequencies = {}
+    band, middle, estimate = oscillator.middle_band(context)
+
+    # middle_band has already simulated band 7 at mid-window
+    frequencies = {7: estimate} if band == 7 else {}
     for candidate in (band - 1, band, band + 1):
-        if 0 <= candidate <= 15:
+        if 0 <= candidate <= 15 and candidate not in frequencies:
             frequencies[candidate] = oscillator.frequency(context, candidate, middle)
     return min(frequencies, key=lambda k: abs(frequencies[k] - oscillator.TARGET_HZ))
 

@@ -148,9 +148,8 @@ def judge(context, path, start, stop):
 
 
 def first_feedback(context, band, vctrl, found):
-    """First feedback edge and the reference driver's delay, with the pump off.
-
-    fb starts high, so its first rising edge is a count of the divider.
+    """First feedback edge after the start-up, the reference driver's delay, and the last rising
+    edge that the divider gave while it started, if any; with the pump off.
     """
     probe = 1e-9
     run(context, "loop_idle", transistor_deck(context, band, vctrl, reference(probe), 2.5 * DIVIDE / found,

@@ -26,7 +26,8 @@ def kick(context, vco, dividers=(), high=()):
     """Start conditions: a ring out of its metastable point, and each divider output at a rail.
 
     A tspc divider's static loop has no stable operating point with its clock at a rail, so its
-    outputs are set too. Nodes in `high` start at vdd, so that they can give no rising edge on release.
+    outputs are set too. Nodes in `high` start at vdd. A divider may still give an edge as it
+    settles after release, so a bench that needs a clean first edge must look for one.
     """
     if "vco" in context.standins:
         nodes = [f"v({vco}.x)=0", f"v({vco}.y)=-1"]
