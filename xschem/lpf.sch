@@ -32,15 +32,15 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=presetb}
 C {lab_pin.sym} 1020 30 0 0 {name=l17 lab=dt}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=vdd}
-T {sized with M4 to hold the one-third ratio} 1040 -50 0 0 0.15 0.15 {}
+T {sized with M4 so the switches shift the ratio by under 1%} 1040 -50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=1e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l19 lab=dt}
 C {lab_pin.sym} 1200 30 0 0 {name=l20 lab=dm}
-T {three equal 3 kOhm units for the ratio} 1240 -50 0 0 0.15 0.15 {}
+T {two 3 kOhm units above the tap and 5.6 kOhm below it put the tap at 0.48 of vdd} 1240 -50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R3 w=1e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l21 lab=dm}
 C {lab_pin.sym} 1400 30 0 0 {name=l22 lab=tap}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R4 w=1e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R4 w=1e-6 l=21.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l23 lab=tap}
 C {lab_pin.sym} 0 230 0 0 {name=l24 lab=db}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

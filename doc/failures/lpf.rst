@@ -10,3 +10,8 @@ Preset ratio off by 4%
 ----------------------
 
 The first divider gave 0.348 of vdd instead of one third. The NMOS switch at the bottom of the divider had twice the resistance share of the PMOS switch at the top. M3 and M4 were resized to 6 um and 4 um so that each switch is the same fraction of its leg, and the ratio is now 0.332 to 0.334 at every corner.
+
+Preset at one third of vdd stranded the lock point
+--------------------------------------------------
+
+With the preset at one third of vdd the search kept a band that locked near the bottom of the control window, and the band then lost 500 MHz as the chip warmed. The preset now sits at 0.48 of vdd, the middle of the window, and the search keeps the nearer of the two bands around the target. The resistor below the tap (R4) was lengthened from 11.3 um to 21.7 um. A transient of the lpf alone from 0 V, with preset asserted at 10 ns, gave the tap at 0.480, 0.479 and 0.482 of vdd and C1 within 10 mV of it after 2.36, 2.95 and 1.89 us at tt, slow and fast (schematic). The slow corner leaves little time inside the 3 us of BIAS and PRESET, but the preset stays asserted through the whole of SEARCH, whose first count starts 16 cycles later.
