@@ -5,7 +5,7 @@ LEAVES := bias vco div2 pfd cp ugb lpf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist test tuning phases drift loop loop-split signoff plots clean
+.PHONY: all netlist test tuning divider phases drift model loop loop-split logic rtl crossings signoff plots clean
 
 all: netlist
 
@@ -21,12 +21,28 @@ build/xschem/%.spice: xschem/%.sch
 test:
 	$(PYTHON) -m pytest -q
 
-tuning phases drift loop: netlist
-	signoff sim $(CONFIG) $@ --corner tt
+tuning divider phases drift model: netlist
+	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
-# the settling run with a fitted oscillator and 40 cycles on transistors, in place of the 3 us run
+# the whole loop on transistors for 3 us, the main job; CI runs the two shorter runs instead
+loop: netlist
+	TEAMCLOCK_LOOP=single signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt)
+
+# the two shorter runs, as CI runs them
 loop-split: netlist
-	TEAMCLOCK_LOOP=split signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt) --out build/signoff/loop-split
+	signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt) --out build/signoff/loop-split
+
+logic:
+	signoff sim $(CONFIG) logic
+
+# reset test and synthesis check of pll_ctrl
+rtl:
+	TMPDIR=/tmp $(PYTHON) -m teamclock.rtl
+
+# loop gain at the crossings of the ranges, once, outside CI
+crossings: netlist
+	signoff sim $(CONFIG) model --corner slow --at temp=-40 --out build/signoff/crossing-cold
+	signoff sim $(CONFIG) model --corner fast --at temp=125 --at vdd=1.14 --out build/signoff/crossing-hot
 
 signoff: netlist
 	signoff run $(CONFIG)

@@ -1,0 +1,290 @@
+`timescale 1ns/1ps
+
+module pll_ctrl_sequence_tb;
+
+  localparam real REF_NS = 32.0;
+
+  localparam int OFF     = 0;
+  localparam int BIAS    = 1;
+  localparam int PRESET  = 2;
+  localparam int SEARCH  = 3;
+  localparam int LOCKING = 4;
+  localparam int LOCKED  = 5;
+  localparam int LOST    = 6;
+  localparam int FAIL    = 7;
+
+  logic        clk_ref = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        fb = 1'b0;
+  logic        bias_en;
+  logic        preset;
+  logic        cp_en;
+  logic [3:0]  band;
+  logic        lock;
+  logic        lol;
+  logic [2:0]  reg_addr = 3'd4;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
+  logic [15:0] reg_rdata;
+
+  pll_ctrl dut (.*);
+
+  always #(REF_NS / 2) clk_ref = !clk_ref;
+
+  // bands 6% apart, band 5 at 1.01 of the target at the preset
+  real vctrl = 0.576;
+  real gain = 0.5;
+  real drift = 0.0;
+  real offset = 1.0;
+  bit  stopped = 1'b0;
+  bit  opened = 1'b0;
+
+  function automatic real ratio();
+    return offset * (0.71 + 0.06 * band + drift) * (1.0 + gain * (vctrl - 0.576));
+  endfunction
+
+  always
+    if (stopped) begin
+      fb = 1'b0;
+      #1;
+    end else begin
+      fb = 1'b1;
+      #(REF_NS / 2 / ratio());
+      fb = 1'b0;
+      #(REF_NS / 2 / ratio());
+    end
+
+  // preset holds the middle of the window and the closed loop pulls the frequency in
+  always @(posedge clk_ref)
+    if (preset)
+      vctrl <= 0.576;
+    else if (cp_en && !opened)
+      vctrl <= vctrl + 0.05 * (1.0 - ratio()) < 0.35 ? 0.35 :
+               vctrl + 0.05 * (1.0 - ratio()) > 0.80 ? 0.80 : vctrl + 0.05 * (1.0 - ratio());
+
+  // bookkeeping
+  int cycle = 0;
+  int failures = 0;
+  int entered [8];
+  int previous_state = -1;
+  int state;
+  int band_trace [$];
+
+  assign state = reg_addr == 3'd4 ? int'(reg_rdata[2:0]) : previous_state;
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) begin
+      failures++;
+      $display("miss at cycle %0d: %s", cycle, message);
+    end
+  endtask
+
+  always @(posedge clk_ref) begin
+    #1;
+    cycle++;
+    if (state != previous_state) begin
+      entered[state] = cycle;
+      previous_state = state;
+    end
+    if (state == SEARCH && cycle > entered[SEARCH] + 1 && (band_trace.size() == 0 || band_trace[$] != band))
+      band_trace.push_back(band);
+    if (reg_addr == 3'd4) begin
+      check(lock == (state == LOCKED), "lock differs from LOCKED");
+      check(lol == (state == LOST), "lol differs from LOST");
+      check(bias_en == (state != OFF), "bias_en differs from the state");
+      check(preset == (state == BIAS || state == PRESET || state == SEARCH), "preset differs from the state");
+      check(cp_en == (state == LOCKING || state == LOCKED || state == LOST), "cp_en differs from the state");
+      check(reg_rdata[6:3] == band, "STATUS band differs from band");
+      check(reg_rdata[7] == lock, "STATUS lock differs from lock");
+      check(reg_rdata[9] == (state == FAIL), "STATUS fail differs from FAIL");
+    end
+  end
+
+  task automatic write(input logic [2:0] address, input logic [15:0] data);
+    @(negedge clk_ref);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(negedge clk_ref);
+    reg_we    = 1'b0;
+    reg_addr  = 3'd4;
+  endtask
+
+  task automatic read(input logic [2:0] address, output logic [15:0] data);
+    @(negedge clk_ref);
+    reg_addr = address;
+    #1 data = reg_rdata;
+    reg_addr = 3'd4;
+  endtask
+
+  task automatic wait_state(input int target, input int limit);
+    int start = cycle;
+    while (state != target && cycle - start < limit)
+      @(posedge clk_ref);
+    #2;
+  endtask
+
+  task automatic restart();
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk_ref);
+    band_trace.delete();
+    foreach (entered[i]) entered[i] = -1;
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+  endtask
+
+  logic [15:0] value;
+  int          mark;
+  string       name;
+
+  initial begin
+    if (!$value$plusargs("case=%s", name))
+      name = "cold_start";
+    #5 rst_n = 1'b0;
+
+    if (name == "cold_start") begin
+      restart();
+      wait_state(LOCKED, 3000);
+      check(state == LOCKED, "no lock within 3000 cycles");
+      check(entered[PRESET] - entered[BIAS] == 32, "BIAS does not last 32 cycles");
+      check(entered[SEARCH] - entered[BIAS] == 94, "SEARCH does not start 94 cycles after BIAS");
+      check(entered[LOCKING] - entered[SEARCH] == 402, "search does not take five steps of 80 cycles");
+      check(entered[LOCKED] - entered[LOCKING] >= 257, "lock before eight windows");
+      check((entered[LOCKED] - entered[LOCKING] - 1) % 32 == 0, "lock away from a window's end");
+      check(band_trace.size() == 4 && band_trace[0] == 8 && band_trace[1] == 4 && band_trace[2] == 6
+            && band_trace[3] == 5, "search trials differ from 8, 4, 6, 5");
+      check(band == 5, "search keeps a band other than 5");
+      $display("bias_cycle = %0d", entered[BIAS]);
+      $display("search_cycles = %0d", entered[LOCKING] - entered[SEARCH]);
+      $display("lock_cycles = %0d", entered[LOCKED] - entered[BIAS]);
+      $display("band = %0d", band);
+    end else if (name == "loss_of_lock") begin
+      restart();
+      wait_state(LOCKED, 3000);
+      check(state == LOCKED, "no lock within 3000 cycles");
+      repeat (64) @(posedge clk_ref);
+      opened = 1'b1;
+      offset = 0.98;
+      mark = cycle;
+      begin
+        wait_state(LOST, 2000);
+        check(state == LOST, "no loss of lock with the loop open 2% off");
+        check(cycle - mark <= 2 * 256 + 4, "loss of lock later than two 256-cycle windows");
+        $display("lol_cycles = %0d", cycle - mark);
+      end
+      check(lol && !lock && cp_en, "LOST outputs wrong");
+      opened = 1'b0;
+      offset = 1.0;
+      wait_state(LOCKED, 2000);
+      check(state == LOCKED, "no return to LOCKED with the loop closed again");
+      read(3'd4, value);
+      check(value[8], "STATUS lol cleared before a CTRL write");
+      write(3'd0, 16'h0001);
+      read(3'd4, value);
+      check(!value[8], "STATUS lol kept after a CTRL write");
+      check(state == LOCKED, "CTRL write with enable set disturbs the lock");
+    end else if (name == "retry") begin
+      gain = 0.1;
+      restart();
+      wait_state(LOCKING, 1000);
+      drift = 0.045;
+      wait_state(PRESET, 1000);
+      check(state == PRESET, "no retry after the timeout");
+      check(entered[PRESET] - entered[LOCKING] == 16 * 32 + 1, "timeout away from sixteen windows");
+      mark = cycle;
+      begin
+        @(posedge clk_ref);
+        #2 check(band == 4, "retry does not step down to band 4");
+        check(preset && !cp_en, "retry does not preset with the pump off");
+        wait_state(LOCKING, 200);
+        check(cycle - mark == 80, "retry preset does not last 80 cycles");
+      end
+      wait_state(LOCKED, 1000);
+      check(state == LOCKED, "no lock after the retry");
+      check(band == 4, "lock in a band other than 4");
+    end else if (name == "stranded") begin
+      gain = 0.1;
+      restart();
+      wait_state(LOCKING, 1000);
+      drift = 0.2;
+      wait_state(FAIL, 2000);
+      check(state == FAIL, "no FAIL after a second timeout");
+      check(!cp_en && !preset && bias_en, "FAIL outputs wrong");
+      repeat (100) @(posedge clk_ref);
+      check(state == FAIL, "FAIL left on its own");
+      write(3'd0, 16'h0000);
+      @(posedge clk_ref);
+      #2 check(state == OFF && !bias_en && !preset && !cp_en && band == 0, "enable cleared does not give OFF");
+      write(3'd0, 16'h0001);
+      @(posedge clk_ref);
+      #2 check(state == BIAS, "enable set does not restart the sequence");
+    end else if (name == "top_band") begin
+      gain = 0.1;
+      drift = -0.7;
+      restart();
+      wait_state(LOCKING, 1000);
+      check(band == 15, "search does not end in band 15 when every band is slow");
+      wait_state(FAIL, 2000);
+      check(state == FAIL, "a retry past band 15 does not fail");
+    end else if (name == "fb_stopped") begin
+      stopped = 1'b1;
+      restart();
+      wait_state(FAIL, 3000);
+      check(state == FAIL, "no FAIL with fb stopped");
+      check(entered[LOCKING] > 0, "fb stopped never reaches LOCKING");
+    end else if (name == "fb_stops_in_lock") begin
+      restart();
+      wait_state(LOCKED, 3000);
+      stopped = 1'b1;
+      wait_state(LOST, 1000);
+      check(state == LOST, "no LOST when fb stops in lock");
+      repeat (600) @(posedge clk_ref);
+      check(state == LOST, "LOST left with fb stopped");
+    end else if (name == "override") begin
+      restart();
+      repeat (4) @(posedge clk_ref);
+      write(3'd0, 16'h0063);
+      wait_state(LOCKING, 1000);
+      check(entered[LOCKING] - entered[SEARCH] <= 3, "override does not skip the search");
+      check(band == 6, "override band not used");
+      wait_state(LOCKED, 2000);
+      check(state == LOCKED && band == 6, "no lock in the override band");
+    end else if (name == "self_test") begin
+      restart();
+      wait_state(LOCKED, 3000);
+      repeat (300) @(posedge clk_ref);
+      write(3'd1, 16'd7);
+      write(3'd2, 16'd127);
+      write(3'd3, 16'd129);
+      write(3'd0, 16'h0101);
+      read(3'd0, value);
+      check(value[8], "self-test start does not read back while pending");
+      repeat (2 * 128 + 8) @(posedge clk_ref);
+      read(3'd0, value);
+      check(!value[8], "self-test start does not clear itself");
+      read(3'd4, value);
+      check(value[10] && value[11], "self-test at 128 +- 1 does not pass");
+      read(3'd5, value);
+      check(value >= 127 && value <= 129, "COUNT away from 128 in a 128-cycle window");
+      $display("self_test_count = %0d", value);
+      write(3'd3, 16'd100);
+      write(3'd0, 16'h0101);
+      repeat (2 * 128 + 8) @(posedge clk_ref);
+      read(3'd4, value);
+      check(value[10] && !value[11], "self-test above LIMIT_HI passes");
+      write(3'd1, 16'd2);
+      read(3'd1, value);
+      check(value == 5, "WINDOW below 5 not held to 5");
+      write(3'd1, 16'd15);
+      read(3'd1, value);
+      check(value == 10, "WINDOW above 10 not held to 10");
+    end else begin
+      $display("unknown case %s", name);
+      failures++;
+    end
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

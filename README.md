@@ -87,7 +87,7 @@ bench/standins.spice holds behavioural stand-ins of every leaf, used only while 
 Set-up of a fresh machine:
 
     apt-get update && apt-get install -y make
-    python3 -m pip install numpy scipy control pytest matplotlib
+    python3 -m pip install numpy scipy control pytest matplotlib cocotb
 
 The main job, the closed-loop run at tt with its figures:
 
