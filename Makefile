@@ -5,7 +5,7 @@ LEAVES := bias vco div2 pfd cp ugb lpf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist test tuning divider phases drift model loop loop-split logic rtl crossings signoff plots clean
+.PHONY: all netlist test tuning divider phases drift model loop loop-split logic rtl crossings extremes signoff plots clean
 
 all: netlist
 
@@ -44,10 +44,14 @@ crossings: netlist
 	signoff sim $(CONFIG) model --corner slow --at temp=-40 --out build/signoff/crossing-cold
 	signoff sim $(CONFIG) model --corner fast --at temp=125 --at vdd=1.14 --out build/signoff/crossing-hot
 
+# the ring's extremes held in teamclock/divider.py, after any change to the vco
+extremes: netlist
+	TEAMCLOCK_TUNING=extremes signoff sim $(CONFIG) tuning --corner tt,slow,fast,skew_sf,skew_fs -j 1 --out build/signoff/extremes
+
 signoff: netlist
 	signoff run $(CONFIG)
 
-# reads the tt runs that make tuning and make loop leave in build/signoff
+# reads the tt runs that make tuning, make model and make loop leave in build/signoff
 plots:
 	$(PYTHON) -m teamclock.plots
 

@@ -8,15 +8,19 @@ COLD, HOT = -40.0, 125.0
 
 
 def chosen_band(context):
-    """The band whose frequency at mid-window lies nearest 500 MHz, checked against its neighbours."""
-    band, middle, estimate = oscillator.middle_band(context)
+    """The band whose frequency at mid-window lies nearest 500 MHz, checked against a neighbour.
 
-    # middle_band has already simulated band 7 at mid-window
-    frequencies = {7: estimate} if band == 7 else {}
-    for candidate in (band - 1, band, band + 1):
-        if 0 <= candidate <= 15 and candidate not in frequencies:
-            frequencies[candidate] = oscillator.frequency(context, candidate, middle)
-    return min(frequencies, key=lambda k: abs(frequencies[k] - oscillator.TARGET_HZ))
+    Frequency rises with the band, so only the neighbour on the target's side can lie nearer.
+    """
+    target = oscillator.TARGET_HZ
+    band, middle, reference, estimate = oscillator.middle_band(context)
+    frequencies = {7: reference}
+    if band not in frequencies:
+        frequencies[band] = oscillator.frequency(context, band, middle, estimate)
+    neighbour = band + 1 if frequencies[band] < target else band - 1
+    if 0 <= neighbour <= 15 and neighbour not in frequencies:
+        frequencies[neighbour] = oscillator.frequency(context, neighbour, middle, frequencies[band])
+    return min(frequencies, key=lambda k: abs(frequencies[k] - target))
 
 
 def margin(context, chosen_at, held_at):
@@ -24,8 +28,9 @@ def margin(context, chosen_at, held_at):
     context.temperature = chosen_at
     band = chosen_band(context)
     context.temperature = held_at
-    low, high = (oscillator.frequency(context, band, vctrl) for vctrl in oscillator.WINDOW)
     target = oscillator.TARGET_HZ
+    points = [(vctrl, share * target) for vctrl, share in zip(oscillator.WINDOW, (0.85, 1.15))]
+    low, high = oscillator.frequencies(context, band, points)
     return band, low, high, 100 * min(high / target - 1, 1 - low / target)
 
 

@@ -6,6 +6,16 @@ from teamclock.ngspice import SimulationError, band_sources, run
 PHASES = [f"ph{k}" for k in range(10)]
 TARGET_HZ = 500e6
 WINDOW = (0.35, 0.80)
+SETTLE = 3e-9
+STEPS = 100
+CYCLES = 6
+GAIN_GUESS = 320e6
+
+# the step limit, not the truncation-error estimate, sets a frequency run's accuracy
+TRUNCATION = 25
+
+# kvco is taken between two runs at least 10 mV and at most 60 mV apart
+GAIN_SPAN = (0.01, 0.06)
 
 # spine of 600 um double-width metal4 as a pi, sampler at the far end; aluminium's temperature coefficient
 SPINE = """.subckt spine near far
@@ -38,7 +48,7 @@ def kick(context, vco, dividers=(), high=()):
     return ".ic " + " ".join(nodes)
 
 
-def deck(context, band, vctrl, stop, step, save):
+def deck(context, band, vctrl, stop, step, save, options=()):
     """The vco with the bias cell and its real loads: spine and sampler on each phase, a div2 on the tap."""
     return f"""* teamclock vco at band {band}, vctrl {vctrl:.4f} V
 {context.includes()}
@@ -55,12 +65,13 @@ xdiv vdd 0 tap q qb div2
 xnext vdd 0 q q2 q2b div2
 {loads()}
 {kick(context, "xvco", ("q", "q2"))}
-.options method=trap
+{' '.join(['.options method=trap', *options])}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran {step:.3g} {stop:.4g}
+tran {step:.4g} {stop:.4g}
 wrdata {save} {' '.join(f'v({node})' for node in save_nodes())}
 .endc
 .end
@@ -72,51 +83,96 @@ def save_nodes():
 
 
 def simulate(context, name, band, vctrl, cycles, guess_hz, step=None):
-    """Run the vco for about `cycles` periods of guess_hz; return (time, signals)."""
-    stop = cycles / guess_hz + 3e-9
-    step = step or min(10e-12, 1 / guess_hz / 100)
+    """Run the vco for SETTLE and `cycles` periods of guess_hz; return (time, signals).
+
+    The step is STEPS to a period of guess_hz unless given.
+    """
+    stop = SETTLE + cycles / guess_hz
+    step = step or 1 / guess_hz / STEPS
     path = context.folder / f"{name}.dat"
     run(context, name, deck(context, band, vctrl, stop, step, path.name))
     return measure.read_waveforms(path)
 
 
-def frequency(context, band, vctrl, guess_hz=500e6, cycles=10, name=None):
-    """Oscillation frequency at the first phase, skipping the start-up cycles."""
-    name = name or f"vco_b{band}_{vctrl * 1000:.0f}mv{context.temperature_tag()}"
-    time, signals = simulate(context, name, band, vctrl, cycles, guess_hz)
-    level = context.vdd / 2
-    edges = measure.edge_times(time, signals["v(ph0)"], level, "rise")
-    edges = edges[edges > 3e-9]
-    if len(edges) < 6:
+def run_name(context, band, vctrl):
+    return f"vco_b{band}_{vctrl * 1000:.0f}mv{context.temperature_tag()}"
+
+
+def frequencies(context, band, points, cycles=CYCLES):
+    """Frequencies at each (vctrl, guess_hz) of one band, run in one deck to parse the netlist once."""
+    names = [run_name(context, band, vctrl) for vctrl, _ in points]
+    runs = [(vctrl, SETTLE + cycles / guess, 1 / guess / STEPS, f"{name}.dat")
+            for (vctrl, guess), name in zip(points, names)]
+    text = deck(context, band, *runs[0], options=[f"trtol={TRUNCATION}"])
+    nodes = " ".join(f"v({node})" for node in save_nodes())
+    later = [f"destroy all\nalter vctrl dc={vctrl:.6f}\ntran {step:.4g} {stop:.4g}\nwrdata {save} {nodes}"
+             for vctrl, stop, step, save in runs[1:]]
+    text = text.replace("\n.endc\n", "\n" + "".join(line + "\n" for line in later) + ".endc\n")
+    run(context, "_".join(names[:1] + [name.split("_")[2] for name in names[1:]]), text)
+
+    found = []
+    for (vctrl, guess), name in zip(points, names):
+        time, signals = measure.read_waveforms(context.folder / f"{name}.dat")
+        found.append(ring_frequency(time, signals, context.vdd, name))
+
+        # a guess far below the ring leaves too few steps a cycle, so run again at the frequency found
+        if found[-1] > 1.15 * guess:
+            found[-1] = frequency(context, band, vctrl, found[-1], cycles)
+    return found
+
+
+def frequency(context, band, vctrl, guess_hz=TARGET_HZ, cycles=CYCLES):
+    """Oscillation frequency at the first phase, skipping SETTLE and two more start-up cycles."""
+    return frequencies(context, band, [(vctrl, guess_hz)], cycles)[0]
+
+
+def ring_frequency(time, signals, vdd, name="vco"):
+    """Frequency at the first phase of a frequency run, over the edges after SETTLE and two more."""
+    edges = measure.edge_times(time, signals["v(ph0)"], vdd / 2, "rise")
+    edges = edges[edges > SETTLE]
+    if len(edges) < 5:
         raise SimulationError(f"{name}: the ring gave {len(edges)} edges, too few for a frequency")
     return measure.frequency(edges[2:])
 
 
-def find_vctrl(context, band, target=TARGET_HZ, tolerance=0.002, guess=None):
-    """vctrl giving target within tolerance in one band, by secant steps inside the window."""
+def find_vctrl(context, band, guess, gain=GAIN_GUESS, known=(), target=TARGET_HZ, tolerance=0.002):
+    """vctrl giving target within tolerance in one band, by secant steps from a first guess.
+
+    `known` holds runs already made in this band as (vctrl, frequency), and `gain` is the expected
+    slope in Hz/V. Returns vctrl, its frequency and kvco in Hz/V near it.
+    """
     low, high = WINDOW
-    points = []
-    for vctrl in (guess or 0.55, (guess or 0.55) + 0.1):
-        points.append((vctrl, frequency(context, band, vctrl, target)))
+    points = list(known)
+    vctrl = guess
     for _ in range(8):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        if abs(f1 / target - 1) <= tolerance:
-            return v1, f1, (f1 - f0) / (v1 - v0)
-        if f1 == f0:
+        found = frequency(context, band, vctrl, target)
+        points.append((vctrl, found))
+        if abs(found / target - 1) <= tolerance:
             break
-        vctrl = min(max(v1 + (target - f1) * (v1 - v0) / (f1 - f0), low - 0.1), high + 0.1)
-        points.append((vctrl, frequency(context, band, vctrl, target)))
-    vctrl, found = points[-1]
-    if abs(found / target - 1) > tolerance:
+        (v0, f0), (v1, f1) = points[-2:] if len(points) > 1 else (points[-1], points[-1])
+        if abs(v1 - v0) > 1e-3 and (f1 - f0) / (v1 - v0) > 0:
+            gain = (f1 - f0) / (v1 - v0)
+        vctrl = min(max(vctrl + (target - found) / gain, low - 0.1), high + 0.1)
+    else:
         raise SimulationError(f"band {band}: no vctrl gives {target / 1e6:g} MHz within {tolerance:.1%}")
-    (v0, f0), (v1, f1) = points[-2], points[-1]
-    return vctrl, found, (f1 - f0) / (v1 - v0)
+
+    # kvco from a neighbour far enough for the frequency's own error, near enough to be local
+    nearest, farthest = GAIN_SPAN
+    neighbours = [(v, f) for v, f in points[:-1] if nearest <= abs(v - vctrl) <= farthest]
+    if not neighbours:
+        other = vctrl + 2 * nearest if vctrl < sum(WINDOW) / 2 else vctrl - 2 * nearest
+        neighbours = [(other, frequency(context, band, other, target))]
+    v0, f0 = min(neighbours, key=lambda point: abs(point[0] - vctrl))
+    return vctrl, found, (found - f0) / (vctrl - v0)
 
 
 def middle_band(context):
-    """The band whose frequency at mid-window lies nearest 500 MHz, from band 7 and the (6 + band) law."""
+    """The band whose frequency at mid-window lies nearest 500 MHz, from band 7 and the (6 + band) law.
+
+    Returns the band, the mid-window voltage, band 7's frequency there and the law's estimate for the band.
+    """
     middle = sum(WINDOW) / 2
     reference = frequency(context, 7, middle)
     unit = reference / 13
     band = min(range(16), key=lambda k: abs((6 + k) * unit - TARGET_HZ))
-    return band, middle, reference if band == 7 else (6 + band) * unit
+    return band, middle, reference, (6 + band) * unit

@@ -5,16 +5,21 @@ from teamclock import measure, oscillator
 from teamclock.ngspice import Context, command, cpu_minutes, figure
 
 
+STEP = 6e-12
+CYCLES = 16
+
+
 def main():
     context = Context.from_environment()
-    band, middle, estimate = oscillator.middle_band(context)
-    guess = middle + (oscillator.TARGET_HZ - estimate) / 300e6
-    vctrl, found, slope = oscillator.find_vctrl(context, band, guess=guess)
+    band, middle, reference, estimate = oscillator.middle_band(context)
+    guess = middle + (oscillator.TARGET_HZ - estimate) / oscillator.GAIN_GUESS
+    known = [(middle, reference)] if band == 7 else []
+    vctrl, found, slope = oscillator.find_vctrl(context, band, guess, known=known)
 
-    # settle three cycles, then average the spacing over ten
-    time, signals = oscillator.simulate(context, "phases", band, vctrl, 16, found, step=4e-12)
+    # settle three cycles, then average the spacing over the rest
+    time, signals = oscillator.simulate(context, "phases", band, vctrl, CYCLES, found, step=STEP)
     level = context.vdd / 2
-    start = 3e-9 + 3 / found
+    start = oscillator.SETTLE + 3 / found
     edges = []
     for k in range(10):
         rising = measure.edge_times(time, signals[f"v(s{k})"], level, "rise")

@@ -1,81 +1,50 @@
-"""Tuning bench: every band at both ends of the control window, and the divider's range against the ring's."""
+"""Tuning bench: every band at both ends of the control window, and the 500 MHz point."""
 
+import os
 
-from teamclock import measure, oscillator
-from teamclock.ngspice import STDCELLS, Context, SimulationError, command, cpu_minutes, figure, run
+from teamclock import oscillator
+from teamclock.ngspice import Context, SimulationError, command, cpu_minutes, figure
 
 LOW, HIGH = oscillator.WINDOW
 
 
-def divider_deck(context, clock_hz, cycles, save):
-    """A div2 clocked through a kit inverter from an edge of a tenth of the period, loaded by the next div2."""
-    period = 1 / clock_hz
-    edge = max(period / 10, 20e-12)
-    stop = cycles * period
-    return f"""* div2 at {clock_hz / 1e6:.4g} MHz
-{context.includes(STDCELLS)}
-vdd vdd 0 {{vdd}}
-vsource source 0 pulse({{vdd}} 0 {period / 4:.4g} {edge:.4g} {edge:.4g} {period / 2 - edge:.4g} {period:.6g})
-rsource source drive 50
-xdrive clk drive vdd 0 sg13g2_inv_2
-xdiv vdd 0 clk q qb div2
-xnext vdd 0 q q2 q2b div2
-.ic v(q)=0 v(q2)=0
-.options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-tran {min(period / 200, 10e-12):.4g} {stop:.6g}
-wrdata {save} v(clk) v(q)
-.endc
-.end
-"""
+def curves(context):
+    """Frequency of every band at both ends of the window; each guess follows the (6 + band) law."""
+    curve = {}
+    guess = {LOW: 210e6, HIGH: 290e6}
+    for band in range(16):
+        found = oscillator.frequencies(context, band, [(vctrl, guess[vctrl]) for vctrl in (LOW, HIGH)])
+        for vctrl, frequency in zip((LOW, HIGH), found):
+            curve[band, vctrl] = frequency
+            guess[vctrl] = frequency * (7 + band) / (6 + band)
+    return curve
 
 
-def divides(context, clock_hz, cycles=16):
-    """True when q toggles once for every second clock edge over the last half of the run."""
-    name = f"div2_{clock_hz / 1e6:.0f}mhz"
-    path = context.folder / f"{name}.dat"
-    run(context, name, divider_deck(context, clock_hz, cycles, path.name))
-    time, signals = measure.read_waveforms(path)
-    level = context.vdd / 2
-    clock = measure.edge_times(time, signals["v(clk)"], level, "rise")
-    output = measure.edge_times(time, signals["v(q)"], level, "rise")
-    start = clock[len(clock) // 2] if len(clock) >= 8 else None
-    if start is None:
-        raise SimulationError(f"{name}: the driver gave {len(clock)} clock edges")
-    counted = clock[clock >= start]
-    toggled = output[(output >= start) & (output <= counted[-1])]
-    expected = (len(counted) - 1) / 2
-    return abs(len(toggled) - expected) <= 0.5 and len(toggled) >= 3
+def lock_point(context, curve):
+    """The band nearest 500 MHz at mid-window on its measured line, and the search inside it."""
+    target = oscillator.TARGET_HZ
+    band = min(range(16), key=lambda k: abs((curve[k, LOW] + curve[k, HIGH]) / 2 - target))
+    gain = (curve[band, HIGH] - curve[band, LOW]) / (HIGH - LOW)
+    guess = LOW + (target - curve[band, LOW]) / gain
+    vctrl, found, slope = oscillator.find_vctrl(context, band, guess, gain)
+    return band, vctrl, slope
 
 
-def toggle_limit(context, floor_hz):
-    """Highest clock frequency divided correctly, by bisection above floor_hz (which must pass)."""
-    if not divides(context, floor_hz):
-        low, high = floor_hz / 4, floor_hz
-        if not divides(context, low):
-            raise SimulationError(f"div2 fails at {low / 1e6:.0f} MHz, below the ring's range")
-    else:
-        low, high = floor_hz, floor_hz * 4
-        if divides(context, high):
-            return high
-    for _ in range(6):
-        middle = (low * high) ** 0.5
-        low, high = (middle, high) if divides(context, middle) else (low, middle)
-    return low
+def extremes(context):
+    """Band 15 with vctrl at vdd and band 0 with vctrl at 0 V, the ring's whole range."""
+    fastest = oscillator.frequency(context, 15, context.vdd, 700e6)
+    slowest = oscillator.frequency(context, 0, 0.0, 150e6)
+    figure("band15_vdd_mhz", fastest / 1e6)
+    figure("band0_zero_mhz", slowest / 1e6)
+    figure("cpu_min", cpu_minutes())
 
 
 def main():
     context = Context.from_environment()
-    curve = {}
-    guess = {LOW: 250e6, HIGH: 350e6}
-    for band in range(16):
-        for vctrl in (LOW, HIGH):
-            curve[band, vctrl] = oscillator.frequency(context, band, vctrl, guess[vctrl], cycles=10)
-            guess[vctrl] = curve[band, vctrl] * (7 + band) / (6 + band)
+    if os.environ.get("TEAMCLOCK_TUNING") == "extremes":
+        return extremes(context)
 
+    curve = curves(context)
     fmin = curve[0, LOW]
     fmax = curve[15, HIGH]
     overlaps = []
@@ -84,15 +53,7 @@ def main():
         if width <= 0:
             raise SimulationError(f"band {band} does not tune upward across the window")
         overlaps.append(100 * (curve[band, HIGH] - curve[band + 1, LOW]) / width)
-
-    fastest = toggle_limit(context, 1.1 * fmax)
-    slowest_stage_hz = fmin / 8
-    low_margin = max((m for m in (1.1, 2, 4) if divides(context, slowest_stage_hz / m)), default=None)
-    if low_margin is None:
-        raise SimulationError(f"div2 fails at {slowest_stage_hz / 1.1e6:.1f} MHz, the last stage's lowest clock")
-
-    band, middle, _ = oscillator.middle_band(context)
-    vctrl, found, slope = oscillator.find_vctrl(context, band)
+    band, vctrl, slope = lock_point(context, curve)
 
     for band_number in range(16):
         figure(f"f_band{band_number}_low_mhz", curve[band_number, LOW] / 1e6)
@@ -100,8 +61,6 @@ def main():
     figure("fmin_mhz", fmin / 1e6)
     figure("fmax_mhz", fmax / 1e6)
     figure("overlap_pct", min(overlaps))
-    figure("divider_toggle_mhz", fastest / 1e6)
-    figure("divider_margin", min(fastest / fmax, low_margin))
     figure("lock_band", band)
     figure("lock_vctrl_v", vctrl)
     figure("kvco_mhz_per_v", slope / 1e6)

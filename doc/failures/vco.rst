@@ -65,3 +65,18 @@ Band 15 short of 770 MHz at the slow corner
 -------------------------------------------
 
 After the buffer input stages were doubled, band 15 at 0.80 V reached only 755 MHz at the slow corner. Raising the ring current by 4% gave 770 MHz, because at 1.14 V and 125 C the ring frequency follows the current only weakly in the top bands. The PMOS stack leaves saturation first there (its tail node falls to 0.91 V with 0.65 V of gate drive), so the PMOS unit was widened from 8 um to 12 um, which raised band 15 at the slow corner by 5% with little change at the bottom of the range.
+
+Oscillator benches over their CPU allocation
+--------------------------------------------
+
+In the last whole sign-off run the tuning bench took 17 to 19 CPU minutes a corner against an allocation of 4, and a later run of the phases bench at 20 mismatch samples took 1.07 to 1.28 a sample against 1. Every frequency run used a fixed 10 ps step and ran ten cycles, the divider's runs kept the same step down to clocks of about 6 MHz, and the 500 MHz search started from fixed guesses after a separate run of band 7. The frequency runs now take their largest step from the expected frequency and run six cycles after 3 ns, and the tuning bench simulates both ends of a band in one deck so that the netlist is parsed once. The search starts from the band's measured line in the tuning bench and from the (6 + band) law in the phases and drift benches, which reuse the run of band 7 at mid-window. The spacing run uses a 6 ps step, which moved the spacing by 0.05 ps against 4 ps, both at tt and on the worst of the 20 mismatch samples (seed 16, 19.3 ps), and by 0.07 ps against 2 ps at tt. The divider has a bench of its own. On a 2.45 GHz machine shared with other runs the tuning bench now takes 2.4, 2.4 and 2.8 CPU minutes at tt, slow and fast, the phases bench 0.62 at tt and 0.51 on each of two mismatch samples, and the drift bench 0.59 at tt.
+
+Frequency read low at 50 steps a cycle
+--------------------------------------
+
+With 50 steps a cycle and ngspice's default truncation-error tolerance, the low end of the window read up to 0.19% below the 10 ps runs in the lower bands at tt, at the 0.2% tolerance of the 500 MHz search. The error is the integration's own, because it shrinks as the step is cut, and 80 steps a cycle still left 0.19%. The frequency runs now use 100 steps a cycle with trtol=25, so that the step limit rather than the truncation-error estimate sets the time points. Every band end then lies within 0.15% of the 10 ps runs at tt. At the bottom of bands 0 and 6 the looser tolerance cut the time points of a run from 989 to 685 and from 868 to 727, with the frequency moved by less than 0.01%.
+
+Divider judged over the control window alone
+--------------------------------------------
+
+The divider's margin was measured against the ring's range inside the 0.35 to 0.80 V window at the bench's own corner, and its low-frequency test stopped at a ratio of 4, which was then reported as the margin. Acquisition can take vctrl to either rail, so the divider bench now covers band 15 at vctrl = vdd at the fast corner (1103 MHz) and band 0 at vctrl = 0 V at the slow corner (164.8 MHz, so 20.6 MHz at the last stage), taken from the schematic with ``TEAMCLOCK_TUNING=extremes`` at the five corners. The toggle limit is found by bisection above 1.1 times the fastest ring and the lowest clock by bisection below the last stage's slowest clock divided by 1.1, each run with a step of a two-hundredth of the clock period.
