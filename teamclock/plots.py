@@ -1,13 +1,16 @@
-"""Datasheet plots from the run folders of `signoff sim` at tt: tuning curves and the lock transient."""
+"""Datasheet plots from the run folders of `signoff sim` at tt: tuning curves, the lock
+transient and the phase noise by source."""
 
+import json
 import re
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from teamclock import measure  # noqa: E402
+from teamclock import measure, noise, oscillator  # noqa: E402
 from teamclock.ngspice import ROOT, command  # noqa: E402
 
 RUNS = ROOT / "build/signoff"
@@ -21,28 +24,27 @@ def run_folder(bench, corner="tt", out=None):
     return folder
 
 
-def tuning_curves():
-    folder = run_folder("tuning")
+def tuning_curves(folder=None):
+    """Every frequency run of the tuning bench as a marker, a band's markers joined by straight lines."""
+    folder = folder or run_folder("tuning")
     curves = {}
     for path in sorted(folder.glob("vco_b*_*mv.dat")):
         band, millivolts = map(int, re.match(r"vco_b(\d+)_(\d+)mv", path.stem).groups())
         time, signals = measure.read_waveforms(path)
-        vdd = max(signals["v(ph0)"])
-        edges = measure.edge_times(time, signals["v(ph0)"], vdd / 2, "rise")
-        edges = edges[edges > 3e-9]
-        curves.setdefault(band, []).append((millivolts / 1000, measure.frequency(edges[2:]) / 1e6))
+        found = oscillator.ring_frequency(time, signals, max(signals["v(ph0)"]), path.stem)
+        curves.setdefault(band, []).append((millivolts / 1000, found / 1e6))
     if len(curves) != 16:
         raise measure.MeasurementError(f"the tuning run holds {len(curves)} bands, not 16")
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band, points in sorted(curves.items()):
         points.sort()
-        axes.plot(*zip(*points), marker="o", markersize=3, color=plt.cm.viridis(band / 15),
+        axes.plot(*zip(*points), marker="o", markersize=4, linewidth=0.6, color=plt.cm.viridis(band / 15),
                   label=f"{band}" if band % 3 == 0 else None)
     axes.axhspan(440, 560, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Tuning bench at tt, loaded schematic, 16 bands")
+    axes.set_title("Tuning bench at tt, loaded schematic, simulated points", fontsize=10)
     axes.legend(title="band", fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -73,10 +75,38 @@ def lock_transient(folder=None):
     figure.savefig(OUT / "lock_tt.png")
 
 
+def phase_noise(folder=None):
+    """Output phase noise of every source and their total at tt, from the model bench's noise.json."""
+    path = (folder or run_folder("model")) / "noise.json"
+    try:
+        record = json.loads(path.read_text())
+        frequency = np.asarray(record["frequency_hz"], float)
+        spectra = {name: np.asarray(record["dbc_hz"][name], float) for name in noise.SOURCES}
+        total = np.asarray(record["total_dbc_hz"], float)
+        jitter = record["figures"]["jitter_ps"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.semilogx(frequency, total, color="0.75", linewidth=4, label=f"total, {jitter:.1f} ps rms")
+    for name in noise.SOURCES:
+        axes.semilogx(frequency, spectra[name], linewidth=1, label=noise.NAMES[name])
+    axes.set_xlim(frequency[0], frequency[-1])
+    axes.set_ylim(max(total.max() - 70, min(values.min() for values in spectra.values()) - 5), total.max() + 10)
+    axes.set_xlabel("offset from 500 MHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Model at tt: output phase noise by source, from device noise;\nthe reference is left out", fontsize=9)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(OUT / "phase_noise_tt.png")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     tuning_curves()
     lock_transient()
+    phase_noise()
 
 
 if __name__ == "__main__":

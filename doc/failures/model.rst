@@ -15,3 +15,23 @@ Register write lost after reset release
 ---------------------------------------
 
 The logic bench wrote CTRL in the first cycle after rst_n was released, while pll_ctrl's reset synchroniser still held its registers in reset, so the band override was lost. The bench now waits four reference cycles after release before its first register access.
+
+Per-device noise unreadable
+---------------------------
+
+The kit resistor's noise contributions have spaces in their names, so the columns that wrdata wrote could not be split. The noise runs now write ASCII rawfiles, which name each vector on a line of its own.
+
+Current-line gain unsettled at slow
+-----------------------------------
+
+The pbias line settles over about ten oscillator cycles at 125 C, so a gain read a few cycles after a 1 uA step was short. The steps now run 19 cycles, the settled period is extrapolated from three blocks of cycles, and the measurement fails when the blocks' ratio reaches 0.7.
+
+Kick schedule
+-------------
+
+A doubled kick placed after a late-phase kick came 1.05 cycles later, and its window held no edges. Every kick now follows the one before by at least two cycles.
+
+Gain baseline
+-------------
+
+The kicked run's period before its current step held a kick's step, which biased both line gains. Both gains now take the period of the run without kicks.
