@@ -37,7 +37,7 @@ KICK_EDGE = 5e-12
 KICK_FLAT = 10e-12
 LINEARITY = 0.10
 BIAS_POINTS = 12
-GAIN_CURRENT = 1e-6
+GAIN_CURRENT = 10e-6
 GAIN_CYCLES = 19
 GAIN_BLOCK = 5
 GAIN_RATIO = 0.7
@@ -52,8 +52,8 @@ BUFFERS = [f"xvco.ph{k}_{stage}" for k in range(10) for stage in (1, 2, 3)] + os
 TAPS = [f"xvco.tap{k}" for k in range(STAGES)] + ["tap"]
 TAP_PATH = ["xvco.tap0", "tap"]
 LOADS = [f"{name}.{node}" for name in ("xdiv", "xnext") for node in ("first", "second", "third")] + ["q", "qb", "q2", "q2b"]
-OSCILLATOR_FREE = (["xbias.nb", "xbias.pb", "xbias.nc", "xbias.st", "ib_vco", "xvco.ib_filt", "xvco.tune", "xvco.tune_src",
-                    "xvco.ctat_gate", "xvco.ctat_mid", "xvco.ctat_src"]
+OSCILLATOR_FREE = (["xbias.nb", "xbias.pb", "xbias.nc", "xbias.st", "ib_vco", "xvco.ib_filt", "xvco.fixed", "xvco.fixed_src",
+                    "xvco.fixed_out_src", "xvco.ctat_out", "xvco.tune_src", "xvco.ctat_gate", "xvco.ctat_mid", "xvco.ctat_src"]
                    + [f"xvco.{side}tail{k}" for side in "pn" for k in range(STAGES)])
 OSCILLATOR_HELD = RING + GATE_LINES + BUFFERS + TAPS + LOADS
 

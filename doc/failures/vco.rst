@@ -80,3 +80,86 @@ Divider judged over the control window alone
 --------------------------------------------
 
 The divider's margin was measured against the ring's range inside the 0.35 to 0.80 V window at the bench's own corner, and its low-frequency test stopped at a ratio of 4, which was then reported as the margin. Acquisition can take vctrl to either rail, so the divider bench now covers band 15 at vctrl = vdd at the fast corner (1103 MHz) and band 0 at vctrl = 0 V at the slow corner (164.8 MHz, so 20.6 MHz at the last stage), taken from the schematic with ``TEAMCLOCK_TUNING=extremes`` at the five corners. The toggle limit is found by bisection above 1.1 times the fastest ring and the lowest clock by bisection below the last stage's slowest clock divided by 1.1, each run with a step of a two-hundredth of the clock period.
+
+Current-line noise above the jitter budget
+------------------------------------------
+
+The noise estimate of the locked loop (model, device noise on the schematic) gave 20.2 ps of integrated jitter from 10 kHz to 15.6 MHz at tt, and 20.0 ps of it came from the current lines. A single starving unit (3 um by 0.26 um) was the nbias diode for the 65 units of the five stages, a single unit mirrored nbias into pbias, and 76% of the line current (the tuning current and the replica) came unfiltered through the V-to-I's 0.5 um PMOS mirror. The flicker noise of these small devices moves all five stages together. Only the 0.8 x bias share passed the filter.
+
+The lines were rebuilt so that the line devices run at a larger share of the ring's current and everything but the tuning current is filtered:
+
+- The pbias diode (Mpbias) sums every current and is 16 units wide. It feeds the nbias diode (Mnbias, 16 units) through a 16-unit PMOS mirror (Mpmirror). The relative noise of each line device falls with its size, and both line poles are estimated above 300 MHz from the diodes' gm and the gate load.
+- The tuning transistor sinks straight from pbias as 16 copies of the old device, each over its own rppd, so the tuning path holds no mirror and no pole of its own.
+- The replica current is turned round by a 12 um by 1 um PMOS pair and summed with the 0.8 x bias share in a degenerated NMOS diode (Mfixed_diode). The sum is filtered by 400 kOhm and 6 pF (pole near 60 kHz) and copied 16.5 to 1 into pbias by Mfixed_out, which has the same 0.15 V of degeneration. The bias cell, the replica and their mirrors are thus filtered, and the degeneration cuts the gain from the filter resistor's noise by about 2.2.
+- Mpbias and Mpmirror are trimmed to 11.55 um and 11.3 um against the 12 um unit, so that nbias and pbias sit within 1 mV of their earlier voltages at tt for the same tuning current. This holds the ring's rise to fall balance and the phase trim.
+
+The figures below come from the noise functions (teamclock.noise, measure and jitter) run on the schematic at the lock point of each corner, with the typical loop parameters. Attempt 1 was measured with 8 uA steps on the lines at band 7 and 0.575 V, with the other sources kept from the run before it.
+
+.. list-table:: Jitter from the current lines at tt (model, estimate from device noise on the schematic)
+   :header-rows: 1
+
+   * - Circuit
+     - Lines (ps)
+     - Total (ps)
+     - Ring and V-to-I power at tt
+   * - one-unit diodes, 0.8 x bias filtered at 290 kHz
+     - 20.0
+     - 20.2
+     - 1.47 mW
+   * - attempt 1: 8-unit lines, fixed share filtered by 200 kOhm and 4 pF
+     - 6.97
+     - 7.52
+     - about 2.7 mW (from the line currents)
+   * - attempt 2: 16-unit lines, 400 kOhm and 6 pF
+     - 4.21
+     - 5.09
+     - 3.95 mW
+   * - attempt 2 with the tuning slope restored (in the schematic)
+     - 4.40
+     - 5.23
+     - 3.95 mW
+
+Attempt 1 missed because the three line devices still gave three quarters of the frequency noise at 1 MHz and the filter resistor another 8%. The filter capacitor grows from 1850 um2 to about 4000 um2 of cap_cmim, the filter resistor doubles in length, and the ring and V-to-I take 2.5 mW more at tt. The phase buffers take a further 2.93 mW, which did not change.
+
+.. list-table:: Jitter by source in the schematic (model, estimate from device noise, reference left out)
+   :header-rows: 1
+
+   * - Source
+     - tt (ps)
+     - slow (ps)
+     - fast (ps)
+   * - ring
+     - 2.05
+     - 2.25
+     - 1.90
+   * - bias, V-to-I and replica
+     - 4.40
+     - 4.58
+     - 4.07
+   * - pump
+     - 0.72
+     - 0.74
+     - 0.74
+   * - filter resistor
+     - 1.61
+     - 1.75
+     - 1.50
+   * - divider and detector
+     - 0.82
+     - 1.26
+     - 0.54
+   * - phase buffers
+     - 0.08
+     - 0.10
+     - 0.07
+   * - total
+     - 5.23
+     - 5.59
+     - 4.82
+
+At 1 MHz the lines give -106.1 dBc/Hz at tt in the loop, against -92.6 dBc/Hz before. The three unit-matched line devices (Mpbias, Mpmirror and Mnbias) now give about 90% of what remains, and the nbias side sets the slow corner. A further cut needs more units on the lines, at about 0.15 mW for each unit at tt (20 units would take about 4.6 mW), or starving units with more gate area.
+
+Tuning slope up with the tuning transistor on the line
+------------------------------------------------------
+
+With the tuning transistor draining straight into pbias, Kvco at 500 MHz rose from 320 to 349 MHz/V at tt and from 370 to 378 MHz/V at fast. In the earlier circuit the replica and the tuning mirror shared the tune node, which fell by 37 mV from 0.575 to 0.80 V, so their output conductance took about 5% of the tuning current back. That loss is gone. Each rppd of the tuning transistor was lengthened from 22.3 um to 24.2 um (12.4 kOhm), and the fixed diode was narrowed from 5 um to 4.85 um to bring the 500 MHz point back to mid-window. Kvco at 500 MHz is now 325, 290 and 356 MHz/V (tt, slow, fast).
