@@ -15,3 +15,10 @@ Net charge at lock
 ------------------
 
 With a 0.25 um pull-down in the NOR that drives the down switch to out (M33), the down switch stayed on about 10 ps longer than the up switch. The pump then left -0.77 fC on the filter per reference cycle at zero phase error, a static phase offset of -22 ps at tt. M33 was widened to 0.8 um, which centres the offset between the corners. A short bench that integrated only 5 ns after the first pulse disagreed with the steady cycle by up to 0.4 fC, so the pump was tuned on whole 32 ns cycles after two cycles of settling.
+
+Detector and pump gain above the DC current
+-------------------------------------------
+
+Near lock every up and down pulse lasts about one reset pulse (170 to 210 ps), and the up source has not settled by the time that reset ends it. At tt the current into the output overshoots to about 44 uA some 100 ps after the up switch turns on and rings for about 300 ps before it settles at 34.6 uA, so the current at the end of a short pulse, which sets the charge per unit of offset, lies above the DC value. Measured on the detector and pump together within 30 ps of zero offset, the gain is 45.1, 62.3 and 37.5 uA-equivalent at tt, slow and fast, against 34.6, 40.4 and 32.5 uA of DC up current (1.30, 1.54 and 1.15 times).
+
+The overshoot is kept, because the model takes the measured charge curve at every corner instead of the DC current, and with it the bandwidth and phase margin rows hold at tt, slow and fast (3.73 MHz and 46.7 deg at slow, the tightest). The slow corner keeps only 1.7 deg of phase margin, so any change that raises the loop gain there must be checked on the model first. At the hot crossing (ff, 125 C, 1.14 V) the bandwidth row fails with the overshoot (4.20 MHz) and would hold with the DC current alone (3.33 MHz), so that crossing needs either a pump that settles inside the reset pulse or a lower pump current, as the Crossings section of the loop model reference sets out.

@@ -1,0 +1,674 @@
+"""Short block runs at one corner that give the model its parameters."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from teamclock import measure, oscillator
+from teamclock.measure import MeasurementError
+from teamclock.ngspice import STDCELLS, SimulationError, run
+from teamclock.parameters import BANDS, DIVIDE, REFERENCE_HZ, Parameters
+
+PERIOD = 1 / REFERENCE_HZ
+TARGET_HZ = REFERENCE_HZ * DIVIDE
+SEARCH_CYCLES = 64
+VCTRL_WIRE = "6f"
+GRID_STEP = 0.025
+PUMP_POINTS = 61
+STEPS_PER_CYCLE = 50
+RAMP_CYCLES = 6
+STATIC_CYCLES = 6
+LAGS = np.arange(0, 10.01e-9, 0.25e-9)
+FINE_POINTS = (0, 0.35, 0.45, 0.7, 0.8)
+TUNING_ERROR = 0.005
+WINDOW = oscillator.WINDOW
+FIT_BAND = (1e4, 2e8)
+LOAD_BAND = (1e5, 1e7)
+OFFSETS_PS = (2, 5, 10, 15, 20, 30, 50, 100, 200, 500, 1000, 2000, 4000, 8000, 16000, 24000, 30000)
+NEAR_ZERO_PS = 30
+MISMATCH_SEEDS = (1, 2, 3, 4, 5)
+
+CONTROL = """.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{analyses}
+.endc
+.end
+"""
+
+
+def read_table(path, scale):
+    """Columns of an ngspice wrdata file whose first column is `scale`, as a dict of arrays.
+
+    Any missing, ragged, unreadable or non-finite entry fails, and so does a scale that falls.
+    """
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from error
+    if not lines:
+        raise MeasurementError(f"{path}: empty file")
+    names = lines[0]
+    if names[0] != scale or len(names) < 2 or len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: the header must name {scale} and distinct columns, not {' '.join(names)}")
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: fewer than 2 rows")
+    if any(len(row) != len(names) for row in lines[1:]):
+        raise MeasurementError(f"{path}: a row does not match the header's {len(names)} columns")
+    try:
+        data = np.array(lines[1:], dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: value not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: {scale} not increasing")
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    return {name: data[keep, column] for column, name in enumerate(names)}
+
+
+# filter
+
+def filter_elements(frequency, impedance, band=FIT_BAND):
+    """R, C1 and C2 of a series R-C1 branch beside C2, from the impedance at the given frequencies.
+
+    With Y = 1/Z, Y (1 + s R C1) = s (C1 + C2) + s^2 R C1 C2 is linear in R C1, C1 + C2 and
+    R C1 C2, so a least-squares solve, weighted to relative error, gives all three.
+    """
+    frequency = np.asarray(frequency, float)
+    impedance = np.asarray(impedance, complex)
+    if frequency.shape != impedance.shape or frequency.ndim != 1:
+        raise MeasurementError("frequency and impedance must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))):
+        raise MeasurementError("impedance sample not finite")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 6:
+        raise MeasurementError(f"{inside.sum()} impedance points inside {band[0]:g} to {band[1]:g} Hz, 6 needed")
+    s = 2j * np.pi * frequency[inside]
+    admittance = 1 / impedance[inside]
+    weight = 1 / np.abs(admittance)
+    columns = np.stack([-s * admittance, s, s ** 2], axis=1) * weight[:, None]
+    target = admittance * weight
+    matrix = np.concatenate([columns.real, columns.imag])
+    scale = np.linalg.norm(matrix, axis=0)
+    solution, *_ = np.linalg.lstsq(matrix / scale, np.concatenate([target.real, target.imag]), rcond=None)
+    time_constant, total, product = solution / scale
+    if not (time_constant > 0 and total > 0 and product > 0):
+        raise MeasurementError("the impedance is not that of a series R-C1 branch beside C2")
+    c2 = product / time_constant
+    c1 = total - c2
+    if not c1 > 0:
+        raise MeasurementError("the fit gives no capacitance in the R branch")
+    model = 1 / (s * c2 + s * c1 / (1 + s * time_constant))
+    error = np.max(np.abs(model / impedance[inside] - 1))
+    if error > 0.05:
+        raise MeasurementError(f"the R-C1-C2 fit misses the impedance by {error:.1%}")
+    return time_constant / c1, c1, c2
+
+
+def preset_drive(voltage, current):
+    """Open-circuit voltage and source resistance of the preset drive from a forced-voltage sweep.
+
+    `current` flows out of the filter into the forcing source. It crosses zero at the preset
+    voltage, and its slope there is the conductance of the switch and divider.
+    """
+    voltage = np.asarray(voltage, float)
+    current = np.asarray(current, float)
+    if voltage.shape != current.shape or voltage.size < 3:
+        raise MeasurementError("voltage and current must be arrays of three or more equal points")
+    crossing = np.flatnonzero(np.diff(np.sign(current)) != 0)
+    if crossing.size != 1:
+        raise MeasurementError(f"the preset current crosses zero {crossing.size} times, once expected")
+    index = int(crossing[0])
+    v0, v1, i0, i1 = voltage[index], voltage[index + 1], current[index], current[index + 1]
+    preset = v0 - i0 * (v1 - v0) / (i1 - i0)
+    slope = (i1 - i0) / (v1 - v0)
+    if not slope < 0:
+        raise MeasurementError("the preset drive does not pull against the forced voltage")
+    return float(preset), float(-1 / slope)
+
+
+def filter_deck(context, vctrl, save_ac, save_dc):
+    """The lpf alone, the whole vctrl node, and the lpf with preset asserted, in one deck."""
+    return f"""* teamclock filter at {context.corner}
+{context.includes()}
+{context.temperature_line()}
+vdd vdd 0 {{vdd}}
+vlow low 0 0
+vhigh high 0 {{vdd}}
+
+* lpf alone
+vfilter fa 0 dc {vctrl:.4f} ac 1
+xlpfa vdd 0 fa low lpf
+
+* every load on vctrl, pump idle
+vnode fb 0 dc {vctrl:.4f} ac 1
+xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
+xvco vdd 0 fb ib_vco low low high low {' '.join(f'p{k}' for k in range(10))} tap vco
+xcp vdd 0 ib_cp low high low high vdd fb dump cp
+xugb vdd 0 ib_ugb fb dump ugb
+xlpfb vdd 0 fb low lpf
+cwire fb 0 {VCTRL_WIRE}
+
+* preset asserted
+vforce fc 0 0
+xlpfc vdd 0 fc high lpf
+""" + CONTROL.format(analyses=f"""ac dec 10 1e3 1e9
+let zfilter_re = real(-1/i(vfilter))
+let zfilter_im = imag(-1/i(vfilter))
+let znode_re = real(-1/i(vnode))
+let znode_im = imag(-1/i(vnode))
+wrdata {save_ac} zfilter_re zfilter_im znode_re znode_im
+dc vforce 0 {context.vdd:.4f} 0.005
+wrdata {save_dc} i(vforce)""")
+
+
+def load_capacitance(frequency, node, alone, band=LOAD_BAND):
+    """Mean capacitance that the node's loads add to the filter alone, over the loop's band.
+
+    `node` and `alone` are the impedances of the whole vctrl node and of the filter by itself.
+    """
+    frequency = np.asarray(frequency, float)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 3:
+        raise MeasurementError(f"{inside.sum()} impedance points inside {band[0]:g} to {band[1]:g} Hz, 3 needed")
+    loads = 1 / np.asarray(node, complex)[inside] - 1 / np.asarray(alone, complex)[inside]
+    if not np.all(np.isfinite(loads)):
+        raise MeasurementError("impedance sample not finite")
+    capacitance = loads.imag / (2 * np.pi * frequency[inside])
+    if not np.all(capacitance > 0):
+        raise MeasurementError("the loads on vctrl do not add capacitance")
+    return float(np.mean(capacitance))
+
+
+def measure_filter(context, vctrl):
+    run(context, "filter", filter_deck(context, vctrl, "filter_ac.dat", "filter_dc.dat"))
+    table = read_table(context.folder / "filter_ac.dat", "frequency")
+    frequency = table["frequency"]
+    alone = table["zfilter_re"] + 1j * table["zfilter_im"]
+    r, c1, c2 = filter_elements(frequency, alone)
+    loads = load_capacitance(frequency, table["znode_re"] + 1j * table["znode_im"], alone)
+    sweep = read_table(context.folder / "filter_dc.dat", "v-sweep")
+    preset, switch = preset_drive(sweep["v-sweep"], sweep["i(vforce)"])
+    return dict(r_ohm=r, c1_f=c1, c2_f=c2 + loads, lpf_c2_f=c2, load_f=loads, preset_v=preset, switch_ohm=switch)
+
+
+# oscillator
+
+def ramp_frequency(time, vctrl, edges):
+    """Frequency against vctrl from rising edges while vctrl moves.
+
+    Every period between two edges of one phase gives a frequency, placed at the vctrl of the
+    period's middle. `edges` holds one array of edge times for each phase. Returns the vctrl and
+    frequency points in order of vctrl.
+    """
+    time, vctrl = measure._trace(time, vctrl)
+    points = []
+    for phase in edges:
+        phase = measure._edges(phase, "ramp edges")
+        if phase.size < 2:
+            continue
+        middle = (phase[1:] + phase[:-1]) / 2
+        points.append(np.stack([np.interp(middle, time, vctrl), 1 / np.diff(phase)], axis=1))
+    if not points:
+        raise MeasurementError("no phase gave two edges during the ramp")
+    points = np.concatenate(points)
+    order = np.argsort(points[:, 0], kind="stable")
+    return points[order, 0], points[order, 1]
+
+
+def tuning_curve(vctrl, frequency, grid, width=GRID_STEP, widest=0.3):
+    """Frequency at each grid node by a straight-line fit to the points near it.
+
+    The window around a node starts at `width` and doubles up to `widest` until it holds three
+    points, so the ends of the grid are reached where the points thin out.
+    """
+    vctrl = np.asarray(vctrl, float)
+    frequency = np.asarray(frequency, float)
+    if vctrl.shape != frequency.shape or vctrl.ndim != 1:
+        raise MeasurementError("vctrl and frequency must be 1-D arrays of equal length")
+    curve = []
+    for node in np.asarray(grid, float):
+        window = width
+        near = np.abs(vctrl - node) <= window
+        while near.sum() < 3 and window < widest:
+            window = min(2 * window, widest)
+            near = np.abs(vctrl - node) <= window
+        if near.sum() < 3:
+            raise MeasurementError(f"{near.sum()} points within {window * 1e3:.0f} mV of {node:.3f} V, 3 needed")
+        if np.ptp(vctrl[near]) < width / 2:
+            curve.append(np.mean(frequency[near]))
+        else:
+            slope, offset = np.polyfit(vctrl[near] - node, frequency[near], 1)
+            curve.append(offset)
+    return np.array(curve)
+
+
+def lagged(time, drive, tau):
+    """drive through a first-order lag of time constant tau, exact for a drive linear between samples."""
+    time, drive = measure._trace(time, drive)
+    if tau <= 0:
+        return drive.copy()
+    out = np.empty_like(drive)
+    out[0] = drive[0]
+    for index in range(1, drive.size):
+        step = time[index] - time[index - 1]
+        rate = (drive[index] - drive[index - 1]) / step
+        decay = np.exp(-step / tau)
+        out[index] = drive[index] - rate * tau + (out[index - 1] - drive[index - 1] + rate * tau) * decay
+    return out
+
+
+def triangle_curve(time, drive, edges, turn, grid, taus=LAGS):
+    """Tuning curve from a rise and a fall of vctrl, read through the lag that makes them agree.
+
+    The bias lines of the ring follow vctrl with a lag of a few ns, so a ramp read against vctrl
+    itself gives a rising branch below the static curve and a falling one above it. Periods that
+    end before `turn` belong to the rise. Returns the curve on the grid and the lag used.
+    """
+    inner = (grid > 0.15) & (grid < grid[-1] - 0.15)
+    best = None
+    for tau in taus:
+        effective = lagged(time, drive, tau)
+        branches = [ramp_frequency(time, effective, [phase[phase < turn] for phase in edges]),
+                    ramp_frequency(time, effective, [phase[phase > turn] for phase in edges])]
+        try:
+            rise, fall = (tuning_curve(*branch, grid[inner]) for branch in branches)
+        except MeasurementError:
+            continue
+        mismatch = float(np.sqrt(np.mean((rise / fall - 1) ** 2)))
+        if best is None or mismatch < best[0]:
+            best = (mismatch, tau, branches)
+    if best is None:
+        raise MeasurementError("neither branch of the ramp covers the window at any lag")
+    mismatch, tau, branches = best
+    vctrl = np.concatenate([branch[0] for branch in branches])
+    frequency = np.concatenate([branch[1] for branch in branches])
+    order = np.argsort(vctrl, kind="stable")
+    return tuning_curve(vctrl[order], frequency[order], grid, width=2 * GRID_STEP), tau, mismatch
+
+
+def triangle_deck(context, band, times, step, save):
+    """The vco with its real loads while vctrl rises from 0 V to vdd and falls back."""
+    top = f"{context.vdd:.4f}"
+    levels = ("0", "0", top, top, "0")
+    stop = times[-1]
+    deck = oscillator.deck(context, band, 0, stop, step, save)
+    drive = " ".join(f"{time:.6g} {level}" for time, level in zip(times, levels))
+    deck = deck.replace("vctrl vctrl 0 0.000000", f"vctrl vctrl 0 pwl({drive})")
+    deck = re.sub(r"(?m)^tran .*$", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", deck)
+    return re.sub(r"(?m)^wrdata .*$", f"wrdata {save} v(vctrl) " + " ".join(f"v(ph{k})" for k in range(10)), deck)
+
+
+def coarse_band(context, band, grid, guess_hz):
+    """One band's curve from a single fast rise and fall of vctrl.
+
+    The ramp's length and step follow the guessed lowest and highest frequency. Where the ring
+    runs far from the guess, the run is made again at the frequencies it gave.
+    """
+    name = f"ramp_b{band}"
+    level = context.vdd / 2
+    for attempt in range(2):
+        low, high = guess_hz
+        step = 1 / (STEPS_PER_CYCLE * high)
+        times = np.cumsum([0, 3e-9 + 2 / low, RAMP_CYCLES * 2 / (low + high), 2 / high, RAMP_CYCLES * 2 / (low + high)])
+        run(context, name, triangle_deck(context, band, times, step, f"{name}.dat"))
+        time, signals = measure.read_waveforms(context.folder / f"{name}.dat")
+        started = time > 3e-9
+        edges = [measure.edge_times(time[started], signals[f"v(ph{k})"][started], level, "rise")[1:]
+                 for k in range(10)]
+        if min(phase.size for phase in edges) < 3:
+            raise SimulationError(f"band {band}: a phase gave fewer than three edges in the ramp")
+        rates = np.concatenate([1 / np.diff(phase) for phase in edges])
+        rising = np.sum(edges[0] < times[3]) - 1
+        falling = np.sum(edges[0] > times[3]) - 1
+        if rates.max() * STEPS_PER_CYCLE * step <= 1.1 and min(rising, falling) >= RAMP_CYCLES - 2:
+            break
+        guess_hz = (rates.min(), rates.max())
+    else:
+        raise SimulationError(f"band {band}: the ramp did not give {RAMP_CYCLES} cycles a branch at "
+                              f"{STEPS_PER_CYCLE} steps a cycle")
+    return triangle_curve(time, signals["v(vctrl)"], edges, times[3], grid)
+
+
+def static_frequency(context, band, vctrl, guess_hz):
+    """Frequency at a fixed vctrl, over the periods after the ring has settled."""
+    name = f"static_b{band}_{vctrl * 1000:.0f}mv"
+    time, signals = oscillator.simulate(context, name, band, vctrl, STATIC_CYCLES, guess_hz,
+                                        step=1 / (STEPS_PER_CYCLE * guess_hz * 1.2))
+    return oscillator.ring_frequency(time, signals, context.vdd, name)
+
+
+def fine_curve(points, coarse, grid, window=WINDOW):
+    """A band's curve on the grid from static points and its coarse curve.
+
+    Inside the control window a monotone cubic runs through the static points there. Outside it
+    the coarse curve keeps its shape, times a correction that is exact at each static point and
+    linear in vctrl between them.
+    """
+    from scipy.interpolate import PchipInterpolator
+
+    vctrl = np.array(sorted(points))
+    if vctrl.size < 4 or vctrl[0] > grid[0] + 1e-9 or vctrl[-1] < grid[-1] - 1e-9:
+        raise MeasurementError("the static points do not span the grid")
+    values = np.array([points[value] for value in vctrl])
+    curve = np.asarray(coarse, float) * np.interp(grid, vctrl, values / np.interp(vctrl, grid, coarse))
+    inner = (vctrl >= window[0]) & (vctrl <= window[1])
+    if inner.sum() < 3:
+        raise MeasurementError("fewer than three static points inside the control window")
+    inside = (grid >= vctrl[inner][0]) & (grid <= vctrl[inner][-1])
+    curve[inside] = PchipInterpolator(vctrl[inner], values[inner])(grid[inside])
+    return curve
+
+
+def measure_tuning(context, grid, preset):
+    """Coarse curves of every band, then static points across the band that the search keeps."""
+    curves, lags, mismatches = [], [], []
+    guess = (220e6, 450e6)
+    for band in range(BANDS):
+        curve, tau, mismatch = coarse_band(context, band, grid, guess)
+        curves.append(curve)
+        lags.append(tau)
+        mismatches.append(mismatch)
+        scale = (7 + band) / (6 + band)
+        guess = (curve[0] * scale, curve[-1] * scale * 1.05)
+    curves = np.array(curves)
+
+    # the search's choice, from static runs at the preset, stepping until two bands bracket 500 MHz
+    band = search_band(curves, preset, grid)
+    at_preset = {band: static_frequency(context, band, preset, TARGET_HZ)}
+    direction = 1 if at_preset[band] < TARGET_HZ else -1
+    while 0 <= band + direction < BANDS:
+        band += direction
+        at_preset[band] = static_frequency(context, band, preset, TARGET_HZ)
+        if (at_preset[band] < TARGET_HZ) != (direction > 0):
+            break
+    pair = sorted(at_preset)[-2:] if direction > 0 else sorted(at_preset)[:2]
+    band = min(pair, key=lambda key: abs(at_preset[key] - TARGET_HZ))
+
+    # static points across the kept band
+    points = {preset: at_preset[band]}
+    for vctrl in (*FINE_POINTS, context.vdd):
+        guess_hz = float(np.interp(vctrl, grid, curves[band]))
+        points[vctrl] = static_frequency(context, band, vctrl, guess_hz)
+    inside = [vctrl for vctrl in points if oscillator.WINDOW[0] <= vctrl <= oscillator.WINDOW[1]]
+    coarse_error = max(abs(np.interp(vctrl, grid, curves[band]) / points[vctrl] - 1) for vctrl in inside)
+
+    # the kept band's neighbours, where a retry goes, are scaled through their own static points at the preset
+    for neighbour in (band - 1, band + 1):
+        if 0 <= neighbour < BANDS and neighbour not in at_preset:
+            at_preset[neighbour] = static_frequency(context, neighbour, preset, TARGET_HZ)
+    for key, value in at_preset.items():
+        curves[key] *= value / np.interp(preset, grid, curves[key])
+    curves[band] = fine_curve(points, curves[band], grid)
+    return curves, band, dict(lags_s=lags, ramp_mismatch=mismatches, coarse_error=coarse_error,
+                              preset_hz={str(key): value for key, value in sorted(at_preset.items())},
+                              fine_points={f"{vctrl:.4f}": value for vctrl, value in sorted(points.items())})
+
+
+def search_band(frequency_hz, preset_v, grid):
+    """The band that the search keeps at the preset: the highest whose count over 64 cycles is
+    below 64, or the next one up where its count lies nearer 64 (a tie keeps the lower).
+
+    The count is taken as its expected value, 64 f / 500 MHz, without the one-count quantisation.
+    """
+    counts = [SEARCH_CYCLES * np.interp(preset_v, grid, curve) / TARGET_HZ for curve in frequency_hz]
+    below = [band for band, count in enumerate(counts) if count < SEARCH_CYCLES]
+    band = max(below) if below else 0
+    if band + 1 < len(counts) and abs(counts[band + 1] - SEARCH_CYCLES) < abs(counts[band] - SEARCH_CYCLES):
+        band += 1
+    return band
+
+
+def lock_vctrl(curve, grid, target=TARGET_HZ):
+    """vctrl where a band's measured curve gives the target, on its rising part."""
+    curve = np.asarray(curve, float)
+    above = np.flatnonzero(curve >= target)
+    if above.size == 0 or above[0] == 0:
+        raise MeasurementError(f"the band does not cross {target / 1e6:g} MHz inside 0 V to vdd")
+    index = int(above[0])
+    return float(np.interp(target, curve[index - 1:index + 1], grid[index - 1:index + 1]))
+
+
+# pump
+
+def pump_deck(context, save):
+    """Up and down currents against the output voltage, each pump with its bias cell and buffer."""
+    copies = []
+    for name, up, upb, dn, dnb in (("up", "high", "low", "low", "high"), ("down", "low", "high", "high", "low")):
+        copies.append(f"""vsense_{name} out out_{name} 0
+xbias_{name} vdd 0 vdd ib_vco_{name} ib_cp_{name} ib_ugb_{name} bias
+vvco_{name} ib_vco_{name} vdd 0
+xcp_{name} vdd 0 ib_cp_{name} {up} {upb} {dn} {dnb} vdd out_{name} dump_{name} cp
+xugb_{name} vdd 0 ib_ugb_{name} out_{name} dump_{name} ugb""")
+    step = context.vdd / (PUMP_POINTS - 1)
+    return f"""* teamclock pump currents at {context.corner}
+{context.includes()}
+{context.temperature_line()}
+vdd vdd 0 {{vdd}}
+vlow low 0 0
+vhigh high 0 {{vdd}}
+vout out 0 0
+{chr(10).join(copies)}
+""" + CONTROL.format(analyses=f"""dc vout 0 {context.vdd + step / 2:.5f} {step:.6f}
+wrdata {save} i(vsense_up) i(vsense_down)""")
+
+
+def measure_pump(context):
+    run(context, "pump", pump_deck(context, "pump.dat"))
+    table = read_table(context.folder / "pump.dat", "v-sweep")
+    voltage = table["v-sweep"]
+    if voltage.size != PUMP_POINTS:
+        raise MeasurementError(f"the pump sweep gave {voltage.size} points, not {PUMP_POINTS}")
+    return voltage, -table["i(vsense_up)"], table["i(vsense_down)"]
+
+
+# detector and pump together
+
+def offset_schedule(offsets, period=PERIOD, settle=1, kept=2, far=200e-12):
+    """Reference and feedback edge times for groups of cycles, one offset each, in rising order.
+
+    Each group starts with `settle` cycles that are not used, then `kept` cycles that are, or one
+    where the offset is beyond `far`. Returns the reference edges, the feedback edges and, for
+    each group, the indices of its kept cycles.
+    """
+    offsets = np.asarray(offsets, float)
+    if np.any(np.diff(offsets) <= 0) or np.any(np.abs(offsets) >= period):
+        raise MeasurementError("offsets must rise and stay inside one period")
+    counts = [settle + (kept if abs(offset) <= far else 1) for offset in offsets]
+    first = np.concatenate([[0], np.cumsum(counts)])
+    reference = 2e-9 + period * np.arange(1, first[-1] + 1) + max(0, -offsets.min())
+    feedback = reference + np.repeat(offsets, counts)
+    groups = [np.arange(start + settle, start + count) for start, count in zip(first, counts)]
+    return reference, feedback, groups
+
+
+def charge_per_cycle(time, current, starts, cycles):
+    """Net charge of each cycle, integrating current from starts[k] to starts[k] + period.
+
+    `starts` are quiet instants before each cycle's first edge, and `cycles` picks the cycles returned.
+    """
+    time, current = measure._trace(time, current)
+    starts = measure._edges(starts, "cycle starts")
+    cycles = np.asarray(cycles, int)
+    if np.any(cycles + 1 >= starts.size) or np.any(cycles < 0):
+        raise MeasurementError("a cycle has no next start to end it")
+    if starts[cycles].min() < time[0] or starts[cycles + 1].max() > time[-1]:
+        raise MeasurementError("the record does not span every cycle")
+    accumulated = np.concatenate([[0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    at = np.interp(starts, time, accumulated)
+    return at[cycles + 1] - at[cycles]
+
+
+def overlap_width(time, up, down, level, start, stop):
+    """Time for which up and down are both above level between start and stop."""
+    time, up = measure._trace(time, up)
+    _, down = measure._trace(time, down)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise MeasurementError("too few samples in the window")
+    both = ((up > level) & (down > level)).astype(float)[inside]
+    return float(np.sum(np.diff(time[inside]) * (both[1:] + both[:-1]) / 2))
+
+
+def source(name, edges, vdd, edge=100e-12):
+    """A 50 Ohm source that falls at each edge time for half a period. The kit inverter after it
+    turns each fall into a rising edge at the detector."""
+    high = f"{vdd:g}"
+    points = [(0, high)]
+    for time in edges:
+        points += [(time, high), (time + edge, "0"), (time + PERIOD / 2, "0"), (time + PERIOD / 2 + edge, high)]
+    return f"vsource_{name} source_{name} 0 pwl(" + " ".join(f"{time:.12g} {level}" for time, level in points) + ")"
+
+
+def charge_deck(context, vctrl, reference, feedback, stop, save):
+    return f"""* teamclock detector and pump charge at {context.corner}, output held at {vctrl:.4f} V
+{context.includes(STDCELLS)}
+{context.temperature_line()}
+vdd vdd 0 {{vdd}}
+vddref vddref 0 {{vdd}}
+{source("ref", reference, context.vdd)}
+{source("fb", feedback, context.vdd)}
+rref source_ref drive_ref 50
+rfb source_fb drive_fb 50
+xdriver_ref ref drive_ref vddref 0 sg13g2_inv_2
+xdriver_fb fb drive_fb vddref 0 sg13g2_inv_2
+xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
+vvco ib_vco vdd 0
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xcp vdd 0 ib_cp up upb dn dnb vdd out dump cp
+xugb vdd 0 ib_ugb out dump ugb
+vhold out 0 {vctrl:.5f}
+cw_up up 0 4f
+cw_upb upb 0 4f
+cw_dn dn 0 4f
+cw_dnb dnb 0 4f
+cw_dump dump 0 6f
+.ic v(up)=0 v(dn)=0
+* the default trtol steps across a detector edge in one step and scatters the charge near zero offset
+.options trtol=1
+""" + CONTROL.format(analyses=f"""tran 2p {stop:.6g} 0 200p
+wrdata {save} v(ref) v(fb) v(up) v(dn) i(vhold)""")
+
+
+def charge_curve(time, signals, level, groups, offsets):
+    """Net charge per cycle, mean over each group's kept cycles, against the offset at the detector."""
+    ref_edges = measure.edge_times(time, signals["v(ref)"], level, "rise")
+    fb_edges = measure.edge_times(time, signals["v(fb)"], level, "rise")
+    expected = sum(len(group) for group in groups) + 1
+    if ref_edges.size < expected or ref_edges.size != fb_edges.size:
+        raise MeasurementError(f"the charge run gave {ref_edges.size} reference and {fb_edges.size} feedback edges")
+    starts = np.minimum(ref_edges, fb_edges) - 0.5e-9
+    starts = np.append(starts, starts[-1] + PERIOD)
+    cycles = [charge_per_cycle(time, signals["i(vhold)"], starts, group) for group in groups]
+    measured = np.array([np.mean(fb_edges[group] - ref_edges[group]) for group in groups])
+    if np.any(np.abs(measured - offsets) > 5e-12):
+        raise MeasurementError("an offset at the detector differs from its schedule by more than 5 ps")
+    spread = float(max(np.ptp(charge) for charge in cycles))
+    near = [group for group, offset in zip(groups, offsets) if abs(offset) <= NEAR_ZERO_PS * 1e-12]
+    pulses = [overlap_width(time, signals["v(up)"], signals["v(dn)"], level, starts[index], starts[index + 1])
+              for group in near for index in group]
+    return measured, np.array([np.mean(charge) for charge in cycles]), float(np.mean(pulses)), spread
+
+
+def measure_charge(context, vctrl):
+    steps = np.array(OFFSETS_PS, float) * 1e-12
+    offsets = np.concatenate([-steps[::-1], [0], steps])
+    reference, feedback, groups = offset_schedule(offsets)
+    stop = reference[-1] + PERIOD
+    run(context, "charge", charge_deck(context, vctrl, reference, feedback, stop, "charge.dat"))
+    time, signals = measure.read_waveforms(context.folder / "charge.dat")
+    measured, charges, pulse, spread = charge_curve(time, signals, context.vdd / 2, groups, offsets)
+    return dict(offset_s=measured, charge_c=charges, reset_pulse_s=pulse, charge_spread_c=spread)
+
+
+# pump mismatch
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch libraries in place of its plain ones, and a seed."""
+    text = Path(header).read_text()
+    text, count = re.subn(r"(?im)^(\.lib\s+\S*corner(?:mos(?:lv|hv)|res|cap|hbt)\.lib\s+\w+?)(?:_mismatch)?\s*$",
+                          r"\1_mismatch", text)
+    if count < 4:
+        raise SimulationError(f"{header}: found {count} kit corner libraries to switch to mismatch, 4 or more expected")
+    text, seeded = re.subn(r"(?im)^\.option\s+seed\s*=\s*\d+.*$", f".option seed={seed}", text)
+    if not seeded:
+        text += f"\n.option seed={seed}\n"
+    return text
+
+
+def mismatch_deck(context, header, vctrl, save):
+    """One pump at the lock voltage with up switched on and then down, in one parse so that both see one draw."""
+    return f"""* teamclock pump mismatch at {context.corner}
+.include "{header}"
+.include "{context.netlist}"
+.include "{STDCELLS}"
+{context.temperature_line()}
+vdd vdd 0 {{vdd}}
+vselect select 0 0
+xup up select vdd 0 sg13g2_inv_1
+xupb upb up vdd 0 sg13g2_inv_1
+xdn dn up vdd 0 sg13g2_inv_1
+xdnb dnb dn vdd 0 sg13g2_inv_1
+xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
+vvco ib_vco vdd 0
+xcp vdd 0 ib_cp up upb dn dnb vdd out dump cp
+xugb vdd 0 ib_ugb out dump ugb
+vhold out 0 {vctrl:.5f}
+""" + CONTROL.format(analyses=f"""dc vselect 0 {context.vdd:.4f} {context.vdd:.4f}
+wrdata {save} i(vhold)""")
+
+
+def measure_mismatch(context, vctrl, seeds=MISMATCH_SEEDS):
+    """(seed, up, down) current magnitudes for each seed, up with select low and down with it high."""
+    samples = []
+    for seed in seeds:
+        header = context.folder / f"mismatch_header_{seed}.spice"
+        header.write_text(mismatch_header(context.header, seed))
+        name = f"mismatch_{seed}"
+        run(context, name, mismatch_deck(context, header, vctrl, f"{name}.dat"))
+        table = read_table(context.folder / f"{name}.dat", "v-sweep")
+        if table["i(vhold)"].size != 2:
+            raise MeasurementError(f"{name}: {table['i(vhold)'].size} points, 2 expected")
+        up, down = table["i(vhold)"]
+        samples.append((seed, up, -down))
+    return samples
+
+
+# all blocks
+
+def measure_parameters(context):
+    grid = np.arange(0, context.vdd + GRID_STEP / 2, GRID_STEP)
+    grid[-1] = min(grid[-1], context.vdd)
+    middle = sum(oscillator.WINDOW) / 2
+
+    filter_ = measure_filter(context, middle)
+    frequency_hz, band, tuning = measure_tuning(context, grid, filter_["preset_v"])
+    vctrl = lock_vctrl(frequency_hz[band], grid)
+
+    # the interpolated curve against a static run at the lock point
+    static = static_frequency(context, band, vctrl, TARGET_HZ)
+    lock_error = float(np.interp(vctrl, grid, frequency_hz[band]) / static - 1)
+    if abs(lock_error) > TUNING_ERROR:
+        raise MeasurementError(f"band {band}: the curve gives {lock_error:+.2%} against a static run at {vctrl:.3f} V")
+
+    pump_v, up_a, down_a = measure_pump(context)
+    charge = measure_charge(context, vctrl)
+    samples = measure_mismatch(context, vctrl)
+
+    notes = dict(lock_band=band, lock_vctrl_v=vctrl, lock_error=lock_error, lock_static_hz=static,
+                 lpf_c2_f=filter_["lpf_c2_f"], load_f=filter_["load_f"], charge_spread_c=charge["charge_spread_c"],
+                 mismatch=[list(sample) for sample in samples], **tuning)
+    return Parameters(
+        corner=context.corner, vdd=context.vdd,
+        r_ohm=filter_["r_ohm"], c1_f=filter_["c1_f"], c2_f=filter_["c2_f"],
+        preset_v=filter_["preset_v"], switch_ohm=filter_["switch_ohm"],
+        vctrl_v=grid.tolist(), frequency_hz=frequency_hz.tolist(),
+        pump_v=pump_v.tolist(), up_a=up_a.tolist(), down_a=down_a.tolist(),
+        offset_s=charge["offset_s"].tolist(), charge_c=charge["charge_c"].tolist(), charge_v=vctrl,
+        reset_pulse_s=charge["reset_pulse_s"], notes=notes)
