@@ -72,13 +72,20 @@ module freq_monitor (
   assign boundary   = (cycle & mask) == mask;
   assign difference = fb_count - start;
 
+  // the first window starts once the fb domain has left reset and its count has crossed
+  logic [2:0] settle;
+
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
+      settle        <= '0;
       cycle         <= '0;
       start         <= '0;
       count         <= '0;
       count_valid   <= 1'b0;
       out_of_limits <= 1'b0;
+    end else if (settle != 3'd7) begin
+      settle <= settle + 3'd1;
+      start  <= fb_count;
     end else begin
       cycle       <= cycle + 10'd1;
       count_valid <= boundary;

@@ -41,6 +41,8 @@ GAIN_CURRENT = 10e-6
 GAIN_CYCLES = 19
 GAIN_BLOCK = 5
 GAIN_RATIO = 0.7
+# blocks that alternate within 1% of the step are the period's numerical scatter, not a slow approach
+GAIN_SCATTER = 0.01
 NOISE_SWEEP = "dec 3 1k 1g"
 STAGES = 5
 
@@ -114,7 +116,8 @@ def gain_step(rising, start, baseline):
     The period after the step is averaged in three blocks of GAIN_BLOCK cycles at the end of the
     run, and the settled value is extrapolated from them as a geometric approach (Aitken's
     delta-squared). A ratio of successive block changes of GAIN_RATIO or more fails, because the
-    line has not settled far enough for the extrapolation to hold.
+    line has not settled far enough for the extrapolation to hold. Blocks that alternate by less
+    than GAIN_SCATTER of the step are taken as settled, at the mean of the last two.
     """
     after = rising[rising > start]
     if after.size < 3 * GAIN_BLOCK + 2:
@@ -123,9 +126,12 @@ def gain_step(rising, start, baseline):
     settled = third
     if abs(third - second) > 1e-3 * abs(third - baseline):
         ratio = (third - second) / (second - first)
-        if not 0 <= ratio < GAIN_RATIO:
+        if 0 <= ratio < GAIN_RATIO:
+            settled = third + (third - second) * ratio / (1 - ratio)
+        elif ratio < 0 and abs(third - second) <= GAIN_SCATTER * abs(third - baseline):
+            settled = (second + third) / 2
+        else:
             raise NoiseError(f"the period after the step does not settle (ratio {ratio:.2f} between blocks)")
-        settled = third + (third - second) * ratio / (1 - ratio)
     return 1 / settled - 1 / baseline
 
 

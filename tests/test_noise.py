@@ -181,6 +181,19 @@ def test_a_current_step_gives_its_frequency_step_once_settled():
         noise.gain_step(slow, start + 0.5 * period, period)
 
 
+def test_a_settled_period_with_scatter_gives_its_step_and_a_large_swing_fails():
+    period = 2e-9
+    start = 40 * period
+    scatter = np.where(np.arange(80) % 10 < 5, 1, -1) * 0.002 * 0.01 * period
+    intervals = np.where(np.arange(80) < 40, period, 0.99 * period + scatter * (np.arange(80) >= 60))
+    rising = np.cumsum(intervals)
+    assert noise.gain_step(rising, start + 0.5 * period, period) == pytest.approx(1 / (0.99 * period) - 1 / period, rel=1e-3)
+    swing = np.where(np.arange(80) % 10 < 5, 1, -1) * 0.05 * 0.01 * period
+    rising = np.cumsum(np.where(np.arange(80) < 40, period, 0.99 * period + swing * (np.arange(80) >= 60)))
+    with pytest.raises(NoiseError):
+        noise.gain_step(rising, start + 0.5 * period, period)
+
+
 def test_missing_sources_fail():
     record = sources()
     del record["ring"]

@@ -18,6 +18,12 @@ def monitor_run(folder, *plusargs):
     return counts, flags, spacings
 
 
+@pytest.mark.parametrize("numerator", [31, 32, 33])
+def test_first_window_after_reset_is_whole(tmp_path, numerator):
+    counts, _, _ = monitor_run(tmp_path, "+first", f"+numerator={numerator}")
+    assert counts == [numerator]
+
+
 # synthesis
 
 def test_synthesis_maps_without_latch(tmp_path):

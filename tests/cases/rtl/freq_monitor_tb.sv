@@ -73,6 +73,13 @@ module freq_monitor_tb;
     #1 rst_n = 1'b0;
     #100 rst_n = 1'b1;
 
+    // the first window after release must already be whole
+    if ($test$plusargs("first")) begin
+      next_window();
+      $display("count = %0d", count);
+      $finish;
+    end
+
     // first two windows hold the release of reset
     repeat (2) next_window();
 
