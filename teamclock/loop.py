@@ -1,19 +1,20 @@
-"""Loop bench: the whole transistor PLL, preset near lock, answering a 2 ns reference phase step.
-
-TEAMCLOCK_LOOP=split runs the two shorter runs that serve where one 3 us run would take over
-30 CPU minutes at a corner: a settling run with the oscillator and divider fitted to the corner's
-own vco runs, and 40 reference cycles with every block on transistors, started in lock.
-"""
+"""Loop bench: the settling run, the transistor run with its frequency monitor, and the model's step response beside both."""
 
 import os
 import re
+import resource
+import subprocess
 from dataclasses import dataclass
 
 import numpy as np
 
 from teamclock import measure, oscillator
-from teamclock.ngspice import ROOT, STDCELLS, Context, SimulationError, band_sources, command, cpu_minutes, figure, run
+from teamclock.acquisition import step_response
+from teamclock.linear import lock_point
 from teamclock.netlist import foreign_elements
+from teamclock.ngspice import ROOT, STDCELLS, SimulationError, band_sources, command, cpu_minutes, figure
+from teamclock.ngspice import run as simulate
+from teamclock.parameters import ParameterError
 
 REFERENCE_HZ = 31.25e6
 PERIOD = 1 / REFERENCE_HZ
@@ -24,9 +25,30 @@ JUDGED = 1e-6
 HOLD_CYCLES = 40
 NUDGE = 100e-12
 FIRST_FEEDBACK = 10e-9
+TIME_STEP = 20e-12
+SETTLING_STEP = 50e-12
+TAIL = 8
+TRIM = 1e-4
+SETTLED = 30e-9
+TRIMS = 2
 FILTER_NODE = "xpll.xlpf.c1"
 PLL = ROOT / "spice/pll.spice"
 FITTED = ROOT / "bench/fitted.spice"
+
+# frequency monitor in d_cosim
+MONITOR_SOURCES = (ROOT / "bench/monitor_cosim.sv", ROOT / "rtl/freq_monitor.sv", ROOT / "rtl/reset_sync.sv")
+WINDOW = 32
+RELEASE = 0.5 * PERIOD
+MONITOR_RECORD = re.compile(r"freq_monitor window (\S+) ns count (\S+)")
+MONITOR_LINE = re.compile(r"freq_monitor window\b.*")
+
+# the record of a window that ends at reference edge k is printed at edge k + LATENCY: two
+# synchroniser flip-flops, the count register, and the print at the edge that sees count_valid
+LATENCY = 3
+# a window that starts within two reference edges of the release of rst_n is incomplete
+FIRST_WINDOW = 2
+# the pump's enable leads the first reference edge; the clearing edge comes at least 3 ns earlier
+ENABLE_LEAD = 1.5e-9
 
 
 @dataclass
@@ -61,32 +83,80 @@ def reference(first_edge, clear=None, stop=None, vdd=None):
 
 
 def surroundings(context, band, source, pump_on=None):
-    """Supplies, the reference driver and the control inputs around the pll instance.
+    """Supplies, the reference driver, the control inputs and the logic's input cells on ref and fb.
 
-    The pump is enabled at pump_on, the first edge of the reference train, as the sequencer does
-    when it closes the loop, so that no charge reaches vctrl while the detector starts up.
+    The pump is enabled ENABLE_LEAD before pump_on, the first edge of the reference train, once
+    the detector holds no edge, so that no charge reaches vctrl while the detector starts up and the
+    first pulse is not cut short by the enable gates, as in a loop that is already locked.
     """
-    enable = "0" if pump_on is None else f"pwl(0 0 {pump_on - 50e-12:.6g} 0 {pump_on:.6g} {context.vdd})"
+    enabled = None if pump_on is None else pump_on - ENABLE_LEAD
+    enable = "0" if pump_on is None else f"pwl(0 0 {enabled - 50e-12:.6g} 0 {enabled:.6g} {context.vdd})"
     return f"""vdd vdd 0 {{vdd}}
 vddref vddref 0 {{vdd}}
+vddlogic vddlogic 0 {{vdd}}
 {source}
 rsource source drive 50
 xdriver ref drive vddref 0 sg13g2_inv_2
+xlogicref logic_ref ref vddlogic 0 sg13g2_buf_1
+xlogicfb logic_fb fb vddlogic 0 sg13g2_buf_1
 {band_sources(band)}
 vcp_en cp_en 0 {enable}
 vpreset preset 0 0
 vbias_en bias_en 0 {{vdd}}"""
 
 
-def analysis(stop, save, nodes, listing=False):
+def monitor_deck(context, start, stop):
+    """freq_monitor in Icarus through d_cosim, fed with the logic inputs that the transistor run recorded.
+
+    The monitor drives nothing in the loop, so it runs on the recorded waveforms after the
+    transistor run: any adc_bridge in the transistor deck more than doubles its time points.
+    rst_n is released after the first pumped reference edge.
+    """
+    release = start + RELEASE
+    level = context.vdd / 2
+    return f"""* frequency monitor on the logic inputs of the transistor run at {context.corner}
+.model recorded filesource file="logic_inputs.txt" amploffset=[0 0] amplscale=[1 1] timeoffset=0 timescale=1
++ timerelative=false amplstep=false
+arecorded %vd([logic_ref 0 logic_fb 0]) recorded
+rlogic_ref logic_ref 0 1meg
+rlogic_fb logic_fb 0 1meg
+vrst_n rst_n 0 pwl(0 0 {release:.6g} 0 {release + 100e-12:.6g} {context.vdd})
+.model logic_input adc_bridge in_low={level:.4g} in_high={level:.4g} rise_delay=1p fall_delay=1p
+alogic_in [logic_ref rst_n logic_fb] [clk_ref_d rst_n_d fb_d] logic_input
+.model freq_monitor d_cosim simulation="ivlng" sim_args=["monitor.vvp"]
+amonitor [clk_ref_d rst_n_d fb_d] [count_valid_d out_of_limits_d] freq_monitor
+.control
+set num_threads=1
+tran {TIME_STEP:.3g} {stop:.6g} 0 {TIME_STEP:.3g}
+.endc
+.end
+"""
+
+
+def compile_monitor(context):
+    """The monitor and its wrapper, compiled for ivlng in the run folder."""
+    missing = [str(path) for path in MONITOR_SOURCES if not path.is_file()]
+    if missing:
+        raise SimulationError(f"the frequency monitor cannot be built: {', '.join(missing)} missing")
+    try:
+        done = subprocess.run(["iverilog", "-g2012", "-o", "monitor.vvp", *map(str, MONITOR_SOURCES)],
+                              cwd=context.folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("iverilog is not installed") from None
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed on the frequency monitor: {(done.stdout + done.stderr).strip()}")
+
+
+def analysis(stop, save, nodes, listing=False, largest_step=TIME_STEP):
     return f"""{f'.meas tran supply avg i(vdd) from={stop - JUDGED:.6g} to={stop:.6g}' if stop > JUDGED else ''}
 .options method=trap
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 {'listing e' if listing else ''}
-tran 20p {stop:.6g}
+tran {TIME_STEP:.3g} {stop:.6g} 0 {largest_step:.3g}
 wrdata {save} {' '.join(f'v({node})' for node in nodes)}
 .endc
 .end
@@ -96,6 +166,7 @@ wrdata {save} {' '.join(f'v({node})' for node in nodes)}
 def transistor_deck(context, band, vctrl, source, stop, save, listing=False, pump_on=None):
     """The whole pll on transistors, with spine and sampler loads on the ten phases."""
     dividers = ("xpll.xdivider.d1", "xpll.xdivider.d2", "xpll.xdivider.d3", "xpll.up", "xpll.dn")
+    nodes = ["ref", "fb", "xpll.vctrl", FILTER_NODE, "ph0", "logic_ref", "logic_fb"]
     return f"""* teamclock loop at {context.corner}, band {band}, vctrl preset {vctrl:.4f} V
 {context.includes(STDCELLS, ROOT / "spice/divider.spice", PLL)}
 {oscillator.SPINE}
@@ -104,11 +175,11 @@ xpll vdd 0 ref {' '.join(oscillator.PHASES)} fb band3 band2 band1 band0 cp_en pr
 {oscillator.loads()}
 .ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f}
 {oscillator.kick(context, "xpll.xvco", dividers, ("fb",))}
-{analysis(stop, save, ["ref", "fb", "xpll.vctrl", FILTER_NODE, "ph0"], listing)}"""
+{analysis(stop, save, nodes, listing)}"""
 
 
-def fitted_pll(f0, v0, kvco):
-    """The top cell with its oscillator and divider replaced by the fitted model."""
+def fitted_pll(parameters, band):
+    """The top cell with its oscillator and divider replaced by the model fitted to the band's measured curve."""
     text = PLL.read_text()
     header = re.search(r"(?m)^\.subckt pll .*$", text)
     vco = re.search(r"(?m)^xvco .*$", text)
@@ -116,24 +187,29 @@ def fitted_pll(f0, v0, kvco):
     tap = re.search(r"(?m)^cw_tap .*$", text)
     if not (header and vco and divider and tap):
         raise SimulationError(f"{PLL} no longer has the lines that the settling run replaces")
+    grid = np.asarray(parameters.vctrl_v, float)
+    curve = np.asarray(parameters.frequency_hz[band], float)
+    table = ", ".join(f"{vctrl:.6g}, {hz / 1e9:.8g}" for vctrl, hz in zip(grid, curve))
+    fit = f"bcurve curve vss v=pwl(v(vctrl), {table})\nxfit vdd vss vctrl fb curve vco_divider_fit"
     text = text.replace(header.group(0), ".subckt pll_fitted vdd vss ref fb band3 band2 band1 band0 cp_en preset bias_en")
-    text = text.replace(vco.group(0), f"xfit vdd vss vctrl fb vco_divider_fit f0={f0:.6g} v0={v0:.6g} kvco={kvco:.6g}")
+    text = text.replace(vco.group(0), fit)
     text = text.replace(divider.group(0) + "\n", "").replace(tap.group(0) + "\n", "")
     return text.replace(".ends pll", ".ends pll_fitted")
 
 
-def settling_deck(context, band, f0, v0, kvco, stop, save, driver):
+def settling_deck(context, parameters, band, vctrl, stop, save, largest_step=SETTLING_STEP):
     """Transistor pump, detector, buffer, filter and bias around the fitted oscillator and divider."""
-    angle = -2 * np.pi * f0 / DIVIDE * FIRST_FEEDBACK
+    f0 = float(parameters.frequency(band, vctrl))
     fitted = context.folder / "pll_fitted.spice"
-    fitted.write_text(fitted_pll(f0, v0, kvco))
-    return f"""* teamclock settling run at {context.corner}, oscillator fitted at {f0 / 1e6:.2f} MHz, {kvco / 1e6:.0f} MHz/V
+    fitted.write_text(fitted_pll(parameters, band))
+    first_edge = FIRST_FEEDBACK - STEP
+    return f"""* teamclock settling run at {context.corner}, band {band} fitted to its measured curve
 {context.includes(STDCELLS, FITTED, fitted)}
-{surroundings(context, band, reference(FIRST_FEEDBACK - STEP - driver), FIRST_FEEDBACK - STEP - driver)}
+{surroundings(context, band, reference(first_edge), first_edge)}
 xpll vdd 0 ref fb band3 band2 band1 band0 cp_en preset bias_en pll_fitted
-.ic v(xpll.vctrl)={v0:.5f} v({FILTER_NODE})={v0:.5f} v(xpll.up)=0 v(xpll.dn)=0
-.ic v(xpll.xfit.x)={np.cos(angle):.6f} v(xpll.xfit.y)={np.sin(angle):.6f}
-{analysis(stop, save, ["ref", "fb", "xpll.vctrl", FILTER_NODE])}"""
+.ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f} v(xpll.up)=0 v(xpll.dn)=0
+.ic v(xpll.xfit.cycles)={-FIRST_FEEDBACK * f0 / DIVIDE:.6f}
+{analysis(stop, save, ["ref", "fb", "xpll.vctrl", FILTER_NODE], largest_step=largest_step)}"""
 
 
 def judge(context, path, start, stop):
@@ -148,12 +224,13 @@ def judge(context, path, start, stop):
 
 
 def first_feedback(context, band, vctrl, found):
-    """First feedback edge after the start-up, the reference driver's delay, and the last rising
-    edge that the divider gave while it started, if any; with the pump off.
+    """First feedback edge after the start-up, the reference driver's delay, the last rising edge
+    that the divider gave while it started (if any), and the oscillator frequency over the last
+    SETTLED seconds; with the pump off.
     """
     probe = 1e-9
-    run(context, "loop_idle", transistor_deck(context, band, vctrl, reference(probe), 2.5 * DIVIDE / found,
-                                              "loop_idle.dat"))
+    stop = 2.5 * DIVIDE / found
+    simulate(context, "loop_idle", transistor_deck(context, band, vctrl, reference(probe), stop, "loop_idle.dat"))
     time, signals = measure.read_waveforms(context.folder / "loop_idle.dat")
     level = context.vdd / 2
     edges = measure.edge_times(time, signals["v(fb)"], level, "rise")
@@ -163,19 +240,48 @@ def first_feedback(context, band, vctrl, found):
         raise SimulationError("the idle run gave no feedback or reference edge")
     starting = measure.edge_times(time, signals["v(fb)"], level, "rise")
     starting = starting[starting < edges[0]]
-    return edges[0], driven[0] - probe, starting[-1] if len(starting) else None
+    ring = measure.edge_times(time, signals["v(ph0)"], level, "rise")
+    return edges[0], driven[0] - probe, starting[-1] if len(starting) else None, measure.frequency(ring, stop - SETTLED)
+
+
+def trimmed(context, parameters, band, vctrl, found):
+    """vctrl moved by the measured gain until the idle run gives 500 MHz within TRIM, and that run's edges.
+
+    The tuning curve in the parameters fits the oscillator to about 0.1%, and a 0.1% error drifts
+    the feedback 32 ps a reference cycle, which would swamp the 100 ps step.
+    """
+    target = REFERENCE_HZ * DIVIDE
+    idle = first_feedback(context, band, vctrl, found)
+    for _ in range(TRIMS):
+        if abs(idle[3] / target - 1) <= TRIM:
+            break
+        vctrl -= (idle[3] - target) / parameters.gain(band, vctrl)
+        idle = first_feedback(context, band, vctrl, found)
+    return vctrl, idle
+
+
+@dataclass
+class TransistorRun:
+    outcome: Outcome
+    spur: float
+    power: float
+    cpu: float
+    elements: int
+    foreign: int
+    start: float
 
 
 def transistor_run(context, band, vctrl, lead, stop, idle):
     """Every block on transistors, the reference at the detector leading the first feedback edge by `lead`."""
-    feedback, driver, starting = idle
+    feedback, driver, starting, _ = idle
     start = feedback - lead - driver
     clear = None if starting is None else starting + 1e-9 - driver
     if clear is not None and clear + 3e-9 > start:
         raise SimulationError(f"a feedback edge at {starting * 1e9:.2f} ns leaves no room to clear the detector")
     before = cpu_minutes()
-    log = run(context, "loop", transistor_deck(context, band, vctrl, reference(start, clear, start + stop, context.vdd),
-                                               start + stop, "loop.dat", listing=True, pump_on=start))
+    source = reference(start, clear, start + stop, context.vdd)
+    log = simulate(context, "loop", transistor_deck(context, band, vctrl, source, start + stop, "loop.dat",
+                                                    listing=True, pump_on=start))
     spent = cpu_minutes() - before
     foreign, count = foreign_elements(log)
     if foreign and not context.standins:
@@ -184,76 +290,220 @@ def transistor_run(context, band, vctrl, lead, stop, idle):
     if not supply:
         raise SimulationError("the loop run gave no supply current")
     end = start + stop
-    outcome = judge(context, context.folder / "loop.dat", end - JUDGED, end)
+    outcome = judge(context, context.folder / "loop.dat", max(end - JUDGED, start), end)
     oscillator_edges = measure.edge_times(outcome.time, outcome.signals["v(ph0)"], context.vdd / 2, "rise")
-    spur = measure.spur_dbc(oscillator_edges, REFERENCE_HZ, end - JUDGED, end)
-    return outcome, spur, -float(supply.group(1)) * context.vdd, spent, count, len(foreign), start
+    spur = measure.spur_dbc(oscillator_edges, REFERENCE_HZ, max(end - JUDGED, start), end)
+    return TransistorRun(outcome, spur, -float(supply.group(1)) * context.vdd, spent, count, len(foreign), start)
 
 
 def window_count(ref, fb):
     """Feedback edges counted over the last complete 32-cycle reference window."""
-    if len(ref) < 33:
+    if len(ref) < WINDOW + 1:
         raise measure.MeasurementError(f"{len(ref)} reference edges, fewer than a 32-cycle window")
-    return int(np.sum((fb >= ref[-33]) & (fb < ref[-1])))
+    return int(np.sum((fb >= ref[-WINDOW - 1]) & (fb < ref[-1])))
+
+
+def monitor_records(log):
+    """(time in s, count) of every window that the monitor printed; a line it garbled fails."""
+    records = []
+    for line in MONITOR_LINE.findall(log):
+        match = MONITOR_RECORD.fullmatch(line.strip())
+        try:
+            records.append((float(match.group(1)) * 1e-9, int(match.group(2))))
+        except (AttributeError, ValueError):
+            raise measure.MeasurementError(f"unreadable monitor record: {line.strip()!r}") from None
+    return records
+
+
+def monitor_error(records, ref, fb, release, jitter, window=WINDOW, latency=LATENCY, first=FIRST_WINDOW):
+    """Largest difference between the monitor's counts and the feedback edges counted in the same windows.
+
+    A record printed at reference edge k covers the edges from k - latency - window to k - latency.
+    Windows that start fewer than `first` reference edges after rst_n is released are incomplete and
+    skipped. A feedback edge within `jitter` of either boundary may fall on either side, so the
+    count it allows is a range, and a record inside that range has no error.
+    Returns (worst error, complete windows compared, boundary edges met).
+    """
+    ref = np.asarray(ref, float)
+    fb = np.asarray(fb, float)
+    released = int(np.searchsorted(ref, release))
+    edges = []
+    for time, _ in records:
+        edge = int(np.argmin(np.abs(ref - time)))
+        if abs(ref[edge] - time) > PERIOD / 4:
+            raise measure.MeasurementError(f"monitor record at {time * 1e9:.3f} ns lies on no reference edge")
+        edges.append(edge)
+    if edges and (np.any(np.diff(edges) != window) or edges[-1] + window < ref.size - 1):
+        raise measure.MeasurementError(f"monitor records at reference edges {edges} are not every {window} edges to the end")
+
+    worst, windows, ambiguous = 0, 0, 0
+    for edge, (_, count) in zip(edges, records):
+        end = edge - latency
+        begin = end - window
+        if begin < released + first:
+            continue
+        surely = np.sum((fb >= ref[begin] + jitter) & (fb < ref[end] - jitter))
+        boundary = np.sum(np.abs(fb - ref[begin]) < jitter) + np.sum(np.abs(fb - ref[end]) < jitter)
+        error = max(0, count - (surely + boundary), surely - count)
+        worst, windows, ambiguous = max(worst, error), windows + 1, ambiguous + boundary
+    if not windows:
+        raise measure.MeasurementError(f"the monitor gave no complete window in {len(records)} records")
+    return int(worst), windows, int(ambiguous)
+
+
+def step_error(measured, model, step):
+    """Largest gap between two step responses, each taken from its own locked offset, as a share of the step.
+
+    The locked offset of a response is the mean of its last TAIL cycles.
+    """
+    measured = np.asarray(measured, float)
+    model = np.asarray(model, float)
+    cycles = min(measured.size, model.size)
+    if cycles < 2 * TAIL:
+        raise measure.MeasurementError(f"{cycles} cycles to compare, {2 * TAIL} needed")
+    if not (np.all(np.isfinite(measured[:cycles])) and np.all(np.isfinite(model[:cycles]))):
+        raise measure.MeasurementError("a step response holds a value that is not finite")
+    if not step > 0:
+        raise measure.MeasurementError(f"step {step} must be positive")
+    measured = measured[:cycles] - measured[cycles - TAIL:cycles].mean()
+    model = model[:cycles] - model[cycles - TAIL:cycles].mean()
+    return float(np.max(np.abs(measured - model)) / step)
+
+
+def model_response(parameters, band, vctrl, step, cycles):
+    try:
+        return np.asarray(step_response(parameters, band, vctrl, step, cycles), float)
+    except ParameterError as error:
+        raise measure.MeasurementError(f"the model gave no step response: {error}") from None
+
+
+def pumped_offsets(outcome, start):
+    """fb - ref at every reference edge from the first pumped one on."""
+    return measure.edge_offsets(outcome.ref_edges, outcome.fb_edges, start - 50e-12, outcome.ref_edges[-1])
+
+
+def report_transistor(held):
+    """Figures of a transistor run: lock, spur and power."""
+    outcome = held.outcome
+    figure("fb_mhz", outcome.frequency / 1e6)
+    figure("spread_ps", outcome.spread * 1e12)
+    figure("phase_error_ps", abs(outcome.phase_error) * 1e12)
+    figure("spur_dbc", held.spur)
+    figure("power_mw", held.power * 1e3)
+    figure("elements", held.elements)
+    figure("foreign_elements", held.foreign)
+
+
+def report_monitor(context, held):
+    """The monitor's counts against the waveform, last, because a monitor with no complete window fails the bench."""
+    outcome = held.outcome
+    recorded = np.column_stack([outcome.time, outcome.signals["v(logic_ref)"], outcome.signals["v(logic_fb)"]])
+    np.savetxt(context.folder / "logic_inputs.txt", recorded, fmt="%.12g")
+    compile_monitor(context)
+    before = cpu_minutes()
+    log = simulate(context, "monitor", monitor_deck(context, held.start, outcome.time[-1]))
+    figure("monitor_cpu_min", cpu_minutes() - before)
+
+    level = context.vdd / 2
+    logic_ref = measure.edge_times(outcome.time, outcome.signals["v(logic_ref)"], level, "rise")
+    logic_fb = measure.edge_times(outcome.time, outcome.signals["v(logic_fb)"], level, "rise")
+    records = monitor_records(log)
+    figure("monitor_records", len(records))
+    worst, windows, boundary = monitor_error(records, logic_ref, logic_fb, held.start + RELEASE, TIME_STEP + 2e-12)
+    figure("monitor_windows", windows)
+    figure("monitor_boundary_edges", boundary)
+    figure("monitor_error", worst)
+
+
+def run(context, parameters):
+    """The loop figures at the corner of `context`, from the block parameters measured there."""
+    band, vctrl = lock_point(parameters)
+    found = float(parameters.frequency(band, vctrl))
+    if os.environ.get("TEAMCLOCK_LOOP") == "single":
+        held = single(context, parameters, band, vctrl, first_feedback(context, band, vctrl, found))
+    else:
+        held = split(context, parameters, band, vctrl, found)
+    figure("cpu_min", whole_cpu_minutes())
+    report_monitor(context, held)
+
+
+def whole_cpu_minutes():
+    """CPU time of this process and every finished child, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def single(context, parameters, band, vctrl, idle):
+    """The 3 us run with every block on transistors, answering the 2 ns step."""
+    figure("driver_delay_ps", idle[1] * 1e12)
+    held = transistor_run(context, band, vctrl, STEP, STOP, idle)
+    offsets = pumped_offsets(held.outcome, held.start)
+    figure("step_applied_ps", offsets[0] * 1e12)
+    figure("locked", int(held.outcome.locked))
+    report_transistor(held)
+    step = offsets[0] - offsets[-TAIL:].mean()
+    model = model_response(parameters, band, vctrl, step, offsets.size)
+    figure("step_error_pct", 100 * step_error(offsets, model, step))
+    figure("transistor_cpu_min", held.cpu)
+    return held
+
+
+def split(context, parameters, band, vctrl, found):
+    """The settling run around the fitted oscillator, then the transistor run started in lock."""
+    # settling run, with the step taken at the source
+    before = cpu_minutes()
+    simulate(context, "settling", settling_deck(context, parameters, band, vctrl, STOP, "settling.dat"))
+    figure("settling_cpu_min", cpu_minutes() - before)
+    settling = judge(context, context.folder / "settling.dat", STOP - JUDGED, STOP)
+    lock_voltage = float(np.mean(settling.signals[f"v({FILTER_NODE})"][settling.time > STOP - JUDGED]))
+    figure("settling_step_applied_ps", settling.offsets[0] * 1e12)
+    figure("settling_locked", int(settling.locked))
+    figure("settling_phase_error_ps", abs(settling.phase_error) * 1e12)
+    figure("settling_spread_ps", settling.spread * 1e12)
+    figure("settling_vctrl_v", lock_voltage)
+    step = settling.offsets[0] - settling.offsets[-TAIL:].mean()
+    model = model_response(parameters, band, lock_voltage, step, settling.offsets.size)
+    figure("settling_step_error_pct", 100 * step_error(settling.offsets, model, step))
+
+    # transistor run, started in lock with the reference nudged ahead
+    start_voltage, idle = trimmed(context, parameters, band, lock_voltage, found)
+    figure("transistor_vctrl_v", start_voltage)
+    figure("transistor_trim_mv", 1e3 * (start_voltage - lock_voltage))
+    figure("transistor_idle_error_ppm", 1e6 * (idle[3] / (REFERENCE_HZ * DIVIDE) - 1))
+    figure("driver_delay_ps", idle[1] * 1e12)
+    held = transistor_run(context, band, start_voltage, settling.phase_error + NUDGE, HOLD_CYCLES * PERIOD, idle)
+    outcome, start = held.outcome, held.start
+
+    # the first detector pulse must move vctrl the way that shortens the first offset
+    first = (outcome.time >= start) & (outcome.time <= start + 2e-9)
+    excursion = outcome.signals["v(xpll.vctrl)"][first] - outcome.signals["v(xpll.vctrl)"][first][0]
+    correction = excursion[np.argmax(np.abs(excursion))]
+    offsets = pumped_offsets(outcome, start)
+    fb_count = window_count(outcome.ref_edges, outcome.fb_edges)
+    figure("transistor_first_offset_ps", offsets[0] * 1e12)
+    figure("transistor_count", fb_count)
+    figure("transistor_correction_mv", correction * 1e3)
+    figure("transistor_locked", int(outcome.locked))
+    locked = settling.locked and outcome.locked and fb_count == WINDOW and correction * offsets[0] > 0
+    figure("locked", int(locked))
+    report_transistor(held)
+
+    # model against the transistors, each from its own locked offset
+    step = offsets[0] - offsets[-TAIL:].mean()
+    model = model_response(parameters, band, lock_voltage, step, offsets.size)
+    figure("step_applied_ps", step * 1e12)
+    figure("step_error_pct", 100 * step_error(offsets, model, step))
+    figure("transistor_cpu_min", held.cpu)
+    return held
 
 
 def main():
+    from teamclock.model import measure_parameters
+    from teamclock.ngspice import Context
+
     context = Context.from_environment()
-
-    # preset and fit from this corner's own oscillator
-    band, middle, estimate = oscillator.middle_band(context)
-    guess = middle + (oscillator.TARGET_HZ - estimate) / 300e6
-    vctrl, found, kvco = oscillator.find_vctrl(context, band, guess=guess)
-    figure("band", band)
-    figure("vctrl_preset_v", vctrl)
-    figure("kvco_mhz_per_v", kvco / 1e6)
-
-    idle = first_feedback(context, band, vctrl, found)
-    figure("driver_delay_ps", idle[1] * 1e12)
-
-    if os.environ.get("TEAMCLOCK_LOOP") != "split":
-        outcome, spur, power, spent, count, foreign, start = transistor_run(context, band, vctrl, STEP, STOP, idle)
-        figure("step_applied_ps", measure.edge_offsets(outcome.ref_edges, outcome.fb_edges, start, start + PERIOD)[0] * 1e12)
-        locked = outcome.locked
-    else:
-        # settling run
-        before = cpu_minutes()
-        run(context, "settling", settling_deck(context, band, found, vctrl, kvco, STOP, "settling.dat", idle[1]))
-        figure("settling_cpu_min", cpu_minutes() - before)
-        settling = judge(context, context.folder / "settling.dat", STOP - JUDGED, STOP)
-        lock_voltage = float(np.mean(settling.signals[f"v({FILTER_NODE})"][settling.time > STOP - JUDGED]))
-        figure("settling_step_applied_ps", settling.offsets[0] * 1e12)
-        figure("settling_locked", int(settling.locked))
-        figure("settling_phase_error_ps", abs(settling.phase_error) * 1e12)
-        figure("settling_spread_ps", settling.spread * 1e12)
-        figure("settling_vctrl_v", lock_voltage)
-
-        # transistor run, started in lock with the reference nudged ahead
-        if abs(lock_voltage - vctrl) > 0.5e-3:
-            idle = first_feedback(context, band, lock_voltage, found)
-        outcome, spur, power, spent, count, foreign, start = transistor_run(
-            context, band, lock_voltage, settling.phase_error + NUDGE, HOLD_CYCLES * PERIOD, idle)
-        # the first detector pulse must move vctrl the way that shortens the first offset
-        first = (outcome.time >= start) & (outcome.time <= start + 2e-9)
-        excursion = outcome.signals["v(xpll.vctrl)"][first] - outcome.signals["v(xpll.vctrl)"][first][0]
-        correction = excursion[np.argmax(np.abs(excursion))]
-        first_offset = measure.edge_offsets(outcome.ref_edges, outcome.fb_edges, start, start + PERIOD)[0]
-        figure("transistor_first_offset_ps", first_offset * 1e12)
-        fb_count = window_count(outcome.ref_edges, outcome.fb_edges)
-        figure("transistor_count", fb_count)
-        figure("transistor_correction_mv", correction * 1e3)
-        locked = settling.locked and outcome.locked and fb_count == 32 and correction * first_offset > 0
-
-    figure("fb_mhz", outcome.frequency / 1e6)
-    figure("spread_ps", outcome.spread * 1e12)
-    figure("locked", int(locked))
-    figure("phase_error_ps", abs(outcome.phase_error) * 1e12)
-    figure("spur_dbc", spur)
-    figure("power_mw", power * 1e3)
-    figure("elements", count)
-    figure("foreign_elements", foreign)
-    figure("transistor_cpu_min", spent)
-    figure("cpu_min", cpu_minutes())
+    run(context, measure_parameters(context))
 
 
 if __name__ == "__main__":

@@ -12,10 +12,10 @@ C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=c1}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=vss}
 T {24 pF, ten plates of 40 um} 240 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=vctrl}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=vss}
-T {0.5 pF} 440 -50 0 0 0.15 0.15 {}
+T {0.25 pF, since the V-to-I's gates bring vctrl to about 0.6 pF} 440 -50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l8 lab=preset}

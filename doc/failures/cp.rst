@@ -22,3 +22,8 @@ Detector and pump gain above the DC current
 Near lock every up and down pulse lasts about one reset pulse (170 to 210 ps), and the up source has not settled by the time that reset ends it. At tt the current into the output overshoots to about 44 uA some 100 ps after the up switch turns on and rings for about 300 ps before it settles at 34.6 uA, so the current at the end of a short pulse, which sets the charge per unit of offset, lies above the DC value. Measured on the detector and pump together within 30 ps of zero offset, the gain is 45.1, 62.3 and 37.5 uA-equivalent at tt, slow and fast, against 34.6, 40.4 and 32.5 uA of DC up current (1.30, 1.54 and 1.15 times).
 
 The overshoot is kept, because the model takes the measured charge curve at every corner instead of the DC current, and with it the bandwidth and phase margin rows hold at tt, slow and fast (3.73 MHz and 46.7 deg at slow, the tightest). The slow corner keeps only 1.7 deg of phase margin, so any change that raises the loop gain there must be checked on the model first. At the hot crossing (ff, 125 C, 1.14 V) the bandwidth row fails with the overshoot (4.20 MHz) and would hold with the DC current alone (3.33 MHz), so that crossing needs either a pump that settles inside the reset pulse or a lower pump current, as the Crossings section of the loop model reference sets out.
+
+Loop gain over the bandwidth row at the hot crossing
+----------------------------------------------------
+
+With seven source and sink units (35 uA at tt) and the up source's overshoot, the model gave 4.20 MHz of bandwidth at the ff process with 125 C and 1.14 V, over the 4 MHz of the bandwidth row, and 46.7 deg of phase margin at slow. The pump now has six units (about 30 uA at tt), which keeps the overshoot and its written reason above but takes the loop gain back to what the filter was sized for. The model's bandwidth and phase margin after the change are in the loop model reference, at the corners and at both crossings.
