@@ -1,8 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from teamclock.loop import PERIOD, window_count
+from teamclock.loop import PERIOD, monitor_error, monitor_records, step_error, window_count
 from teamclock.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases/loop"
+JITTER = 22e-12
 
 
 def reference(cycles):
@@ -24,3 +29,115 @@ def test_a_fast_feedback_counts_33_and_a_slow_one_31():
 def test_too_short_a_run_fails():
     with pytest.raises(MeasurementError):
         window_count(reference(32), reference(32))
+
+
+# monitor against the waveform: rst_n rises between edges 2 and 3, records come at edges 37, 69, 101
+def monitor_case(cycles=104):
+    ref = 1e-9 + reference(cycles)
+    return ref, ref + 50e-12, ref[2] + PERIOD / 2
+
+
+def record(ref, edge, count):
+    return (ref[edge] + 15e-12, count)
+
+
+def test_records_are_read_from_the_log():
+    records = monitor_records((CASES / "monitor.log").read_text())
+    assert records == [(pytest.approx(1185.015e-9), 29), (pytest.approx(2209.015e-9), 33)]
+
+
+def test_the_first_window_after_reset_is_incomplete_and_skipped():
+    ref, fb, release = monitor_case(72)
+    assert monitor_error([record(ref, 37, 29), record(ref, 69, 32)], ref, fb, release, JITTER) == (0, 1, 0)
+
+
+def test_a_record_off_by_one_and_by_two():
+    ref, fb, release = monitor_case(72)
+    assert monitor_error([record(ref, 37, 29), record(ref, 69, 33)], ref, fb, release, JITTER)[0] == 1
+    assert monitor_error([record(ref, 37, 29), record(ref, 69, 30)], ref, fb, release, JITTER)[0] == 2
+
+
+def test_the_window_is_the_one_three_edges_before_the_record():
+    # the window of the record at edge 69 runs from edge 34 to edge 66: an edge missing there counts
+    ref, fb, release = monitor_case(72)
+    inside = np.delete(fb, 40)
+    outside = np.delete(fb, 67)
+    assert monitor_error([record(ref, 37, 29), record(ref, 69, 31)], ref, inside, release, JITTER)[0] == 0
+    assert monitor_error([record(ref, 37, 29), record(ref, 69, 31)], ref, outside, release, JITTER)[0] == 1
+
+
+def test_an_edge_on_a_window_boundary_may_fall_either_side():
+    ref, fb, release = monitor_case(72)
+    fb[66] = ref[66] - 5e-12
+    for count, error in ((31, 1), (32, 0), (33, 0), (34, 1)):
+        result = monitor_error([record(ref, 37, 29), record(ref, 69, count)], ref, fb, release, JITTER)
+        assert result == (error, 1, 1)
+
+
+def test_the_worst_of_unequal_windows_is_picked_in_either_order():
+    ref, fb, release = monitor_case()
+    first = [record(ref, 37, 29), record(ref, 69, 33), record(ref, 101, 30)]
+    second = [record(ref, 37, 29), record(ref, 69, 30), record(ref, 101, 33)]
+    assert monitor_error(first, ref, fb, release, JITTER) == (2, 2, 0)
+    assert monitor_error(second, ref, fb, release, JITTER) == (2, 2, 0)
+
+
+def test_a_missing_record_fails():
+    ref, fb, release = monitor_case()
+    with pytest.raises(MeasurementError):
+        monitor_error([record(ref, 37, 29), record(ref, 101, 32)], ref, fb, release, JITTER)
+    with pytest.raises(MeasurementError):
+        monitor_error([record(ref, 37, 29), record(ref, 69, 32)], ref, fb, release, JITTER)
+
+
+def test_a_monitor_with_no_complete_window_fails():
+    ref, fb, release = monitor_case(40)
+    with pytest.raises(MeasurementError):
+        monitor_error([record(ref, 37, 29)], ref, fb, release, JITTER)
+    with pytest.raises(MeasurementError):
+        monitor_error(monitor_records((CASES / "monitor_none.log").read_text()), ref, fb, release, JITTER)
+
+
+def test_a_garbled_record_fails():
+    with pytest.raises(MeasurementError):
+        monitor_records((CASES / "monitor_garbled.log").read_text())
+
+
+def test_a_record_between_reference_edges_fails():
+    ref, fb, release = monitor_case(72)
+    with pytest.raises(MeasurementError):
+        monitor_error([record(ref, 37, 29), (ref[69] + PERIOD / 2, 32)], ref, fb, release, JITTER)
+
+
+# step comparison
+def response(cycles, step, locked):
+    n = np.arange(cycles)
+    return locked + step * np.exp(-n / 6) * np.cos(n / 5)
+
+
+def test_a_known_gap_as_a_share_of_the_step():
+    model = response(40, 100e-12, 0.0)
+    measured = response(40, 100e-12, 30e-12)
+    measured[4] += 15e-12
+    assert step_error(measured, model, 100e-12) == pytest.approx(0.15, abs=1e-3)
+    assert step_error(model, measured - 30e-12, 100e-12) == pytest.approx(0.15, abs=1e-3)
+
+
+def test_the_larger_of_two_gaps_in_either_order():
+    model = response(40, 100e-12, 0.0)
+    measured = model.copy()
+    measured[3] += 12e-12
+    measured[9] -= 25e-12
+    assert step_error(measured, model, 100e-12) == pytest.approx(0.25, abs=1e-3)
+    measured[3], measured[9] = model[3] - 25e-12, model[9] + 12e-12
+    assert step_error(measured, model, 100e-12) == pytest.approx(0.25, abs=1e-3)
+
+
+def test_a_short_or_broken_response_fails():
+    model = response(40, 100e-12, 0.0)
+    with pytest.raises(MeasurementError):
+        step_error(model[:10], model[:10], 100e-12)
+    broken = model.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasurementError):
+        step_error(broken, model, 100e-12)

@@ -47,3 +47,18 @@ Detector held the divider's start-up edge
 -----------------------------------------
 
 With the pump enabled at the first reference edge, the transistor run still began with a 21 mV drop of vctrl. The last div2 gives a rising edge 0.8 ns after the start, whatever its output is set to, and the detector's feedback flip-flop held it until the first reference edge, which then paired with it. The real first feedback edge, 60 ps later, was left unpaired. The idle run now reports the divider's start-up edges, and one clearing reference edge 1 ns after the last of them pairs with it while the pump is still off.
+
+Settling run at a 100 ps step
+-----------------------------
+
+The settling run with the oscillator fitted to the band's measured tuning curve took 3.4 CPU minutes at tt with a largest time step of 20 ps. With the step allowed to grow to 100 ps it took 0.96 CPU minutes but settled 77 ps from the reference against 20 ps, with a spread of 24 ps, because a 100 ps step does not resolve the detector's reset pulse and the pump's current pulse of about 200 ps. The fitted feedback edge was not the cause, since a feedback edge five times slower gave the same offset. Breakpoints every 20 ps around each reference edge were slower than a plain 50 ps step, because the step is cut back after every breakpoint. The settling run now uses a largest step of 50 ps: 1.35 CPU minutes at tt, a final offset within 2 ps of the 20 ps run and every offset of the 2 ns step within 16 ps of it.
+
+Logic bridge doubled the transistor run
+---------------------------------------
+
+The frequency monitor was first placed inside the transistor run, with ref and fb reaching it through an adc_bridge. The 40-cycle run then took 23.1 CPU minutes at tt. Over 150 ns the same deck took 3.26 CPU minutes with the monitor, 2.75 with the bridge alone and 1.35 with neither, and over 40 ns ngspice rejected 1836 time points with the bridge against 329 without it. A bridge with an unknown band between its thresholds, a bridge on fb alone and a bridge fed through a saturating stage all gave the same number of time points. The monitor drives nothing in the loop, so it now runs in d_cosim after the transistor run, on the outputs of the two logic input cells that the run records. That run takes about 2 CPU seconds.
+
+Transistor run started off frequency
+------------------------------------
+
+The first transistor runs of the two-run form started at the settling run's vctrl. At tt the feedback edge moved 94 ps earlier in the first cycle, reached 130 ps ahead of the reference and was still 43 ps ahead after 40 cycles, and the step comparison read 62% of the step. At that vctrl the oscillator on transistors ran at 500.75 MHz, 0.15% above the band's measured tuning curve, so the feedback drifted 48 ps a reference cycle on top of the step. The idle run now measures the oscillator over its last 30 ns, and vctrl is moved by the measured gain until that run is within 100 ppm of 500 MHz. At tt this took one extra idle run and 2.3 mV, and the comparison then read 9.3%.
