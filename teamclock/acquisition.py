@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from teamclock.logic import LogicError, build, simulate
+from teamclock.logic import CaseFailed, LogicError, build, simulate
 from teamclock.parameters import BANDS, ParameterError
 
 STEPS = 32
@@ -14,6 +14,7 @@ SETTLED_PS = 100
 EPSILON = 1e-18
 COLD_START = {"name": "cold_start", "scenario": "cold_start", "limit": 3000, "cycles": 2500}
 OPENED_OFFSET = 0.02
+LOL_CYCLES = 2048
 
 
 class Curve:
@@ -244,7 +245,7 @@ def cold_start(parameters, folder):
     """Cold start of pll_ctrl in Icarus around the model: cold_start_us, lock_flag_us, band and retries."""
     record = simulate(parameters, COLD_START, folder)
     if record["failed"]:
-        raise LogicError(f"cold start failed: {record.get('failure')}")
+        raise (CaseFailed if record["case_failed"] else LogicError)(f"cold start failed: {record.get('failure')}")
     return record["figures"]
 
 
@@ -254,9 +255,10 @@ def loss_of_lock(parameters, folder):
     windows = []
     for name, offset in (("slow", -OPENED_OFFSET), ("fast", OPENED_OFFSET)):
         case = {**COLD_START, "name": f"loss_of_lock_{name}", "scenario": "loss_of_lock", "limit": 4000,
-                "offset": offset, "lol_cycles": 2048}
+                "offset": offset, "lol_cycles": LOL_CYCLES}
         record = simulate(parameters, case, folder, runner)
         if record["failed"]:
-            raise LogicError(f"loss of lock, oscillator 2% {name}: {record.get('failure')}")
+            raise (CaseFailed if record["case_failed"] else LogicError)(
+                f"loss of lock, oscillator 2% {name}: {record.get('failure')}")
         windows.append(record["figures"]["lol_windows"])
     return max(windows)

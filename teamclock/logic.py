@@ -27,6 +27,10 @@ class LogicError(RuntimeError):
     """A logic simulation that could not run or gave no result."""
 
 
+class CaseFailed(LogicError):
+    """A case that ran to its end and failed one of its own checks."""
+
+
 def variant(parameters, case):
     """The parameters with the tuning curves that a case asks for."""
     curves = np.array(parameters.frequency_hz, float)
@@ -83,6 +87,7 @@ def simulate(parameters, case, folder, runner=None):
         raise LogicError(f"case {case['name']} left no result; see {run / 'cocotb.log'}")
     record = json.loads(result.read_text())
     record["failed"] = bool(failed)
+    record["case_failed"] = bool(failed) and "failure" in record
     if failed and "failure" not in record:
         record["failure"] = f"cocotb failed it; see {run / 'cocotb.log'}"
     return record

@@ -68,12 +68,25 @@ def main():
 
     # acquisition, the logic around the time-stepped model
     from teamclock import acquisition
+    from teamclock.logic import CaseFailed
 
-    start = acquisition.cold_start(parameters, context.folder)
+    # a case that runs to its end without settling or flagging is printed as its own length, a
+    # bound that fails the row; a run that could not run still fails the bench
+    try:
+        start = acquisition.cold_start(parameters, context.folder)
+    except CaseFailed as error:
+        print(f"model: {error}", file=sys.stderr)
+        start = {"cold_start_us": acquisition.COLD_START["cycles"] * parameters.period_s * 1e6}
     for name in ("cold_start_us", "lock_flag_us", "band", "retries"):
-        figure(name if name.endswith("_us") else f"cold_start_{name}", start[name])
-    figure("lol_windows", acquisition.loss_of_lock(parameters, context.folder))
-    figure("cpu_min", cpu_minutes())
+        if name in start:
+            figure(name if name.endswith("_us") else f"cold_start_{name}", start[name])
+    try:
+        windows = acquisition.loss_of_lock(parameters, context.folder)
+    except CaseFailed as error:
+        print(f"model: {error}", file=sys.stderr)
+        windows = acquisition.LOL_CYCLES / 256
+    figure("lol_windows", windows)
+    figure("model_cpu_min" if "--loop" in sys.argv[1:] else "cpu_min", cpu_minutes())
 
     if "--loop" in sys.argv[1:]:
         from teamclock import loop as loop_bench

@@ -35,3 +35,8 @@ Gain baseline
 -------------
 
 The kicked run's period before its current step held a kick's step, which biased both line gains. Both gains now take the period of the run without kicks.
+
+Cold start that never settles ended the bench
+---------------------------------------------
+
+With the pump's up source planted at twice its units, the model bench stopped in its cold start, because the phase error stayed above 100 ps to the end of the run, and the bandwidth and phase margin that it had already measured were never judged. A case that runs to its end and fails its own check now prints its run's length as cold_start_us (80 us, a bound that fails the row) or lol_windows (8), with the reason on stderr. A case that cannot run, for a missing tool or a compile error, still ends the bench with an error.
