@@ -72,8 +72,8 @@ module freq_monitor (
   assign boundary   = (cycle & mask) == mask;
   assign difference = fb_count - start;
 
-  // the first window starts once the fb domain has left reset and its count has crossed
-  logic [2:0] settle;
+  // the first window starts once the sampled count has crossed both synchroniser stages
+  logic [1:0] settle;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -83,8 +83,8 @@ module freq_monitor (
       count         <= '0;
       count_valid   <= 1'b0;
       out_of_limits <= 1'b0;
-    end else if (settle != 3'd7) begin
-      settle <= settle + 3'd1;
+    end else if (settle != 2'd3) begin
+      settle <= settle + 2'd1;
       start  <= fb_count;
     end else begin
       cycle       <= cycle + 10'd1;

@@ -38,7 +38,8 @@ FITTED = ROOT / "bench/fitted.spice"
 # frequency monitor in d_cosim
 MONITOR_SOURCES = (ROOT / "bench/monitor_cosim.sv", ROOT / "rtl/freq_monitor.sv", ROOT / "rtl/reset_sync.sv")
 WINDOW = 32
-RELEASE = 0.5 * PERIOD
+# rst_n of the monitor is released 1 ns before the first pumped reference edge, after the clearing edge
+RELEASE = -1e-9
 MONITOR_RECORD = re.compile(r"freq_monitor window (\S+) ns count (\S+)")
 MONITOR_LINE = re.compile(r"freq_monitor window\b.*")
 
@@ -110,7 +111,7 @@ def monitor_deck(context, start, stop):
 
     The monitor drives nothing in the loop, so it runs on the recorded waveforms after the
     transistor run: any adc_bridge in the transistor deck more than doubles its time points.
-    rst_n is released after the first pumped reference edge.
+    rst_n is released just before the first pumped reference edge.
     """
     release = start + RELEASE
     level = context.vdd / 2
