@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and its findings R1 to R6 are folded into it. A second reading of the plan raised cases C1 to C3. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so.
+The plan was reviewed before any circuit was designed, and its findings R1 to R6 are folded into it. A second reading of the plan raised cases C1 to C3, and a review of the first transistor loop raised L1 to L7. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so.
 
 Findings of the first review
 ----------------------------
@@ -24,22 +24,22 @@ Findings of the first review
      - At 150 MHz/V the per-band span is 1.145 and band 0 overlaps by 14%, and the fixed share rises 1.22 times at 125 C with the wcs resistor. At 300 MHz/V with the pump 26% high, phase margin falls to 40 deg.
      - major
      - Span 1.3 at tt and at least 1.22 at every corner. Icp 35 uA, R 20 kOhm, C1 24 pF, C2 0.5 pF.
-     - tuning bench overlap_pct at five corners (worst 53.9% at slow), and Kvco at 500 MHz from 273 to 364 MHz/V in the phases bench. The bandwidth and phase margin rows need the model, which is not built yet.
+     - tuning bench overlap_pct at five corners (worst 56.0% at slow before the final run), Kvco at 500 MHz from 290 to 354 MHz/V, and the model bench's bandwidth and phase_margin rows at tt, slow and fast (2.40, 3.30 and 1.99 MHz, 58.5, 50.7 and 59.9 deg).
    * - R3
      - With the preset at half the supply, the search keeps a band that reaches only 491 MHz at 0.80 V, and LOCKING never ends.
      - major
      - Preset at one third of the supply. The search keeps the highest band whose count is below the target. LOCKING times out into one retry and then FAIL.
-     - needs the logic and the model, neither built yet. The lpf's preset of one third of the supply is in the schematic.
+     - superseded by L5: the preset is now 0.48 of vdd and the search keeps the nearer band. The logic bench covers a stranded target with its cases for a retry into the next band and for calibration that cannot succeed at the top and at the bottom, and the model bench's cold_start at tt, slow and fast (17.3 to 17.7 us).
    * - R4
      - At -92 dBc/Hz at 1 MHz the ring alone integrates to 12.7 ps through the loop's real high-pass, so the jitter row fails with every allocation met.
      - critical
      - Ring phase noise of -99 dBc/Hz or better at 1 MHz, with up to 5 mW in the ring.
-     - needs the model bench, not built yet.
+     - model bench jitter_ps at tt, slow and fast (5.2 to 6.3 ps, an estimate from device noise), with the phase noise of every source at 1 MHz. The free-running ring gives -104.7 to -105.4 dBc/Hz at 1 MHz.
    * - R5
      - The loop run sat at the 30-minute threshold, the fallback's ten cycles could not hold a monitor window, and faults rerunning rows made CI about 350 CPU minutes.
      - major
      - CPU table with the whole of CI under 200 CPU minutes. The loop bench prints its CPU time. Faults aim at short benches.
-     - loop bench cpu_min at tt, slow and fast. The 3 us run on transistors took 19.2 CPU minutes at tt, and the plan's two shorter runs are kept as `make loop-split` for a corner that would take over 30. The monitor row waits for the logic.
+     - loop bench cpu_min at tt, slow and fast in the two-run form, whose transistor run lasts 40 reference cycles so that a complete 32-cycle window fits, and its monitor_error row. Faults aim at the divider bench, the model bench and the logic bench. CI's CPU minutes are in each closing note (L1).
    * - R6
      - A 380 Ohm spine into 100 fF gives 53 ps from 20 to 80% with an ideal driver, so the buffer power was understated.
      - minor
@@ -67,9 +67,57 @@ Cases of the second reading
      - The bias cell's output noise, amplified by the beta multiplier's own loop, reaches the ring through its fixed share and alone exceeds the jitter limit. The jitter budget and the model left it out.
      - critical
      - The fixed share's mirror gate in the vco is filtered by a 200 kOhm rppd and a 2.8 pF cap_cmim (pole near 290 kHz), and the replica branch takes its gate from the filtered line. The replica's own device and resistor noise is not filtered. The model must carry bias, V-to-I and replica noise as sources of their own.
-     - The bias cell's .noise at tt gave 6.1 pA/sqrt(Hz) at 1 MHz into a PMOS diode (3.1e-7 of 20 uA), so the case holds for an unfiltered share. The jitter row needs the model, not built yet.
+     - The model bench carries the current lines (bias core, V-to-I and replica) as a source of their own. It found them at 20.0 ps of 20.2 ps at tt with the single-unit line diodes, and the lines were rebuilt (Oscillator design failures, Current-line noise above the jitter budget). They now give 4.2 to 5.6 ps, inside the jitter row at every corner.
    * - C3
      - The preset drives vctrl, but C1 charges through R with a time constant of 480 ns. Released after 0.5 us, vctrl falls towards the C1 voltage and the search can keep a band that locks below the window.
      - major
      - Hold preset through PRESET and all of SEARCH, and release it when cp_en is asserted. Model the preset as a drive on vctrl with C1 charging through R.
-     - The lpf bench by hand gave 1.6 to 2.5 us for the C1 node to settle within 10 mV of the preset from 0 V, so the case holds for the plan. The sequencer and the model are not built yet, and the rule stands in their description.
+     - The sequencer holds preset through BIAS, PRESET and SEARCH and releases it in the cycle in which cp_en is asserted, which the logic bench's cold-start and retry cases check every cycle. The time-stepped model drives vctrl through the preset switch with C1 charging through R, and the model bench measures the switch's resistance at each corner (3.5 to 5.7 kOhm).
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The whole of CI took 352 CPU minutes on a 2 GHz machine, with the 3 us loop run at 48 to 75 CPU minutes a corner, tuning at 17 to 19 and phases at 2.2 to 3.1 a sample, so a 2-core CI machine would stop at 120 minutes.
+     - critical
+     - The loop bench runs the two shorter runs at every corner and is listed first. Frequency runs take 100 steps a cycle with a step that follows the period, the divider's row has a bench of its own, and the oscillator benches reuse their own runs. The 3 us run stays as `make loop`.
+     - CI's CPU minutes and wall time in each closing note. The loop bench prints settling_cpu_min, transistor_cpu_min and cpu_min, and every other bench prints cpu_min.
+   * - L2
+     - At slow the detector and pump moved 54 to 58 uA-equivalent of charge per unit of offset near zero against 40.4 uA DC, because the up source had not settled when reset ended a short pulse.
+     - major
+     - The model takes the charge curve measured on the detector and pump together at each corner, from a few ps to the whole period. The overshoot is kept with its reason (Charge pump design failures, Detector and pump gain above the DC current).
+     - model bench detector_gain_ua at tt, slow and fast (39.0, 54.3 and 32.2 uA against 29.7, 34.7 and 27.8 uA DC), and model_agreement at tt, slow and fast.
+   * - L3
+     - Icp R reached 0.72 of nominal at ss with -40 C and 1.14 V and 1.44 at ff with 125 C and 1.14 V, outside the 0.77 to 1.37 that the phase-margin budget covered.
+     - major
+     - The model was run at both crossings. With seven pump units the hot crossing gave 4.20 MHz, over the bandwidth row, so the pump was cut to six units (about 30 uA at tt).
+     - `make crossings`, once, outside CI: 1.55 MHz and 63.8 deg at the cold crossing, 3.71 MHz and 48.8 deg at the hot one (the loop model reference, Crossings).
+   * - L4
+     - A ring 2% short of the target read 31 or 32 in every 32-cycle window, so lock was declared on two windows and then lost on the 256-cycle count, and FAIL was never reached.
+     - major
+     - Lock is declared on the 256-cycle count within 1 of 256, strictly tighter than loss of lock at 3 or more. LOCKING times out after sixteen 32-cycle windows.
+     - logic bench cases ring_short (no lock, then FAIL), calibration_top and calibration_bottom. The planted logic fault, lock judged on one 32-cycle window, fails ring_short and retry.
+   * - L5
+     - The search kept the highest band below the target at a preset of one third of vdd, which locks near the bottom of the window, while the drift row assumes the band nearest the target at mid-window.
+     - major
+     - Preset at 0.48 of vdd (the lpf's divider) and a search that keeps the nearer of the two bands around the target.
+     - drift bench temperature_hold at tt, slow and fast, logic bench cold-start and retry cases, and the model bench's cold_start, which runs pll_ctrl on each corner's measured curves.
+   * - L6
+     - The worst of the 20 mismatch samples was 19.3 ps against 20, on the schematic, before any wiring asymmetry.
+     - minor
+     - Better-matched buffers, so that the extracted vco keeps at least 3 ps of margin on the worst sample.
+     - phase_spacing on the extracted vco, not drawn yet. The schematic with the rebuilt current lines gives 18.1 ps at sample 1.
+   * - L7
+     - With Icp R up to 1.25 V and R C2 of 13 ns, a detector pulse over about 4 ns pushes vctrl out of the control window, so most cold starts began outside the measured pump and tuning data.
+     - minor
+     - The pump's currents and the tuning curves are measured from 0 V to vdd, and the pump's measured current, which falls to nothing at the rails, clamps vctrl in the time-stepped model. The tuning plot draws the measured points.
+     - model bench (tuning curves of every band and pump currents from 0 V to vdd at tt, slow and fast) and cold_start at the same corners.

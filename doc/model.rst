@@ -45,7 +45,7 @@ Every deck uses trap integration. Frequency runs take at least 50 steps a cycle.
 Tuning curves
 ~~~~~~~~~~~~~
 
-The bias lines of the ring follow vctrl with a lag of a few ns, so a frequency read against vctrl during a ramp lies below the static curve on the way up and above it on the way down. Each band is therefore ramped up and down, and vctrl is passed through a first-order lag whose time constant (0 to 10 ns in 0.25 ns steps) is chosen to make the two branches agree. Every period of every phase gives a point, and a straight-line fit over 50 mV either side of each node (widened up to 0.3 V where the points thin out at the ends) gives the curve on a 25 mV grid from 0 V to vdd. The error of the coarse curve of the kept band against its static points inside the control window is printed as tuning_coarse_error_pct. It is 2.7 to 8.5% at the three corners and 15.6% at the cold crossing, and the coarse curves of the other bands carry errors of that order.
+The bias lines of the ring follow vctrl with a lag of a few ns, so a frequency read against vctrl during a ramp lies below the static curve on the way up and above it on the way down. Each band is therefore ramped up and down, and vctrl is passed through a first-order lag whose time constant (0 to 10 ns in 0.25 ns steps) is chosen to make the two branches agree. Every period of every phase gives a point, and a straight-line fit over 50 mV either side of each node (widened up to 0.3 V where the points thin out at the ends) gives the curve on a 25 mV grid from 0 V to vdd. The error of the coarse curve of the kept band against its static points inside the control window is printed as tuning_coarse_error_pct. It is 1.7 to 6.4% at the three corners and 15.4% at the cold crossing, and the coarse curves of the other bands carry errors of that order.
 
 The search's band is then decided by static runs at the measured preset voltage in the band that the coarse curves give and in its neighbour on the other side of 500 MHz. The kept band is measured again by static runs at 0, 0.35, 0.45, 0.7 and 0.8 V, vdd and the preset. Inside the control window its curve is a monotone cubic through the static points there. Outside the window the coarse curve keeps its shape, times a correction that is exact at each static point and linear in vctrl between them, so the knees near 0.2 V and 1.0 V come from the ramp. Both neighbours of the kept band, the bands that a retry can move to, are scaled through their own static points at the preset. A static run at the lock voltage must then agree with the curve within 0.5%, or the bench fails.
 
@@ -110,10 +110,63 @@ Static phase error and spur from mismatch
 
 As information the bench takes the seed whose up and down currents differ most and shifts the charge curve by the change of each current over the time that it flows (the reset pulse, plus the offset for the leading side). The static phase error is the offset where that curve crosses zero. The spur comes from the fundamental of the up and down current pulses at that offset, through the pump's closed-loop transfer, as a peak phase deviation beta and a sideband of 20 log10(beta / 2). It leaves out the current's shape within a pulse.
 
+Noise
+-----
+
+The jitter figure is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so every source is built from two kinds of run on the corner's netlist: a transient that gives a sensitivity, and .noise at bias points taken from that transient. At a bias point the circuit's nodes are held by sources at their transient voltages, so that the operating point is the one of that instant, and the noise of the devices on a node is read as the current through that node's holding source. The reference's own noise is outside the IP and is left out of every figure.
+
+The oscillator runs at the lock band and control voltage that the search rule gives on the measured tuning curves, with its bias cell, the spine and sampler loads on every phase and a div2 pair on the tap. The edge paths of the divider, detector and pump are run in a second circuit, with the tap and the reference driven from a 50 Ohm source through kit inverters and the pump's output held at the lock voltage. Every transient uses trap integration with 200 steps a cycle of the oscillator.
+
+Sources
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - Source
+     - Sensitivity
+     - Device noise
+     - Path to the output
+   * - ring
+     - h(t), the step of the later ring edges per unit of charge into ring0 (s/C), from 20 kicks of 4 fC at 20 points of the cycle in one transient, against a run without kicks
+     - noise current into ring0 at 12 points of a settled cycle, with the ring nodes and the bias lines held, split per device into a white floor and a flicker part
+     - loop high-pass 1/(1 + G)
+   * - bias, V-to-I and replica
+     - frequency per ampere of current into nbias and into pbias, from 10 uA steps
+     - noise current into nbias and into pbias, each held (the bias cell, the filtered fixed share, the V-to-I and replica branches and the mirrors of both lines)
+     - loop high-pass 1/(1 + G)
+   * - pump
+     - none
+     - output current noise with both sources on, weighted by the reset pulse's share of the reference period
+     - Z(s) (2 pi Kvco / s) / (1 + G)
+   * - filter resistor
+     - none
+     - 4kTR at the corner's temperature
+     - the R-C1 branch's share of vctrl, through the oscillator and 1/(1 + G)
+   * - divider and detector
+     - slew rate and net device current at each crossing on the paths from the tap through the divider and detector to the pump's down switch, and from the reference input to the up switch
+     - noise current into each of those nodes at its crossing
+     - N G / (1 + G), as timing noise at the detector
+   * - phase buffers
+     - the same, along the worse of the two buffer kinds (ph0 with four inverters, ph5 with a pass gate)
+     - the same
+     - none, at the output
+
+The ring's phase noise follows from its impulse sensitivity and the cyclostationary noise current S(t) = W(t) + K(t)/f into one node. With n = 5 stages of their own uncorrelated devices, the means taken over one cycle and the flicker summed over the devices d::
+
+    S_phi(f) = n w0^2 mean(h^2 W) / (2 pi f)^2 + n w0^2 sum_d mean(h sqrt(K_d))^2 / (f (2 pi f)^2)
+
+where S_phi is the one-sided phase noise in rad^2/Hz and L(f) = S_phi / 2. Two more kicks of 8 fC repeat the phases just before ring0's own crossings, where the sensitivity is largest, and each must step the edges by twice the single kick's step within 10%, so that the kicks are known to be small. The current lines give a frequency noise (Kn^2 Sn + Kp^2 Sp) in Hz^2/Hz and a phase noise of that over f^2. The line's own settling after a step (a time constant of a few oscillator cycles) is not carried into the spectrum, which overstates this source slightly above about 10 MHz. The band switches between nbias or pbias and the legs' gate lines are counted in neither source, because the gate lines are held while the ring is read and left free while the current lines are read.
+
+An edge's timing noise is taken from the charge that the noise current puts on the node in the half swing before the crossing, over tau = (vdd/2)/slew, with the net device current I at the crossing as the holding source reads it. The white variance of one edge is W tau / (2 I^2) and the slow part is (tau / I)^2 K / f. The white part is spread as 2 sigma^2 / f_edge over the edge rate (31.25 MHz for the divider and detector, 500 MHz for the buffers). The pump's white noise reaches vctrl only while both sources are on (a share d of the period), and its flicker, slow beside the reference period, as d times its value, so the average output current noise is d W + d^2 K / f.
+
+The integrated jitter is sqrt(integral of S_phi df) / (2 pi f0) from 10 kHz to 15.6 MHz for each source, and the total is the root-sum-square of the six. The model bench prints jitter_ps, jitter_SOURCE_ps and pn_SOURCE_dbc_hz at 1 MHz for every source, pn_total_dbc_hz, and pn_ring_free_dbc_hz, the free-running ring's phase noise at 1 MHz. It writes the spectra to noise.json in its run folder, from which doc/plots/phase_noise_tt.png is drawn.
+
 Results
 -------
 
-Every figure below is from the model with parameters measured on the schematic, in one run of ``signoff sim signoff/teamclock.toml model`` at each corner. CPU minutes are those of the whole bench run, noise and acquisition included, on the 8-core machine that made it while other runs shared it.
+Every figure below is from the model with parameters measured on the schematic, in one run of ``signoff sim signoff/teamclock.toml model`` at each corner, after the pump was cut to six units and C2 to 0.25 pF (Charge pump design failures, Loop gain over the bandwidth row at the hot crossing, and Filter design failures, Phase margin lost to the V-to-I's gate capacitance). CPU minutes are those of the whole bench run, noise and acquisition included, on the 8-core machine that made it while other runs shared it.
 
 .. list-table::
    :header-rows: 1
@@ -125,84 +178,146 @@ Every figure below is from the model with parameters measured on the schematic, 
      - fast
      - Limit
    * - bandwidth_mhz
-     - 2.82
-     - 3.73
-     - 2.38
+     - 2.40
+     - 3.30
+     - 1.99
      - 1 to 4
    * - phase_margin_deg
-     - 55.9
-     - 46.7
-     - 58.7
+     - 58.5
+     - 50.7
+     - 59.9
      - at least 45
+   * - jitter_ps (estimate from device noise)
+     - 5.91
+     - 5.23
+     - 6.31
+     - at most 15
+   * - cold_start_us
+     - 17.6
+     - 17.7
+     - 17.3
+     - at most 40
+   * - lol_windows
+     - 1
+     - 1
+     - 1
+     - at most 2
    * - detector_gain_ua
-     - 45.1
-     - 62.3
-     - 37.5
-     -
+     - 39.0
+     - 54.3
+     - 32.2
+     - 
    * - pump_up_ua, pump_down_ua at lock
-     - 34.6, 34.9
-     - 40.4, 40.7
-     - 32.5, 32.8
-     -
+     - 29.7, 29.9
+     - 34.7, 34.9
+     - 27.8, 28.1
+     - 
    * - kvco_mhz_per_v
-     - 329
+     - 320
      - 290
-     - 368
-     -
+     - 354
+     - 
    * - lock_band, lock_vctrl_v
-     - 7, 0.580
-     - 10, 0.529
-     - 5, 0.592
-     -
+     - 7, 0.593
+     - 10, 0.548
+     - 5, 0.605
+     - 
    * - r_kohm, c1_pf, c2_pf
-     - 19.9, 24.1, 0.574
-     - 22.3, 26.5, 0.624
-     - 17.7, 21.7, 0.524
-     -
+     - 19.9, 24.1, 0.589
+     - 22.3, 26.5, 0.623
+     - 17.7, 21.7, 0.561
+     - 
    * - preset_v, switch_kohm
      - 0.576, 4.36
      - 0.546, 5.74
      - 0.607, 3.48
-     -
+     - 
    * - reset_pulse_ps
-     - 195
-     - 210
+     - 196
+     - 213
      - 170
-     -
+     - 
    * - static_phase_error_ps
-     - -4.8
-     - -10.9
-     - -3.3
-     -
+     - -4.5
+     - -10.1
+     - -3.2
+     - 
    * - mismatch_phase_error_ps, mismatch_spur_dbc (seed 4)
-     - 9.3, -68.9
-     - 13.4, -62.1
-     - 9.6, -68.9
-     -
+     - 8.7, -71.8
+     - 12.8, -63.8
+     - 9.4, -71.2
+     - 
    * - tuning_lock_error_pct
-     - 0.015
-     - 0.022
-     - -0.026
+     - -0.070
+     - -0.004
+     - 0.002
      - 0.5
    * - tuning_coarse_error_pct
-     - 4.2
-     - 8.5
-     - 2.7
-     -
+     - 1.9
+     - 6.4
+     - 1.7
+     - 
    * - blocks_cpu_min, cpu_min
+     - 4.6, 6.7
      - 4.2, 6.3
-     - 4.0, 6.2
-     - 5.0, 7.9
+     - 4.9, 7.0
      - 8 for cpu_min
 
-The detector and pump give 1.30, 1.54 and 1.15 times their DC current near zero offset, because the up source has not settled when reset ends a short pulse (Charge pump design failures, Detector and pump gain above the DC current). The phase margin at slow is 1.7 deg above its row with that gain.
+The detector and pump give 1.32, 1.57 and 1.16 times their DC current near zero offset, because the up source has not settled when reset ends a short pulse (Charge pump design failures, Detector and pump gain above the DC current). The cold start is the time from reset release until every later reference-to-feedback offset stays within 100 ps, with the band search included, and the lock flag follows at 24.2 us. Loss of lock is flagged in the first 256-cycle window after the loop is opened with the oscillator 2% slow or 2% fast.
 
-Kvco from the cubic through static points 100 to 150 mV apart is good to a few percent. At the hot crossing it gives 343 MHz/V, where a secant of two static runs at 0.575 and 0.615 V gives 334 MHz/V.
+Kvco from the cubic through static points 100 to 150 mV apart is good to a few percent. At the hot crossing an earlier run gave 343 MHz/V from the cubic, where a secant of two static runs at 0.575 and 0.615 V gave 334 MHz/V.
+
+.. list-table:: Jitter from 10 kHz to 15.6 MHz and phase noise at 1 MHz at the output (model, an estimate from device noise on the schematic, reference left out)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Source
+     - tt (ps)
+     - slow (ps)
+     - fast (ps)
+     - tt at 1 MHz (dBc/Hz)
+   * - ring
+     - 2.24
+     - 2.12
+     - 2.32
+     - -112.1
+   * - bias, V-to-I and replica
+     - 5.09
+     - 4.19
+     - 5.55
+     - -104.1
+   * - pump
+     - 0.74
+     - 0.73
+     - 0.73
+     - -122.2
+   * - filter resistor
+     - 1.71
+     - 1.69
+     - 1.70
+     - -115.0
+   * - divider and detector
+     - 0.73
+     - 1.40
+     - 0.43
+     - -122.5
+   * - phase buffers
+     - 0.08
+     - 0.10
+     - 0.07
+     - -145.0
+   * - total (jitter_ps)
+     - 5.91
+     - 5.23
+     - 6.31
+     - -103.0
+
+The free-running ring gives -105.0, -104.7 and -105.4 dBc/Hz at 1 MHz (tt, slow, fast), inside the plan's -99 dBc/Hz. The current lines still give most of the jitter, although the vco's lines were rebuilt for it (Oscillator design failures, Current-line noise above the jitter budget): before, with single-unit line diodes and an unfiltered V-to-I mirror, they gave 20.0 ps at tt out of 20.2 ps in all. The filter resistor sits at its 1.7 ps allocation. The whole estimate meets the 10 ps stretch goal at every corner. doc/plots/phase_noise_tt.png draws the spectra at tt.
 
 Crossings
 ---------
 
-The bench was run once outside CI at the two crossings of the specification's ranges that bound the loop gain, with ``--corner slow --at temp=-40`` (ss, -40 C, 1.14 V) and ``--corner fast --at temp=125 --at vdd=1.14`` (ff, 125 C, 1.14 V).
+The bench was run once outside CI (``make crossings``) at the two crossings of the specification's ranges that bound the loop gain, with ``--corner slow --at temp=-40`` (ss, -40 C, 1.14 V) and ``--corner fast --at temp=125 --at vdd=1.14`` (ff, 125 C, 1.14 V), on the same design as the results above.
 
 .. list-table::
    :header-rows: 1
@@ -212,47 +327,40 @@ The bench was run once outside CI at the two crossings of the specification's ra
      - ss, -40 C, 1.14 V
      - ff, 125 C, 1.14 V
    * - bandwidth_mhz
-     - 1.78
-     - 4.20
+     - 1.55
+     - 3.71
    * - phase_margin_deg
-     - 62.5
-     - 46.4
+     - 63.8
+     - 48.8
+   * - jitter_ps (estimate from device noise)
+     - not measured
+     - 5.17
+   * - cold_start_us, lol_windows
+     - not measured
+     - 17.1, 1
    * - detector_gain_ua
-     - 28.9
-     - 70.9
+     - 24.7
+     - 60.2
    * - pump_up_ua at lock
-     - 23.3
-     - 55.4
+     - 20.0
+     - 47.5
    * - kvco_mhz_per_v
-     - 293
-     - 343
+     - 296
+     - 357
    * - lock_band, lock_vctrl_v
-     - 10, 0.556
-     - 5, 0.595
+     - 10, 0.580
+     - 6, 0.494
    * - r_kohm, c1_pf, c2_pf
-     - 21.6, 26.5, 0.621
-     - 18.2, 21.7, 0.528
+     - 21.6, 26.5, 0.605
+     - 18.2, 21.7, 0.586
    * - tuning_coarse_error_pct
-     - 15.6
-     - 3.8
+     - 15.4
+     - 1.3
    * - cpu_min
-     - 4.2 (block runs only)
-     - 6.5
+     - 4.9 (block runs only)
+     - 6.3
 
-Both rows hold at the cold crossing. That run then stopped in the noise estimate, which reported that the period after its step does not settle, so it gives no jitter, cold start or loss-of-lock figure. At the hot crossing the bandwidth row fails (4.20 MHz against at most 4 MHz), because the bias cell gives the pump 55.4 uA there and the detector and pump turn it into 70.9 uA-equivalent near lock. The phase margin holds with 1.4 deg to spare. The pump is not changed yet. The model, run on the measured parameters of each of the five runs with the charge curve scaled, gives two mends:
+Both the bandwidth and the phase margin rows hold at both crossings. The cold crossing's run stopped in the noise estimate, because the current line's period after its 10 uA step was still approaching its final value (a ratio of 0.94 between blocks of cycles, against at most 0.7), so it gives no jitter, cold start or loss-of-lock figure there.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
+With the earlier pump of seven units (35 uA at tt) and C2 of 0.5 pF, the same crossings gave 1.78 MHz and 62.5 deg (cold) and 4.20 MHz and 46.4 deg (hot), so the bandwidth row failed at the hot crossing, where the bias cell gave the pump 55.4 uA and the detector and pump turned it into 70.9 uA-equivalent near lock. The model, run on the measured parameters with the charge curve scaled, gave two mends: an up source that settles inside the reset pulse (1.45 to 3.33 MHz, at least 52.8 deg over the five runs) and six source and sink units in place of seven (1.54 to 3.64 MHz, at least 50.6 deg). The second was built, together with the smaller C2 that the vco's new V-to-I made necessary.
 
-   * - Mend
-     - Bandwidth over the five runs
-     - Lowest phase margin
-   * - Up source that settles inside the reset pulse (gain equal to the DC current)
-     - 1.45 to 3.33 MHz
-     - 52.8 deg
-   * - Six source and sink units in place of seven (M13, M14, M19, M20 at m=6, about 30 uA at tt)
-     - 1.54 to 3.64 MHz
-     - 50.6 deg
-
-The second assumes that the charge curve scales with the unit count, overshoot included. Five units would also hold (1.29 to 3.06 MHz, at least 54.7 deg) but take the cold crossing closer to the 1 MHz row.

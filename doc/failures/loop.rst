@@ -62,3 +62,8 @@ Transistor run started off frequency
 ------------------------------------
 
 The first transistor runs of the two-run form started at the settling run's vctrl. At tt the feedback edge moved 94 ps earlier in the first cycle, reached 130 ps ahead of the reference and was still 43 ps ahead after 40 cycles, and the step comparison read 62% of the step. At that vctrl the oscillator on transistors ran at 500.75 MHz, 0.15% above the band's measured tuning curve, so the feedback drifted 48 ps a reference cycle on top of the step. The idle run now measures the oscillator over its last 30 ns, and vctrl is moved by the measured gain until that run is within 100 ppm of 500 MHz. At tt this took one extra idle run and 2.3 mV, and the comparison then read 9.3%.
+
+First pumped pulse cut short by the enable
+------------------------------------------
+
+With cp_en rising at the first reference edge of the transistor run, the step comparison read 31.7% of the step at slow, because the first pumped cycle corrected 33 ps where the model corrected 75 ps. The enable gates of the pump's switch drivers were still turning on while the detector's first up pulse ran, so that pulse delivered less than a settled one. A loop that is already locked has its pump enabled long before, so the bench now enables the pump 1.5 ns before the first reference edge, after the clearing edge has emptied the detector. The comparison then read 4.0, 18.9 and 5.4% at tt, slow and fast (loop bench, after the pump was cut to six units). The slow corner keeps little margin against the 20% of the row.

@@ -1,6 +1,6 @@
 # teamclock
 
-teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on IHP SG13G2 (1.2 V, sg13_lv devices). It multiplies a 31.25 MHz reference by 16 and delivers ten phases spaced 200 ps apart to the lanes' samplers. A five-stage current-starved ring with a 4-bit band bank is tuned by the filter voltage, and the divider and the phase-frequency detector are built from TSPC flip-flops. The control logic, the phase-domain model, the drawn oscillator and the self-test are not built yet.
+teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on IHP SG13G2 (1.2 V, sg13_lv devices). It multiplies a 31.25 MHz reference by 16 and delivers ten phases spaced 200 ps apart to the lanes' samplers. A five-stage current-starved ring with a 4-bit band bank is tuned by the filter voltage, and the divider and the phase-frequency detector are built from TSPC flip-flops. A small control block (pll_ctrl, SystemVerilog) starts the loop, searches the band with its frequency monitor, reports lock and loss of lock and runs a self-test. A phase-domain model, measured on the blocks at each corner, gives the loop's bandwidth, phase margin, jitter, cold start and loss-of-lock time. The drawn oscillator, the logic's place and route and the datasheet are not built yet.
 
 ```
              +-------+  up/upb   +------+  out   +-----+ vctrl +---------------------+ ph0..ph9
@@ -11,32 +11,40 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
         | fb  +-------------------------------------------+    +---------------------+
         +-----| divider: 4 x div2 (TSPC)  <---------------|--------------- tap
               +-------------------------------------------+
- bias (constant-gm): currents to vco, cp, ugb
+ bias (constant-gm): currents to vco, cp, ugb      pll_ctrl: band[3:0] cp_en preset bias_en <- ref, fb
 ```
 
 ## Results
 
 | Row | Limit | Worst value | Corner | From | Run |
 |---|---|---|---|---|---|
-| range_low | at most 440 MHz | 227.7 MHz | fast | schematic | tuning, 5 corners |
-| range_high | at least 560 MHz | 697.1 MHz | slow | schematic | tuning, 5 corners |
-| band_overlap | at least 20% | 53.9% | slow | schematic | tuning, 5 corners |
-| divider_margin | at least 1.1 | 4 (bound of the search) | every corner | schematic | tuning, 5 corners |
-| phase_spacing | at most 20 ps | 19.3 ps | tt, seed 16 | schematic | phases, 20 mismatch samples |
-| phase_spacing_corners | at most 20 ps | 12.5 ps | skew_fs | schematic | phases, 5 corners |
-| temperature_hold (own row) | at least 0% | 8.2% | slow | schematic | drift, 3 corners |
-| lock_typical | locked | 1 | tt | schematic | loop |
-| lock | locked | 1 | tt, slow, fast | schematic | loop, 3 corners |
-| phase_error | at most 200 ps | 50.6 ps | slow | schematic | loop, 3 corners |
-| spur | at most -32 dBc | -74.9 dBc | fast | schematic | loop, 3 corners |
-| power | at most 20 mW | 4.69 mW | tt | schematic | loop |
-| jitter, cold_start, loss_of_lock, bandwidth, phase_margin | | not built | | model | pending |
-| monitor, model_agreement | | not built | | | pending |
-| logic_bench, logic_reset, route, slack rows | | not built | | | pending |
+| range_low | at most 440 MHz | 225.5 MHz | fast | schematic | tuning, 5 corners |
+| range_high | at least 560 MHz | 697.4 MHz | slow | schematic | tuning, 5 corners |
+| band_overlap | at least 20% | 56.0% | slow | schematic | tuning, 5 corners |
+| divider_margin | at least 1.1 | 3.50 | slow | schematic | divider, 5 corners |
+| phase_spacing | at most 20 ps | 18.1 ps | tt, sample 1 | schematic | phases, 20 mismatch samples |
+| phase_spacing_corners | at most 20 ps | 12.9 ps | skew_fs | schematic | phases, 5 corners |
+| temperature_hold (own row) | at least 0% | 10.5% | fast | schematic | drift, 3 corners |
+| lock_typical, lock | locked | 1 | tt, slow, fast | schematic | loop, two-run form, 3 corners |
+| phase_error | at most 200 ps | 61.9 ps | slow | schematic | loop, transistor run |
+| spur | at most -32 dBc | -61.3 dBc | slow | schematic | loop, transistor run |
+| monitor | at most 1 count | 0 | tt, slow, fast | schematic and RTL | loop, transistor run |
+| power | at most 20 mW | 7.16 mW | tt | schematic | loop, transistor run |
+| model_agreement | at most 20% | 18.9% | slow | model against schematic | loop, transistor run |
+| jitter | at most 15 ps | 6.31 ps | fast | model, an estimate from device noise | model, 3 corners |
+| cold_start | at most 40 us | 17.7 us | slow | model and RTL | model, 3 corners |
+| loss_of_lock | at most 2 windows | 1 | tt, slow, fast | model and RTL | model, 3 corners |
+| bandwidth | 1 to 4 MHz | 1.99 to 3.30 MHz | fast, slow | model | model, 3 corners |
+| phase_margin | at least 45 deg | 50.7 deg | slow | model | model, 3 corners |
+| logic_bench | 0 failed cases | 0 | | model and RTL | logic |
+| logic_reset | 0 unknown outputs | 0 | | RTL | logic |
+| route, setup and hold slack | | not built | | | pending |
 
-Other figures of the same runs: edges at the samplers at most 73.5 ps from 20 to 80% (slow), Kvco at 500 MHz from 273 MHz/V (slow) to 364 MHz/V (fast), divider toggle limit 3.6 GHz or more, and a band chosen at either end of the temperature range keeps 500 MHz at least 8.2% inside its window at the other end.
+Stretch rows, which gate nothing: the spur (-35 dBc) and the jitter (10 ps) are met at every corner, and the bandwidth (1.5 to 2.7 MHz) is missed at slow with 3.30 MHz.
 
-Every figure is from the schematic (xschem netlist with estimated wire loads, simulated in ngspice 45), in the whole sign-off run that .ci/run makes (SIGNOFF OPEN, 34 minutes on 8 cores, 134 CPU minutes). The 3 us loop run on transistors locked at every corner with a phase error of 33.2, 50.6 and 20.7 ps, a reference spur of -80.4, -75.2 and -74.9 dBc and 4.69, 4.17 and 5.41 mW (tt, slow, fast), in 20.4, 17.2 and 26.1 CPU minutes. Rows still open are listed in signoff/pending with their reasons.
+Other figures of the same runs: Kvco at 500 MHz from 290 MHz/V (slow) to 354 MHz/V (fast), the detector and pump's charge per unit of offset near lock 1.16 to 1.57 times their DC current, a divider toggle limit of 3.87 GHz at slow against a fastest ring of 1103 MHz, the free-running ring's phase noise -104.7 to -105.4 dBc/Hz at 1 MHz, and a cold start of 17.3 to 17.7 us with the lock flag at 24.2 us (36.0 us and 43.2 us with one retry, at the typical parameters of the logic bench).
+
+Every figure from the schematic comes from xschem netlists with estimated wire loads, simulated in ngspice 45, in the benches of `signoff run signoff/teamclock.toml` at the commit that holds this table (the schematic rows, the loop's transistor runs and the model's runs at tt, slow and fast), and the model's figures rest on that corner's own block runs. The 3 us transistor run of `make loop` at tt is recorded in doc/failures/loop.rst with its figures. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
 
 ## Blocks
 
@@ -51,8 +59,44 @@ Every figure is from the schematic (xschem netlist with estimated wire loads, si
 | lpf | xschem/lpf.sch | vdd vss vctrl preset |
 | divider | spice/divider.spice | vdd vss clk out |
 | pll | spice/pll.spice | vdd vss ref ph0 .. ph9 fb band3 band2 band1 band0 cp_en preset bias_en |
+| pll_ctrl | rtl/pll_ctrl.sv | see Control logic |
 
-The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump and to the buffer at tt). Every net of a leaf carries an estimated wire load named Cw_ with its assumed length beside it.
+The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump and to the buffer at tt). The pump has six source and six sink units (about 30 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. Every net of a leaf carries an estimated wire load named Cw_ with its assumed length beside it.
+
+## Control logic
+
+pll_ctrl runs on the reference clock, except the frequency monitor's 12-bit Gray counter, which counts fb in its own domain behind its own reset synchroniser and crosses to the reference domain through two flip-flops. Every window count (64 cycles in the search, 32 and 256 for lock, 2^k for the self-test) is a difference of sampled counts at window boundaries. Synthesis on the typical sg13g2_stdcell library gives about 1300 cells with no latch (`make rtl`).
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk_ref | in | 1 | Reference clock, 31.25 MHz. Every register except the fb counter runs on it. |
+| rst_n | in | 1 | Reset, asserted low asynchronously and released synchronously in each domain |
+| fb | in | 1 | Divided oscillator, counted in its own clock domain |
+| bias_en | out | 1 | Bias cell enable, high in every state except OFF |
+| preset | out | 1 | Drives vctrl to the filter's preset divider (0.48 of vdd) in BIAS, PRESET and SEARCH |
+| cp_en | out | 1 | Pump enable in LOCKING, LOCKED and LOST |
+| band | out | 4 | Band code of the vco |
+| lock | out | 1 | High in LOCKED |
+| lol | out | 1 | High in LOST |
+| reg_addr | in | 3 | Register address |
+| reg_wdata | in | 16 | Write data |
+| reg_we | in | 1 | Write strobe, one clk_ref cycle |
+| reg_rdata | out | 16 | Read data of reg_addr, combinational from the registers |
+
+| Addr | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0 | CTRL | rw | 0x0001 | [0] enable (clearing it returns to OFF), [1] band override, [7:4] override band, [8] self-test start (write 1; reads 1 until the self-test window completes) |
+| 1 | WINDOW | rw | 5 | [3:0] self-test window k of 2^k reference cycles, held to 5..10 when written |
+| 2 | LIMIT_LO | rw | 31 | [11:0] lowest passing self-test count |
+| 3 | LIMIT_HI | rw | 33 | [11:0] highest passing self-test count |
+| 4 | STATUS | ro | 0 | [2:0] state (OFF 0, BIAS 1, PRESET 2, SEARCH 3, LOCKING 4, LOCKED 5, LOST 6, FAIL 7), [6:3] band, [7] lock, [8] loss of lock seen (cleared by a write of CTRL), [9] fail, [10] self-test done, [11] self-test pass |
+| 5 | COUNT | ro | 0 | [11:0] count of the last self-test window |
+
+The sequence starts when reset is released. BIAS lasts 32 cycles with bias_en and preset asserted, and PRESET holds the pump off until 3 us after the start. SEARCH keeps preset asserted and runs a binary search from the top band bit, each step settling 16 cycles and counting fb over 64. It finds the highest band whose count is below 64, counts the next band up, and keeps whichever count lies nearer 64. LOCKING is entered with preset released and cp_en asserted in the same cycle. Lock is declared when the fb count over the last 256 cycles is within 1 of 256, and loss of lock when it is 3 or more off. After sixteen 32-cycle windows without lock the band moves once towards the target, the filter is preset again for 80 cycles and LOCKING starts again. A second timeout, or a retry that would leave bands 0 to 15, ends in FAIL. An fb that stops ends in FAIL or LOST.
+
+## Model
+
+The phase-domain model (teamclock.linear, teamclock.noise, teamclock.acquisition) takes every parameter from short block runs at the corner that it judges: the filter's R, C1 and C2 with every other capacitance on vctrl, the preset voltage and drive, the tuning curves of all 16 bands from 0 V to vdd, the pump's up and down currents from 0 V to vdd, and the net charge that the detector and pump move per cycle against the phase offset. The linear part gives the bandwidth and phase margin with half a reference period of sampling delay. The noise part estimates the jitter from device noise: the ring's impulse sensitivity from charge kicks in a transient and its noise from .noise at twelve points of its cycle, the current lines, the pump, the filter resistor, the divider and detector and the phase buffers. The reference's own noise is outside the IP and is left out. The time-stepped part follows each reference edge through the detector and pump, the filter and the band's tuning curve, and pll_ctrl runs around it in Icarus for the cold start and the loss of lock. doc/model.rst holds its equations and results.
 
 ## Benches
 
@@ -60,29 +104,31 @@ The benches are Python commands in the package `teamclock` that write their own 
 
 | Bench | Command | Cells | Figures |
 |---|---|---|---|
-| tuning | python3 -m teamclock.tuning | bias, vco, div2 | fmin_mhz fmax_mhz overlap_pct divider_margin, and kvco_mhz_per_v, the reach of bands 15 and 0, every band's ends |
+| loop | python3 -m teamclock.model --loop | every leaf | the model's figures, then locked phase_error_ps spur_dbc power_mw monitor_error step_error_pct cpu_min |
+| model | python3 -m teamclock.model | every leaf | bandwidth_mhz phase_margin_deg jitter_ps cold_start_us lol_windows, the phase noise at 1 MHz of every source, the measured parameters |
+| tuning | python3 -m teamclock.tuning | bias, vco, div2 | fmin_mhz fmax_mhz overlap_pct, and kvco_mhz_per_v, the reach of bands 15 and 0, every band's ends |
+| divider | python3 -m teamclock.divider | div2 | margin, and toggle_mhz lowest_clock_mhz fast_margin slow_margin |
 | phases | python3 -m teamclock.phases | bias, vco, div2 | spacing_ps edge_ps, at 500 MHz found within 0.2% in a middle band |
 | drift | python3 -m teamclock.drift | bias, vco, div2 | margin_pct |
-| loop | python3 -m teamclock.loop | every leaf | locked phase_error_ps spur_dbc power_mw cpu_min |
+| logic | python3 -m teamclock.logic | none | failures unknown_outputs, and case_NAME for each case |
 
-The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
+The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. A frequency run takes 100 trap steps to a period of the expected frequency with trtol=25 and runs six periods after 3 ns. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
 
-The loop bench finds the band and control voltage for 500 MHz on the oscillator at the same corner, presets the filter to them, finds the first feedback edge and the reference driver's delay in a short run with the pump off, and then runs the whole transistor loop for 3 us with the reference leading that edge by 2 ns at the detector. The reference comes from a 50 Ohm source with 100 ps edges through a kit inverter (sg13g2_inv_2), and the pump is enabled at the first reference edge, as the sequencer does when it closes the loop. Where the divider gives a rising edge while it starts, one clearing reference edge before the train pairs with it, so that the detector holds no edge when the loop closes. locked is 1 when, over the last 1 us, the divided clock is within 0.1% of 31.25 MHz and every reference-to-feedback offset stays within 100 ps of their mean. The bench reads ngspice's expanded listing of the deck it ran and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim or estimated wire load.
+The divider bench clocks one div2 through a 50 Ohm source and a kit sg13g2_inv_2, loads it with a second div2, and judges the last half of 16 clock periods, with a step of a two-hundredth of the period. Acquisition can take vctrl to either rail, so the range it must cover is that of the ring at its extremes: band 15 at vctrl = vdd at the fast corner (1103 MHz) and band 0 at vctrl = 0 V at the slow corner (164.8 MHz, 20.6 MHz at the last stage). margin is the smaller of the toggle limit over 1103 MHz and 20.6 MHz over the lowest clock divided. `make extremes` measures the two extremes again after a change to the vco.
 
-The 3 us run takes 17 to 26 CPU minutes a corner. Where a corner would take over 30 minutes, `make loop-split` (TEAMCLOCK_LOOP=split) runs the plan's two shorter runs in its place.
+The loop bench first runs the model bench's measurements and figures at the same corner, and then two shorter runs on its lock point. The settling run replaces the oscillator and divide-by-16 with a phase integrator driven by the lock band's measured tuning curve, and every other block is on transistors. The reference is stepped by 2 ns at its source and the run lasts 3 us with a largest step of 50 ps, judged over the last 1 us. The transistor run starts at the settling run's vctrl, trimmed until an idle run gives 500 MHz within 100 ppm. Every block is on transistors, the pump is enabled 1.5 ns before the first reference edge, and the reference leads its locked offset by 100 ps for 40 cycles. locked is 1 when the settling run locks and the transistor run holds lock over its length, counts 32 edges in 32 reference cycles and first moves vctrl the way that shortens the first offset. The frequency monitor (freq_monitor in Icarus through d_cosim, window of 32 cycles) then counts the ref and fb waveforms that the transistor run recorded at the logic's input cells (kit sg13g2_buf_1). It runs after the transistor run, on its record, because it drives nothing in the loop and an adc_bridge inside the transistor deck more than doubled that deck's time points. monitor_error is the worst difference from the edges counted in each complete 32-cycle window, with an edge within one time step of a boundary allowed on either side. step_error_pct is the largest gap between the transistor and model responses to the 100 ps step, each taken from its own locked offset, as a share of the step. The model's comparison with the settling run's 2 ns step is printed as information. The bench reads ngspice's expanded listing of the transistor run and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim or estimated wire load. `make loop` (TEAMCLOCK_LOOP=single) runs the single 3 us transistor run instead, the main job outside CI.
 
-| Run | Blocks | What it does | Figures |
-|---|---|---|---|
-| settling | bias, pfd, cp, ugb and lpf on transistors; oscillator and divide-by-16 replaced by a model fitted to the corner's own vco runs (bench/fitted.spice) | answers the 2 ns reference step for 3 us, judged over the last 1 us | settling_locked, settling_phase_error_ps, settling_vctrl_v |
-| transistor | every block on transistors | starts in lock at the settling run's vctrl with the reference 100 ps ahead of its locked offset, runs 40 reference cycles, judged over the last 1 us | transistor_count (feedback edges in the last 32-cycle window), transistor_correction_mv, phase_error_ps, spur_dbc, power_mw |
-
-In that form locked is 1 when the settling run locks and the transistor run holds lock, counts 32 edges in 32 reference cycles and first moves vctrl the way that shortens the first offset.
+The logic bench runs pll_ctrl in Icarus through cocotb, with its loop closed around the time-stepped model at the typical parameters in tests/cases/parameters_typical.json (written by tests/cases/make_parameters.py from figures of the schematic at tt). Each case in tests/cases/logic/ gives its scenario, a bound in reference cycles and any change to the tuning curves, and a case that runs out of cycles fails. The cases are cold start, a retry into the next band, a ring 2% short of the target, calibration that cannot succeed at the top and at the bottom, loss of lock with the loop opened 2% slow and 2% fast, reset during a search step, fb stopping at start and in lock, band override, register access, and self-test passing, failing and with its window held to 5..10. unknown_outputs comes from a reset test in Icarus (bench/pll_ctrl_reset_tb.sv) that checks every output bit during and after reset.
 
 bench/standins.spice holds behavioural stand-ins of every leaf, used only while closing the loop (TEAMCLOCK_STANDINS=vco,pfd in the environment of a bench). doc/failures/loop.rst records the order in which they were replaced.
 
+## Faults
+
+Three planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, test the benches: a div2 stage drawn with a long evaluating device (divider_margin), the pump's up source drawn with twelve units (the model's bandwidth and phase margin), and lock judged on a single 32-cycle window (the logic bench).
+
 ## Use
 
-`signoff` is a tool this project needs: it is installed on the design machines (`signoff help`), with ngspice, xschem and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every miss is on the pending list.
+`signoff` is a tool this project needs: it is installed on the design machines (`signoff help`), with ngspice, xschem, Icarus Verilog, Yosys and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every miss is on the pending list in signoff/pending.
 
 Set-up of a fresh machine:
 
@@ -97,10 +143,11 @@ The tests:
 
     make test
 
-Other targets: `make netlist` (xschem netlists into build/xschem), `make tuning`, `make phases` and `make drift` (one bench at tt), `make loop-split` (the two shorter runs), `make signoff` (the whole sign-off, as CI runs it) and `make plots` (doc/plots from the tt runs of `make tuning` and `make loop`). CI runs .ci/run.
+Other targets: `make netlist` (xschem netlists into build/xschem), `make tuning`, `make divider`, `make phases`, `make drift` and `make model` (one bench at tt, or at CORNER=name), `make loop-split` (the loop bench as CI runs it), `make logic`, `make rtl` (reset test and synthesis of pll_ctrl), `make crossings` (the model at the crossings of the ranges), `make extremes` (the ring's extremes for the divider bench), `make signoff` (the whole sign-off, as CI runs it) and `make plots` (doc/plots from the tt runs of `make tuning`, `make model` and `make loop`). CI runs .ci/run.
 
 ## Documents
 
-- doc/design_review.rst: findings of the plan's review and the cases raised since, with the run that covers each.
+- doc/design_review.rst: findings of the plan's reviews and the cases raised since, with the run or test that covers each.
+- doc/model.rst: the loop model, what it measures at each corner, its equations and its results at the corners and crossings.
 - doc/failures/: design failures met per block, each with its cause and fix.
-- doc/plots/: tuning curves and the lock transient at tt.
+- doc/plots/: tuning curves, the lock transient and the phase noise by source at tt.
