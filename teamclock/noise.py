@@ -18,7 +18,7 @@ import numpy as np
 from teamclock import linear, oscillator
 from teamclock import measure as timing
 from teamclock.measure import MeasurementError
-from teamclock.ngspice import ROOT, STDCELLS, SimulationError, band_sources, command, figure, run
+from teamclock.ngspice import ROOT, STDCELLS, SimulationError, command, figure, run
 
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (10e3, 15.6e6)
@@ -135,23 +135,6 @@ def gain_step(rising, start, baseline):
     return 1 / settled - 1 / baseline
 
 
-def oscillator_circuit(context, band, vctrl):
-    """The vco with its bias cell and real loads, as the oscillator benches hold it."""
-    return f"""{context.includes()}
-{context.temperature_line()}
-{oscillator.SPINE}
-vdd vdd 0 {{vdd}}
-vctrl vctrl 0 {vctrl:.6f}
-{band_sources(band)}
-xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
-vcp ib_cp 0 0
-vugb ib_ugb 0 0
-xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(oscillator.PHASES)} tap vco
-xdiv vdd 0 tap q qb div2
-xnext vdd 0 q q2 q2b div2
-{oscillator.loads()}"""
-
-
 def transient(step, stop, save, nodes):
     return f""".options method=trap
 .control
@@ -168,7 +151,7 @@ wrdata {save} {' '.join(f'v({node})' for node in nodes)}
 
 def ring_run(context, name, band, vctrl, stop, step, nodes, extra=""):
     deck = f"""* teamclock ring noise run {name} at {context.corner}, band {band}, vctrl {vctrl:.4f} V
-{oscillator_circuit(context, band, vctrl)}
+{oscillator.circuit(context, band, vctrl)}
 {extra}
 {oscillator.kick(context, "xvco", ("q", "q2"))}
 {transient(step, stop, f"{name}.dat", nodes)}"""
@@ -551,7 +534,7 @@ def measure_ring(context, band, vctrl, carrier):
     # bias points of one settled cycle, the last before the gain steps
     start = before[-2]
     point_phase = np.arange(BIAS_POINTS) / BIAS_POINTS
-    deck = NoiseDeck(context, "ring_noise", oscillator_circuit(context, band, vctrl), OSCILLATOR_HELD,
+    deck = NoiseDeck(context, "ring_noise", oscillator.circuit(context, band, vctrl), OSCILLATOR_HELD,
                      free_lines=GATE_LINES, nodeset=values_at(time, signals, start, OSCILLATOR_FREE))
     for index, phase in enumerate(point_phase):
         deck.add(f"point{index}", values_at(time, signals, start + phase * period, OSCILLATOR_HELD), "xvco.ring0", devices=True)

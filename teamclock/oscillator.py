@@ -48,10 +48,9 @@ def kick(context, vco, dividers=(), high=()):
     return ".ic " + " ".join(nodes)
 
 
-def deck(context, band, vctrl, stop, step, save, options=()):
+def circuit(context, band, vctrl):
     """The vco with the bias cell and its real loads: spine and sampler on each phase, a div2 on the tap."""
-    return f"""* teamclock vco at band {band}, vctrl {vctrl:.4f} V
-{context.includes()}
+    return f"""{context.includes()}
 {context.temperature_line()}
 {SPINE}
 vdd vdd 0 {{vdd}}
@@ -63,7 +62,13 @@ vugb ib_ugb 0 0
 xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(PHASES)} tap vco
 xdiv vdd 0 tap q qb div2
 xnext vdd 0 q q2 q2b div2
-{loads()}
+{loads()}"""
+
+
+def deck(context, band, vctrl, stop, step, save, options=()):
+    """A transient of circuit(), started out of the ring's metastable point."""
+    return f"""* teamclock vco at band {band}, vctrl {vctrl:.4f} V
+{circuit(context, band, vctrl)}
 {kick(context, "xvco", ("q", "q2"))}
 {' '.join(['.options method=trap', *options])}
 .control
