@@ -23,6 +23,11 @@ The loop was first closed with behavioural stand-ins of every leaf (bench/standi
    * - every cell
      - locked at tt, slow and fast, phase error 33.2, 50.6 and 20.7 ps, in the sign-off run
 
+The 3 us run
+------------
+
+The single transistor run of `make loop` (TEAMCLOCK_LOOP=single), every block on transistors with the pump of six units, C2 of 0.25 pF and the vco with 16-unit current lines, answered the 2 ns reference step at tt (1996 ps applied) and locked: fb at 31.2499 MHz, offsets within 1.9 ps of their mean over the last 1 us, a phase error of 35.4 ps, a reference spur of -78.6 dBc and 7.16 mW. The frequency monitor on its record counted 32 with no error, and the model's answer to the same 2 ns step stayed within 5.9% of the step. The transistor run took 23.6 CPU minutes and the whole command 31.8, on the 8-core 2.45 GHz machine while other runs shared it. doc/plots/lock_tt.png is drawn from it.
+
 Stand-in oscillator never started
 ---------------------------------
 
