@@ -2,13 +2,12 @@
 
 import json
 import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from teamclock.ngspice import ROOT, figure
+from teamclock.ngspice import ROOT, cpu_minutes, figure
 from teamclock.parameters import ParameterError, Parameters
 from teamclock.rtl import SOURCES, RtlError, reset_test
 
@@ -136,8 +135,7 @@ def main():
     unknown = reset_test(folder / "reset")
     figure("failures", failures)
     figure("unknown_outputs", unknown)
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    figure("cpu_min", sum(use.ru_utime + use.ru_stime for use in usage) / 60)
+    figure("cpu_min", cpu_minutes())
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 from dataclasses import dataclass
 
@@ -424,15 +423,8 @@ def run(context, parameters):
         held = single(context, parameters, band, vctrl, first_feedback(context, band, vctrl, found))
     else:
         held = split(context, parameters, band, vctrl, found)
-    figure("cpu_min", whole_cpu_minutes())
+    figure("cpu_min", cpu_minutes())
     report_monitor(context, held)
-
-
-def whole_cpu_minutes():
-    """CPU time of this process and every finished child, in minutes."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def single(context, parameters, band, vctrl, idle):

@@ -1,22 +1,14 @@
 """Model bench: block runs at the corner, the linear loop, noise, cold start and loss of lock."""
 
-import resource
 import sys
 
 import numpy as np
 
 from teamclock import blocks, linear
-from teamclock.ngspice import Context, command, figure
+from teamclock.ngspice import Context, command, cpu_minutes, figure
 from teamclock.parameters import ParameterError
 
 measure_parameters = blocks.measure_parameters
-
-
-def cpu_minutes():
-    """CPU time of this process and every finished child, in minutes."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def main():

@@ -102,9 +102,9 @@ def run(context, name, deck):
 
 
 def cpu_minutes():
-    """CPU time of every finished child process, in minutes."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
+    """CPU time of this process and every finished child, in minutes."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(part.ru_utime + part.ru_stime for part in usage) / 60
 
 
 def band_sources(band, prefix="band"):
