@@ -24,7 +24,7 @@ Findings of the first review
      - At 150 MHz/V the per-band span is 1.145 and band 0 overlaps by 14%, and the fixed share rises 1.22 times at 125 C with the wcs resistor. At 300 MHz/V with the pump 26% high, phase margin falls to 40 deg.
      - major
      - Span 1.3 at tt and at least 1.22 at every corner. Icp 35 uA, R 20 kOhm, C1 24 pF, C2 0.5 pF.
-     - tuning bench overlap_pct at five corners (worst 56.0% at slow before the final run), Kvco at 500 MHz from 290 to 354 MHz/V, and the model bench's bandwidth and phase_margin rows at tt, slow and fast (2.40, 3.30 and 1.99 MHz, 58.5, 50.7 and 59.9 deg).
+     - tuning bench overlap_pct at five corners (worst 56.0% at slow), Kvco at 500 MHz from 290 to 354 MHz/V, and the model bench's bandwidth and phase_margin rows at tt, slow and fast (2.40, 3.30 and 1.99 MHz, 58.5, 50.7 and 59.9 deg).
    * - R3
      - With the preset at half the supply, the search keeps a band that reaches only 491 MHz at 0.80 V, and LOCKING never ends.
      - major
@@ -115,7 +115,7 @@ Review of the first loop
      - The worst of the 20 mismatch samples was 19.3 ps against 20, on the schematic, before any wiring asymmetry.
      - minor
      - Better-matched buffers, so that the extracted vco keeps at least 3 ps of margin on the worst sample.
-     - phase_spacing on the extracted vco, not drawn yet. The schematic with the rebuilt current lines gives 18.1 ps at sample 1.
+     - phase_spacing on the extracted vco, not drawn yet. The schematic with the rebuilt current lines gives 18.2 ps at sample 1.
    * - L7
      - With Icp R up to 1.25 V and R C2 of 13 ns, a detector pulse over about 4 ns pushes vctrl out of the control window, so most cold starts began outside the measured pump and tuning data.
      - minor

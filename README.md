@@ -22,8 +22,8 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 | range_high | at least 560 MHz | 697.4 MHz | slow | schematic | tuning, 5 corners |
 | band_overlap | at least 20% | 56.0% | slow | schematic | tuning, 5 corners |
 | divider_margin | at least 1.1 | 3.50 | slow | schematic | divider, 5 corners |
-| phase_spacing | at most 20 ps | 18.1 ps | tt, sample 1 | schematic | phases, 20 mismatch samples |
-| phase_spacing_corners | at most 20 ps | 12.9 ps | skew_fs | schematic | phases, 5 corners |
+| phase_spacing | at most 20 ps | 18.2 ps | tt, sample 1 | schematic | phases, 20 mismatch samples |
+| phase_spacing_corners | at most 20 ps | 13.0 ps | skew_fs | schematic | phases, 5 corners |
 | temperature_hold (own row) | at least 0% | 10.5% | fast | schematic | drift, 3 corners |
 | lock_typical, lock | locked | 1 | tt, slow, fast | schematic | loop, two-run form, 3 corners |
 | phase_error | at most 200 ps | 61.9 ps | slow | schematic | loop, transistor run |
@@ -42,9 +42,9 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 
 Stretch rows, which gate nothing: the spur (-35 dBc) and the jitter (10 ps) are met at every corner, and the bandwidth (1.5 to 2.7 MHz) is missed at slow with 3.30 MHz.
 
-Other figures of the same runs: Kvco at 500 MHz from 290 MHz/V (slow) to 354 MHz/V (fast), the detector and pump's charge per unit of offset near lock 1.16 to 1.57 times their DC current, a divider toggle limit of 3.87 GHz at slow against a fastest ring of 1103 MHz, the free-running ring's phase noise -104.7 to -105.4 dBc/Hz at 1 MHz, and a cold start of 17.3 to 17.7 us with the lock flag at 24.2 us (36.0 us and 43.2 us with one retry, at the typical parameters of the logic bench).
+Other figures of the same runs: edges at the samplers at most 73.6 ps from 20 to 80% (slow), Kvco at 500 MHz from 290 MHz/V (slow) to 354 MHz/V (fast), the detector and pump's charge per unit of offset near lock 1.16 to 1.57 times their DC current, a divider toggle limit of 3.87 GHz at slow against a fastest ring of 1103 MHz, the free-running ring's phase noise -104.7 to -105.4 dBc/Hz at 1 MHz, and a cold start of 17.3 to 17.7 us with the lock flag at 24.2 us (36.0 us and 43.2 us with one retry, at the typical parameters of the logic bench).
 
-Every figure from the schematic comes from xschem netlists with estimated wire loads, simulated in ngspice 45, in the benches of `signoff run signoff/teamclock.toml` at the commit that holds this table (the schematic rows, the loop's transistor runs and the model's runs at tt, slow and fast), and the model's figures rest on that corner's own block runs. The 3 us transistor run of `make loop` at tt is recorded in doc/failures/loop.rst with its figures. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
+Every figure from the schematic comes from xschem netlists with estimated wire loads, simulated in ngspice 45, in the whole sign-off run that .ci/run made in a fresh clone (SIGNOFF OPEN, 43 minutes on 8 cores, 143 CPU minutes), and every model figure rests on that corner's own block runs in the same run. The 3 us transistor run of `make loop` at tt is recorded in doc/failures/loop.rst with its figures. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
 
 ## Blocks
 
