@@ -42,34 +42,9 @@ option numdgt=10
 
 
 def read_table(path, scale):
-    """Columns of an ngspice wrdata file whose first column is `scale`, as a dict of arrays.
-
-    Any missing, ragged, unreadable or non-finite entry fails, and so does a scale that falls.
-    """
-    path = Path(path)
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot read ({error})") from error
-    if not lines:
-        raise MeasurementError(f"{path}: empty file")
-    names = lines[0]
-    if names[0] != scale or len(names) < 2 or len(set(names)) != len(names):
-        raise MeasurementError(f"{path}: the header must name {scale} and distinct columns, not {' '.join(names)}")
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: fewer than 2 rows")
-    if any(len(row) != len(names) for row in lines[1:]):
-        raise MeasurementError(f"{path}: a row does not match the header's {len(names)} columns")
-    try:
-        data = np.array(lines[1:], dtype=float)
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: value not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasurementError(f"{path}: {scale} not increasing")
-    keep = np.append(np.diff(data[:, 0]) > 0, True)
-    return {name: data[keep, column] for column, name in enumerate(names)}
+    """Columns of an ngspice wrdata file whose first column is `scale`, the scale among them."""
+    values, columns = measure.read_waveforms(path, scale)
+    return {scale: values, **columns}
 
 
 # filter

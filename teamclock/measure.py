@@ -8,11 +8,11 @@ class MeasurementError(Exception):
     """An input that cannot give a trustworthy figure."""
 
 
-def read_waveforms(path):
+def read_waveforms(path, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns the time vector and a dict of the other columns keyed by their
-    header names (for example "v(ref)").
+    Returns the scale vector (time, or the sweep of an ac or dc run) and a dict
+    of the other columns keyed by their header names (for example "v(ref)").
     """
     path = Path(path)
     try:
@@ -26,8 +26,8 @@ def read_waveforms(path):
 
     # header
     names = lines[0][1]
-    if names[0] != "time":
-        raise MeasurementError(f"{path}: header missing, the first line must name the columns starting with time")
+    if names[0] != scale:
+        raise MeasurementError(f"{path}: header missing, the first line must name the columns starting with {scale}")
     if len(names) < 2:
         raise MeasurementError(f"{path}: no signal columns")
     if len(set(names)) != len(names):
@@ -57,7 +57,7 @@ def read_waveforms(path):
     backward = np.flatnonzero(np.diff(time) < 0)
     if backward.size:
         number = rows[int(backward[0]) + 1][0]
-        raise MeasurementError(f"{path}:{number}: time not increasing")
+        raise MeasurementError(f"{path}:{number}: {scale} not increasing")
 
     # steps finer than the printed digits repeat a time; the last row of each run holds
     last = np.append(np.diff(time) > 0, True)
