@@ -4,10 +4,14 @@ CONFIG := signoff/teamclock.toml
 LEAVES := bias vco div2 pfd cp ugb lpf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CROSSING_CONFIG := bench/crossings.toml
+CROSSINGS := ss_cold ff_hot_low tt_rc_wcs tt_rc_bcs ss_rc_bcs ff_rc_wcs
+CROSSINGS_MODEL := ss_cold ff_hot_low
 
-.PHONY: all netlist test tuning divider phases drift model loop loop-split logic rtl crossings extremes signoff plots clean
+.PHONY: all netlist layout layout-plot test tuning divider phases drift model loop loop-split logic rtl crossings extremes signoff plots clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -18,18 +22,25 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || (echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1)
 
+# the drawn vco, from the kit's PCells
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.py build/xschem/vco.spice
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd netlist=build/xschem/vco.spice -rd gds=$@ -r layout/vco.py
+
 test:
 	$(PYTHON) -m pytest -q
 
-tuning divider phases drift model: netlist
+tuning divider phases drift model: netlist layout
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
 # the whole loop on transistors for 3 us, the main job; CI runs the two shorter runs instead
-loop: netlist
+loop: netlist layout
 	TEAMCLOCK_LOOP=single signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt)
 
 # the two shorter runs, as CI runs them
-loop-split: netlist
+loop-split: netlist layout
 	signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt) --out build/signoff/loop-split
 
 logic:
@@ -39,17 +50,23 @@ logic:
 rtl:
 	TMPDIR=/tmp $(PYTHON) -m teamclock.rtl
 
-# loop gain at the crossings of the ranges, once, outside CI
-crossings: netlist
-	signoff sim $(CONFIG) model --corner slow --at temp=-40 --out build/signoff/crossing-cold
-	signoff sim $(CONFIG) model --corner fast --at temp=125 --at vdd=1.14 --out build/signoff/crossing-hot
+# each block's shortest run at the crossings of the ranges, and the loop gain at the first two, once, outside CI;
+# make -j3 -k crossings keeps to three ngspice runs at once and finishes every corner
+crossings: $(CROSSINGS:%=crossing-%) $(CROSSINGS_MODEL:%=crossing-model-%)
+
+crossing-%: netlist layout
+	signoff sim $(CROSSING_CONFIG) crossings --corner $* --out build/crossings/$*
+
+crossing-model-%: netlist layout
+	signoff sim $(CROSSING_CONFIG) model --corner $* --out build/crossings/model-$*
 
 # the ring's extremes held in teamclock/divider.py, after any change to the vco
-extremes: netlist
+extremes: netlist layout
 	TEAMCLOCK_TUNING=extremes signoff sim $(CONFIG) tuning --corner tt,slow,fast,skew_sf,skew_fs -j 1 --out build/signoff/extremes
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
+	signoff run signoff/vco.toml
 
 # reads the tt runs that make tuning, make model and make loop leave in build/signoff
 plots:
@@ -57,3 +74,7 @@ plots:
 
 clean:
 	rm -rf build
+
+# plot of the drawn vco for the datasheet
+layout-plot: build/layout/vco.gds
+	$(KLAYOUT) -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/plots/layout_vco.png -r layout/plot.py

@@ -8,11 +8,11 @@ from teamclock import measure
 from teamclock.measure import MeasurementError
 from teamclock.ngspice import STDCELLS, Context, command, cpu_minutes, figure, run
 
-# the ring's whole range, because acquisition can take vctrl to either rail, from the schematic in
-# TEAMCLOCK_TUNING=extremes signoff sim signoff/teamclock.toml tuning at all five corners: band 15 at
-# vctrl = vdd is fastest at fast, band 0 at vctrl = 0 V is slowest at slow
-RING_FASTEST_HZ = 1103.0e6
-RING_SLOWEST_HZ = 164.79e6
+# the ring's whole range, because acquisition can take vctrl to either rail, from the extracted vco in
+# TEAMCLOCK_TUNING=extremes signoff sim signoff/teamclock.toml tuning at all five corners (make extremes):
+# band 15 at vctrl = vdd is fastest at fast, band 0 at vctrl = 0 V is slowest at slow
+RING_FASTEST_HZ = 1420.5e6
+RING_SLOWEST_HZ = 222.38e6
 
 # the fourth div2 sees the ring divided by 8
 LAST_STAGE = 8

@@ -51,6 +51,14 @@ def main():
     figure("mismatch_phase_error_ps", abs(offset) * 1e12)
     figure("mismatch_spur_dbc", linear.reference_spur(parameters, loop, offset, worst_up, worst_down))
 
+    # the loop bench judges the transistor runs alone, so it leaves out the noise and acquisition parts
+    if "--loop" in sys.argv[1:]:
+        figure("model_cpu_min", cpu_minutes())
+        from teamclock import loop as loop_bench
+
+        loop_bench.run(context, parameters)
+        return
+
     # noise, an estimate from device noise
     from teamclock import noise
 
@@ -78,12 +86,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         windows = acquisition.LOL_CYCLES / 256
     figure("lol_windows", windows)
-    figure("model_cpu_min" if "--loop" in sys.argv[1:] else "cpu_min", cpu_minutes())
-
-    if "--loop" in sys.argv[1:]:
-        from teamclock import loop as loop_bench
-
-        loop_bench.run(context, parameters)
+    figure("cpu_min", cpu_minutes())
 
 
 if __name__ == "__main__":

@@ -41,8 +41,10 @@ GAIN_CURRENT = 10e-6
 GAIN_CYCLES = 19
 GAIN_BLOCK = 5
 GAIN_RATIO = 0.7
-# blocks that alternate within 1% of the step are the period's numerical scatter, not a slow approach
+# blocks that alternate within 1% of the step are the period's numerical scatter, not a slow approach,
+# and blocks that move within 0.2% of it, either way, have settled
 GAIN_SCATTER = 0.01
+GAIN_SETTLED = 0.002
 NOISE_SWEEP = "dec 3 1k 1g"
 STAGES = 5
 
@@ -117,7 +119,8 @@ def gain_step(rising, start, baseline):
     run, and the settled value is extrapolated from them as a geometric approach (Aitken's
     delta-squared). A ratio of successive block changes of GAIN_RATIO or more fails, because the
     line has not settled far enough for the extrapolation to hold. Blocks that alternate by less
-    than GAIN_SCATTER of the step are taken as settled, at the mean of the last two.
+    than GAIN_SCATTER of the step, or move by less than GAIN_SETTLED of it, are taken as settled, at
+    the mean of the last two.
     """
     after = rising[rising > start]
     if after.size < 3 * GAIN_BLOCK + 2:
@@ -126,7 +129,9 @@ def gain_step(rising, start, baseline):
     settled = third
     if abs(third - second) > 1e-3 * abs(third - baseline):
         ratio = (third - second) / (second - first)
-        if 0 <= ratio < GAIN_RATIO:
+        if abs(third - second) <= GAIN_SETTLED * abs(third - baseline):
+            settled = (second + third) / 2
+        elif 0 <= ratio < GAIN_RATIO:
             settled = third + (third - second) * ratio / (1 - ratio)
         elif ratio < 0 and abs(third - second) <= GAIN_SCATTER * abs(third - baseline):
             settled = (second + third) / 2

@@ -10,6 +10,8 @@ SETTLE = 3e-9
 STEPS = 100
 CYCLES = 6
 GAIN_GUESS = 320e6
+IB = 20e-6
+SLOWEST_GUESS = 50e6
 
 # the step limit, not the truncation-error estimate, sets a frequency run's accuracy
 TRUNCATION = 25
@@ -48,8 +50,13 @@ def kick(context, vco, dividers=(), high=()):
     return ".ic " + " ".join(nodes)
 
 
-def circuit(context, band, vctrl):
-    """The vco with the bias cell and its real loads: spine and sampler on each phase, a div2 on the tap."""
+def circuit(context, band, vctrl, alone=False):
+    """The vco with the bias cell and its real loads: spine and sampler on each phase, a div2 on the tap.
+
+    With `alone` the netlist holds the vco only, so vco_alone() builds the circuit.
+    """
+    if alone:
+        return vco_alone(context, band, vctrl)
     return f"""{context.includes()}
 {context.temperature_line()}
 {SPINE}
@@ -65,11 +72,36 @@ xnext vdd 0 q q2 q2b div2
 {loads()}"""
 
 
-def deck(context, band, vctrl, stop, step, save, options=()):
+def vco_alone(context, band, vctrl):
+    """The vco without the bias cell and div2, with the spine and sampler on each phase.
+
+    A bench current source draws the bias cell's 20 uA from ib, into the vco's own diode. vctrl
+    comes through the loop filter's resistor and sees its shunt capacitor, the band bits come
+    through about 1 kOhm, like a logic output, and the tap drives the gates of a div2's clock input.
+    """
+    bits = "\n".join(f"xrband{bit} source_band{bit} band{bit} 0 rppd w=0.5e-6 l=2e-6 b=0 m=1" for bit in range(4))
+    return f"""{context.includes()}
+{context.temperature_line()}
+{SPINE}
+vdd vdd 0 {{vdd}}
+iib ib 0 {IB:g}
+vctrl vctrl_source 0 {vctrl:.6f}
+xrctrl vctrl_source vctrl 0 rppd w=1e-6 l=77e-6 b=0 m=1
+xcctrl vctrl 0 cap_cmim w=13e-6 l=13e-6 m=1
+{band_sources(band, "source_band")}
+{bits}
+xvco vdd 0 vctrl ib band0 band1 band2 band3 {' '.join(PHASES)} tap vco
+xclock_p vdd tap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xclock_n 0 tap 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+{loads()}"""
+
+
+def deck(context, band, vctrl, stop, step, save, options=(), alone=False):
     """A transient of circuit(), started out of the ring's metastable point."""
+    dividers = () if alone else ("q", "q2")
     return f"""* teamclock vco at band {band}, vctrl {vctrl:.4f} V
-{circuit(context, band, vctrl)}
-{kick(context, "xvco", ("q", "q2"))}
+{circuit(context, band, vctrl, alone)}
+{kick(context, "xvco", dividers)}
 {' '.join(['.options method=trap', *options])}
 .control
 set num_threads=1
@@ -77,17 +109,17 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 tran {step:.4g} {stop:.4g}
-wrdata {save} {' '.join(f'v({node})' for node in save_nodes())}
+wrdata {save} {' '.join(f'v({node})' for node in save_nodes(alone))}
 .endc
 .end
 """
 
 
-def save_nodes():
-    return ["ph0", *[f"s{k}" for k in range(10)], "tap", "q"]
+def save_nodes(alone=False):
+    return ["ph0", *[f"s{k}" for k in range(10)], "tap", *([] if alone else ["q"])]
 
 
-def simulate(context, name, band, vctrl, cycles, guess_hz, step=None):
+def simulate(context, name, band, vctrl, cycles, guess_hz, step=None, alone=False):
     """Run the vco for SETTLE and `cycles` periods of guess_hz; return (time, signals).
 
     The step is STEPS to a period of guess_hz unless given.
@@ -95,7 +127,7 @@ def simulate(context, name, band, vctrl, cycles, guess_hz, step=None):
     stop = SETTLE + cycles / guess_hz
     step = step or 1 / guess_hz / STEPS
     path = context.folder / f"{name}.dat"
-    run(context, name, deck(context, band, vctrl, stop, step, path.name))
+    run(context, name, deck(context, band, vctrl, stop, step, path.name, alone=alone))
     return measure.read_waveforms(path)
 
 
@@ -103,13 +135,13 @@ def run_name(context, band, vctrl):
     return f"vco_b{band}_{vctrl * 1000:.0f}mv{context.temperature_tag()}"
 
 
-def frequencies(context, band, points, cycles=CYCLES):
+def frequencies(context, band, points, cycles=CYCLES, alone=False):
     """Frequencies at each (vctrl, guess_hz) of one band, run in one deck to parse the netlist once."""
     names = [run_name(context, band, vctrl) for vctrl, _ in points]
     runs = [(vctrl, SETTLE + cycles / guess, 1 / guess / STEPS, f"{name}.dat")
             for (vctrl, guess), name in zip(points, names)]
-    text = deck(context, band, *runs[0], options=[f"trtol={TRUNCATION}"])
-    nodes = " ".join(f"v({node})" for node in save_nodes())
+    text = deck(context, band, *runs[0], options=[f"trtol={TRUNCATION}"], alone=alone)
+    nodes = " ".join(f"v({node})" for node in save_nodes(alone))
     later = [f"destroy all\nalter vctrl dc={vctrl:.6f}\ntran {step:.4g} {stop:.4g}\nwrdata {save} {nodes}"
              for vctrl, stop, step, save in runs[1:]]
     text = text.replace("\n.endc\n", "\n" + "".join(line + "\n" for line in later) + ".endc\n")
@@ -118,17 +150,24 @@ def frequencies(context, band, points, cycles=CYCLES):
     found = []
     for (vctrl, guess), name in zip(points, names):
         time, signals = measure.read_waveforms(context.folder / f"{name}.dat")
-        found.append(ring_frequency(time, signals, context.vdd, name))
+        try:
+            found.append(ring_frequency(time, signals, context.vdd, name))
+        except SimulationError:
+            # a ring far below its guess gives too few edges, so run again for twice as long
+            if guess / 2 < SLOWEST_GUESS:
+                raise
+            found.append(frequency(context, band, vctrl, guess / 2, cycles, alone))
+            continue
 
         # a guess far below the ring leaves too few steps a cycle, so run again at the frequency found
         if found[-1] > 1.15 * guess:
-            found[-1] = frequency(context, band, vctrl, found[-1], cycles)
+            found[-1] = frequency(context, band, vctrl, found[-1], cycles, alone)
     return found
 
 
-def frequency(context, band, vctrl, guess_hz=TARGET_HZ, cycles=CYCLES):
+def frequency(context, band, vctrl, guess_hz=TARGET_HZ, cycles=CYCLES, alone=False):
     """Oscillation frequency at the first phase, skipping SETTLE and two more start-up cycles."""
-    return frequencies(context, band, [(vctrl, guess_hz)], cycles)[0]
+    return frequencies(context, band, [(vctrl, guess_hz)], cycles, alone)[0]
 
 
 def ring_frequency(time, signals, vdd, name="vco"):
@@ -140,7 +179,7 @@ def ring_frequency(time, signals, vdd, name="vco"):
     return measure.frequency(edges[2:])
 
 
-def find_vctrl(context, band, guess, gain=GAIN_GUESS, known=(), target=TARGET_HZ, tolerance=0.002):
+def find_vctrl(context, band, guess, gain=GAIN_GUESS, known=(), target=TARGET_HZ, tolerance=0.002, alone=False):
     """vctrl giving target within tolerance in one band, by secant steps from a first guess.
 
     `known` holds runs already made in this band as (vctrl, frequency), and `gain` is the expected
@@ -150,7 +189,7 @@ def find_vctrl(context, band, guess, gain=GAIN_GUESS, known=(), target=TARGET_HZ
     points = list(known)
     vctrl = guess
     for _ in range(8):
-        found = frequency(context, band, vctrl, target)
+        found = frequency(context, band, vctrl, target, alone=alone)
         points.append((vctrl, found))
         if abs(found / target - 1) <= tolerance:
             break
@@ -166,18 +205,18 @@ def find_vctrl(context, band, guess, gain=GAIN_GUESS, known=(), target=TARGET_HZ
     neighbours = [(v, f) for v, f in points[:-1] if nearest <= abs(v - vctrl) <= farthest]
     if not neighbours:
         other = vctrl + 2 * nearest if vctrl < sum(WINDOW) / 2 else vctrl - 2 * nearest
-        neighbours = [(other, frequency(context, band, other, target))]
+        neighbours = [(other, frequency(context, band, other, target, alone=alone))]
     v0, f0 = min(neighbours, key=lambda point: abs(point[0] - vctrl))
     return vctrl, found, (found - f0) / (vctrl - v0)
 
 
-def middle_band(context):
+def middle_band(context, alone=False):
     """The band whose frequency at mid-window lies nearest 500 MHz, from band 7 and the (6 + band) law.
 
     Returns the band, the mid-window voltage, band 7's frequency there and the law's estimate for the band.
     """
     middle = sum(WINDOW) / 2
-    reference = frequency(context, 7, middle)
+    reference = frequency(context, 7, middle, alone=alone)
     unit = reference / 13
     band = min(range(16), key=lambda k: abs((6 + k) * unit - TARGET_HZ))
     return band, middle, reference, (6 + band) * unit

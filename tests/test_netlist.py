@@ -30,3 +30,20 @@ def test_missing_and_garbled_listings_fail():
         foreign_elements((CASES / "listing_garbled.lst").read_text())
     with pytest.raises(FileNotFoundError):
         foreign_elements((CASES / "listing_missing.lst").read_text())
+
+
+def test_extracted_wire_loads_pass_and_other_plain_capacitors_do_not():
+    listing = (CASES / "listing_transistors.lst").read_text()
+    extracted = listing.replace("xvco.cw_ring0 xpll.xvco.ring0 0 4f", "xvco.cw17 xpll.xvco.ring0 xpll.xvco.ring1 1.2e-15")
+    assert extracted != listing
+    assert foreign_elements(extracted)[0] == []
+    assert foreign_elements(listing.replace("xvco.cw_ring0 ", "xvco.cwx "))[0] == ["c.xpll.xvco.cwx"]
+
+
+def test_extraction_leak_resistors_pass_only_when_huge():
+    listing = (CASES / "listing_transistors.lst").read_text()
+    leak = "   95 : r.xpll.xvco.rfloat3 xpll.xvco.net_112_4_n26_88 0 1e15\n"
+    foreign, count = foreign_elements(listing + leak)
+    assert foreign == [] and count == 7
+    foreign, _ = foreign_elements(listing + leak.replace("1e15", "1000"))
+    assert foreign == ["r.xpll.xvco.rfloat3"]

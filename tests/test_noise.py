@@ -181,6 +181,15 @@ def test_a_current_step_gives_its_frequency_step_once_settled():
         noise.gain_step(slow, start + 0.5 * period, period)
 
 
+def test_a_settled_period_creeping_by_a_thousandth_of_the_step_gives_its_step():
+    period = 2e-9
+    start = 40 * period
+    creep = 1e-3 * 0.01 * period * np.arange(80) / 80
+    intervals = np.where(np.arange(80) < 40, period, 0.99 * period - creep * (np.arange(80) >= 60))
+    rising = np.cumsum(intervals)
+    assert noise.gain_step(rising, start + 0.5 * period, period) == pytest.approx(1 / (0.99 * period) - 1 / period, rel=2e-3)
+
+
 def test_a_settled_period_with_scatter_gives_its_step_and_a_large_swing_fails():
     period = 2e-9
     start = 40 * period

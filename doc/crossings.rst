@@ -1,0 +1,335 @@
+Crossings of the ranges
+=======================
+
+The sign-off corners move process, supply, temperature and passives together (slow is ss with 1.14 V, 125 C and wcs passives, fast is ff with 1.26 V, -40 C and bcs passives). The crossings take them apart. Each block's shortest run is made once at every crossing, outside CI, so that a block which works only where the ranges move together is found. Every figure below is from the schematic, at transistor level, with the vco's estimated wire loads, the kit's rppd and cap_cmim devices and junction areas from the kit's MOS subcircuits.
+
+Corners
+-------
+
+The configuration bench/crossings.toml includes the sign-off configuration and adds the six corners below and the command bench ``crossings`` (``python3 -m teamclock.crossings``). It lives outside signoff/ because CI runs every configuration there. No HBT is used in the IP, so the hbt library follows the process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 19 19
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - temp (C)
+     - res, cap
+     - Crossing
+   * - ss_cold
+     - ss
+     - 1.14
+     - -40
+     - wcs
+     - slow and cold
+   * - ff_hot_low
+     - ff
+     - 1.14
+     - 125
+     - bcs
+     - fast and hot at low supply
+   * - tt_rc_wcs
+     - tt
+     - 1.2
+     - 27
+     - wcs
+     - passives against transistors
+   * - tt_rc_bcs
+     - tt
+     - 1.2
+     - 27
+     - bcs
+     - passives against transistors
+   * - ss_rc_bcs
+     - ss
+     - 1.14
+     - 125
+     - bcs
+     - passives against transistors
+   * - ff_rc_wcs
+     - ff
+     - 1.26
+     - -40
+     - wcs
+     - passives against transistors
+
+``make -j3 -k crossings`` runs the bench at each corner into build/crossings/CORNER, with at most three ngspice processes at once, and the model bench at ss_cold and ff_hot_low into build/crossings/model-CORNER. One corner alone is ``signoff sim bench/crossings.toml crossings --corner CORNER --out build/crossings/CORNER``.
+
+Runs
+----
+
+Every deck runs with one thread and trap integration. Clocks and logic levels come from a 50 Ohm source with 100 ps edges through a kit inverter (sg13g2_inv_2), and each block drives its next stage. Where the vco is not in a deck, the bias cell's vco output is returned to vdd through a 0 V source, as in the model bench's pump decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 46 30
+
+   * - Block
+     - Decks
+     - Circuit and stimulus
+     - Reading
+   * - vco
+     - vco_b*
+     - The oscillator benches' circuit: bias cell, vco, the spine and sampler pi on every phase and a div2 pair on the tap. Bands 0, 5, 10 and 15 at 0.35 and 0.80 V, band 0 at 0 V and band 15 at vdd. 3 ns and six cycles at 100 steps a cycle.
+     - Frequency at ph0 after the start-up cycles.
+   * - div2
+     - div2_*
+     - The divider bench's deck: one div2 clocked through a kit inverter and loaded by the next div2, 16 clock cycles at 200 steps a cycle.
+     - Highest clock divided, searched from 1.1 times the ring's top at this corner, and lowest clock divided, searched from the ring's bottom over 8 and 1.1. A run that aborts counts as a failure to divide, so a margin that it bounds is a lower bound, and such runs are counted.
+   * - pfd
+     - reset
+     - Reference and feedback with equal edges for five reference cycles. The pfd drives the pump (with its bias cell and buffer), and the pump drives the lpf with preset low, started at 0.575 V.
+     - Time for which up and dn are both above vdd/2, from interpolated crossings, mean over the last four cycles.
+   * - cp
+     - pump
+     - The model bench's pump sweep: output forced from 0 V to vdd in 61 points, up on in one copy and down on in another, each with its bias cell and buffer.
+     - Up and down currents from 0.35 to 0.80 V, and the worst of (up - down) over their mean there.
+   * - ugb
+     - step
+     - The buffer holds the dump node of the idle pump (en high, both sources steered to dump). vctrl comes from a 50 Ohm source and steps from 0.35 to 0.80 V after one reference cycle and back three cycles later, with 1 ns ramps.
+     - dump minus vctrl one reference cycle after each step, and its mean over the last reference cycle of each hold.
+   * - bias
+     - start
+     - Supply up, en rising 2 ns into the run. The bias cell feeds the vco (band 0, vctrl at 0.575 V, loads as above), the idle pump and the buffer through 0 V sense sources. Eight reference cycles.
+     - Time from en until each output current first reaches 90% of its mean over the last reference cycle, and that mean. The cell has started when every output gets there and carries more than 1 uA.
+
+Results
+-------
+
+All figures are from one run of ``make -j3 -k crossings`` on the committed schematics. Limits marked as the specification's are binding rows. The others are budgets of the blocks from the teamclock architecture (Blocks and ports) and are given for comparison. A figure in bold misses its limit or budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 11 11 11 11 11 11
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - tt_rc_wcs
+     - tt_rc_bcs
+     - ss_rc_bcs
+     - ff_rc_wcs
+   * - fmin_mhz, band 0 at 0.35 V
+     - at most 440 (specification)
+     - 184.9
+     - 221.3
+     - 188.3
+     - 229.9
+     - 228.6
+     - 183.4
+   * - fmax_mhz, band 15 at 0.80 V
+     - at least 560 (specification)
+     - 695.2
+     - 966.5
+     - 775.7
+     - 893.5
+     - 787.7
+     - 852.2
+   * - band 5 at 0.35 and 0.80 V (MHz)
+     -
+     - 315.4, 416.3
+     - 412.3, 560.4
+     - 333.8, 455.4
+     - 401.0, 533.6
+     - 385.1, 490.4
+     - 339.0, 479.5
+   * - band 10 at 0.35 and 0.80 V (MHz)
+     -
+     - 435.3, 564.9
+     - 588.3, 776.2
+     - 465.0, 623.4
+     - 552.7, 724.2
+     - 521.1, 653.3
+     - 485.8, 673.1
+   * - ring_top_mhz, band 15 at vdd
+     -
+     - 744.3
+     - 1029.1
+     - 859.6
+     - 975.1
+     - 824.1
+     - 991.0
+   * - ring_bottom_mhz, band 0 at 0 V
+     -
+     - 177.9
+     - 171.0
+     - 164.3
+     - 204.1
+     - 201.0
+     - 159.4
+   * - div2_top_margin
+     - at least 1.1 (specification)
+     - 5.29
+     - 5.96
+     - 6.43
+     - 5.64
+     - 4.75
+     - 7.81
+   * - div2_bottom_margin
+     - at least 1.1 (specification)
+     - 17.6 or more
+     - 3.08 or more
+     - 17.6 or more
+     - 17.6 or more
+     - 17.6 or more
+     - 17.6 or more
+   * - div2_aborted_runs
+     -
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pfd_reset_ps
+     - 150 to 250
+     - 237.7
+     - 167.1
+     - 210.8
+     - 177.7
+     - 177.8
+     - 202.6
+   * - cp up current (uA)
+     -
+     - 19.9 to 20.0
+     - 47.1 to 47.5
+     - 26.1 to 26.1
+     - 34.2 to 34.2
+     - 44.6 to 45.2
+     - 21.4 to 21.4
+   * - cp down current (uA)
+     -
+     - 20.0 to 20.1
+     - 48.2 to 48.7
+     - 26.2 to 26.4
+     - 34.3 to 34.6
+     - 45.1 to 45.5
+     - 21.5 to 21.7
+   * - cp_mismatch_pct
+     - at most 3 either way
+     - -0.85
+     - **-3.27**
+     - -1.32
+     - -1.15
+     - -2.08
+     - -1.53
+   * - ugb_offset_low_mv, at 0.35 V
+     - at most 10 either way
+     - -0.73
+     - -0.54
+     - -0.37
+     - -0.58
+     - -1.52
+     - -0.11
+   * - ugb_offset_high_mv, at 0.80 V
+     - at most 10 either way
+     - -0.46
+     - -0.52
+     - -0.36
+     - -0.40
+     - -0.77
+     - -0.22
+   * - ugb_rise_error_mv, one cycle after the rise
+     -
+     - -20.2
+     - -1.6
+     - 5.3
+     - -1.1
+     - -1.2
+     - 2.3
+   * - ugb_fall_error_mv, one cycle after the fall
+     -
+     - 99.5
+     - -2.3
+     - 10.5
+     - -17.9
+     - -16.3
+     - 50.6
+   * - bias_start
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - bias_start_ns
+     - within 1000
+     - 35.1
+     - 52.8
+     - 28.5
+     - 32.5
+     - 61.5
+     - 19.6
+   * - bias_vco_ua, bias_cp_ua, bias_ugb_ua
+     -
+     - 14.0, 7.0, 7.0
+     - 31.1, 15.6, 15.5
+     - 17.6, 8.8, 8.8
+     - 23.0, 11.5, 11.5
+     - 29.8, 14.9, 14.8
+     - 14.8, 7.4, 7.4
+   * - cpu_min
+     -
+     - 1.68
+     - 1.94
+     - 1.78
+     - 1.79
+     - 1.60
+     - 1.67
+
+The divider's bottom search stops at a sixteenth of its first clock, so 17.6 is the bound of the search and not a limit of the stage.
+
+Findings
+--------
+
+The range of 440 to 560 MHz is covered at every crossing. The lowest band at 0.35 V stays at or below 230 MHz. The highest band at 0.80 V is slowest at ss_cold, where it reaches 695.2 MHz, close to the 697 MHz of the slow corner, so there too an extracted ring up to 19% slower than the schematic would still reach 560 MHz (teamclock architecture, Oscillator).
+
+The pump misses the 3% mismatch budget at ff_hot_low, where the down sink gives 48.2 to 48.7 uA against 47.1 to 47.5 uA from the up source (-3.27%). The error is nearly flat across the window, so it is not a loss of headroom. It has the same sign at every crossing and grows with the pump current and the temperature, from -0.85% at ss_cold (20 uA, -40 C) through -2.08% at ss_rc_bcs (45 uA, 125 C) to -3.27% at ff_hot_low (48 uA, 125 C). Because it does not follow the output voltage, the error likely lies in the ratio between the up source and the down sink's replica branch rather than at the output, and it is largest where the devices' output resistance is lowest (fast process, 125 C). The cause has not been traced further, and the pump has not been changed.
+
+The divider stops dividing between 4.9 and 6.9 MHz at ff_hot_low, and the run at 6.87 MHz aborted with a time step too small at the kit inverter's output. TSPC nodes that hold their charge for half of a long clock period droop at 125 C on the fast process. The ring's slowest clock at the last stage is 21.4 MHz there, so the bottom margin is at least 3.08, and the aborted run can only have lowered that figure. Band 0 at 0 V gives 159.4 MHz at ff_rc_wcs and 164.3 MHz at tt_rc_wcs, below the 164.79 MHz that the divider bench holds as the ring's slowest clock over the five sign-off corners. With a bottom margin of 17.6 or more at both of those corners no row moves.
+
+The buffer's offset stays within 1.6 mV at both ends of the window at every crossing. Its large-signal settling is slowest where the bias current is lowest and the capacitors are wcs. One reference cycle after vctrl falls by 0.45 V in 1 ns, dump is still 99.5 mV high at ss_cold and 50.6 mV high at ff_rc_wcs, because the output's fixed sink, a copy of the bias current, slews the output capacitor down. No limit applies to this figure, and vctrl never moves that fast in the loop.
+
+The reset pulse stays within 150 to 250 ps at every crossing, from 167.1 ps at ff_hot_low to 237.7 ps at ss_cold, which leaves 12 ps to the upper end of the window. The bias cell starts at every crossing within 62 ns of en.
+
+Loop gain
+---------
+
+The pump current spans 19.9 uA (ss_cold) to 48.7 uA (ff_hot_low). The model bench, run in the same ``make crossings`` at those two corners, gives the loop gain there from the corner's own block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model, parameters from the schematic)
+     - Limit (specification)
+     - ss_cold
+     - ff_hot_low
+   * - bandwidth_mhz
+     - 1 to 4
+     - 1.55
+     - 3.71
+   * - phase_margin_deg
+     - at least 45
+     - 63.8
+     - 48.8
+   * - jitter_ps (estimate from device noise)
+     - at most 15
+     - not measured
+     - 5.17
+
+Both runs stopped before their last part, so the bench failed at both corners. At ss_cold the noise estimate stopped because the ring's period after the sensitivity step did not settle (a ratio of 0.94 between blocks). At ff_hot_low the acquisition part stopped because the cocotb package (its cocotb_tools module) was not installed on the machine that made the run, so the cold start and loss of lock were not measured in this run.
+
+What was not run
+----------------
+
+The runs are of the schematic, with the vco's schematic and its estimated wire loads. Once the drawn vco has its layout in the sign-off configuration, ``make crossings`` simulates the extracted vco instead, and these figures no longer describe that run. The bias cell was started from en with the supply already up, and the supply ramps of 1 ns to 10 us were not run at the crossings. The start-up run lasts eight reference cycles, so a cell that started later than 256 ns would read as not started. The pfd was run at zero offset only, and the detector's gain and dead zone at the crossings were not measured. The loop gain was computed at ss_cold and ff_hot_low only, and not at the four crossings of passives against transistors.
+
+Run time
+--------
+
+Each corner of the crossings bench took 1.6 to 1.9 CPU minutes (10.5 in all) and 96 to 117 s of wall time, and the six took 3.7 minutes of wall time with three at once. The two model runs took about 13.5 CPU minutes between them and set the wall time of the whole ``make -j3 -k crossings``, 10.2 minutes for 24 CPU minutes. The machine was an 8-core 2.45 GHz AMD EPYC that other runs shared.

@@ -1,0 +1,106 @@
+Phase spacing margin
+====================
+
+Worst mismatch sample too close to the limit
+--------------------------------------------
+
+On the schematic with the estimated wire loads, the worst of the 20 fixed-seed mismatch samples of the phases bench was 18.17 ps at tt (sample 1) against the 20 ps limit, with 3.37 ps of systematic error. The drawn vco must keep at least 3 ps of margin on that sample after extraction.
+
+The random error was split by turning the kit's mismatch off (``mm_ok=0``) in all devices but one group, at band 7 and a fixed control voltage, over six seeds. The input inverters of the phase buffers gave most of it.
+
+.. list-table:: Random spacing error by device group, one sigma at tt (schematic, six seeds)
+   :header-rows: 1
+
+   * - Group
+     - Before (ps)
+   * - input stage NMOS (2 um by 0.13 um)
+     - 3.46
+   * - input stage PMOS (10.4 um by 0.13 um)
+     - 2.70
+   * - second stage
+     - 1.28
+   * - pass gate
+     - 0.49
+   * - taper stage
+     - 0.90
+   * - spine driver
+     - 1.38
+   * - ring, starving units, bias lines and tap
+     - 2.75
+
+The input stage sees the slow ring edge, so any shift of its switching point becomes delay. The NMOS error comes from its threshold voltage, which scales with the gate area. The PMOS error comes mostly from the kit's length mismatch (2 nm for one sigma, whatever the width), which moves the current of a 0.13 um device by about 2% and of a 0.16 um device by about 1%. Widening the PMOS alone therefore does little.
+
+Three changes were tried:
+
+- An NMOS of 2 um by 0.26 um, past the reverse short-channel peak, with a PMOS of 14 um by 0.16 um. The input-stage error fell from 4.1 to 2.6 ps, but the ring ran 8.5% slower at a fixed band and control voltage.
+- An NMOS of 1.66 um by 0.26 um with a PMOS of 12 um by 0.16 um. The long NMOS does not track the PMOS over temperature, so the systematic error reached 36.7 ps at the slow corner.
+- NMOS and PMOS both at 0.16 um. The pair tracks over the corners, and the NMOS width trims the skew (about 60 ps per um at tt).
+
+The input stage was first set to 12 um by 0.16 um and 1.75 um by 0.16 um on the schematic. At 1.68 um the error at tt was 2.2 ps, but the slow corner reached 20.0 ps. Each input stage loads the ring node with 30.4 fF instead of 24.0 fF (charge over a 270 ps edge with the second stage as load), so each ring node carries 12.9 fF more. At band 7 and 0.592 V the ring runs 4.1% slower at tt, and the 500 MHz point moves from band 7 to band 8 at tt and from band 9 to band 10 at the slow corner.
+
+The figures below are from the phases bench on the schematic with the estimated wire loads. The before column at tt and its samples come from signoff's own run of the bench. The other figures come from the same bench command on the same netlists, with the kit's corner and mismatch libraries and the same seeds, run outside signoff because the schematic no longer holds the wire estimate.
+
+.. list-table:: Phases bench, schematic with the estimated wire loads, NMOS at 1.75 um
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - worst of 20 samples at tt
+     - 18.17 ps (sample 1)
+     - 15.59 ps (sample 1)
+   * - mean of 20 samples at tt
+     - 10.24 ps
+     - 9.08 ps
+   * - systematic, tt
+     - 3.37 ps
+     - 3.65 ps
+   * - systematic, slow
+     - 5.41 ps
+     - 14.98 ps
+   * - systematic, fast
+     - 3.36 ps
+     - 3.25 ps
+   * - systematic, skew_sf
+     - 8.17 ps
+     - 5.64 ps
+   * - systematic, skew_fs
+     - 13.00 ps
+     - 9.51 ps
+   * - slowest edge at the sampler, slow
+     - 73.6 ps
+     - 73.8 ps
+
+On the extracted vco the true phases came late at every corner but fast and skew_fs, so the NMOS was widened to 1.83 um, which is the width in the schematic. The extracted figures below come from signoff's phases bench for 1.75 um (build/signoff/phases-h, phases-h-corners and phases-h-corners2) and, for 1.83 um, from the same bench command on that extracted netlist with only the ten input NMOS widths changed (build/signoff/phases-extracted-nmos-1.83). The redrawn and re-extracted vco at 1.83 um gives 3.48, 10.78 and 9.51 ps on the ring bench at tt, slow and fast.
+
+.. list-table:: Phases bench, extracted vco
+   :header-rows: 1
+
+   * - Figure
+     - NMOS 1.75 um
+     - NMOS 1.83 um
+   * - worst of 20 samples at tt
+     - 21.40 ps (sample 1)
+     - 18.20 ps (sample 19)
+   * - mean of 20 samples at tt
+     - 13.71 ps
+     - 11.52 ps
+   * - systematic, tt
+     - 7.48 ps
+     - 5.15 ps
+   * - systematic, slow
+     - 17.34 ps
+     - 12.04 ps
+   * - systematic, fast
+     - 5.01 ps
+     - 10.90 ps
+   * - systematic, skew_sf
+     - 17.48 ps
+     - 12.97 ps
+   * - systematic, skew_fs
+     - 6.36 ps
+     - 13.33 ps
+
+The extracted error has a part that does not alternate between the true and complement phases as on the schematic. At tt with 1.83 um, spacing 8 is 197.9 ps and spacing 9 is 200.6 ps, while the other even spacings lie between 200.9 and 205.2 ps and the other odd ones between 195.9 and 197.7 ps. This points to the drawn wiring of the phase nets rather than to the buffer trim. The worst sample keeps 1.8 ps of margin, short of the 3 ps that the extracted vco must keep.
+
+The decomposition was not repeated on the new input stages, but the ring's own 2.75 ps is now likely the largest share. A further cut needs more gate area in the starving units or the ring, which is a change to the ring rather than to the buffers.

@@ -1,0 +1,49 @@
+Drawn oscillator
+================
+
+The vco is the one drawn block of the IP. layout/vco.py draws it in KLayout from the kit's SG13_dev PCells (nmos, pmos, rppd, cmim, ptap1, ntap1) and writes build/layout/vco.gds (`make layout`). The script reads the sizes and nets of every device from the xschem netlist, so a change of size in xschem/vco.sch is drawn by the next `make layout`, and the placement and wiring are the script's own. signoff/vco.toml signs the drawn cell off on its own (kind analog): zero DRC errors in the kit's KLayout deck, an LVS match against the schematic, and the ring bench on the extracted netlist. signoff/teamclock.toml gives the vco the same layout, so every bench that holds the vco simulates the extracted netlist.
+
+doc/plots/layout_vco.png shows the cell (`make layout-plot`, layout/plot.py), with metal 3 and above drawn faint.
+
+Floorplan
+---------
+
+Every transistor stands in one of two rows, nmos below and pmos above, with a wiring channel between them. Each device is drawn in a frame whose channel side carries its gate bar (poly contacted above every finger) and its drain strap on metal 2, and whose far side carries the source strap. A substrate tie (ptap1) runs along the far edge of the nmos row and a well tie (ntap1) along the far edge of the pmos row, which lies in one n-well. Each device pin drops on metal 3 straight into the channel, where every net has one metal 4 track. The drops of the two rows sit on two grids 0.5 um apart, so drops never meet. There is no router: every wire is a straight drop or a straight track.
+
+From left to right the rows hold the V-to-I and the band switches, the resistors (hanging below the nmos row), and then five identical columns, one a stage. Each column holds the stage's tail devices (base leg and the four band legs), its inverter, its tap inverter, and the two phase buffer chains of the stage's node, true chain first and complement chain beside it. The ring runs left to right, from column 0 to column 4 and back. The loop filter's capacitor (cap_cmim, 63 by 63 um) sits left of the rows, its top plate brought to an island on metal 5 and its bottom plate on vss.
+
+Symmetry
+--------
+
+The wiring that sets the phase spacing is the same for every stage and every buffer:
+
+- The five columns are identical, at one pitch, and every device pin of a column has the same drop.
+- Every ring node has a track spanning all five columns, so the ring's wrap-around from column 4 to column 0 costs no more than any other node. The ring tracks lie in the middle of the channel between vss shields, 1.5 um from each, so their capacitance is set by the shields and not by their neighbours.
+- Nets inside one column (tails, buffer nodes, phase outputs, taps) are sorted by their role and then by column, so the tracks beside any one of them belong to other columns and never overlap it. Each group of tracks is fenced by vss shields from the long nets (bias lines, band lines, supplies).
+- The ten phase outputs rise on metal 5 to the top edge at one pitch, in the order ph0 ph5 ph6 ph1 ph2 ph7 ph8 ph3 ph4 ph9, where the spine starts. The spine and samplers stay outside the cell, as a pi model in the benches.
+
+Fingers are as tall as the rows allow, because every finger is a device of its own in the extracted netlist and the simulations' time grows with their number: 12 um for switching devices, whose gates are contacted at one end, and 18 um for the current sources, whose gate resistance does not matter and which must lie within 20 um of the well tie (LU.a). The 16 parallel units of Rtune and of Rfixed_out are drawn as two wider units each, and Rfilter as 20 segments in series, which LVS merges back to the schematic's values.
+
+Extraction
+----------
+
+signoff extracts the drawn cell with Magic with capacitance only (parasitics "c"), and the schematic has lost its estimated wire loads. The extracted netlist holds 373 devices against 196 in the schematic, whose m units are single instances, and a vco frequency run takes twice as long as on the schematic (8.4 against 4.2 CPU seconds for the same deck).
+
+.. list-table:: Wiring capacitance of the extracted vco (layout/vco.py as committed, `signoff extract signoff/vco.toml vco`)
+   :header-rows: 1
+
+   * - Nets
+     - Extracted
+     - Schematic estimate
+   * - ring0 to ring4
+     - 79.2 to 79.9 fF
+     - 90 fF
+   * - first buffer node, true and complement chain
+     - 16.2 to 16.6 fF and 37.2 to 37.5 fF
+     - 1 fF
+   * - phase outputs, true and complement chain
+     - 20.9 to 21.4 fF and 19.5 to 20.5 fF
+     - 1 fF
+   * - pbias and nbias lines
+     - 224 and 143 fF
+     - 20 fF

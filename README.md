@@ -1,6 +1,6 @@
 # teamclock
 
-teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on IHP SG13G2 (1.2 V, sg13_lv devices). It multiplies a 31.25 MHz reference by 16 and delivers ten phases spaced 200 ps apart to the lanes' samplers. A five-stage current-starved ring with a 4-bit band bank is tuned by the filter voltage, and the divider and the phase-frequency detector are built from TSPC flip-flops. A small control block (pll_ctrl, SystemVerilog) starts the loop, searches the band with its frequency monitor, reports lock and loss of lock and runs a self-test. A phase-domain model, measured on the blocks at each corner, gives the loop's bandwidth, phase margin, jitter, cold start and loss-of-lock time. The drawn oscillator, the logic's place and route and the datasheet are not built yet.
+teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on IHP SG13G2 (1.2 V, sg13_lv devices). It multiplies a 31.25 MHz reference by 16 and delivers ten phases spaced 200 ps apart to the lanes' samplers. A five-stage current-starved ring with a 4-bit band bank is tuned by the filter voltage, and the divider and the phase-frequency detector are built from TSPC flip-flops. A small control block (pll_ctrl, SystemVerilog) starts the loop, searches the band with its frequency monitor, reports lock and loss of lock and runs a self-test. A phase-domain model, measured on the blocks at each corner, gives the loop's bandwidth, phase margin, jitter, cold start and loss-of-lock time. The vco is drawn (layout/vco.py), signed off on its own (signoff/vco.toml), and every bench that holds it simulates its extracted netlist. The logic's place and route and the datasheet are not built yet.
 
 ```
              +-------+  up/upb   +------+  out   +-----+ vctrl +---------------------+ ph0..ph9
@@ -61,7 +61,7 @@ Every figure from the schematic comes from xschem netlists with estimated wire l
 | pll | spice/pll.spice | vdd vss ref ph0 .. ph9 fb band3 band2 band1 band0 cp_en preset bias_en |
 | pll_ctrl | rtl/pll_ctrl.sv | see Control logic |
 
-The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump and to the buffer at tt). The pump has six source and six sink units (about 30 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. Every net of a leaf carries an estimated wire load named Cw_ with its assumed length beside it.
+The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump and to the buffer at tt). The pump has six source and six sink units (about 30 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. Every net of a leaf other than the vco carries an estimated wire load named Cw_ with its assumed length beside it. The vco's wiring comes from the extraction of its layout (doc/layout.rst).
 
 ## Control logic
 
@@ -104,19 +104,21 @@ The benches are Python commands in the package `teamclock` that write their own 
 
 | Bench | Command | Cells | Figures |
 |---|---|---|---|
-| loop | python3 -m teamclock.model --loop | every leaf | the model's figures, then locked phase_error_ps spur_dbc power_mw monitor_error step_error_pct cpu_min |
+| loop | python3 -m teamclock.model --loop | every leaf | the model's linear figures, then locked phase_error_ps spur_dbc power_mw monitor_error step_error_pct cpu_min |
 | model | python3 -m teamclock.model | every leaf | bandwidth_mhz phase_margin_deg jitter_ps cold_start_us lol_windows, the phase noise at 1 MHz of every source, the measured parameters |
 | tuning | python3 -m teamclock.tuning | bias, vco, div2 | fmin_mhz fmax_mhz overlap_pct, and kvco_mhz_per_v, the reach of bands 15 and 0, every band's ends |
 | divider | python3 -m teamclock.divider | div2 | margin, and toggle_mhz lowest_clock_mhz fast_margin slow_margin |
 | phases | python3 -m teamclock.phases | bias, vco, div2 | spacing_ps edge_ps, at 500 MHz found within 0.2% in a middle band |
 | drift | python3 -m teamclock.drift | bias, vco, div2 | margin_pct |
 | logic | python3 -m teamclock.logic | none | failures unknown_outputs, and case_NAME for each case |
+| ring (signoff/vco.toml) | python3 -m teamclock.ring | vco | spacing_ps at 500 MHz, the drawn vco alone with its spine and sampler loads, fed from a current source through a diode-connected PMOS |
+| crossings (bench/crossings.toml) | python3 -m teamclock.crossings | every leaf | each block's shortest run at one crossing of the ranges (doc/crossings.rst) |
 
 The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. A frequency run takes 100 trap steps to a period of the expected frequency with trtol=25 and runs six periods after 3 ns. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
 
-The divider bench clocks one div2 through a 50 Ohm source and a kit sg13g2_inv_2, loads it with a second div2, and judges the last half of 16 clock periods, with a step of a two-hundredth of the period. Acquisition can take vctrl to either rail, so the range it must cover is that of the ring at its extremes: band 15 at vctrl = vdd at the fast corner (1103 MHz) and band 0 at vctrl = 0 V at the slow corner (164.8 MHz, 20.6 MHz at the last stage). margin is the smaller of the toggle limit over 1103 MHz and 20.6 MHz over the lowest clock divided. `make extremes` measures the two extremes again after a change to the vco.
+The divider bench clocks one div2 through a 50 Ohm source and a kit sg13g2_inv_2, loads it with a second div2, and judges the last half of 16 clock periods, with a step of a two-hundredth of the period. Acquisition can take vctrl to either rail, so the range it must cover is that of the extracted ring at its extremes: band 15 at vctrl = vdd at the fast corner (1420.5 MHz) and band 0 at vctrl = 0 V at the slow corner (222.4 MHz, 27.8 MHz at the last stage). margin is the smaller of the toggle limit over 1420.5 MHz and 27.8 MHz over the lowest clock divided. `make extremes` measures the two extremes again after a change to the vco.
 
-The loop bench first runs the model bench's measurements and figures at the same corner, and then two shorter runs on its lock point. The settling run replaces the oscillator and divide-by-16 with a phase integrator driven by the lock band's measured tuning curve, and every other block is on transistors. The reference is stepped by 2 ns at its source and the run lasts 3 us with a largest step of 50 ps, judged over the last 1 us. The transistor run starts at the settling run's vctrl, trimmed until an idle run gives 500 MHz within 100 ppm. Every block is on transistors, the pump is enabled 1.5 ns before the first reference edge, and the reference leads its locked offset by 100 ps for 40 cycles. locked is 1 when the settling run locks and the transistor run holds lock over its length, counts 32 edges in 32 reference cycles and first moves vctrl the way that shortens the first offset. The frequency monitor (freq_monitor in Icarus through d_cosim, window of 32 cycles) then counts the ref and fb waveforms that the transistor run recorded at the logic's input cells (kit sg13g2_buf_1). It runs after the transistor run, on its record, because it drives nothing in the loop and an adc_bridge inside the transistor deck more than doubled that deck's time points. monitor_error is the worst difference from the edges counted in each complete 32-cycle window, with an edge within one time step of a boundary allowed on either side. step_error_pct is the largest gap between the transistor and model responses to the 100 ps step, each taken from its own locked offset, as a share of the step. The model's comparison with the settling run's 2 ns step is printed as information. The bench reads ngspice's expanded listing of the transistor run and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim or estimated wire load. `make loop` (TEAMCLOCK_LOOP=single) runs the single 3 us transistor run instead, the main job outside CI.
+The loop bench first runs the model bench's block runs and linear figures at the same corner (not its noise and acquisition parts, which the model bench judges), and then two shorter runs on its lock point. The settling run replaces the oscillator and divide-by-16 with a phase integrator driven by the lock band's measured tuning curve, and every other block is on transistors. The reference is stepped by 2 ns at its source and the run lasts 3 us with a largest step of 50 ps, judged over the last 1 us. The transistor run starts at the settling run's vctrl, trimmed until an idle run gives 500 MHz within 100 ppm. Every block is on transistors, the pump is enabled 1.5 ns before the first reference edge, and the reference leads its locked offset by 100 ps for 40 cycles. locked is 1 when the settling run locks and the transistor run holds lock over its length, counts 32 edges in 32 reference cycles and first moves vctrl the way that shortens the first offset. The frequency monitor (freq_monitor in Icarus through d_cosim, window of 32 cycles) then counts the ref and fb waveforms that the transistor run recorded at the logic's input cells (kit sg13g2_buf_1). It runs after the transistor run, on its record, because it drives nothing in the loop and an adc_bridge inside the transistor deck more than doubled that deck's time points. monitor_error is the worst difference from the edges counted in each complete 32-cycle window, with an edge within one time step of a boundary allowed on either side. step_error_pct is the largest gap between the transistor and model responses to the 100 ps step, each taken from its own locked offset, as a share of the step. The model's comparison with the settling run's 2 ns step is printed as information. The bench reads ngspice's expanded listing of the transistor run and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim, estimated wire load or extracted wire capacitance. `make loop` (TEAMCLOCK_LOOP=single) runs the single 3 us transistor run instead, the main job outside CI.
 
 The logic bench runs pll_ctrl in Icarus through cocotb, with its loop closed around the time-stepped model at the typical parameters in tests/cases/parameters_typical.json (written by tests/cases/make_parameters.py from figures of the schematic at tt). Each case in tests/cases/logic/ gives its scenario, a bound in reference cycles and any change to the tuning curves, and a case that runs out of cycles fails. The cases are cold start, a retry into the next band, a ring 2% short of the target, calibration that cannot succeed at the top and at the bottom, loss of lock with the loop opened 2% slow and 2% fast, reset during a search step, fb stopping at start and in lock, band override, register access, and self-test passing, failing and with its window held to 5..10. unknown_outputs comes from a reset test in Icarus (bench/pll_ctrl_reset_tb.sv) that checks every output bit during and after reset.
 
@@ -124,7 +126,7 @@ bench/standins.spice holds behavioural stand-ins of every leaf, used only while 
 
 ## Faults
 
-Three planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, test the benches: a div2 stage drawn with a long evaluating device (divider_margin), the pump's up source drawn with twelve units (the model's bandwidth and phase margin), and lock judged on a single 32-cycle window (the logic bench).
+Four planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, test the benches and the layout checks: a div2 stage drawn with a long evaluating device (divider_margin), the pump's up source drawn with twelve units (the model's bandwidth and phase margin), lock judged on a single 32-cycle window (the logic bench), and, in signoff/vco.toml, a layout script that forgets the schematic's m and draws every multi-unit transistor at the width of one unit (lvs).
 
 ## Use
 
@@ -143,11 +145,13 @@ The tests:
 
     make test
 
-Other targets: `make netlist` (xschem netlists into build/xschem), `make tuning`, `make divider`, `make phases`, `make drift` and `make model` (one bench at tt, or at CORNER=name), `make loop-split` (the loop bench as CI runs it), `make logic`, `make rtl` (reset test and synthesis of pll_ctrl), `make crossings` (the model at the crossings of the ranges), `make extremes` (the ring's extremes for the divider bench), `make signoff` (the whole sign-off, as CI runs it) and `make plots` (doc/plots from the tt runs of `make tuning`, `make model` and `make loop`). CI runs .ci/run.
+Other targets: `make netlist` (xschem netlists into build/xschem), `make tuning`, `make divider`, `make phases`, `make drift` and `make model` (one bench at tt, or at CORNER=name), `make loop-split` (the loop bench as CI runs it), `make logic`, `make rtl` (reset test and synthesis of pll_ctrl), `make layout` (the drawn vco into build/layout/vco.gds), `make layout-plot` (doc/plots/layout_vco.png), `make -j3 -k crossings` (each block's shortest run at the six crossings of the ranges and the model at two of them, doc/crossings.rst), `make extremes` (the ring's extremes for the divider bench), `make signoff` (the whole sign-off, as CI runs it) and `make plots` (doc/plots from the tt runs of `make tuning`, `make model` and `make loop`). CI runs .ci/run.
 
 ## Documents
 
 - doc/design_review.rst: findings of the plan's reviews and the cases raised since, with the run or test that covers each.
 - doc/model.rst: the loop model, what it measures at each corner, its equations and its results at the corners and crossings.
 - doc/failures/: design failures met per block, each with its cause and fix.
-- doc/plots/: tuning curves, the lock transient and the phase noise by source at tt.
+- doc/layout.rst: the drawn vco, its floorplan and symmetry, and its extracted figures.
+- doc/crossings.rst: each block's shortest run at the crossings of the ranges.
+- doc/plots/: tuning curves, the lock transient, the phase noise by source at tt and the drawn vco.
