@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The sign-off corners move process, supply, temperature and passives together (slow is ss with 1.14 V, 125 C and wcs passives, fast is ff with 1.26 V, -40 C and bcs passives). The crossings take them apart. Each block's shortest run is made once at every crossing, outside CI, so that a block which works only where the ranges move together is found. Every figure below is from the schematic, at transistor level, with the vco's estimated wire loads, the kit's rppd and cap_cmim devices and junction areas from the kit's MOS subcircuits.
+The sign-off corners move process, supply, temperature and passives together (slow is ss with 1.14 V, 125 C and wcs passives, fast is ff with 1.26 V, -40 C and bcs passives). The crossings take them apart. Each block's shortest run is made once at every crossing, outside CI, so that a block which works only where the ranges move together is found. In these runs the vco is the extracted netlist of the drawn cell (layout/vco.py, signed off by signoff/vco.toml), and every other block is its schematic with estimated wire loads. The extracted vco carries the wiring capacitance that Magic finds and the junction areas of the layout, the schematics take their junction areas from the kit's MOS subcircuits, and every block uses the kit's rppd and cap_cmim devices.
 
 Corners
 -------
@@ -98,7 +98,7 @@ Every deck runs with one thread and trap integration. Clocks and logic levels co
 Results
 -------
 
-All figures are from one run of ``make -j3 -k crossings`` on the committed schematics. Limits marked as the specification's are binding rows. The others are budgets of the blocks from the teamclock architecture (Blocks and ports) and are given for comparison. A figure in bold misses its limit or budget.
+All figures are from one run of the ``crossings`` target with the vco extracted as above. Limits marked as the specification's are binding rows. The others are budgets of the blocks from the teamclock architecture (Blocks and ports) and are given for comparison. A figure in bold misses its limit or budget.
 
 .. list-table::
    :header-rows: 1
@@ -114,64 +114,64 @@ All figures are from one run of ``make -j3 -k crossings`` on the committed schem
      - ff_rc_wcs
    * - fmin_mhz, band 0 at 0.35 V
      - at most 440 (specification)
-     - 184.9
-     - 221.3
-     - 188.3
-     - 229.9
-     - 228.6
-     - 183.4
+     - 254.9
+     - 288.3
+     - 257.7
+     - 313.0
+     - 302.2
+     - 250.4
    * - fmax_mhz, band 15 at 0.80 V
      - at least 560 (specification)
-     - 695.2
-     - 966.5
-     - 775.7
-     - 893.5
-     - 787.7
-     - 852.2
+     - 890.9
+     - 1220.4
+     - 998.9
+     - 1143.1
+     - 979.8
+     - 1109.7
    * - band 5 at 0.35 and 0.80 V (MHz)
      -
-     - 315.4, 416.3
-     - 412.3, 560.4
-     - 333.8, 455.4
-     - 401.0, 533.6
-     - 385.1, 490.4
-     - 339.0, 479.5
+     - 424.3, 534.3
+     - 542.7, 706.2
+     - 454.1, 588.7
+     - 540.8, 687.1
+     - 504.3, 614.2
+     - 465.4, 623.9
    * - band 10 at 0.35 and 0.80 V (MHz)
      -
-     - 435.3, 564.9
-     - 588.3, 776.2
-     - 465.0, 623.4
-     - 552.7, 724.2
-     - 521.1, 653.3
-     - 485.8, 673.1
+     - 585.8, 726.2
+     - 778.5, 983.6
+     - 634.2, 808.1
+     - 746.5, 933.3
+     - 681.9, 816.7
+     - 670.1, 880.2
    * - ring_top_mhz, band 15 at vdd
      -
-     - 744.3
-     - 1029.1
-     - 859.6
-     - 975.1
-     - 824.1
-     - 991.0
+     - 928.5
+     - 1272.5
+     - 1071.8
+     - 1211.3
+     - 1007.0
+     - 1243.9
    * - ring_bottom_mhz, band 0 at 0 V
      -
-     - 177.9
-     - 171.0
-     - 164.3
-     - 204.1
-     - 201.0
-     - 159.4
+     - 245.6
+     - 229.3
+     - 228.7
+     - 281.6
+     - 270.1
+     - 220.5
    * - div2_top_margin
      - at least 1.1 (specification)
-     - 5.29
-     - 5.96
-     - 6.43
-     - 5.64
-     - 4.75
-     - 7.81
+     - 4.26
+     - 4.85
+     - 5.12
+     - 4.55
+     - 3.86
+     - 6.22
    * - div2_bottom_margin
      - at least 1.1 (specification)
      - 17.6 or more
-     - 3.08 or more
+     - 4.90
      - 17.6 or more
      - 17.6 or more
      - 17.6 or more
@@ -274,23 +274,23 @@ All figures are from one run of ``make -j3 -k crossings`` on the committed schem
      - 14.8, 7.4, 7.4
    * - cpu_min
      -
-     - 1.68
-     - 1.94
-     - 1.78
-     - 1.79
-     - 1.60
-     - 1.67
+     - 2.83
+     - 3.17
+     - 2.83
+     - 2.92
+     - 2.74
+     - 2.74
 
 The divider's bottom search stops at a sixteenth of its first clock, so 17.6 is the bound of the search and not a limit of the stage.
 
 Findings
 --------
 
-The range of 440 to 560 MHz is covered at every crossing. The lowest band at 0.35 V stays at or below 230 MHz. The highest band at 0.80 V is slowest at ss_cold, where it reaches 695.2 MHz, close to the 697 MHz of the slow corner, so there too an extracted ring up to 19% slower than the schematic would still reach 560 MHz (teamclock architecture, Oscillator).
+The range of 440 to 560 MHz is covered at every crossing. The lowest band at 0.35 V stays at or below 313.0 MHz (tt_rc_bcs), and the highest band at 0.80 V is slowest at ss_cold, where it reaches 890.9 MHz. The extracted ring runs faster at every crossing than the vco did in the earlier run on the schematic with estimated wire loads. At ss_cold that run gave 184.9 MHz for band 0 and 695.2 MHz for band 15 at the two ends of the window, against 254.9 and 890.9 MHz here.
 
 The pump misses the 3% mismatch budget at ff_hot_low, where the down sink gives 48.2 to 48.7 uA against 47.1 to 47.5 uA from the up source (-3.27%). The error is nearly flat across the window, so it is not a loss of headroom. It has the same sign at every crossing and grows with the pump current and the temperature, from -0.85% at ss_cold (20 uA, -40 C) through -2.08% at ss_rc_bcs (45 uA, 125 C) to -3.27% at ff_hot_low (48 uA, 125 C). Because it does not follow the output voltage, the error likely lies in the ratio between the up source and the down sink's replica branch rather than at the output, and it is largest where the devices' output resistance is lowest (fast process, 125 C). The cause has not been traced further, and the pump has not been changed.
 
-The divider stops dividing between 4.9 and 6.9 MHz at ff_hot_low, and the run at 6.87 MHz aborted with a time step too small at the kit inverter's output. TSPC nodes that hold their charge for half of a long clock period droop at 125 C on the fast process. The ring's slowest clock at the last stage is 21.4 MHz there, so the bottom margin is at least 3.08, and the aborted run can only have lowered that figure. Band 0 at 0 V gives 159.4 MHz at ff_rc_wcs and 164.3 MHz at tt_rc_wcs, below the 164.79 MHz that the divider bench holds as the ring's slowest clock over the five sign-off corners. With a bottom margin of 17.6 or more at both of those corners no row moves.
+The divider stops dividing between 5.78 and 5.85 MHz at ff_hot_low. TSPC nodes that hold their charge for half of a long clock period droop at 125 C on the fast process. The ring's slowest clock at the last stage is 28.7 MHz there, so the bottom margin is 4.90. The search halved the clock from 26.1 MHz, and its run at 3.26 MHz aborted with a time step too small at the kit inverter's output (node drive) and counted as a failure to divide. The runs at 4.61, 5.48, 5.72 and 5.78 MHz then ran to their end without dividing, so the aborted run does not bound the margin. Band 0 at 0 V gives 220.5 MHz at ff_rc_wcs, below the 222.38 MHz that the divider bench holds as the ring's slowest clock over the five sign-off corners. With a bottom margin of 17.6 or more at that corner no row moves. The top margin is lowest at ss_rc_bcs, where it is 3.86.
 
 The buffer's offset stays within 1.6 mV at both ends of the window at every crossing. Its large-signal settling is slowest where the bias current is lowest and the capacitors are wcs. One reference cycle after vctrl falls by 0.45 V in 1 ns, dump is still 99.5 mV high at ss_cold and 50.6 mV high at ff_rc_wcs, because the output's fixed sink, a copy of the bias current, slews the output capacitor down. No limit applies to this figure, and vctrl never moves that fast in the loop.
 
@@ -299,37 +299,61 @@ The reset pulse stays within 150 to 250 ps at every crossing, from 167.1 ps at f
 Loop gain
 ---------
 
-The pump current spans 19.9 uA (ss_cold) to 48.7 uA (ff_hot_low). The model bench, run in the same ``make crossings`` at those two corners, gives the loop gain there from the corner's own block runs.
+The pump current spans 19.9 uA (ss_cold) to 48.7 uA (ff_hot_low). The model bench, run in the same ``make crossings`` at those two corners, gives the loop gain there from the corner's own block runs, with the vco extracted.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (model, parameters from the schematic)
+   * - Figure (model, vco extracted)
      - Limit (specification)
      - ss_cold
      - ff_hot_low
+   * - lock_band
+     -
+     - 6
+     - 3
+   * - kvco_mhz_per_v
+     -
+     - 268.6
+     - 323.6
    * - bandwidth_mhz
      - 1 to 4
-     - 1.55
-     - 3.71
+     - 1.42
+     - 3.40
+   * - bandwidth_mhz, stretch goal
+     - 1.5 to 2.7
+     - **1.42**
+     - **3.40**
    * - phase_margin_deg
      - at least 45
-     - 63.8
-     - 48.8
+     - 64.5
+     - 51.7
    * - jitter_ps (estimate from device noise)
-     - at most 15
-     - not measured
-     - 5.17
+     - at most 15, stretch goal at most 10
+     - 7.36
+     - 5.35
+   * - cold_start_us
+     - at most 40
+     - 18.1
+     - 17.1
+   * - lol_windows
+     - at most 2
+     - 1
+     - 1
+   * - cpu_min
+     -
+     - 8.95
+     - 8.91
 
-Both runs stopped before their last part, so the bench failed at both corners. At ss_cold the noise estimate stopped because the ring's period after the sensitivity step did not settle (a ratio of 0.94 between blocks). At ff_hot_low the acquisition part stopped because the cocotb package (its cocotb_tools module) was not installed on the machine that made the run, so the cold start and loss of lock were not measured in this run.
+Both runs ran to their end, noise estimate and acquisition included. Every binding row holds at both crossings. The bandwidth misses the stretch goal of 1.5 to 2.7 MHz at both, low at ss_cold and high at ff_hot_low. The earlier run on the schematic with estimated wire loads gave 1.55 and 3.71 MHz and 63.8 and 48.8 deg, and stopped before its last part at both corners (in the noise estimate at ss_cold, and in the acquisition part at ff_hot_low for want of the cocotb package).
 
 What was not run
 ----------------
 
-The runs are of the schematic, with the vco's schematic and its estimated wire loads. Once the drawn vco has its layout in the sign-off configuration, ``make crossings`` simulates the extracted vco instead, and these figures no longer describe that run. The bias cell was started from en with the supply already up, and the supply ramps of 1 ns to 10 us were not run at the crossings. The start-up run lasts eight reference cycles, so a cell that started later than 256 ns would read as not started. The pfd was run at zero offset only, and the detector's gain and dead zone at the crossings were not measured. The loop gain was computed at ss_cold and ff_hot_low only, and not at the four crossings of passives against transistors.
+Only the vco is extracted. The other blocks are their schematics with estimated wire loads, so their drawn wiring is not in these figures. The bias cell was started from en with the supply already up, and the supply ramps of 1 ns to 10 us were not run at the crossings. The start-up run lasts eight reference cycles, so a cell that started later than 256 ns would read as not started. The pfd was run at zero offset only, and the detector's gain and dead zone at the crossings were not measured. The loop gain was computed at ss_cold and ff_hot_low only, and not at the four crossings of passives against transistors.
 
 Run time
 --------
 
-Each corner of the crossings bench took 1.6 to 1.9 CPU minutes (10.5 in all) and 96 to 117 s of wall time, and the six took 3.7 minutes of wall time with three at once. The two model runs took about 13.5 CPU minutes between them and set the wall time of the whole ``make -j3 -k crossings``, 10.2 minutes for 24 CPU minutes. The machine was an 8-core 2.45 GHz AMD EPYC that other runs shared.
+Each corner of the crossings bench took 2.7 to 3.2 CPU minutes (17.2 in all), against 1.6 to 1.9 in the earlier run on the schematic with estimated wire loads. The extracted vco holds 373 devices against the schematic's 196, and a vco frequency run on it takes twice as long (Drawn oscillator, Extraction). The six corners ran at once and took 164 to 190 s of wall time each. The two model runs followed them, at 8.9 CPU minutes and about 9 minutes of wall time each, so the whole run took 11.8 minutes of wall time for 35.1 CPU minutes. The machine was an 8-core 2.45 GHz AMD EPYC.

@@ -19,7 +19,7 @@ Findings of the first review
      - With a base leg of eight units and a span of 1.2, band 15 reached 836 MHz on the loaded schematic, so an extracted ring at 0.56 of the loaded schematic would top out at 470 MHz at tt, below range_high.
      - critical
      - Base leg of six units. Wire loads sized so that the loaded schematic runs at about 0.65 of the bare one, with band 15 at 0.80 V above 770 MHz at slow and band 0 at 0.35 V below 330 MHz at fast. The unit current is re-centred after extraction.
-     - tuning bench at the five corners (schematic), printing reach_band15_high_mhz and reach_band0_low_mhz. Band 0 at 0.35 V is 228 MHz at fast. Band 15 at 0.80 V is 697 MHz at slow, short of the plan's 770 MHz since the fixed share was made flat over temperature (C1), which covers a wire-load estimate up to 19% optimistic instead of 20% or more. The extracted vco is not drawn yet.
+     - tuning bench at the five corners (schematic), printing reach_band15_high_mhz and reach_band0_low_mhz. Band 0 at 0.35 V is 228 MHz at fast. On the extracted vco (fresh-clone sign-off run) band 0 at 0.35 V is at most 307.9 MHz (fast) and band 15 at 0.80 V at least 876.3 MHz (slow). The drawn ring runs at 0.89 to 0.94 of the bare schematic and 1.34 to 1.43 of the loaded one at tt, so the unit current was kept (doc/layout.rst, Centring).
    * - R2
      - At 150 MHz/V the per-band span is 1.145 and band 0 overlaps by 14%, and the fixed share rises 1.22 times at 125 C with the wcs resistor. At 300 MHz/V with the pump 26% high, phase margin falls to 40 deg.
      - major
@@ -115,7 +115,7 @@ Review of the first loop
      - The worst of the 20 mismatch samples was 19.3 ps against 20, on the schematic, before any wiring asymmetry.
      - minor
      - Better-matched buffers, so that the extracted vco keeps at least 3 ps of margin on the worst sample.
-     - phase_spacing on the extracted vco, not drawn yet. The schematic with the rebuilt current lines gives 18.2 ps at sample 1.
+     - phase_spacing on the extracted vco in the fresh-clone sign-off run of signoff/teamclock.toml: 16.07 ps at tt sample 19, 3.9 ps of margin, after the buffers' input stages were lengthened to 0.16 um (doc/failures/phase_spacing_margin.rst). ring_spacing of signoff/vco.toml on the drawn ring alone at tt, slow and fast.
    * - L7
      - With Icp R up to 1.25 V and R C2 of 13 ns, a detector pulse over about 4 ns pushes vctrl out of the control window, so most cold starts began outside the measured pump and tuning data.
      - minor

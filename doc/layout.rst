@@ -47,3 +47,41 @@ signoff extracts the drawn cell with Magic with capacitance only (parasitics "c"
    * - pbias and nbias lines
      - 224 and 143 fF
      - 20 fF
+
+Speed against the schematic
+---------------------------
+
+The tuning bench at tt was run on three netlists of the same schematic sizes: the extracted vco (the fresh-clone sign-off run), the bare schematic, and the schematic with the estimated wire loads that it carried before the extraction (build/signoff/tune-s2 and tune-l2, `signoff sim` of the tuning bench at tt with the vco's layout key taken away and, for the loaded one, the Cw_ capacitors put back). The extracted ring runs at 0.89 to 0.94 of the bare schematic and at 1.34 to 1.43 of the loaded one, so the estimated wire loads were pessimistic. The extracted ring nodes carry 80 fF of wiring against the 90 fF estimated, and the rest of the difference was not traced net by net.
+
+.. list-table:: Frequency at tt (tuning bench)
+   :header-rows: 1
+
+   * - Point
+     - Extracted
+     - Bare schematic
+     - Loaded schematic
+     - Extracted over bare
+     - Extracted over loaded
+   * - band 0 at 0.35 V
+     - 283.0 MHz
+     - 300.8 MHz
+     - 197.6 MHz
+     - 0.941
+     - 1.432
+   * - band 7 at 0.35 V
+     - 568.1 MHz
+     - 614.5 MHz
+     - 404.6 MHz
+     - 0.925
+     - 1.404
+   * - band 15 at 0.80 V
+     - 1066.2 MHz
+     - 1192.9 MHz
+     - 796.9 MHz
+     - 0.894
+     - 1.338
+
+Centring
+--------
+
+The band plan was sized for an extracted ring at 0.56 of the loaded schematic, and the drawn ring is faster than the loaded schematic instead. The unit current was kept, because the range rows hold at all five corners with margin on both sides: band 0 at 0.35 V reaches at most 307.9 MHz (fast) against 440 MHz, band 15 at 0.80 V at least 876.3 MHz (slow) against 560 MHz, the bands overlap by at least 51.5% (slow), and 500 MHz lies in band 4 at tt. A smaller unit current would move 500 MHz towards the middle bands but take margin from range_low, which is already the nearer of the two (1.43 against 1.56 as ratios). temperature_hold still holds, with its least margin of 0.41% at fast. The ring's extremes for the divider bench are now 1420.5 MHz (band 15 at vdd, fast) and 222.4 MHz (band 0 at 0 V, slow), from `make extremes` on the extracted vco.

@@ -176,6 +176,25 @@ def ring_edges(time, signals, level, start=None, stop=None):
     return edges[keep]
 
 
+def pair_edges(plain, kicked, tolerance):
+    """The kicked run's edge nearest each edge of the plain run, within tolerance.
+
+    The kicked edges are taken over a window a little wider than the plain ones, so that an edge
+    which a kick moves across the window's end is still found.
+    """
+    plain, kicked = np.asarray(plain, float), np.asarray(kicked, float)
+    if plain.size == 0 or kicked.size == 0:
+        raise NoiseError("no edges to pair")
+    index = np.clip(np.searchsorted(kicked, plain), 1, kicked.size - 1) if kicked.size > 1 else np.zeros(plain.size, int)
+    if kicked.size > 1:
+        nearer = np.abs(kicked[index - 1] - plain) <= np.abs(kicked[index] - plain)
+        index = np.where(nearer, index - 1, index)
+    paired = kicked[index]
+    if np.any(np.abs(paired - plain) > tolerance) or np.unique(index).size != index.size:
+        raise NoiseError("an edge of the plain run has no edge of the kicked run near it")
+    return paired
+
+
 def increasing(values, name):
     values = np.asarray(values, float)
     if values.ndim != 1 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
@@ -524,7 +543,9 @@ def measure_ring(context, band, vctrl, carrier):
                                    kick_source(zip(times, charges), "xvco.ring0") + "\n" + gain_source("xvco.pbias", gain_start))
     window = (settled[0], gain_start - period / 4)
     plain_edges = ring_edges(time, signals, level, *window)
-    kicked_edges = ring_edges(kicked_time, kicked, level, *window)
+    margin = period / (4 * STAGES)
+    kicked_edges = pair_edges(plain_edges, ring_edges(kicked_time, kicked, level, window[0] - margin, window[1] + margin),
+                              period / 8)
     steps = kick_steps(times, plain_edges, kicked_edges, period)
     kick_phase, h, linearity = isf(steps, charges, phases, doubled)
     if linearity > LINEARITY:

@@ -225,3 +225,13 @@ def test_a_freed_gate_line_is_held_again_at_the_next_point():
     assert "alter vhold_xvco_ring0 dc=0.600000" in freed
     assert "alter rhold_xvco_ngate0 1e12" in freed
     assert "alter rhold_xvco_ngate0 1e-3" in held
+
+
+def test_edges_pair_across_the_window_end_and_a_missing_edge_fails():
+    plain = np.arange(10) * 200e-12
+    kicked = np.concatenate([[-190e-12], plain + 3e-12, [2.01e-9]])
+    assert noise.pair_edges(plain, kicked, 25e-12) == pytest.approx(plain + 3e-12)
+    with pytest.raises(NoiseError):
+        noise.pair_edges(plain, np.delete(kicked, 5), 25e-12)
+    with pytest.raises(NoiseError):
+        noise.pair_edges(plain, np.array([]), 25e-12)

@@ -101,6 +101,11 @@ On the extracted vco the true phases came late at every corner but fast and skew
      - 6.36 ps
      - 13.33 ps
 
-The extracted error has a part that does not alternate between the true and complement phases as on the schematic. At tt with 1.83 um, spacing 8 is 197.9 ps and spacing 9 is 200.6 ps, while the other even spacings lie between 200.9 and 205.2 ps and the other odd ones between 195.9 and 197.7 ps. This points to the drawn wiring of the phase nets rather than to the buffer trim. The worst sample keeps 1.8 ps of margin, short of the 3 ps that the extracted vco must keep.
+The part of the extracted error that did not alternate between true and complement phases (at tt with 1.83 um, spacing 8 at 197.9 ps and spacing 9 at 200.6 ps, against 200.9 to 205.2 ps and 195.9 to 197.7 ps for the others) came from the drawn wiring. The tracks of the nets inside one column were then sorted by column, so each column's phase nets sat at a different height in the channel with different neighbours. Sorted by role and then by column, and with each group fenced by vss shields (doc/layout.rst), the error alternates evenly.
 
-The decomposition was not repeated on the new input stages, but the ring's own 2.75 ps is now likely the largest share. A further cut needs more gate area in the starving units or the ring, which is a change to the ring rather than to the buffers.
+On the committed layout, in the fresh-clone sign-off run, the worst of the 20 samples at tt is 16.07 ps (sample 19), which keeps 3.9 ps of margin, and the systematic error is 3.48, 10.77, 9.50, 11.88 and 11.49 ps at tt, slow, fast, skew_sf and skew_fs.
+
+Two further changes were tried and not kept:
+
+- A pair of cross-coupled inverters (4 um and 2 um) in each column between the true chain's second node and the complement chain's first node, with the pass gate made nmos-heavy. On the 1.75 um input stage it brought the ring bench to 2.33, 5.37 and 5.63 ps at tt, slow and fast, and the phases bench to 6.03 and 10.46 ps at skew_sf and skew_fs, but with the 1.83 um input stage fast rose to 11.17 ps and skew_fs to 16.91 ps. The pair tracks one input sizing only.
+- Layouts with every device on the channel side of its row, which cut the ring nodes to 73 fF, moved the complement phases against the true ones (doc/failures/layout.rst) and raised the worst of the 20 samples to 20.7 ps.

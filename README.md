@@ -18,27 +18,30 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 
 | Row | Limit | Worst value | Corner | From | Run |
 |---|---|---|---|---|---|
-| range_low | at most 440 MHz | 225.5 MHz | fast | schematic | tuning, 5 corners |
-| range_high | at least 560 MHz | 697.4 MHz | slow | schematic | tuning, 5 corners |
-| band_overlap | at least 20% | 56.0% | slow | schematic | tuning, 5 corners |
-| divider_margin | at least 1.1 | 3.50 | slow | schematic | divider, 5 corners |
-| phase_spacing | at most 20 ps | 18.2 ps | tt, sample 1 | schematic | phases, 20 mismatch samples |
-| phase_spacing_corners | at most 20 ps | 13.0 ps | skew_fs | schematic | phases, 5 corners |
-| temperature_hold (own row) | at least 0% | 10.5% | fast | schematic | drift, 3 corners |
-| lock_typical, lock | locked | 1 | tt, slow, fast | schematic | loop, two-run form, 3 corners |
-| phase_error | at most 200 ps | 61.9 ps | slow | schematic | loop, transistor run |
-| spur | at most -32 dBc | -61.3 dBc | slow | schematic | loop, transistor run |
-| monitor | at most 1 count | 0 | tt, slow, fast | schematic and RTL | loop, transistor run |
-| power | at most 20 mW | 7.16 mW | tt | schematic | loop, transistor run |
-| model_agreement | at most 20% | 18.9% | slow | model against schematic | loop, transistor run |
-| jitter | at most 15 ps | 6.31 ps | fast | model, an estimate from device noise | model, 3 corners |
+| range_low | at most 440 MHz | 307.9 MHz | fast | extracted vco | tuning, 5 corners |
+| range_high | at least 560 MHz | 876.3 MHz | slow | extracted vco | tuning, 5 corners |
+| band_overlap | at least 20% | 51.5% | slow | extracted vco | tuning, 5 corners |
+| divider_margin | at least 1.1 | 2.73 | slow | schematic div2, extracted ring's extremes | divider, 5 corners |
+| phase_spacing | at most 20 ps | 16.07 ps | tt, sample 19 | extracted vco | phases, 20 mismatch samples |
+| phase_spacing_corners | at most 20 ps | 11.88 ps | skew_sf | extracted vco | phases, 5 corners |
+| ring_spacing (signoff/vco.toml) | at most 20 ps | 10.78 ps | slow | extracted vco alone | ring, 3 corners |
+| temperature_hold (own row) | at least 0% | 0.41% | fast | extracted vco | drift, 3 corners |
+| lock_typical, lock | locked | 1 | tt, slow, fast | extracted vco, other blocks schematic | loop, two-run form, 3 corners |
+| phase_error | at most 200 ps | 54.4 ps | slow | extracted vco, other blocks schematic | loop, transistor run |
+| spur | at most -32 dBc | -66.1 dBc | fast | extracted vco, other blocks schematic | loop, transistor run |
+| monitor | at most 1 count | 0 | tt, slow, fast | extracted vco, schematic and RTL | loop, transistor run |
+| power | at most 20 mW | 7.75 mW | tt | extracted vco, other blocks schematic | loop, transistor run |
+| model_agreement | at most 20% | 7.98% | fast | model against the transistor run | loop, transistor run |
+| jitter | at most 15 ps | 6.47 ps | tt | model, an estimate from device noise | model, 3 corners |
 | cold_start | at most 40 us | 17.7 us | slow | model and RTL | model, 3 corners |
-| loss_of_lock | at most 2 windows | 1 | tt, slow, fast | model and RTL | model, 3 corners |
-| bandwidth | 1 to 4 MHz | 1.99 to 3.30 MHz | fast, slow | model | model, 3 corners |
-| phase_margin | at least 45 deg | 50.7 deg | slow | model | model, 3 corners |
+| loss_of_lock | at most 2 windows | 1 | tt, slow | model and RTL | model, 3 corners |
+| bandwidth | 1 to 4 MHz | 2.13 to 2.88 MHz | tt, slow | model | model, 3 corners |
+| phase_margin | at least 45 deg | 54.8 deg | slow | model | model, 3 corners |
 | logic_bench | 0 failed cases | 0 | | model and RTL | logic |
 | logic_reset | 0 unknown outputs | 0 | | RTL | logic |
 | route, setup and hold slack | | not built | | | pending |
+
+The model bench at fast stopped in its noise part in the fresh-clone run (a kick moved a ring edge across the end of the comparison window), so jitter, cold_start, loss_of_lock, bandwidth and phase_margin have no figure at fast from that run; the loop bench's linear model at fast gives 1.76 MHz and 60.8 deg. The edge pairing was mended afterwards, see the closing paragraph of this section.
 
 Stretch rows, which gate nothing: the spur (-35 dBc) and the jitter (10 ps) are met at every corner, and the bandwidth (1.5 to 2.7 MHz) is missed at slow with 3.30 MHz.
 
