@@ -48,6 +48,18 @@ signoff extracts the drawn cell with Magic with capacitance only (parasitics "c"
      - 224 and 143 fF
      - 20 fF
 
+Sign-off of the drawn cell
+--------------------------
+
+`signoff run signoff/vco.toml` checks the cell against the kit's KLayout DRC deck with no error (antenna and density rules are not run), matches it against the schematic with Magic and netgen, extracts it, and runs the ring bench (teamclock/ring.py) on the extracted netlist at tt, slow and fast. The ring bench feeds the vco alone from a current source through a diode-connected PMOS, as the bias cell does in the pll, drives vctrl through the filter's rppd with its cap_cmim and each band bit through rppd, loads every phase with the spine and sampler and the tap with a div2's clock input, finds 500 MHz, and prints spacing_ps, the worst systematic spacing error. The fresh-clone run gives 3.48, 10.78 and 9.51 ps at tt, slow and fast against the 20 ps of ring_spacing.
+
+The configuration's planted fault (tests/faults/vco_units_forgotten.patch) makes the script draw every transistor at the width of one of its m units. LVS then fails, and signoff counts the fault as caught.
+
+Not covered
+-----------
+
+Wire resistance is not extracted, because the cell is extracted with capacitance only. Antenna and density rules are not run. The columns have no dummy neighbours, so the outer column's nets see slightly less coupling (ring4 carries 79.2 fF against 79.7 to 79.9 fF for the others). The layout holds no guard ring around the ring or the bias.
+
 Speed against the schematic
 ---------------------------
 
@@ -85,3 +97,8 @@ Centring
 --------
 
 The band plan was sized for an extracted ring at 0.56 of the loaded schematic, and the drawn ring is faster than the loaded schematic instead. The unit current was kept, because the range rows hold at all five corners with margin on both sides: band 0 at 0.35 V reaches at most 307.9 MHz (fast) against 440 MHz, band 15 at 0.80 V at least 876.3 MHz (slow) against 560 MHz, the bands overlap by at least 51.5% (slow), and 500 MHz lies in band 4 at tt. A smaller unit current would move 500 MHz towards the middle bands but take margin from range_low, which is already the nearer of the two (1.43 against 1.56 as ratios). temperature_hold still holds, with its least margin of 0.41% at fast. The ring's extremes for the divider bench are now 1420.5 MHz (band 15 at vdd, fast) and 222.4 MHz (band 0 at 0 V, slow), from `make extremes` on the extracted vco.
+
+Cost of the sign-off run
+------------------------
+
+Every bench that holds the vco now simulates 373 devices and about 1370 wiring capacitors in its place. The whole of .ci/run in a fresh clone took 54.6 minutes of wall time and 201 CPU minutes on the 8-core 2.45 GHz machine, about 246 CPU minutes on a 2 GHz machine, against 43 minutes and 143 CPU minutes on the schematic. That is over the 200 CPU minutes that a 2-core CI machine allows. The largest shares were the loop bench (20 to 26 CPU minutes a corner, 12 to 17 of them in the transistor run), the model bench (9 to 11 a corner), the 25 runs of the phases bench (1.2 to 1.5 each), the tuning bench (about 4 a corner) and the pump fault, which runs the model bench at three corners again. The loop bench no longer repeats the model bench's noise and acquisition parts. The remaining cut has not been made. The block runs that the loop and model benches both make at each corner, and the vctrl search that each mismatch sample of the phases bench repeats, are the two largest repeated parts.

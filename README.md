@@ -32,22 +32,20 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 | monitor | at most 1 count | 0 | tt, slow, fast | extracted vco, schematic and RTL | loop, transistor run |
 | power | at most 20 mW | 7.75 mW | tt | extracted vco, other blocks schematic | loop, transistor run |
 | model_agreement | at most 20% | 7.98% | fast | model against the transistor run | loop, transistor run |
-| jitter | at most 15 ps | 6.47 ps | tt | model, an estimate from device noise | model, 3 corners |
+| jitter | at most 15 ps | 6.74 ps | fast | model, an estimate from device noise | model, 3 corners |
 | cold_start | at most 40 us | 17.7 us | slow | model and RTL | model, 3 corners |
-| loss_of_lock | at most 2 windows | 1 | tt, slow | model and RTL | model, 3 corners |
-| bandwidth | 1 to 4 MHz | 2.13 to 2.88 MHz | tt, slow | model | model, 3 corners |
+| loss_of_lock | at most 2 windows | 1 | tt, slow, fast | model and RTL | model, 3 corners |
+| bandwidth | 1 to 4 MHz | 1.76 to 2.88 MHz | fast, slow | model | model, 3 corners |
 | phase_margin | at least 45 deg | 54.8 deg | slow | model | model, 3 corners |
 | logic_bench | 0 failed cases | 0 | | model and RTL | logic |
 | logic_reset | 0 unknown outputs | 0 | | RTL | logic |
 | route, setup and hold slack | | not built | | | pending |
 
-The model bench at fast stopped in its noise part in the fresh-clone run (a kick moved a ring edge across the end of the comparison window), so jitter, cold_start, loss_of_lock, bandwidth and phase_margin have no figure at fast from that run; the loop bench's linear model at fast gives 1.76 MHz and 60.8 deg. The edge pairing was mended afterwards, see the closing paragraph of this section.
+Stretch rows, which gate nothing: the spur (-35 dBc) and the jitter (10 ps) are met at every corner, and the bandwidth (1.5 to 2.7 MHz) is missed at slow with 2.88 MHz.
 
-Stretch rows, which gate nothing: the spur (-35 dBc) and the jitter (10 ps) are met at every corner, and the bandwidth (1.5 to 2.7 MHz) is missed at slow with 3.30 MHz.
+Other figures of the same runs: edges at the samplers at most 77.9 ps from 20 to 80% (slow), Kvco at 500 MHz from 256 MHz/V (slow) to 309 MHz/V (fast), a divider toggle limit of 3.88 GHz at slow against a fastest extracted ring of 1420.5 MHz, the free-running ring's phase noise -103.8 to -104.3 dBc/Hz at 1 MHz (model, an estimate from device noise), and a cold start of 17.3 to 17.7 us with the lock flag at 24.2 us. The drawn vco alone (signoff/vco.toml) passes DRC and LVS, and its ring bench gives a systematic spacing error of 3.48, 10.78 and 9.51 ps at tt, slow and fast.
 
-Other figures of the same runs: edges at the samplers at most 73.6 ps from 20 to 80% (slow), Kvco at 500 MHz from 290 MHz/V (slow) to 354 MHz/V (fast), the detector and pump's charge per unit of offset near lock 1.16 to 1.57 times their DC current, a divider toggle limit of 3.87 GHz at slow against a fastest ring of 1103 MHz, the free-running ring's phase noise -104.7 to -105.4 dBc/Hz at 1 MHz, and a cold start of 17.3 to 17.7 us with the lock flag at 24.2 us (36.0 us and 43.2 us with one retry, at the typical parameters of the logic bench).
-
-Every figure from the schematic comes from xschem netlists with estimated wire loads, simulated in ngspice 45, in the whole sign-off run that .ci/run made in a fresh clone (SIGNOFF OPEN, 43 minutes on 8 cores, 143 CPU minutes), and every model figure rests on that corner's own block runs in the same run. The 3 us transistor run of `make loop` at tt is recorded in doc/failures/loop.rst with its figures. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
+Every figure marked extracted vco comes from the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45 in the whole sign-off run that .ci/run made in a fresh clone (SIGNOFF FAIL on the planted pump fault alone, which is now pending; 54.6 minutes on 8 cores, 201 CPU minutes), and every model figure rests on that corner's own block runs in the same run. The plots in doc/plots other than the layout, and the 3 us transistor run of `make loop` at tt recorded in doc/failures/loop.rst, are still those of the schematic with estimated wire loads. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
 
 ## Blocks
 
