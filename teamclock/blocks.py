@@ -341,30 +341,49 @@ def fine_curve(points, coarse, grid, window=WINDOW):
     return curve
 
 
-def measure_tuning(context, grid, preset):
-    """Coarse curves of every band, then static points across the band that the search keeps."""
-    curves, lags, mismatches = [], [], []
-    guess = (220e6, 450e6)
-    for band in range(BANDS):
-        curve, tau, mismatch = coarse_band(context, band, grid, guess)
-        curves.append(curve)
-        lags.append(tau)
-        mismatches.append(mismatch)
-        scale = (7 + band) / (6 + band)
-        guess = (curve[0] * scale, curve[-1] * scale * 1.05)
-    curves = np.array(curves)
+def law_band(context, preset, probe=7):
+    """The band whose frequency at the preset lies nearest 500 MHz by the (6 + band) law, from a
+    static run of band `probe`; returns the band and {probe: its frequency}.
+    """
+    found = static_frequency(context, probe, preset, TARGET_HZ)
+    unit = found / (6 + probe)
+    return min(range(BANDS), key=lambda band: abs((6 + band) * unit - TARGET_HZ)), {probe: found}
+
+
+def measure_tuning(context, grid, preset, every_band=True):
+    """The band that the search keeps, its curve, and every band's frequency at the preset.
+
+    The search starts from the (6 + band) law and a static run of band 7 at the preset, and steps
+    by static runs at the preset until two bands bracket 500 MHz; the nearer one is kept. Its curve
+    comes from one fast ramp of vctrl, made exact at static points across the band. Every other
+    band is a static run at the preset, which is all that the search's counts read, and its curve
+    is the kept band's shape scaled through that point. With every_band False (the loop bench,
+    which locks in the kept band alone) only the kept band's neighbours get that run, and the
+    other bands keep the law's scale, listed in the notes; nothing in the loop bench reads them.
+    """
+    band, at_preset = law_band(context, preset)
+    (probe, found), = at_preset.items()
+    unit = found / (6 + probe)
+
+    def at(key):
+        # each run's length and step follow the law's guess, since band 0 runs far below 500 MHz
+        if key not in at_preset:
+            at_preset[key] = static_frequency(context, key, preset, (6 + key) * unit)
+        return at_preset[key]
 
     # the search's choice, from static runs at the preset, stepping until two bands bracket 500 MHz
-    band = search_band(curves, preset, grid)
-    at_preset = {band: static_frequency(context, band, preset, TARGET_HZ)}
-    direction = 1 if at_preset[band] < TARGET_HZ else -1
+    stepped = [band]
+    direction = 1 if at(band) < TARGET_HZ else -1
     while 0 <= band + direction < BANDS:
         band += direction
-        at_preset[band] = static_frequency(context, band, preset, TARGET_HZ)
-        if (at_preset[band] < TARGET_HZ) != (direction > 0):
+        stepped.append(band)
+        if (at(band) < TARGET_HZ) != (direction > 0):
             break
-    pair = sorted(at_preset)[-2:] if direction > 0 else sorted(at_preset)[:2]
-    band = min(pair, key=lambda key: abs(at_preset[key] - TARGET_HZ))
+    band = min(stepped[-2:], key=lambda key: abs(at_preset[key] - TARGET_HZ))
+
+    # the kept band's coarse curve, the guess of its ends from its frequency at the preset
+    coarse, lag, mismatch = coarse_band(context, band, grid, (0.7 * at_preset[band], 1.35 * at_preset[band]))
+    curves = np.array([coarse * (6 + key) / (6 + band) for key in range(BANDS)])
 
     # static points across the kept band
     points = {preset: at_preset[band]}
@@ -374,16 +393,19 @@ def measure_tuning(context, grid, preset):
     inside = [vctrl for vctrl in points if oscillator.WINDOW[0] <= vctrl <= oscillator.WINDOW[1]]
     coarse_error = max(abs(np.interp(vctrl, grid, curves[band]) / points[vctrl] - 1) for vctrl in inside)
 
-    # the kept band's neighbours, where a retry goes, are scaled through their own static points at the preset
-    for neighbour in (band - 1, band + 1):
-        if 0 <= neighbour < BANDS and neighbour not in at_preset:
-            at_preset[neighbour] = static_frequency(context, neighbour, preset, TARGET_HZ)
+    # the other bands through their own static points at the preset: the neighbours, where a retry
+    # goes, always, and every band for the model's search
+    for key in range(BANDS) if every_band else (band - 1, band + 1):
+        if 0 <= key < BANDS:
+            at(key)
     for key, value in at_preset.items():
         curves[key] *= value / np.interp(preset, grid, curves[key])
     curves[band] = fine_curve(points, curves[band], grid)
-    return curves, band, dict(lags_s=lags, ramp_mismatch=mismatches, coarse_error=coarse_error,
-                              preset_hz={str(key): value for key, value in sorted(at_preset.items())},
-                              fine_points={f"{vctrl:.4f}": value for vctrl, value in sorted(points.items())})
+    notes = dict(lag_s=lag, ramp_mismatch=mismatch, coarse_error=coarse_error,
+                 preset_hz={str(key): value for key, value in sorted(at_preset.items())},
+                 fine_points={f"{vctrl:.4f}": value for vctrl, value in sorted(points.items())},
+                 law_bands=[key for key in range(BANDS) if key not in at_preset])
+    return curves, band, notes
 
 
 def search_band(frequency_hz, preset_v, grid):
@@ -501,14 +523,13 @@ def source(name, edges, vdd, edge=100e-12):
     return f"vsource_{name} source_{name} 0 pwl(" + " ".join(f"{time:.12g} {level}" for time, level in points) + ")"
 
 
-def charge_deck(context, vctrl, reference, feedback, stop, save):
-    return f"""* teamclock detector and pump charge at {context.corner}, output held at {vctrl:.4f} V
-{context.includes(STDCELLS)}
-{context.temperature_line()}
-vdd vdd 0 {{vdd}}
+def detector_and_pump(context, reference, feedback, output, edge=100e-12):
+    """Supplies, the two clocks from 50 Ohm sources through kit inverters, the detector, and the
+    pump with its bias cell and buffer driving `output`, with the wires between them."""
+    return f"""vdd vdd 0 {{vdd}}
 vddref vddref 0 {{vdd}}
-{source("ref", reference, context.vdd)}
-{source("fb", feedback, context.vdd)}
+{source("ref", reference, context.vdd, edge)}
+{source("fb", feedback, context.vdd, edge)}
 rref source_ref drive_ref 50
 rfb source_fb drive_fb 50
 xdriver_ref ref drive_ref vddref 0 sg13g2_inv_2
@@ -516,14 +537,21 @@ xdriver_fb fb drive_fb vddref 0 sg13g2_inv_2
 xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
 vvco ib_vco vdd 0
 xpfd vdd 0 ref fb up upb dn dnb pfd
-xcp vdd 0 ib_cp up upb dn dnb vdd out dump cp
-xugb vdd 0 ib_ugb out dump ugb
-vhold out 0 {vctrl:.5f}
+xcp vdd 0 ib_cp up upb dn dnb vdd {output} dump cp
+xugb vdd 0 ib_ugb {output} dump ugb
 cw_up up 0 4f
 cw_upb upb 0 4f
 cw_dn dn 0 4f
 cw_dnb dnb 0 4f
-cw_dump dump 0 6f
+cw_dump dump 0 6f"""
+
+
+def charge_deck(context, vctrl, reference, feedback, stop, save):
+    return f"""* teamclock detector and pump charge at {context.corner}, output held at {vctrl:.4f} V
+{context.includes(STDCELLS)}
+{context.temperature_line()}
+{detector_and_pump(context, reference, feedback, "out")}
+vhold out 0 {vctrl:.5f}
 .ic v(up)=0 v(dn)=0
 * the default trtol steps across a detector edge in one step and scatters the charge near zero offset
 .options trtol=1
@@ -617,13 +645,13 @@ def measure_mismatch(context, vctrl, seeds=MISMATCH_SEEDS):
 
 # all blocks
 
-def measure_parameters(context):
+def measure_parameters(context, every_band=True):
     grid = np.arange(0, context.vdd + GRID_STEP / 2, GRID_STEP)
     grid[-1] = min(grid[-1], context.vdd)
     middle = sum(oscillator.WINDOW) / 2
 
     filter_ = measure_filter(context, middle)
-    frequency_hz, band, tuning = measure_tuning(context, grid, filter_["preset_v"])
+    frequency_hz, band, tuning = measure_tuning(context, grid, filter_["preset_v"], every_band)
     vctrl = lock_vctrl(frequency_hz[band], grid)
 
     # the interpolated curve against a static run at the lock point

@@ -137,25 +137,9 @@ def reset_deck(context, edges, stop, save):
     """The pfd with matched inputs, loaded by the pump, the pump by the lpf and the buffer."""
     return f"""* teamclock pfd reset pulse at {context.corner}
 {context.includes(STDCELLS)}
-vdd vdd 0 {{vdd}}
+{blocks.detector_and_pump(context, edges, edges, "vctrl", CLOCK_EDGE)}
 vlow low 0 0
-{blocks.source("ref", edges, context.vdd, CLOCK_EDGE)}
-{blocks.source("fb", edges, context.vdd, CLOCK_EDGE)}
-rref source_ref drive_ref 50
-rfb source_fb drive_fb 50
-xdriver_ref ref drive_ref vdd 0 sg13g2_inv_2
-xdriver_fb fb drive_fb vdd 0 sg13g2_inv_2
-xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
-vvco ib_vco vdd 0
-xpfd vdd 0 ref fb up upb dn dnb pfd
-xcp vdd 0 ib_cp up upb dn dnb vdd vctrl dump cp
-xugb vdd 0 ib_ugb vctrl dump ugb
 xlpf vdd 0 vctrl low lpf
-cw_up up 0 4f
-cw_upb upb 0 4f
-cw_dn dn 0 4f
-cw_dnb dnb 0 4f
-cw_dump dump 0 6f
 cw_vctrl vctrl 0 {blocks.VCTRL_WIRE}
 .ic v(up)=0 v(dn)=0 v(vctrl)={MIDDLE:.4f} v(xlpf.c1)={MIDDLE:.4f}
 .options trtol=1

@@ -13,7 +13,10 @@ measure_parameters = blocks.measure_parameters
 
 def main():
     context = Context.from_environment()
-    parameters = measure_parameters(context)
+    # the loop bench judges the transistor runs alone, so it leaves out the noise and acquisition
+    # parts, and the tuning curves of bands other than the one it locks in
+    loop_only = "--loop" in sys.argv[1:]
+    parameters = measure_parameters(context, every_band=not loop_only)
     parameters.save(context.folder / "parameters.json")
     figure("blocks_cpu_min", cpu_minutes())
 
@@ -51,8 +54,7 @@ def main():
     figure("mismatch_phase_error_ps", abs(offset) * 1e12)
     figure("mismatch_spur_dbc", linear.reference_spur(parameters, loop, offset, worst_up, worst_down))
 
-    # the loop bench judges the transistor runs alone, so it leaves out the noise and acquisition parts
-    if "--loop" in sys.argv[1:]:
+    if loop_only:
         figure("model_cpu_min", cpu_minutes())
         from teamclock import loop as loop_bench
 

@@ -185,10 +185,11 @@ def pair_edges(plain, kicked, tolerance):
     plain, kicked = np.asarray(plain, float), np.asarray(kicked, float)
     if plain.size == 0 or kicked.size == 0:
         raise NoiseError("no edges to pair")
-    index = np.clip(np.searchsorted(kicked, plain), 1, kicked.size - 1) if kicked.size > 1 else np.zeros(plain.size, int)
+    index = np.zeros(plain.size, int)
     if kicked.size > 1:
-        nearer = np.abs(kicked[index - 1] - plain) <= np.abs(kicked[index] - plain)
-        index = np.where(nearer, index - 1, index)
+        after = np.clip(np.searchsorted(kicked, plain), 1, kicked.size - 1)
+        nearer = np.abs(kicked[after - 1] - plain) <= np.abs(kicked[after] - plain)
+        index = np.where(nearer, after - 1, after)
     paired = kicked[index]
     if np.any(np.abs(paired - plain) > tolerance) or np.unique(index).size != index.size:
         raise NoiseError("an edge of the plain run has no edge of the kicked run near it")

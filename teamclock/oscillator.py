@@ -9,15 +9,17 @@ WINDOW = (0.35, 0.80)
 SETTLE = 3e-9
 STEPS = 100
 CYCLES = 6
-GAIN_GUESS = 320e6
+# band 4's gain at 500 MHz on the extracted vco at tt (phases bench), the first secant step's slope
+GAIN_GUESS = 295e6
 IB = 20e-6
 SLOWEST_GUESS = 50e6
 
 # the step limit, not the truncation-error estimate, sets a frequency run's accuracy
 TRUNCATION = 25
 
-# kvco is taken between two runs at least 10 mV and at most 60 mV apart
-GAIN_SPAN = (0.01, 0.06)
+# kvco is taken between two runs at least 10 mV and at most 100 mV apart, so that the search's
+# first run, about 90 mV from the answer at tt, serves without a run of its own
+GAIN_SPAN = (0.01, 0.10)
 
 # spine of 600 um double-width metal4 as a pi, sampler at the far end; aluminium's temperature coefficient
 SPINE = """.subckt spine near far
@@ -135,10 +137,10 @@ def run_name(context, band, vctrl):
     return f"vco_b{band}_{vctrl * 1000:.0f}mv{context.temperature_tag()}"
 
 
-def frequencies(context, band, points, cycles=CYCLES, alone=False):
+def frequencies(context, band, points, cycles=CYCLES, alone=False, steps=STEPS):
     """Frequencies at each (vctrl, guess_hz) of one band, run in one deck to parse the netlist once."""
     names = [run_name(context, band, vctrl) for vctrl, _ in points]
-    runs = [(vctrl, SETTLE + cycles / guess, 1 / guess / STEPS, f"{name}.dat")
+    runs = [(vctrl, SETTLE + cycles / guess, 1 / guess / steps, f"{name}.dat")
             for (vctrl, guess), name in zip(points, names)]
     text = deck(context, band, *runs[0], options=[f"trtol={TRUNCATION}"], alone=alone)
     nodes = " ".join(f"v({node})" for node in save_nodes(alone))
@@ -156,18 +158,18 @@ def frequencies(context, band, points, cycles=CYCLES, alone=False):
             # a ring far below its guess gives too few edges, so run again for twice as long
             if guess / 2 < SLOWEST_GUESS:
                 raise
-            found.append(frequency(context, band, vctrl, guess / 2, cycles, alone))
+            found.append(frequency(context, band, vctrl, guess / 2, cycles, alone, steps))
             continue
 
         # a guess far below the ring leaves too few steps a cycle, so run again at the frequency found
         if found[-1] > 1.15 * guess:
-            found[-1] = frequency(context, band, vctrl, found[-1], cycles, alone)
+            found[-1] = frequency(context, band, vctrl, found[-1], cycles, alone, steps)
     return found
 
 
-def frequency(context, band, vctrl, guess_hz=TARGET_HZ, cycles=CYCLES, alone=False):
+def frequency(context, band, vctrl, guess_hz=TARGET_HZ, cycles=CYCLES, alone=False, steps=STEPS):
     """Oscillation frequency at the first phase, skipping SETTLE and two more start-up cycles."""
-    return frequencies(context, band, [(vctrl, guess_hz)], cycles, alone)[0]
+    return frequencies(context, band, [(vctrl, guess_hz)], cycles, alone, steps)[0]
 
 
 def ring_frequency(time, signals, vdd, name="vco"):

@@ -6,7 +6,8 @@ from teamclock.ngspice import Context, command, cpu_minutes, figure
 
 
 STEP = 6e-12
-CYCLES = 16
+# three cycles settle, and the ten after them give the eight complete ones that the mean needs, with one to spare
+CYCLES = 13
 
 
 def main():

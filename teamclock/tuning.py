@@ -7,13 +7,17 @@ from teamclock.ngspice import Context, SimulationError, command, cpu_minutes, fi
 
 LOW, HIGH = oscillator.WINDOW
 
+# the band ends at 60 steps a cycle read 0.13% below those at 100 (tt, extracted vco), against
+# margins of 30% on the range and overlap rows, in 72% of the CPU time (3.2 against 4.5 minutes)
+STEPS = 60
+
 
 def curves(context):
     """Frequency of every band at both ends of the window; each guess follows the (6 + band) law."""
     curve = {}
     guess = {LOW: 210e6, HIGH: 290e6}
     for band in range(16):
-        found = oscillator.frequencies(context, band, [(vctrl, guess[vctrl]) for vctrl in (LOW, HIGH)])
+        found = oscillator.frequencies(context, band, [(vctrl, guess[vctrl]) for vctrl in (LOW, HIGH)], steps=STEPS)
         for vctrl, frequency in zip((LOW, HIGH), found):
             curve[band, vctrl] = frequency
             guess[vctrl] = frequency * (7 + band) / (6 + band)

@@ -164,6 +164,63 @@ def test_fine_curve_passes_through_every_static_point():
         fine_curve({0.35: 4e8, 0.45: 4.3e8, 0.7: 5e8, 0.8: 5.5e8}, coarse, grid)
 
 
+
+class FakeRing:
+    """A ring whose bands follow (offset + band) units, far from the (6 + band) law when offset is not 6.
+
+    The ramps read 2% high and the static runs exactly, and every run is counted.
+    """
+
+    def __init__(self, offset, unit):
+        self.offset, self.unit = offset, unit
+        self.ramps, self.statics = [], []
+
+    def hz(self, band, vctrl):
+        return (self.offset + band) * self.unit * (0.6 + 0.8 * np.asarray(vctrl, float))
+
+    def coarse_band(self, context, band, grid, guess_hz):
+        self.ramps.append(band)
+        return self.hz(band, grid) * 1.02, 1e-9, 0.01
+
+    def static_frequency(self, context, band, vctrl, guess_hz):
+        self.statics.append((band, vctrl))
+        return float(self.hz(band, vctrl))
+
+
+@pytest.mark.parametrize("offset, unit", [(6, 51e6), (8.9, 41e6), (4, 62e6), (3, 80e6)])
+def test_both_benches_keep_the_band_nearest_500_mhz_at_the_preset(monkeypatch, offset, unit):
+    from types import SimpleNamespace
+
+    from teamclock import blocks
+
+    context = SimpleNamespace(vdd=1.2)
+    grid = np.arange(0, 1.2001, 0.025)
+    kept = {}
+    for every_band in (True, False):
+        ring = FakeRing(offset, unit)
+        monkeypatch.setattr(blocks, "coarse_band", ring.coarse_band)
+        monkeypatch.setattr(blocks, "static_frequency", ring.static_frequency)
+        curves, band, notes = blocks.measure_tuning(context, grid, 0.576, every_band=every_band)
+        kept[every_band] = (curves, band, notes, ring)
+        nearest = min(range(16), key=lambda key: abs(ring.hz(key, 0.576) - 500e6))
+        assert band == nearest
+        assert search_band(curves, 0.576, grid) == band
+        assert ring.ramps == [band]
+        # the kept band's curve is exact at every static point, and the others at the preset
+        for vctrl in (0, 0.35, 0.45, 0.576, 0.7, 0.8, 1.2):
+            assert np.interp(vctrl, grid, curves[band]) == pytest.approx(ring.hz(band, vctrl), rel=1e-6)
+        for key in range(16):
+            if key not in notes["law_bands"]:
+                assert np.interp(0.576, grid, curves[key]) == pytest.approx(ring.hz(key, 0.576), rel=1e-9)
+    (full, band, full_notes, every), (alone, same, alone_notes, loop) = kept[True], kept[False]
+    assert same == band
+    assert np.allclose(alone[band], full[band], rtol=1e-9)
+    assert full_notes["law_bands"] == []
+    assert {key for key, _ in every.statics} == set(range(16))
+    assert band - 1 not in alone_notes["law_bands"] and band + 1 not in alone_notes["law_bands"]
+    assert len(loop.statics) < len(every.statics)
+
+
 # detector and pump
 
 def test_charge_per_cycle_of_a_pulse_train():
