@@ -25,7 +25,7 @@ Each block is simulated with the real neighbours that it has in the pll: the pum
      - DC sweep of a source that forces vctrl on the lpf with preset asserted
      - Zero crossing of the current and the slope there, which include the divider and the switch
    * - Tuning curves
-     - Static runs at the preset voltage that decide the search's band, one transient of that band in which vctrl rises from 0 V to vdd and falls back in six cycles each way, static runs across it, and a static run of every other band at the preset
+     - Static runs at the preset voltage that decide the search's band, one transient of that band in which vctrl rises from 0 V to vdd and falls back in six cycles each way, static runs across it, and a static run of each of its neighbours at the preset
      - See below
    * - Pump currents
      - DC sweep of the output from 0 V to vdd in 61 points, with up on in one copy and down on in another
@@ -49,9 +49,9 @@ The search's band is decided first, by static runs at the measured preset voltag
 
 The kept band's coarse curve comes from one ramp. The bias lines of the ring follow vctrl with a lag of a few ns, so a frequency read against vctrl during a ramp lies below the static curve on the way up and above it on the way down. The band is therefore ramped up and down, and vctrl is passed through a first-order lag whose time constant (0 to 10 ns in 0.25 ns steps) is chosen to make the two branches agree. Every period of every phase gives a point, and a straight-line fit over 50 mV either side of each node (widened up to 0.3 V where the points thin out at the ends) gives the curve on a 25 mV grid from 0 V to vdd. The error of the coarse curve of the kept band against its static points inside the control window is printed as tuning_coarse_error_pct. It was 1.7 to 6.4% at the three corners and 15.4% at the cold crossing, in runs that ramped every band (before the runs of the extracted vco).
 
-The kept band is then measured by static runs at 0, 0.35, 0.45, 0.7 and 0.8 V, vdd and the preset. Inside the control window its curve is a monotone cubic through the static points there. Outside the window the coarse curve keeps its shape, times a correction that is exact at each static point and linear in vctrl between them, so the knees near 0.2 V and 1.0 V come from the ramp. Every other band is a static run at the preset, which is all that the search's counts read, and its curve is the kept band's shape scaled through that point; the neighbours, where a retry goes, are among them. The loop bench, which locks in the kept band alone, runs the neighbours only, and the other bands keep the law's scale, listed in the parameters' notes as law_bands; nothing in the loop bench reads them. A static run at the lock voltage must then agree with the curve within 0.5%, or the bench fails.
+The kept band is then measured by static runs at 0, 0.35, 0.45, 0.7 and 0.8 V, vdd and the preset. Inside the control window its curve is a monotone cubic through the static points there. Outside the window the coarse curve keeps its shape, times a correction that is exact at each static point and linear in vctrl between them, so the knees near 0.2 V and 1.0 V come from the ramp. Both neighbours of the kept band, where a retry goes, get a static run at the preset and the kept band's shape scaled through it. Every other band has that shape too, scaled to a frequency at the preset taken in proportion between the measured bands around it, or by the law beyond them, and is listed in the parameters' notes as law_bands. The search's counts read each band at the preset alone, and only on which side of 500 MHz it lies: the bracketing pair is measured, so a band below it runs below 500 MHz and a band above it above, and static runs that do not rise with the band fail the bench. The search's choices therefore do not depend on the scaled bands. The cold start does a little, through the phase that the divider reaches while the search counts in them, which sets the phase error when the pump starts: it went from 17.26 to 17.55 us at tt and from 17.78 to 16.37 us at slow against runs with a static run of every band at the preset (model bench, extracted vco), with the lock flag at 24.18 us in all four. A static run at the lock voltage must then agree with the curve within 0.5%, or the bench fails.
 
-An earlier version ramped all sixteen bands and started the search from their coarse curves. Both reach the same band, because the static runs that bracket 500 MHz decide it (a pytest case checks this on a ring far from the law), and a static run takes about half the time of a ramp (7 against 15 s at tt, extracted vco).
+An earlier version ramped all sixteen bands and started the search from their coarse curves. Both reach the same band, because the static runs that bracket 500 MHz decide it (pytest cases check this on rings far from the law), and the block runs took 5.9 CPU minutes at tt against 3.8 with static runs of every band and 2.4 with the neighbours alone (extracted vco).
 
 A static run settles for 3 ns and two more cycles before its frequency is read over the following cycles.
 

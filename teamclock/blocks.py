@@ -350,16 +350,17 @@ def law_band(context, preset, probe=7):
     return min(range(BANDS), key=lambda band: abs((6 + band) * unit - TARGET_HZ)), {probe: found}
 
 
-def measure_tuning(context, grid, preset, every_band=True):
-    """The band that the search keeps, its curve, and every band's frequency at the preset.
+def measure_tuning(context, grid, preset):
+    """The band that the search keeps, its curve, and its neighbours' frequencies at the preset.
 
     The search starts from the (6 + band) law and a static run of band 7 at the preset, and steps
     by static runs at the preset until two bands bracket 500 MHz; the nearer one is kept. Its curve
-    comes from one fast ramp of vctrl, made exact at static points across the band. Every other
-    band is a static run at the preset, which is all that the search's counts read, and its curve
-    is the kept band's shape scaled through that point. With every_band False (the loop bench,
-    which locks in the kept band alone) only the kept band's neighbours get that run, and the
-    other bands keep the law's scale, listed in the notes; nothing in the loop bench reads them.
+    comes from one fast ramp of vctrl, made exact at static points across the band. Its neighbours,
+    where a retry goes, get a static run at the preset too. Every other band has the kept band's
+    shape, scaled to a frequency at the preset taken in proportion between the measured bands
+    around it, or by the law beyond them, and is listed in the notes. The bracketing pair is
+    measured, so every band below it runs below 500 MHz and every band above it above, which is
+    all that the search's counts read; static runs that do not rise with the band fail.
     """
     band, at_preset = law_band(context, preset)
     (probe, found), = at_preset.items()
@@ -383,23 +384,33 @@ def measure_tuning(context, grid, preset, every_band=True):
 
     # the kept band's coarse curve, the guess of its ends from its frequency at the preset
     coarse, lag, mismatch = coarse_band(context, band, grid, (0.7 * at_preset[band], 1.35 * at_preset[band]))
-    curves = np.array([coarse * (6 + key) / (6 + band) for key in range(BANDS)])
 
     # static points across the kept band
     points = {preset: at_preset[band]}
     for vctrl in (*FINE_POINTS, context.vdd):
-        guess_hz = float(np.interp(vctrl, grid, curves[band]))
-        points[vctrl] = static_frequency(context, band, vctrl, guess_hz)
+        points[vctrl] = static_frequency(context, band, vctrl, float(np.interp(vctrl, grid, coarse)))
     inside = [vctrl for vctrl in points if oscillator.WINDOW[0] <= vctrl <= oscillator.WINDOW[1]]
-    coarse_error = max(abs(np.interp(vctrl, grid, curves[band]) / points[vctrl] - 1) for vctrl in inside)
+    coarse_error = max(abs(np.interp(vctrl, grid, coarse) / points[vctrl] - 1) for vctrl in inside)
 
-    # the other bands through their own static points at the preset: the neighbours, where a retry
-    # goes, always, and every band for the model's search
-    for key in range(BANDS) if every_band else (band - 1, band + 1):
+    # the neighbours, where a retry goes, through their own static points at the preset
+    for key in (band - 1, band + 1):
         if 0 <= key < BANDS:
             at(key)
-    for key, value in at_preset.items():
-        curves[key] *= value / np.interp(preset, grid, curves[key])
+    measured = sorted(at_preset)
+    values = [at_preset[key] for key in measured]
+    if any(low >= high for low, high in zip(values, values[1:])):
+        raise MeasurementError(f"the static runs at the preset do not rise with the band: {at_preset}")
+
+    # every band at the preset: measured, between two measured bands in proportion, or beyond them by the law
+    def preset_hz(key):
+        if key < measured[0]:
+            return values[0] * (6 + key) / (6 + measured[0])
+        if key > measured[-1]:
+            return values[-1] * (6 + key) / (6 + measured[-1])
+        return float(np.interp(key, measured, values))
+
+    at_coarse = float(np.interp(preset, grid, coarse))
+    curves = np.array([coarse * preset_hz(key) / at_coarse for key in range(BANDS)])
     curves[band] = fine_curve(points, curves[band], grid)
     notes = dict(lag_s=lag, ramp_mismatch=mismatch, coarse_error=coarse_error,
                  preset_hz={str(key): value for key, value in sorted(at_preset.items())},
@@ -645,13 +656,13 @@ def measure_mismatch(context, vctrl, seeds=MISMATCH_SEEDS):
 
 # all blocks
 
-def measure_parameters(context, every_band=True):
+def measure_parameters(context):
     grid = np.arange(0, context.vdd + GRID_STEP / 2, GRID_STEP)
     grid[-1] = min(grid[-1], context.vdd)
     middle = sum(oscillator.WINDOW) / 2
 
     filter_ = measure_filter(context, middle)
-    frequency_hz, band, tuning = measure_tuning(context, grid, filter_["preset_v"], every_band)
+    frequency_hz, band, tuning = measure_tuning(context, grid, filter_["preset_v"])
     vctrl = lock_vctrl(frequency_hz[band], grid)
 
     # the interpolated curve against a static run at the lock point

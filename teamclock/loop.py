@@ -496,7 +496,7 @@ def main():
     from teamclock.ngspice import Context
 
     context = Context.from_environment()
-    run(context, measure_parameters(context, every_band=False))
+    run(context, measure_parameters(context))
 
 
 if __name__ == "__main__":

@@ -13,10 +13,9 @@ measure_parameters = blocks.measure_parameters
 
 def main():
     context = Context.from_environment()
-    # the loop bench judges the transistor runs alone, so it leaves out the noise and acquisition
-    # parts, and the tuning curves of bands other than the one it locks in
+    # the loop bench judges the transistor runs alone, so it leaves out the noise and acquisition parts
     loop_only = "--loop" in sys.argv[1:]
-    parameters = measure_parameters(context, every_band=not loop_only)
+    parameters = measure_parameters(context)
     parameters.save(context.folder / "parameters.json")
     figure("blocks_cpu_min", cpu_minutes())
 

@@ -45,6 +45,9 @@ GAIN_RATIO = 0.7
 # and blocks that move within 0.2% of it, either way, have settled
 GAIN_SCATTER = 0.01
 GAIN_SETTLED = 0.002
+# block means that move by less than 0.05 ps have settled, whatever the step: single periods of a
+# settled ring scatter by about 0.03 ps at 200 steps a cycle (extracted vco at slow)
+GAIN_FLOOR = 0.05e-12
 NOISE_SWEEP = "dec 3 1k 1g"
 STAGES = 5
 
@@ -119,8 +122,8 @@ def gain_step(rising, start, baseline):
     run, and the settled value is extrapolated from them as a geometric approach (Aitken's
     delta-squared). A ratio of successive block changes of GAIN_RATIO or more fails, because the
     line has not settled far enough for the extrapolation to hold. Blocks that alternate by less
-    than GAIN_SCATTER of the step, or move by less than GAIN_SETTLED of it, are taken as settled, at
-    the mean of the last two.
+    than GAIN_SCATTER of the step, or move by less than GAIN_SETTLED of it or GAIN_FLOOR, are taken
+    as settled, at the mean of the last two.
     """
     after = rising[rising > start]
     if after.size < 3 * GAIN_BLOCK + 2:
@@ -129,7 +132,7 @@ def gain_step(rising, start, baseline):
     settled = third
     if abs(third - second) > 1e-3 * abs(third - baseline):
         ratio = (third - second) / (second - first)
-        if abs(third - second) <= GAIN_SETTLED * abs(third - baseline):
+        if abs(third - second) <= max(GAIN_SETTLED * abs(third - baseline), GAIN_FLOOR):
             settled = (second + third) / 2
         elif 0 <= ratio < GAIN_RATIO:
             settled = third + (third - second) * ratio / (1 - ratio)

@@ -1,4 +1,7 @@
-"""Tuning bench: every band at both ends of the control window, and the 500 MHz point."""
+"""Tuning bench: every band at both ends of the control window.
+
+The 500 MHz point, its band and its gain at each corner come from the phases bench, which searches for it.
+"""
 
 import os
 
@@ -24,16 +27,6 @@ def curves(context):
     return curve
 
 
-def lock_point(context, curve):
-    """The band nearest 500 MHz at mid-window on its measured line, and the search inside it."""
-    target = oscillator.TARGET_HZ
-    band = min(range(16), key=lambda k: abs((curve[k, LOW] + curve[k, HIGH]) / 2 - target))
-    gain = (curve[band, HIGH] - curve[band, LOW]) / (HIGH - LOW)
-    guess = LOW + (target - curve[band, LOW]) / gain
-    vctrl, found, slope = oscillator.find_vctrl(context, band, guess, gain)
-    return band, vctrl, slope
-
-
 def extremes(context):
     """Band 15 with vctrl at vdd and band 0 with vctrl at 0 V, the ring's whole range."""
     fastest = oscillator.frequency(context, 15, context.vdd, 700e6)
@@ -57,7 +50,6 @@ def main():
         if width <= 0:
             raise SimulationError(f"band {band} does not tune upward across the window")
         overlaps.append(100 * (curve[band, HIGH] - curve[band + 1, LOW]) / width)
-    band, vctrl, slope = lock_point(context, curve)
 
     for band_number in range(16):
         figure(f"f_band{band_number}_low_mhz", curve[band_number, LOW] / 1e6)
@@ -65,9 +57,6 @@ def main():
     figure("fmin_mhz", fmin / 1e6)
     figure("fmax_mhz", fmax / 1e6)
     figure("overlap_pct", min(overlaps))
-    figure("lock_band", band)
-    figure("lock_vctrl_v", vctrl)
-    figure("kvco_mhz_per_v", slope / 1e6)
     figure("reach_band15_high_mhz", fmax / 1e6)
     figure("reach_band0_low_mhz", fmin / 1e6)
     figure("cpu_min", cpu_minutes())

@@ -188,37 +188,46 @@ class FakeRing:
 
 
 @pytest.mark.parametrize("offset, unit", [(6, 51e6), (8.9, 41e6), (4, 62e6), (3, 80e6)])
-def test_both_benches_keep_the_band_nearest_500_mhz_at_the_preset(monkeypatch, offset, unit):
+def test_the_search_keeps_the_band_nearest_500_mhz_at_the_preset(monkeypatch, offset, unit):
     from types import SimpleNamespace
 
     from teamclock import blocks
 
-    context = SimpleNamespace(vdd=1.2)
+    ring = FakeRing(offset, unit)
+    monkeypatch.setattr(blocks, "coarse_band", ring.coarse_band)
+    monkeypatch.setattr(blocks, "static_frequency", ring.static_frequency)
     grid = np.arange(0, 1.2001, 0.025)
-    kept = {}
-    for every_band in (True, False):
-        ring = FakeRing(offset, unit)
-        monkeypatch.setattr(blocks, "coarse_band", ring.coarse_band)
-        monkeypatch.setattr(blocks, "static_frequency", ring.static_frequency)
-        curves, band, notes = blocks.measure_tuning(context, grid, 0.576, every_band=every_band)
-        kept[every_band] = (curves, band, notes, ring)
-        nearest = min(range(16), key=lambda key: abs(ring.hz(key, 0.576) - 500e6))
-        assert band == nearest
-        assert search_band(curves, 0.576, grid) == band
-        assert ring.ramps == [band]
-        # the kept band's curve is exact at every static point, and the others at the preset
-        for vctrl in (0, 0.35, 0.45, 0.576, 0.7, 0.8, 1.2):
-            assert np.interp(vctrl, grid, curves[band]) == pytest.approx(ring.hz(band, vctrl), rel=1e-6)
-        for key in range(16):
-            if key not in notes["law_bands"]:
-                assert np.interp(0.576, grid, curves[key]) == pytest.approx(ring.hz(key, 0.576), rel=1e-9)
-    (full, band, full_notes, every), (alone, same, alone_notes, loop) = kept[True], kept[False]
-    assert same == band
-    assert np.allclose(alone[band], full[band], rtol=1e-9)
-    assert full_notes["law_bands"] == []
-    assert {key for key, _ in every.statics} == set(range(16))
-    assert band - 1 not in alone_notes["law_bands"] and band + 1 not in alone_notes["law_bands"]
-    assert len(loop.statics) < len(every.statics)
+    curves, band, notes = blocks.measure_tuning(SimpleNamespace(vdd=1.2), grid, 0.576)
+    nearest = min(range(16), key=lambda key: abs(ring.hz(key, 0.576) - 500e6))
+    assert band == nearest
+    assert search_band(curves, 0.576, grid) == band
+    assert ring.ramps == [band]
+    # the kept band's curve is exact at every static point, and the measured bands at the preset
+    for vctrl in (0, 0.35, 0.45, 0.576, 0.7, 0.8, 1.2):
+        assert np.interp(vctrl, grid, curves[band]) == pytest.approx(ring.hz(band, vctrl), rel=1e-6)
+    for key in range(16):
+        if key not in notes["law_bands"]:
+            assert np.interp(0.576, grid, curves[key]) == pytest.approx(ring.hz(key, 0.576), rel=1e-9)
+    assert band - 1 not in notes["law_bands"] and band + 1 not in notes["law_bands"]
+    # every band below the kept pair runs below 500 MHz at the preset, every band above it above
+    at_preset = np.array([np.interp(0.576, grid, curve) for curve in curves])
+    assert np.all(np.diff(at_preset) > 0)
+    assert np.all((at_preset < 500e6) == (np.array([ring.hz(key, 0.576) for key in range(16)]) < 500e6))
+
+
+def test_static_runs_that_fall_with_the_band_fail(monkeypatch):
+    from types import SimpleNamespace
+
+    from teamclock import blocks
+
+    ring = FakeRing(6, 51e6)
+    hz = ring.hz
+    # band 2, the kept band's lower neighbour, runs faster than band 3: a bank leg wired the wrong way
+    ring.hz = lambda band, vctrl: hz(band, vctrl) * (1.25 if band == 2 else 1.0)
+    monkeypatch.setattr(blocks, "coarse_band", ring.coarse_band)
+    monkeypatch.setattr(blocks, "static_frequency", ring.static_frequency)
+    with pytest.raises(MeasurementError):
+        blocks.measure_tuning(SimpleNamespace(vdd=1.2), np.arange(0, 1.2001, 0.025), 0.576)
 
 
 # detector and pump

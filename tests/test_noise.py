@@ -190,6 +190,21 @@ def test_a_settled_period_creeping_by_a_thousandth_of_the_step_gives_its_step():
     assert noise.gain_step(rising, start + 0.5 * period, period) == pytest.approx(1 / (0.99 * period) - 1 / period, rel=2e-3)
 
 
+def test_blocks_that_drift_by_hundredths_of_a_ps_have_settled():
+    # the last periods of the nbias step at slow (extracted vco), typed in from its run: a 9.3 ps
+    # step, then blocks that move by 0.010 and 0.019 ps, away from the step
+    baseline = 1992.10e-12
+    after = np.array([1990.0, 1986.5, 1984.1, 1983.0] + [1982.79] * 5 + [1982.80] * 5 + [1982.82] * 5) * 1e-12
+    rising = np.cumsum(np.concatenate([np.full(40, baseline), after]))
+    start = rising[39] + baseline / 2
+    expected = 1 / 1982.81e-12 - 1 / baseline
+    assert noise.gain_step(rising, start, baseline) == pytest.approx(expected, rel=2e-3)
+    # the same blocks ten times further apart still fail
+    wide = np.array([1990.0, 1986.5, 1984.1, 1983.0] + [1982.7] * 5 + [1982.8] * 5 + [1983.0] * 5) * 1e-12
+    rising = np.cumsum(np.concatenate([np.full(40, baseline), wide]))
+    with pytest.raises(NoiseError):
+        noise.gain_step(rising, start, baseline)
+
 def test_a_settled_period_with_scatter_gives_its_step_and_a_large_swing_fails():
     period = 2e-9
     start = 40 * period

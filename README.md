@@ -107,7 +107,7 @@ The benches are Python commands in the package `teamclock` that write their own 
 |---|---|---|---|
 | loop | python3 -m teamclock.model --loop | every leaf | the model's linear figures, then locked phase_error_ps spur_dbc power_mw monitor_error step_error_pct cpu_min |
 | model | python3 -m teamclock.model | every leaf | bandwidth_mhz phase_margin_deg jitter_ps cold_start_us lol_windows, the phase noise at 1 MHz of every source, the measured parameters |
-| tuning | python3 -m teamclock.tuning | bias, vco, div2 | fmin_mhz fmax_mhz overlap_pct, and kvco_mhz_per_v, the reach of bands 15 and 0, every band's ends |
+| tuning | python3 -m teamclock.tuning | bias, vco, div2 | fmin_mhz fmax_mhz overlap_pct, and the reach of bands 15 and 0, every band's ends |
 | divider | python3 -m teamclock.divider | div2 | margin, and toggle_mhz lowest_clock_mhz fast_margin slow_margin |
 | phases | python3 -m teamclock.phases | bias, vco, div2 | spacing_ps edge_ps, at 500 MHz found within 0.2% in a middle band |
 | drift | python3 -m teamclock.drift | bias, vco, div2 | margin_pct |
@@ -115,7 +115,7 @@ The benches are Python commands in the package `teamclock` that write their own 
 | ring (signoff/vco.toml) | python3 -m teamclock.ring | vco | spacing_ps at 500 MHz, the drawn vco alone with its spine and sampler loads, fed from a current source through a diode-connected PMOS |
 | crossings (bench/crossings.toml) | python3 -m teamclock.crossings | every leaf | each block's shortest run at one crossing of the ranges (doc/crossings.rst) |
 
-The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. A frequency run takes 100 trap steps to a period of the expected frequency with trtol=25 and runs six periods after 3 ns. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
+The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. A frequency run takes 100 trap steps to a period of the expected frequency with trtol=25 and runs six periods after 3 ns; the tuning bench's band ends take 60, which read them 0.13% lower at tt. The phases bench reads the spacing over the ten periods after 3 ns and three more, at 6 ps steps. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
 
 The divider bench clocks one div2 through a 50 Ohm source and a kit sg13g2_inv_2, loads it with a second div2, and judges the last half of 16 clock periods, with a step of a two-hundredth of the period. Acquisition can take vctrl to either rail, so the range it must cover is that of the extracted ring at its extremes: band 15 at vctrl = vdd at the fast corner (1420.5 MHz) and band 0 at vctrl = 0 V at the slow corner (222.4 MHz, 27.8 MHz at the last stage). margin is the smaller of the toggle limit over 1420.5 MHz and 27.8 MHz over the lowest clock divided. `make extremes` measures the two extremes again after a change to the vco.
 
