@@ -115,7 +115,7 @@ Review of the first loop
      - The worst of the 20 mismatch samples was 19.3 ps against 20, on the schematic, before any wiring asymmetry.
      - minor
      - Better-matched buffers, so that the extracted vco keeps at least 3 ps of margin on the worst sample.
-     - phase_spacing on the extracted vco in the fresh-clone sign-off run of signoff/teamclock.toml: 16.07 ps at tt sample 19, 3.9 ps of margin, after the buffers' input stages were lengthened to 0.16 um (doc/failures/phase_spacing_margin.rst). ring_spacing of signoff/vco.toml on the drawn ring alone at tt, slow and fast.
+     - phase_spacing on the extracted vco in the fresh-clone sign-off run of signoff/teamclock.toml: 16.00 ps at tt sample 19, 4.0 ps of margin (16.07 ps in the run before the phases bench read 13 cycles in place of 16), after the buffers' input stages were lengthened to 0.16 um (doc/failures/phase_spacing_margin.rst). ring_spacing of signoff/vco.toml on the drawn ring alone at tt, slow and fast.
    * - L7
      - With Icp R up to 1.25 V and R C2 of 13 ns, a detector pulse over about 4 ns pushes vctrl out of the control window, so most cold starts began outside the measured pump and tuning data.
      - minor

@@ -26,6 +26,8 @@ Current-line gain unsettled at slow
 
 The pbias line settles over about ten oscillator cycles at 125 C, so a gain read a few cycles after a 1 uA step was short. The steps now run 19 cycles, the settled period is extrapolated from three blocks of cycles, and the measurement fails when the blocks' ratio reaches 0.7.
 
+On the extracted vco at slow the nbias line's period, settled 9.3 ps below its baseline, then crept by 0.010 and 0.019 ps from block to block, away from the step (a ratio of 1.9), which is 0.2% of the step and so failed the fresh-clone run of commit ea2a3a7. Single periods of the settled ring scatter by about 0.03 ps at 200 steps a cycle, so block means that move by less than 0.05 ps are now taken as settled, whatever the step; the same blocks ten times further apart still fail (pytest, typed in from that run).
+
 Kick schedule
 -------------
 

@@ -103,7 +103,7 @@ On the extracted vco the true phases came late at every corner but fast and skew
 
 The part of the extracted error that did not alternate between true and complement phases (at tt with 1.83 um, spacing 8 at 197.9 ps and spacing 9 at 200.6 ps, against 200.9 to 205.2 ps and 195.9 to 197.7 ps for the others) came from the drawn wiring. The tracks of the nets inside one column were then sorted by column, so each column's phase nets sat at a different height in the channel with different neighbours. Sorted by role and then by column, and with each group fenced by vss shields (doc/layout.rst), the error alternates evenly.
 
-On the committed layout, in the fresh-clone sign-off run, the worst of the 20 samples at tt is 16.07 ps (sample 19), which keeps 3.9 ps of margin, and the systematic error is 3.48, 10.77, 9.50, 11.88 and 11.49 ps at tt, slow, fast, skew_sf and skew_fs.
+On the committed layout, in the fresh-clone sign-off run, the worst of the 20 samples at tt is 16.07 ps (sample 19), which keeps 3.9 ps of margin, and the systematic error is 3.48, 10.77, 9.50, 11.88 and 11.49 ps at tt, slow, fast, skew_sf and skew_fs. The next fresh-clone run, in which the phases bench reads the spacing over 13 cycles in place of 16 and starts its search from the extracted gain, gave 16.00 ps for sample 19 (4.0 ps of margin) and 3.39, 10.82, 9.32, 11.98 and 11.24 ps at the five corners.
 
 Two further changes were tried and not kept:
 

@@ -18,24 +18,24 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 
 | Row | Limit | Worst value | Corner | From | Run |
 |---|---|---|---|---|---|
-| range_low | at most 440 MHz | 307.9 MHz | fast | extracted vco | tuning, 5 corners |
-| range_high | at least 560 MHz | 876.3 MHz | slow | extracted vco | tuning, 5 corners |
-| band_overlap | at least 20% | 51.5% | slow | extracted vco | tuning, 5 corners |
+| range_low | at most 440 MHz | 307.5 MHz | fast | extracted vco | tuning, 5 corners |
+| range_high | at least 560 MHz | 875.1 MHz | slow | extracted vco | tuning, 5 corners |
+| band_overlap | at least 20% | 51.1% | slow | extracted vco | tuning, 5 corners |
 | divider_margin | at least 1.1 | 2.73 | slow | schematic div2, extracted ring's extremes | divider, 5 corners |
-| phase_spacing | at most 20 ps | 16.07 ps | tt, sample 19 | extracted vco | phases, 20 mismatch samples |
-| phase_spacing_corners | at most 20 ps | 11.88 ps | skew_sf | extracted vco | phases, 5 corners |
-| ring_spacing (signoff/vco.toml) | at most 20 ps | 10.78 ps | slow | extracted vco alone | ring, 3 corners |
+| phase_spacing | at most 20 ps | 16.00 ps | tt, sample 19 | extracted vco | phases, 20 mismatch samples |
+| phase_spacing_corners | at most 20 ps | 11.98 ps | skew_sf | extracted vco | phases, 5 corners |
+| ring_spacing (signoff/vco.toml) | at most 20 ps | 11.28 ps | slow | extracted vco alone | ring, 3 corners |
 | temperature_hold (own row) | at least 0% | 0.41% | fast | extracted vco | drift, 3 corners |
 | lock_typical, lock | locked | 1 | tt, slow, fast | extracted vco, other blocks schematic | loop, two-run form, 3 corners |
-| phase_error | at most 200 ps | 54.4 ps | slow | extracted vco, other blocks schematic | loop, transistor run |
-| spur | at most -32 dBc | -66.1 dBc | fast | extracted vco, other blocks schematic | loop, transistor run |
+| phase_error | at most 200 ps | 54.6 ps | slow | extracted vco, other blocks schematic | loop, transistor run |
+| spur | at most -32 dBc | -67.3 dBc | fast | extracted vco, other blocks schematic | loop, transistor run |
 | monitor | at most 1 count | 0 | tt, slow, fast | extracted vco, schematic and RTL | loop, transistor run |
 | power | at most 20 mW | 7.75 mW | tt | extracted vco, other blocks schematic | loop, transistor run |
-| model_agreement | at most 20% | 7.98% | fast | model against the transistor run | loop, transistor run |
-| jitter | at most 15 ps | 6.74 ps | fast | model, an estimate from device noise | model, 3 corners |
-| cold_start | at most 40 us | 17.7 us | slow | model and RTL | model, 3 corners |
+| model_agreement | at most 20% | 7.45% | fast | model against the transistor run | loop, transistor run |
+| jitter | at most 15 ps | 6.73 ps | fast | model, an estimate from device noise | model, 3 corners |
+| cold_start | at most 40 us | 17.6 us | tt | model and RTL | model, 3 corners |
 | loss_of_lock | at most 2 windows | 1 | tt, slow, fast | model and RTL | model, 3 corners |
-| bandwidth | 1 to 4 MHz | 1.76 to 2.88 MHz | fast, slow | model | model, 3 corners |
+| bandwidth | 1 to 4 MHz | 1.77 to 2.88 MHz | fast, slow | model | model, 3 corners |
 | phase_margin | at least 45 deg | 54.8 deg | slow | model | model, 3 corners |
 | logic_bench | 0 failed cases | 0 | | model and RTL | logic |
 | logic_reset | 0 unknown outputs | 0 | | RTL | logic |
@@ -43,9 +43,9 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 
 Stretch rows, which gate nothing: the spur (-35 dBc) and the jitter (10 ps) are met at every corner, and the bandwidth (1.5 to 2.7 MHz) is missed at slow with 2.88 MHz.
 
-Other figures of the same runs: edges at the samplers at most 77.9 ps from 20 to 80% (slow), Kvco at 500 MHz from 256 MHz/V (slow) to 309 MHz/V (fast), a divider toggle limit of 3.88 GHz at slow against a fastest extracted ring of 1420.5 MHz, the free-running ring's phase noise -103.8 to -104.3 dBc/Hz at 1 MHz (model, an estimate from device noise), and a cold start of 17.3 to 17.7 us with the lock flag at 24.2 us. The drawn vco alone (signoff/vco.toml) passes DRC and LVS, and its ring bench gives a systematic spacing error of 3.48, 10.78 and 9.51 ps at tt, slow and fast.
+Other figures of the same runs: edges at the samplers at most 77.9 ps from 20 to 80% (slow), Kvco at 500 MHz from 257 MHz/V (slow) to 343 MHz/V (fast) (phases bench, a secant of two runs up to 100 mV apart), a divider toggle limit of 3.88 GHz at slow against a fastest extracted ring of 1420.5 MHz, the free-running ring's phase noise -103.8 to -104.3 dBc/Hz at 1 MHz (model, an estimate from device noise), and a cold start of 16.4 to 17.6 us with the lock flag at 24.2 us. The drawn vco alone (signoff/vco.toml) passes DRC and LVS, and its ring bench gives a systematic spacing error of 3.44, 11.28 and 9.35 ps at tt, slow and fast.
 
-Every figure marked extracted vco comes from the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45 in the whole sign-off run that .ci/run made in a fresh clone (SIGNOFF FAIL on the planted pump fault alone, which is now pending; 54.6 minutes on 8 cores, 201 CPU minutes), and every model figure rests on that corner's own block runs in the same run. The plots in doc/plots other than the layout, and the 3 us transistor run of `make loop` at tt recorded in doc/failures/loop.rst, are still those of the schematic with estimated wire loads. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
+Every figure marked extracted vco comes from the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45 in the whole sign-off run that .ci/run made in a fresh clone (SIGNOFF OPEN for teamclock, with the flow rows, the datasheet, the crossings and the pump fault pending, and SIGNOFF PASS for the vco; 41.4 minutes on 8 cores, 150 CPU minutes), and every model figure rests on that corner's own block runs in the same run. The plots in doc/plots other than the layout, and the 3 us transistor run of `make loop` at tt recorded in doc/failures/loop.rst, are still those of the schematic with estimated wire loads. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
 
 ## Blocks
 
