@@ -9,7 +9,7 @@ CROSSING_CONFIG := bench/crossings.toml
 CROSSINGS := ss_cold ff_hot_low tt_rc_wcs tt_rc_bcs ss_rc_bcs ff_rc_wcs
 CROSSINGS_MODEL := ss_cold ff_hot_low
 
-.PHONY: all netlist layout layout-plot test tuning divider phases drift model loop loop-split logic rtl crossings extremes signoff plots clean
+.PHONY: all netlist layout layout-plot test tuning divider phases drift model loop loop-split datasheet flow logic rtl crossings extremes signoff plots clean
 
 all: netlist layout
 
@@ -42,6 +42,12 @@ loop: netlist layout
 # the two shorter runs, as CI runs them
 loop-split: netlist layout
 	signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt) --out build/signoff/loop-split
+
+datasheet:
+	$(PYTHON) -m teamclock.datasheet
+
+flow:
+	SIGNOFF_DIR=build/flow $(PYTHON) flow/flow.py
 
 logic:
 	signoff sim $(CONFIG) logic

@@ -1,0 +1,232 @@
+teamclock datasheet
+===================
+
+What it is
+----------
+
+teamclock is an integer-N charge-pump PLL on IHP SG13G2 (1.2 V core, sg13_lv devices) for the receive clock of a four-lane serial link. It multiplies a 31.25 MHz reference by 16 and drives ten phases of 500 MHz, 200 ps apart, onto a spine to the lanes' samplers. A five-stage current-starved ring with a 4-bit band bank is tuned coarsely by the band code and finely by the filter voltage; a constant-gm cell biases the ring, the pump and the pump's dump buffer; the divider and the phase-frequency detector are TSPC flip-flops; a passive second-order filter of the kit's rppd and cap_cmim closes the loop. A control block, pll_ctrl, starts the loop, searches the band, reports lock and loss of lock and runs a frequency self-test.
+
+Block diagram
+-------------
+
+::
+
+             +-------+  up/upb   +------+  out   +-----+ vctrl +---------------------+ ph0..ph9
+   ref ----->|  pfd  |---------->|  cp  |------->| lpf |------>|        vco          |----------> spine, 4 lanes
+        +--->| TSPC  |  dn/dnb   |      |<--+    +-----+   |   | V-to-I, 5-stage ring |
+        |    +-------+           +------+   |dump ^        |   | 16-band bank, ten    |
+        |                           ^  en   +-ugb-+--------+   | phase buffers, taps  |
+        | fb  +-------------------------------------------+    +---------------------+
+        +-----| divider: 4 x div2 (TSPC)  <---------------|--------------- tap
+              +-------------------------------------------+
+   bias (constant-gm): currents to vco, cp, ugb      pll_ctrl: band[3:0] cp_en preset bias_en <- ref, fb
+
+Pins
+----
+
+The analog top cell ``pll`` (spice/pll.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.2 V (1.14 to 1.26 V), 0 V
+     - Supply of every analog block
+   * - ref
+     - in
+     - CMOS, rail to rail
+     - 31.25 MHz reference, into the detector through a kit inverter
+   * - ph0 .. ph9
+     - out
+     - CMOS, rail to rail
+     - The ten phases, 200 ps apart at 500 MHz, each driving the spine (about 126 fF and 190 Ohm) and 50 fF of sampler
+   * - fb
+     - out
+     - CMOS
+     - Divided oscillator, 31.25 MHz in lock, to pll_ctrl
+   * - band3 .. band0
+     - in
+     - CMOS
+     - Band code from pll_ctrl, band3 the most significant bit
+   * - cp_en
+     - in
+     - CMOS, high enables
+     - Pump enable from pll_ctrl
+   * - preset
+     - in
+     - CMOS, high presets
+     - Drives vctrl to the filter's preset divider (0.48 of vdd)
+   * - bias_en
+     - in
+     - CMOS, high enables
+     - Bias cell enable
+
+The control block ``pll_ctrl`` (rtl/pll_ctrl.sv), on the kit's standard cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - clk_ref
+     - in
+     - 1
+     - Reference clock, 31.25 MHz; every register but the fb counter runs on it
+   * - rst_n
+     - in
+     - 1
+     - Reset, asserted low asynchronously and released through a synchroniser in each domain
+   * - fb
+     - in
+     - 1
+     - Divided oscillator, counted in its own domain (timed at 100 MHz)
+   * - bias_en, preset, cp_en
+     - out
+     - 1 each
+     - To the pins of the same names on ``pll``
+   * - band
+     - out
+     - 4
+     - Band code
+   * - lock, lol
+     - out
+     - 1 each
+     - High in LOCKED, high in LOST
+   * - reg_addr, reg_wdata, reg_we
+     - in
+     - 3, 16, 1
+     - Register port, written on clk_ref with reg_we high for one cycle
+   * - reg_rdata
+     - out
+     - 16
+     - Read data of reg_addr
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0
+     - CTRL
+     - rw
+     - 0x0001
+     - [0] enable (clearing it returns to OFF), [1] band override, [7:4] override band, [8] self-test start (write 1; reads 1 until the self-test window completes)
+   * - 1
+     - WINDOW
+     - rw
+     - 5
+     - [3:0] self-test window k of 2^k reference cycles, held to 5 to 10 when written
+   * - 2
+     - LIMIT_LO
+     - rw
+     - 31
+     - [11:0] lowest passing self-test count
+   * - 3
+     - LIMIT_HI
+     - rw
+     - 33
+     - [11:0] highest passing self-test count
+   * - 4
+     - STATUS
+     - ro
+     - 0
+     - [2:0] state (OFF 0, BIAS 1, PRESET 2, SEARCH 3, LOCKING 4, LOCKED 5, LOST 6, FAIL 7), [6:3] band, [7] lock, [8] loss of lock seen (cleared by a write of CTRL), [9] fail, [10] self-test done, [11] self-test pass
+   * - 5
+     - COUNT
+     - ro
+     - 0
+     - [11:0] count of the last self-test window
+
+Modes and start-up
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Outputs
+     - Lasts
+   * - OFF
+     - all low
+     - while CTRL.enable is 0
+   * - BIAS
+     - bias_en, preset
+     - 32 reference cycles (1.0 us)
+   * - PRESET
+     - bias_en, preset
+     - until 3 us after the start, with the pump off
+   * - SEARCH
+     - bias_en, preset, band
+     - a binary search from the top band bit, each step 16 cycles of settling and a 64-cycle count of fb; the highest band whose count is below 64 and the next one up are compared and the count nearer 64 kept (about 13 us)
+   * - LOCKING
+     - bias_en, cp_en, band
+     - until the fb count over the last 256 cycles is within 1 of 256; after sixteen 32-cycle windows without lock the band moves once towards the target and the filter is preset again for 80 cycles
+   * - LOCKED
+     - bias_en, cp_en, band, lock
+     - until a 256-cycle count is 3 or more off (LOST)
+   * - LOST, FAIL
+     - lol, or STATUS.fail
+     - until CTRL.enable is cleared and set again
+
+In the model bench's cold start (pll_ctrl's RTL in Icarus around the phase-domain model, extracted vco's block runs), the phase settles within 100 ps 16.4 to 17.6 us after reset and lock is flagged at 24.2 us at tt, slow and fast. Loss of lock is flagged within one 256-cycle window of the oscillator moving 2% away.
+
+Results
+-------
+
+The table below is generated from the report of the last ``signoff run signoff/teamclock.toml`` by ``make datasheet``. The run that made it is the fresh-clone run of .ci/run named in the README; its bench figures come from the extracted vco with every other block's schematic and estimated wire loads, except the model rows (the phase-domain model on that corner's block runs), the logic rows (RTL in Icarus) and the flow rows (the routed logic, from the flow's own reports).
+
+.. include:: datasheet_results.rst
+
+The routed control logic (``make flow``, the kit's stock OpenROAD flow, flow/): about 2000 standard cells on 34,100 um2 of cell area in a 357 x 357 um die, with 1.3 mW at the typical library corner (1.2 V, 25 C) with OpenSTA's default activity, from the flow run named in the README.
+
+Tuning curves
+-------------
+
+.. image:: plots/tuning_tt.png
+
+Every band at the window's ends and across it at tt, from the tuning bench's runs of the loaded schematic (doc/plots/README). The extracted vco runs at 0.89 to 0.94 of the bare schematic and 1.34 to 1.43 times the loaded one (doc/layout.rst, Speed ratio).
+
+Lock transient
+--------------
+
+.. image:: plots/lock_tt.png
+
+The 3 us transistor run of ``make loop`` at tt on the schematic with estimated wire loads, with the 2 ns reference step (doc/failures/loop.rst).
+
+Phase noise by source
+---------------------
+
+.. image:: plots/phase_noise_tt.png
+
+The output phase noise of each source at tt, an estimate from simulated sensitivities and device noise (the model bench's noise.json), on the schematic; the reference's own noise is outside the IP.
+
+Layout
+------
+
+.. image:: plots/layout_vco.png
+
+The drawn vco (layout/vco.py), 541.7 x 164.9 um, with its five identical columns, the channel of metal-4 tracks and the ten outputs on metal 5 at the top edge. DRC clean in the kit's deck, LVS matched, and simulated extracted in every bench that holds it (signoff/vco.toml).
+
+Not covered
+-----------
+
+- Only the vco is drawn. Every other analog block is simulated from its schematic with estimated wire loads, and the top cell is a netlist, not a layout.
+- The routed pll_ctrl is checked by the flow's own reports (routing DRC, antennas, open nets, slack at the slow and fast library corners with a 5% derate); the flow's LVS is not run, because it fails as installed.
+- The plots of tuning curves, the lock transient and the phase noise are those of the schematic; the rows above are those of the extracted vco.
+- The jitter and phase noise are estimates from simulated sensitivities and device noise, not measurements of a noisy transient, and leave out the reference's noise and the supply.
+- The pump's up and down currents differ by 3.3% at the ff, 125 C, 1.14 V crossing, over the plan's 3% budget (doc/crossings.rst), and the loop gain is run at two of the six crossings.
+- A pump whose up side has twice its units keeps every row inside its limit, so the planted fault that doubles it is not caught (signoff/pending).
+- Antenna and density rules of the vco's DRC are not run; ESD, pads and the supply network are outside the IP.

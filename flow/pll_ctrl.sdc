@@ -1,0 +1,25 @@
+# pll_ctrl: the reference clock, the divided oscillator's domain, and the crossing between them
+
+# 31.25 MHz reference; fb reaches 80 MHz in the highest band at the fast corner, so its domain is timed at 100 MHz
+create_clock -name clk_ref -period 32.0 [get_ports clk_ref]
+create_clock -name fb -period 10.0 [get_ports fb]
+
+# the fb count crosses to clk_ref as a Gray code through two flip-flops: each bit reaches the first
+# stage within one fb period, so a sample is never more than one count old, and hold across the
+# unrelated clocks means nothing
+set gray_from [get_cells {monitor.fb_gray*}]
+set gray_to [get_cells {monitor.gray_meta*}]
+set_max_delay 10.0 -from $gray_from -to $gray_to -ignore_clock_latency
+set_false_path -hold -from $gray_from -to $gray_to
+set_false_path -from [get_clocks clk_ref] -to [get_clocks fb]
+
+# the register port and the control outputs are timed against clk_ref with a fifth of its period
+# outside the block; rst_n asserts asynchronously and is released through a synchroniser in each domain
+set_input_delay 6.4 -clock clk_ref [get_ports {reg_addr* reg_wdata* reg_we}]
+set_output_delay 6.4 -clock clk_ref [get_ports {bias_en preset cp_en band* lock lol reg_rdata*}]
+set_input_delay 0 -clock clk_ref [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
+
+# 5% on every cell and net delay, late paths slower and early ones faster
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

@@ -1,6 +1,6 @@
 # teamclock
 
-teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on IHP SG13G2 (1.2 V, sg13_lv devices). It multiplies a 31.25 MHz reference by 16 and delivers ten phases spaced 200 ps apart to the lanes' samplers. A five-stage current-starved ring with a 4-bit band bank is tuned by the filter voltage, and the divider and the phase-frequency detector are built from TSPC flip-flops. A small control block (pll_ctrl, SystemVerilog) starts the loop, searches the band with its frequency monitor, reports lock and loss of lock and runs a self-test. A phase-domain model, measured on the blocks at each corner, gives the loop's bandwidth, phase margin, jitter, cold start and loss-of-lock time. The vco is drawn (layout/vco.py), signed off on its own (signoff/vco.toml), and every bench that holds it simulates its extracted netlist. The logic's place and route and the datasheet are not built yet.
+teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on IHP SG13G2 (1.2 V, sg13_lv devices). It multiplies a 31.25 MHz reference by 16 and delivers ten phases spaced 200 ps apart to the lanes' samplers. A five-stage current-starved ring with a 4-bit band bank is tuned by the filter voltage, and the divider and the phase-frequency detector are built from TSPC flip-flops. A small control block (pll_ctrl, SystemVerilog) starts the loop, searches the band with its frequency monitor, reports lock and loss of lock and runs a self-test. A phase-domain model, measured on the blocks at each corner, gives the loop's bandwidth, phase margin, jitter, cold start and loss-of-lock time. The vco is drawn (layout/vco.py), signed off on its own (signoff/vco.toml), and every bench that holds it simulates its extracted netlist. pll_ctrl goes through the kit's stock OpenROAD flow (flow/, `make flow`), and doc/datasheet.rst is the IP's reference manual.
 
 ```
              +-------+  up/upb   +------+  out   +-----+ vctrl +---------------------+ ph0..ph9
@@ -97,7 +97,7 @@ The sequence starts when reset is released. BIAS lasts 32 cycles with bias_en an
 
 ## Model
 
-The phase-domain model (teamclock.linear, teamclock.noise, teamclock.acquisition) takes every parameter from short block runs at the corner that it judges: the filter's R, C1 and C2 with every other capacitance on vctrl, the preset voltage and drive, the tuning curves of all 16 bands from 0 V to vdd, the pump's up and down currents from 0 V to vdd, and the net charge that the detector and pump move per cycle against the phase offset. The linear part gives the bandwidth and phase margin with half a reference period of sampling delay. The noise part estimates the jitter from device noise: the ring's impulse sensitivity from charge kicks in a transient and its noise from .noise at twelve points of its cycle, the current lines, the pump, the filter resistor, the divider and detector and the phase buffers. The reference's own noise is outside the IP and is left out. The time-stepped part follows each reference edge through the detector and pump, the filter and the band's tuning curve, and pll_ctrl runs around it in Icarus for the cold start and the loss of lock. doc/model.rst holds its equations and results.
+The phase-domain model (teamclock.linear, teamclock.noise, teamclock.acquisition) takes every parameter from short block runs at the corner that it judges: the filter's R, C1 and C2 with every other capacitance on vctrl, the preset voltage and drive, the tuning curve of the band that the search keeps from 0 V to vdd, with its neighbours at the preset voltage, the pump's up and down currents from 0 V to vdd, and the net charge that the detector and pump move per cycle against the phase offset. The linear part gives the bandwidth and phase margin with half a reference period of sampling delay. The noise part estimates the jitter from device noise: the ring's impulse sensitivity from charge kicks in a transient and its noise from .noise at twelve points of its cycle, the current lines, the pump, the filter resistor, the divider and detector and the phase buffers. The reference's own noise is outside the IP and is left out. The time-stepped part follows each reference edge through the detector and pump, the filter and the band's tuning curve, and pll_ctrl runs around it in Icarus for the cold start and the loss of lock. doc/model.rst holds its equations and results.
 
 ## Benches
 
@@ -111,6 +111,7 @@ The benches are Python commands in the package `teamclock` that write their own 
 | divider | python3 -m teamclock.divider | div2 | margin, and toggle_mhz lowest_clock_mhz fast_margin slow_margin |
 | phases | python3 -m teamclock.phases | bias, vco, div2 | spacing_ps edge_ps, at 500 MHz found within 0.2% in a middle band |
 | drift | python3 -m teamclock.drift | bias, vco, div2 | margin_pct |
+| flow | python3 flow/flow.py | none | violations (routing DRC, antenna nets and open nets), setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns, and cells area_um2 power_tt_mw of the routed pll_ctrl |
 | logic | python3 -m teamclock.logic | none | failures unknown_outputs, and case_NAME for each case |
 | ring (signoff/vco.toml) | python3 -m teamclock.ring | vco | spacing_ps at 500 MHz, the drawn vco alone with its spine and sampler loads, fed from a current source through a diode-connected PMOS |
 | crossings (bench/crossings.toml) | python3 -m teamclock.crossings | every leaf | each block's shortest run at one crossing of the ranges (doc/crossings.rst) |
@@ -131,7 +132,7 @@ Four planted faults, each a patch in tests/faults/ that signoff applies to a cop
 
 ## Use
 
-`signoff` is a tool this project needs: it is installed on the design machines (`signoff help`), with ngspice, xschem, Icarus Verilog, Yosys and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every miss is on the pending list in signoff/pending.
+`signoff` is a tool this project needs: it is installed on the design machines (`signoff help`), with ngspice, xschem, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every miss is on the pending list in signoff/pending.
 
 Set-up of a fresh machine:
 
