@@ -4,7 +4,7 @@ teamclock datasheet
 What it is
 ----------
 
-teamclock is an integer-N charge-pump PLL on IHP SG13G2 (1.2 V core, sg13_lv devices) for the receive clock of a four-lane serial link. It multiplies a 31.25 MHz reference by 16 and drives ten phases of 500 MHz, 200 ps apart, onto a spine to the lanes' samplers. A five-stage current-starved ring with a 4-bit band bank is tuned coarsely by the band code and finely by the filter voltage; a constant-gm cell biases the ring, the pump and the pump's dump buffer; the divider and the phase-frequency detector are TSPC flip-flops; a passive second-order filter of the kit's rppd and cap_cmim closes the loop. A control block, pll_ctrl, starts the loop, searches the band, reports lock and loss of lock and runs a frequency self-test.
+teamclock is an integer-N charge-pump PLL on IHP SG13G2 (1.2 V core, sg13_lv devices) for the receive clock of a four-lane serial link. It multiplies a 31.25 MHz reference by 16 and drives ten phases of 500 MHz, 200 ps apart, onto a spine to the lanes' samplers. A five-stage current-starved ring with a 4-bit band bank is tuned coarsely by the band code and finely by the filter voltage; a constant-gm cell biases the ring, the pump and the pump's dump buffer; the divider and the phase-frequency detector are TSPC flip-flops; a passive second-order filter of the kit's rppd and cap_cmim, with a switch that presets it, closes the loop. A control block, pll_ctrl, starts the loop, searches the band, reports lock and loss of lock and runs a frequency self-test.
 
 Block diagram
 -------------
@@ -40,7 +40,7 @@ The analog top cell ``pll`` (spice/pll.spice):
    * - ref
      - in
      - CMOS, rail to rail
-     - 31.25 MHz reference, into the detector through a kit inverter
+     - 31.25 MHz reference, straight into the detector's clock input; the benches drive it from 50 Ohm through a kit inverter
    * - ph0 .. ph9
      - out
      - CMOS, rail to rail
@@ -48,7 +48,7 @@ The analog top cell ``pll`` (spice/pll.spice):
    * - fb
      - out
      - CMOS
-     - Divided oscillator, 31.25 MHz in lock, to pll_ctrl
+     - Divided oscillator (the tap divided by 16), 31.25 MHz in lock, to pll_ctrl and back into the detector
    * - band3 .. band0
      - in
      - CMOS

@@ -7,10 +7,11 @@ create_clock -name fb -period 10.0 [get_ports fb]
 # the fb count crosses to clk_ref as a Gray code through two flip-flops: each bit reaches the first
 # stage within one fb period, so a sample is never more than one count old, and hold across the
 # unrelated clocks means nothing
-set gray_from [get_cells {monitor.fb_gray*}]
+# (synthesis renames some of the Gray counter's registers, so the paths are taken from the fb clock,
+# whose only registers that reach clk_ref are that counter's)
 set gray_to [get_cells {monitor.gray_meta*}]
-set_max_delay 10.0 -from $gray_from -to $gray_to -ignore_clock_latency
-set_false_path -hold -from $gray_from -to $gray_to
+set_max_delay 10.0 -from [get_clocks fb] -to $gray_to -ignore_clock_latency
+set_false_path -hold -from [get_clocks fb] -to $gray_to
 set_false_path -from [get_clocks clk_ref] -to [get_clocks fb]
 
 # the register port and the control outputs are timed against clk_ref with a fifth of its period
