@@ -55,7 +55,7 @@ The configuration bench/crossings.toml includes the sign-off configuration and a
      - wcs
      - passives against transistors
 
-``make -j3 -k crossings`` runs the bench at each corner into build/crossings/CORNER, with at most three ngspice processes at once, and the model bench at ss_cold and ff_hot_low into build/crossings/model-CORNER. One corner alone is ``signoff sim bench/crossings.toml crossings --corner CORNER --out build/crossings/CORNER``.
+``make -j3 -k crossings`` runs the bench at each corner into build/crossings/CORNER, with at most three ngspice processes at once, and the model bench at every crossing into build/crossings/model-CORNER. One corner alone is ``signoff sim bench/crossings.toml crossings --corner CORNER --out build/crossings/CORNER``.
 
 Runs
 ----
@@ -98,7 +98,7 @@ Every deck runs with one thread and trap integration. Clocks and logic levels co
 Results
 -------
 
-All figures are from one run of the ``crossings`` target with the vco extracted as above. Limits marked as the specification's are binding rows. The others are budgets of the blocks from the teamclock architecture (Blocks and ports) and are given for comparison. A figure in bold misses its limit or budget.
+All figures are from one run of ``make -j5 -k crossings`` with the pump of five units and the sink mirror of 3 by 2 um (Charge pump design failures, the last two sections), with the vco extracted as above. Limits marked as the specification's are binding rows. The others are budgets of the blocks from the teamclock architecture (Blocks and ports) and are given for comparison. A figure in bold misses its limit or budget.
 
 .. list-table::
    :header-rows: 1
@@ -187,54 +187,54 @@ All figures are from one run of the ``crossings`` target with the vco extracted 
    * - pfd_reset_ps
      - 150 to 250
      - 237.7
-     - 167.1
-     - 210.8
-     - 177.7
-     - 177.8
-     - 202.6
+     - 167.2
+     - 210.9
+     - 177.6
+     - 178.0
+     - 202.7
    * - cp up current (uA)
      -
-     - 19.9 to 20.0
-     - 47.1 to 47.5
-     - 26.1 to 26.1
-     - 34.2 to 34.2
-     - 44.6 to 45.2
-     - 21.4 to 21.4
+     - 16.6 to 16.6
+     - 39.3 to 39.6
+     - 21.7 to 21.8
+     - 28.5 to 28.5
+     - 37.3 to 37.7
+     - 17.8 to 17.9
    * - cp down current (uA)
      -
-     - 20.0 to 20.1
-     - 48.2 to 48.7
-     - 26.2 to 26.4
-     - 34.3 to 34.6
-     - 45.1 to 45.5
-     - 21.5 to 21.7
+     - 16.6 to 16.7
+     - 39.5 to 40.2
+     - 21.8 to 22.0
+     - 28.5 to 28.8
+     - 37.3 to 37.8
+     - 17.9 to 18.1
    * - cp_mismatch_pct
      - at most 3 either way
-     - -0.85
-     - **-3.27**
-     - -1.32
-     - -1.15
-     - -2.08
+     - -0.75
+     - -2.25
+     - -1.31
+     - -1.14
      - -1.53
+     - -1.51
    * - ugb_offset_low_mv, at 0.35 V
      - at most 10 either way
      - -0.73
-     - -0.54
+     - -0.50
      - -0.37
      - -0.58
-     - -1.52
+     - -1.51
      - -0.11
    * - ugb_offset_high_mv, at 0.80 V
      - at most 10 either way
-     - -0.46
-     - -0.52
+     - -0.45
+     - -0.47
      - -0.36
-     - -0.40
-     - -0.77
+     - -0.39
+     - -0.74
      - -0.22
    * - ugb_rise_error_mv, one cycle after the rise
      -
-     - -20.2
+     - -20.1
      - -1.6
      - 5.3
      - -1.1
@@ -242,12 +242,12 @@ All figures are from one run of the ``crossings`` target with the vco extracted 
      - 2.3
    * - ugb_fall_error_mv, one cycle after the fall
      -
-     - 99.5
-     - -2.3
-     - 10.5
-     - -17.9
-     - -16.3
-     - 50.6
+     - 99.4
+     - -2.4
+     - 10.4
+     - -17.7
+     - -16.2
+     - 50.2
    * - bias_start
      - 1
      - 1
@@ -259,10 +259,10 @@ All figures are from one run of the ``crossings`` target with the vco extracted 
    * - bias_start_ns
      - within 1000
      - 35.1
-     - 52.8
-     - 28.5
-     - 32.5
-     - 61.5
+     - 53.0
+     - 28.6
+     - 32.2
+     - 61.4
      - 19.6
    * - bias_vco_ua, bias_cp_ua, bias_ugb_ua
      -
@@ -274,12 +274,12 @@ All figures are from one run of the ``crossings`` target with the vco extracted 
      - 14.8, 7.4, 7.4
    * - cpu_min
      -
-     - 2.83
-     - 3.17
-     - 2.83
-     - 2.92
-     - 2.74
-     - 2.74
+     - 2.69
+     - 3.07
+     - 2.77
+     - 2.88
+     - 2.72
+     - 2.64
 
 The divider's bottom search stops at a sixteenth of its first clock, so 17.6 is the bound of the search and not a limit of the stage.
 
@@ -288,72 +288,138 @@ Findings
 
 The range of 440 to 560 MHz is covered at every crossing. The lowest band at 0.35 V stays at or below 313.0 MHz (tt_rc_bcs), and the highest band at 0.80 V is slowest at ss_cold, where it reaches 890.9 MHz. The extracted ring runs faster at every crossing than the vco did in the earlier run on the schematic with estimated wire loads. At ss_cold that run gave 184.9 MHz for band 0 and 695.2 MHz for band 15 at the two ends of the window, against 254.9 and 890.9 MHz here.
 
-The pump misses the 3% mismatch budget at ff_hot_low, where the down sink gives 48.2 to 48.7 uA against 47.1 to 47.5 uA from the up source (-3.27%). The error is nearly flat across the window, so it is not a loss of headroom. It has the same sign at every crossing and grows with the pump current and the temperature, from -0.85% at ss_cold (20 uA, -40 C) through -2.08% at ss_rc_bcs (45 uA, 125 C) to -3.27% at ff_hot_low (48 uA, 125 C). Because it does not follow the output voltage, the error likely lies in the ratio between the up source and the down sink's replica branch rather than at the output, and it is largest where the devices' output resistance is lowest (fast process, 125 C). The cause has not been traced further, and the pump has not been changed.
+The pump's up and down currents agree within 2.25% over the window at every crossing. The worst is ff_hot_low, where the down sink gives 39.5 to 40.2 uA against 39.3 to 39.6 uA from the up source. The error has the same sign everywhere and grows with out, because the sink's output resistance is finite and the up source runs short of headroom at 0.80 V on a 1.14 V supply. An earlier run of the same target with six units and the sink mirror of 4 by 1 um gave -3.27% at ff_hot_low, over the 3% budget, because the replica's cascode had left saturation there (Charge pump design failures, Sink above its replica at the hot crossing).
 
 The divider stops dividing between 5.78 and 5.85 MHz at ff_hot_low. TSPC nodes that hold their charge for half of a long clock period droop at 125 C on the fast process. The ring's slowest clock at the last stage is 28.7 MHz there, so the bottom margin is 4.90. The search halved the clock from 26.1 MHz, and its run at 3.26 MHz aborted with a time step too small at the kit inverter's output (node drive) and counted as a failure to divide. The runs at 4.61, 5.48, 5.72 and 5.78 MHz then ran to their end without dividing, so the aborted run does not bound the margin. Band 0 at 0 V gives 220.5 MHz at ff_rc_wcs, below the 222.38 MHz that the divider bench holds as the ring's slowest clock over the five sign-off corners. With a bottom margin of 17.6 or more at that corner no row moves. The top margin is lowest at ss_rc_bcs, where it is 3.86.
 
-The buffer's offset stays within 1.6 mV at both ends of the window at every crossing. Its large-signal settling is slowest where the bias current is lowest and the capacitors are wcs. One reference cycle after vctrl falls by 0.45 V in 1 ns, dump is still 99.5 mV high at ss_cold and 50.6 mV high at ff_rc_wcs, because the output's fixed sink, a copy of the bias current, slews the output capacitor down. No limit applies to this figure, and vctrl never moves that fast in the loop.
+The buffer's offset stays within 1.6 mV at both ends of the window at every crossing. Its large-signal settling is slowest where the bias current is lowest and the capacitors are wcs. One reference cycle after vctrl falls by 0.45 V in 1 ns, dump is still 99.4 mV high at ss_cold and 50.2 mV high at ff_rc_wcs, because the output's fixed sink, a copy of the bias current, slews the output capacitor down. No limit applies to this figure, and vctrl never moves that fast in the loop.
 
-The reset pulse stays within 150 to 250 ps at every crossing, from 167.1 ps at ff_hot_low to 237.7 ps at ss_cold, which leaves 12 ps to the upper end of the window. The bias cell starts at every crossing within 62 ns of en.
+The reset pulse stays within 150 to 250 ps at every crossing, from 167.2 ps at ff_hot_low to 237.7 ps at ss_cold, which leaves 12 ps to the upper end of the window. The bias cell starts at every crossing within 62 ns of en.
 
 Loop gain
 ---------
 
-The pump current spans 19.9 uA (ss_cold) to 48.7 uA (ff_hot_low). The model bench, run in the same ``make crossings`` at those two corners, gives the loop gain there from the corner's own block runs, with the vco extracted.
+The pump current spans 16.6 uA (ss_cold) to 40.2 uA (ff_hot_low). The model bench, run in the same ``make crossings`` at every crossing, gives the loop gain there from the corner's own block runs, with the vco extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 22 14 11 11 11 11 11 11
 
    * - Figure (model, vco extracted)
      - Limit (specification)
      - ss_cold
      - ff_hot_low
+     - tt_rc_wcs
+     - tt_rc_bcs
+     - ss_rc_bcs
+     - ff_rc_wcs
    * - lock_band
      -
      - 6
      - 3
+     - 4
+     - 3
+     - 4
+     - 4
    * - kvco_mhz_per_v
      -
-     - 268.6
-     - 323.6
+     - 266.0
+     - 322.1
+     - 283.7
+     - 291.3
+     - 242.3
+     - 335.0
+   * - pump_up_ua, pump_down_ua at lock
+     -
+     - 16.6, 16.7
+     - 39.6, 40.0
+     - 21.8, 22.0
+     - 28.5, 28.7
+     - 37.7, 37.7
+     - 17.8, 18.0
+   * - detector_gain_ua
+     -
+     - 20.6
+     - 49.9
+     - 27.5
+     - 38.5
+     - 85.0
+     - 19.7
    * - bandwidth_mhz
      - 1 to 4
-     - 1.42
-     - 3.40
+     - 1.18
+     - 2.83
+     - 1.67
+     - 1.97
+     - 3.58
+     - 1.41
    * - bandwidth_mhz, stretch goal
      - 1.5 to 2.7
-     - **1.42**
-     - **3.40**
+     - **1.18**
+     - **2.83**
+     - 1.67
+     - 1.97
+     - **3.58**
+     - **1.41**
    * - phase_margin_deg
      - at least 45
-     - 64.5
-     - 51.7
+     - 64.8
+     - 55.6
+     - 63.6
+     - 60.2
+     - 50.5
+     - 64.6
    * - jitter_ps (estimate from device noise)
      - at most 15, stretch goal at most 10
-     - 7.36
-     - 5.35
+     - 8.44
+     - 5.85
+     - 7.66
+     - 6.45
+     - 4.51
+     - 8.90
    * - cold_start_us
      - at most 40
      - 18.1
+     - 17.3
+     - 18.2
+     - 17.2
+     - 16.6
      - 17.1
    * - lol_windows
      - at most 2
      - 1
      - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - static_phase_error_ps
+     -
+     - 1.4
+     - -10.6
+     - 0.0
+     - -5.0
+     - -14.0
+     - -3.2
    * - cpu_min
      -
-     - 8.95
-     - 8.91
+     - 6.41
+     - 6.49
+     - 6.82
+     - 6.71
+     - 6.22
+     - 7.11
 
-Both runs ran to their end, noise estimate and acquisition included. Every binding row holds at both crossings. The bandwidth misses the stretch goal of 1.5 to 2.7 MHz at both, low at ss_cold and high at ff_hot_low. The earlier run on the schematic with estimated wire loads gave 1.55 and 3.71 MHz and 63.8 and 48.8 deg, and stopped before its last part at both corners (in the noise estimate at ss_cold, and in the acquisition part at ff_hot_low for want of the cocotb package).
+Every run ran to its end, noise estimate and acquisition included, and every binding row holds at every crossing. The bandwidth spans 1.18 MHz (ss_cold) to 3.58 MHz (ss_rc_bcs), and the phase margin is lowest at ss_rc_bcs with 50.5 deg. There the bcs resistors raise the constant-gm cell's current, and near zero offset the detector and pump move 85.0 uA-equivalent of charge per unit of offset against 37.7 uA of DC current, because the up source has not settled when reset ends a short pulse (Charge pump design failures, Detector and pump gain above the DC current). The bandwidth misses the stretch goal of 1.5 to 2.7 MHz at four of the six crossings, low where the pump current is low and high at ff_hot_low and ss_rc_bcs.
+
+The earlier run with six pump units gave 4.17 MHz at ss_rc_bcs, over the bandwidth row, and 1.41 MHz at ss_cold, with the other four crossings between. The pump was cut to five units for it (Charge pump design failures, Loop gain over the bandwidth row with bcs passives at ss and 125 C).
 
 What was not run
 ----------------
 
-Only the vco is extracted. The other blocks are their schematics with estimated wire loads, so their drawn wiring is not in these figures. The bias cell was started from en with the supply already up, and the supply ramps of 1 ns to 10 us were not run at the crossings. The start-up run lasts eight reference cycles, so a cell that started later than 256 ns would read as not started. The pfd was run at zero offset only, and the detector's gain and dead zone at the crossings were not measured. The loop gain was computed at ss_cold and ff_hot_low only, and not at the four crossings of passives against transistors.
+Only the vco is extracted. The other blocks are their schematics with estimated wire loads, so their drawn wiring is not in these figures. The bias cell was started from en with the supply already up, and the supply ramps of 1 ns to 10 us were not run at the crossings. The start-up run lasts eight reference cycles, so a cell that started later than 256 ns would read as not started. The pfd was run at zero offset only, and the detector's gain and dead zone at the crossings were measured only inside the model bench's charge curve. The closed loop on transistors was not run at the crossings.
 
 Run time
 --------
 
-Each corner of the crossings bench took 2.7 to 3.2 CPU minutes (17.2 in all), against 1.6 to 1.9 in the earlier run on the schematic with estimated wire loads. The extracted vco holds 373 devices against the schematic's 196, and a vco frequency run on it takes twice as long (Drawn oscillator, Extraction). The six corners ran at once and took 164 to 190 s of wall time each. The two model runs followed them, at 8.9 CPU minutes and about 9 minutes of wall time each, so the whole run took 11.8 minutes of wall time for 35.1 CPU minutes. The machine was an 8-core 2.45 GHz AMD EPYC.
+Each corner of the crossings bench took 2.64 to 3.07 CPU minutes (16.8 in all), and each model run 6.22 to 7.11 (39.7 in all). With five jobs at once and other runs sharing the 8-core 2.45 GHz AMD EPYC, the target took about 40 minutes of wall time.

@@ -227,6 +227,6 @@ Not covered
 - The routed pll_ctrl is checked by the flow's own reports (routing DRC, antennas, open nets, slack at the slow and fast library corners with a 5% derate); the flow's LVS is not run, because it fails as installed.
 - The plots of tuning curves, the lock transient and the phase noise are those of the schematic; the rows above are those of the extracted vco.
 - The jitter and phase noise are estimates from simulated sensitivities and device noise, not measurements of a noisy transient, and leave out the reference's noise and the supply.
-- The pump's up and down currents differ by 3.3% at the ff, 125 C, 1.14 V crossing, over the plan's 3% budget (doc/crossings.rst), and the loop gain is run at two of the six crossings.
-- A pump whose up side has twice its units keeps every row inside its limit, so the planted fault that doubles it is not caught (signoff/pending).
+- A pump whose up side has twelve units against five in the sink keeps the bandwidth inside its row, so the planted fault that draws it is not caught by the model (signoff/pending). The transistor loop's phase_error row catches it, in release runs only.
+- The closed loop on transistors was run at tt, slow and fast only. At the six crossings of the ranges each block's shortest run and the model were run once, outside CI (doc/crossings.rst).
 - Antenna and density rules of the vco's DRC are not run; ESD, pads and the supply network are outside the IP.

@@ -80,20 +80,20 @@ C {lab_pin.sym} 660 230 0 0 {name=l51 lab=vbn}
 C {lab_pin.sym} 620 260 0 0 {name=l52 lab=vcn}
 C {lab_pin.sym} 660 290 0 0 {name=l53 lab=rep_n}
 C {lab_pin.sym} 660 260 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M12 l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {low-voltage cascode diode, two sink units} 1000 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M12 l=2u w=3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {low-voltage cascode diode, two sink units, 3/2 so that M11 stays saturated at ff and 125 C} 1000 200 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 230 0 0 {name=l55 lab=rep_n}
 C {lab_pin.sym} 940 260 0 0 {name=l56 lab=vbn}
 C {lab_pin.sym} 980 290 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 980 260 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=M13 l=1u w=8.4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
-T {six units give 30 uA, since the source's overshoot lifts the gain near lock} 1320 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=M13 l=1u w=8.4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+T {five units give 25 uA, since the source's overshoot lifts the gain near lock} 1320 200 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1300 230 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1260 260 0 0 {name=l60 lab=ib}
 C {lab_pin.sym} 1300 290 0 0 {name=l61 lab=pa}
 C {lab_pin.sym} 1300 260 0 0 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 260 0 0 {name=M14 l=0.3u w=6u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
-T {cascode, six units} 1640 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 260 0 0 {name=M14 l=0.3u w=6u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, five units} 1640 200 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 230 0 0 {name=l63 lab=pa}
 C {lab_pin.sym} 1580 260 0 0 {name=l64 lab=vcp}
 C {lab_pin.sym} 1620 290 0 0 {name=l65 lab=pc}
@@ -122,14 +122,14 @@ C {lab_pin.sym} 340 490 0 0 {name=l79 lab=dump}
 C {lab_pin.sym} 300 520 0 0 {name=l80 lab=dn_dump}
 C {lab_pin.sym} 340 550 0 0 {name=l81 lab=nc}
 C {lab_pin.sym} 340 520 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=M19 l=1u w=10u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
-T {cascode, six units} 680 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=M19 l=1u w=10u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, five units} 680 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 660 490 0 0 {name=l83 lab=nc}
 C {lab_pin.sym} 620 520 0 0 {name=l84 lab=vcn}
 C {lab_pin.sym} 660 550 0 0 {name=l85 lab=na}
 C {lab_pin.sym} 660 520 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=M20 l=1u w=4u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
-T {six units mirror the replica} 1000 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=M20 l=2u w=3u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+T {five units mirror the replica} 1000 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 490 0 0 {name=l87 lab=na}
 C {lab_pin.sym} 940 520 0 0 {name=l88 lab=vbn}
 C {lab_pin.sym} 980 550 0 0 {name=l89 lab=vss}
