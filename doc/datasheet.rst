@@ -181,7 +181,7 @@ Modes and start-up
      - lol, or STATUS.fail
      - until CTRL.enable is cleared and set again
 
-In the model bench's cold start (pll_ctrl's RTL in Icarus around the phase-domain model, extracted vco's block runs), the phase settles within 100 ps 16.4 to 17.6 us after reset and lock is flagged at 24.2 us at tt, slow and fast. Loss of lock is flagged within one 256-cycle window of the oscillator moving 2% away.
+In the model bench's cold start (pll_ctrl's RTL in Icarus around the phase-domain model, extracted vco's block runs), the phase settles within 100 ps 16.5 to 17.6 us after reset and lock is flagged at 24.2 us at tt, slow and fast. Loss of lock is flagged within one 256-cycle window of the oscillator moving 2% away.
 
 Results
 -------
@@ -211,7 +211,7 @@ Phase noise by source
 
 .. image:: plots/phase_noise_tt.png
 
-The output phase noise of each source at tt, an estimate from simulated sensitivities and device noise (the model bench's noise.json), on the schematic; the reference's own noise is outside the IP.
+The output phase noise of each source at tt, an estimate from simulated sensitivities and device noise (the model bench's noise.json), with the vco extracted and every other block's schematic. The reference's own noise is outside the IP.
 
 Layout
 ------
@@ -225,8 +225,8 @@ Not covered
 
 - Only the vco is drawn. Every other analog block is simulated from its schematic with estimated wire loads, and the top cell is a netlist, not a layout.
 - The routed pll_ctrl is checked by the flow's own reports (routing DRC, antennas, open nets, slack at the slow and fast library corners with a 5% derate); the flow's LVS is not run, because it fails as installed.
-- The plots of tuning curves, the lock transient and the phase noise are those of the schematic; the rows above are those of the extracted vco.
+- The plots of tuning curves and the lock transient are those of the schematic with its estimated wire loads, while the rows above are those of the extracted vco.
 - The jitter and phase noise are estimates from simulated sensitivities and device noise, not measurements of a noisy transient, and leave out the reference's noise and the supply.
-- A pump whose up side has twelve units against five in the sink keeps the bandwidth inside its row, so the planted fault that draws it is not caught by the model (signoff/pending). The transistor loop's phase_error row catches it, in release runs only.
+- A pump whose up side has twelve units against five in the sink keeps the bandwidth inside its row, so the planted fault that draws it is not caught by the model (signoff/pending). On a patched copy the transistor loop's phase_error reads 301.0 ps at tt and 325.6 ps at slow, over the row's 200 ps, and the fault entry aimed at that row runs in release runs only. In the one release run made so far it ran out of time before its fast run ended.
 - The closed loop on transistors was run at tt, slow and fast only. At the six crossings of the ranges each block's shortest run and the model were run once, outside CI (doc/crossings.rst).
 - Antenna and density rules of the vco's DRC are not run; ESD, pads and the supply network are outside the IP.

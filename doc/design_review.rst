@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and its findings R1 to R6 are folded into it. A second reading of the plan raised cases C1 to C3, and a review of the first transistor loop raised L1 to L7. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so.
+The plan was reviewed before any circuit was designed, and its findings R1 to R6 are folded into it. A second reading of the plan raised cases C1 to C3, a review of the first transistor loop raised L1 to L7, and the crossings and the routed logic raised S1 and S2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so.
 
 Findings of the first review
 ----------------------------
@@ -99,8 +99,8 @@ Review of the first loop
    * - L3
      - Icp R reached 0.72 of nominal at ss with -40 C and 1.14 V and 1.44 at ff with 125 C and 1.14 V, outside the 0.77 to 1.37 that the phase-margin budget covered.
      - major
-     - The model was run at both crossings. With seven pump units the hot crossing gave 4.20 MHz, over the bandwidth row, so the pump was cut to six units (about 30 uA at tt).
-     - `make crossings`, once, outside CI: 1.55 MHz and 63.8 deg at the cold crossing, 3.71 MHz and 48.8 deg at the hot one (the loop model reference, Crossings).
+     - The model was run at every crossing. With seven pump units the hot crossing gave 4.20 MHz, over the bandwidth row, so the pump was cut to six units. With the vco extracted, six units gave 4.17 MHz at ss with 125 C, 1.14 V and bcs passives, where the constant-gm current rises with the low resistors, so the pump was cut to five units (about 25 uA at tt).
+     - `make crossings`, once, outside CI, on the five-unit pump: 1.18 to 3.58 MHz and at least 50.5 deg over the six crossings (Crossings of the ranges, Loop gain).
    * - L4
      - A ring 2% short of the target read 31 or 32 in every 32-cycle window, so lock was declared on two windows and then lost on the 256-cycle count, and FAIL was never reached.
      - major
@@ -121,3 +121,26 @@ Review of the first loop
      - minor
      - The pump's currents and the tuning curves are measured from 0 V to vdd, and the pump's measured current, which falls to nothing at the rails, clamps vctrl in the time-stepped model. The tuning plot draws the measured points.
      - model bench (tuning curves of every band and pump currents from 0 V to vdd at tt, slow and fast) and cold_start at the same corners.
+
+Cases raised since
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ff with 125 C and 1.14 V the pump's sink ran 2.1% above its replica and the currents differed by 3.27%, over the plan's 3%, because the replica's cascode left saturation under a low diode gate voltage.
+     - minor
+     - The sink mirror (M12, M20) drawn at 3 by 2 um in place of 4 by 1 um (Charge pump design failures, Sink above its replica at the hot crossing).
+     - `make crossings`, once, outside CI: at most 2.25% at every crossing (Crossings of the ranges).
+   * - S2
+     - The first routed pll_ctrl had 1.07 ns of setup slack at the slow corner, because synthesis renamed 7 of the 12 registers of the Gray counter and the max_delay on the crossing reached only the other 5, so the others were timed by the default relation of the two clocks' edges.
+     - minor
+     - The crossing's bound is taken from every register of the fb clock to the synchroniser's first stage, with hold left untimed there and paths from the reference clock to the fb clock false (flow/pll_ctrl.sdc).
+     - flow bench rows setup_slow, hold_slow, setup_fast and hold_fast in every sign-off run: 6.55 ns of setup slack at slow.

@@ -106,3 +106,5 @@ Every bench that holds the vco now simulates 373 devices and about 1370 wiring c
 The cuts that followed change no circuit. The block runs of the loop and model benches ramp the kept band alone and run static points at the preset in the bands around it, where every band was ramped before (doc/model.rst, Tuning curves): 2.2 to 3.0 CPU minutes a corner against 5.1 to 6.4. The phases bench starts its secant search from the extracted ring's gain, takes its Kvco from a run up to 100 mV away, and reads the spacing over 13 cycles where it read 16: 1.0 to 1.1 CPU minutes a run against 1.3 to 1.8. The tuning bench reads the band ends at 60 steps a cycle, 0.13% below the 100-step figures at tt, and leaves the 500 MHz point to the phases bench. A larger step in the transistor run of the loop bench (40 ps against 20 ps at tt) saved 8% of its time, moved the spur by 3.7 dB and the spread of the edges from 6.7 to 10.8 ps, and was not kept; neither was a 10 ps step in the phases bench's final run, which saved 10% and moved the spacing error by 0.2 ps.
 
 A fresh-clone run between the two (commit ea2a3a7) stopped at the model bench at slow on the current-line gain (doc/failures/model.rst); it took 46.3 minutes and 163.8 CPU minutes, with the every-band static runs that the next commit dropped. The next one (commit 928754a) took 41.4 minutes of wall time and 150.3 CPU minutes (8943 s user and 76 s system) on the same machine, about 184 CPU minutes at 2 GHz. Its shares, from each command's own cpu_min: loop bench 58.5 (17.1 to 22.6 a corner, 12.9 to 17.0 of them in the transistor run), phases 26.5 (25 runs), model 19.6, the pump fault's three model runs 18.0, tuning 15.2, drift 4.4, divider and its fault 3.6, logic and its fault 0.5, and about 4 minutes for the vco's own sign-off (2.8 of them in its ring bench), the builds, the tests and signoff's own work. The wall time is over the 30 minutes aimed at, because signoff starts the loop bench after the tuning, divider and phases rows, so the 23-minute transistor run at fast ends the row checks, and the faults run after them at two jobs each.
+
+The fresh-clone run named in the README, which adds the flow bench and the five-unit pump, took 46.0 minutes of wall time and 155.6 CPU minutes (9281 s user and 54 s system) on the same machine, about 191 CPU minutes at 2 GHz. Its shares, from each command's own cpu_min where it prints one: loop bench 56.9, phases 28.2, model 21.0, the pump fault's three model runs 17.0, tuning 16.2, drift 4.4, divider 1.6 and its fault 1.4, logic and its fault 0.5, and about 8 minutes for the flow bench (about 4.5 CPU minutes on one core in a run of its own), the vco's sign-off, the builds, the tests and signoff's own work. The two faults that run with --release only (the filter's one plate and the pump fault's phase-error entry) are not in these figures. On a 2-core machine the same work would take about 78 minutes of wall time at 2.45 GHz and about 95 at 2 GHz, inside CI's 120 minutes.

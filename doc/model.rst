@@ -170,7 +170,7 @@ The integrated jitter is sqrt(integral of S_phi df) / (2 pi f0) from 10 kHz to 1
 Results
 -------
 
-Every figure below is from the model with parameters measured on the schematic, in one run of ``signoff sim signoff/teamclock.toml model`` at each corner, after the pump was cut to six units and C2 to 0.25 pF (Charge pump design failures, Loop gain over the bandwidth row at the hot crossing, and Filter design failures, Phase margin lost to the V-to-I's gate capacitance). CPU minutes are those of the whole bench run, noise and acquisition included, on the 8-core machine that made it while other runs shared it.
+Every figure below is from the model bench in the fresh-clone sign-off run of .ci/run named in the README, with the vco extracted, every other block's schematic with estimated wire loads, and the pump of five units (Charge pump design failures, the last two sections). CPU minutes are those of the whole bench run, noise and acquisition included, on the 8-core machine that made it while other benches shared it.
 
 .. list-table::
    :header-rows: 1
@@ -182,24 +182,24 @@ Every figure below is from the model with parameters measured on the schematic, 
      - fast
      - Limit
    * - bandwidth_mhz
-     - 2.40
-     - 3.30
-     - 1.99
+     - 1.84
+     - 2.43
+     - 1.50
      - 1 to 4
    * - phase_margin_deg
+     - 62.0
      - 58.5
-     - 50.7
-     - 59.9
+     - 60.9
      - at least 45
    * - jitter_ps (estimate from device noise)
-     - 5.91
-     - 5.23
-     - 6.31
+     - 7.15
+     - 6.15
+     - 7.61
      - at most 15
    * - cold_start_us
      - 17.6
-     - 17.7
-     - 17.3
+     - 16.5
+     - 17.0
      - at most 40
    * - lol_windows
      - 1
@@ -207,71 +207,71 @@ Every figure below is from the model with parameters measured on the schematic, 
      - 1
      - at most 2
    * - detector_gain_ua
-     - 39.0
-     - 54.3
-     - 32.2
-     - 
+     - 31.4
+     - 44.4
+     - 27.2
+     -
    * - pump_up_ua, pump_down_ua at lock
-     - 29.7, 29.9
-     - 34.7, 34.9
-     - 27.8, 28.1
-     - 
+     - 24.7, 24.9
+     - 28.9, 29.0
+     - 23.2, 23.5
+     -
    * - kvco_mhz_per_v
-     - 320
-     - 290
-     - 354
-     - 
+     - 300
+     - 256
+     - 310
+     -
    * - lock_band, lock_vctrl_v
-     - 7, 0.593
-     - 10, 0.548
-     - 5, 0.605
-     - 
+     - 4, 0.494
+     - 6, 0.494
+     - 2, 0.647
+     -
    * - r_kohm, c1_pf, c2_pf
-     - 19.9, 24.1, 0.589
-     - 22.3, 26.5, 0.623
-     - 17.7, 21.7, 0.561
-     - 
+     - 19.9, 24.1, 0.561
+     - 22.3, 26.5, 0.596
+     - 17.7, 21.7, 0.533
+     -
    * - preset_v, switch_kohm
      - 0.576, 4.36
      - 0.546, 5.74
      - 0.607, 3.48
-     - 
+     -
    * - reset_pulse_ps
-     - 196
-     - 213
-     - 170
-     - 
+     - 195
+     - 210
+     - 171
+     -
    * - static_phase_error_ps
-     - -4.5
-     - -10.1
-     - -3.2
-     - 
+     - -3.9
+     - -9.7
+     - -2.9
+     -
    * - mismatch_phase_error_ps, mismatch_spur_dbc (seed 4)
-     - 8.7, -71.8
-     - 12.8, -63.8
-     - 9.4, -71.2
-     - 
+     - 8.0, -72.5
+     - 11.7, -66.6
+     - 7.7, -72.7
+     -
    * - tuning_lock_error_pct
-     - -0.070
-     - -0.004
-     - 0.002
+     - -0.006
+     - -0.050
+     - -0.031
      - 0.5
    * - tuning_coarse_error_pct
-     - 1.9
-     - 6.4
-     - 1.7
-     - 
+     - 2.5
+     - 3.8
+     - 0.7
+     -
    * - blocks_cpu_min, cpu_min
-     - 4.6, 6.7
-     - 4.2, 6.3
-     - 4.9, 7.0
+     - 2.7, 7.1
+     - 2.3, 6.4
+     - 3.0, 7.4
      - 8 for cpu_min
 
-The detector and pump give 1.32, 1.57 and 1.16 times their DC current near zero offset, because the up source has not settled when reset ends a short pulse (Charge pump design failures, Detector and pump gain above the DC current). The cold start is the time from reset release until every later reference-to-feedback offset stays within 100 ps, with the band search included, and the lock flag follows at 24.2 us. Loss of lock is flagged in the first 256-cycle window after the loop is opened with the oscillator 2% slow or 2% fast.
+The detector and pump give 1.27, 1.54 and 1.17 times their DC current near zero offset, because the up source has not settled when reset ends a short pulse (Charge pump design failures, Detector and pump gain above the DC current). The cold start is the time from reset release until every later reference-to-feedback offset stays within 100 ps, with the band search included, and the lock flag follows at 24.2 us. Loss of lock is flagged in the first 256-cycle window after the loop is opened with the oscillator 2% slow or 2% fast.
 
 Kvco from the cubic through static points 100 to 150 mV apart is good to a few percent. At the hot crossing an earlier run gave 343 MHz/V from the cubic, where a secant of two static runs at 0.575 and 0.615 V gave 334 MHz/V.
 
-.. list-table:: Jitter from 10 kHz to 15.6 MHz and phase noise at 1 MHz at the output (model, an estimate from device noise on the schematic, reference left out)
+.. list-table:: Jitter from 10 kHz to 15.6 MHz and phase noise at 1 MHz at the output (model, an estimate from device noise on the extracted vco and the schematic of every other block, reference left out)
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -281,90 +281,46 @@ Kvco from the cubic through static points 100 to 150 mV apart is good to a few p
      - fast (ps)
      - tt at 1 MHz (dBc/Hz)
    * - ring
-     - 2.24
-     - 2.12
-     - 2.32
-     - -112.1
+     - 2.89
+     - 2.62
+     - 3.08
+     - -108.5
    * - bias, V-to-I and replica
-     - 5.09
-     - 4.19
-     - 5.55
-     - -104.1
+     - 6.23
+     - 5.14
+     - 6.71
+     - -101.6
    * - pump
-     - 0.74
-     - 0.73
-     - 0.73
-     - -122.2
+     - 0.68
+     - 0.63
+     - 0.64
+     - -121.6
    * - filter resistor
-     - 1.71
-     - 1.69
-     - 1.70
-     - -115.0
+     - 1.78
+     - 1.65
+     - 1.68
+     - -113.1
    * - divider and detector
-     - 0.73
-     - 1.40
-     - 0.43
+     - 0.65
+     - 1.18
+     - 0.38
      - -122.5
    * - phase buffers
      - 0.08
-     - 0.10
+     - 0.11
      - 0.07
      - -145.0
    * - total (jitter_ps)
-     - 5.91
-     - 5.23
-     - 6.31
-     - -103.0
+     - 7.15
+     - 6.15
+     - 7.61
+     - -100.4
 
-The free-running ring gives -105.0, -104.7 and -105.4 dBc/Hz at 1 MHz (tt, slow, fast), inside the plan's -99 dBc/Hz. The current lines still give most of the jitter, although the vco's lines were rebuilt for it (Oscillator design failures, Current-line noise above the jitter budget): before, with single-unit line diodes and an unfiltered V-to-I mirror, they gave 20.0 ps at tt out of 20.2 ps in all. The filter resistor sits at its 1.7 ps allocation. The whole estimate meets the 10 ps stretch goal at every corner. doc/plots/phase_noise_tt.png draws the spectra at tt.
+The free-running ring gives -104.0, -103.8 and -104.3 dBc/Hz at 1 MHz (tt, slow, fast), inside the plan's -99 dBc/Hz. The current lines still give most of the jitter, although the vco's lines were rebuilt for it (Oscillator design failures, Current-line noise above the jitter budget): before, with single-unit line diodes and an unfiltered V-to-I mirror, they gave 20.0 ps at tt out of 20.2 ps in all. With five pump units the bandwidth is lower than with six, so more of the ring's and the lines' noise reaches the output (7.61 ps at fast against 6.73 ps with six units on the same extracted vco). The whole estimate meets the 10 ps stretch goal at every corner. doc/plots/phase_noise_tt.png draws the spectra at tt.
 
 Crossings
 ---------
 
-The bench was run once outside CI (``make crossings``) at the two crossings of the specification's ranges that bound the loop gain, with ``--corner slow --at temp=-40`` (ss, -40 C, 1.14 V) and ``--corner fast --at temp=125 --at vdd=1.14`` (ff, 125 C, 1.14 V), on the same design as the results above.
+The bench was run once outside CI (``make crossings``) at the six crossings of the specification's ranges, with the vco extracted and the pump of five units. The figures are in the crossings reference (Crossings of the ranges, Loop gain). The bandwidth spans 1.18 MHz at ss with -40 C and 1.14 V to 3.58 MHz at ss with 125 C, 1.14 V and bcs passives, where the phase margin is lowest at 50.5 deg, and the jitter estimate, the cold start and the loss of lock hold their rows at every crossing.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Figure
-     - ss, -40 C, 1.14 V
-     - ff, 125 C, 1.14 V
-   * - bandwidth_mhz
-     - 1.55
-     - 3.71
-   * - phase_margin_deg
-     - 63.8
-     - 48.8
-   * - jitter_ps (estimate from device noise)
-     - not measured
-     - 5.17
-   * - cold_start_us, lol_windows
-     - not measured
-     - 17.1, 1
-   * - detector_gain_ua
-     - 24.7
-     - 60.2
-   * - pump_up_ua at lock
-     - 20.0
-     - 47.5
-   * - kvco_mhz_per_v
-     - 296
-     - 357
-   * - lock_band, lock_vctrl_v
-     - 10, 0.580
-     - 6, 0.494
-   * - r_kohm, c1_pf, c2_pf
-     - 21.6, 26.5, 0.605
-     - 18.2, 21.7, 0.586
-   * - tuning_coarse_error_pct
-     - 15.4
-     - 1.3
-   * - cpu_min
-     - 4.9 (block runs only)
-     - 6.3
-
-Both the bandwidth and the phase margin rows hold at both crossings. The cold crossing's run stopped in the noise estimate, because the current line's period after its 10 uA step was still approaching its final value (a ratio of 0.94 between blocks of cycles, against at most 0.7), so it gives no jitter, cold start or loss-of-lock figure there.
-
-With the earlier pump of seven units (35 uA at tt) and C2 of 0.5 pF, the same crossings gave 1.78 MHz and 62.5 deg (cold) and 4.20 MHz and 46.4 deg (hot), so the bandwidth row failed at the hot crossing, where the bias cell gave the pump 55.4 uA and the detector and pump turned it into 70.9 uA-equivalent near lock. The model, run on the measured parameters with the charge curve scaled, gave two mends: an up source that settles inside the reset pulse (1.45 to 3.33 MHz, at least 52.8 deg over the five runs) and six source and sink units in place of seven (1.54 to 3.64 MHz, at least 50.6 deg). The second was built, together with the smaller C2 that the vco's new V-to-I made necessary.
-
+With the earlier pump of seven units (35 uA at tt), C2 of 0.5 pF and the vco's schematic, the cold and hot crossings gave 1.78 MHz and 62.5 deg and 4.20 MHz and 46.4 deg, so the bandwidth row failed at the hot crossing, where the bias cell gave the pump 55.4 uA and the detector and pump turned it into 70.9 uA-equivalent near lock. The model, run on the measured parameters with the charge curve scaled, gave two mends: an up source that settles inside the reset pulse (1.45 to 3.33 MHz, at least 52.8 deg over the five runs) and six source and sink units in place of seven (1.54 to 3.64 MHz, at least 50.6 deg). The second was built, together with the smaller C2 that the vco's new V-to-I made necessary. With the vco extracted, six units then gave 4.17 MHz at ss with 125 C, 1.14 V and bcs passives, and the pump was cut to five (Charge pump design failures, Loop gain over the bandwidth row with bcs passives at ss and 125 C).

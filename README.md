@@ -27,25 +27,27 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 | ring_spacing (signoff/vco.toml) | at most 20 ps | 11.28 ps | slow | extracted vco alone | ring, 3 corners |
 | temperature_hold (own row) | at least 0% | 0.41% | fast | extracted vco | drift, 3 corners |
 | lock_typical, lock | locked | 1 | tt, slow, fast | extracted vco, other blocks schematic | loop, two-run form, 3 corners |
-| phase_error | at most 200 ps | 54.6 ps | slow | extracted vco, other blocks schematic | loop, transistor run |
-| spur | at most -32 dBc | -67.3 dBc | fast | extracted vco, other blocks schematic | loop, transistor run |
+| phase_error | at most 200 ps | 55.5 ps | slow | extracted vco, other blocks schematic | loop, transistor run |
+| spur | at most -32 dBc | -66.3 dBc | fast | extracted vco, other blocks schematic | loop, transistor run |
 | monitor | at most 1 count | 0 | tt, slow, fast | extracted vco, schematic and RTL | loop, transistor run |
-| power | at most 20 mW | 7.75 mW | tt | extracted vco, other blocks schematic | loop, transistor run |
-| model_agreement | at most 20% | 7.45% | fast | model against the transistor run | loop, transistor run |
-| jitter | at most 15 ps | 6.73 ps | fast | model, an estimate from device noise | model, 3 corners |
+| power | at most 20 mW | 7.74 mW | tt | extracted vco, other blocks schematic | loop, transistor run |
+| model_agreement | at most 20% | 6.06% | slow | model against the transistor run | loop, transistor run |
+| jitter | at most 15 ps | 7.61 ps | fast | model, an estimate from device noise | model, 3 corners |
 | cold_start | at most 40 us | 17.6 us | tt | model and RTL | model, 3 corners |
 | loss_of_lock | at most 2 windows | 1 | tt, slow, fast | model and RTL | model, 3 corners |
-| bandwidth | 1 to 4 MHz | 1.77 to 2.88 MHz | fast, slow | model | model, 3 corners |
-| phase_margin | at least 45 deg | 54.8 deg | slow | model | model, 3 corners |
+| bandwidth | 1 to 4 MHz | 1.50 to 2.43 MHz | fast, slow | model | model, 3 corners |
+| phase_margin | at least 45 deg | 58.5 deg | slow | model | model, 3 corners |
 | logic_bench | 0 failed cases | 0 | | model and RTL | logic |
 | logic_reset | 0 unknown outputs | 0 | | RTL | logic |
-| route, setup and hold slack | | not built | | | pending |
+| route | 0 violations | 0 | | routed pll_ctrl, the flow's reports | flow |
+| setup_slow, hold_slow | at least 0 ns | 6.55 ns, 0.257 ns | slow library | routed pll_ctrl, the flow's reports | flow |
+| setup_fast, hold_fast | at least 0 ns | 8.65 ns, 0.108 ns | fast library | routed pll_ctrl, the flow's reports | flow |
 
-Stretch rows, which gate nothing: the spur (-35 dBc) and the jitter (10 ps) are met at every corner, and the bandwidth (1.5 to 2.7 MHz) is missed at slow with 2.88 MHz.
+Stretch rows, which gate nothing: the spur (-35 dBc) and the jitter (10 ps) are met at every corner, and the bandwidth (1.5 to 2.7 MHz) is missed at fast, where the model gives 1.49999 MHz.
 
-Other figures of the same runs: edges at the samplers at most 77.9 ps from 20 to 80% (slow), Kvco at 500 MHz from 257 MHz/V (slow) to 343 MHz/V (fast) (phases bench, a secant of two runs up to 100 mV apart), a divider toggle limit of 3.88 GHz at slow against a fastest extracted ring of 1420.5 MHz, the free-running ring's phase noise -103.8 to -104.3 dBc/Hz at 1 MHz (model, an estimate from device noise), and a cold start of 16.4 to 17.6 us with the lock flag at 24.2 us. The drawn vco alone (signoff/vco.toml) passes DRC and LVS, and its ring bench gives a systematic spacing error of 3.44, 11.28 and 9.35 ps at tt, slow and fast.
+Other figures of the same runs: edges at the samplers at most 77.9 ps from 20 to 80% (slow), Kvco at 500 MHz from 257 MHz/V (slow) to 343 MHz/V (fast) (phases bench, a secant of two runs up to 100 mV apart), a divider toggle limit of 3.88 GHz at slow against a fastest extracted ring of 1420.5 MHz, the free-running ring's phase noise -103.8 to -104.3 dBc/Hz at 1 MHz (model, an estimate from device noise), a cold start of 16.5 to 17.6 us with the lock flag at 24.2 us, and a routed pll_ctrl of 2017 cells on 34,125 um2 of cell area with 1.30 mW at the typical library corner (the flow's reports). The drawn vco alone (signoff/vco.toml) passes DRC and LVS, and its ring bench gives a systematic spacing error of 3.44, 11.28 and 9.35 ps at tt, slow and fast.
 
-Every figure marked extracted vco comes from the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45 in the whole sign-off run that .ci/run made in a fresh clone (SIGNOFF OPEN for teamclock, with the flow rows, the datasheet, the crossings and the pump fault pending, and SIGNOFF PASS for the vco; 41.4 minutes on 8 cores, 150 CPU minutes), and every model figure rests on that corner's own block runs in the same run. The plots in doc/plots other than the layout, and the 3 us transistor run of `make loop` at tt recorded in doc/failures/loop.rst, are still those of the schematic with estimated wire loads. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
+Every figure marked extracted vco comes from the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45 in the whole sign-off run that .ci/run made in a fresh clone of the commit that brought the five-unit pump (SIGNOFF OPEN for teamclock, with only the pump fault's listed miss pending, and SIGNOFF PASS for the vco; 46.0 minutes on 8 cores, 156 CPU minutes), and every model figure rests on that corner's own block runs in the same run. The tuning and lock plots in doc/plots, and the 3 us transistor run of `make loop` at tt recorded in doc/failures/loop.rst, are still those of the schematic with estimated wire loads. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
 
 ## Blocks
 
@@ -128,7 +130,7 @@ bench/standins.spice holds behavioural stand-ins of every leaf, used only while 
 
 ## Faults
 
-Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, test the benches and the layout checks: a div2 stage drawn with a long evaluating device (divider_margin), the pump's up source drawn with twelve units (aimed at the model's bandwidth, a listed miss in signoff/pending, and at the transistor loop's phase_error), the filter's zero capacitor drawn as one plate of ten (the model's phase_margin), lock judged on a single 32-cycle window (the logic bench), and, in signoff/vco.toml, a layout script that forgets the schematic's m and draws every multi-unit transistor at the width of one unit (lvs). The two entries aimed at phase_error and phase_margin run only with `signoff run --release`, because they rerun the loop and model benches at three corners (about 60 and 19 CPU minutes), which CI's budget cannot hold.
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, test the benches and the layout checks: a div2 stage drawn with a long evaluating device (divider_margin), the pump's up source drawn with twelve units (aimed at the model's bandwidth, a listed miss in signoff/pending, and at the transistor loop's phase_error), the filter's zero capacitor drawn as one plate of ten (the model's phase_margin), lock judged on a single 32-cycle window (the logic bench), and, in signoff/vco.toml, a layout script that forgets the schematic's m and draws every multi-unit transistor at the width of one unit (lvs). The two entries aimed at phase_error and phase_margin run only with `signoff run --release`, because they rerun the loop and model benches at three corners (about 60 and 19 CPU minutes), which CI's budget cannot hold. In the one release run made so far (on the commit that brought the five-unit pump, SIGNOFF FAIL) the filter fault was caught (phase margin 9.8 to 19.3 deg), and the phase-error entry ran out of signoff's 60 minutes in its third loop run, after its tt and slow runs had read 301.0 and 325.6 ps. The configuration's patience of 2 now gives it 120 minutes.
 
 ## Use
 
