@@ -63,7 +63,7 @@ Wire resistance is not extracted, because the cell is extracted with capacitance
 Speed against the schematic
 ---------------------------
 
-The tuning bench at tt was run on three netlists of the same schematic sizes: the extracted vco (the fresh-clone sign-off run), the bare schematic, and the schematic with the estimated wire loads that it carried before the extraction (build/signoff/tune-s2 and tune-l2, `signoff sim` of the tuning bench at tt with the vco's layout key taken away and, for the loaded one, the Cw_ capacitors put back). The extracted ring runs at 0.89 to 0.94 of the bare schematic and at 1.34 to 1.43 of the loaded one, so the estimated wire loads were pessimistic. The extracted ring nodes carry 80 fF of wiring against the 90 fF estimated, and the rest of the difference was not traced net by net.
+The tuning bench at tt was run on three netlists of the same schematic sizes: the extracted vco (the fresh-clone sign-off run), the bare schematic, and the schematic with the estimated wire loads that it carried before the extraction (build/signoff/tune-s2 and tune-l2, `signoff sim` of the tuning bench at tt with the vco's layout key taken away and, for the loaded one, the ``Cw_`` capacitors put back). The extracted ring runs at 0.89 to 0.94 of the bare schematic and at 1.34 to 1.43 of the loaded one, so the estimated wire loads were pessimistic. The extracted ring nodes carry 80 fF of wiring against the 90 fF estimated, and the rest of the difference was not traced net by net.
 
 .. list-table:: Frequency at tt (tuning bench)
    :header-rows: 1

@@ -34,6 +34,6 @@ Sink above its replica at the hot crossing
 At ff with 125 C and 1.14 V the down sink gave 48.2 to 48.7 uA against 47.1 to 47.5 uA from the up source, -3.27% over the control window against the plan's 3%. An operating point at 0.575 V put the source within 0.2% of three times its replica and the sink 2.1% above it, because the replica's cascode (M11) held only 76 mV from drain to source and had left saturation. Its drain sits at the gate of the low-voltage cascode diode (M12), which needs only 0.25 V of gate voltage on the fast process at 125 C, while M12's own drain sits at 0.18 V. Widening the triode devices under the cascode gates (M4 and M6) to lower vcn made it worse (-3.31 to -5.02% from 2 to 4 um), because the sink's cascode then lost headroom. Narrowing them (1.2 to 0.6 um) made it worse too (-3.53 to -6.19%), because M12's drain rose and took the rest of M11's drain voltage. M12 and M20 are now 3 um wide and 2 um long in place of 4 by 1 um. Their larger gate voltage keeps M11 saturated, and their gate area grows by half, which helps their matching. With the five-unit pump of the next section the worst crossing is -2.25% (ff_hot_low, doc/crossings.rst), and what remains is the sink's finite output resistance and the up source's headroom at the top of the window, both of which grow with out.
 
 Loop gain over the bandwidth row with bcs passives at ss and 125 C
------------------------------------------------------------------
+------------------------------------------------------------------
 
 With six units and the sink above, the model gave 4.17 MHz of bandwidth at ss with 1.14 V, 125 C and bcs resistors and capacitors (ss_rc_bcs), over the bandwidth row's 4 MHz, with 45.9 deg of phase margin. The constant-gm cell's current goes as 1/R^2, so the bcs resistors give the pump 45 uA there, and near zero offset the detector and pump moved 100 uA-equivalent of charge per unit of offset, 2.2 times their DC current. Over the six crossings the bandwidth spanned 1.41 MHz (ss_cold) to 4.17 MHz, a ratio of 3.0 inside the row's ratio of 4, so the span was too high rather than too wide. Five source and sink units (about 25 uA at tt) scale it by 5/6, which puts its geometric middle near 2 MHz. The model then gave 1.18 MHz at ss_cold, 3.58 MHz with 50.5 deg at ss_rc_bcs, and 1.84, 2.43 and 1.50 MHz at tt, slow and fast. The phase margin at slow rose from 54.8 to 58.5 deg, and the jitter estimate at fast rose from 6.73 to 7.61 ps. These are single runs of the model bench at each corner with ``signoff sim``, outside CI, on the extracted vco and the schematic of every other block.
