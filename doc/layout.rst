@@ -109,4 +109,4 @@ A fresh-clone run between the two (commit ea2a3a7) stopped at the model bench at
 
 The fresh-clone run named in the README, which adds the flow bench and the five-unit pump, took 46.0 minutes of wall time and 155.6 CPU minutes (9281 s user and 54 s system) on the same machine, about 191 CPU minutes at 2 GHz. Its shares, from each command's own cpu_min where it prints one: loop bench 56.9, phases 28.2, model 21.0, the pump fault's three model runs 17.0, tuning 16.2, drift 4.4, divider 1.6 and its fault 1.4, logic and its fault 0.5, and about 8 minutes for the flow bench (about 4.5 CPU minutes on one core in a run of its own), the vco's sign-off, the builds, the tests and signoff's own work. The two faults that run with --release only (the filter's one plate and the pump fault's phase-error entry) are not in these figures. On a 2-core machine the same work would take about 78 minutes of wall time at 2.45 GHz and about 95 at 2 GHz, inside CI's 120 minutes.
 
-A second fresh-clone run of the same benches (the next commit, which changes only documents and the configuration's patience) took 61.0 minutes of wall time and 179.9 CPU minutes (10729 s user and 65 s system) on the same machine, about 220 CPU minutes at 2 GHz, over the 200 CPU minutes that CI allows. Every bench's own cpu_min rose with it (loop bench 65.0 against 56.9, the pump fault's model run at tt 11.0 against 7.1) for the same decks and figures, so the machine itself ran slower in that run. The budget therefore holds with no margin to spare, and the loop bench, the largest share, is where time must be found next.
+A second fresh-clone run of the same benches (the next commit, which changes only documents and the configuration's patience) took 61.0 minutes of wall time and 179.9 CPU minutes (10729 s user and 65 s system) on the same machine, about 220 CPU minutes at 2 GHz, over the 200 CPU minutes that CI allows. Every bench's own cpu_min rose with it (loop bench 65.0 against 56.9, the pump fault's model run at tt 11.0 against 5.7) for the same decks and figures, so the machine itself ran slower in that run. The budget therefore holds with no margin to spare, and the loop bench, the largest share, is where time must be found next.
