@@ -7,7 +7,6 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CROSSING_CONFIG := bench/crossings.toml
 CROSSINGS := ss_cold ff_hot_low tt_rc_wcs tt_rc_bcs ss_rc_bcs ff_rc_wcs
-CROSSINGS_MODEL := $(CROSSINGS)
 
 .PHONY: all netlist layout layout-plot test tuning divider phases drift model loop loop-split datasheet flow logic rtl crossings extremes signoff plots clean
 
@@ -58,7 +57,7 @@ rtl:
 
 # each block's shortest run at the crossings of the ranges, and the loop gain at each, once, outside CI;
 # make -j3 -k crossings keeps to three ngspice runs at once and finishes every corner
-crossings: $(CROSSINGS:%=crossing-%) $(CROSSINGS_MODEL:%=crossing-model-%)
+crossings: $(CROSSINGS:%=crossing-%) $(CROSSINGS:%=crossing-model-%)
 
 crossing-%: netlist layout
 	signoff sim $(CROSSING_CONFIG) crossings --corner $* --out build/crossings/$*
