@@ -422,4 +422,4 @@ Only the vco is extracted. The other blocks are their schematics with estimated 
 Run time
 --------
 
-Each corner of the crossings bench took 2.64 to 3.07 CPU minutes (16.8 in all), and each model run 6.22 to 7.11 (39.7 in all). With five jobs at once and other runs sharing the 8-core 2.45 GHz AMD EPYC, the target took about 40 minutes of wall time.
+Each corner of the crossings bench took 2.64 to 3.07 CPU minutes (16.8 in all), and each model run 6.22 to 7.11 (39.7 in all). With five jobs at once and other runs sharing the 8-core 2.60 GHz Intel Xeon, the target took about 40 minutes of wall time.

@@ -107,6 +107,6 @@ The cuts that followed change no circuit. The block runs of the loop and model b
 
 A fresh-clone run between the two (commit ea2a3a7) stopped at the model bench at slow on the current-line gain (doc/failures/model.rst); it took 46.3 minutes and 163.8 CPU minutes, with the every-band static runs that the next commit dropped. The next one (commit 928754a) took 41.4 minutes of wall time and 150.3 CPU minutes (8943 s user and 76 s system) on the same machine, about 184 CPU minutes at 2 GHz. Its shares, from each command's own cpu_min: loop bench 58.5 (17.1 to 22.6 a corner, 12.9 to 17.0 of them in the transistor run), phases 26.5 (25 runs), model 19.6, the pump fault's three model runs 18.0, tuning 15.2, drift 4.4, divider and its fault 3.6, logic and its fault 0.5, and about 4 minutes for the vco's own sign-off (2.8 of them in its ring bench), the builds, the tests and signoff's own work. The wall time is over the 30 minutes aimed at, because signoff starts the loop bench after the tuning, divider and phases rows, so the 23-minute transistor run at fast ends the row checks, and the faults run after them at two jobs each.
 
-The fresh-clone run named in the README, which adds the flow bench and the five-unit pump, took 46.0 minutes of wall time and 155.6 CPU minutes (9281 s user and 54 s system) on the same machine, about 191 CPU minutes at 2 GHz. Its shares, from each command's own cpu_min where it prints one: loop bench 56.9, phases 28.2, model 21.0, the pump fault's three model runs 17.0, tuning 16.2, drift 4.4, divider 1.6 and its fault 1.4, logic and its fault 0.5, and about 8 minutes for the flow bench (about 4.5 CPU minutes on one core in a run of its own), the vco's sign-off, the builds, the tests and signoff's own work. The two faults that run with --release only (the filter's one plate and the pump fault's phase-error entry) are not in these figures. On a 2-core machine the same work would take about 78 minutes of wall time at 2.45 GHz and about 95 at 2 GHz, inside CI's 120 minutes.
+The fresh-clone run named in the README, which adds the flow bench and the five-unit pump, took 46.0 minutes of wall time and 155.6 CPU minutes (9281 s user and 54 s system) on an 8-core Intel Xeon at 2.60 GHz (lscpu), not the AMD EPYC of the runs above, about 202 CPU minutes at 2 GHz, over the 200 that CI allows. Its shares, from each command's own cpu_min where it prints one: loop bench 56.9, phases 28.2, model 21.0, the pump fault's three model runs 17.0, tuning 16.2, drift 4.4, divider 1.6 and its fault 1.4, logic and its fault 0.5, and about 8 minutes for the flow bench (about 4.5 CPU minutes on one core in a run of its own), the vco's sign-off, the builds, the tests and signoff's own work. The two faults that run with --release only (the filter's one plate and the pump fault's phase-error entry) are not in these figures. On a 2-core machine the same work would take about 78 minutes of wall time at 2.60 GHz and about 101 at 2 GHz, inside CI's 120 minutes.
 
-A second fresh-clone run of the same benches (the next commit, which changes only documents and the configuration's patience) took 61.0 minutes of wall time and 179.9 CPU minutes (10729 s user and 65 s system) on the same machine, about 220 CPU minutes at 2 GHz, over the 200 CPU minutes that CI allows. Every bench's own cpu_min rose with it (loop bench 65.0 against 56.9, the pump fault's model run at tt 11.0 against 5.7) for the same decks and figures, so the machine itself ran slower in that run. The budget therefore holds with no margin to spare, and the loop bench, the largest share, is where time must be found next.
+A second fresh-clone run of the same benches (the next commit, which changes only documents and the configuration's patience) took 61.0 minutes of wall time and 179.9 CPU minutes (10729 s user and 65 s system) on the same Xeon, about 234 CPU minutes at 2 GHz, over the 200 CPU minutes that CI allows. Every bench's own cpu_min rose with it (loop bench 65.0 against 56.9, the pump fault's model run at tt 11.0 against 5.7) for the same decks and figures, so the machine itself ran slower in that run. Neither run keeps inside the budget, and the loop bench, the largest share, is where time must be found next.

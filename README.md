@@ -47,7 +47,7 @@ Stretch rows, which gate nothing: the spur (-35 dBc) and the jitter (10 ps) are 
 
 Other figures of the same runs: edges at the samplers at most 77.9 ps from 20 to 80% (slow), Kvco at 500 MHz from 257 MHz/V (slow) to 343 MHz/V (fast) (phases bench, a secant of two runs up to 100 mV apart), a divider toggle limit of 3.88 GHz at slow against a fastest extracted ring of 1420.5 MHz, the free-running ring's phase noise -103.8 to -104.3 dBc/Hz at 1 MHz (model, an estimate from device noise), a cold start of 16.5 to 17.6 us with the lock flag at 24.2 us, and a routed pll_ctrl of 2017 cells on 34,125 um2 of cell area with 1.30 mW at the typical library corner (the flow's reports). The drawn vco alone (signoff/vco.toml) passes DRC and LVS, and its ring bench gives a systematic spacing error of 3.44, 11.28 and 9.35 ps at tt, slow and fast.
 
-Every figure marked extracted vco comes from the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45 in the whole sign-off run that .ci/run made in a fresh clone of the commit that brought the five-unit pump (SIGNOFF OPEN for teamclock, with only the pump fault's listed miss pending, and SIGNOFF PASS for the vco; 46.0 minutes on 8 cores, 156 CPU minutes), and every model figure rests on that corner's own block runs in the same run. The tuning and lock plots in doc/plots, and the 3 us transistor run of `make loop` at tt recorded in doc/failures/loop.rst, are still those of the schematic with estimated wire loads. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
+Every figure marked extracted vco comes from the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45 in the whole sign-off run that .ci/run made in a fresh clone of the commit that brought the five-unit pump (SIGNOFF OPEN for teamclock, with only the pump fault's listed miss pending, and SIGNOFF PASS for the vco; 46.0 minutes on an 8-core 2.60 GHz Xeon, 156 CPU minutes, about 202 at 2 GHz and over CI's 200, doc/layout.rst), and every model figure rests on that corner's own block runs in the same run. The tuning and lock plots in doc/plots, and the 3 us transistor run of `make loop` at tt recorded in doc/failures/loop.rst, are still those of the schematic with estimated wire loads. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
 
 ## Blocks
 
