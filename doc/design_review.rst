@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and its findings R1 to R6 are folded into it. A second reading of the plan raised cases C1 to C3, a review of the first transistor loop raised L1 to L7, and the crossings and the routed logic raised S1 and S2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so.
+The plan was reviewed before any circuit was designed, and its findings R1 to R6 are folded into it. A second reading of the plan raised cases C1 to C3, a review of the first transistor loop raised L1 to L7, the crossings and the routed logic raised S1 and S2, and the review of the signed-off design raised T1 to T9 and, on the plan revised for them, P1 to P5. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so.
 
 Findings of the first review
 ----------------------------
@@ -144,3 +144,48 @@ Cases raised since
      - minor
      - The crossing's bound is taken from every register of the fb clock to the synchroniser's first stage, with hold left untimed there and paths from the reference clock to the fb clock false (flow/pll_ctrl.sdc).
      - flow bench rows setup_slow, hold_slow, setup_fast and hold_fast in every sign-off run: 6.55 ns of setup slack at slow.
+
+Review of the signed-off design
+-------------------------------
+
+The rows below are those of the calibration's transitions. T5 to T9 and P3 to P5 concern the ring's phases, its noise and supply, and the loop's evidence, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The vco's fixed-share line is filtered by about 400 kOhm and 6 pF and charged from 0 V after bias_en, with a time constant of 3.2 us at slow. When the search's first count began at 3.52 us the line's gate was 197 mV short and band 8 ran at 431 to 507 MHz against 588 MHz settled, so the search kept the top band bit and could only end in bands 8 to 15.
+     - critical
+     - A transmission gate across Rfilter (Mbypass_p, Mbypass_n), closed while preset is asserted, so the line settles within BIAS and the filter takes over when the pump is enabled. The vco gains the pin preset, and layout/vco.py draws the gate and its inverter.
+     - row search_settling at slow (startup bench, from bias_en on transistors), its planted fault vco_bypass_swapped, and the startup bench at the six crossings (Crossings of the ranges).
+   * - T2
+     - A ring that tops out at 495 MHz in the search's band reads 32 in most 32-cycle windows, so the retry after the timeout found no direction, repeated the band and ended in FAIL for 6 of 10 starting phases.
+     - major
+     - The retry takes its direction from vmon (high means the band is too slow) after a whole 32-cycle window of low or high, and the timeout's backstop from the sign of the last 256-cycle count.
+     - logic bench cases with band 7 topping out at 495 and 490 MHz over 10 starting phases.
+   * - T3
+     - With the band override set, a retry stepped the band and LOCKED followed in a band that CTRL did not hold.
+     - major
+     - With the override set the band is never stepped, and the timeout ends in FAIL.
+     - logic bench case with an override band that cannot lock.
+   * - T4
+     - A ring pinned 0.4 to 0.6% short of the target was declared LOCKED and stayed so, because a 256-cycle count within 1 of 256 admits 0.39% and loss of lock needed 3 counts.
+     - major
+     - The fb count is sampled on the reference's falling edge, so a locked loop counts exactly 256. Lock needs an exact 256-cycle window with low and high deasserted, and loss of lock follows a window 2 or more off or a whole 32-cycle window of low or high.
+     - logic bench cases with the ring pinned 0.05%, 0.5% and 2% short and 0.5% fast, and with vctrl leaving the window in lock; loss_of_lock and cold_start rows.
+   * - P1
+     - Two exact 256-cycle windows do not fit inside the sixteen-window timeout after phase settling, so the backstop fired before the flag.
+     - critical
+     - Lock on one exact window, and an early retry on a whole window of low or high after LOCKING's first four windows.
+     - logic bench cold-start and retry cases, cold_start row.
+   * - P2
+     - vmon's thresholds at the window's own ends would trip loss of lock on a warming chip whose band was chosen cold.
+     - major
+     - vmon's thresholds sit 50 mV outside the window (0.30 and 0.85 V), and the drift row still counts its margin to the window's ends.
+     - window bench rows at tt, slow and fast and at the crossings; temperature_hold.

@@ -286,8 +286,10 @@ for row in (lower, upper):
     row.x = row.start = 0.0
 
 # bias and band switches
-BIAS = {"n": ("Mctat_top", "Mctat_bottom", "Mctat", "Mfixed_diode", "Mfixed_out", "Mtune", "Mnbias"),
-        "p": ("Mref", "Mfixed", "Mctat_feed", "Mctat_diode", "Mctat_copy", "Mpbias", "Mpmirror")}
+BIAS = {"n": ("Mctat_top", "Mctat_bottom", "Mctat", "Mfixed_diode", "Mfixed_out", "Mtune", "Mnbias", "Mbypass_n",
+              "Mpreset_inv_n"),
+        "p": ("Mref", "Mfixed", "Mctat_feed", "Mctat_diode", "Mctat_copy", "Mpbias", "Mpmirror", "Mbypass_p",
+              "Mpreset_inv_p")}
 for row, kind, supply in ((lower, "n", "vss"), (upper, "p", "vdd")):
     for name in BIAS[kind]:
         row.mos(devices[name])
@@ -382,7 +384,7 @@ for net, x in exits.items():
 for net, (y, width) in main.items():
     left, right = min(spans[net]), max(max(spans[net]), min(spans[net]) + 2.0)
     box("m4", left - 0.145, y - width / 2, right + 0.145, y + width / 2)
-    if net in ("vdd", "vss", "vctrl", "ib", "tap") or net.startswith("band"):
+    if net in ("vdd", "vss", "vctrl", "ib", "tap", "preset") or net.startswith("band"):
         label("m4", net, left + 0.1, y)
 
 box("nwell", upper.start - 1.0, upper.baseline - DEPTH - 0.7, upper.x + 1.0, upper.baseline + 2.1)

@@ -124,7 +124,7 @@ xlpfa vdd 0 fa low lpf
 * every load on vctrl, pump idle
 vnode fb 0 dc {vctrl:.4f} ac 1
 xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
-xvco vdd 0 fb ib_vco low low high low {' '.join(f'p{k}' for k in range(10))} tap vco
+xvco vdd 0 fb ib_vco low low high low {' '.join(f'p{k}' for k in range(10))} tap low vco
 xcp vdd 0 ib_cp low high low high vdd fb dump cp
 xugb vdd 0 ib_ugb fb dump ugb
 xlpfb vdd 0 fb low lpf

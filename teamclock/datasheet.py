@@ -25,6 +25,8 @@ SOURCES = {
     "divider": "schematic div2, extracted ring's extremes",
     "phases": "extracted vco, schematic bias and div2",
     "drift": "extracted vco, schematic bias and div2",
+    "startup": "extracted vco, schematic bias and div2",
+    "window": "schematic vmon",
     "loop": "extracted vco, other blocks schematic",
     "model": "model on block runs of the extracted vco and schematic blocks",
     "logic": "RTL in Icarus around the model",

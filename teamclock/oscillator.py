@@ -1,7 +1,10 @@
 """Open-loop oscillator runs: frequency at a band and control voltage, and the search for 500 MHz."""
 
+import re
+import subprocess
+
 from teamclock import measure
-from teamclock.ngspice import SimulationError, band_sources, run
+from teamclock.ngspice import FATAL, SimulationError, band_sources, run
 
 PHASES = [f"ph{k}" for k in range(10)]
 TARGET_HZ = 500e6
@@ -68,7 +71,7 @@ vctrl vctrl 0 {vctrl:.6f}
 xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
 vcp ib_cp 0 0
 vugb ib_ugb 0 0
-xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(PHASES)} tap vco
+xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(PHASES)} tap 0 vco
 xdiv vdd 0 tap q qb div2
 xnext vdd 0 q q2 q2b div2
 {loads()}"""
@@ -92,18 +95,18 @@ xrctrl vctrl_source vctrl 0 rppd w=1e-6 l=77e-6 b=0 m=1
 xcctrl vctrl 0 cap_cmim w=13e-6 l=13e-6 m=1
 {band_sources(band, "source_band")}
 {bits}
-xvco vdd 0 vctrl ib band0 band1 band2 band3 {' '.join(PHASES)} tap vco
+xvco vdd 0 vctrl ib band0 band1 band2 band3 {' '.join(PHASES)} tap 0 vco
 xclock_p vdd tap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xclock_n 0 tap 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 {loads()}"""
 
 
-def deck(context, band, vctrl, stop, step, save, options=(), alone=False):
-    """A transient of circuit(), started out of the ring's metastable point."""
+def deck(context, band, vctrl, stop, step, save, options=(), alone=False, start=None):
+    """A transient of circuit(), started out of the ring's metastable point or from the .ic line `start`."""
     dividers = () if alone else ("q", "q2")
     return f"""* teamclock vco at band {band}, vctrl {vctrl:.4f} V
 {circuit(context, band, vctrl, alone)}
-{kick(context, "xvco", dividers)}
+{start or kick(context, "xvco", dividers)}
 {' '.join(['.options method=trap', *options])}
 .control
 set num_threads=1
@@ -137,17 +140,24 @@ def run_name(context, band, vctrl):
     return f"vco_b{band}_{vctrl * 1000:.0f}mv{context.temperature_tag()}"
 
 
-def frequencies(context, band, points, cycles=CYCLES, alone=False, steps=STEPS):
-    """Frequencies at each (vctrl, guess_hz) of one band, run in one deck to parse the netlist once."""
+def frequencies(context, band, points, cycles=CYCLES, alone=False, steps=STEPS, session=None):
+    """Frequencies at each (vctrl, guess_hz) of one band, run in one deck to parse the netlist once.
+
+    With a Session the runs go to its ngspice process instead of a deck of their own.
+    """
     names = [run_name(context, band, vctrl) for vctrl, _ in points]
     runs = [(vctrl, SETTLE + cycles / guess, 1 / guess / steps, f"{name}.dat")
             for (vctrl, guess), name in zip(points, names)]
-    text = deck(context, band, *runs[0], options=[f"trtol={TRUNCATION}"], alone=alone)
-    nodes = " ".join(f"v({node})" for node in save_nodes(alone))
-    later = [f"destroy all\nalter vctrl dc={vctrl:.6f}\ntran {step:.4g} {stop:.4g}\nwrdata {save} {nodes}"
-             for vctrl, stop, step, save in runs[1:]]
-    text = text.replace("\n.endc\n", "\n" + "".join(line + "\n" for line in later) + ".endc\n")
-    run(context, "_".join(names[:1] + [name.split("_")[2] for name in names[1:]]), text)
+    if session:
+        for name, (vctrl, stop, step, save) in zip(names, runs):
+            session.transient(name, band, vctrl, stop, step, save)
+    else:
+        text = deck(context, band, *runs[0], options=[f"trtol={TRUNCATION}"], alone=alone)
+        nodes = " ".join(f"v({node})" for node in save_nodes(alone))
+        later = [f"destroy all\nalter vctrl dc={vctrl:.6f}\ntran {step:.4g} {stop:.4g}\nwrdata {save} {nodes}"
+                 for vctrl, stop, step, save in runs[1:]]
+        text = text.replace("\n.endc\n", "\n" + "".join(line + "\n" for line in later) + ".endc\n")
+        run(context, "_".join(names[:1] + [name.split("_")[2] for name in names[1:]]), text)
 
     found = []
     for (vctrl, guess), name in zip(points, names):
@@ -158,18 +168,18 @@ def frequencies(context, band, points, cycles=CYCLES, alone=False, steps=STEPS):
             # a ring far below its guess gives too few edges, so run again for twice as long
             if guess / 2 < SLOWEST_GUESS:
                 raise
-            found.append(frequency(context, band, vctrl, guess / 2, cycles, alone, steps))
+            found.append(frequency(context, band, vctrl, guess / 2, cycles, alone, steps, session))
             continue
 
         # a guess far below the ring leaves too few steps a cycle, so run again at the frequency found
         if found[-1] > 1.15 * guess:
-            found[-1] = frequency(context, band, vctrl, found[-1], cycles, alone, steps)
+            found[-1] = frequency(context, band, vctrl, found[-1], cycles, alone, steps, session)
     return found
 
 
-def frequency(context, band, vctrl, guess_hz=TARGET_HZ, cycles=CYCLES, alone=False, steps=STEPS):
+def frequency(context, band, vctrl, guess_hz=TARGET_HZ, cycles=CYCLES, alone=False, steps=STEPS, session=None):
     """Oscillation frequency at the first phase, skipping SETTLE and two more start-up cycles."""
-    return frequencies(context, band, [(vctrl, guess_hz)], cycles, alone, steps)[0]
+    return frequencies(context, band, [(vctrl, guess_hz)], cycles, alone, steps, session)[0]
 
 
 def ring_frequency(time, signals, vdd, name="vco"):
@@ -181,7 +191,8 @@ def ring_frequency(time, signals, vdd, name="vco"):
     return measure.frequency(edges[2:])
 
 
-def find_vctrl(context, band, guess, gain=GAIN_GUESS, known=(), target=TARGET_HZ, tolerance=0.002, alone=False):
+def find_vctrl(context, band, guess, gain=GAIN_GUESS, known=(), target=TARGET_HZ, tolerance=0.002, alone=False,
+               session=None):
     """vctrl giving target within tolerance in one band, by secant steps from a first guess.
 
     `known` holds runs already made in this band as (vctrl, frequency), and `gain` is the expected
@@ -191,7 +202,7 @@ def find_vctrl(context, band, guess, gain=GAIN_GUESS, known=(), target=TARGET_HZ
     points = list(known)
     vctrl = guess
     for _ in range(8):
-        found = frequency(context, band, vctrl, target, alone=alone)
+        found = frequency(context, band, vctrl, target, alone=alone, session=session)
         points.append((vctrl, found))
         if abs(found / target - 1) <= tolerance:
             break
@@ -207,18 +218,118 @@ def find_vctrl(context, band, guess, gain=GAIN_GUESS, known=(), target=TARGET_HZ
     neighbours = [(v, f) for v, f in points[:-1] if nearest <= abs(v - vctrl) <= farthest]
     if not neighbours:
         other = vctrl + 2 * nearest if vctrl < sum(WINDOW) / 2 else vctrl - 2 * nearest
-        neighbours = [(other, frequency(context, band, other, target, alone=alone))]
+        neighbours = [(other, frequency(context, band, other, target, alone=alone, session=session))]
     v0, f0 = min(neighbours, key=lambda point: abs(point[0] - vctrl))
     return vctrl, found, (found - f0) / (vctrl - v0)
 
 
-def middle_band(context, alone=False):
+def middle_band(context, alone=False, session=None):
     """The band whose frequency at mid-window lies nearest 500 MHz, from band 7 and the (6 + band) law.
 
     Returns the band, the mid-window voltage, band 7's frequency there and the law's estimate for the band.
     """
     middle = sum(WINDOW) / 2
-    reference = frequency(context, 7, middle, alone=alone)
+    reference = frequency(context, 7, middle, alone=alone, session=session)
     unit = reference / 13
     band = min(range(16), key=lambda k: abs((6 + k) * unit - TARGET_HZ))
     return band, middle, reference, (6 + band) * unit
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps the netlist parsed between runs.
+
+    The frequency runs of a search go to it in turn, at any band and vctrl. Every run keeps its plot,
+    so that the end state of any of them can be written afterwards.
+    """
+
+    def __init__(self, context, name, alone=False):
+        self.context = context
+        self.name = name
+        self.alone = alone
+        self.band = 0
+        self.plots = {}
+        self.output = []
+        text = deck(context, 0, WINDOW[0], 1, 1, "unused", options=[f"trtol={TRUNCATION}"], alone=alone)
+        (context.folder / f"{name}.sp").write_text(re.sub(r"(?m)^(tran|wrdata) .*\n", "", text))
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=context.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command("")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self.close(failed=kind is not None)
+
+    def command(self, lines):
+        """Send lines and wait for them to finish; any error in their output raises."""
+        mark = f"@@done{len(self.output)}"
+        try:
+            self.process.stdin.write(f"{lines}\necho {mark}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            self.close(failed=True)
+            raise SimulationError(f"ngspice session {self.name} ended early ({error})") from None
+        reply = []
+        while (line := self.process.stdout.readline()) and line.strip() != mark:
+            reply.append(line)
+        text = "".join(reply)
+        self.output.append(text)
+        if not line:
+            self.close(failed=True)
+            raise SimulationError(f"ngspice session {self.name} ended early; see {self.name}.log")
+        if (match := FATAL.search(text)) or (match := re.search(r"(?im)^.*no such command.*$", text)):
+            self.close(failed=True)
+            raise SimulationError(f"ngspice session {self.name}: {match.group(0).strip()}; see {self.name}.log")
+        return text
+
+    def transient(self, name, band, vctrl, stop, step, save):
+        """A frequency run at band and vctrl from the kick, its nodes written to save."""
+        lines = []
+        if band != self.band:
+            lines += [f"alter vband{bit} dc={((band >> bit) & 1) * self.context.vdd:g}" for bit in range(4)]
+            self.band = band
+        nodes = " ".join(f"v({node})" for node in save_nodes(self.alone))
+        lines += [f"alter vctrl dc={vctrl:.6f}", f"tran {step:.4g} {stop:.4g}", f"wrdata {save} {nodes}",
+                  "echo plot $curplot"]
+        plot = re.findall(r"(?m)^plot (\S+)$", self.command("\n".join(lines)))
+        if not plot:
+            raise SimulationError(f"ngspice session {self.name}: no plot named after {name}")
+        self.plots[name] = plot[-1]
+
+    def state(self, name):
+        """Every node voltage at the end of run `name`, as a dict."""
+        if name not in self.plots:
+            raise SimulationError(f"ngspice session {self.name}: no run {name}")
+        path = self.context.folder / f"{name}_state.dat"
+        self.command(f"setplot {self.plots[name]}\nwrdata {path.name} all")
+        try:
+            state = measure.read_state(path)
+        finally:
+            path.unlink(missing_ok=True)
+        del state["time"]
+        return state
+
+    def close(self, failed=False):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("set noaskquit\nquit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            self.output.append(self.process.stdout.read())
+            code = self.process.wait()
+        else:
+            code = self.process.returncode
+        (self.context.folder / f"{self.name}.log").write_text("".join(self.output))
+        if code != 0 and not failed:
+            raise SimulationError(f"ngspice session {self.name} exited {code}; see {self.name}.log")
+
+
+def resume(state, held=("vdd", "vctrl", "ib_cp", "ib_ugb", "band0", "band1", "band2", "band3")):
+    """An .ic line that starts a run from a state of Session.state(), leaving out nodes held by sources
+    and the devices' internal nodes."""
+    nodes = [f"v({node})={value:.10g}" for node, value in state.items() if "#" not in node and node not in held]
+    if not nodes:
+        raise SimulationError("the state holds no node voltage")
+    return ".ic " + " ".join(nodes)

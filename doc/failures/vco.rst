@@ -163,3 +163,10 @@ Tuning slope up with the tuning transistor on the line
 ------------------------------------------------------
 
 With the tuning transistor draining straight into pbias, Kvco at 500 MHz rose from 320 to 349 MHz/V at tt and from 370 to 378 MHz/V at fast. In the earlier circuit the replica and the tuning mirror shared the tune node, which fell by 37 mV from 0.575 to 0.80 V, so their output conductance took about 5% of the tuning current back. That loss is gone. Each rppd of the tuning transistor was lengthened from 22.3 um to 24.2 um (12.4 kOhm), and the fixed diode was narrowed from 5 um to 4.85 um to bring the 500 MHz point back to mid-window. Kvco at 500 MHz is now 325, 290 and 356 MHz/V (tt, slow, fast).
+
+Fixed-share line unsettled when the search starts
+-------------------------------------------------
+
+The fixed share's mirror gate (ib_filt) is filtered by Rfilter and Cfilter, about 400 kOhm and 6 pF, and it charged from 0 V after bias_en with a time constant of 3.2 us at slow. The band search started counting before the line had settled, so the ring ran far below its settled frequency and the search's first decision went the wrong way. In the startup bench at slow, on a copy with the bypass held open (the planted fault vco_bypass_swapped, extracted vco), ib_filt stood at 0.273 V against 0.707 V settled 1 us after bias_en, and band 8 ran 55.3% below its settled 586.8 MHz.
+
+A transmission gate across Rfilter (Mbypass_p, 2 um, and Mbypass_n, 1 um, both at 0.13 um, with a local inverter for preset's complement) is closed while preset is asserted. The line then settles through the fixed-share diode alone within BIAS, and the filter takes over when the pump is enabled, because preset is released in the same cycle. The vco gained the pin preset for it. In the startup bench at tt (extracted vco) band 8 is within 0.02% of its settled 699.4 MHz 1 us after bias_en, and the row search_settling holds the slow corner.
