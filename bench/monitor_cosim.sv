@@ -14,6 +14,7 @@ module monitor_cosim (
     .clk_ref       (clk_ref),
     .rst_n         (rst_n),
     .fb            (fb),
+    .restart       (1'b0),
     .window_log2   (4'd5),
     .limit_lo      (12'd31),
     .limit_hi      (12'd33),

@@ -7,6 +7,8 @@ module pll_ctrl_reset_tb;
   logic        clk_ref = 1'b0;
   logic        rst_n;
   logic        fb = 1'b0;
+  logic        low = 1'b0;
+  logic        high = 1'b0;
   logic        bias_en;
   logic        preset;
   logic        cp_en;
@@ -83,9 +85,11 @@ module pll_ctrl_reset_tb;
     check_cycles(64, 1);
     check_cycles(1200, 16);
 
-    // fb stops in the middle of the sequence
+    // fb stops in the middle of the sequence, and vctrl runs to a rail
     fb_running = 1'b0;
-    check_cycles(1200, 16);
+    check_cycles(600, 16);
+    low = 1'b1;
+    check_cycles(600, 16);
 
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown);

@@ -64,7 +64,11 @@ The analog top cell ``pll`` (spice/pll.spice):
    * - bias_en
      - in
      - CMOS, high enables
-     - Bias cell enable
+     - Bias cell and rail monitor enable
+   * - low, high
+     - out
+     - CMOS
+     - Rail monitor, low asserted while vctrl is below 0.30 V and high while it is above 0.85 V (about 10 mV of hysteresis each), both deasserted inside the control window of 0.35 to 0.80 V
 
 The control block ``pll_ctrl`` (rtl/pll_ctrl.sv), on the kit's standard cells:
 
@@ -87,6 +91,10 @@ The control block ``pll_ctrl`` (rtl/pll_ctrl.sv), on the kit's standard cells:
      - in
      - 1
      - Divided oscillator, counted in its own domain (timed at 100 MHz)
+   * - low, high
+     - in
+     - 1 each
+     - From the pins of the same names on ``pll``, asynchronous, each through two flip-flops
    * - bias_en, preset, cp_en
      - out
      - 1 each
@@ -128,7 +136,7 @@ Registers
      - WINDOW
      - rw
      - 5
-     - [3:0] self-test window k of 2^k reference cycles, held to 5 to 10 when written
+     - [3:0] self-test window k of 2^k reference cycles, held to 5 to 10 when written; a write restarts the monitor's window
    * - 2
      - LIMIT_LO
      - rw
@@ -143,7 +151,7 @@ Registers
      - STATUS
      - ro
      - 0
-     - [2:0] state (OFF 0, BIAS 1, PRESET 2, SEARCH 3, LOCKING 4, LOCKED 5, LOST 6, FAIL 7), [6:3] band, [7] lock, [8] loss of lock seen (cleared by a write of CTRL), [9] fail, [10] self-test done, [11] self-test pass
+     - [2:0] state (OFF 0, BIAS 1, PRESET 2, SEARCH 3, LOCKING 4, LOCKED 5, LOST 6, FAIL 7), [6:3] band, [7] lock, [8] loss of lock seen (cleared by a write of CTRL), [9] fail, [10] self-test done, [11] self-test pass, [12] low, [13] high, [14] low seen, [15] high seen (both cleared by a write of CTRL)
    * - 5
      - COUNT
      - ro
@@ -173,15 +181,15 @@ Modes and start-up
      - a binary search from the top band bit, each step 16 cycles of settling and a 64-cycle count of fb; the highest band whose count is below 64 and the next one up are compared and the count nearer 64 kept (about 13 us)
    * - LOCKING
      - bias_en, cp_en, band
-     - until the fb count over the last 256 cycles is within 1 of 256; after sixteen 32-cycle windows without lock the band moves once towards the target and the filter is preset again for 80 cycles
+     - until the last 256 cycles count exactly 256 with low and high deasserted throughout, checked at every 32-cycle boundary; low or high asserted for a whole window after the first four windows moves the band once (high up, low down), and so does a backstop after sixteen windows without lock (by the sign of the last 256-cycle count); the filter is then preset again for 80 cycles. A second retry, a band beyond 0 to 15, or any timeout with the band override set ends in FAIL
    * - LOCKED
      - bias_en, cp_en, band, lock
-     - until a 256-cycle count is 3 or more off (LOST)
+     - until a 256-cycle count is 2 or more off, or low or high is asserted for a whole 32-cycle window (LOST)
    * - LOST, FAIL
      - lol, or STATUS.fail
      - until CTRL.enable is cleared and set again
 
-In the model bench's cold start (pll_ctrl's RTL in Icarus around the phase-domain model, extracted vco's block runs), the phase settles within 100 ps 16.5 to 17.6 us after reset and lock is flagged at 24.2 us at tt, slow and fast. Loss of lock is flagged within one 256-cycle window of the oscillator moving 2% away.
+The fb count is sampled on the reference's falling edge, half a period from the fb edges of a locked loop, so a locked loop counts exactly 256 in every window and a ring pinned at either end of the control window is never reported locked. Lock is flagged at the first 32-cycle boundary after one exact 256-cycle window, about 8 us after the phase has settled within 100 ps. The model bench's cold_start row gives the settling time at tt, slow and fast, and its figure lock_flag_us and the logic bench's cold_start case give the flag's time (pll_ctrl's RTL in Icarus around the phase-domain model). A start whose band must be retried once adds about 8 us. The ring at the search's first band is settled at the end of BIAS (row search_settling), because the vco's fixed-share filter is bypassed while preset is asserted.
 
 Results
 -------

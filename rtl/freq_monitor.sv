@@ -4,6 +4,7 @@ module freq_monitor (
   input  logic        clk_ref,
   input  logic        rst_n,
   input  logic        fb,
+  input  logic        restart,
   input  logic [3:0]  window_log2,
   input  logic [11:0] limit_lo,
   input  logic [11:0] limit_hi,
@@ -44,14 +45,19 @@ module freq_monitor (
 
   reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .sync_rst_n(ref_rst_n));
 
-  always_ff @(posedge clk_ref or negedge ref_rst_n)
-    if (!ref_rst_n) begin
+  // sampled on the falling edge, half a period away from the fb edges of a locked loop, so that a
+  // locked loop counts exactly one edge a cycle; the second stage then has half a period to resolve
+  always_ff @(negedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n)
       gray_meta <= '0;
-      gray_sync <= '0;
-    end else begin
+    else
       gray_meta <= fb_gray;
+
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n)
+      gray_sync <= '0;
+    else
       gray_sync <= gray_meta;
-    end
 
   assign fb_count = to_binary(gray_sync);
 
@@ -86,6 +92,10 @@ module freq_monitor (
     end else if (settle != 2'd3) begin
       settle <= settle + 2'd1;
       start  <= fb_count;
+    end else if (restart) begin
+      cycle       <= '0;
+      start       <= fb_count;
+      count_valid <= 1'b0;
     end else begin
       cycle       <= cycle + 10'd1;
       count_valid <= boundary;

@@ -13,10 +13,13 @@ module regs (
   output logic [3:0]  window_log2,
   output logic [11:0] limit_lo,
   output logic [11:0] limit_hi,
+  output logic        window_written,
   input  logic [2:0]  state,
   input  logic [3:0]  band,
   input  logic        lock,
   input  logic        lol,
+  input  logic        low,
+  input  logic        high,
   input  logic [11:0] count,
   input  logic        count_valid,
   input  logic        out_of_limits
@@ -34,14 +37,17 @@ module regs (
   logic        ctrl_write;
   logic [3:0]  window_write;
   logic        lol_seen;
+  logic        low_seen;
+  logic        high_seen;
   logic        test_pending;
   logic        test_running;
   logic        test_done;
   logic        test_pass;
   logic [11:0] test_count;
 
-  assign ctrl_write   = reg_we && reg_addr == CTRL;
-  assign window_write = reg_wdata[3:0] < 4'd5 ? 4'd5 : reg_wdata[3:0] > 4'd10 ? 4'd10 : reg_wdata[3:0];
+  assign ctrl_write     = reg_we && reg_addr == CTRL;
+  assign window_written = reg_we && reg_addr == WINDOW;
+  assign window_write   = reg_wdata[3:0] < 4'd5 ? 4'd5 : reg_wdata[3:0] > 4'd10 ? 4'd10 : reg_wdata[3:0];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -52,6 +58,8 @@ module regs (
       limit_lo      <= 12'd31;
       limit_hi      <= 12'd33;
       lol_seen      <= 1'b0;
+      low_seen      <= 1'b0;
+      high_seen     <= 1'b0;
       test_pending  <= 1'b0;
       test_running  <= 1'b0;
       test_done     <= 1'b0;
@@ -63,18 +71,26 @@ module regs (
         override      <= reg_wdata[1];
         override_band <= reg_wdata[7:4];
       end
-      if (reg_we && reg_addr == WINDOW)
+      if (window_written)
         window_log2 <= window_write;
       if (reg_we && reg_addr == LIMIT_LO)
         limit_lo <= reg_wdata[11:0];
       if (reg_we && reg_addr == LIMIT_HI)
         limit_hi <= reg_wdata[11:0];
 
-      // loss of lock stays visible until the next write of CTRL
+      // loss of lock and the rail flags stay visible until the next write of CTRL
       if (lol)
         lol_seen <= 1'b1;
       else if (ctrl_write)
         lol_seen <= 1'b0;
+      if (low)
+        low_seen <= 1'b1;
+      else if (ctrl_write)
+        low_seen <= 1'b0;
+      if (high)
+        high_seen <= 1'b1;
+      else if (ctrl_write)
+        high_seen <= 1'b0;
 
       // self-test skips the window in progress and keeps the next whole one
       if (ctrl_write && reg_wdata[8]) begin
@@ -101,7 +117,8 @@ module regs (
       WINDOW:   reg_rdata = {12'd0, window_log2};
       LIMIT_LO: reg_rdata = {4'd0, limit_lo};
       LIMIT_HI: reg_rdata = {4'd0, limit_hi};
-      STATUS:   reg_rdata = {4'd0, test_pass, test_done, state == FAIL, lol_seen, lock, band, state};
+      STATUS:   reg_rdata = {high_seen, low_seen, high, low, test_pass, test_done, state == FAIL, lol_seen, lock, band,
+                             state};
       COUNT:    reg_rdata = {4'd0, test_count};
       default:  reg_rdata = '0;
     endcase

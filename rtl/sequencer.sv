@@ -4,14 +4,18 @@ module sequencer (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
+  input  logic       override,
   input  logic       search_done,
   input  logic [3:0] band,
   input  logic       checked,
   input  logic       full,
-  input  logic       near,
+  input  logic       exact,
   input  logic       far,
   input  logic       slow,
   input  logic       fast,
+  input  logic       quiet,
+  input  logic       pinned_low,
+  input  logic       pinned_high,
   output logic [2:0] state,
   output logic       bias_en,
   output logic       preset,
@@ -37,6 +41,7 @@ module sequencer (
   localparam logic [6:0] PRESET_END = 7'd93;
   localparam logic [6:0] RETRY_END  = 7'd79;
   localparam logic [6:0] TIMEOUT    = 7'd15;
+  localparam logic [6:0] EARLY      = 7'd4;
 
   logic [2:0] state_next;
   logic [6:0] timer;
@@ -46,6 +51,18 @@ module sequencer (
   logic       start_next;
   logic       up_next;
   logic       down_next;
+  logic       locked;
+  logic       pinned;
+  logic       retry;
+  logic       up;
+  logic       down;
+
+  // in LOCKING, at a window's end: lock, an early retry on a pinned loop, or the timeout
+  assign locked = checked && full && exact && quiet;
+  assign pinned = checked && timer >= EARLY && (pinned_low || pinned_high);
+  assign retry  = !override && (pinned || (checked && timer == TIMEOUT));
+  assign up     = pinned ? pinned_high : slow;
+  assign down   = pinned ? !pinned_high : fast;
 
   always_comb begin
     state_next   = state;
@@ -88,27 +105,28 @@ module sequencer (
         // the timer counts 32-cycle windows here
         LOCKING: begin
           timer_next = checked ? timer + 7'd1 : timer;
-          if (checked && full && near)
+          if (locked)
             state_next = LOCKED;
-          else if (checked && timer == TIMEOUT) begin
-            if (retried || (slow && band == 4'd15) || (fast && band == 4'd0))
+          else if (retry) begin
+            if (retried || !(up || down) || (up && band == 4'd15) || (down && band == 4'd0))
               state_next = FAIL;
             else begin
               state_next   = PRESET;
               timer_next   = '0;
               retried_next = 1'b1;
-              up_next      = slow;
-              down_next    = fast;
+              up_next      = up;
+              down_next    = down;
             end
-          end
+          end else if (checked && timer == TIMEOUT)
+            state_next = FAIL;
         end
 
         LOCKED:
-          if (checked && far)
+          if (checked && (far || pinned_low || pinned_high))
             state_next = LOST;
 
         LOST:
-          if (checked && near)
+          if (locked)
             state_next = LOCKED;
 
         default: ;

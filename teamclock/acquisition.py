@@ -63,6 +63,11 @@ class Loop:
         self.events = []
         self.falls = []
 
+        # rail monitor, off until it is enabled
+        self.low = False
+        self.high = False
+        self.rail_edges = []
+
         # measured curves
         self.curves = [Curve(parameters.vctrl_v, parameters.frequency_hz[index]) for index in range(BANDS)]
         self.up = Curve(parameters.pump_v, parameters.up_a)
@@ -111,6 +116,16 @@ class Loop:
         return (final + vectors[0][0] * modes[0] + vectors[0][1] * modes[1],
                 final + vectors[1][0] * modes[0] + vectors[1][1] * modes[1])
 
+    def watch(self, enabled):
+        """The rail monitor's two comparators on vctrl, each with its hysteresis; both low while disabled."""
+        parameters = self.parameters
+        low = enabled and (self.vctrl < parameters.low_fall_v or (self.low and self.vctrl < parameters.low_rise_v))
+        high = enabled and (self.vctrl > parameters.high_rise_v or (self.high and self.vctrl > parameters.high_fall_v))
+        for name, level in (("low", low), ("high", high)):
+            if level != getattr(self, name):
+                setattr(self, name, level)
+                self.rail_edges.append((self.time, name, int(level)))
+
     def inject(self, charge):
         """A charge packet onto vctrl, which only C2 takes at first."""
         self.vctrl += charge / self.parameters.c2_f
@@ -145,11 +160,15 @@ class Loop:
             self.inject(float(self.parameters.charge(offset, self.vctrl)) - current * offset)
         self.up_since = self.down_since = self.clear_at = self.offset = None
 
-    def advance(self, until_s, band, cp_en, preset):
-        """Run to until_s with these controls; return the rising edges of fb on the way."""
+    def advance(self, until_s, band, cp_en, preset, monitor=False):
+        """Run to until_s with these controls; return the rising edges of fb on the way.
+
+        The rail monitor's changes on the way, (time, "low" or "high", level), are left in rail_edges.
+        """
         self.band = band
         divide = self.parameters.divide
-        rises, self.falls = [], []
+        rises, self.falls, self.rail_edges = [], [], []
+        self.watch(monitor)
         while True:
 
             # edges due now
@@ -186,6 +205,7 @@ class Loop:
                     cycles = 0.5 * (start_frequency + self.frequency(vctrl)) * duration
                 self.vctrl, self.vc1 = vctrl, vc1
                 self.time += duration
+                self.watch(monitor)
                 if target == divide:
                     self.phase = 0.0
                     rises.append(self.time)
@@ -197,6 +217,7 @@ class Loop:
             self.vctrl, self.vc1 = vctrl, vc1
             self.phase += cycles
             self.time = stop
+            self.watch(monitor)
         return rises
 
 

@@ -41,20 +41,27 @@ class Status:
         self.fail = bool(word >> 9 & 1)
         self.done = bool(word >> 10 & 1)
         self.passed = bool(word >> 11 & 1)
+        self.low = bool(word >> 12 & 1)
+        self.high = bool(word >> 13 & 1)
+        self.low_seen = bool(word >> 14 & 1)
+        self.high_seen = bool(word >> 15 & 1)
 
 
 class Bench:
     """pll_ctrl, the model around it and a record of every reference cycle.
 
     Every reference cycle goes through step(): the outputs are read once they have settled after
-    the edge, the model runs to the next edge with them, and its fb edges are scheduled on the pin.
+    the edge, the model runs to the next edge with them, and its fb edges and the rail monitor's
+    changes are scheduled on the pins. The oscillator starts `phase` of an fb period after its last
+    rising edge.
     """
 
-    def __init__(self, dut, parameters, cycles):
+    def __init__(self, dut, parameters, cycles, phase=0.0):
         self.dut = dut
         self.parameters = parameters
         self.period_ps = round(parameters.period_s * 1e12)
         self.loop = Loop(parameters, 0, 0.0)
+        self.loop.phase = phase * parameters.divide
         self.limit = cycles
         self.cycle = 0
         self.opened = False
@@ -69,6 +76,8 @@ class Bench:
         dut = self.dut
         dut.rst_n.value = 0
         dut.fb.value = 0
+        dut.low.value = 0
+        dut.high.value = 0
         dut.reg_we.value = 0
         dut.reg_addr.value = STATUS
         dut.reg_wdata.value = 0
@@ -109,22 +118,24 @@ class Bench:
         if int(self.dut.reg_addr.value) == STATUS:
             self.status = Status(outputs["reg_rdata"])
             self.trace.append((now_ps * 1e-12, self.status.state, outputs["band"], outputs["cp_en"],
-                               outputs["preset"], outputs["lock"], outputs["lol"]))
+                               outputs["preset"], outputs["lock"], outputs["lol"], self.loop.low, self.loop.high))
 
         # model to the next edge
         now = now_ps * 1e-12
         pump = outputs["cp_en"] and not self.opened
-        rises = self.loop.advance(now + self.parameters.period_s, outputs["band"], pump, outputs["preset"])
+        rises = self.loop.advance(now + self.parameters.period_s, outputs["band"], pump, outputs["preset"],
+                                  monitor=outputs["bias_en"])
         self.reference_edges.append(now)
         self.fb_edges += rises
-        edges = sorted([(time, 1) for time in rises] + [(time, 0) for time in self.loop.falls])
+        edges = sorted([(time, "fb", 1) for time in rises] + [(time, "fb", 0) for time in self.loop.falls]
+                       + self.loop.rail_edges)
         if edges:
             cocotb.start_soon(self.drive(edges))
 
     async def drive(self, edges):
-        for time, level in edges:
+        for time, pin, level in edges:
             await Timer(max(1, round(time * 1e12) - get_sim_time("ps")), unit="ps")
-            self.dut.fb.value = level
+            getattr(self.dut, pin).value = level
 
     async def cycles(self, count):
         for _ in range(count):
@@ -167,7 +178,7 @@ class Bench:
         return (time - self.released) * 1e6
 
     def lock_time(self):
-        times = [time for time, *_, lock, _lol in self.trace if lock]
+        times = [row[0] for row in self.trace if row[5]]
         return times[0] if times else None
 
     def retries(self):
@@ -210,16 +221,24 @@ async def cold_start(bench, case):
 
 async def calibration_fails(bench, case):
     await bench.start()
+    if "override" in case:
+        await bench.cycles(RESET_CYCLES)
+        await bench.write(CTRL, ENABLE | OVERRIDE | case["override"] << 4)
     await bench.until(lambda: bench.status.state == FAIL or bench.outputs["lock"], case["cycles"], "no FAIL")
     check(not any(row[5] for row in bench.trace), "lock was flagged")
     check(bench.status.fail, "STATUS.fail is not set in FAIL")
+    failed = bench.trace[-1][0]
     await bench.cycles(4)
     check(not bench.outputs["cp_en"], "cp_en is still asserted in FAIL")
     check(bench.status.state == FAIL, "FAIL was left")
-    figures = {"band": bench.outputs["band"], "retries": bench.retries(),
-               "fail_us": bench.since_release(bench.trace[-1][0])}
+    figures = {"band": bench.outputs["band"], "retries": bench.retries(), "fail_us": bench.since_release(failed)}
     if "band" in case:
         check(figures["band"] == case["band"], f"failed in band {figures['band']}, not {case['band']}")
+    if "retries" in case:
+        check(figures["retries"] == case["retries"], f"took {figures['retries']} retries, not {case['retries']}")
+    if "override" in case:
+        bands = {row[2] for row in bench.trace if row[1] in (LOCKING, FAIL)}
+        check(bands == {case["override"]}, f"band took {sorted(bands)} with the band overridden")
     return figures
 
 
@@ -238,6 +257,43 @@ async def loss_of_lock(bench, case):
     if "lol_windows" in case:
         check(figures["lol_windows"] <= case["lol_windows"],
               f"lol took {figures['lol_windows']} windows of 256 cycles, over {case['lol_windows']}")
+
+    # a loop that stays open must stay LOST
+    held = len(bench.trace)
+    await bench.cycles(case.get("open_cycles", 0))
+    left = [row for row in bench.trace[held:] if row[1] != LOST]
+    if left:
+        raise CaseFailure(f"state {left[0][1]} at {bench.since_release(left[0][0]):.1f} us with the loop still open")
+    return figures
+
+
+async def rail_in_lock(bench, case):
+    """The ring drifts in lock until the loop holds vctrl beyond one of the rail monitor's thresholds."""
+    figures = await cold_start(bench, case)
+    side = "high" if case["drift"] < 1 else "low"
+    column = 8 if side == "high" else 7
+    first = len(bench.trace)
+    for cycle in range(case["drift_cycles"] + case["lol_cycles"]):
+        bench.loop.frequency_scale = 1 + (case["drift"] - 1) * min(1, (cycle + 1) / case["drift_cycles"])
+        await bench.step()
+        if bench.outputs["lol"]:
+            break
+    check(bench.outputs["lol"], f"no loss-of-lock flag within {len(bench.trace) - first} cycles of the drift")
+    trace = bench.trace[first:]
+    crossed = [index for index, row in enumerate(trace) if row[column]]
+    check(crossed, f"vctrl never crossed the {side} threshold")
+    lost = next(index for index, row in enumerate(trace) if row[6])
+    check(lost > crossed[0], "loss of lock before vctrl left the window")
+    check(all(row[column] for row in trace[crossed[0]:lost]), f"{side} released before the loss of lock")
+    check(bench.status.state == LOST, f"state {bench.status.state} with lol, not LOST")
+    figures["crossing_us"] = bench.since_release(trace[crossed[0]][0])
+    figures["lol_cycles"] = lost - crossed[0]
+    check(figures["lol_cycles"] <= case["lol_cycles"],
+          f"lol {figures['lol_cycles']} cycles after vctrl crossed the {side} threshold, over {case['lol_cycles']}")
+    await bench.step()
+    check(getattr(bench.status, side) and getattr(bench.status, f"{side}_seen"), f"STATUS does not show {side}")
+    other = "low" if side == "high" else "high"
+    check(not getattr(bench.status, other), f"STATUS shows {other} with vctrl beyond the {side} threshold")
     return figures
 
 
@@ -344,6 +400,7 @@ SCENARIOS = {
     "cold_start": cold_start,
     "calibration_fails": calibration_fails,
     "loss_of_lock": loss_of_lock,
+    "rail_in_lock": rail_in_lock,
     "reset_in_search": reset_in_search,
     "fb_stops": fb_stops,
     "band_override": band_override,
@@ -357,7 +414,7 @@ async def case(dut):
     """The case named by TEAMCLOCK_CASE, with the parameters in TEAMCLOCK_PARAMETERS."""
     case = json.loads(Path(os.environ["TEAMCLOCK_CASE"]).read_text())
     parameters = Parameters.load(os.environ["TEAMCLOCK_PARAMETERS"])
-    bench = Bench(dut, parameters, case["limit"])
+    bench = Bench(dut, parameters, case["limit"], case.get("phase", 0.0))
     result = {"case": case["name"]}
     try:
         result["figures"] = await SCENARIOS[case["scenario"]](bench, case)

@@ -16,10 +16,12 @@ TYPICAL = ROOT / "tests/cases/parameters_typical.json"
 TOP = "pll_ctrl"
 REPORTED = {
     "cold_start": ("cold_start_us", "lock_flag_us", "band", "retries"),
-    "retry": ("cold_start_us", "lock_flag_us", "band", "retries"),
-    "loss_of_lock_slow": ("lol_cycles", "lol_windows"),
-    "loss_of_lock_fast": ("lol_cycles", "lol_windows"),
+    "calibration_fails": ("fail_us", "band", "retries"),
+    "loss_of_lock": ("lol_cycles", "lol_windows"),
+    "rail_in_lock": ("crossing_us", "lol_cycles"),
 }
+# printed as the worst over a case's starting phases as well
+WORST = ("cold_start_us", "lock_flag_us", "fail_us", "lol_cycles", "lol_windows")
 
 
 class LogicError(RuntimeError):
@@ -74,8 +76,9 @@ def simulate(parameters, case, folder, runner=None):
     (run / "case.json").write_text(json.dumps(case))
     result = run / "result.json"
     result.unlink(missing_ok=True)
+    # one thread a run: numpy's own threads only spin in a model this small
     environment = {"TEAMCLOCK_PARAMETERS": str(run / "parameters.json"), "TEAMCLOCK_CASE": str(run / "case.json"),
-                   "TEAMCLOCK_RESULT": str(result)}
+                   "TEAMCLOCK_RESULT": str(result), "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
     try:
         xml = runner.test(test_module="teamclock.cosim", hdl_toplevel=TOP, build_dir=folder / "icarus", test_dir=run,
                           extra_env=environment, log_file=run / "cocotb.log")
@@ -99,17 +102,41 @@ def load_case(path):
         raise LogicError(f"{path}: {error}") from error
     if not isinstance(case, dict) or "scenario" not in case or "limit" not in case:
         raise LogicError(f"{path}: not a logic case")
+    phases = case.get("phases", [0.0])
+    if (not isinstance(phases, list) or not phases
+            or not all(isinstance(phase, (int, float)) and 0 <= phase < 1 for phase in phases)):
+        raise LogicError(f"{path}: phases must be a list of fractions of an fb period from 0 up to 1")
     return {**case, "name": Path(path).stem}
 
 
+def runs(case):
+    """One run of a case, or one for each of its starting fb phases, each named as its folder."""
+    if "phases" not in case:
+        return [{**case, "phase": 0.0}]
+    return [{**case, "name": f"{case['name']}_phase{index}", "phase": phase}
+            for index, phase in enumerate(case["phases"])]
+
+
 def run_case(typical, path, folder, runner):
-    """A case's figures and the reason it failed, or None."""
+    """The case's scenario, and (name, figures, the reason it failed or None) of each of its runs."""
     try:
         case = load_case(path)
-        record = simulate(variant(typical, case), case, folder, runner)
+        parameters = variant(typical, case)
     except (LogicError, ParameterError) as error:
-        return {}, str(error)
-    return record.get("figures") or {}, record.get("failure") if record["failed"] else None
+        return None, [(Path(path).stem, {}, str(error))]
+    results = []
+    for run in runs(case):
+        try:
+            record = simulate(parameters, run, folder, runner)
+        except (LogicError, ParameterError) as error:
+            results.append((run["name"], {}, str(error)))
+            continue
+        results.append((run["name"], record.get("figures") or {}, record.get("failure") if record["failed"] else None))
+    return case["scenario"], results
+
+
+def reported(stem, name):
+    return name if name.startswith(stem) else f"{stem}_{name}"
 
 
 def main():
@@ -123,14 +150,27 @@ def main():
 
     failures = 0
     for path in cases:
-        figures, reason = run_case(typical, path, folder, runner)
-        if reason:
-            failures += 1
-            print(f"case {path.stem} failed: {reason}", file=sys.stderr, flush=True)
-        figure(f"case_{path.stem}", 1 if reason else 0)
-        for name in REPORTED.get(path.stem, ()):
-            if name in figures:
-                figure(name if name.startswith(path.stem) else f"{path.stem}_{name}", figures[name])
+        scenario, results = run_case(typical, path, folder, runner)
+        missed = 0
+        for name, figures, reason in results:
+            if reason:
+                missed += 1
+                print(f"case {name} failed: {reason}", file=sys.stderr, flush=True)
+            if len(results) > 1:
+                figure(f"case_{name}", 1 if reason else 0)
+                for item in REPORTED.get(scenario, ()):
+                    if item in figures:
+                        figure(f"{name}_{item}", figures[item])
+        failures += 1 if missed else 0
+        figure(f"case_{path.stem}", missed)
+
+        # a single run's figures, or the worst over the phases where every phase gave one
+        for item in REPORTED.get(scenario, ()):
+            values = [figures[item] for _, figures, _ in results if item in figures]
+            if len(results) == 1 and values:
+                figure(reported(path.stem, item), values[0])
+            elif item in WORST and len(values) == len(results):
+                figure(reported(path.stem, f"worst_{item}"), max(values))
 
     unknown = reset_test(folder / "reset")
     figure("failures", failures)

@@ -9,6 +9,7 @@ import numpy as np
 REFERENCE_HZ = 31.25e6
 DIVIDE = 16
 BANDS = 16
+THRESHOLDS = ("low_fall_v", "low_rise_v", "high_fall_v", "high_rise_v")
 
 
 class ParameterError(ValueError):
@@ -51,6 +52,14 @@ class Parameters:
 
     reference_hz: float = REFERENCE_HZ
     divide: int = DIVIDE
+
+    # rail monitor on vctrl: low asserts below low_fall_v and releases above low_rise_v, high
+    # asserts above high_rise_v and releases below high_fall_v
+    low_fall_v: float = 0.300
+    low_rise_v: float = 0.310
+    high_fall_v: float = 0.840
+    high_rise_v: float = 0.850
+
     noise: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
 
@@ -75,10 +84,14 @@ class Parameters:
             raise ParameterError("offset_s must be an increasing grid of three or more points")
         if np.asarray(self.charge_c, dtype=float).shape != offsets.shape:
             raise ParameterError("charge_c must have one value for each point of offset_s")
-        for name in ("vdd", "r_ohm", "c1_f", "c2_f", "switch_ohm", "reset_pulse_s", "reference_hz"):
+        for name in ("vdd", "r_ohm", "c1_f", "c2_f", "switch_ohm", "reset_pulse_s", "reference_hz", *THRESHOLDS):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and np.isfinite(value) and value > 0):
                 raise ParameterError(f"{name} must be a positive number, not {value!r}")
+        thresholds = [getattr(self, name) for name in THRESHOLDS]
+        if thresholds != sorted(thresholds) or len(set(thresholds)) < len(thresholds) or thresholds[-1] >= self.vdd:
+            raise ParameterError(f"the rail monitor's thresholds must rise in the order {', '.join(THRESHOLDS)}, "
+                                 f"below vdd, not {thresholds}")
         values = [curves, np.asarray(self.up_a, float), np.asarray(self.down_a, float), np.asarray(self.charge_c, float)]
         if not all(np.all(np.isfinite(value)) for value in values):
             raise ParameterError("a measured curve holds a value that is not finite")

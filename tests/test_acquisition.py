@@ -9,7 +9,7 @@ import pytest
 from scipy import optimize, signal
 
 from teamclock.acquisition import Loop, phase_errors, settling_time, step_response
-from teamclock.logic import LogicError, load_case, variant
+from teamclock.logic import LogicError, load_case, runs, variant
 from teamclock.parameters import ParameterError, Parameters
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -70,6 +70,74 @@ def test_the_pump_stops_vctrl_short_of_the_rails(typical):
     down.advance(300 * typical.period_s, 15, True, False)
     assert 1.1 < up.vctrl < typical.vdd
     assert 0 < down.vctrl < 0.1
+
+
+# rail monitor
+def test_a_pinned_loop_runs_past_the_rail_monitor_thresholds(typical):
+    up = Loop(typical, 0, 0.6)
+    up.advance(300 * typical.period_s, 0, True, False, monitor=True)
+    down = Loop(typical, 15, 0.6)
+    down.advance(300 * typical.period_s, 15, True, False, monitor=True)
+    assert up.high and not up.low
+    assert down.low and not down.high
+
+
+def test_a_locked_loop_trips_neither_comparator(typical):
+    loop = Loop(typical, 7, 0.575)
+    loop.phase = typical.divide - loop.frequency() * typical.period_s
+    loop.advance(300 * typical.period_s, 7, True, False, monitor=True)
+    assert not (loop.low or loop.high)
+    assert loop.rail_edges == []
+
+
+@pytest.mark.parametrize("side, path, levels", [
+    ("low", (0.32, 0.305, 0.299, 0.305, 0.309, 0.311, 0.305), (0, 0, 1, 1, 1, 0, 0)),
+    ("low", (0.299, 0.311, 0.305, 0.299), (1, 0, 0, 1)),
+    ("high", (0.80, 0.845, 0.851, 0.845, 0.841, 0.839, 0.845), (0, 0, 1, 1, 1, 0, 0)),
+    ("high", (0.851, 0.839, 0.845, 0.851), (1, 0, 0, 1)),
+])
+def test_each_comparator_asserts_at_one_threshold_and_releases_at_the_other(typical, side, path, levels):
+    loop = quiet(typical)
+    other = "high" if side == "low" else "low"
+    seen = []
+    for vctrl in path:
+        loop.vctrl = vctrl
+        loop.watch(True)
+        seen.append(int(getattr(loop, side)))
+        assert not getattr(loop, other)
+    assert tuple(seen) == levels
+
+
+def test_the_rail_monitor_is_low_while_disabled_and_records_each_change(typical):
+    loop = quiet(typical, vctrl=0.1)
+    loop.advance(2 * typical.period_s, 7, False, False)
+    assert not loop.low and loop.rail_edges == []
+    loop.advance(3 * typical.period_s, 7, False, False, monitor=True)
+    assert loop.low and loop.rail_edges == [(pytest.approx(2 * typical.period_s), "low", 1)]
+    loop.advance(4 * typical.period_s, 7, False, False)
+    assert not loop.low and loop.rail_edges == [(pytest.approx(3 * typical.period_s), "low", 0)]
+
+
+def test_thresholds_out_of_order_fail(typical):
+    with pytest.raises(ParameterError):
+        dataclasses.replace(typical, low_rise_v=0.29)
+    with pytest.raises(ParameterError):
+        dataclasses.replace(typical, high_fall_v=0.86)
+    with pytest.raises(ParameterError):
+        dataclasses.replace(typical, high_rise_v=typical.vdd)
+    with pytest.raises(ParameterError):
+        dataclasses.replace(typical, low_fall_v=float("nan"))
+
+
+def test_measured_thresholds_replace_the_design_values(typical):
+    moved = dataclasses.replace(typical, high_fall_v=0.86, high_rise_v=0.87)
+    loop = quiet(moved)
+    loop.vctrl = 0.86
+    loop.watch(True)
+    assert not loop.high
+    loop.vctrl = 0.871
+    loop.watch(True)
+    assert loop.high
 
 
 # detector
@@ -196,6 +264,24 @@ def test_a_case_sets_the_reach_of_the_ring(typical):
     assert fast.frequency(0, 0.0) == pytest.approx(650e6)
     assert capped.frequency(7, typical.vdd) == pytest.approx(480e6)
     assert capped.frequency(8, 0.575) == pytest.approx(typical.frequency(8, 0.575))
+
+
+def test_a_case_runs_once_for_each_starting_phase(tmp_path):
+    path = tmp_path / "pinned.json"
+    path.write_text('{"scenario": "calibration_fails", "limit": 10, "phases": [0.0, 0.25, 0.5]}')
+    case = load_case(path)
+    assert [(run["name"], run["phase"]) for run in runs(case)] == [
+        ("pinned_phase0", 0.0), ("pinned_phase1", 0.25), ("pinned_phase2", 0.5)]
+    path.write_text('{"scenario": "calibration_fails", "limit": 10}')
+    assert [(run["name"], run["phase"]) for run in runs(load_case(path))] == [("pinned", 0.0)]
+
+
+@pytest.mark.parametrize("phases", ['[]', '[0.5, 1.0]', '[-0.1]', '"0.5"', '[0.1, "x"]'])
+def test_a_garbled_list_of_phases_fails(tmp_path, phases):
+    path = tmp_path / "garbled.json"
+    path.write_text(f'{{"scenario": "cold_start", "limit": 10, "phases": {phases}}}')
+    with pytest.raises(LogicError):
+        load_case(path)
 
 
 def test_a_missing_or_garbled_case_fails(tmp_path):

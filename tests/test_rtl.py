@@ -136,6 +136,16 @@ def test_monitor_flags_a_count_outside_its_limits(tmp_path, numerator, flag):
     assert flags == [flag] * 4
 
 
+@pytest.mark.parametrize("window, count", [(5, 33), (7, 132)])
+def test_a_write_of_window_starts_a_whole_window(tmp_path, window, count):
+    # the write comes eleven cycles into a window; the next record follows a whole window after it
+    text = simulate(CASES / "freq_monitor_tb.sv", tmp_path, sources=MONITOR,
+                    plusargs=("+numerator=33", f"+restart={window}"))
+    lines = re.findall(r"(?m)^(spacing|count) = (\d+)$", text)
+    after = [(name, int(value)) for name, value in lines[2:]]
+    assert after == [("spacing", 2 ** window + 1), ("count", count), ("spacing", 2 ** window), ("count", count)]
+
+
 def test_monitor_counts_rising_edges(tmp_path):
     counts, _, _ = monitor_run(tmp_path, "+numerator=33", "+burst")
     assert counts == [1, 0, 0]
@@ -147,8 +157,13 @@ def test_monitor_counts_rising_edges(tmp_path):
     "cold_start",
     "loss_of_lock",
     "retry",
+    "retry_up",
+    "timeout",
+    "timeout_down",
     "stranded",
     "top_band",
+    "override_fails",
+    "rail_in_lock",
     "fb_stopped",
     "fb_stops_in_lock",
     "override",

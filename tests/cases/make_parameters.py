@@ -29,6 +29,8 @@ SWITCH_OHM = 3e3
 STEP_C = 2e-15
 STEP_RISE_S = 150e-12
 RESET_PULSE_S = 200e-12
+LOW_V = (0.300, 0.310)
+HIGH_V = (0.840, 0.850)
 
 
 def ramp(excess, knee=0.02):
@@ -67,6 +69,7 @@ def typical():
         vctrl_v=grid, frequency_hz=[(6 + band) * unit(grid) for band in range(BANDS)],
         pump_v=grid, up_a=pump(VDD - grid), down_a=pump(grid),
         offset_s=offsets, charge_c=charge(offsets), charge_v=PRESET_V, reset_pulse_s=RESET_PULSE_S,
+        low_fall_v=LOW_V[0], low_rise_v=LOW_V[1], high_fall_v=HIGH_V[0], high_rise_v=HIGH_V[1],
         notes={"source": "written by tests/cases/make_parameters.py from figures typed from the schematic at tt"},
     )
 

@@ -7,6 +7,7 @@ module freq_monitor_tb;
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b1;
   logic        fb = 1'b0;
+  logic        restart = 1'b0;
   logic [3:0]  window_log2;
   logic [11:0] limit_lo;
   logic [11:0] limit_hi;
@@ -23,6 +24,7 @@ module freq_monitor_tb;
   int  window;
   int  lo;
   int  hi;
+  int  rewindow;
   bit  burst;
   bit  running = 1'b1;
   int  cycle = 0;
@@ -38,6 +40,7 @@ module freq_monitor_tb;
     if (!$value$plusargs("limit_lo=%d", lo)) lo = 0;
     if (!$value$plusargs("limit_hi=%d", hi)) hi = 4095;
     burst = $test$plusargs("burst");
+    if (!$value$plusargs("restart=%d", rewindow)) rewindow = 0;
     window_log2 = window[3:0];
     limit_lo = lo[11:0];
     limit_hi = hi[11:0];
@@ -83,7 +86,21 @@ module freq_monitor_tb;
     // first two windows hold the release of reset
     repeat (2) next_window();
 
-    if (!burst)
+    // a write of WINDOW eleven cycles into a window starts a whole new one
+    if (rewindow > 0) begin
+      next_window();
+      repeat (11) @(posedge clk_ref);
+      @(negedge clk_ref);
+      restart = 1'b1;
+      window_log2 = rewindow[3:0];
+      @(negedge clk_ref);
+      restart = 1'b0;
+      last_valid = cycle;
+      repeat (2) begin
+        next_window();
+        $display("count = %0d", count);
+      end
+    end else if (!burst)
       repeat (4) begin
         next_window();
         $display("count = %0d", count);

@@ -16,6 +16,8 @@ module pll_ctrl_sequence_tb;
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b1;
   logic        fb = 1'b0;
+  logic        low;
+  logic        high;
   logic        bias_en;
   logic        preset;
   logic        cp_en;
@@ -38,6 +40,8 @@ module pll_ctrl_sequence_tb;
   real offset = 1.0;
   bit  stopped = 1'b0;
   bit  opened = 1'b0;
+  bit  forced_low = 1'b0;
+  bit  forced_high = 1'b0;
 
   function automatic real ratio();
     return offset * (0.71 + 0.06 * band + drift) * (1.0 + gain * (vctrl - 0.576));
@@ -54,13 +58,31 @@ module pll_ctrl_sequence_tb;
       #(REF_NS / 2 / ratio());
     end
 
-  // preset holds the middle of the window and the closed loop pulls the frequency in
+  // preset holds the middle of the window and the closed loop pulls the frequency in, up to the rails
   always @(posedge clk_ref)
     if (preset)
       vctrl <= 0.576;
     else if (cp_en && !opened)
-      vctrl <= vctrl + 0.05 * (1.0 - ratio()) < 0.35 ? 0.35 :
-               vctrl + 0.05 * (1.0 - ratio()) > 0.80 ? 0.80 : vctrl + 0.05 * (1.0 - ratio());
+      vctrl <= vctrl + 0.05 * (1.0 - ratio()) < 0.0 ? 0.0 :
+               vctrl + 0.05 * (1.0 - ratio()) > 1.2 ? 1.2 : vctrl + 0.05 * (1.0 - ratio());
+
+  // rail monitor with 10 mV of hysteresis
+  bit below = 1'b0;
+  bit above = 1'b0;
+
+  always @(vctrl) begin
+    if (vctrl < 0.30)
+      below = 1'b1;
+    else if (vctrl > 0.31)
+      below = 1'b0;
+    if (vctrl > 0.85)
+      above = 1'b1;
+    else if (vctrl < 0.84)
+      above = 1'b0;
+  end
+
+  assign low  = below || forced_low;
+  assign high = above || forced_high;
 
   // bookkeeping
   int cycle = 0;
@@ -189,9 +211,12 @@ module pll_ctrl_sequence_tb;
       wait_state(LOCKING, 1000);
       drift = 0.045;
       wait_state(PRESET, 1000);
-      check(state == PRESET, "no retry after the timeout");
-      check(entered[PRESET] - entered[LOCKING] == 16 * 32 + 1, "timeout away from sixteen windows");
+      check(state == PRESET, "no retry with vctrl pinned low");
+      check(entered[PRESET] - entered[LOCKING] >= 5 * 32 + 1, "retry within LOCKING's first four windows");
+      check(entered[PRESET] - entered[LOCKING] < 16 * 32, "retry at the timeout, not on the pinned loop");
+      check((entered[PRESET] - entered[LOCKING] - 1) % 32 == 0, "retry away from a window's end");
       mark = cycle;
+      $display("retry_cycles = %0d", entered[PRESET] - entered[LOCKING]);
       begin
         @(posedge clk_ref);
         #2 check(band == 4, "retry does not step down to band 4");
@@ -202,13 +227,44 @@ module pll_ctrl_sequence_tb;
       wait_state(LOCKED, 1000);
       check(state == LOCKED, "no lock after the retry");
       check(band == 4, "lock in a band other than 4");
+    end else if (name == "retry_up") begin
+      gain = 0.1;
+      restart();
+      wait_state(LOCKING, 1000);
+      drift = -0.065;
+      wait_state(PRESET, 1000);
+      check(state == PRESET, "no retry with vctrl pinned high");
+      check(entered[PRESET] - entered[LOCKING] < 16 * 32, "retry at the timeout, not on the pinned loop");
+      @(posedge clk_ref);
+      #2 check(band == 6, "retry does not step up to band 6");
+      wait_state(LOCKED, 1000);
+      check(state == LOCKED && band == 6, "no lock in band 6 after the retry");
+    end else if (name == "timeout" || name == "timeout_down") begin
+      restart();
+      wait_state(LOCKING, 1000);
+      opened = 1'b1;
+      offset = name == "timeout" ? 0.985 : 1.005;
+      wait_state(PRESET, 1000);
+      check(state == PRESET, "no retry at the timeout");
+      check(entered[PRESET] - entered[LOCKING] == 16 * 32 + 1, "timeout away from sixteen windows");
+      @(posedge clk_ref);
+      #2 check(band == (name == "timeout" ? 6 : 4), "the count's sign does not set the retry's direction");
+      if (name == "timeout") begin
+        wait_state(LOCKING, 200);
+        mark = cycle;
+        wait_state(FAIL, 1000);
+        check(state == FAIL, "no FAIL at a second timeout");
+        check(cycle - mark == 16 * 32 + 1, "second timeout away from sixteen windows");
+        check(band == 6, "FAIL moved the band");
+      end
     end else if (name == "stranded") begin
       gain = 0.1;
       restart();
       wait_state(LOCKING, 1000);
       drift = 0.2;
       wait_state(FAIL, 2000);
-      check(state == FAIL, "no FAIL after a second timeout");
+      check(state == FAIL, "no FAIL after a second retry");
+      check(band == 4, "FAIL in a band other than the retry's 4");
       check(!cp_en && !preset && bias_en, "FAIL outputs wrong");
       repeat (100) @(posedge clk_ref);
       check(state == FAIL, "FAIL left on its own");
@@ -224,8 +280,54 @@ module pll_ctrl_sequence_tb;
       restart();
       wait_state(LOCKING, 1000);
       check(band == 15, "search does not end in band 15 when every band is slow");
+      mark = entered[PRESET];
       wait_state(FAIL, 2000);
       check(state == FAIL, "a retry past band 15 does not fail");
+      check(entered[PRESET] == mark, "a retry past band 15 presets again");
+      check(entered[FAIL] - entered[LOCKING] < 16 * 32, "a pinned top band waits for the timeout");
+    end else if (name == "override_fails") begin
+      gain = 0.1;
+      restart();
+      repeat (4) @(posedge clk_ref);
+      write(3'd0, 16'h0023);
+      wait_state(LOCKING, 1000);
+      mark = entered[PRESET];
+      wait_state(FAIL, 1000);
+      check(state == FAIL, "no FAIL with an override band that cannot lock");
+      check(entered[FAIL] - entered[LOCKING] == 16 * 32 + 1, "override FAIL away from the timeout");
+      check(entered[PRESET] == mark, "a retry with the band overridden");
+      check(band == 2, "the override band was stepped");
+    end else if (name == "rail_in_lock") begin
+      restart();
+      wait_state(LOCKED, 3000);
+      repeat (40) @(posedge clk_ref);
+      read(3'd4, value);
+      check(value[15:12] == 4'd0, "rail flags in STATUS with vctrl inside the window");
+      forced_high = 1'b1;
+      mark = cycle;
+      wait_state(LOST, 200);
+      check(state == LOST, "no LOST with high asserted in lock");
+      check(cycle - mark <= 2 * 32 + 4, "LOST later than a whole window of high");
+      $display("rail_lost_cycles = %0d", cycle - mark);
+      read(3'd4, value);
+      check(value[13] && value[15] && !value[12] && !value[14], "STATUS does not show high");
+      forced_high = 1'b0;
+      mark = cycle;
+      wait_state(LOCKED, 1000);
+      check(state == LOCKED, "no lock after high released");
+      check(cycle - mark >= 256, "lock within 256 cycles of high");
+      read(3'd4, value);
+      check(!value[13] && value[15], "STATUS does not keep high seen");
+      forced_low = 1'b1;
+      wait_state(LOST, 200);
+      check(state == LOST, "no LOST with low asserted in lock");
+      read(3'd4, value);
+      check(value[12] && value[14], "STATUS does not show low");
+      forced_low = 1'b0;
+      repeat (4) @(posedge clk_ref);
+      write(3'd0, 16'h0001);
+      read(3'd4, value);
+      check(value[15:12] == 4'd0, "CTRL write does not clear the rail flags seen");
     end else if (name == "fb_stopped") begin
       stopped = 1'b1;
       restart();

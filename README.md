@@ -54,27 +54,30 @@ Every figure marked extracted vco comes from the netlist that signoff extracts f
 | Cell | File | Ports |
 |---|---|---|
 | bias | xschem/bias.sch | vdd vss en ib_vco ib_cp ib_ugb |
-| vco | xschem/vco.sch | vdd vss vctrl ib band0 band1 band2 band3 ph0 .. ph9 tap |
+| vco | xschem/vco.sch | vdd vss vctrl ib band0 band1 band2 band3 ph0 .. ph9 tap preset |
 | div2 | xschem/div2.sch | vdd vss clk q qb |
 | pfd | xschem/pfd.sch | vdd vss ref fb up upb dn dnb |
 | cp | xschem/cp.sch | vdd vss ib up upb dn dnb en out dump |
 | ugb | xschem/ugb.sch | vdd vss ib in out |
 | lpf | xschem/lpf.sch | vdd vss vctrl preset |
+| vmon | xschem/vmon.sch | vdd vss en vctrl low high |
 | divider | spice/divider.spice | vdd vss clk out |
-| pll | spice/pll.spice | vdd vss ref ph0 .. ph9 fb band3 band2 band1 band0 cp_en preset bias_en |
+| pll | spice/pll.spice | vdd vss ref ph0 .. ph9 fb band3 band2 band1 band0 cp_en preset bias_en low high |
 | pll_ctrl | rtl/pll_ctrl.sv | see Control logic |
 
-The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump and to the buffer at tt). The pump has five source and five sink units (about 25 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. Every net of a leaf other than the vco carries an estimated wire load named Cw_ with its assumed length beside it. The vco's wiring comes from the extraction of its layout (doc/layout.rst).
+The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump and to the buffer at tt). The pump has five source and five sink units (about 25 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. A transmission gate bypasses that filter while preset is asserted, so the line settles within BIAS and the band search counts a settled ring, and the filter takes over when preset is released with the pump's enable. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. vmon compares vctrl with 0.30 and 0.85 V, 50 mV outside the control window of 0.35 to 0.80 V, and asserts low or high to pll_ctrl when the loop is pinned beyond either end. Every net of a leaf other than the vco carries an estimated wire load named Cw_ with its assumed length beside it. The vco's wiring comes from the extraction of its layout (doc/layout.rst).
 
 ## Control logic
 
-pll_ctrl runs on the reference clock, except the frequency monitor's 12-bit Gray counter, which counts fb in its own domain behind its own reset synchroniser and crosses to the reference domain through two flip-flops. Every window count (64 cycles in the search, 32 and 256 for lock, 2^k for the self-test) is a difference of sampled counts at window boundaries. Synthesis on the typical sg13g2_stdcell library gives about 1300 cells with no latch (`make rtl`).
+pll_ctrl runs on the reference clock, except the frequency monitor's 12-bit Gray counter, which counts fb in its own domain behind its own reset synchroniser and crosses to the reference domain through two flip-flops. The first of them samples on the falling edge of clk_ref, half a period away from the fb edges of a locked loop, so a locked loop counts exactly 256 in every 256-cycle window. Every window count (64 cycles in the search, 256 for lock, 2^k for the self-test) is a difference of sampled counts at window boundaries. The rail monitor's outputs low and high are asynchronous and pass through two flip-flops each. Synthesis on the typical sg13g2_stdcell library gives about 1370 cells with no latch (`make rtl`).
 
 | Port | Dir | Width | Function |
 |---|---|---|---|
 | clk_ref | in | 1 | Reference clock, 31.25 MHz. Every register except the fb counter runs on it. |
 | rst_n | in | 1 | Reset, asserted low asynchronously and released synchronously in each domain |
 | fb | in | 1 | Divided oscillator, counted in its own clock domain |
+| low | in | 1 | Rail monitor, asserted while vctrl is below 0.30 V |
+| high | in | 1 | Rail monitor, asserted while vctrl is above 0.85 V |
 | bias_en | out | 1 | Bias cell enable, high in every state except OFF |
 | preset | out | 1 | Drives vctrl to the filter's preset divider (0.48 of vdd) in BIAS, PRESET and SEARCH |
 | cp_en | out | 1 | Pump enable in LOCKING, LOCKED and LOST |
@@ -89,13 +92,17 @@ pll_ctrl runs on the reference clock, except the frequency monitor's 12-bit Gray
 | Addr | Name | Access | Reset | Fields |
 |---|---|---|---|---|
 | 0 | CTRL | rw | 0x0001 | [0] enable (clearing it returns to OFF), [1] band override, [7:4] override band, [8] self-test start (write 1; reads 1 until the self-test window completes) |
-| 1 | WINDOW | rw | 5 | [3:0] self-test window k of 2^k reference cycles, held to 5..10 when written |
+| 1 | WINDOW | rw | 5 | [3:0] self-test window k of 2^k reference cycles, held to 5..10 when written (a write restarts the monitor's window) |
 | 2 | LIMIT_LO | rw | 31 | [11:0] lowest passing self-test count |
 | 3 | LIMIT_HI | rw | 33 | [11:0] highest passing self-test count |
-| 4 | STATUS | ro | 0 | [2:0] state (OFF 0, BIAS 1, PRESET 2, SEARCH 3, LOCKING 4, LOCKED 5, LOST 6, FAIL 7), [6:3] band, [7] lock, [8] loss of lock seen (cleared by a write of CTRL), [9] fail, [10] self-test done, [11] self-test pass |
+| 4 | STATUS | ro | 0 | [2:0] state (OFF 0, BIAS 1, PRESET 2, SEARCH 3, LOCKING 4, LOCKED 5, LOST 6, FAIL 7), [6:3] band, [7] lock, [8] loss of lock seen (cleared by a write of CTRL), [9] fail, [10] self-test done, [11] self-test pass, [12] low, [13] high (both synchronised), [14] low seen, [15] high seen (both cleared by a write of CTRL) |
 | 5 | COUNT | ro | 0 | [11:0] count of the last self-test window |
 
-The sequence starts when reset is released. BIAS lasts 32 cycles with bias_en and preset asserted, and PRESET holds the pump off until 3 us after the start. SEARCH keeps preset asserted and runs a binary search from the top band bit, each step settling 16 cycles and counting fb over 64. It finds the highest band whose count is below 64, counts the next band up, and keeps whichever count lies nearer 64. LOCKING is entered with preset released and cp_en asserted in the same cycle. Lock is declared when the fb count over the last 256 cycles is within 1 of 256, and loss of lock when it is 3 or more off. After sixteen 32-cycle windows without lock the band moves once towards the target, the filter is preset again for 80 cycles and LOCKING starts again. A second timeout, or a retry that would leave bands 0 to 15, ends in FAIL. An fb that stops ends in FAIL or LOST.
+The sequence starts when reset is released. BIAS lasts 32 cycles with bias_en and preset asserted, and PRESET holds the pump off until 3 us after the start. SEARCH keeps preset asserted and runs a binary search from the top band bit, each step settling 16 cycles and counting fb over 64. It finds the highest band whose count is below 64, counts the next band up, and keeps whichever count lies nearer 64. LOCKING is entered with preset released and cp_en asserted in the same cycle.
+
+From then on the fb count and the rail monitor are checked at the end of every 32-cycle window. Lock is declared (LOCKING or LOST to LOCKED) when the last 256 cycles count exactly 256 and neither low nor high was asserted in any of them. Loss of lock (LOCKED to LOST) follows a 256-cycle count 2 or more away from 256, or a whole 32-cycle window with low or high asserted. A ring pinned at a rail is therefore never reported locked, however close to the target it runs. Note that vctrl rises from 0 V through the low threshold in BIAS, so STATUS shows low seen after every start until CTRL is written.
+
+LOCKING retries early when low or high stays asserted for a whole window after its first four windows, because the loop is then pinned. High steps the band up and low steps it down. After sixteen windows without lock it retries as a backstop, up when the last 256-cycle count is short of 256 and down when it is long. Either retry moves the band by one, presets the filter again for 80 cycles and re-enters LOCKING. A second retry, a retry that would leave bands 0 to 15, or a timeout whose count is exactly 256 ends in FAIL. With the band override set the band is never stepped, so no retry is made and the timeout ends in FAIL in the override band. An fb that stops ends in FAIL or LOST.
 
 ## Model
 
@@ -113,12 +120,16 @@ The benches are Python commands in the package `teamclock` that write their own 
 | divider | python3 -m teamclock.divider | div2 | margin, and toggle_mhz lowest_clock_mhz fast_margin slow_margin |
 | phases | python3 -m teamclock.phases | bias, vco, div2 | spacing_ps edge_ps, at 500 MHz found within 0.2% in a middle band |
 | drift | python3 -m teamclock.drift | bias, vco, div2 | margin_pct |
+| startup | python3 -m teamclock.startup | bias, vco, div2 | settle_error_pct, the ring at the search's first band (8) 1 us after bias_en with preset asserted against its settled frequency, and release_step_mv, the fixed-share line's step when preset is released |
+| window | python3 -m teamclock.window | vmon | the four thresholds of vmon, its supply current, its capacitance on vctrl and its kickback |
 | flow | python3 flow/flow.py | none | violations (routing DRC, antenna nets and open nets), setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns, and cells area_um2 power_tt_mw of the routed pll_ctrl |
 | logic | python3 -m teamclock.logic | none | failures unknown_outputs, and case_NAME for each case |
 | ring (signoff/vco.toml) | python3 -m teamclock.ring | vco | spacing_ps at 500 MHz, the drawn vco alone with its spine and sampler loads, fed from a current source through a diode-connected PMOS |
 | crossings (bench/crossings.toml) | python3 -m teamclock.crossings | every leaf | each block's shortest run at one crossing of the ranges (doc/crossings.rst) |
 
 The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. A frequency run takes 100 trap steps to a period of the expected frequency with trtol=25 and runs six periods after 3 ns; the tuning bench's band ends take 60, which read them 0.13% lower at tt. The phases bench reads the spacing over the ten periods after 3 ns and three more, at 6 ps steps. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
+
+The startup bench enables the bias cell, the vco and the divider from a kit inverter with preset asserted and band 8 (the search's first step), vctrl held at the preset voltage through 20 kOhm, and runs 1.07 us from bias_en at 50 steps to a settled cycle. It reads the ring's frequency over the 50 ns that follow the end of BIAS (1 us after bias_en) against a short run of the same circuit from its operating point, which then releases preset and gives the fixed-share line's step. Its row, search_settling, is judged at slow, where the line settles slowest, and the crossings run the others.
 
 The divider bench clocks one div2 through a 50 Ohm source and a kit sg13g2_inv_2, loads it with a second div2, and judges the last half of 16 clock periods, with a step of a two-hundredth of the period. Acquisition can take vctrl to either rail, so the range it must cover is that of the extracted ring at its extremes: band 15 at vctrl = vdd at the fast corner (1420.5 MHz) and band 0 at vctrl = 0 V at the slow corner (222.4 MHz, 27.8 MHz at the last stage). margin is the smaller of the toggle limit over 1420.5 MHz and 27.8 MHz over the lowest clock divided. `make extremes` measures the two extremes again after a change to the vco.
 
@@ -130,7 +141,7 @@ bench/standins.spice holds behavioural stand-ins of every leaf, used only while 
 
 ## Faults
 
-Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, test the benches and the layout checks: a div2 stage drawn with a long evaluating device (divider_margin), the pump's up source drawn with twelve units (aimed at the model's bandwidth, a listed miss in signoff/pending, and at the transistor loop's phase_error), the filter's zero capacitor drawn as one plate of ten (the model's phase_margin), lock judged on a single 32-cycle window (the logic bench), and, in signoff/vco.toml, a layout script that forgets the schematic's m and draws every multi-unit transistor at the width of one unit (lvs). The two entries aimed at phase_error and phase_margin run only with `signoff run --release`, because they rerun the loop and model benches at three corners (about 60 and 19 CPU minutes), which CI's budget cannot hold. In the one release run made so far (on the commit that brought the five-unit pump, SIGNOFF FAIL) the filter fault was caught (phase margin 9.8 to 19.3 deg), and the phase-error entry ran out of signoff's 60 minutes in its third loop run, after its tt and slow runs had read 301.0 and 325.6 ps. The configuration's patience of 2 now gives it 120 minutes.
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, test the benches and the layout checks: a div2 stage drawn with a long evaluating device (divider_margin), the pump's up source drawn with twelve units (aimed at the model's bandwidth, a listed miss in signoff/pending, and at the transistor loop's phase_error), the filter's zero capacitor drawn as one plate of ten (the model's phase_margin), the vco's filter bypass with its gates swapped, so that the fixed-share line charges through the whole filter during BIAS (search_settling), lock judged on a single 32-cycle window (the logic bench), and, in signoff/vco.toml, a layout script that forgets the schematic's m and draws every multi-unit transistor at the width of one unit (lvs). The two entries aimed at phase_error and phase_margin run only with `signoff run --release`, because they rerun the loop and model benches at three corners (about 60 and 19 CPU minutes), which CI's budget cannot hold. In the one release run made so far (on the commit that brought the five-unit pump, SIGNOFF FAIL) the filter fault was caught (phase margin 9.8 to 19.3 deg), and the phase-error entry ran out of signoff's 60 minutes in its third loop run, after its tt and slow runs had read 301.0 and 325.6 ps. The configuration's patience of 2 now gives it 120 minutes.
 
 ## Use
 
