@@ -103,7 +103,7 @@ Cost of the sign-off run
 
 Every bench that holds the vco now simulates 373 devices and about 1370 wiring capacitors in its place, and a time point of the whole pll costs about 12 ms (13.4 CPU minutes for 69,000 points in the loop bench's transistor run at tt), with 346 of the pll's 526 transistors in the vco. The first fresh-clone run on the drawn vco took 54.6 minutes of wall time and 201 CPU minutes on the 8-core 2.45 GHz machine, about 246 CPU minutes on a 2 GHz machine, against 43 minutes and 143 CPU minutes on the schematic: over the 200 CPU minutes that a 2-core CI machine allows.
 
-The cuts that followed change no circuit. The block runs of the loop and model benches ramp the kept band alone and run static points at the preset in the bands around it, where every band was ramped before (doc/model.rst, Tuning curves): 2.2 to 3.0 CPU minutes a corner against 5.1 to 6.4. The phases bench starts its secant search from the extracted ring's gain, takes its Kvco from a run up to 100 mV away, and reads the spacing over 13 cycles where it read 16: 1.0 to 1.1 CPU minutes a run against 1.3 to 1.8. The tuning bench reads the band ends at 60 steps a cycle, 0.13% below the 100-step figures at tt, and leaves the 500 MHz point to the phases bench. A larger step in the transistor run of the loop bench (40 ps against 20 ps at tt) saved 8% of its time, moved the spur by 3.7 dB and the spread of the edges from 6.7 to 10.8 ps, and was not kept; neither was a 10 ps step in the phases bench's final run, which saved 10% and moved the spacing error by 0.2 ps.
+The cuts that followed change no circuit. The block runs of the loop and model benches ramp the kept band alone and run static points at the preset in the bands around it, where every band was ramped before (doc/model.rst, Tuning curves): 2.2 to 3.0 CPU minutes a corner against 5.1 to 6.4. The phases bench starts its secant search from the extracted ring's gain, takes its Kvco from a run up to 100 mV away, and reads the spacing over 13 cycles where it read 16: 1.0 to 1.1 CPU minutes a run against 1.3 to 1.8. The tuning bench reads the band ends at 60 steps a cycle, 0.13% below the 100-step figures at tt, and leaves the 500 MHz point to the phases bench. A larger step in the transistor run of the loop bench (40 ps against 20 ps at tt) saved 8% of its time, moved the spur by 3.7 dB and the spread of the edges from 6.7 to 10.8 ps, and was not kept; neither was a 10 ps step in the phases bench's final run, which saved 10% and moved the spacing error by 0.2 ps. The phases bench later kept its search's runs in one ngspice process and continued its spacing run from the search's end state (Phase spacing margin, Phases run continued from the search's end state).
 
 A fresh-clone run between the two (commit ea2a3a7) stopped at the model bench at slow on the current-line gain (doc/failures/model.rst); it took 46.3 minutes and 163.8 CPU minutes, with the every-band static runs that the next commit dropped. The next one (commit 928754a) took 41.4 minutes of wall time and 150.3 CPU minutes (8943 s user and 76 s system) on the same machine, about 184 CPU minutes at 2 GHz. Its shares, from each command's own cpu_min: loop bench 58.5 (17.1 to 22.6 a corner, 12.9 to 17.0 of them in the transistor run), phases 26.5 (25 runs), model 19.6, the pump fault's three model runs 18.0, tuning 15.2, drift 4.4, divider and its fault 3.6, logic and its fault 0.5, and about 4 minutes for the vco's own sign-off (2.8 of them in its ring bench), the builds, the tests and signoff's own work. The wall time is over the 30 minutes aimed at, because signoff starts the loop bench after the tuning, divider and phases rows, so the 23-minute transistor run at fast ends the row checks, and the faults run after them at two jobs each.
 

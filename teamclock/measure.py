@@ -67,6 +67,45 @@ def read_waveforms(path, scale="time"):
     return data[:, 0], {name: data[:, column] for column, name in enumerate(names[1:], start=1)}
 
 
+def read_state(path, scale="time"):
+    """The last row of a wrdata file written with wr_singlescale and wr_vecnames, as a dict by column name.
+
+    Only the header and the last row are parsed, so a file of every node of a long run reads quickly.
+    wrdata of all vectors writes the scale a second time, and that column is dropped.
+    """
+    path = Path(path)
+    try:
+        with path.open() as file:
+            header = file.readline().split()
+            last = None
+            for line in file:
+                if line.strip():
+                    last = line
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from error
+
+    if not header or header[0] != scale:
+        raise MeasurementError(f"{path}: header missing, the first line must name the columns starting with {scale}")
+    keep = [0] + [column for column, name in enumerate(header) if name != scale]
+    names = [header[column] for column in keep]
+    if len(names) < 2:
+        raise MeasurementError(f"{path}: no signal columns")
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: repeated column name (wr_singlescale must be set)")
+    if last is None:
+        raise MeasurementError(f"{path}: no rows")
+    tokens = last.split()
+    if len(tokens) != len(header):
+        raise MeasurementError(f"{path}: last row has {len(tokens)} values, header has {len(header)}")
+    try:
+        values = [float(tokens[column]) for column in keep]
+    except ValueError as error:
+        raise MeasurementError(f"{path}: last row: {error}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{path}: last row: value not finite")
+    return dict(zip(names, values))
+
+
 def _trace(time, signal):
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)

@@ -327,9 +327,10 @@ class Session:
 
 
 def resume(state, held=("vdd", "vctrl", "ib_cp", "ib_ugb", "band0", "band1", "band2", "band3")):
-    """An .ic line that starts a run from a state of Session.state(), leaving out nodes held by sources
-    and the devices' internal nodes."""
-    nodes = [f"v({node})={value:.10g}" for node, value in state.items() if "#" not in node and node not in held]
+    """An .ic line that starts a run from a state of Session.state(), leaving out the scale, the nodes held
+    by sources and the devices' internal nodes."""
+    nodes = [f"v({node})={value:.10g}" for node, value in state.items()
+             if "#" not in node and node not in held and node != "time"]
     if not nodes:
         raise SimulationError("the state holds no node voltage")
     return ".ic " + " ".join(nodes)

@@ -2,33 +2,33 @@
 
 
 from teamclock import measure, oscillator
-from teamclock.ngspice import Context, command, cpu_minutes, figure
+from teamclock.ngspice import Context, command, cpu_minutes, figure, run
 
 
 STEP = 6e-12
-# three cycles settle, and the ten after them give the eight complete ones that the mean needs, with one to spare
-CYCLES = 13
+# the search's last run settles the ring for 15 ns at its own step, and the phases run goes on from
+# its end state; 2.2 periods hold a complete cycle wherever the first edge falls
+CYCLES = 2.2
+MIN_CYCLES = 1
 
 
 def main():
     context = Context.from_environment()
-    band, middle, reference, estimate = oscillator.middle_band(context)
-    guess = middle + (oscillator.TARGET_HZ - estimate) / oscillator.GAIN_GUESS
-    known = [(middle, reference)] if band == 7 else []
-    vctrl, found, slope = oscillator.find_vctrl(context, band, guess, known=known)
+    with oscillator.Session(context, "search") as session:
+        band, middle, reference, estimate = oscillator.middle_band(context, session=session)
+        guess = middle + (oscillator.TARGET_HZ - estimate) / oscillator.GAIN_GUESS
+        known = [(middle, reference)] if band == 7 else []
+        vctrl, found, slope = oscillator.find_vctrl(context, band, guess, known=known, session=session)
+        state = session.state(oscillator.run_name(context, band, vctrl))
 
-    # settle three cycles, then average the spacing over the rest
-    time, signals = oscillator.simulate(context, "phases", band, vctrl, CYCLES, found, step=STEP)
+    # spacing over the whole cycles of the continued run
+    text = oscillator.deck(context, band, vctrl, CYCLES / found, STEP, "phases.dat", start=oscillator.resume(state))
+    run(context, "phases", text)
+    time, signals = measure.read_waveforms(context.folder / "phases.dat")
     level = context.vdd / 2
-    start = oscillator.SETTLE + 3 / found
-    edges = []
-    for k in range(10):
-        rising = measure.edge_times(time, signals[f"v(s{k})"], level, "rise")
-        edges.append(rising[rising > start])
-    worst, spacings = measure.spacing_error(edges, nominal=200e-12, min_cycles=8)
-
-    settled = time > start
-    slowest = max(measure.edge_rate(time[settled], signals[f"v(s{k})"][settled], 0, context.vdd) for k in range(10))
+    edges = [measure.edge_times(time, signals[f"v(s{k})"], level, "rise") for k in range(10)]
+    worst, spacings = measure.spacing_error(edges, nominal=200e-12, min_cycles=MIN_CYCLES)
+    slowest = max(measure.edge_rate(time, signals[f"v(s{k})"], 0, context.vdd) for k in range(10))
 
     figure("band", band)
     figure("vctrl_v", vctrl)

@@ -12,6 +12,7 @@ from teamclock.measure import (
     frequency,
     lock_state,
     phase_error,
+    read_state,
     read_waveforms,
     spacing_error,
     spur_dbc,
@@ -63,6 +64,21 @@ def test_missing_file_raises():
 def test_broken_file_raises(name):
     with pytest.raises(MeasurementError):
         read_waveforms(CASES / name)
+
+
+def test_read_state_takes_the_last_row():
+    state = read_state(CASES / "state" / "end.dat")
+    assert list(state) == ["time", "xvco.ring0", "n.xvco.x0.nsg13_lv_pmos#GP", "vdd", "q", "vdd#branch"]
+    assert state["time"] == 15e-9
+    assert state["xvco.ring0"] == 0.425 and state["q"] == 1.175
+    assert state["vdd#branch"] == -3.25e-3
+
+
+@pytest.mark.parametrize("name", ["absent.dat", "garbled.dat", "short.dat", "no_header.dat", "no_rows.dat",
+                                  "not_finite.dat"])
+def test_broken_state_raises(name):
+    with pytest.raises(MeasurementError):
+        read_state(CASES / "state" / name)
 
 
 # edges and frequency

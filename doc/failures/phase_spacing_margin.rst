@@ -109,3 +109,52 @@ Two further changes were tried and not kept:
 
 - A pair of cross-coupled inverters (4 um and 2 um) in each column between the true chain's second node and the complement chain's first node, with the pass gate made nmos-heavy. On the 1.75 um input stage it brought the ring bench to 2.33, 5.37 and 5.63 ps at tt, slow and fast, and the phases bench to 6.03 and 10.46 ps at skew_sf and skew_fs, but with the 1.83 um input stage fast rose to 11.17 ps and skew_fs to 16.91 ps. The pair tracks one input sizing only.
 - Layouts with every device on the channel side of its row, which cut the ring nodes to 73 fF, moved the complement phases against the true ones (doc/failures/layout.rst) and raised the worst of the 20 samples to 20.7 ps.
+
+Phases run continued from the search's end state
+------------------------------------------------
+
+A run of the phases bench cost 1.15 to 1.61 CPU minutes, over the 0.6 that the added skew_sf row leaves it, and about 60% of it was the 29 ns spacing run at the fixed 6 ps step. Device evaluation took 86% of that run's time, so only fewer time points could save time. The search now runs its frequency runs in one ngspice process that keeps the netlist parsed and every run's plot. The spacing run starts from every node voltage at the end of the search's last run, which has settled the ring for 15 ns at 100 steps a cycle, and runs 2.2 periods at 6 ps. The spacing is the mean over the complete cycles of that run (one or two) in place of the ten periods after 9 ns. The search's runs and results are those of the bench before, and the slowest edge is read over the whole continued run.
+
+Three other ways were measured on tt sample 1 and not kept:
+
+- Reading the spacing at 50 steps a cycle moved single spacings by up to 6 ps and the worst from 8.36 to 12.41 ps, and quadratic crossings gave 12.75 ps. The error comes from the integration, not from the interpolation, because 20 ps steps still moved single spacings by 1.6 ps.
+- Fewer settling cycles change the figure. After the kick the period still falls by 0.15% with a time constant of about 7 ns, and the worst spacing rises from 7.45 to 8.52 ps between 4.5 and 26 ns. The continued run lands where the old ten-period mean lies (8.37 ps for the cycle at 16.5 ns against 8.36 ps).
+- A second transient in the same deck cannot go on from the first one's end, because it starts again from the kick, and with uic it starts from zero. The end state therefore goes to the spacing run as an .ic line of every node outside the sources and the devices' internal nodes.
+
+A band 7 run at 50 steps a cycle saved one more run at tt but needed a rerun and one more secant step at fast, where it moved vctrl by 2.7 mV and the spacing by 0.37 ps, so the search keeps 100 steps.
+
+The figures below compare the bench before (build/signoff/phases-old-tt, phases-old-corners and phases-old-skew_sf) with the continued run (phases-new-tt, phases-new-corners and phases-new-skew_sf), on the extracted vco, with the same seeds and the same extracted netlist. The search gave the same band, vctrl, frequency and Kvco on every sample and corner.
+
+.. list-table:: Phases bench before and with the continued run, extracted vco
+   :header-rows: 1
+
+   * - Runs
+     - spacing_ps before (ps)
+     - spacing_ps after (ps)
+     - Largest change (ps)
+     - edge_ps, largest change (ps)
+     - CPU minutes before
+     - CPU minutes after
+   * - tt, 20 samples
+     - 6.67 to 11.55 (sample 16)
+     - 6.69 to 11.50 (sample 16)
+     - 0.052
+     - 0.049
+     - 1.15 to 1.58
+     - 0.65 to 0.82
+   * - tt, slow, fast, skew_sf, skew_fs
+     - 3.45, 10.92, 9.41, 12.01, 11.30
+     - 3.47, 10.92, 9.41, 11.94, 11.33
+     - 0.069
+     - 0.105
+     - 1.29 to 1.61
+     - 0.66 to 0.68
+   * - skew_sf, 20 samples (5 above 20 ps both before and after)
+     - 11.02 to 22.80 (sample 2)
+     - 10.97 to 22.78 (sample 2)
+     - 0.052
+     - 0.069
+     - 1.33 to 1.71
+     - 0.76 to 0.89
+
+The CPU minutes were taken with three runs at a time on an 8-core EPYC at 2.25 GHz shared with other runs, where a run of the bench before took 1.13 minutes alone. The continued run takes about half the CPU time of the old bench, but stays above 0.6 minutes on that machine, and about three quarters of what remains are the search's three frequency runs.
