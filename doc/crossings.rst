@@ -414,6 +414,80 @@ Every run ran to its end, noise estimate and acquisition included, and every bin
 
 The earlier run with six pump units gave 4.17 MHz at ss_rc_bcs, over the bandwidth row, and 1.41 MHz at ss_cold, with the other four crossings between. The pump was cut to five units for it (Charge pump design failures, Loop gain over the bandwidth row with bcs passives at ss and 125 C).
 
+Start-up and window monitor
+---------------------------
+
+The startup bench (``make crossing-startup-NAME``) runs bias, vco and divider from bias_en with preset asserted at band 8 and reads the ring 1 us later against its settled frequency. The window bench (``make crossing-window-NAME``) ramps vctrl through vmon both ways. Both were run once at every crossing on the final design: the startup bench on the extracted vco with the transmission-gate band switches (vco design failures, Band leg lines slow at ss and -40 C), the window bench on the vmon schematic. The first startup runs, with single-device band switches, read 8.6% at ss_cold and at most 0.10% elsewhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - settle_error_pct
+     - Settled band 8 (MHz)
+     - release_step_mv
+     - low_fall_v, low_rise_v
+     - high_rise_v, high_fall_v
+     - supply_ua
+     - input_ff
+     - kickback_mv
+   * - ss_cold
+     - 0.0024
+     - 573.8
+     - -0.68
+     - 0.2864, 0.2976
+     - 0.8221, 0.8116
+     - 7.96
+     - 3.91
+     - 0.062
+   * - ff_hot_low
+     - 0.0015
+     - 775.7
+     - -0.80
+     - 0.2933, 0.3050
+     - 0.8371, 0.8264
+     - 9.84
+     - 4.15
+     - 0.018
+   * - tt_rc_wcs
+     - 0.0018
+     - 648.1
+     - -0.71
+     - 0.2959, 0.3075
+     - 0.8466, 0.8350
+     - 9.12
+     - 3.90
+     - 0.050
+   * - tt_rc_bcs
+     - 0.0025
+     - 757.5
+     - -0.86
+     - 0.3028, 0.3146
+     - 0.8658, 0.8546
+     - 10.23
+     - 3.91
+     - 0.061
+   * - ss_rc_bcs
+     - 0.0026
+     - 672.9
+     - -0.80
+     - 0.3054, 0.3178
+     - 0.8733, 0.8636
+     - 7.62
+     - 3.83
+     - 0.046
+   * - ff_rc_wcs
+     - 0.0208
+     - 701.5
+     - -0.75
+     - 0.2914, 0.3025
+     - 0.8335, 0.8199
+     - 11.82
+     - 4.05
+     - 0.050
+
+The ring is settled at the end of BIAS at every crossing, and the release of preset moves the fixed-share line by less than 1 mV. vmon's high threshold misses its 25 mV band at ss_cold (0.822 V rising and 0.812 V falling against 0.85 and 0.84 V), because the diode that hangs the ladder's high end tracks the process and temperature of the slow corner but not of the cold one, and it sits 23 mV high at ss_rc_bcs. Both thresholds stay outside the control window of 0.35 to 0.80 V and more than 0.15 V from the rails at every crossing, so a locked loop never trips vmon and a pinned loop always does. The miss is listed in signoff/pending (vmon design failures).
+
 What was not run
 ----------------
 

@@ -189,3 +189,13 @@ The rows below are those of the calibration's transitions. T5 to T9 and P3 to P5
      - major
      - vmon's thresholds sit 50 mV outside the window (0.30 and 0.85 V), and the drift row still counts its margin to the window's ends.
      - window bench rows at tt, slow and fast and at the crossings; temperature_hold.
+   * - S3
+     - At the crossing ss_cold (ss, 1.14 V, -40 C) the leg gate lines of a band charged through single switches in weak inversion with time constants near 1 us, so band 8 ran 8.6% slow 1 us after bias_en and a search step's 16 settling cycles were too short.
+     - major
+     - Each band switch is a transmission gate, with a 4 um NMOS beside the pbias switch and a 4 um PMOS beside a 4 um NMOS on the nbias line (vco design failures, Band leg lines slow at ss and -40 C).
+     - startup bench at the six crossings, once, outside CI (Crossings of the ranges); search_settling at slow.
+   * - S4
+     - vmon's high threshold follows the process and temperature of the diode at its ladder's high end, so at the crossing ss_cold it reads 0.822 V rising, 28 mV under its target, and 23 mV over at ss_rc_bcs.
+     - minor
+     - None yet: both thresholds stay outside the control window at every crossing, so lock and loss of lock are unaffected. Listed in signoff/pending.
+     - window bench at the six crossings, once, outside CI (Crossings of the ranges).

@@ -267,7 +267,7 @@ Every figure below is from the model bench in the fresh-clone sign-off run of .c
      - 3.0, 7.4
      - 8 for cpu_min
 
-The detector and pump give 1.27, 1.54 and 1.17 times their DC current near zero offset, because the up source has not settled when reset ends a short pulse (Charge pump design failures, Detector and pump gain above the DC current). The cold start is the time from reset release until every later reference-to-feedback offset stays within 100 ps, with the band search included, and the lock flag follows at 24.2 us. Loss of lock is flagged in the first 256-cycle window after the loop is opened with the oscillator 2% slow or 2% fast.
+The detector and pump give 1.27, 1.54 and 1.17 times their DC current near zero offset, because the up source has not settled when reset ends a short pulse (Charge pump design failures, Detector and pump gain above the DC current). The cold start is the time from reset release until every later reference-to-feedback offset stays within 100 ps, with the band search included, and the lock flag follows one exact 256-cycle window later (the model bench prints it as lock_flag_us). Loss of lock is flagged in the first 256-cycle window after the loop is opened with the oscillator 2% slow or 2% fast.
 
 Kvco from the cubic through static points 100 to 150 mV apart is good to a few percent. At the hot crossing an earlier run gave 343 MHz/V from the cubic, where a secant of two static runs at 0.575 and 0.615 V gave 334 MHz/V.
 

@@ -294,8 +294,10 @@ for row, kind, supply in ((lower, "n", "vss"), (upper, "p", "vdd")):
     for name in BIAS[kind]:
         row.mos(devices[name])
     row.tie(supply)
+    # each bias line's switch pairs with a device of the row's own type on the other line
+    other = "p" if kind == "n" else "n"
     for bit in range(4):
-        for name in (f"Minv_{kind}{bit}", f"Mon_{kind}{bit}", f"Moff_{kind}{bit}"):
+        for name in (f"Minv_{kind}{bit}", f"Mon_{kind}{bit}", f"Moff_{kind}{bit}", f"Mon2_{other}{bit}"):
             row.mos(devices[name])
     row.mos(devices[f"Mtap_out_{kind}"])
     row.tie(supply)

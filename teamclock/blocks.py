@@ -111,7 +111,7 @@ def preset_drive(voltage, current):
 def filter_deck(context, vctrl, save_ac, save_dc):
     """The lpf alone, the whole vctrl node, and the lpf with preset asserted, in one deck."""
     return f"""* teamclock filter at {context.corner}
-{context.includes()}
+{context.includes(STDCELLS)}
 {context.temperature_line()}
 vdd vdd 0 {{vdd}}
 vlow low 0 0
@@ -128,6 +128,9 @@ xvco vdd 0 fb ib_vco low low high low {' '.join(f'p{k}' for k in range(10))} tap
 xcp vdd 0 ib_cp low high low high vdd fb dump cp
 xugb vdd 0 ib_ugb fb dump ugb
 xlpfb vdd 0 fb low lpf
+xvmon vdd 0 vdd fb mon_low mon_high vmon
+xmonlow logic_low mon_low vdd 0 sg13g2_buf_1
+xmonhigh logic_high mon_high vdd 0 sg13g2_buf_1
 cwire fb 0 {VCTRL_WIRE}
 
 * preset asserted

@@ -42,10 +42,12 @@ RELEASE = -1e-9
 MONITOR_RECORD = re.compile(r"freq_monitor window (\S+) ns count (\S+)")
 MONITOR_LINE = re.compile(r"freq_monitor window\b.*")
 
-# the record of a window that ends at reference edge k is printed at edge k + LATENCY: two
-# synchroniser flip-flops, the count register, and the print at the edge that sees count_valid
+# the count is sampled on the falling reference edge, so the record of a window that ends at the
+# falling edge after rising edge k is printed at rising edge k + LATENCY: the second synchroniser
+# flip-flop, the count register, and the print at the edge that sees count_valid
 LATENCY = 3
-# a window that starts within two reference edges of the release of rst_n is incomplete
+# a window that starts at the falling edge after one of the first two rising edges after the
+# release of rst_n is incomplete
 FIRST_WINDOW = 2
 # the pump's enable leads the first reference edge; the clearing edge comes at least 3 ns earlier
 ENABLE_LEAD = 1.5e-9
@@ -171,7 +173,9 @@ def transistor_deck(context, band, vctrl, source, stop, save, listing=False, pum
 {context.includes(STDCELLS, ROOT / "spice/divider.spice", PLL)}
 {oscillator.SPINE}
 {surroundings(context, band, source, pump_on)}
-xpll vdd 0 ref {' '.join(oscillator.PHASES)} fb band3 band2 band1 band0 cp_en preset bias_en pll
+xpll vdd 0 ref {' '.join(oscillator.PHASES)} fb band3 band2 band1 band0 cp_en preset bias_en low high pll
+xlogiclow logic_low low vddlogic 0 sg13g2_buf_1
+xlogichigh logic_high high vddlogic 0 sg13g2_buf_1
 {oscillator.loads()}
 .ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f}
 {oscillator.kick(context, "xpll.xvco", dividers, ("fb",))}
@@ -191,7 +195,7 @@ def fitted_pll(parameters, band):
     curve = np.asarray(parameters.frequency_hz[band], float)
     table = ", ".join(f"{vctrl:.6g}, {hz / 1e9:.8g}" for vctrl, hz in zip(grid, curve))
     fit = f"bcurve curve vss v=pwl(v(vctrl), {table})\nxfit vdd vss vctrl fb curve vco_divider_fit"
-    text = text.replace(header.group(0), ".subckt pll_fitted vdd vss ref fb band3 band2 band1 band0 cp_en preset bias_en")
+    text = text.replace(header.group(0), ".subckt pll_fitted vdd vss ref fb band3 band2 band1 band0 cp_en preset bias_en low high")
     text = text.replace(vco.group(0), fit)
     text = text.replace(divider.group(0) + "\n", "").replace(tap.group(0) + "\n", "")
     return text.replace(".ends pll", ".ends pll_fitted")
@@ -206,7 +210,9 @@ def settling_deck(context, parameters, band, vctrl, stop, save, largest_step=SET
     return f"""* teamclock settling run at {context.corner}, band {band} fitted to its measured curve
 {context.includes(STDCELLS, FITTED, fitted)}
 {surroundings(context, band, reference(first_edge), first_edge)}
-xpll vdd 0 ref fb band3 band2 band1 band0 cp_en preset bias_en pll_fitted
+xpll vdd 0 ref fb band3 band2 band1 band0 cp_en preset bias_en low high pll_fitted
+xlogiclow logic_low low vddlogic 0 sg13g2_buf_1
+xlogichigh logic_high high vddlogic 0 sg13g2_buf_1
 .ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f} v(xpll.up)=0 v(xpll.dn)=0
 .ic v(xpll.xfit.cycles)={-FIRST_FEEDBACK * f0 / DIVIDE:.6f}
 {analysis(stop, save, ["ref", "fb", "xpll.vctrl", FILTER_NODE], largest_step=largest_step)}"""
@@ -318,7 +324,8 @@ def monitor_records(log):
 def monitor_error(records, ref, fb, release, jitter, window=WINDOW, latency=LATENCY, first=FIRST_WINDOW):
     """Largest difference between the monitor's counts and the feedback edges counted in the same windows.
 
-    A record printed at reference edge k covers the edges from k - latency - window to k - latency.
+    A record printed at rising reference edge k covers the edges between the falling edges that follow
+    rising edges k - latency - window and k - latency, each taken half way to the next rising edge.
     Windows that start fewer than `first` reference edges after rst_n is released are incomplete and
     skipped. A feedback edge within `jitter` of either boundary may fall on either side, so the
     count it allows is a range, and a record inside that range has no error.
@@ -335,6 +342,7 @@ def monitor_error(records, ref, fb, release, jitter, window=WINDOW, latency=LATE
         edges.append(edge)
     if edges and (np.any(np.diff(edges) != window) or edges[-1] + window < ref.size - 1):
         raise measure.MeasurementError(f"monitor records at reference edges {edges} are not every {window} edges to the end")
+    falling = (ref[:-1] + ref[1:]) / 2
 
     worst, windows, ambiguous = 0, 0, 0
     for edge, (_, count) in zip(edges, records):
@@ -342,8 +350,9 @@ def monitor_error(records, ref, fb, release, jitter, window=WINDOW, latency=LATE
         begin = end - window
         if begin < released + first:
             continue
-        surely = np.sum((fb >= ref[begin] + jitter) & (fb < ref[end] - jitter))
-        boundary = np.sum(np.abs(fb - ref[begin]) < jitter) + np.sum(np.abs(fb - ref[end]) < jitter)
+        start, stop = falling[begin], falling[end]
+        surely = np.sum((fb >= start + jitter) & (fb < stop - jitter))
+        boundary = np.sum(np.abs(fb - start) < jitter) + np.sum(np.abs(fb - stop) < jitter)
         error = max(0, count - (surely + boundary), surely - count)
         worst, windows, ambiguous = max(worst, error), windows + 1, ambiguous + boundary
     if not windows:

@@ -14,8 +14,10 @@ READ_AFTER = 1.0e-6
 READ_SPAN = 50e-9
 STOP = ENABLE + READ_AFTER + READ_SPAN + 2e-9
 STEPS = 50
-# the settled run releases preset after about 15 cycles and watches the line for 20 ns more
-RELEASE = 30e-9
+# the settled run reads the ring from 30 ns, after the drift that follows its kick, releases preset at
+# 60 ns and watches the line for 20 ns more
+SETTLED_FROM = 30e-9
+RELEASE = 60e-9
 RELEASE_SPAN = 20e-9
 DIVIDER = ROOT / "spice/divider.spice"
 
@@ -100,17 +102,21 @@ def main():
     context = Context.from_environment()
     start, stop = ENABLE + READ_AFTER, ENABLE + READ_AFTER + READ_SPAN
 
-    # settled: the same circuit enabled from its operating point, then preset released as the pump takes over
+    # settled: the same circuit enabled from its operating point, then preset released as the pump takes over;
+    # a first short run sets the step, so that both runs read the ring at the same step
     guess = 1e9
-    run(context, "settled", deck(context, "settled.dat", RELEASE + RELEASE_SPAN, 1 / guess / STEPS, release_at=RELEASE))
+    run(context, "guess", deck(context, "guess.dat", SETTLED_FROM, 1 / guess / STEPS))
+    time, signals = measure.read_waveforms(context.folder / "guess.dat")
+    step = 1 / ring_frequency(time, signals, context.vdd, oscillator.SETTLE, None, "first run") / STEPS
+    run(context, "settled", deck(context, "settled.dat", RELEASE + RELEASE_SPAN, step, release_at=RELEASE))
     time, signals = measure.read_waveforms(context.folder / "settled.dat")
-    settled = ring_frequency(time, signals, context.vdd, oscillator.SETTLE, RELEASE, "settled run")
+    settled = ring_frequency(time, signals, context.vdd, SETTLED_FROM, RELEASE, "settled run")
     line = signals["v(xvco.ib_filt)"]
     settled_line = float(line[time < RELEASE][-1])
     released_line = float(line[-1])
 
     # from bias_en, at the settled frequency's step
-    run(context, "startup", deck(context, "startup.dat", STOP, 1 / settled / STEPS, ENABLE))
+    run(context, "startup", deck(context, "startup.dat", STOP, step, ENABLE))
     time, signals = measure.read_waveforms(context.folder / "startup.dat")
     early = ring_frequency(time, signals, context.vdd, start, stop, "start-up run")
     filt = signals["v(xvco.ib_filt)"]

@@ -3,10 +3,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from teamclock.loop import PERIOD, monitor_error, monitor_records, step_error, window_count
+from teamclock.loop import MONITOR_SOURCES, PERIOD, monitor_error, monitor_records, step_error, window_count
 from teamclock.measure import MeasurementError
+from teamclock.rtl import simulate
 
 CASES = Path(__file__).parent / "cases/loop"
+MONITOR_TESTBENCH = Path(__file__).parent / "cases/rtl/monitor_cosim_tb.sv"
 JITTER = 22e-12
 
 
@@ -66,12 +68,39 @@ def test_the_window_is_the_one_three_edges_before_the_record():
     assert monitor_error([record(ref, 37, 29), record(ref, 69, 31)], ref, outside, release, JITTER)[0] == 1
 
 
+@pytest.mark.parametrize("lag", [50e-12, -50e-12])
+def test_the_window_runs_between_falling_edges(lag):
+    # falling edges after rising edges 34 and 66 bound it: the feedback edges near rising edges 35 to 66
+    ref, _, release = monitor_case(72)
+    fb = ref + lag
+    records = [record(ref, 37, 29), record(ref, 69, 31)]
+    assert monitor_error(records, ref, np.delete(fb, 66), release, JITTER)[0] == 0
+    assert monitor_error(records, ref, np.delete(fb, 35), release, JITTER)[0] == 0
+    assert monitor_error(records, ref, np.delete(fb, 34), release, JITTER)[0] == 1
+    assert monitor_error(records, ref, np.delete(fb, 67), release, JITTER)[0] == 1
+
+
 def test_an_edge_on_a_window_boundary_may_fall_either_side():
     ref, fb, release = monitor_case(72)
-    fb[66] = ref[66] - 5e-12
+    fb[67] = ref[66] + PERIOD / 2 - 5e-12
     for count, error in ((31, 1), (32, 0), (33, 0), (34, 1)):
         result = monitor_error([record(ref, 37, 29), record(ref, 69, count)], ref, fb, release, JITTER)
         assert result == (error, 1, 1)
+
+
+# the monitor's wrapper in Icarus: rst_n rises 1 ns before edge 3, records come at edges 40 and 72
+@pytest.mark.parametrize("lag, missing", [(0.05, -1), (-0.05, -1), (0.05, 5), (0.05, 6), (0.05, 37), (0.05, 38),
+                                          (-0.05, 37), (-0.05, 38), (0.05, 69)])
+def test_the_monitor_in_icarus_counts_the_windows_assumed(tmp_path, lag, missing):
+    text = simulate(MONITOR_TESTBENCH, tmp_path, sources=MONITOR_SOURCES, plusargs=(f"+offset={lag}", f"+missing={missing}"))
+    ref = 10e-9 + reference(104)
+    fb = ref + lag * 1e-9
+    if missing >= 0:
+        fb = np.delete(fb, missing)
+    records = monitor_records(text)
+    assert [time for time, _ in records] == [pytest.approx(ref[40], abs=1e-12), pytest.approx(ref[72], abs=1e-12)]
+    assert sum(count for _, count in records) == 64 - (missing in range(6, 70))
+    assert monitor_error(records, ref, fb, ref[3] - 1e-9, JITTER) == (0, 2, 0)
 
 
 def test_the_worst_of_unequal_windows_is_picked_in_either_order():

@@ -170,3 +170,10 @@ Fixed-share line unsettled when the search starts
 The fixed share's mirror gate (ib_filt) is filtered by Rfilter and Cfilter, about 400 kOhm and 6 pF, and it charged from 0 V after bias_en with a time constant of 3.2 us at slow. The band search started counting before the line had settled, so the ring ran far below its settled frequency and the search's first decision went the wrong way. In the startup bench at slow, on a copy with the bypass held open (the planted fault vco_bypass_swapped, extracted vco), ib_filt stood at 0.273 V against 0.707 V settled 1 us after bias_en, and band 8 ran 55.3% below its settled 586.8 MHz.
 
 A transmission gate across Rfilter (Mbypass_p, 2 um, and Mbypass_n, 1 um, both at 0.13 um, with a local inverter for preset's complement) is closed while preset is asserted. The line then settles through the fixed-share diode alone within BIAS, and the filter takes over when the pump is enabled, because preset is released in the same cycle. The vco gained the pin preset for it. In the startup bench at tt (extracted vco) band 8 is within 0.02% of its settled 699.4 MHz 1 us after bias_en, and the row search_settling holds the slow corner.
+
+Band leg lines slow at ss and -40 C
+-----------------------------------
+
+With the bypass in place, the startup bench at the crossing ss_cold (ss, 1.14 V, -40 C, wcs passives) still read band 8 8.6% below its settled frequency 1 us after bias_en, while every bias line had settled. The leg gate line of the band bit (pgate3, about 1.5 pF of starving gates) was still 44 mV above pbias and creeping. Its only switch was a 2 um PMOS passing pbias (0.48 V) with its gate at 0 V, so it worked in weak inversion there, and the nbias line's 1 um NMOS (0.57 V with its gate at 1.14 V) was little better. The lines charged with time constants of about a microsecond, which is also longer than a search step's 16 cycles of settling. The same weak switches let the ring's coupling push the lines by 6 to 8 mV off their bias in a run started from the operating point, so the settled run's own reference drifted.
+
+Each line's switch became a transmission gate: a 4 um NMOS (Mon2_p) beside the pbias switch, with 0.66 V of gate drive there, and a 4 um PMOS (Mon2_n) beside the nbias switch, whose NMOS went from 1 um to 4 um. In an experiment on the extracted netlist at ss_cold both lines settled within 0.6 us. The startup bench's settled run now takes its step from a first short run, so that both runs read the ring at the same step, and reads it from 30 ns, after the drift that follows its kick. The startup bench then gives 0.002% at ss_cold (extracted vco), and the crossings are listed in Crossings of the ranges.

@@ -45,7 +45,7 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 
 Stretch rows, which gate nothing: the spur (-35 dBc) and the jitter (10 ps) are met at every corner, and the bandwidth (1.5 to 2.7 MHz) is missed at fast, where the model gives 1.49999 MHz.
 
-Other figures of the same runs: edges at the samplers at most 77.9 ps from 20 to 80% (slow), Kvco at 500 MHz from 257 MHz/V (slow) to 343 MHz/V (fast) (phases bench, a secant of two runs up to 100 mV apart), a divider toggle limit of 3.88 GHz at slow against a fastest extracted ring of 1420.5 MHz, the free-running ring's phase noise -103.8 to -104.3 dBc/Hz at 1 MHz (model, an estimate from device noise), a cold start of 16.5 to 17.6 us with the lock flag at 24.2 us, and a routed pll_ctrl of 2017 cells on 34,125 um2 of cell area with 1.30 mW at the typical library corner (the flow's reports). The drawn vco alone (signoff/vco.toml) passes DRC and LVS, and its ring bench gives a systematic spacing error of 3.44, 11.28 and 9.35 ps at tt, slow and fast.
+Other figures of the same runs: edges at the samplers at most 77.9 ps from 20 to 80% (slow), Kvco at 500 MHz from 257 MHz/V (slow) to 343 MHz/V (fast) (phases bench, a secant of two runs up to 100 mV apart), a divider toggle limit of 3.88 GHz at slow against a fastest extracted ring of 1420.5 MHz, the free-running ring's phase noise -103.8 to -104.3 dBc/Hz at 1 MHz (model, an estimate from device noise), a cold start of 16.5 to 17.6 us with the lock flag at 24.2 us under the lock rule of that commit (now one exact window with vmon quiet, lock_flag_us of the model bench), and a routed pll_ctrl of 2017 cells on 34,125 um2 of cell area with 1.30 mW at the typical library corner (the flow's reports). The drawn vco alone (signoff/vco.toml) passes DRC and LVS, and its ring bench gives a systematic spacing error of 3.44, 11.28 and 9.35 ps at tt, slow and fast.
 
 Every figure marked extracted vco comes from the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45 in the whole sign-off run that .ci/run made in a fresh clone of the commit that brought the five-unit pump (SIGNOFF OPEN for teamclock, with only the pump fault's listed miss pending, and SIGNOFF PASS for the vco; 46.0 minutes on an 8-core 2.60 GHz Xeon, 156 CPU minutes, about 202 at 2 GHz and over CI's 200, doc/layout.rst), and every model figure rests on that corner's own block runs in the same run. The tuning and lock plots in doc/plots, and the 3 us transistor run of `make loop` at tt recorded in doc/failures/loop.rst, are still those of the schematic with estimated wire loads. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
 
@@ -127,7 +127,7 @@ The benches are Python commands in the package `teamclock` that write their own 
 | ring (signoff/vco.toml) | python3 -m teamclock.ring | vco | spacing_ps at 500 MHz, the drawn vco alone with its spine and sampler loads, fed from a current source through a diode-connected PMOS |
 | crossings (bench/crossings.toml) | python3 -m teamclock.crossings | every leaf | each block's shortest run at one crossing of the ranges (doc/crossings.rst) |
 
-The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. A frequency run takes 100 trap steps to a period of the expected frequency with trtol=25 and runs six periods after 3 ns; the tuning bench's band ends take 60, which read them 0.13% lower at tt. The phases bench reads the spacing over the ten periods after 3 ns and three more, at 6 ps steps. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
+The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. A frequency run takes 100 trap steps to a period of the expected frequency with trtol=25 and runs six periods after 3 ns; the tuning bench's band ends take 60, which read them 0.13% lower at tt. The phases bench keeps its search's runs in one ngspice process, continues from every node voltage at the end of the last one (15 ns at 100 steps a cycle), and reads the spacing over the complete cycles of 2.2 periods at 6 ps steps. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
 
 The startup bench enables the bias cell, the vco and the divider from a kit inverter with preset asserted and band 8 (the search's first step), vctrl held at the preset voltage through 20 kOhm, and runs 1.07 us from bias_en at 50 steps to a settled cycle. It reads the ring's frequency over the 50 ns that follow the end of BIAS (1 us after bias_en) against a short run of the same circuit from its operating point, which then releases preset and gives the fixed-share line's step. Its row, search_settling, is judged at slow, where the line settles slowest, and the crossings run the others.
 
