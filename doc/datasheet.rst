@@ -194,7 +194,7 @@ The fb count is sampled on the reference's falling edge, half a period from the 
 Results
 -------
 
-The table below is generated from the report of the last ``signoff run signoff/teamclock.toml`` by ``make datasheet``. The run that made it is the fresh-clone run of .ci/run named in the README; its bench figures come from the extracted vco with every other block's schematic and estimated wire loads, except the model rows (the phase-domain model on that corner's block runs), the logic rows (RTL in Icarus) and the flow rows (the routed logic, from the flow's own reports).
+The table below is generated from the report of the last ``signoff run signoff/teamclock.toml`` by ``make datasheet``. The run that made it is the fresh-clone run of .ci/run on the commit that brought vmon and the filter bypass, 58.3 minutes of wall time and 185.7 CPU minutes on an 8-core AMD EPYC at 2.25 GHz (Cost of the sign-off run in the layout reference); its bench figures come from the extracted vco with every other block's schematic and estimated wire loads, except the model rows (the phase-domain model on that corner's block runs), the logic rows (RTL in Icarus) and the flow rows (the routed logic, from the flow's own reports).
 
 .. include:: datasheet_results.rst
 

@@ -110,3 +110,5 @@ A fresh-clone run between the two (commit ea2a3a7) stopped at the model bench at
 The fresh-clone run named in the README, which adds the flow bench and the five-unit pump, took 46.0 minutes of wall time and 155.6 CPU minutes (9281 s user and 54 s system) on an 8-core Intel Xeon at 2.60 GHz (lscpu), not the AMD EPYC of the runs above, about 202 CPU minutes at 2 GHz, over the 200 that CI allows. Its shares, from each command's own cpu_min where it prints one: loop bench 56.9, phases 28.2, model 21.0, the pump fault's three model runs 17.0, tuning 16.2, drift 4.4, divider 1.6 and its fault 1.4, logic and its fault 0.5, and about 8 minutes for the flow bench (about 4.5 CPU minutes on one core in a run of its own), the vco's sign-off, the builds, the tests and signoff's own work. The two faults that run with --release only (the filter's one plate and the pump fault's phase-error entry) are not in these figures. On a 2-core machine the same work would take about 78 minutes of wall time at 2.60 GHz and about 101 at 2 GHz, inside CI's 120 minutes.
 
 A second fresh-clone run of the same benches (the next commit, which changes only documents and the configuration's patience) took 61.0 minutes of wall time and 179.9 CPU minutes (10729 s user and 65 s system) on the same Xeon, about 234 CPU minutes at 2 GHz, over the 200 CPU minutes that CI allows. Every bench's own cpu_min rose with it (loop bench 65.0 against 56.9, the pump fault's model run at tt 11.0 against 5.7) for the same decks and figures, so the machine itself ran slower in that run. Neither run keeps inside the budget, and the loop bench, the largest share, is where time must be found next.
+
+The fresh-clone run on the commit that brought vmon, the filter bypass, the transmission-gate band switches and the startup bench (8d00919) exited 0 in 58.3 minutes of wall time with 185.7 CPU minutes (11072 s user and 68 s system) on an 8-core AMD EPYC at 2.25 GHz, over the 180 CPU minutes and 45 minutes that CI allows. teamclock ended SIGNOFF OPEN (spec 34 of 35, faults 3 of 4, both misses pending) and the vco SIGNOFF PASS. Its shares: loop bench 72.1 (three corners, with vmon in the transistor run), phases 24.5 (45 runs, 0.54 a run, the 20 runs at skew_sf included), model 20.0, the pump fault's model runs 21.8, tuning 14.7, startup 5.5 and its fault 5.4, drift 4.8, logic 1.7 and its fault 1.8, divider 1.7 and its fault 1.6, window 0.2, and about 10 minutes for the flow bench, the vco's sign-off, the builds, the tests and signoff's own work. The loop bench is again where the time must be found, with the pump fault's model runs next.
