@@ -115,7 +115,7 @@ def main():
     settled_line = float(line[time < RELEASE][-1])
     released_line = float(line[-1])
 
-    # from bias_en, at the settled frequency's step
+    # from bias_en, at the settled run's step
     run(context, "startup", deck(context, "startup.dat", STOP, step, ENABLE))
     time, signals = measure.read_waveforms(context.folder / "startup.dat")
     early = ring_frequency(time, signals, context.vdd, start, stop, "start-up run")
