@@ -85,7 +85,7 @@ def reference(first_edge, clear=None, stop=None, vdd=None):
 
 
 def surroundings(context, band, source, pump_on=None):
-    """Supplies, the reference driver, the control inputs and the logic's input cells on ref and fb.
+    """Supplies, the reference driver, the control inputs and the logic's input cells on ref, fb, low and high.
 
     The pump is enabled ENABLE_LEAD before pump_on, the first edge of the reference train, once
     the detector holds no edge, so that no charge reaches vctrl while the detector starts up and the
@@ -101,6 +101,8 @@ rsource source drive 50
 xdriver ref drive vddref 0 sg13g2_inv_2
 xlogicref logic_ref ref vddlogic 0 sg13g2_buf_1
 xlogicfb logic_fb fb vddlogic 0 sg13g2_buf_1
+xlogiclow logic_low low vddlogic 0 sg13g2_buf_1
+xlogichigh logic_high high vddlogic 0 sg13g2_buf_1
 {band_sources(band)}
 vcp_en cp_en 0 {enable}
 vpreset preset 0 0
@@ -174,8 +176,6 @@ def transistor_deck(context, band, vctrl, source, stop, save, listing=False, pum
 {oscillator.SPINE}
 {surroundings(context, band, source, pump_on)}
 xpll vdd 0 ref {' '.join(oscillator.PHASES)} fb band3 band2 band1 band0 cp_en preset bias_en low high pll
-xlogiclow logic_low low vddlogic 0 sg13g2_buf_1
-xlogichigh logic_high high vddlogic 0 sg13g2_buf_1
 {oscillator.loads()}
 .ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f}
 {oscillator.kick(context, "xpll.xvco", dividers, ("fb",))}
@@ -211,8 +211,6 @@ def settling_deck(context, parameters, band, vctrl, stop, save, largest_step=SET
 {context.includes(STDCELLS, FITTED, fitted)}
 {surroundings(context, band, reference(first_edge), first_edge)}
 xpll vdd 0 ref fb band3 band2 band1 band0 cp_en preset bias_en low high pll_fitted
-xlogiclow logic_low low vddlogic 0 sg13g2_buf_1
-xlogichigh logic_high high vddlogic 0 sg13g2_buf_1
 .ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f} v(xpll.up)=0 v(xpll.dn)=0
 .ic v(xpll.xfit.cycles)={-FIRST_FEEDBACK * f0 / DIVIDE:.6f}
 {analysis(stop, save, ["ref", "fb", "xpll.vctrl", FILTER_NODE], largest_step=largest_step)}"""
