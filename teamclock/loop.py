@@ -11,7 +11,7 @@ from teamclock import measure, oscillator
 from teamclock.acquisition import step_response
 from teamclock.linear import lock_point
 from teamclock.netlist import foreign_elements
-from teamclock.ngspice import ROOT, STDCELLS, SimulationError, band_sources, command, cpu_minutes, figure
+from teamclock.ngspice import ROOT, STDCELLS, TRANSIENT_OPTIONS, SimulationError, band_sources, command, cpu_minutes, figure
 from teamclock.ngspice import run as simulate
 from teamclock.parameters import ParameterError
 
@@ -153,7 +153,7 @@ def compile_monitor(context):
 
 def analysis(stop, save, nodes, listing=False, largest_step=TIME_STEP):
     return f"""{f'.meas tran supply avg i(vdd) from={stop - JUDGED:.6g} to={stop:.6g}' if stop > JUDGED else ''}
-.options method=trap
+{TRANSIENT_OPTIONS}
 .control
 set num_threads=1
 set wr_singlescale
@@ -233,7 +233,10 @@ def first_feedback(context, band, vctrl, found):
     SETTLED seconds; with the pump off.
     """
     probe = 1e-9
-    stop = 2.5 * DIVIDE / found
+    # the divider, cleared by the start conditions, gives its first rising edge about DIVIDE ring
+    # cycles in (33.1 ns at tt), and the ring settles within two cycles of its kick, so the run
+    # stops half a feedback period after that edge
+    stop = 1.5 * DIVIDE / found
     simulate(context, "loop_idle", transistor_deck(context, band, vctrl, reference(probe), stop, "loop_idle.dat"))
     time, signals = measure.read_waveforms(context.folder / "loop_idle.dat")
     level = context.vdd / 2

@@ -13,6 +13,13 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STANDINS = ROOT / "bench/standins.spice"
 
+# The transient decks of more than a few cells solve with KLU: on the whole pll it took 69 and 81 s
+# of CPU against 76 and 87 s with the default sparse solver for the same 100 ns (two pairs, each
+# run side by side on this machine; with gear in place of trap it took 124 s), and the model bench
+# at tt 8.8 against 9.3 CPU minutes. ngspice has no noise analysis under KLU, so .noise and .ac
+# decks keep the default.
+TRANSIENT_OPTIONS = ".options method=trap klu"
+
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                    r"unable to open|is not a valid .* line|too (few|many) parameters|undefined parameter|"
                    r"could not find a valid modelname|no such vector")

@@ -18,7 +18,7 @@ import numpy as np
 from teamclock import linear, oscillator
 from teamclock import measure as timing
 from teamclock.measure import MeasurementError
-from teamclock.ngspice import ROOT, STDCELLS, SimulationError, command, figure, run
+from teamclock.ngspice import ROOT, STDCELLS, TRANSIENT_OPTIONS, SimulationError, command, figure, run
 
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (10e3, 15.6e6)
@@ -144,7 +144,7 @@ def gain_step(rising, start, baseline):
 
 
 def transient(step, stop, save, nodes):
-    return f""".options method=trap
+    return f"""{TRANSIENT_OPTIONS}
 .control
 set num_threads=1
 set wr_singlescale

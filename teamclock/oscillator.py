@@ -4,7 +4,7 @@ import re
 import subprocess
 
 from teamclock import measure
-from teamclock.ngspice import FATAL, SimulationError, band_sources, run
+from teamclock.ngspice import FATAL, TRANSIENT_OPTIONS, SimulationError, band_sources, run
 
 PHASES = [f"ph{k}" for k in range(10)]
 TARGET_HZ = 500e6
@@ -107,7 +107,7 @@ def deck(context, band, vctrl, stop, step, save, options=(), alone=False, start=
     return f"""* teamclock vco at band {band}, vctrl {vctrl:.4f} V
 {circuit(context, band, vctrl, alone)}
 {start or kick(context, "xvco", dividers)}
-{' '.join(['.options method=trap', *options])}
+{' '.join([TRANSIENT_OPTIONS, *options])}
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,7 +1,7 @@
 """Startup bench: the ring at the search's first band at the end of BIAS, against its settled frequency."""
 
 from teamclock import measure, oscillator
-from teamclock.ngspice import ROOT, STDCELLS, Context, band_sources, command, cpu_minutes, figure, run
+from teamclock.ngspice import ROOT, STDCELLS, TRANSIENT_OPTIONS, Context, band_sources, command, cpu_minutes, figure, run
 
 # the search's first step sets the top band bit alone
 BAND = 8
@@ -69,7 +69,7 @@ xdivider vdd 0 tap fb divider
 xlogic_fb fb_logic fb vdd 0 sg13g2_buf_1
 {oscillator.loads()}
 {oscillator.kick(context, "xvco", ("xdivider.d1", "xdivider.d2", "xdivider.d3", "fb"))}
-.options method=trap trtol={oscillator.TRUNCATION}
+{TRANSIENT_OPTIONS} trtol={oscillator.TRUNCATION}
 .control
 set num_threads=1
 set wr_singlescale
