@@ -191,6 +191,11 @@ Modes and start-up
 
 The fb count is sampled on the reference's falling edge, half a period from the fb edges of a locked loop, so a locked loop counts exactly 256 in every window and a ring pinned at either end of the control window is never reported locked. Lock is flagged at the first 32-cycle boundary after one exact 256-cycle window, about 8 us after the phase has settled within 100 ps. The model bench's cold_start row gives the settling time at tt, slow and fast, and its figure lock_flag_us and the logic bench's cold_start case give the flag's time (pll_ctrl's RTL in Icarus around the phase-domain model). A start whose band must be retried once adds about 8 us. The ring at the search's first band is settled at the end of BIAS (row search_settling), because the vco's fixed-share filter is bypassed while preset is asserted.
 
+Supply
+------
+
+The ring runs from the analog vdd, and its frequency moves with that supply, both in its own stages and through the bias cell that sets its current. The loop removes the resulting frequency error at offsets below its bandwidth, but supply noise above the bandwidth reaches the phases as jitter. The tuning bench prints this pushing as pushing_mhz_per_v at every corner, at the band nearest 500 MHz with vctrl held at mid-window, from two runs with vdd 10 mV below and 10 mV above its value and every cell on that supply (extracted vco, schematic bias cell and loads). The model bench measures the pushing again at its own lock point (its own pushing_mhz_per_v) and prints supply_jitter_ps_per_mv, the output jitter from 10 kHz to 15.6 MHz for each mV rms of white noise at vdd spread from 10 kHz to 100 MHz. That figure is an estimate from the simulated pushing through the model's loop, and it scales with the noise's rms over the same band. The supply's noise is outside the IP and is kept out of the jitter row, which holds the IP's own noise.
+
 Results
 -------
 
@@ -234,7 +239,7 @@ Not covered
 - Only the vco is drawn. Every other analog block is simulated from its schematic with estimated wire loads, and the top cell is a netlist, not a layout.
 - The routed pll_ctrl is checked by the flow's own reports (routing DRC, antennas, open nets, slack at the slow and fast library corners with a 5% derate); the flow's LVS is not run, because it fails as installed.
 - The plots of tuning curves and the lock transient are those of the schematic with its estimated wire loads, while the rows above are those of the extracted vco.
-- The jitter and phase noise are estimates from simulated sensitivities and device noise, not measurements of a noisy transient, and leave out the reference's noise and the supply.
+- The jitter and phase noise are estimates from simulated sensitivities and device noise, not measurements of a noisy transient, and leave out the reference's noise. The supply's noise is given apart, per mV rms of white noise at vdd (Supply).
 - A pump whose up side has twelve units against five in the sink keeps the bandwidth inside its row, so the planted fault that draws it is not caught by the model (signoff/pending). On a patched copy the transistor loop's phase_error reads 301.0 ps at tt and 325.6 ps at slow, over the row's 200 ps, and the fault entry aimed at that row runs in release runs only. In the one release run made so far it ran out of time before its fast run ended.
 - The closed loop on transistors was run at tt, slow and fast only. At the six crossings of the ranges each block's shortest run and the model were run once, outside CI (doc/crossings.rst).
 - Antenna and density rules of the vco's DRC are not run; ESD, pads and the supply network are outside the IP.

@@ -167,6 +167,19 @@ An edge's timing noise is taken from the charge that the noise current puts on t
 
 The integrated jitter is sqrt(integral of S_phi df) / (2 pi f0) from 10 kHz to 15.6 MHz for each source, and the total is the root-sum-square of the six. The model bench prints jitter_ps, jitter_SOURCE_ps and pn_SOURCE_dbc_hz at 1 MHz for every source, pn_total_dbc_hz, and pn_ring_free_dbc_hz, the free-running ring's phase noise at 1 MHz. It writes the spectra to noise.json in its run folder, from which doc/plots/phase_noise_tt.png is drawn.
 
+Supply
+~~~~~~
+
+The ring's frequency moves with vdd, so noise on the supply above the loop's bandwidth becomes jitter. The supply is outside the IP, like the reference, and its noise is therefore a source of its own, given per mV of a stated noise and kept out of jitter_ps and its root-sum-square. The bench measures the pushing Kp at the lock band and lock voltage from two frequency runs of the oscillator circuit, with vdd 10 mV below and 10 mV above the corner's value and vctrl held by its source. The bias cell, the vco, the band bits and every load are on that one supply, and both runs take about six cycles at 60 steps a cycle of 500 MHz, in one ngspice process of their own. The stated noise is white, 1 mV rms at vdd spread evenly from 10 kHz to 100 MHz, and it is carried through the loop like the current lines' noise (teamclock.supply)::
+
+    Kp = (f_high - f_low) / (v_high - v_low)
+    S_v = v_rms^2 / (f_b - f_a)
+    S_phi(f) = Kp^2 S_v / f^2
+
+where S_v is one-sided in V^2/Hz. S_phi passes the high-pass 1/(1 + G) and is integrated from 10 kHz to 15.6 MHz like every other source. The bench prints pushing_mhz_per_v and supply_jitter_ps_per_mv, the jitter for each mV rms of that noise, which scales with the rms for a noise over the same band. Each run starts from its own operating point, so Kp is the static pushing, and it is applied at every offset. The fixed share's filter near 60 kHz and the lines' own settling can make the pushing at higher offsets differ from the static value, which the estimate does not carry. At 60 steps a cycle the pushing reads about 5.5% above runs at 200 (154.0 against 145.7 MHz/V in band 4 at 0.575 V at tt, extracted vco, runs of the oscillator circuit outside the benches), and the jitter per mV by as much.
+
+A run of the model bench alone at tt (``signoff sim`` on the commit that brought this source, extracted vco and every other block's schematic) gave a pushing of 116.3 MHz/V at the lock point (band 4, 0.497 V) and 4.01 ps of jitter per mV rms of white supply noise, an estimate from the simulated pushing and the stated noise. The same run gave a jitter_ps of 7.12 ps, which the supply does not enter. The two supply runs add about 0.2 CPU minutes to a bench run (0.21 at tt, timed on their own).
+
 Results
 -------
 

@@ -67,6 +67,16 @@ def main():
     for name, value in noise.jitter(parameters, sources).items():
         figure(name, value)
 
+    # supply noise through the pushing, kept out of jitter_ps because the supply is outside the IP
+    from teamclock import oscillator, supply
+
+    carrier = parameters.reference_hz * parameters.divide
+    with oscillator.Session(context, "pushing") as session:
+        supplies, found = oscillator.supply_runs(context, band, vctrl, carrier, session)
+    pushing = supply.pushing(supplies, found)
+    figure("pushing_mhz_per_v", pushing / 1e6)
+    figure("supply_jitter_ps_per_mv", supply.jitter(pushing, carrier, loop.oscillator) * 1e12 / (supply.NOISE_RMS_V * 1e3))
+
     # acquisition, the logic around the time-stepped model
     from teamclock import acquisition
     from teamclock.logic import CaseFailed

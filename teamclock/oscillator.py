@@ -20,6 +20,12 @@ SLOWEST_GUESS = 50e6
 # the step limit, not the truncation-error estimate, sets a frequency run's accuracy
 TRUNCATION = 25
 
+# pushing runs: vdd 20 mV apart about the corner's own. At 60 steps a cycle the pushing reads 5.5% above
+# runs at 200 (154.0 against 145.7 MHz/V, band 4 at mid-window, tt, extracted vco), for 0.21 CPU minutes
+# a pair against about 0.7
+SUPPLY_SPAN = 0.02
+SUPPLY_STEPS = 60
+
 # kvco is taken between two runs at least 10 mV and at most 100 mV apart, so that the search's
 # first run, about 90 mV from the answer at tt, serves without a run of its own
 GAIN_SPAN = (0.01, 0.10)
@@ -136,8 +142,9 @@ def simulate(context, name, band, vctrl, cycles, guess_hz, step=None, alone=Fals
     return measure.read_waveforms(path)
 
 
-def run_name(context, band, vctrl):
-    return f"vco_b{band}_{vctrl * 1000:.0f}mv{context.temperature_tag()}"
+def run_name(context, band, vctrl, session=None):
+    supply = session.supply_tag() if session else ""
+    return f"vco_b{band}_{vctrl * 1000:.0f}mv{context.temperature_tag()}{supply}"
 
 
 def frequencies(context, band, points, cycles=CYCLES, alone=False, steps=STEPS, session=None):
@@ -145,7 +152,7 @@ def frequencies(context, band, points, cycles=CYCLES, alone=False, steps=STEPS, 
 
     With a Session the runs go to its ngspice process instead of a deck of their own.
     """
-    names = [run_name(context, band, vctrl) for vctrl, _ in points]
+    names = [run_name(context, band, vctrl, session) for vctrl, _ in points]
     runs = [(vctrl, SETTLE + cycles / guess, 1 / guess / steps, f"{name}.dat")
             for (vctrl, guess), name in zip(points, names)]
     if session:
@@ -223,6 +230,22 @@ def find_vctrl(context, band, guess, gain=GAIN_GUESS, known=(), target=TARGET_HZ
     return vctrl, found, (found - f0) / (vctrl - v0)
 
 
+def supply_runs(context, band, vctrl, guess_hz, session):
+    """Frequencies at vdd - SUPPLY_SPAN / 2 and vdd + SUPPLY_SPAN / 2, vctrl held by its source.
+
+    The bias cell, the vco, the band bits and every load move with the one vdd source. Both runs
+    take the step of the same guess, so their time grids match. Returns the two supplies and their
+    frequencies, and leaves the session at the corner's vdd.
+    """
+    supplies = (context.vdd - SUPPLY_SPAN / 2, context.vdd + SUPPLY_SPAN / 2)
+    found = []
+    for supply in supplies:
+        session.supply(supply)
+        found.append(frequency(context, band, vctrl, guess_hz, steps=SUPPLY_STEPS, session=session))
+    session.supply(context.vdd)
+    return supplies, found
+
+
 def middle_band(context, alone=False, session=None):
     """The band whose frequency at mid-window lies nearest 500 MHz, from band 7 and the (6 + band) law.
 
@@ -247,6 +270,7 @@ class Session:
         self.name = name
         self.alone = alone
         self.band = 0
+        self.vdd = context.vdd
         self.plots = {}
         self.output = []
         text = deck(context, 0, WINDOW[0], 1, 1, "unused", options=[f"trtol={TRUNCATION}"], alone=alone)
@@ -283,11 +307,22 @@ class Session:
             raise SimulationError(f"ngspice session {self.name}: {match.group(0).strip()}; see {self.name}.log")
         return text
 
+    def band_lines(self, band):
+        return [f"alter vband{bit} dc={((band >> bit) & 1) * self.vdd:g}" for bit in range(4)]
+
+    def supply(self, volts):
+        """Move the vdd source, and the band bits with it, to volts for the runs that follow."""
+        self.vdd = volts
+        self.command("\n".join([f"alter vdd dc={volts:.6f}", *self.band_lines(self.band)]))
+
+    def supply_tag(self):
+        return "" if self.vdd == self.context.vdd else f"_vdd{self.vdd * 1000:.0f}mv"
+
     def transient(self, name, band, vctrl, stop, step, save):
         """A frequency run at band and vctrl from the kick, its nodes written to save."""
         lines = []
         if band != self.band:
-            lines += [f"alter vband{bit} dc={((band >> bit) & 1) * self.context.vdd:g}" for bit in range(4)]
+            lines += self.band_lines(band)
             self.band = band
         nodes = " ".join(f"v({node})" for node in save_nodes(self.alone))
         lines += [f"alter vctrl dc={vctrl:.6f}", f"tran {step:.4g} {stop:.4g}", f"wrdata {save} {nodes}",

@@ -1,11 +1,11 @@
-"""Tuning bench: every band at both ends of the control window.
+"""Tuning bench: every band at both ends of the control window, and the ring's pushing by vdd.
 
 The 500 MHz point, its band and its gain at each corner come from the phases bench, which searches for it.
 """
 
 import os
 
-from teamclock import oscillator
+from teamclock import oscillator, supply
 from teamclock.ngspice import Context, SimulationError, command, cpu_minutes, figure
 
 LOW, HIGH = oscillator.WINDOW
@@ -15,7 +15,7 @@ LOW, HIGH = oscillator.WINDOW
 STEPS = 60
 
 
-def curves(context):
+def curves(context, session):
     """Frequency of every band at both ends of the window; each guess follows the (6 + band) law.
 
     The runs go to one ngspice process, which parses the netlist once: 4.7 CPU minutes against 5.3
@@ -24,14 +24,24 @@ def curves(context):
     """
     curve = {}
     guess = {LOW: 210e6, HIGH: 290e6}
-    with oscillator.Session(context, "curves") as session:
-        for band in range(16):
-            points = [(vctrl, guess[vctrl]) for vctrl in (LOW, HIGH)]
-            found = oscillator.frequencies(context, band, points, steps=STEPS, session=session)
-            for vctrl, frequency in zip((LOW, HIGH), found):
-                curve[band, vctrl] = frequency
-                guess[vctrl] = frequency * (7 + band) / (6 + band)
+    for band in range(16):
+        points = [(vctrl, guess[vctrl]) for vctrl in (LOW, HIGH)]
+        found = oscillator.frequencies(context, band, points, steps=STEPS, session=session)
+        for vctrl, frequency in zip((LOW, HIGH), found):
+            curve[band, vctrl] = frequency
+            guess[vctrl] = frequency * (7 + band) / (6 + band)
     return curve
+
+
+def pushing_band(curve):
+    """The band whose frequency at mid-window lies nearest 500 MHz, and that frequency.
+
+    Mid-window is the mean of the window's ends, and the mean of a band's end frequencies stands in
+    for a run there, so that the pushing adds only its own two runs.
+    """
+    middle = {band: (curve[band, LOW] + curve[band, HIGH]) / 2 for band in range(16)}
+    band = min(middle, key=lambda k: abs(middle[k] - oscillator.TARGET_HZ))
+    return band, middle[band]
 
 
 def extremes(context):
@@ -48,7 +58,10 @@ def main():
     if os.environ.get("TEAMCLOCK_TUNING") == "extremes":
         return extremes(context)
 
-    curve = curves(context)
+    with oscillator.Session(context, "curves") as session:
+        curve = curves(context, session)
+        pushed_band, guess = pushing_band(curve)
+        supplies, pushed = oscillator.supply_runs(context, pushed_band, (LOW + HIGH) / 2, guess, session)
     fmin = curve[0, LOW]
     fmax = curve[15, HIGH]
     overlaps = []
@@ -66,6 +79,10 @@ def main():
     figure("overlap_pct", min(overlaps))
     figure("reach_band15_high_mhz", fmax / 1e6)
     figure("reach_band0_low_mhz", fmin / 1e6)
+    figure("pushing_band", pushed_band)
+    figure("pushing_low_supply_mhz", pushed[0] / 1e6)
+    figure("pushing_high_supply_mhz", pushed[1] / 1e6)
+    figure("pushing_mhz_per_v", supply.pushing(supplies, pushed) / 1e6)
     figure("cpu_min", cpu_minutes())
 
 

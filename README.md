@@ -108,7 +108,7 @@ LOCKING retries early when low or high stays asserted for a whole window after i
 
 ## Model
 
-The phase-domain model (teamclock.linear, teamclock.noise, teamclock.acquisition) takes every parameter from short block runs at the corner that it judges: the filter's R, C1 and C2 with every other capacitance on vctrl, the preset voltage and drive, the tuning curve of the band that the search keeps from 0 V to vdd, with its neighbours at the preset voltage, the pump's up and down currents from 0 V to vdd, and the net charge that the detector and pump move per cycle against the phase offset. The linear part gives the bandwidth and phase margin with half a reference period of sampling delay. The noise part estimates the jitter from device noise: the ring's impulse sensitivity from charge kicks in a transient and its noise from .noise at twelve points of its cycle, the current lines, the pump, the filter resistor, the divider and detector and the phase buffers. The reference's own noise is outside the IP and is left out. The time-stepped part follows each reference edge through the detector and pump, the filter and the band's tuning curve, and pll_ctrl runs around it in Icarus for the cold start and the loss of lock. doc/model.rst holds its equations and results.
+The phase-domain model (teamclock.linear, teamclock.noise, teamclock.acquisition) takes every parameter from short block runs at the corner that it judges: the filter's R, C1 and C2 with every other capacitance on vctrl, the preset voltage and drive, the tuning curve of the band that the search keeps from 0 V to vdd, with its neighbours at the preset voltage, the pump's up and down currents from 0 V to vdd, and the net charge that the detector and pump move per cycle against the phase offset. The linear part gives the bandwidth and phase margin with half a reference period of sampling delay. The noise part estimates the jitter from device noise: the ring's impulse sensitivity from charge kicks in a transient and its noise from .noise at twelve points of its cycle, the current lines, the pump, the filter resistor, the divider and detector and the phase buffers. The reference's own noise is outside the IP and is left out. The supply's noise is outside it too, and is given apart as jitter per mV rms of white noise at vdd through the measured pushing. The time-stepped part follows each reference edge through the detector and pump, the filter and the band's tuning curve, and pll_ctrl runs around it in Icarus for the cold start and the loss of lock. doc/model.rst holds its equations and results.
 
 ## Benches
 
@@ -117,8 +117,8 @@ The benches are Python commands in the package `teamclock` that write their own 
 | Bench | Command | Cells | Figures |
 |---|---|---|---|
 | loop | python3 -m teamclock.model --loop | every leaf | the model's linear figures, then locked phase_error_ps spur_dbc power_mw monitor_error step_error_pct cpu_min |
-| model | python3 -m teamclock.model | every leaf | bandwidth_mhz phase_margin_deg jitter_ps cold_start_us lol_windows, the phase noise at 1 MHz of every source, the measured parameters |
-| tuning | python3 -m teamclock.tuning | bias, vco, div2 | fmin_mhz fmax_mhz overlap_pct, and the reach of bands 15 and 0, every band's ends |
+| model | python3 -m teamclock.model | every leaf | bandwidth_mhz phase_margin_deg jitter_ps cold_start_us lol_windows, the phase noise at 1 MHz of every source, the measured parameters, and pushing_mhz_per_v supply_jitter_ps_per_mv at the lock point |
+| tuning | python3 -m teamclock.tuning | bias, vco, div2 | fmin_mhz fmax_mhz overlap_pct, and the reach of bands 15 and 0, every band's ends, pushing_mhz_per_v at mid-window in pushing_band with its two runs' frequencies |
 | divider | python3 -m teamclock.divider | div2 | margin, and toggle_mhz lowest_clock_mhz fast_margin slow_margin |
 | phases | python3 -m teamclock.phases | bias, vco, div2 | spacing_ps edge_ps, at 500 MHz found within 0.2% in a middle band |
 | drift | python3 -m teamclock.drift | bias, vco, div2 | margin_pct |
@@ -129,7 +129,7 @@ The benches are Python commands in the package `teamclock` that write their own 
 | ring (signoff/vco.toml) | python3 -m teamclock.ring | vco | spacing_ps at 500 MHz, the drawn vco alone with its spine and sampler loads, fed from a current source through a diode-connected PMOS |
 | crossings (bench/crossings.toml) | python3 -m teamclock.crossings | every leaf | each block's shortest run at one crossing of the ranges (doc/crossings.rst) |
 
-The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. A frequency run takes 100 trap steps to a period of the expected frequency with trtol=25 and runs six periods after 3 ns; the tuning bench's band ends take 60, which read them 0.13% lower at tt. The phases bench keeps its search's runs in one ngspice process, continues from every node voltage at the end of the last one (15 ns at 100 steps a cycle), and reads the spacing over the complete cycles of 2.2 periods at 6 ps steps. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
+The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. A frequency run takes 100 trap steps to a period of the expected frequency with trtol=25 and runs six periods after 3 ns; the tuning bench's band ends take 60, which read them 0.13% lower at tt. The pushing takes two runs at 60 steps with vdd 10 mV below and 10 mV above the corner's value, with the bias cell, the vco, the band bits and every load on that supply and vctrl held. The tuning bench runs them at mid-window in the band whose mean of the two window ends lies nearest 500 MHz, after its band ends and in the same ngspice process, and the model bench at its lock band and lock voltage. The phases bench keeps its search's runs in one ngspice process, continues from every node voltage at the end of the last one (15 ns at 100 steps a cycle), and reads the spacing over the complete cycles of 2.2 periods at 6 ps steps. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
 
 The startup bench enables the bias cell, the vco and the divider from a kit inverter with preset asserted and band 8 (the search's first step), vctrl held at the preset voltage through 20 kOhm, and runs 1.07 us from bias_en at 50 steps to a settled cycle. It reads the ring's frequency over the 50 ns that follow the end of BIAS (1 us after bias_en) against a short run of the same circuit from its operating point, which then releases preset and gives the fixed-share line's step. Its row, search_settling, is judged at slow, where the line settles slowest, and the crossings run the others.
 
