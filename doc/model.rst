@@ -140,6 +140,10 @@ Sources
      - frequency per ampere of current into nbias and into pbias, from 10 uA steps
      - noise current into nbias and into pbias, each held (the bias cell, the filtered fixed share, the V-to-I and replica branches and the mirrors of both lines)
      - loop high-pass 1/(1 + G)
+   * - band switches
+     - frequency per ampere of noise current across the switch of each gate line that is on, from 5 uA steps through the switches and the on-resistance of each
+     - noise current into each of those gate lines, held with nbias and pbias (the switch's channel and anything else on the line)
+     - loop high-pass 1/(1 + G)
    * - pump
      - none
      - output current noise with both sources on, weighted by the reset pulse's share of the reference period
@@ -161,16 +165,37 @@ The ring's phase noise follows from its impulse sensitivity and the cyclostation
 
     S_phi(f) = n w0^2 mean(h^2 W) / (2 pi f)^2 + n w0^2 sum_d mean(h sqrt(K_d))^2 / (f (2 pi f)^2)
 
-where S_phi is the one-sided phase noise in rad^2/Hz and L(f) = S_phi / 2. Two more kicks of 8 fC repeat the phases just before ring0's own crossings, where the sensitivity is largest, and each must step the edges by twice the single kick's step within 10%, so that the kicks are known to be small. The current lines give a frequency noise (Kn^2 Sn + Kp^2 Sp) in Hz^2/Hz and a phase noise of that over f^2. The line's own settling after a step (a time constant of a few oscillator cycles) is not carried into the spectrum, which overstates this source slightly above about 10 MHz. The band switches between nbias or pbias and the legs' gate lines are counted in neither source, because the gate lines are held while the ring is read and left free while the current lines are read.
+where S_phi is the one-sided phase noise in rad^2/Hz and L(f) = S_phi / 2. Two more kicks of 8 fC repeat the phases just before ring0's own crossings, where the sensitivity is largest, and each must step the edges by twice the single kick's step within 10%, so that the kicks are known to be small. The current lines give a frequency noise (Kn^2 Sn + Kp^2 Sp) in Hz^2/Hz and a phase noise of that over f^2. The line's own settling after a step (a time constant of a few oscillator cycles) is not carried into the spectrum, which overstates this source slightly above about 10 MHz. The band switches are a source of their own (Band switches, below), because the gate lines are held while the ring is read and left free while the current lines are read, so neither of those sources holds them.
 
 An edge's timing noise is taken from the charge that the noise current puts on the node in the half swing before the crossing, over tau = (vdd/2)/slew, with the net device current I at the crossing as the holding source reads it. The white variance of one edge is W tau / (2 I^2) and the slow part is (tau / I)^2 K / f. The white part is spread as 2 sigma^2 / f_edge over the edge rate (31.25 MHz for the divider and detector, 500 MHz for the buffers). The pump's white noise reaches vctrl only while both sources are on (a share d of the period), and its flicker, slow beside the reference period, as d times its value, so the average output current noise is d W + d^2 K / f.
 
-The integrated jitter is sqrt(integral of S_phi df) / (2 pi f0) from 10 kHz to 15.6 MHz for each source, and the total is the root-sum-square of the six. The model bench prints jitter_ps, jitter_SOURCE_ps and pn_SOURCE_dbc_hz at 1 MHz for every source, pn_total_dbc_hz, and pn_ring_free_dbc_hz, the free-running ring's phase noise at 1 MHz. It writes the spectra to noise.json in its run folder, from which doc/plots/phase_noise_tt.png is drawn.
+The integrated jitter is sqrt(integral of S_phi df) / (2 pi f0) from 10 kHz to 15.6 MHz for each source, and the total is the root-sum-square of the seven. The model bench prints jitter_ps, jitter_SOURCE_ps and pn_SOURCE_dbc_hz at 1 MHz for every source (SOURCE is ring, bias, switches, pump, resistor, divider or buffers), pn_total_dbc_hz, and pn_ring_free_dbc_hz, the free-running ring's phase noise at 1 MHz. It writes the spectra to noise.json in its run folder, from which doc/plots/phase_noise_tt.png is drawn.
+
+Band switches
+~~~~~~~~~~~~~
+
+Each stage's four binary legs take their gates from the gate lines ngate0 to ngate3 and pgate0 to pgate3, and a band bit ties its two lines to nbias and pbias through a transmission gate. The switch carries no signal current, but the thermal noise of its channel moves the line, and with it the current of that leg in all five stages. Only the lines whose bit is on at the lock band are counted. A line whose bit is off is held at its rail by the off switch, and its legs carry no current.
+
+For each line that is on, the ring's noise deck adds two points at the first of the ring's bias points, with every gate line and both bias lines held. The first reads the noise current S_j through the line's holding source, which is the noise of a source across the switch, together with anything else on the line. The second holds the line 5 mV higher, and the change of the held current gives the switch's on-resistance R_j.
+
+The sensitivity comes from a 5 uA step of current from the bias line into every line of one side that is on, across its switch. The n side's step comes 19 cycles after the nbias step in the plain run, and the p side's after the pbias step in the kicked run, so each of the two runs is six cycles longer. Every leg of one side is a unit of the same device with its gate at the bias line's voltage, so one gain per unit serves every line of that side. It is read over the third and fourth cycles after the first edge that follows the step, against the two cycles before it:
+
+    K_u = delta f / sum_j u_j delta V_j
+
+where u_j is the line's units per stage and delta V_j its mean rise above the bias line over the same cycles. Dividing by the lines' own rise over those cycles takes out most of what the lines still have to settle. The frequency of the p side still moves a little after the cycles read, so its gain is read slightly low. A noise current across a switch moves its line by that current times R_j, so the switch's gain is K_u u_j R_j in Hz per ampere, and
+
+    S_phi(f) = sum_j (K_u u_j R_j)^2 S_j / f^2
+
+which passes the loop's high-pass like the ring. The design aims for the switches 10 dB below the ring's own noise at 1 MHz. pn_switches_dbc_hz and pn_ring_dbc_hz pass the same transfer, so their difference is the free-running one.
+
+The lines' time constant is read from the same steps. The line's voltage less its bias line's is integrated from the last ring edge before the step to the end of the cycles read, so that the ripple of the ring's edges spans whole cycles and drops out. The area above the rise, normalised to the step current times R_j, is the time constant of one RC plus half the step's 50 ps edge, and the tail beyond the cycles read is added for one RC. The bench prints the slowest line's time constant as switch_line_ns and the largest on-resistance as band_switch_kohm. The p lines, whose legs are four times as wide, are the slower. The time constant sets the line's lag on a band change near the lock point. Its corner, 1/(2 pi RC), lies far above the 15.6 MHz at which the jitter integral ends, so it is not carried into the spectrum. A band change that starts from the rail is slower than switch_line_ns, because the switch conducts less far from its bias (vco design failures, Band leg lines slow at ss and -40 C).
+
+Like every other source, the switches' figure is an estimate from simulated sensitivities and device noise, taken at one bias point of the ring's cycle.
 
 Results
 -------
 
-Every figure below is from the model bench in the fresh-clone sign-off run of .ci/run named in the README, with the vco extracted, every other block's schematic with estimated wire loads, and the pump of five units (Charge pump design failures, the last two sections). CPU minutes are those of the whole bench run, noise and acquisition included, on the 8-core machine that made it while other benches shared it.
+Every figure below is from the model bench in the fresh-clone sign-off run of .ci/run named in the README, with the vco extracted, every other block's schematic with estimated wire loads, and the pump of five units (Charge pump design failures, the last two sections). CPU minutes are those of the whole bench run, noise and acquisition included, on the 8-core machine that made it while other benches shared it. That run came before the band switches were a source of the model, so the tables below hold six sources, and the switches' figures come from the model bench's own runs (pn_switches_dbc_hz, jitter_switches_ps and switch_line_ns).
 
 .. list-table::
    :header-rows: 1

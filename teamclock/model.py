@@ -66,6 +66,8 @@ def main():
     sources = noise.measure(context, parameters)
     for name, value in noise.jitter(parameters, sources).items():
         figure(name, value)
+    for name, value in noise.switch_figures(sources["switches"]).items():
+        figure(name, value)
 
     # acquisition, the logic around the time-stepped model
     from teamclock import acquisition

@@ -2,9 +2,10 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
 here combines two kinds of run: transients that give a sensitivity (the ring's impulse
-sensitivity function, the oscillator's frequency per ampere on its current lines, the edge
-rate at each switching node) and .noise runs at bias points taken from those transients, with
-the circuit's nodes held by sources so that the device noise reads as a current into each node.
+sensitivity function, the oscillator's frequency per ampere on its current lines and across its
+band switches, the edge rate at each switching node) and .noise runs at bias points taken from
+those transients, with the circuit's nodes held by sources so that the device noise reads as a
+current into each node.
 The reference's own noise is outside the IP and is left out.
 """
 
@@ -23,9 +24,9 @@ from teamclock.ngspice import ROOT, STDCELLS, TRANSIENT_OPTIONS, SimulationError
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (10e3, 15.6e6)
 OFFSET_HZ = 1e6
-SOURCES = ("ring", "bias", "pump", "resistor", "divider", "buffers")
-NAMES = {"ring": "ring", "bias": "bias, V-to-I and replica", "pump": "pump", "resistor": "filter resistor",
-         "divider": "divider and detector", "buffers": "phase buffers"}
+SOURCES = ("ring", "bias", "switches", "pump", "resistor", "divider", "buffers")
+NAMES = {"ring": "ring", "bias": "bias, V-to-I and replica", "switches": "band switches", "pump": "pump",
+         "resistor": "filter resistor", "divider": "divider and detector", "buffers": "phase buffers"}
 
 STEPS_PER_CYCLE = 200
 SETTLE_CYCLES = 6
@@ -49,6 +50,14 @@ GAIN_SETTLED = 0.002
 # settled ring scatter by about 0.03 ps at 200 steps a cycle (extracted vco at slow)
 GAIN_FLOOR = 0.05e-12
 NOISE_SWEEP = "dec 3 1k 1g"
+LEG_UNITS = (1, 2, 4, 8)
+SWITCH_CURRENT = 5e-6
+SWITCH_EDGE = 50e-12
+SWITCH_PROBE = 5e-3
+SWITCH_CYCLES = 6
+SWITCH_SETTLE = 2
+SWITCH_BLOCK = 2
+SWITCH_SETTLED = 0.1
 STAGES = 5
 
 RING = [f"xvco.ring{k}" for k in range(STAGES)]
@@ -141,6 +150,106 @@ def gain_step(rising, start, baseline):
         else:
             raise NoiseError(f"the period after the step does not settle (ratio {ratio:.2f} between blocks)")
     return 1 / settled - 1 / baseline
+
+
+# band switches
+
+def switch_lines(band):
+    """Gate lines whose band bit is on, by side, each as (line, bias line, units of its leg)."""
+    lines = {}
+    for side in "np":
+        # a line whose bit is off sits at its rail through the off switch and carries no leg
+        # current, so its switch's noise reaches no stage and the line is skipped
+        lines[side] = [(f"xvco.{side}gate{bit}", f"xvco.{side}bias", LEG_UNITS[bit]) for bit in range(4) if band >> bit & 1]
+    return lines
+
+
+def switch_source(bias, line, start, current=SWITCH_CURRENT):
+    """A step of current from a bias line into one of its gate lines, across the band switch between them."""
+    name = label(line)
+    return f"iswitch_{name} {bias} {line} pwl(0 0 {start:.6e} 0 {start + SWITCH_EDGE:.6e} {current:.3e})"
+
+
+def switch_windows(rising, start):
+    """Edges around a step at `start`: the last edge before it, SWITCH_BLOCK cycles before that, and
+    the SWITCH_BLOCK cycles read after it, from SWITCH_SETTLE cycles after the first edge that follows."""
+    rising = increasing(rising, "the rising edges")
+    before, after = rising[rising <= start], rising[rising > start]
+    if before.size < SWITCH_BLOCK + 1 or after.size < SWITCH_SETTLE + SWITCH_BLOCK + 1:
+        raise NoiseError("too few cycles around the band switches' current step")
+    return before[-SWITCH_BLOCK - 1:], after[SWITCH_SETTLE:SWITCH_SETTLE + SWITCH_BLOCK + 1]
+
+
+def switch_step(rising, start):
+    """Frequency change in Hz across a current step at `start` through the band switches of one side.
+
+    The cycles read after the step must differ by no more than SWITCH_SETTLED of the change, or
+    GAIN_FLOOR.
+    """
+    before, after = switch_windows(rising, start)
+    periods = np.diff(after)
+    baseline, settled = np.diff(before).mean(), periods.mean()
+    spread = periods.max() - periods.min()
+    if spread > max(SWITCH_SETTLED * abs(settled - baseline), GAIN_FLOOR):
+        raise NoiseError(f"the period after the switches' step still moves by {spread * 1e12:.3f} ps")
+    return 1 / settled - 1 / baseline
+
+
+def cycle_integral(time, values, first, last):
+    grid = np.linspace(first, last, 4001)
+    return float(np.trapezoid(np.interp(grid, time, values), grid))
+
+
+def line_response(time, difference, rising, start):
+    """A gate line's rise under a current step through its switch: its mean over the cycles that
+    switch_step reads, the integral of the rise from the step to their end, and that span.
+
+    `difference` is the line's voltage less its bias line's. The integral starts at the last edge
+    before the step, so that the ring's ripple on the line spans whole cycles and drops out.
+    """
+    before, after = switch_windows(rising, start)
+    baseline = cycle_integral(time, difference, before[0], before[-1]) / (before[-1] - before[0])
+    rise = cycle_integral(time, difference, after[0], after[-1]) / (after[-1] - after[0]) - baseline
+    if not rise > 0:
+        raise NoiseError(f"the line fell by {-rise * 1e3:.3f} mV under a current into it")
+    return rise, cycle_integral(time, difference - baseline, before[-1], after[-1]), after[-1] - start
+
+
+def line_time_constant(final, integral, span):
+    """Time constant of a line that settles as one RC towards `final` after the step's ramp, from the
+    integral of its rise over `span`: the area above the normalised response, with its tail beyond
+    the span, less half the ramp."""
+    area = span - integral / final
+    if not 0 < area - SWITCH_EDGE / 2 < span / 3:
+        raise NoiseError(f"a line that settles over {area * 1e12:.0f} ps of a {span * 1e12:.0f} ps span is not one RC")
+    tau = area - SWITCH_EDGE / 2
+    for _ in range(50):
+        tau = area - SWITCH_EDGE / 2 + tau * np.exp(-(span - SWITCH_EDGE / 2) / tau)
+    return float(tau)
+
+
+def switch_resistance(held, probed, probe=SWITCH_PROBE):
+    """On-resistance from the held line's current at its bias point and with the line `probe` higher."""
+    if not (np.isfinite(held) and np.isfinite(probed) and held - probed > 0):
+        raise NoiseError(f"the held line's current moves from {held:g} to {probed:g} A under a {probe * 1e3:g} mV probe")
+    return probe / (held - probed)
+
+
+def switch_gains(frequency_step, units, rises, ohms):
+    """Hz per ampere of noise current across each switch of one side, from one step through them all.
+
+    A line's legs are units of one device with their gates at the same voltage, so the frequency
+    moves by the same amount per unit and volt on every line, frequency_step over the sum of units
+    times each line's rise over the same cycles. A noise current across a switch moves its line by
+    the current times the on-resistance.
+    """
+    units, rises, ohms = (np.asarray(values, float) for values in (units, rises, ohms))
+    if (units.ndim != 1 or units.size == 0 or rises.shape != units.shape or ohms.shape != units.shape
+            or not all(np.all(np.isfinite(values)) and np.all(values > 0) for values in (units, rises, ohms))):
+        raise NoiseError("every line needs positive units, rise and on-resistance")
+    if not np.isfinite(frequency_step):
+        raise NoiseError("the switches' step gives no finite frequency change")
+    return frequency_step / np.sum(units * rises) * units * ohms
 
 
 def transient(step, stop, save, nodes):
@@ -523,16 +632,22 @@ def path_jitter(results, crossings, vdd):
 # measurement
 
 def measure_ring(context, band, vctrl, carrier):
-    """The ring's sensitivity, its device noise at bias points, the bias lines' noise and gains, and the buffers' edges."""
+    """The ring's sensitivity, its device noise at bias points, the bias lines' noise and gains, the
+    band switches' noise and gains, and the buffers' edges."""
     period = 1 / carrier
     step = period / STEPS_PER_CYCLE
     level = context.vdd / 2
     gain_start = (SETTLE_CYCLES + kick_plan()[2][-1] + 4) * period
-    stop = gain_start + GAIN_CYCLES * period
+    switch_start = gain_start + GAIN_CYCLES * period
+    lines = switch_lines(band)
+    stop = switch_start + (SWITCH_CYCLES * period if lines["n"] else 0)
     saved = OSCILLATOR_HELD + OSCILLATOR_FREE
+    switch_currents = {side: "\n".join(switch_source(bias, line, switch_start) for line, bias, _ in lines[side]) for side in "np"}
 
-    # the plain run ends with a current step into nbias, the kicked run with one into pbias
-    time, signals = ring_run(context, "ring_plain", band, vctrl, stop, step, saved, gain_source("xvco.nbias", gain_start))
+    # the plain run ends with a current step into nbias and then one through each switch on the n
+    # side, the kicked run with the same on pbias and the p side
+    time, signals = ring_run(context, "ring_plain", band, vctrl, stop, step, saved,
+                             gain_source("xvco.nbias", gain_start) + "\n" + switch_currents["n"])
     rising = timing.edge_times(time, signals["v(xvco.ring0)"], level, "rise")
     settled = rising[rising > SETTLE_CYCLES * period / 2]
     before = settled[settled < gain_start]
@@ -543,8 +658,10 @@ def measure_ring(context, band, vctrl, carrier):
     # kicks at exact phases of the plain run's cycles
     first = int(np.searchsorted(settled, SETTLE_CYCLES * period))
     times, charges, phases, doubled = kick_schedule(settled, period, first)
-    kicked_time, kicked = ring_run(context, "ring_kicked", band, vctrl, stop, step, RING,
-                                   kick_source(zip(times, charges), "xvco.ring0") + "\n" + gain_source("xvco.pbias", gain_start))
+    kicked_time, kicked = ring_run(context, "ring_kicked", band, vctrl, stop, step,
+                                   RING + ["xvco.pbias"] + [line for line, _, _ in lines["p"]],
+                                   kick_source(zip(times, charges), "xvco.ring0") + "\n" + gain_source("xvco.pbias", gain_start)
+                                   + "\n" + switch_currents["p"])
     window = (settled[0], gain_start - period / 4)
     plain_edges = ring_edges(time, signals, level, *window)
     margin = period / (4 * STAGES)
@@ -557,9 +674,17 @@ def measure_ring(context, band, vctrl, carrier):
 
     # frequency per ampere on the two current lines, both from the plain run's period before the steps
     baseline = float(np.diff(before[-GAIN_BLOCK - 1:]).mean())
-    gain_n = gain_step(rising, gain_start, baseline) / GAIN_CURRENT
+    gain_n = gain_step(rising[rising < switch_start], gain_start, baseline) / GAIN_CURRENT
     kicked_rising = timing.edge_times(kicked_time, kicked["v(xvco.ring0)"], level, "rise")
-    gain_p = gain_step(kicked_rising, gain_start, baseline) / GAIN_CURRENT
+    gain_p = gain_step(kicked_rising[kicked_rising < switch_start], gain_start, baseline) / GAIN_CURRENT
+
+    # the switches' steps, read on each side's lines
+    readings = {}
+    for side, run_time, run_signals, run_rising in (("n", time, signals, rising), ("p", kicked_time, kicked, kicked_rising)):
+        if lines[side]:
+            readings[side] = (switch_step(run_rising, switch_start),
+                              [line_response(run_time, run_signals[f"v({line})"] - run_signals[f"v({bias})"], run_rising,
+                                             switch_start) for line, bias, _ in lines[side]])
 
     # bias points of one settled cycle, the last before the gain steps
     start = before[-2]
@@ -571,6 +696,9 @@ def measure_ring(context, band, vctrl, carrier):
     middle = values_at(time, signals, start, OSCILLATOR_HELD)
     for line in ("xvco.nbias", "xvco.pbias"):
         deck.add(label(line), middle, line, free=[node for node in GATE_LINES if node not in ("xvco.nbias", "xvco.pbias")])
+    for line, _, _ in lines["n"] + lines["p"]:
+        deck.add("switch_" + label(line), middle, line)
+        deck.add("probe_" + label(line), {**middle, line: middle[line] + SWITCH_PROBE}, line)
 
     # buffers and tap: the last crossing of each node before the path's rising output edge
     crossings = {}
@@ -606,10 +734,22 @@ def measure_ring(context, band, vctrl, carrier):
                 nbias_a2_hz=(results["xvco_nbias"]["columns"]["onoise_spectrum"] ** 2).tolist(),
                 pbias_a2_hz=(results["xvco_pbias"]["columns"]["onoise_spectrum"] ** 2).tolist(),
                 gain_nbias_hz_per_a=gain_n, gain_pbias_hz_per_a=gain_p)
+
+    # band switches: each line's noise, on-resistance and RC, and its frequency per ampere
+    switched = []
+    for side, (frequency_step, responses) in readings.items():
+        ohms = [switch_resistance(results[f"switch_{label(line)}"]["held_a"], results[f"probe_{label(line)}"]["held_a"])
+                for line, _, _ in lines[side]]
+        gains = switch_gains(frequency_step, [units for *_, units in lines[side]], [rise for rise, _, _ in responses], ohms)
+        for (line, _, units), (_, integral, span), ohm, gain in zip(lines[side], responses, ohms, gains):
+            switched.append(dict(line=line, units=units, ohm=ohm, gain_hz_per_a=float(gain),
+                                 tau_s=line_time_constant(SWITCH_CURRENT * ohm, integral, span),
+                                 a2_hz=(results[f"switch_{label(line)}"]["columns"]["onoise_spectrum"] ** 2).tolist()))
+    switches = dict(frequency_hz=bias["frequency_hz"], lines=switched)
     buffers = {output: path_jitter(results, {node: crossings[node] for node in path}, context.vdd)
                for output, path in BUFFER_PATHS.items()}
     tap = path_jitter(results, {node: crossings[node] for node in TAP_PATH}, context.vdd)
-    return ring, bias, buffers, tap
+    return ring, bias, switches, buffers, tap
 
 
 def path_circuit(context, vctrl, carrier, reference, first_reference):
@@ -699,7 +839,7 @@ def measure(context, parameters):
     """Every noise source of the locked loop at the corner, from short runs on the corner's netlist."""
     band, vctrl = linear.lock_point(parameters)
     carrier = parameters.reference_hz * parameters.divide
-    ring, bias, buffers, tap = measure_ring(context, band, vctrl, carrier)
+    ring, bias, switches, buffers, tap = measure_ring(context, band, vctrl, carrier)
     divider, feedback, reference_path, pump = measure_path(context, vctrl, carrier, parameters.period_s)
     pump["duty"] = parameters.reset_pulse_s * parameters.reference_hz
     edges = dict(white_s2=divider["white_s2"] + tap["white_s2"] + feedback["white_s2"] + reference_path["white_s2"],
@@ -708,7 +848,7 @@ def measure(context, parameters):
                  parts=dict(tap=tap, divider=divider, feedback=feedback, reference=reference_path))
     worst = worst_path(buffers)
     return dict(corner=context.corner, folder=str(context.folder), band=band, vctrl_v=vctrl, carrier_hz=carrier,
-                ring=ring, bias=bias, pump=pump,
+                ring=ring, bias=bias, switches=switches, pump=pump,
                 resistor=dict(r_ohm=parameters.r_ohm, temperature_k=corner_temperature(context) + 273.15),
                 divider=edges,
                 buffers=dict(white_s2=buffers[worst]["white_s2"], flicker_s2=buffers[worst]["flicker_s2"],
@@ -740,6 +880,24 @@ def bias_psd(bias, frequency):
     return frequency_noise / np.asarray(frequency, float) ** 2
 
 
+def switch_psd(switches, frequency):
+    """Free-running phase noise from the band switches: S_phi = sum over the lines that are on of K^2 S / f^2."""
+    frequency = np.asarray(frequency, float)
+    frequency_noise = np.zeros_like(frequency)
+    for line in switches["lines"]:
+        frequency_noise = frequency_noise + line["gain_hz_per_a"] ** 2 * loglog(frequency, switches["frequency_hz"], line["a2_hz"])
+    return frequency_noise / frequency ** 2
+
+
+def switch_figures(switches):
+    """The largest on-resistance and the slowest line of the switches that are on, for information."""
+    lines = switches["lines"]
+    if not lines:
+        return {}
+    return dict(band_switch_kohm=max(line["ohm"] for line in lines) / 1e3,
+                switch_line_ns=max(line["tau_s"] for line in lines) * 1e9)
+
+
 def pump_psd(pump, frequency):
     """Average output current noise: d W + d^2 K / f for an on-state noise W + K / f and a duty d.
 
@@ -754,9 +912,10 @@ def pump_psd(pump, frequency):
 def output_psd(parameters, sources, frequency):
     """One-sided phase noise S_phi (rad^2/Hz) at the output from each source, and the free ring's.
 
-    The ring and the current lines pass the loop's high-pass, the pump's current and the filter
-    resistor's voltage pass their own transfers, and an edge's timing noise x (s) at the detector
-    is 2 pi f_ref x radians of reference phase, which reaches the output through N G / (1 + G).
+    The ring, the current lines and the band switches pass the loop's high-pass, the pump's
+    current and the filter resistor's voltage pass their own transfers, and an edge's timing noise
+    x (s) at the detector is 2 pi f_ref x radians of reference phase, which reaches the output
+    through N G / (1 + G).
     """
     frequency = np.asarray(frequency, float)
     loop = linear.LinearLoop.from_parameters(parameters, sources["band"], sources["vctrl_v"])
@@ -769,6 +928,7 @@ def output_psd(parameters, sources, frequency):
     return dict(
         ring=free * oscillator_path,
         bias=bias_psd(sources["bias"], frequency) * oscillator_path,
+        switches=switch_psd(sources["switches"], frequency) * oscillator_path,
         pump=pump_psd(sources["pump"], frequency) * np.abs(loop.pump(frequency)) ** 2,
         resistor=4 * BOLTZMANN * resistor["temperature_k"] * resistor["r_ohm"] * np.abs(loop.resistor(frequency)) ** 2,
         divider=edge_psd(sources["divider"], frequency) * edge_path,
@@ -794,8 +954,9 @@ def root_sum_square(values):
 
 
 def dbc(psd):
-    """Single-sideband phase noise L = S_phi / 2 in dBc/Hz."""
-    return 10 * np.log10(np.asarray(psd, float) / 2)
+    """Single-sideband phase noise L = S_phi / 2 in dBc/Hz; a source that is absent (no switch on) gives -inf."""
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(np.asarray(psd, float) / 2)
 
 
 def check_sources(sources):
@@ -855,6 +1016,8 @@ def main():
     sources = measure(context, parameters)
     (context.folder / "noise_sources.json").write_text(json.dumps(sources, default=float) + "\n")
     for name, value in jitter(parameters, sources, context.folder).items():
+        figure(name, value)
+    for name, value in switch_figures(sources["switches"]).items():
         figure(name, value)
 
 

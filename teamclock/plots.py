@@ -92,7 +92,9 @@ def phase_noise(folder=None):
     for name in noise.SOURCES:
         axes.semilogx(frequency, spectra[name], linewidth=1, label=noise.NAMES[name])
     axes.set_xlim(frequency[0], frequency[-1])
-    axes.set_ylim(max(total.max() - 70, min(values.min() for values in spectra.values()) - 5), total.max() + 10)
+    # a source that is absent at the corner (no band switch on) is -inf throughout
+    lowest = min(values[np.isfinite(values)].min(initial=total.max()) for values in spectra.values())
+    axes.set_ylim(max(total.max() - 70, lowest - 5), total.max() + 10)
     axes.set_xlabel("offset from 500 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title("Model at tt: output phase noise by source, from device noise;\nthe reference is left out", fontsize=9)

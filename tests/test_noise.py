@@ -142,6 +142,9 @@ def sources():
         ring=ring(lambda phase: 1e3 * np.sin(2 * np.pi * phase), 1e-22, 1e-15),
         bias=dict(frequency_hz=frequency, nbias_a2_hz=[1e-24] * 25, pbias_a2_hz=[1e-25] * 25,
                   gain_nbias_hz_per_a=5e12, gain_pbias_hz_per_a=-2e12),
+        switches=dict(frequency_hz=frequency, current_a=5e-6, lines=[
+            dict(line="xvco.ngate2", units=4, ohm=800, tau_s=0.25e-9, gain_hz_per_a=7e11, a2_hz=[2e-23] * 25),
+            dict(line="xvco.pgate2", units=4, ohm=1600, tau_s=1.2e-9, gain_hz_per_a=-9e11, a2_hz=[1e-23] * 25)]),
         pump=dict(frequency_hz=frequency, on_a2_hz=[1e-23] * 25, duty=0.006),
         resistor=dict(r_ohm=20e3, temperature_k=300.15),
         divider=dict(white_s2=1e-26, flicker_s2=0, rate_hz=31.25e6),
@@ -250,3 +253,126 @@ def test_edges_pair_across_the_window_end_and_a_missing_edge_fails():
         noise.pair_edges(plain, np.delete(kicked, 5), 25e-12)
     with pytest.raises(NoiseError):
         noise.pair_edges(plain, np.array([]), 25e-12)
+
+
+# band switches
+
+def test_only_the_lines_whose_bit_is_on_are_counted():
+    lines = noise.switch_lines(5)
+    assert lines["n"] == [("xvco.ngate0", "xvco.nbias", 1), ("xvco.ngate2", "xvco.nbias", 4)]
+    assert lines["p"] == [("xvco.pgate0", "xvco.pbias", 1), ("xvco.pgate2", "xvco.pbias", 4)]
+    assert noise.switch_lines(0) == {"n": [], "p": []}
+    assert [units for *_, units in noise.switch_lines(15)["p"]] == [1, 2, 4, 8]
+
+
+def test_switch_noise_is_the_gain_squared_times_the_line_noise_over_f_squared():
+    # (5e12)^2 * 4e-23 + (-2e12)^2 * 1e-23 = 1040 Hz^2/Hz, so S_phi is 1.04e-9 rad^2/Hz at 1 MHz
+    frequency = np.geomspace(1e3, 1e9, 19).tolist()
+    switches = dict(frequency_hz=frequency, lines=[dict(gain_hz_per_a=5e12, a2_hz=[4e-23] * 19),
+                                                   dict(gain_hz_per_a=-2e12, a2_hz=[1e-23] * 19)])
+    psd = noise.switch_psd(switches, np.array([1e6, 1e7]))
+    assert psd == pytest.approx([1.04e-9, 1.04e-11], rel=1e-9)
+    assert noise.dbc(psd[0]) == pytest.approx(-92.840, abs=1e-3)
+
+
+def test_the_switches_gain_is_per_unit_and_volt_times_units_and_resistance_and_keeps_its_sign():
+    # -4 MHz over 2 * 2 mV + 8 * 2.5 mV is -1.6667e11 Hz per unit and volt
+    gains = noise.switch_gains(-4e6, [2, 8], [2e-3, 2.5e-3], [800, 900])
+    assert gains == pytest.approx([-4e6 / 0.024 * 2 * 800, -4e6 / 0.024 * 8 * 900], rel=1e-12)
+    with pytest.raises(NoiseError):
+        noise.switch_gains(-4e6, [2, 8], [2e-3, -2.5e-3], [800, 900])
+    with pytest.raises(NoiseError):
+        noise.switch_gains(-4e6, [], [], [])
+
+
+def test_the_switch_resistance_comes_from_the_probed_current():
+    # 5 mV more on the line pushes 6.25 uA more out of its holding source, through 800 Ohm
+    assert noise.switch_resistance(-1e-9, -1e-9 - 6.25e-6) == pytest.approx(800)
+    with pytest.raises(NoiseError):
+        noise.switch_resistance(-1e-9 - 6.25e-6, -1e-9)
+
+
+def stepped_edges(settled, ratio, start=20.7e-9):
+    """Rising edges of a 2 ns ring whose period moves to `settled` after `start`, by `ratio` a cycle."""
+    edges = [0.0]
+    change = 0.0
+    while edges[-1] < start + 30e-9:
+        if edges[-1] > start:
+            change = settled - PERIOD + (change - (settled - PERIOD)) * ratio
+        edges.append(edges[-1] + PERIOD + change)
+    return np.array(edges), start
+
+
+@pytest.mark.parametrize("settled", [1.99e-9, 2.01e-9])
+def test_a_switch_step_gives_its_frequency_change_with_its_sign(settled):
+    rising, start = stepped_edges(settled, 0.01)
+    assert noise.switch_step(rising, start) == pytest.approx(1 / settled - 1 / PERIOD, rel=1e-4)
+
+
+def test_a_switch_step_that_has_not_settled_or_is_cut_short_fails():
+    rising, start = stepped_edges(1.99e-9, 0.8)
+    with pytest.raises(NoiseError):
+        noise.switch_step(rising, start)
+    rising, start = stepped_edges(1.99e-9, 0.01)
+    with pytest.raises(NoiseError):
+        noise.switch_step(rising[rising < start + 8e-9], start)
+
+
+def line_waveform(tau, rise, start, time):
+    """A first-order line's response to the current step's ramp, under a ripple that repeats every cycle."""
+    edge = noise.SWITCH_EDGE
+    after = np.maximum(time - start, 0)
+    ramp = np.where(after < edge, (after - tau * (1 - np.exp(-after / tau))) / edge,
+                    1 - tau / edge * np.expm1(edge / tau) * np.exp(-np.maximum(after, edge) / tau))
+    ripple = 1.5e-3 * np.sin(2 * np.pi * 5 * time / PERIOD) + 0.7e-3 * np.sin(2 * np.pi * 10 * time / PERIOD + 0.3)
+    return 0.5 + rise * ramp + ripple
+
+
+@pytest.mark.parametrize("tau", [0.25e-9, 1.2e-9, 2.4e-9])
+def test_a_line_step_gives_the_line_time_constant_through_the_ripple(tau):
+    time = np.arange(0, 34e-9, 1e-12)
+    rising = np.arange(1, 17) * PERIOD
+    rise, integral, span = noise.line_response(time, line_waveform(tau, 5e-3, 20.7e-9, time), rising, 20.7e-9)
+    # read over the third and fourth cycles after the step, 5.3 to 9.3 ns after it
+    assert span == pytest.approx(9.3e-9)
+    assert rise == pytest.approx(5e-3 * (1 - tau / 4e-9 * (np.exp(-5.3e-9 / tau) - np.exp(-9.3e-9 / tau))), rel=2e-3)
+    assert noise.line_time_constant(5e-3, integral, span) == pytest.approx(tau, rel=0.01)
+
+
+def test_a_line_that_falls_under_the_step_or_has_not_settled_fails():
+    time = np.arange(0, 34e-9, 1e-12)
+    rising = np.arange(1, 17) * PERIOD
+    with pytest.raises(NoiseError):
+        noise.line_response(time, line_waveform(0.25e-9, -5e-3, 20.7e-9, time), rising, 20.7e-9)
+    _, integral, span = noise.line_response(time, line_waveform(6e-9, 5e-3, 20.7e-9, time), rising, 20.7e-9)
+    with pytest.raises(NoiseError):
+        noise.line_time_constant(5e-3, integral, span)
+
+
+def test_missing_switches_fail():
+    record = sources()
+    del record["switches"]
+    with pytest.raises(NoiseError):
+        noise.jitter(typical(), record)
+    record = sources()
+    del record["switches"]["lines"][0]["a2_hz"]
+    with pytest.raises(NoiseError):
+        noise.jitter(typical(), record)
+
+
+@pytest.mark.parametrize("key, value", [("gain_hz_per_a", "abc"), ("gain_hz_per_a", float("nan")),
+                                        ("a2_hz", [-1e-23] * 25), ("a2_hz", [1e-23] * 3)])
+def test_garbled_switches_fail(key, value):
+    record = sources()
+    record["switches"]["lines"][1][key] = value
+    with pytest.raises(NoiseError):
+        noise.jitter(typical(), record)
+
+
+def test_a_band_with_no_switch_on_gives_no_switch_noise(tmp_path):
+    record = sources()
+    record["switches"]["lines"] = []
+    figures = noise.jitter(typical(), record, tmp_path)
+    assert figures["jitter_switches_ps"] == 0
+    assert figures["pn_switches_dbc_hz"] == -np.inf
+    assert noise.switch_figures(record["switches"]) == {}

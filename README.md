@@ -108,7 +108,7 @@ LOCKING retries early when low or high stays asserted for a whole window after i
 
 ## Model
 
-The phase-domain model (teamclock.linear, teamclock.noise, teamclock.acquisition) takes every parameter from short block runs at the corner that it judges: the filter's R, C1 and C2 with every other capacitance on vctrl, the preset voltage and drive, the tuning curve of the band that the search keeps from 0 V to vdd, with its neighbours at the preset voltage, the pump's up and down currents from 0 V to vdd, and the net charge that the detector and pump move per cycle against the phase offset. The linear part gives the bandwidth and phase margin with half a reference period of sampling delay. The noise part estimates the jitter from device noise: the ring's impulse sensitivity from charge kicks in a transient and its noise from .noise at twelve points of its cycle, the current lines, the pump, the filter resistor, the divider and detector and the phase buffers. The reference's own noise is outside the IP and is left out. The time-stepped part follows each reference edge through the detector and pump, the filter and the band's tuning curve, and pll_ctrl runs around it in Icarus for the cold start and the loss of lock. doc/model.rst holds its equations and results.
+The phase-domain model (teamclock.linear, teamclock.noise, teamclock.acquisition) takes every parameter from short block runs at the corner that it judges: the filter's R, C1 and C2 with every other capacitance on vctrl, the preset voltage and drive, the tuning curve of the band that the search keeps from 0 V to vdd, with its neighbours at the preset voltage, the pump's up and down currents from 0 V to vdd, and the net charge that the detector and pump move per cycle against the phase offset. The linear part gives the bandwidth and phase margin with half a reference period of sampling delay. The noise part estimates the jitter from device noise: the ring's impulse sensitivity from charge kicks in a transient and its noise from .noise at twelve points of its cycle, the current lines, the band switches on the legs' gate lines, the pump, the filter resistor, the divider and detector and the phase buffers. The reference's own noise is outside the IP and is left out. The time-stepped part follows each reference edge through the detector and pump, the filter and the band's tuning curve, and pll_ctrl runs around it in Icarus for the cold start and the loss of lock. doc/model.rst holds its equations and results.
 
 ## Benches
 
