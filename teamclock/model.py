@@ -66,6 +66,8 @@ def main():
     sources = noise.measure(context, parameters)
     for name, value in noise.jitter(parameters, sources).items():
         figure(name, value)
+    for name, value in noise.switch_figures(sources["switches"]).items():
+        figure(name, value)
 
     # supply noise through the pushing, kept out of jitter_ps because the supply is outside the IP
     from teamclock import oscillator, supply
