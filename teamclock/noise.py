@@ -640,7 +640,7 @@ def measure_ring(context, band, vctrl, carrier):
     gain_start = (SETTLE_CYCLES + kick_plan()[2][-1] + 4) * period
     switch_start = gain_start + GAIN_CYCLES * period
     lines = switch_lines(band)
-    stop = switch_start + (SWITCH_CYCLES * period if lines["n"] else 0)
+    stop = switch_start + (SWITCH_CYCLES * period if any(lines.values()) else 0)
     saved = OSCILLATOR_HELD + OSCILLATOR_FREE
     switch_currents = {side: "\n".join(switch_source(bias, line, switch_start) for line, bias, _ in lines[side]) for side in "np"}
 
