@@ -22,12 +22,16 @@ The wiring that sets the phase spacing is the same for every stage and every buf
 - Nets inside one column (tails, buffer nodes, phase outputs, taps) are sorted by their role and then by column, so the tracks beside any one of them belong to other columns and never overlap it. Each group of tracks is fenced by vss shields from the long nets (bias lines, band lines, supplies).
 - The ten phase outputs rise on metal 5 to the top edge at one pitch, in the order ph0 ph5 ph6 ph1 ph2 ph7 ph8 ph3 ph4 ph9, where the spine starts. The spine and samplers stay outside the cell, as a pi model in the benches.
 
-Fingers are as tall as the rows allow, because every finger is a device of its own in the extracted netlist and the simulations' time grows with their number: 12 um for switching devices, whose gates are contacted at one end, and 18 um for the current sources, whose gate resistance does not matter and which must lie within 20 um of the well tie (LU.a). The 16 parallel units of Rtune and of Rfixed_out are drawn as two wider units each, and Rfilter as 20 segments in series, which LVS merges back to the schematic's values.
+Fingers are as tall as the rows allow, because every finger is a device of its own in the extracted netlist and the simulations' time grows with the number of devices that differ (Extraction): 12 um for switching devices, whose gates are contacted at one end, and 18 um for the current sources, whose gate resistance does not matter and which must lie within 20 um of the well tie (LU.a). The 16 parallel units of Rtune and of Rfixed_out are drawn as two wider units each, and Rfilter as 20 segments in series, which LVS merges back to the schematic's values.
 
 Extraction
 ----------
 
 signoff extracts the drawn cell with Magic with capacitance only (parasitics "c"), and the schematic has lost its estimated wire loads. The extracted netlist holds 373 devices against 196 in the schematic, whose m units are single instances, and a vco frequency run takes twice as long as on the schematic (8.4 against 4.2 CPU seconds for the same deck).
+
+Every bench that runs without the kit's mismatch libraries simulates a copy of the netlist that signoff gives in which identical transistors in parallel are one device (teamclock/ngspice.py, merge_parallel). Two fingers are identical when they share gate and bulk, join the same two nets in either order, and have the same width, length, finger count and junction areas and perimeters (drain and source taken in the same order). The copy writes them once with m equal to their count, which the kit's model passes to PSP as its multiplier, so the circuit is the same and each group costs one PSP evaluation where it cost one a finger. The vco's 358 extracted transistors become 257. A mismatch run keeps every finger apart, because each draws its own sample: the samples of the phases bench, whose header carries the kit's mismatch libraries, and the pump's mismatch runs, which include the unmerged netlist.
+
+A band 7 static run at tt (the model bench's deck, vco extracted) gave the same frequency within 1 part in 10^9 on both netlists with a 10 ps step, and 0.03% apart with the bench's 33 ps step, where the two figures lie 0.19 and 0.22% under the 10 ps one: the step, not the netlist, sets that error. The loop bench at tt (`signoff sim` on one corner, other simulations sharing the machine) took 13.5 CPU minutes in its transistor run on the merged copy against 17.7 on the netlist as extracted, and 19.2 against 24.1 in all, with locked 1 in both and the figures within the spread of runs started from another vctrl (phase error 38.5 against 39.9 ps, spur -68.3 against -66.2 dBc).
 
 .. list-table:: Wiring capacitance of the extracted vco (layout/vco.py as committed, `signoff extract signoff/vco.toml vco`)
    :header-rows: 1

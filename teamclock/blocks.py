@@ -623,7 +623,7 @@ def mismatch_deck(context, header, vctrl, save):
     """One pump at the lock voltage with up switched on and then down, in one parse so that both see one draw."""
     return f"""* teamclock pump mismatch at {context.corner}
 .include "{header}"
-.include "{context.netlist}"
+.include "{context.mismatch_netlist()}"
 .include "{STDCELLS}"
 {context.temperature_line()}
 vdd vdd 0 {{vdd}}

@@ -39,6 +39,7 @@ class Context:
     vdd: float
     standins: tuple = ()
     temperature: float = None
+    unmerged: Path = None
 
     @classmethod
     def from_environment(cls):
@@ -56,6 +57,10 @@ class Context:
         if standins:
             context.netlist = with_standins(context, standins)
             context.standins = standins
+        if not MISMATCH.search(context.header.read_text()):
+            merged = context.folder / "cells_merged.spice"
+            merged.write_text(merge_parallel(context.netlist.read_text()))
+            context.unmerged, context.netlist = context.netlist, merged
         return context
 
     def temperature_line(self):
@@ -64,6 +69,10 @@ class Context:
 
     def temperature_tag(self):
         return "" if self.temperature is None else f"_{self.temperature:g}c"
+
+    def mismatch_netlist(self):
+        """The netlist with every finger its own device, for a deck under the kit's mismatch libraries."""
+        return self.unmerged or self.netlist
 
     def includes(self, *extra):
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
@@ -85,6 +94,57 @@ def with_standins(context, standins):
     mixed = context.folder / "cells_with_standins.spice"
     mixed.write_text(text + "\n" + "\n".join(models + [blocks[name] for name in standins]) + "\n")
     return mixed
+
+
+# The extraction writes each finger of a drawn transistor as its own device, and each costs a whole
+# PSP evaluation at every iteration. Identical transistors in parallel (the same nets, with drain and
+# source in either order, and the same sizes and junctions) are written once with m equal to their
+# count, which the kit's model passes to PSP as its multiplier. Under the kit's mismatch libraries
+# every finger draws its own sample, so a mismatch run keeps them apart.
+MISMATCH = re.compile(r"(?im)^\.lib\s+\S+\s+\w+_mismatch\s*$")
+TRANSISTOR = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.I)
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def merge_parallel(text):
+    """The netlist with identical transistors in parallel inside each subcircuit written once, with m summed."""
+    lines, groups, order = [], {}, []
+
+    def flush():
+        for key in order:
+            words, m = groups[key]
+            lines.append(" ".join(words + [f"m={m:g}"]))
+        groups.clear()
+        order.clear()
+
+    for line in re.sub(r"\n\s*\+", " ", text).splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith((".subckt", ".ends")):
+            flush()
+            lines.append(line)
+            continue
+        if len(words) < 6 or words[0][0] not in "xX" or not TRANSISTOR.match(words[5]) \
+                or not all("=" in word for word in words[6:]):
+            lines.append(line)
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        values = dict(word.lower().split("=", 1) for word in words[6:])
+        try:
+            m = float(values.pop("m", "1"))
+        except ValueError:
+            lines.append(line)
+            continue
+        if drain > source:
+            drain, source = source, drain
+            values = {SWAPPED.get(name, name): value for name, value in values.items()}
+        key = (drain, gate, source, bulk, model.lower(), tuple(sorted(values.items())))
+        if key in groups:
+            groups[key][1] += m
+        else:
+            groups[key] = [[word for word in words if not word.lower().startswith("m=")], m]
+            order.append(key)
+    flush()
+    return "\n".join(lines) + "\n"
 
 
 def run(context, name, deck):
