@@ -10,7 +10,7 @@ Floorplan
 
 Every transistor stands in one of two rows, nmos below and pmos above, with a wiring channel between them. Each device is drawn in a frame whose channel side carries its gate bar (poly contacted above every finger) and its drain strap on metal 2, and whose far side carries the source strap. A substrate tie (ptap1) runs along the far edge of the nmos row and a well tie (ntap1) along the far edge of the pmos row, which lies in one n-well. Each device pin drops on metal 3 straight into the channel, where every net has one metal 4 track. The drops of the two rows sit on two grids 0.5 um apart, so drops never meet. There is no router: every wire is a straight drop or a straight track.
 
-From left to right the rows hold the V-to-I and the band switches, the resistors (hanging below the nmos row), and then five identical columns, one a stage. Each column holds the stage's tail devices (base leg and the four band legs), its inverter, its tap inverter, and the two phase buffer chains of the stage's node, true chain first and complement chain beside it. The ring runs left to right, from column 0 to column 4 and back. The loop filter's capacitor (cap_cmim, 63 by 63 um) sits left of the rows, its top plate brought to an island on metal 5 and its bottom plate on vss.
+From left to right the rows hold the V-to-I and the band switches, the resistors (hanging below the nmos row), and then five identical columns, one a stage. Each column holds the stage's tail devices (base leg and the four band legs) and then two halves drawn alike. The true half holds the stage's true inverter, its latch inverter, its tap inverter and the buffer chain of ring{n}, and the complement half holds the same devices of ringb{n}. A vss fence on metal 3 crosses the channel before each half and at the column's end. Both rings run left to right, from column 0 to column 4 and back. The loop filter's capacitor (cap_cmim, 63 by 63 um) sits left of the rows, its top plate brought to an island on metal 5 and its bottom plate on vss.
 
 Symmetry
 --------
@@ -18,16 +18,17 @@ Symmetry
 The wiring that sets the phase spacing is the same for every stage and every buffer:
 
 - The five columns are identical, at one pitch, and every device pin of a column has the same drop.
-- Every ring node has a track spanning all five columns, so the ring's wrap-around from column 4 to column 0 costs no more than any other node. The ring tracks lie in the middle of the channel between vss shields, 1.5 um from each, so their capacitance is set by the shields and not by their neighbours.
+- Every one of the ten ring nodes (ring0 to ring4 and ringb0 to ringb4) has a track spanning all five columns, so the wrap-around from column 4 to column 0 costs no more than any other node. The ring tracks lie in the middle of the channel between vss shields, 1.5 um from each, so their capacitance is set by the shields and not by their neighbours.
+- The two halves of a column start at the same point in both rows and lie between vss fences, so every ringb drop has the same neighbours as its ring drop. Without the fences the half next to the legs carried about 1 fF more on each of its nodes.
 - Nets inside one column (tails, buffer nodes, phase outputs, taps) are sorted by their role and then by column, so the tracks beside any one of them belong to other columns and never overlap it. Each group of tracks is fenced by vss shields from the long nets (bias lines, band lines, supplies).
-- The ten phase outputs rise on metal 5 to the top edge at one pitch, in the order ph0 ph5 ph6 ph1 ph2 ph7 ph8 ph3 ph4 ph9, where the spine starts. The spine and samplers stay outside the cell, as a pi model in the benches.
+- The ten phase outputs rise on metal 5 to the top edge, each above the first drop of its own spine driver in the pmos row, in the order ph0 ph5 ph6 ph1 ph2 ph7 ph8 ph3 ph4 ph9, where the spine starts. The spine and samplers stay outside the cell, as a pi model in the benches.
 
 Fingers are as tall as the rows allow, because every finger is a device of its own in the extracted netlist and the simulations' time grows with their number: 12 um for switching devices, whose gates are contacted at one end, and 18 um for the current sources, whose gate resistance does not matter and which must lie within 20 um of the well tie (LU.a). The 16 parallel units of Rtune and of Rfixed_out are drawn as two wider units each, and Rfilter as 20 segments in series, which LVS merges back to the schematic's values.
 
 Extraction
 ----------
 
-signoff extracts the drawn cell with Magic with capacitance only (parasitics "c"), and the schematic has lost its estimated wire loads. The extracted netlist holds 373 devices against 196 in the schematic, whose m units are single instances, and a vco frequency run takes twice as long as on the schematic (8.4 against 4.2 CPU seconds for the same deck).
+signoff extracts the drawn cell with Magic with capacitance only (parasitics "c"), and the schematic has lost its estimated wire loads. The extracted netlist holds 435 devices against 248 in the schematic, whose m units are single instances, and a vco frequency run takes twice as long as on the schematic (8.4 against 4.2 CPU seconds for the same deck).
 
 .. list-table:: Wiring capacitance of the extracted vco (layout/vco.py as committed, `signoff extract signoff/vco.toml vco`)
    :header-rows: 1
@@ -35,30 +36,30 @@ signoff extracts the drawn cell with Magic with capacitance only (parasitics "c"
    * - Nets
      - Extracted
      - Schematic estimate
-   * - ring0 to ring4
-     - 79.2 to 79.9 fF
+   * - ring0 to ring4 and ringb0 to ringb4
+     - 108.2 to 109.7 fF
      - 90 fF
-   * - first buffer node, true and complement chain
-     - 16.2 to 16.6 fF and 37.2 to 37.5 fF
+   * - first buffer node
+     - 18.8 to 19.3 fF
      - 1 fF
-   * - phase outputs, true and complement chain
-     - 20.9 to 21.4 fF and 19.5 to 20.5 fF
+   * - phase outputs
+     - 21.0 to 21.8 fF
      - 1 fF
    * - pbias and nbias lines
-     - 224 and 143 fF
+     - 339 and 227 fF
      - 20 fF
 
 Sign-off of the drawn cell
 --------------------------
 
-`signoff run signoff/vco.toml` checks the cell against the kit's KLayout DRC deck with no error (antenna and density rules are not run), matches it against the schematic with Magic and netgen, extracts it, and runs the ring bench (teamclock/ring.py) on the extracted netlist at tt, slow and fast. The ring bench feeds the vco alone from a current source through a diode-connected PMOS, as the bias cell does in the pll, drives vctrl through the filter's rppd with its cap_cmim and each band bit through rppd, loads every phase with the spine and sampler and the tap with a div2's clock input, finds 500 MHz, and prints spacing_ps, the worst systematic spacing error. The last fresh-clone run gives 3.44, 11.28 and 9.35 ps at tt, slow and fast against the 20 ps of ring_spacing (3.48, 10.78 and 9.51 ps in the run before, whose vctrl search started from another gain and so stopped at another vctrl inside its 0.2% of 500 MHz).
+`signoff run signoff/vco.toml` checks the cell against the kit's KLayout DRC deck with no error (antenna and density rules are not run), matches it against the schematic with Magic and netgen, extracts it, and runs the ring bench (teamclock/ring.py) on the extracted netlist at tt, slow and fast. The ring bench feeds the vco alone from a current source through a diode-connected PMOS, as the bias cell does in the pll, drives vctrl through the filter's rppd with its cap_cmim and each band bit through rppd, loads every phase with the spine and sampler and the tap with a div2's clock input, finds 500 MHz, and prints spacing_ps, the worst systematic spacing error. The last fresh-clone run gives 3.44, 11.28 and 9.35 ps at tt, slow and fast against the 20 ps of ring_spacing (3.48, 10.78 and 9.51 ps in the run before, whose vctrl search started from another gain and so stopped at another vctrl inside its 0.2% of 500 MHz). With the pseudo-differential ring it gives 1.66, 2.29 and 1.96 ps (build/signoff/vco).
 
 The configuration's planted fault (tests/faults/vco_units_forgotten.patch) makes the script draw every transistor at the width of one of its m units. LVS then fails, and signoff counts the fault as caught.
 
 Not covered
 -----------
 
-Wire resistance is not extracted, because the cell is extracted with capacitance only. Antenna and density rules are not run. The columns have no dummy neighbours, so the outer column's nets see slightly less coupling (ring4 carries 79.2 fF against 79.7 to 79.9 fF for the others). The layout holds no guard ring around the ring or the bias.
+Wire resistance is not extracted, because the cell is extracted with capacitance only. Antenna and density rules are not run. The columns have no dummy neighbours, so the outer column's nets see slightly less coupling (ring4 and ringb4 carry 108.4 and 108.2 fF against 108.9 to 109.7 fF for the others). The layout holds no guard ring around the ring or the bias.
 
 Speed against the schematic
 ---------------------------
@@ -97,6 +98,8 @@ Centring
 --------
 
 The band plan was sized for an extracted ring at 0.56 of the loaded schematic, and the drawn ring is faster than the loaded schematic instead. The unit current was kept, because the range rows hold at all five corners with margin on both sides: band 0 at 0.35 V reaches at most 307.9 MHz (fast) against 440 MHz, band 15 at 0.80 V at least 876.3 MHz (slow) against 560 MHz, the bands overlap by at least 51.5% (slow), and 500 MHz lies in band 4 at tt. A smaller unit current would move 500 MHz towards the middle bands but take margin from range_low, which is already the nearer of the two (1.43 against 1.56 as ratios). temperature_hold still holds, with its least margin of 0.41% at fast. The ring's extremes for the divider bench are now 1420.5 MHz (band 15 at vdd, fast) and 222.4 MHz (band 0 at 0 V, slow), from `make extremes` on the extracted vco.
+
+The pseudo-differential ring (vco design failures, Complement phases apart at the skewed process) carries the latch on every node and ran slower, so its starving units were widened by 17% and 500 MHz now lies in band 6 at tt. In the tuning bench on the extracted vco (build/signoff/tun_slow and tun_fast) band 0 at 0.35 V reaches 292.5 MHz at fast, band 15 at 0.80 V reaches 642.0 MHz at slow, and the bands overlap by at least 46.7% (slow) and 52.0% (fast). temperature_hold holds with 6.25, 6.17 and 1.46% at tt, slow and fast (drift bench). The ring's extremes are now 1109.2 MHz (band 15 at vdd, fast) and 194.7 MHz (band 0 at 0 V, slow), and divider_margin is at least 3.50 (slow).
 
 Cost of the sign-off run
 ------------------------

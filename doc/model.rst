@@ -157,7 +157,7 @@ Sources
      - noise current into each of those nodes at its crossing
      - N G / (1 + G), as timing noise at the detector
    * - phase buffers
-     - the same, along the worse of the two buffer kinds (ph0 with four inverters, ph5 with a pass gate)
+     - the same, along the worse of the buffers of ph0 and ph5, one from each ring
      - the same
      - none, at the output
 

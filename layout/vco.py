@@ -228,6 +228,9 @@ class Row:
 
 # five identical columns, the ring running left to right, each stage with the buffers of its node
 CHAINS = [(0, 5), (6, 1), (2, 7), (8, 3), (4, 9)]
+# the true and complement node of each stage side by side, every one on a full-length shielded track
+RING = [f"ring{side}{k}" for k in range(5) for side in ("", "b")]
+PHASES = [f"ph{k}" for k in range(10)]
 
 
 def local_nets():
@@ -235,7 +238,7 @@ def local_nets():
     one another never overlap and every column sees the same wiring."""
     order = {}
     for k, (true, complement) in enumerate(CHAINS):
-        names = [f"ntail{k}", f"ptail{k}", f"tap{k}"]
+        names = [f"ntail{k}", f"ptail{k}", f"tap{k}", f"tapb{k}"]
         for phase in (true, complement):
             names += [f"ph{phase}_1", f"ph{phase}_2", f"ph{phase}_3", f"ph{phase}"]
         for role, net in enumerate(names):
@@ -253,15 +256,14 @@ def channel_tracks(devices):
         for net in device["nets"][:3]:
             sides.setdefault(net, set()).add(side)
     local = local_nets()
-    ring = [f"ring{k}" for k in range(5)]
     order = [("vss", WIDE["vss"], 0.21)]
     for side in ({"n"}, {"n", "p"}, "ring", {"p"}):
         if side == "ring":
-            for net in ring:
+            for net in RING:
                 order += [("vss", 0.2, RING_SPACE), (net, 0.2, RING_SPACE)]
             order += [("vss", 0.2, RING_SPACE)]
             continue
-        nets = [net for net in sides if sides[net] == side and net not in ring and net not in WIDE]
+        nets = [net for net in sides if sides[net] == side and net not in RING and net not in WIDE]
         long = sorted(net for net in nets if net not in local)
         short = sorted((net for net in nets if net in local), key=local.get)
         groups = [long, short] if side != {"p"} else [short, long]
@@ -309,6 +311,7 @@ lower.resistors(devices["Rfilter"], series=20)
 
 ring_start = math.ceil(max(lower.x, upper.x)) + 2.0
 width = None
+fences = []
 for k, (true, complement) in enumerate(CHAINS):
     column = ring_start + k * (width or 0)
     for row, kind in ((lower, "n"), (upper, "p")):
@@ -318,19 +321,33 @@ for k, (true, complement) in enumerate(CHAINS):
         row.mos(devices[f"{base}{k}"])
         for bit in range(4):
             row.mos(devices[f"M{kind}leg{bit}_{k}"])
-        row.mos(devices[f"M{kind}inv{k}"])
-        row.mos(devices[f"Mtap{k}_{kind}"])
-        for stage in ("1", "2", "3", "4"):
-            row.mos(devices[f"Mph{true}_{stage}_{kind}"])
-        for stage in ("1", "pass", "3", "4"):
-            row.mos(devices[f"Mph{complement}_{stage}_{kind}"])
+
+    # the true and complement halves drawn alike from a common start in both rows, each between two
+    # vss fences across the channel, so that every ringb drop has the same neighbours as its ring drop
+    for suffix, phase in (("", true), ("b", complement)):
+        start = math.ceil(max(lower.x, upper.x)) + 2.0
+        fences.append(start - 1.0)
+        for row, kind in ((lower, "n"), (upper, "p")):
+            row.x = start
+            row.tie("vss" if kind == "n" else "vdd")
+            for name in ("inv", "lat"):
+                row.mos(devices[f"M{kind}{name}{suffix}{k}"])
+            row.mos(devices[f"Mtap{suffix}{k}_{kind}"])
+            for stage in ("1", "2", "3", "4"):
+                row.mos(devices[f"Mph{phase}_{stage}_{kind}"])
+    for row, kind in ((lower, "n"), (upper, "p")):
+        row.tie("vss" if kind == "n" else "vdd")
+    fences.append(math.ceil(max(lower.x, upper.x)) + 1.0)
+    lower.x = upper.x = fences[-1] + 1.0
     if width is None:
         width = 2 * math.ceil((max(lower.x, upper.x) - ring_start + 1.0) / 2)
 ring_end = ring_start + 5 * width
+# each phase leaves above the first drop of its own driver in the upper row, so that no ring drop
+# lies under an output and every output sits alike in its half
 exits = {}
-for k, (true, complement) in enumerate(CHAINS):
-    exits[f"ph{true}"] = ring_start + k * width + width / 4
-    exits[f"ph{complement}"] = ring_start + k * width + 3 * width / 4
+for x, point, net in upper.pins:
+    if net in PHASES and net not in exits:
+        exits[net] = x
 lower.taps("ptap1")
 upper.taps("ntap1")
 
@@ -346,19 +363,21 @@ for x, point, net in lower.pins + upper.pins:
     stack(x, y, 3, 4)
     spans[net].append(x)
 
-# shields beside the ring nodes, all tied to the wide vss track at the ring's left end
+# shields beside the ring nodes, tied to the wide vss track at the ring's left end and at every fence
 link = ring_start - 1.0
-for k in range(5):
-    spans[f"ring{k}"] += [ring_start - 0.3, ring_end]
+for net in RING:
+    spans[net] += [ring_start - 0.3, ring_end]
+spans["vss"] += fences
 for net, y, width in tracks:
     y += bottom
     if net == "vss" and width < 1:
         box("m4", link - 0.145, y - 0.1, ring_end, y + 0.1)
-        stack(link, y, 3, 4)
+        for x in [link] + fences:
+            stack(x, y, 3, 4)
         top_shield = y
-box("m3", link - 0.1, main["vss"][0], link + 0.1, top_shield)
-
-stack(link, main["vss"][0], 3, 4)
+for x in [link] + fences:
+    box("m3", x - 0.1, main["vss"][0], x + 0.1, top_shield)
+    stack(x, main["vss"][0], 3, 4)
 
 # loop filter capacitor left of the rows, its bottom plate on vss and its top plate on ib_filt
 cap_x, cap_y = -70.0, bottom - 5.0

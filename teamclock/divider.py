@@ -11,8 +11,8 @@ from teamclock.ngspice import STDCELLS, Context, command, cpu_minutes, figure, r
 # the ring's whole range, because acquisition can take vctrl to either rail, from the extracted vco in
 # TEAMCLOCK_TUNING=extremes signoff sim signoff/teamclock.toml tuning at all five corners (make extremes):
 # band 15 at vctrl = vdd is fastest at fast, band 0 at vctrl = 0 V is slowest at slow
-RING_FASTEST_HZ = 1420.5e6
-RING_SLOWEST_HZ = 222.38e6
+RING_FASTEST_HZ = 1109.2e6
+RING_SLOWEST_HZ = 194.7e6
 
 # the fourth div2 sees the ring divided by 8
 LAST_STAGE = 8

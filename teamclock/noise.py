@@ -60,12 +60,12 @@ SWITCH_BLOCK = 2
 SWITCH_SETTLED = 0.1
 STAGES = 5
 
-RING = [f"xvco.ring{k}" for k in range(STAGES)]
+RING = [f"xvco.ring{side}{k}" for side in ("", "b") for k in range(STAGES)]
 GATE_LINES = ["xvco.nbias", "xvco.pbias"] + [f"xvco.{side}gate{bit}" for side in "np" for bit in range(4)]
 BUFFER_PATHS = {"ph0": ["xvco.ph0_1", "xvco.ph0_2", "xvco.ph0_3", "ph0"],
                 "ph5": ["xvco.ph5_1", "xvco.ph5_2", "xvco.ph5_3", "ph5"]}
 BUFFERS = [f"xvco.ph{k}_{stage}" for k in range(10) for stage in (1, 2, 3)] + oscillator.PHASES
-TAPS = [f"xvco.tap{k}" for k in range(STAGES)] + ["tap"]
+TAPS = [f"xvco.tap{side}{k}" for side in ("", "b") for k in range(STAGES)] + ["tap"]
 TAP_PATH = ["xvco.tap0", "tap"]
 LOADS = [f"{name}.{node}" for name in ("xdiv", "xnext") for node in ("first", "second", "third")] + ["q", "qb", "q2", "q2b"]
 OSCILLATOR_FREE = (["xbias.nb", "xbias.pb", "xbias.nc", "xbias.st", "ib_vco", "xvco.ib_filt", "xvco.fixed", "xvco.fixed_src",
@@ -277,9 +277,13 @@ def ring_run(context, name, band, vctrl, stop, step, nodes, extra=""):
 
 
 def ring_edges(time, signals, level, start=None, stop=None):
-    """Crossings of every ring node at level, both ways, sorted."""
+    """Crossings of every node of the true ring at level, both ways, sorted.
+
+    Each complement node crosses within a picosecond or so of its true node, the other way, so its
+    edges would pair with the wrong edge of the kicked run; they carry the same timing and are left out.
+    """
     edges = np.sort(np.concatenate([timing.edge_times(time, signals[f"v({node})"], level, edge)
-                                    for node in RING for edge in ("rise", "fall")]))
+                                    for node in RING[:STAGES] for edge in ("rise", "fall")]))
     keep = np.ones(edges.size, bool)
     if start is not None:
         keep &= edges >= start

@@ -12,8 +12,8 @@ WINDOW = (0.35, 0.80)
 SETTLE = 3e-9
 STEPS = 100
 CYCLES = 6
-# band 4's gain at 500 MHz on the extracted vco at tt (phases bench), the first secant step's slope
-GAIN_GUESS = 295e6
+# band 6's gain at 500 MHz on the extracted vco at tt (phases bench), the first secant step's slope
+GAIN_GUESS = 254e6
 IB = 20e-6
 SLOWEST_GUESS = 50e6
 
@@ -55,7 +55,9 @@ def kick(context, vco, dividers=(), high=()):
     if "vco" in context.standins:
         nodes = [f"v({vco}.x)=0", f"v({vco}.y)=-1"]
     else:
-        nodes = [f"v({vco}.ring0)=0", f"v({vco}.ring1)={context.vdd}"]
+        # the complement ring starts in antiphase, where its latches hold it
+        nodes = [f"v({vco}.ring0)=0", f"v({vco}.ring1)={context.vdd}",
+                 f"v({vco}.ringb0)={context.vdd}", f"v({vco}.ringb1)=0"]
     nodes += [f"v({node})=0" for node in dividers]
     nodes += [f"v({node})={context.vdd}" for node in high]
     return ".ic " + " ".join(nodes)

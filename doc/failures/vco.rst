@@ -177,3 +177,46 @@ Band leg lines slow at ss and -40 C
 With the bypass in place, the startup bench at the crossing ss_cold (ss, 1.14 V, -40 C, wcs passives) still read band 8 8.6% below its settled frequency 1 us after bias_en, while every bias line had settled. The leg gate line of the band bit (pgate3, about 1.5 pF of starving gates) was still 44 mV above pbias and creeping. Its only switch was a 2 um PMOS passing pbias (0.48 V) with its gate at 0 V, so it worked in weak inversion there, and the nbias line's 1 um NMOS (0.57 V with its gate at 1.14 V) was little better. The lines charged with time constants of about a microsecond, which is also longer than a search step's 16 cycles of settling. The same weak switches let the ring's coupling push the lines by 6 to 8 mV off their bias in a run started from the operating point, so the settled run's own reference drifted.
 
 Each line's switch became a transmission gate: a 4 um NMOS (Mon2_p) beside the pbias switch, with 0.66 V of gate drive there, and a 4 um PMOS (Mon2_n) beside the nbias switch, whose NMOS went from 1 um to 4 um. In an experiment on the extracted netlist at ss_cold both lines settled within 0.6 us. The startup bench's settled run now takes its step from a first short run, so that both runs read the ring at the same step, and reads it from 30 ns, after the drift that follows its kick. The startup bench then gives 0.002% at ss_cold (extracted vco), and the crossings are listed in Crossings of the ranges.
+
+Complement phases apart at the skewed process
+---------------------------------------------
+
+The single-ended ring gave the true phases from the rising edges of its five nodes and the complement phases from their falling edges, through a buffer whose second inverter was a pass gate. At skew_sf the ring's rising and falling delays part and the complement path does not follow, so the two sets of phases parted by about 12 ps. The fixed-seed run of 20 mismatch samples at skew_sf gave 25.58 ps worst, with 6 of 20 samples over 20 ps (fresh-clone sign-off run, extracted vco).
+
+The ring is now pseudo-differential. Each stage holds a true inverter (Mpinv and Mninv, 24 um and 12 um) and a complement inverter of the same size on the stage's own starved tails, and a latch of half that width (Mplat, Mnlat, Mplatb and Mnlatb) on the same tails holds the two five-stage rings in antiphase. Every phase comes from a rising edge: ring{n} gives ph(6n mod 10) and ringb{n} gives ph(6n+5 mod 10), each through the same four-inverter buffer, whose input stage is balanced (12 um and 6 um at 0.16 um). Every one of the ten nodes drives a tap inverter, so all carry the same load. The start condition sets ringb0 high and ringb1 low beside the true ring's kick, so that the complement ring starts in antiphase.
+
+The first build of this circuit came from an earlier run whose files were lost, and its figures below are those recorded for that run. On the schematic its systematic error was under 0.8 ps at tt and skew_sf, and the mismatch samples at skew_sf gave 7.8 to 17.9 ps. After extraction every ringb node carried about 6.5 fF more wiring than every ring node (106 to 108 fF against 99.5 to 101.6 fF), and the two rings ran about 20 ps out of antiphase, with spacings alternating near 222 and 178 ps at the ring nodes. The systematic error was 23.8 ps at skew_sf and the samples gave 24 to 35 ps. The latch's load also slowed the ring, so that range_high fell to 596 MHz at slow and 500 MHz at skew_sf needed band 7.
+
+In the layout every ringb node is now drawn like a ring node, on a full-length track of its own between vss shields at RING_SPACE. With the complement devices simply added after the true ones in each column, the extracted ringb nodes still carried 106 to 120 fF against 107 to 110 fF on the ring nodes (extraction alone, no bench run). Each ringb drop on metal3 ran beside the long drop of a tap output or of a true phase output for most of the channel's height. Each column now draws its true half and its complement half alike, from a common start in both rows, so every drop has the same neighbours as its counterpart. That left each ring node about 1 fF heavier than its ringb node, and the excess followed whichever half was drawn first, next to the legs. It was enough to put the rings out of antiphase by up to 3.8 ps at the ring nodes, with a systematic error of 2.57 ps at tt and 2.53 ps at skew_sf (phases bench, extracted vco, runs build/signoff/ph_tt and ph_skew_sf of that drawing, since overwritten). Full-height vss fences on metal3 now bound each half, and every ring node lies within 0.2 fF of its ringb node (108.2 to 109.7 fF).
+
+The starving units were widened from 12 um to 14 um (PMOS) and from 3 um to 3.5 um (NMOS), which raises the ring current by 17% against the latch's load, and the band switches were widened for the larger gate load of the legs. 500 MHz now falls in band 6 at tt, skew_sf and skew_fs, in band 9 at slow and in band 4 at fast.
+
+.. list-table:: Phase spacing error of the pseudo-differential ring (phases bench, extracted vco, runs in build/signoff)
+   :header-rows: 1
+
+   * - Case
+     - Run
+     - Error (ps)
+   * - systematic, tt
+     - ph_tt
+     - 1.68
+   * - systematic, slow
+     - ph_slow
+     - 2.34
+   * - systematic, fast
+     - ph_fast
+     - 1.96
+   * - systematic, skew_sf
+     - ph_sf20
+     - 1.66
+   * - systematic, skew_fs
+     - ph_skew_fs
+     - 1.72
+   * - 20 samples at skew_sf, worst (sample 6)
+     - ph_sf20
+     - 13.30
+   * - 20 samples at tt, worst (sample 6)
+     - ph_tt20
+     - 13.10
+
+The samples at skew_sf range from 3.68 to 13.30 ps and those at tt from 3.59 to 13.10 ps. The vco's own sign-off gives 1.66, 2.29 and 1.96 ps on the ring bench at tt, slow and fast.
