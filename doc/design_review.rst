@@ -148,7 +148,7 @@ Cases raised since
 Review of the signed-off design
 -------------------------------
 
-The rows below are those of the calibration's transitions. T5 to T9 and P3 to P5 concern the ring's phases, its noise and supply, and the loop's evidence, and are not built yet.
+The rows below are those of the calibration's transitions. T6 to T9 and P3 to P5 concern the ring's noise and supply and the loop's evidence, and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +179,11 @@ The rows below are those of the calibration's transitions. T5 to T9 and P3 to P5
      - major
      - The fb count is sampled on the reference's falling edge, so a locked loop counts exactly 256. Lock needs an exact 256-cycle window with low and high deasserted, and loss of lock follows a window 2 or more off or a whole 32-cycle window of low or high.
      - logic bench cases with the ring pinned 0.05%, 0.5% and 2% short and 0.5% fast, and with vctrl leaving the window in lock; loss_of_lock and cold_start rows.
+   * - T5
+     - At skew_sf the true and complement phases parted by about 12 ps, because the complement phases came from the ring's falling edges through a pass gate, and the fixed-seed run of 20 samples there gave 25.6 ps worst, with 6 of 20 samples over 20 ps.
+     - major
+     - A pseudo-differential ring: a complement inverter beside each true inverter on the stage's tails and a latch between them, every phase from a rising edge through identical buffers, and the two halves of each column drawn alike between vss fences (vco design failures, Complement phases apart at the skewed process).
+     - row phase_spacing_skew (20 samples at skew_sf), phase_spacing_corners and the vco's own ring_spacing.
    * - P1
      - Two exact 256-cycle windows do not fit inside the sixteen-window timeout after phase settling, so the backstop fired before the flag.
      - critical
