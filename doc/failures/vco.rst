@@ -189,7 +189,7 @@ The first build of this circuit came from an earlier run whose files were lost, 
 
 In the layout every ringb node is now drawn like a ring node, on a full-length track of its own between vss shields at RING_SPACE. With the complement devices simply added after the true ones in each column, the extracted ringb nodes still carried 106 to 120 fF against 107 to 110 fF on the ring nodes (extraction alone, no bench run). Each ringb drop on metal3 ran beside the long drop of a tap output or of a true phase output for most of the channel's height. Each column now draws its true half and its complement half alike, from a common start in both rows, so every drop has the same neighbours as its counterpart. That left each ring node about 1 fF heavier than its ringb node, and the excess followed whichever half was drawn first, next to the legs. It was enough to put the rings out of antiphase by up to 3.8 ps at the ring nodes, with a systematic error of 2.57 ps at tt and 2.53 ps at skew_sf (phases bench, extracted vco, runs build/signoff/ph_tt and ph_skew_sf of that drawing, since overwritten). Full-height vss fences on metal3 now bound each half, and every ring node lies within 0.2 fF of its ringb node (108.2 to 109.7 fF).
 
-The starving units were widened from 12 um to 14 um (PMOS) and from 3 um to 3.5 um (NMOS), which raises the ring current by 17% against the latch's load, and the band switches were widened for the larger gate load of the legs. 500 MHz now falls in band 6 at tt, skew_sf and skew_fs, in band 9 at slow and in band 4 at fast.
+The starving units were widened from 12 um to 14 um (PMOS) and from 3 um to 3.5 um (NMOS), which raises the ring current by 17% against the latch's load, and the band switches were widened for the larger gate load of the legs. 500 MHz now falls in band 6 at tt, skew_sf and skew_fs, in band 9 at slow and in band 4 at fast. The startup bench gives 0.005% for search_settling at slow and 0.016% at the crossing ss_cold (extracted vco, build/signoff/startup_slow and build/crossings/startup-ss_cold).
 
 .. list-table:: Phase spacing error of the pseudo-differential ring (phases bench, extracted vco, runs in build/signoff)
    :header-rows: 1
