@@ -30,9 +30,9 @@ Extraction
 
 signoff extracts the drawn cell with Magic with capacitance only (parasitics "c"), and the schematic has lost its estimated wire loads. The extracted netlist holds 435 devices against 248 in the schematic, whose m units are single instances, and a vco frequency run takes twice as long as on the schematic (8.4 against 4.2 CPU seconds for the same deck).
 
-Every bench that runs without the kit's mismatch libraries simulates a copy of the netlist that signoff gives in which identical transistors in parallel are one device (teamclock/ngspice.py, merge_parallel). Two fingers are identical when they share gate and bulk, join the same two nets in either order, and have the same width, length, finger count and junction areas and perimeters (drain and source taken in the same order). The copy writes them once with m equal to their count, which the kit's model passes to PSP as its multiplier, so the circuit is the same and each group costs one PSP evaluation where it cost one a finger. The vco's 358 extracted transistors become 257. A mismatch run keeps every finger apart, because each draws its own sample: the samples of the phases bench, whose header carries the kit's mismatch libraries, and the pump's mismatch runs, which include the unmerged netlist.
+Every bench that runs without the kit's mismatch libraries simulates a copy of the netlist that signoff gives in which identical transistors in parallel are one device (teamclock/ngspice.py, merge_parallel). Two fingers are identical when they share gate and bulk, join the same two nets in either order, and have the same width, length, finger count and junction areas and perimeters (drain and source taken in the same order). The copy writes them once with m equal to their count, which the kit's model passes to PSP as its multiplier, so the circuit is the same and each group costs one PSP evaluation where it cost one a finger. The extracted pseudo-differential vco's 408 transistors become 297 (358 and 257 for the single-ended ring before it). A mismatch run keeps every finger apart, because each draws its own sample: the samples of the phases bench, whose header carries the kit's mismatch libraries, and the pump's mismatch runs, which include the unmerged netlist.
 
-A band 7 static run at tt (the model bench's deck, vco extracted) gave the same frequency within 1 part in 10^9 on both netlists with a 10 ps step, and 0.03% apart with the bench's 33 ps step, where the two figures lie 0.19 and 0.22% under the 10 ps one: the step, not the netlist, sets that error. The loop bench at tt (`signoff sim` on one corner, other simulations sharing the machine) took 13.5 CPU minutes in its transistor run on the merged copy against 17.7 on the netlist as extracted, and 19.2 against 24.1 in all, with locked 1 in both and the figures within the spread of runs started from another vctrl (phase error 38.5 against 39.9 ps, spur -68.3 against -66.2 dBc).
+On the single-ended ring, a band 7 static run at tt (the model bench's deck, vco extracted) gave the same frequency within 1 part in 10^9 on both netlists with a 10 ps step, and 0.03% apart with the bench's 33 ps step, where the two figures lie 0.19 and 0.22% under the 10 ps one: the step, not the netlist, sets that error. The loop bench at tt (`signoff sim` on one corner, other simulations sharing the machine) took 13.5 CPU minutes in its transistor run on the merged copy against 17.7 on the netlist as extracted, and 19.2 against 24.1 in all, with locked 1 in both and the figures within the spread of runs started from another vctrl (phase error 38.5 against 39.9 ps, spur -68.3 against -66.2 dBc).
 
 .. list-table:: Wiring capacitance of the extracted vco (layout/vco.py as committed, `signoff extract signoff/vco.toml vco`)
    :header-rows: 1
