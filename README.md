@@ -16,7 +16,7 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 
 ## Results
 
-The results of the latest fresh-clone run of .ci/run, on the commit that brought vmon and the filter bypass, are generated into doc/datasheet_results.rst from its sign-off report (SIGNOFF OPEN, with phase_spacing_skew and the pump fault's listed miss pending). The table and the figures below are those of the earlier run on the commit that brought the five-unit pump, and are kept until they are generated from the report as well.
+The results of the latest fresh-clone run of .ci/run, on the commit that brought the pseudo-differential ring and the merged parallel transistors (68f8c5d), are generated into doc/datasheet_results.rst from its sign-off report (SIGNOFF OPEN, every specification row met and the pump fault's listed miss pending). The table and the figures below are those of the earlier run on the commit that brought the five-unit pump, and are kept until they are generated from the report as well.
 
 | Row | Limit | Worst value | Corner | From | Run |
 |---|---|---|---|---|---|
