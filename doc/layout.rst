@@ -122,4 +122,4 @@ The fresh-clone run on the commit that brought vmon, the filter bypass, the tran
 
 The next commit changes no circuit. The transient decks of the oscillator, the loop, the ring's jitter runs and the start-up solve with KLU, which took 69 and 81 s of CPU against 76 and 87 s with the default solver for 100 ns of the whole pll, two pairs each run side by side on this machine, and 8.8 against 9.3 CPU minutes for the model bench at tt (gear in place of trap took 124 s). ngspice has no noise analysis under KLU, so the .noise and .ac decks keep the default. The tuning bench sends its 32 runs to one ngspice process (4.7 against 5.3 CPU minutes at tt, side by side, every band end within 0.03%), and the loop bench's idle runs stop half a feedback period after the divider's first edge (48 ns in place of 80 ns). Its fresh-clone run (88e307b), with nothing else on the machine, took 60.2 minutes for the rows alone, and the benches' own cpu_min add up to 273 CPU minutes against 145 in the run above: loop 128.0, phases 50.7, model 41.2, tuning 26.3, startup 11.6, drift 8.7, logic 3.7, divider 2.8 and window 0.4. The machine itself ran at about half its earlier speed that day. The logic bench, which runs Icarus and Python and no ngspice, took 3.7 CPU minutes against 1.7, the divider bench, whose decks did not change, 2.8 against 1.7, and one unchanged deck of the tuning bench took 14.2 s alone against about 12 s inside the earlier run. The whole run exited 0 in 90.5 minutes of wall time with 333.3 CPU minutes (19846 s user and 150 s system), teamclock SIGNOFF OPEN (spec 34 of 35, faults 3 of 4, both misses pending) and the vco SIGNOFF PASS. Other simulations (about 35 CPU minutes of phases and tuning runs of a vco under design) shared the machine during its fault runs. The cuts are therefore not measured against the budget by that run, and CI's CPU minutes stay over 180 on that machine.
 
-The next commits simulate identical parallel transistors as one device (Extraction) and bring the pseudo-differential ring (vco design failures, Complement phases apart at the skewed process), whose extracted netlist holds 408 transistors (297 merged) against 358 (257 merged) for the single-ended ring. The fresh-clone run of 68f8c5d, with nothing else on the machine, exited 0 in 61.5 minutes of wall time with 204.5 CPU minutes (12137 s user and 131 s system) on an 8-core AMD EPYC at 2.45 GHz (/proc/cpuinfo), over the 180 CPU minutes and 45 minutes that CI allows. teamclock ended SIGNOFF OPEN (spec 35 of 35, faults 3 of 4 with the pump fault's listed miss) and the vco SIGNOFF PASS. The benches' own cpu_min add up to 193.3: loop 78.2 (26.4, 21.2 and 30.6 at tt, slow and fast, of which the transistor runs 19.0, 14.7 and 22.7), phases 28.1 (45 runs, 0.62 a run), model 26.3, the pump fault's model runs 23.2, tuning 14.7, startup 5.4 and its fault 4.3, drift 3.9, logic 2.3 and its fault 2.3, divider 2.1 and its fault 2.1, and window 0.3. The rows took 36.4 minutes and the faults 23.3, because signoff ran the faults one after another and the pump fault's three model runs one at a time. The merged netlist took 13.5 against 17.7 CPU minutes for the loop bench's transistor run at tt on the single-ended ring, and the larger ring gives most of that back, so the loop bench remains the share to cut, with the faults' serial model runs setting the wall time.
+The next commits simulate identical parallel transistors as one device (Extraction) and bring the pseudo-differential ring (vco design failures, Complement phases apart at the skewed process), whose extracted netlist holds 408 transistors (297 merged) against 358 (257 merged) for the single-ended ring. The fresh-clone run of 68f8c5d, with nothing else on the machine, exited 0 in 61.5 minutes of wall time with 204.5 CPU minutes (12137 s user and 131 s system) on an 8-core AMD EPYC at 2.45 GHz (/proc/cpuinfo), over the 180 CPU minutes and 45 minutes that CI allows. teamclock ended SIGNOFF OPEN (spec 35 of 35, faults 3 of 4 with the pump fault's listed miss) and the vco SIGNOFF PASS. The benches' own cpu_min add up to 193.3: loop 78.2 (26.4, 21.2 and 30.6 at tt, slow and fast, of which the transistor runs 19.0, 14.7 and 22.7), phases 28.1 (45 runs, 0.62 a run), model 26.3, the pump fault's model runs 23.2, tuning 14.7, startup 5.4 and its fault 4.3, drift 3.9, logic 2.3 and its fault 2.3, divider 2.1 and its fault 2.1, and window 0.3. The rows took 36.4 minutes and the faults 23.3. Each look at the machine during the faults found one ngspice process, the pump fault's model runs at slow and then at fast among them, so the faults' benches ran one at a time. The merged netlist took 13.5 against 17.7 CPU minutes for the loop bench's transistor run at tt on the single-ended ring, and the larger ring gives most of that back, so the loop bench remains the share to cut, with the faults' serial model runs setting the wall time.
