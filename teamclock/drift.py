@@ -14,7 +14,7 @@ def chosen_band(context):
     """
     target = oscillator.TARGET_HZ
     band, middle, reference, estimate = oscillator.middle_band(context)
-    frequencies = {7: reference}
+    frequencies = {oscillator.PROBE_BAND: reference}
     if band not in frequencies:
         frequencies[band] = oscillator.frequency(context, band, middle, estimate)
     neighbour = band + 1 if frequencies[band] < target else band - 1

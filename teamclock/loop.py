@@ -24,6 +24,12 @@ JUDGED = 1e-6
 HOLD_CYCLES = 40
 NUDGE = 100e-12
 FIRST_FEEDBACK = 10e-9
+# The transistor runs take at most 20 ps a step, and the truncation-error estimate is relaxed
+# (trtol 25, as in the frequency runs) so that the step limit sets the accuracy. Against the default
+# trtol, loop runs side by side at tt on the extracted vco gave 13.3 against 17.0 CPU minutes for
+# the transistor run, a phase error of 44.7 against 41.6 ps, a spur of -64.8 against -67.4 dBc and a
+# step error of 5.8 against 3.4%; at slow the phase error read 58.0 ps against 57.9 ps in the CI run of
+# the default. A 40 ps limit on top took 7.9 CPU minutes but gave a step error of 12.0%, and was dropped.
 TIME_STEP = 20e-12
 SETTLING_STEP = 50e-12
 TAIL = 8
@@ -151,9 +157,9 @@ def compile_monitor(context):
         raise SimulationError(f"iverilog failed on the frequency monitor: {(done.stdout + done.stderr).strip()}")
 
 
-def analysis(stop, save, nodes, listing=False, largest_step=TIME_STEP):
+def analysis(stop, save, nodes, listing=False, largest_step=TIME_STEP, options=""):
     return f"""{f'.meas tran supply avg i(vdd) from={stop - JUDGED:.6g} to={stop:.6g}' if stop > JUDGED else ''}
-{TRANSIENT_OPTIONS}
+{TRANSIENT_OPTIONS} {options}
 .control
 set num_threads=1
 set wr_singlescale
@@ -179,7 +185,7 @@ xpll vdd 0 ref {' '.join(oscillator.PHASES)} fb band3 band2 band1 band0 cp_en pr
 {oscillator.loads()}
 .ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f}
 {oscillator.kick(context, "xpll.xvco", dividers, ("fb",))}
-{analysis(stop, save, nodes, listing)}"""
+{analysis(stop, save, nodes, listing, options=f"trtol={oscillator.TRUNCATION}")}"""
 
 
 def fitted_pll(parameters, band):

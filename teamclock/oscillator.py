@@ -15,6 +15,9 @@ CYCLES = 6
 # band 6's gain at 500 MHz on the extracted vco at tt (phases bench), the first secant step's slope
 GAIN_GUESS = 254e6
 IB = 20e-6
+# the band probed first at mid-window: it holds 500 MHz at tt and skew_sf (phases bench), where the
+# 40 mismatch samples run, so that its run is also the search's first point there
+PROBE_BAND = 6
 SLOWEST_GUESS = 50e6
 
 # the step limit, not the truncation-error estimate, sets a frequency run's accuracy
@@ -249,15 +252,43 @@ def supply_runs(context, band, vctrl, guess_hz, session):
 
 
 def middle_band(context, alone=False, session=None):
-    """The band whose frequency at mid-window lies nearest 500 MHz, from band 7 and the (6 + band) law.
+    """The band whose frequency at mid-window lies nearest 500 MHz, from band PROBE_BAND and the
+    (6 + band) law.
 
-    Returns the band, the mid-window voltage, band 7's frequency there and the law's estimate for the band.
+    Returns the band, the mid-window voltage, PROBE_BAND's frequency there and the law's estimate for the band.
     """
     middle = sum(WINDOW) / 2
-    reference = frequency(context, 7, middle, alone=alone, session=session)
-    unit = reference / 13
+    reference = frequency(context, PROBE_BAND, middle, alone=alone, session=session)
+    unit = reference / (6 + PROBE_BAND)
     band = min(range(16), key=lambda k: abs((6 + k) * unit - TARGET_HZ))
     return band, middle, reference, (6 + band) * unit
+
+
+def search(context, alone=False, session=None):
+    """The band nearest 500 MHz at mid-window and the vctrl that gives 500 MHz in it.
+
+    The (6 + band) law picks the band from PROBE_BAND's run, and the secant search finds 500 MHz
+    in it. The band's frequency at mid-window then follows from its measured slope. Where the law
+    puts the neighbour towards 500 MHz nearer, that neighbour is run at mid-window, and searched
+    instead if the run confirms it.
+    Returns band, vctrl, its frequency and kvco in Hz/V.
+    """
+    band, middle, reference, estimate = middle_band(context, alone=alone, session=session)
+    runs = {PROBE_BAND: reference}
+    guess = middle + (TARGET_HZ - estimate) / GAIN_GUESS
+    known = [(middle, reference)] if band == PROBE_BAND else []
+    vctrl, found, slope = find_vctrl(context, band, guess, known=known, alone=alone, session=session)
+    at_middle = found + slope * (middle - vctrl)
+    neighbour = band + 1 if at_middle < TARGET_HZ else band - 1
+    if 0 <= neighbour < 16 and abs(at_middle * (6 + neighbour) / (6 + band) - TARGET_HZ) < abs(at_middle - TARGET_HZ):
+        if neighbour not in runs:
+            runs[neighbour] = frequency(context, neighbour, middle, at_middle * (6 + neighbour) / (6 + band),
+                                        alone=alone, session=session)
+        if abs(runs[neighbour] - TARGET_HZ) < abs(at_middle - TARGET_HZ):
+            band = neighbour
+            vctrl, found, slope = find_vctrl(context, band, middle + (TARGET_HZ - runs[band]) / slope, gain=slope,
+                                             known=[(middle, runs[band])], alone=alone, session=session)
+    return band, vctrl, found, slope
 
 
 class Session:

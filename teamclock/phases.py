@@ -15,10 +15,7 @@ MIN_CYCLES = 1
 def main():
     context = Context.from_environment()
     with oscillator.Session(context, "search") as session:
-        band, middle, reference, estimate = oscillator.middle_band(context, session=session)
-        guess = middle + (oscillator.TARGET_HZ - estimate) / oscillator.GAIN_GUESS
-        known = [(middle, reference)] if band == 7 else []
-        vctrl, found, slope = oscillator.find_vctrl(context, band, guess, known=known, session=session)
+        band, vctrl, found, slope = oscillator.search(context, session=session)
         state = session.state(oscillator.run_name(context, band, vctrl))
 
     # spacing over the whole cycles of the continued run

@@ -24,10 +24,8 @@ def sampler_spacing(time, signals, level, start):
 
 def main():
     context = Context.from_environment()
-    band, middle, reference, estimate = oscillator.middle_band(context, alone=True)
-    guess = middle + (oscillator.TARGET_HZ - estimate) / oscillator.GAIN_GUESS
-    known = [(middle, reference)] if band == 7 else []
-    vctrl, found, _ = oscillator.find_vctrl(context, band, guess, known=known, alone=True)
+    with oscillator.Session(context, "search", alone=True) as session:
+        band, vctrl, found, _ = oscillator.search(context, alone=True, session=session)
 
     # settle three cycles, then average the spacing over the rest
     time, signals = oscillator.simulate(context, "ring", band, vctrl, CYCLES, found, step=STEP, alone=True)
