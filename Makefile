@@ -55,10 +55,10 @@ logic:
 rtl:
 	TMPDIR=/tmp $(PYTHON) -m teamclock.rtl
 
-# each block's shortest run at the crossings of the ranges, the ring's start-up, the window monitor and
-# the loop gain at each, once, outside CI; make -j3 -k crossings keeps to three ngspice runs at once and
-# finishes every corner
-crossings: $(foreach kind,crossing crossing-model crossing-startup crossing-window,$(CROSSINGS:%=$(kind)-%))
+# each block's shortest run at the crossings of the ranges, the ring's start-up, the window monitor,
+# the tuning curves, the phase spacing and the loop gain at each, once, outside CI; make -j3 -k
+# crossings keeps to three ngspice runs at once and finishes every corner
+crossings: $(foreach kind,crossing crossing-model crossing-startup crossing-window crossing-tuning crossing-phases,$(CROSSINGS:%=$(kind)-%))
 
 crossing-%: netlist layout
 	signoff sim $(CROSSING_CONFIG) crossings --corner $* --out build/crossings/$*
@@ -71,6 +71,13 @@ crossing-startup-%: netlist layout
 
 crossing-window-%: netlist layout
 	signoff sim $(CROSSING_CONFIG) window --corner $* --out build/crossings/window-$*
+
+crossing-tuning-%: netlist layout
+	signoff sim $(CROSSING_CONFIG) tuning --corner $* --out build/crossings/tuning-$*
+
+# the spacing at the crossing's own process, without mismatch samples
+crossing-phases-%: netlist layout
+	signoff sim $(CROSSING_CONFIG) phases --corner $* --samples 0 --out build/crossings/phases-$*
 
 # the ring's extremes held in teamclock/divider.py, after any change to the vco
 extremes: netlist layout

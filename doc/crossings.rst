@@ -98,7 +98,7 @@ Every deck runs with one thread and trap integration. Clocks and logic levels co
 Results
 -------
 
-All figures are from one run of ``make -j5 -k crossings`` with the pump of five units and the sink mirror of 3 by 2 um (Charge pump design failures, the last two sections), with the vco extracted as above. Limits marked as the specification's are binding rows. The others are budgets of the blocks from the teamclock architecture (Blocks and ports) and are given for comparison. A figure in bold misses its limit or budget.
+All figures in this section and in Findings, Loop gain and Start-up and window monitor are of the single-ended ring, the vco drawn before the pseudo-differential ring (vco design failures, Complement phases apart at the skewed process); the tuning curves and phase spacing of the present ring at the crossings are in Tuning and phase spacing of the pseudo-differential ring below. They are from one run of ``make -j5 -k crossings`` with the pump of five units and the sink mirror of 3 by 2 um (Charge pump design failures, the last two sections), with the vco extracted as above. Limits marked as the specification's are binding rows. The others are budgets of the blocks from the teamclock architecture (Blocks and ports) and are given for comparison. A figure in bold misses its limit or budget.
 
 .. list-table::
    :header-rows: 1
@@ -487,6 +487,98 @@ The startup bench (``make crossing-startup-NAME``) runs bias, vco and divider fr
      - 0.050
 
 The ring is settled at the end of BIAS at every crossing, and the release of preset moves the fixed-share line by less than 1 mV. vmon's high threshold misses its 25 mV band at ss_cold (0.822 V rising and 0.812 V falling against 0.85 and 0.84 V), because the diode that hangs the ladder's high end tracks the process and temperature of the slow corner but not of the cold one, and it sits 23 mV high at ss_rc_bcs. Both thresholds stay outside the control window of 0.35 to 0.80 V and more than 0.15 V from the rails at every crossing, so a locked loop never trips vmon and a pinned loop always does. The miss is listed in signoff/pending (vmon design failures).
+
+Tuning and phase spacing of the pseudo-differential ring
+--------------------------------------------------------
+
+The tuning bench (``make crossing-tuning-NAME``) and the phases bench without mismatch samples (``make crossing-phases-NAME``) were run once at every crossing on the extracted pseudo-differential vco, with bias and div2 as schematics, by ``make -j6 -k`` over the twelve targets. The phases bench searched for 500 MHz from band 6 (the search's probe band, teamclock/oscillator.py). The tuning bench's pushing is that of the band nearest 500 MHz at mid-window, with vdd 20 mV apart; it is information and no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 11 11 11 11 11 11
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - tt_rc_wcs
+     - tt_rc_bcs
+     - ss_rc_bcs
+     - ff_rc_wcs
+   * - fmin_mhz, band 0 at 0.35 V
+     - at most 440 (specification)
+     - 212.3
+     - 309.5
+     - 230.9
+     - 274.4
+     - 256.3
+     - 246.7
+   * - fmax_mhz, band 15 at 0.80 V
+     - at least 560 (specification)
+     - 682.4
+     - 917.1
+     - 780.0
+     - 867.5
+     - 692.2
+     - 898.4
+   * - overlap_pct, least of neighbouring bands
+     - at least 20 (specification)
+     - 42.3
+     - 51.3
+     - 50.8
+     - 49.1
+     - 42.9
+     - 52.7
+   * - pushing_mhz_per_v (band at mid-window)
+     - 
+     - 496 (band 9)
+     - 247 (band 4)
+     - 270 (band 7)
+     - 296 (band 5)
+     - 520 (band 7)
+     - 170 (band 5)
+   * - band and vctrl (V) for 500 MHz
+     - 
+     - 8, 0.646
+     - 4, 0.473
+     - 7, 0.579
+     - 5, 0.530
+     - 7, 0.579
+     - 6, 0.506
+   * - kvco_mhz_per_v at 500 MHz
+     - 
+     - 218
+     - 244
+     - 256
+     - 248
+     - 182
+     - 288
+   * - spacing_ps, systematic
+     - at most 20 (specification)
+     - 2.10
+     - 1.48
+     - 1.70
+     - 1.68
+     - 2.38
+     - 1.92
+   * - edge_ps, slowest at the samplers
+     - 
+     - 59.1
+     - 61.2
+     - 55.1
+     - 55.1
+     - 76.8
+     - 40.0
+   * - CPU minutes, tuning and phases
+     - 
+     - 2.86, 0.58
+     - 2.74, 0.73
+     - 2.89, 0.50
+     - 2.92, 0.42
+     - 2.53, 0.57
+     - 3.08, 0.43
+
+The range rows and the overlap hold at every crossing. The highest band at 0.80 V is slowest at ss_cold (fmax_mhz above), where the cold ss process and the low supply meet, and the least overlap is there too. The systematic spacing error stays near 2 ps at every crossing, against the 20 ps of phase_spacing. The pushing is largest at the two crossings of the ss process with 1.14 V (ss_rc_bcs and ss_cold) and least at ff_rc_wcs; why the ss process doubles it was not run apart.
 
 What was not run
 ----------------
