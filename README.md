@@ -16,40 +16,9 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 
 ## Results
 
-The results of the latest fresh-clone run of .ci/run, on the commit that brought the pseudo-differential ring and the merged parallel transistors (68f8c5d), are generated into doc/datasheet_results.rst from its sign-off report (SIGNOFF OPEN, every specification row met and the pump fault's listed miss pending). The table and the figures below are those of the earlier run on the commit that brought the five-unit pump, and are kept until they are generated from the report as well.
+The results table is generated from the sign-off report of a fresh-clone run of .ci/run by `make datasheet` (teamclock/datasheet.py) into doc/datasheet_results.rst, which names the run, its verdict and, for each row, the worst value, its corner and what was simulated; no other document copies its figures. The run that made the present table is named in doc/layout.rst (Cost of the sign-off run), with its wall time and CPU minutes. Rows still open are listed in signoff/pending with their reasons.
 
-| Row | Limit | Worst value | Corner | From | Run |
-|---|---|---|---|---|---|
-| range_low | at most 440 MHz | 307.5 MHz | fast | extracted vco | tuning, 5 corners |
-| range_high | at least 560 MHz | 875.1 MHz | slow | extracted vco | tuning, 5 corners |
-| band_overlap | at least 20% | 51.1% | slow | extracted vco | tuning, 5 corners |
-| divider_margin | at least 1.1 | 2.73 | slow | schematic div2, extracted ring's extremes | divider, 5 corners |
-| phase_spacing | at most 20 ps | 16.00 ps | tt, sample 19 | extracted vco | phases, 20 mismatch samples |
-| phase_spacing_corners | at most 20 ps | 11.98 ps | skew_sf | extracted vco | phases, 5 corners |
-| ring_spacing (signoff/vco.toml) | at most 20 ps | 11.28 ps | slow | extracted vco alone | ring, 3 corners |
-| temperature_hold (own row) | at least 0% | 0.41% | fast | extracted vco | drift, 3 corners |
-| lock_typical, lock | locked | 1 | tt, slow, fast | extracted vco, other blocks schematic | loop, two-run form, 3 corners |
-| phase_error | at most 200 ps | 55.5 ps | slow | extracted vco, other blocks schematic | loop, transistor run |
-| spur | at most -32 dBc | -66.3 dBc | fast | extracted vco, other blocks schematic | loop, transistor run |
-| monitor | at most 1 count | 0 | tt, slow, fast | extracted vco, schematic and RTL | loop, transistor run |
-| power | at most 20 mW | 7.74 mW | tt | extracted vco, other blocks schematic | loop, transistor run |
-| model_agreement | at most 20% | 6.06% | slow | model against the transistor run | loop, transistor run |
-| jitter | at most 15 ps | 7.61 ps | fast | model, an estimate from device noise | model, 3 corners |
-| cold_start | at most 40 us | 17.6 us | tt | model and RTL | model, 3 corners |
-| loss_of_lock | at most 2 windows | 1 | tt, slow, fast | model and RTL | model, 3 corners |
-| bandwidth | 1 to 4 MHz | 1.50 to 2.43 MHz | fast, slow | model | model, 3 corners |
-| phase_margin | at least 45 deg | 58.5 deg | slow | model | model, 3 corners |
-| logic_bench | 0 failed cases | 0 | | model and RTL | logic |
-| logic_reset | 0 unknown outputs | 0 | | RTL | logic |
-| route | 0 violations | 0 | | routed pll_ctrl, the flow's reports | flow |
-| setup_slow, hold_slow | at least 0 ns | 6.55 ns, 0.257 ns | slow library | routed pll_ctrl, the flow's reports | flow |
-| setup_fast, hold_fast | at least 0 ns | 8.65 ns, 0.108 ns | fast library | routed pll_ctrl, the flow's reports | flow |
-
-Stretch rows, which gate nothing: the spur (-35 dBc) and the jitter (10 ps) are met at every corner, and the bandwidth (1.5 to 2.7 MHz) is missed at fast, where the model gives 1.49999 MHz.
-
-Other figures of the same runs: edges at the samplers at most 77.9 ps from 20 to 80% (slow), Kvco at 500 MHz from 257 MHz/V (slow) to 343 MHz/V (fast) (phases bench, a secant of two runs up to 100 mV apart), a divider toggle limit of 3.88 GHz at slow against a fastest extracted ring of 1420.5 MHz, the free-running ring's phase noise -103.8 to -104.3 dBc/Hz at 1 MHz (model, an estimate from device noise), a cold start of 16.5 to 17.6 us with the lock flag at 24.2 us under the lock rule of that commit (now one exact window with vmon quiet, lock_flag_us of the model bench), and a routed pll_ctrl of 2017 cells on 34,125 um2 of cell area with 1.30 mW at the typical library corner (the flow's reports). The drawn vco alone (signoff/vco.toml) passes DRC and LVS, and its ring bench gives a systematic spacing error of 3.44, 11.28 and 9.35 ps at tt, slow and fast.
-
-Every figure marked extracted vco comes from the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45 in the whole sign-off run that .ci/run made in a fresh clone of the commit that brought the five-unit pump (SIGNOFF OPEN for teamclock, with only the pump fault's listed miss pending, and SIGNOFF PASS for the vco; 46.0 minutes on an 8-core 2.60 GHz Xeon, 156 CPU minutes, about 202 at 2 GHz and over CI's 200, doc/layout.rst), and every model figure rests on that corner's own block runs in the same run. The tuning and lock plots in doc/plots, and the 3 us transistor run of `make loop` at tt recorded in doc/failures/loop.rst, are still those of the schematic with estimated wire loads. The logic figures come from pll_ctrl's RTL in Icarus. Rows still open are listed in signoff/pending with their reasons.
+In that table, "extracted vco" means the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45; every model figure rests on that corner's own block runs in the same run; the logic figures come from pll_ctrl's RTL in Icarus; and the flow's figures from the routed pll_ctrl. The tuning and lock plots in doc/plots, and the 3 us transistor run of `make loop` at tt recorded in doc/failures/loop.rst, are still those of the schematic with estimated wire loads.
 
 ## Blocks
 
