@@ -133,6 +133,13 @@ xmonlow logic_low mon_low vdd 0 sg13g2_buf_1
 xmonhigh logic_high mon_high vdd 0 sg13g2_buf_1
 cwire fb 0 {VCTRL_WIRE}
 
+* the vco alone on vctrl, the load that the settling run's stand-in carries
+vosc fv 0 dc {vctrl:.4f} ac 1
+xbiasv vdd 0 vdd ib_vcov ib_cpv ib_ugbv bias
+vcpv ib_cpv 0 0
+vugbv ib_ugbv 0 0
+xvcov vdd 0 fv ib_vcov low low high low {' '.join(f'pv{k}' for k in range(10))} tapv low vco
+
 * preset asserted
 vforce fc 0 0
 xlpfc vdd 0 fc high lpf
@@ -141,7 +148,9 @@ let zfilter_re = real(-1/i(vfilter))
 let zfilter_im = imag(-1/i(vfilter))
 let znode_re = real(-1/i(vnode))
 let znode_im = imag(-1/i(vnode))
-wrdata {save_ac} zfilter_re zfilter_im znode_re znode_im
+let yosc_re = real(-i(vosc))
+let yosc_im = imag(-i(vosc))
+wrdata {save_ac} zfilter_re zfilter_im znode_re znode_im yosc_re yosc_im
 dc vforce 0 {context.vdd:.4f} 0.005
 wrdata {save_dc} i(vforce)""")
 
@@ -164,6 +173,21 @@ def load_capacitance(frequency, node, alone, band=LOAD_BAND):
     return float(np.mean(capacitance))
 
 
+def input_load(frequency, admittance, band=LOAD_BAND):
+    """Mean capacitance and conductance of an admittance over the loop's band."""
+    frequency = np.asarray(frequency, float)
+    admittance = np.asarray(admittance, complex)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 3:
+        raise MeasurementError(f"{inside.sum()} admittance points inside {band[0]:g} to {band[1]:g} Hz, 3 needed")
+    if not np.all(np.isfinite(admittance[inside])):
+        raise MeasurementError("admittance sample not finite")
+    capacitance = admittance[inside].imag / (2 * np.pi * frequency[inside])
+    if not np.all(capacitance > 0):
+        raise MeasurementError("the load is not capacitive")
+    return float(np.mean(capacitance)), float(np.mean(admittance[inside].real))
+
+
 def measure_filter(context, vctrl):
     run(context, "filter", filter_deck(context, vctrl, "filter_ac.dat", "filter_dc.dat"))
     table = read_table(context.folder / "filter_ac.dat", "frequency")
@@ -173,7 +197,9 @@ def measure_filter(context, vctrl):
     loads = load_capacitance(frequency, table["znode_re"] + 1j * table["znode_im"], alone)
     sweep = read_table(context.folder / "filter_dc.dat", "v-sweep")
     preset, switch = preset_drive(sweep["v-sweep"], sweep["i(vforce)"])
-    return dict(r_ohm=r, c1_f=c1, c2_f=c2 + loads, lpf_c2_f=c2, load_f=loads, preset_v=preset, switch_ohm=switch)
+    vco_f, vco_s = input_load(frequency, table["yosc_re"] + 1j * table["yosc_im"])
+    return dict(r_ohm=r, c1_f=c1, c2_f=c2 + loads, lpf_c2_f=c2, load_f=loads, vco_load_f=vco_f, vco_load_s=vco_s,
+                preset_v=preset, switch_ohm=switch)
 
 
 # oscillator
@@ -679,7 +705,8 @@ def measure_parameters(context):
     samples = measure_mismatch(context, vctrl)
 
     notes = dict(lock_band=band, lock_vctrl_v=vctrl, lock_error=lock_error, lock_static_hz=static,
-                 lpf_c2_f=filter_["lpf_c2_f"], load_f=filter_["load_f"], charge_spread_c=charge["charge_spread_c"],
+                 lpf_c2_f=filter_["lpf_c2_f"], load_f=filter_["load_f"], vco_load_f=filter_["vco_load_f"],
+                 vco_load_s=filter_["vco_load_s"], charge_spread_c=charge["charge_spread_c"],
                  mismatch=[list(sample) for sample in samples], **tuning)
     return Parameters(
         corner=context.corner, vdd=context.vdd,

@@ -6,6 +6,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from teamclock import blocks
+from teamclock.ngspice import figure
+from teamclock.parameters import ParameterError
 
 
 def lock_point(parameters):
@@ -128,3 +130,41 @@ def reference_spur(parameters, loop, offset, up, down):
         current = up * fundamental(lead, end) - down * fundamental(0, end)
     beta = abs(loop.pump(parameters.reference_hz) * current)
     return float(20 * np.log10(beta / 2))
+
+
+def report(parameters):
+    """The block figures, the lock point and the linear loop at the corner, printed; returns
+    (band, vctrl, loop). The loop bench prints the same before its runs."""
+    band, vctrl = lock_point(parameters)
+    if band != parameters.notes["lock_band"]:
+        raise ParameterError(f"the stored curves keep band {band}, the static runs band {parameters.notes['lock_band']}")
+    loop = LinearLoop.from_parameters(parameters, band, vctrl)
+    up, down = parameters.pump_current(vctrl)
+    figure("lock_band", band)
+    figure("lock_vctrl_v", vctrl)
+    figure("kvco_mhz_per_v", loop.kvco / 1e6)
+    figure("detector_gain_ua", parameters.detector_gain() * 1e6)
+    figure("reset_pulse_ps", parameters.reset_pulse_s * 1e12)
+    figure("r_kohm", parameters.r_ohm / 1e3)
+    figure("c1_pf", parameters.c1_f * 1e12)
+    figure("c2_pf", parameters.c2_f * 1e12)
+    figure("preset_v", parameters.preset_v)
+    figure("switch_kohm", parameters.switch_ohm / 1e3)
+    figure("pump_up_ua", up * 1e6)
+    figure("pump_down_ua", down * 1e6)
+    figure("tuning_lock_error_pct", 100 * parameters.notes["lock_error"])
+    figure("tuning_coarse_error_pct", 100 * parameters.notes["coarse_error"])
+    figure("bandwidth_mhz", loop.bandwidth() / 1e6)
+    figure("phase_margin_deg", loop.phase_margin())
+    figure("static_phase_error_ps", static_offset(parameters) * 1e12)
+
+    # pump mismatch, as information
+    samples = parameters.notes["mismatch"]
+    for seed, sample_up, sample_down in samples:
+        figure(f"mismatch_seed{seed}_pct", 100 * (sample_up / sample_down - 1))
+    seed, worst_up, worst_down = max(samples, key=lambda sample: abs(sample[1] / sample[2] - 1))
+    offset = static_offset(parameters, worst_up, worst_down)
+    figure("mismatch_worst_seed", seed)
+    figure("mismatch_phase_error_ps", abs(offset) * 1e12)
+    figure("mismatch_spur_dbc", reference_spur(parameters, loop, offset, worst_up, worst_down))
+    return band, vctrl, loop

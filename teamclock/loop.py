@@ -9,7 +9,7 @@ import numpy as np
 
 from teamclock import measure, oscillator
 from teamclock.acquisition import step_response
-from teamclock.linear import lock_point
+from teamclock.linear import lock_point, report
 from teamclock.netlist import foreign_elements
 from teamclock.ngspice import ROOT, STDCELLS, TRANSIENT_OPTIONS, SimulationError, band_sources, command, cpu_minutes, figure
 from teamclock.ngspice import run as simulate
@@ -33,6 +33,10 @@ FIRST_FEEDBACK = 10e-9
 TIME_STEP = 20e-12
 SETTLING_STEP = 50e-12
 TAIL = 8
+# the transistor run's offset has settled when it moves by less than 1 ps a cycle over the last TAIL
+# cycles, after moving by at least 70 ps the way that corrects the 100 ps nudge
+SETTLED_RATE = 1e-12
+SETTLED_TRAVEL = 70e-12
 TRIM = 1e-4
 SETTLED = 30e-9
 TRIMS = 2
@@ -87,7 +91,8 @@ def reference(first_edge, clear=None, stop=None, vdd=None):
     for cycle in range(int((stop - first_edge) / PERIOD) + 2):
         start = first_edge + cycle * PERIOD
         points += [(start, high), (start + edge, 0), (start + PERIOD / 2, 0), (start + PERIOD / 2 + edge, high)]
-    return "vsource source 0 pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+    # twelve digits: six would round every edge after 1 us to 10 ps, a step of up to 5 ps in the reference
+    return "vsource source 0 pwl(" + " ".join(f"{time:.12g} {level}" for time, level in points) + ")"
 
 
 def surroundings(context, band, source, pump_on=None):
@@ -200,7 +205,10 @@ def fitted_pll(parameters, band):
     grid = np.asarray(parameters.vctrl_v, float)
     curve = np.asarray(parameters.frequency_hz[band], float)
     table = ", ".join(f"{vctrl:.6g}, {hz / 1e9:.8g}" for vctrl, hz in zip(grid, curve))
-    fit = f"bcurve curve vss v=pwl(v(vctrl), {table})\nxfit vdd vss vctrl fb curve vco_divider_fit"
+    # the oscillator's own load on vctrl, measured on its transistors at the corner, stays with its stand-in
+    load = (f"cvco_load vctrl vss {parameters.notes['vco_load_f']:.6g}\n"
+            f"gvco_load vctrl vss vctrl vss {parameters.notes['vco_load_s']:.6g}")
+    fit = f"bcurve curve vss v=pwl(v(vctrl), {table})\nxfit vdd vss vctrl fb curve vco_divider_fit\n{load}"
     text = text.replace(header.group(0), ".subckt pll_fitted vdd vss ref fb band3 band2 band1 band0 cp_en preset bias_en low high")
     text = text.replace(vco.group(0), fit)
     text = text.replace(divider.group(0) + "\n", "").replace(tap.group(0) + "\n", "")
@@ -367,6 +375,29 @@ def monitor_error(records, ref, fb, release, jitter, window=WINDOW, latency=LATE
     return int(worst), windows, int(ambiguous)
 
 
+def settled(offsets, nudge=NUDGE, tail=TAIL, rate=SETTLED_RATE, travel=SETTLED_TRAVEL):
+    """Whether a response to the reference nudged `nudge` ahead has settled, and its figures.
+
+    fb - ref rises by the nudge when the reference is moved ahead, so the correction moves the
+    offset down. The offset must have moved by at least `travel` that way, from the first offset to
+    the mean of the last `tail`, and the least-squares slope of the last `tail` offsets must be under
+    `rate` a cycle. A free-running ring trimmed to 100 ppm drifts by 3.2 ps a cycle and fails the
+    rate; one trimmed exactly never moves and fails the travel. Returns (settled, slope in s a cycle,
+    travel in s, positive towards the correction).
+    """
+    offsets = np.asarray(offsets, float)
+    if offsets.ndim != 1 or offsets.size < tail + 1:
+        raise measure.MeasurementError(f"{offsets.size} offsets, {tail + 1} needed to judge settling")
+    if not np.all(np.isfinite(offsets)):
+        raise measure.MeasurementError("an offset is not finite")
+    if not nudge:
+        raise measure.MeasurementError("the nudge must not be zero")
+    last = offsets[-tail:]
+    slope = float(np.polyfit(np.arange(tail), last, 1)[0])
+    moved = float((offsets[0] - last.mean()) * np.sign(nudge))
+    return bool(abs(slope) < rate and moved >= travel), slope, moved
+
+
 def step_error(measured, model, step):
     """Largest gap between two step responses, each taken from its own locked offset, as a share of the step.
 
@@ -494,7 +525,12 @@ def split(context, parameters, band, vctrl, found):
     figure("transistor_count", fb_count)
     figure("transistor_correction_mv", correction * 1e3)
     figure("transistor_locked", int(outcome.locked))
-    locked = settling.locked and outcome.locked and fb_count == WINDOW and correction * offsets[0] > 0
+    has_settled, slope, moved = settled(offsets)
+    figure("transistor_tail_slope_ps", slope * 1e12)
+    figure("transistor_travel_ps", moved * 1e12)
+    figure("transistor_settled", int(has_settled))
+    locked = (settling.locked and outcome.locked and fb_count == WINDOW and correction * offsets[0] > 0
+              and has_settled)
     figure("locked", int(locked))
     report_transistor(held)
 
@@ -508,12 +544,17 @@ def split(context, parameters, band, vctrl, found):
 
 
 def main():
-    from teamclock.model import measure_parameters
+    """The loop bench: the block runs at the corner, their figures, then the two runs."""
+    from teamclock.blocks import measure_parameters
     from teamclock.ngspice import Context
 
     context = Context.from_environment()
-    run(context, measure_parameters(context))
+    parameters = measure_parameters(context)
+    parameters.save(context.folder / "parameters.json")
+    figure("blocks_cpu_min", cpu_minutes())
+    report(parameters)
+    run(context, parameters)
 
 
 if __name__ == "__main__":
-    command(main, "loop")
+    command(main, "loop", ParameterError, np.linalg.LinAlgError)

@@ -9,6 +9,7 @@ from teamclock.blocks import (
     filter_elements,
     fine_curve,
     lagged,
+    input_load,
     load_capacitance,
     mismatch_header,
     offset_schedule,
@@ -296,3 +297,30 @@ def test_read_table():
 def test_a_missing_or_garbled_table_fails(name):
     with pytest.raises(MeasurementError):
         read_table(CASES / name, "v-sweep")
+
+
+def test_input_load_reads_capacitance_and_conductance():
+    frequency = np.logspace(3, 9, 61)
+    admittance = 2e-9 + 2j * np.pi * frequency * 250e-15
+    capacitance, conductance = input_load(frequency, admittance)
+    assert capacitance == pytest.approx(250e-15, rel=1e-9)
+    assert conductance == pytest.approx(2e-9, rel=1e-9)
+
+
+def test_input_load_averages_only_the_loop_band():
+    # a capacitance that doubles above 10 MHz is read as the one inside 0.1 to 10 MHz
+    frequency = np.logspace(3, 9, 61)
+    admittance = 2j * np.pi * frequency * np.where(frequency > 1.01e7, 500e-15, 250e-15)
+    assert input_load(frequency, admittance)[0] == pytest.approx(250e-15, rel=1e-9)
+
+
+def test_input_load_fails_on_an_inductive_broken_or_missing_sweep():
+    frequency = np.logspace(3, 9, 61)
+    with pytest.raises(MeasurementError):
+        input_load(frequency, -2j * np.pi * frequency * 250e-15)
+    broken = 2j * np.pi * frequency * 250e-15
+    broken[30] = np.nan
+    with pytest.raises(MeasurementError):
+        input_load(frequency, broken)
+    with pytest.raises(MeasurementError):
+        input_load(frequency[:5], broken[:5])

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from teamclock.loop import MONITOR_SOURCES, PERIOD, monitor_error, monitor_records, step_error, window_count
+from teamclock.loop import reference as reference_source
+from teamclock.loop import MONITOR_SOURCES, PERIOD, monitor_error, monitor_records, settled, step_error, window_count
 from teamclock.measure import MeasurementError
 from teamclock.rtl import simulate
 
@@ -170,3 +171,60 @@ def test_a_short_or_broken_response_fails():
     broken[5] = np.nan
     with pytest.raises(MeasurementError):
         step_error(broken, model, 100e-12)
+
+
+# settling of the transistor run's offset after the 100 ps nudge
+
+def nudged(cycles=40, locked=-36e-12, step=114e-12, tau=3.0):
+    n = np.arange(cycles)
+    return locked + step * np.exp(-n / tau) * np.cos(0.3 * n)
+
+
+def test_a_settled_response_passes():
+    ok, slope, moved = settled(nudged())
+    assert ok and abs(slope) < 1e-13 and abs(moved - 114e-12) < 2e-12
+
+
+def test_a_free_running_ring_trimmed_to_100_ppm_fails_on_its_drift():
+    # 100 ppm of a 32 ns reference period: 3.2 ps a cycle, the offset falling as a corrected one would
+    drift = 60e-12 - 3.2e-12 * np.arange(40)
+    ok, slope, moved = settled(drift)
+    assert not ok and abs(slope + 3.2e-12) < 1e-14 and moved > 70e-12
+
+
+def test_a_ring_trimmed_exactly_fails_on_its_travel():
+    ok, slope, moved = settled(np.full(40, 60e-12))
+    assert not ok and slope == pytest.approx(0, abs=1e-18) and moved == pytest.approx(0, abs=1e-18)
+
+
+def test_a_response_that_moves_the_wrong_way_fails():
+    ok, _, moved = settled(nudged(step=-114e-12))
+    assert not ok and moved < -100e-12
+
+
+def test_the_slope_bound_is_one_ps_a_cycle_on_either_side():
+    base = nudged()
+    tail = np.arange(40) - 32.0
+    for rate, expected in ((0.9e-12, True), (1.1e-12, False), (-0.9e-12, True), (-1.1e-12, False)):
+        ramp = base + np.where(tail > 0, rate * tail, 0)
+        assert settled(ramp)[0] is expected
+
+
+def test_a_short_or_broken_response_fails_to_be_judged():
+    with pytest.raises(MeasurementError):
+        settled(nudged(cycles=8))
+    broken = nudged()
+    broken[20] = np.nan
+    with pytest.raises(MeasurementError):
+        settled(broken)
+
+
+def test_the_reference_keeps_its_edges_to_the_femtosecond_past_a_microsecond():
+    first = 33.123456e-9
+    text = reference_source(first, clear=20.5e-9, stop=1.4e-6, vdd=1.2)
+    values = [float(value) for value in text[text.index("pwl(") + 4:-1].split()]
+    times = np.array(values[0::2])
+    falls = times[(times >= first) & (np.arange(times.size) % 4 == 1)]
+    expected = first + PERIOD * np.round((falls - first) / PERIOD)
+    assert falls.max() > 1.3e-6
+    assert np.max(np.abs(falls - expected)) < 1e-15
