@@ -203,7 +203,7 @@ The table below is generated from the report of the last ``signoff run signoff/t
 
 .. include:: datasheet_results.rst
 
-The routed control logic (``make flow``, the kit's stock OpenROAD flow, flow/): about 2000 standard cells on 34,100 um2 of cell area in a 357 x 357 um die, with 1.3 mW at the typical library corner (1.2 V, 25 C) with OpenSTA's default activity, from the flow run named in the README.
+The routed control logic (``make flow``, the kit's stock OpenROAD flow, flow/) is described by the flow bench's figures in the same report: cells, area_um2 and die_area_um2 of the standard cells, and power_tt_mw at the typical library corner (1.2 V, 25 C) with OpenSTA's default activity.
 
 Tuning curves
 -------------

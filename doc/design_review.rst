@@ -148,7 +148,7 @@ Cases raised since
 Review of the signed-off design
 -------------------------------
 
-The rows below are those of the calibration's transitions. T6 to T9 and P3 to P5 concern the ring's noise and supply and the loop's evidence, and are not built yet.
+The rows below are those of the calibration's transitions, the phase spacing at the skewed process and the transistor run's lock. T7 to T9 and P3 to P5 concern the ring's noise, supply and temperature margin and the model's evidence, and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +184,11 @@ The rows below are those of the calibration's transitions. T6 to T9 and P3 to P5
      - major
      - A pseudo-differential ring: a complement inverter beside each true inverter on the stage's tails and a latch between them, every phase from a rising edge through identical buffers, and the two halves of each column drawn alike between vss fences (vco design failures, Complement phases apart at the skewed process).
      - row phase_spacing_skew (20 samples at skew_sf), phase_spacing_corners and the vco's own ring_spacing.
+   * - T6
+     - The transistor run started from a vctrl trimmed to within 100 ppm, so with the pump held disabled at slow fb drifted by only 1.25 ps a cycle, counted 32 edges in 32 cycles and stayed within 100 ps, and locked read 1.
+     - major
+     - locked also needs the transistor run's offset to have settled: it moves by at least 70 ps the way that corrects the 100 ps nudge, and the least-squares slope of its last 8 offsets is under 1 ps a cycle (teamclock/loop.py, settled). The run keeps 40 reference cycles.
+     - rows lock and lock_typical (loop bench at tt, slow and fast), the unit cases of settled in tests/test_loop.py, the release-only fault loop_pump_held_off (the transistor run with cp_en held low, aimed at lock), and the run of that patched bench at slow recorded in the loop design failures (Lock that a free-running ring passed).
    * - P1
      - Two exact 256-cycle windows do not fit inside the sixteen-window timeout after phase settling, so the backstop fired before the flag.
      - critical

@@ -85,7 +85,7 @@ The benches are Python commands in the package `teamclock` that write their own 
 
 | Bench | Command | Cells | Figures |
 |---|---|---|---|
-| loop | python3 -m teamclock.model --loop | every leaf | the model's linear figures, then locked phase_error_ps spur_dbc power_mw monitor_error step_error_pct cpu_min |
+| loop | python3 -m teamclock.loop | every leaf | the model's linear figures, then locked phase_error_ps spur_dbc power_mw monitor_error step_error_pct cpu_min |
 | model | python3 -m teamclock.model | every leaf | bandwidth_mhz phase_margin_deg jitter_ps cold_start_us lol_windows, the phase noise at 1 MHz of every source, the measured parameters, and pushing_mhz_per_v supply_jitter_ps_per_mv at the lock point |
 | tuning | python3 -m teamclock.tuning | bias, vco, div2 | fmin_mhz fmax_mhz overlap_pct, and the reach of bands 15 and 0, every band's ends, pushing_mhz_per_v at mid-window in pushing_band with its two runs' frequencies |
 | divider | python3 -m teamclock.divider | div2 | margin, and toggle_mhz lowest_clock_mhz fast_margin slow_margin |
@@ -104,7 +104,7 @@ The startup bench enables the bias cell, the vco and the divider from a kit inve
 
 The divider bench clocks one div2 through a 50 Ohm source and a kit sg13g2_inv_2, loads it with a second div2, and judges the last half of 16 clock periods, with a step of a two-hundredth of the period. Acquisition can take vctrl to either rail, so the range it must cover is that of the extracted ring at its extremes: band 15 at vctrl = vdd at the fast corner (1420.5 MHz) and band 0 at vctrl = 0 V at the slow corner (222.4 MHz, 27.8 MHz at the last stage). margin is the smaller of the toggle limit over 1420.5 MHz and 27.8 MHz over the lowest clock divided. `make extremes` measures the two extremes again after a change to the vco.
 
-The loop bench first runs the model bench's block runs and linear figures at the same corner (not its noise and acquisition parts, which the model bench judges), and then two shorter runs on its lock point. The settling run replaces the oscillator and divide-by-16 with a phase integrator driven by the lock band's measured tuning curve, and every other block is on transistors. The reference is stepped by 2 ns at its source and the run lasts 3 us with a largest step of 50 ps, judged over the last 1 us. The transistor run starts at the settling run's vctrl, trimmed until an idle run gives 500 MHz within 100 ppm. Every block is on transistors, the pump is enabled 1.5 ns before the first reference edge, and the reference leads its locked offset by 100 ps for 40 cycles. locked is 1 when the settling run locks and the transistor run holds lock over its length, counts 32 edges in 32 reference cycles and first moves vctrl the way that shortens the first offset. The frequency monitor (freq_monitor in Icarus through d_cosim, window of 32 cycles) then counts the ref and fb waveforms that the transistor run recorded at the logic's input cells (kit sg13g2_buf_1). It runs after the transistor run, on its record, because it drives nothing in the loop and an adc_bridge inside the transistor deck more than doubled that deck's time points. monitor_error is the worst difference from the edges counted in each complete 32-cycle window, with an edge within one time step of a boundary allowed on either side. step_error_pct is the largest gap between the transistor and model responses to the 100 ps step, each taken from its own locked offset, as a share of the step. The model's comparison with the settling run's 2 ns step is printed as information. The bench reads ngspice's expanded listing of the transistor run and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim, estimated wire load or extracted wire capacitance. `make loop` (TEAMCLOCK_LOOP=single) runs the single 3 us transistor run instead, the main job outside CI.
+The loop bench first runs the model bench's block runs and linear figures at the same corner (not its noise and acquisition parts, which the model bench judges), and then two shorter runs on its lock point. The settling run replaces the oscillator and divide-by-16 with a phase integrator driven by the lock band's measured tuning curve, which carries the oscillator's own load on vctrl (its capacitance and conductance over 0.1 to 10 MHz, from an AC run of the bias cell and vco on transistors at the corner, in the block runs' filter deck), and every other block is on transistors. The reference is stepped by 2 ns at its source and the run lasts 3 us with a largest step of 50 ps, judged over the last 1 us. The transistor run starts at the settling run's vctrl, trimmed until an idle run gives 500 MHz within 100 ppm. Every block is on transistors, the pump is enabled 1.5 ns before the first reference edge, and the reference leads its locked offset by 100 ps for 40 cycles. Its steps are at most 20 ps, with the truncation-error estimate relaxed (trtol 25) as in the frequency runs, so that the step limit sets the accuracy (teamclock/loop.py gives the comparison with the default). locked is 1 when the settling run locks and the transistor run holds lock over its length, counts 32 edges in 32 reference cycles, first moves vctrl the way that shortens the first offset, and has settled: its offset has moved by at least 70 ps the way that corrects the nudge, from the first offset to the mean of the last 8, and the least-squares slope of those last 8 offsets is under 1 ps a cycle. A free-running ring trimmed to 100 ppm drifts by 3.2 ps a cycle and one trimmed exactly never moves, so neither passes. Of the lock rows, lock and lock_typical thus hold both runs: the settling run on the stand-in for the oscillator and divider with every other block on transistors, and the transistor run with every block on transistors; phase_error, spur, monitor, power and model_agreement come from the transistor run alone. The frequency monitor (freq_monitor in Icarus through d_cosim, window of 32 cycles) then counts the ref and fb waveforms that the transistor run recorded at the logic's input cells (kit sg13g2_buf_1). It runs after the transistor run, on its record, because it drives nothing in the loop and an adc_bridge inside the transistor deck more than doubled that deck's time points. monitor_error is the worst difference from the edges counted in each complete 32-cycle window, with an edge within one time step of a boundary allowed on either side. step_error_pct is the largest gap between the transistor and model responses to the 100 ps step, each taken from its own locked offset, as a share of the step. The model's comparison with the settling run's 2 ns step is printed as information. The bench reads ngspice's expanded listing of the transistor run and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim, estimated wire load or extracted wire capacitance. `make loop` (TEAMCLOCK_LOOP=single) runs the single 3 us transistor run instead, the main job outside CI.
 
 The logic bench runs pll_ctrl in Icarus through cocotb, with its loop closed around the time-stepped model at the typical parameters in tests/cases/parameters_typical.json (written by tests/cases/make_parameters.py from figures of the schematic at tt). Each case in tests/cases/logic/ gives its scenario, a bound in reference cycles and any change to the tuning curves, and a case that runs out of cycles fails. The cases are cold start, a retry into the next band, a ring 2% short of the target, calibration that cannot succeed at the top and at the bottom, loss of lock with the loop opened 2% slow and 2% fast, reset during a search step, fb stopping at start and in lock, band override, register access, and self-test passing, failing and with its window held to 5..10. unknown_outputs comes from a reset test in Icarus (bench/pll_ctrl_reset_tb.sv) that checks every output bit during and after reset.
 
