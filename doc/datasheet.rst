@@ -199,7 +199,7 @@ The ring runs from the analog vdd, and its frequency moves with that supply, bot
 Results
 -------
 
-The table below is generated from the report of the last ``signoff run signoff/teamclock.toml`` by ``make datasheet``. The run that made it is the fresh-clone run of .ci/run on the commit that brought the pseudo-differential ring (68f8c5d), 61.5 minutes of wall time and 204.5 CPU minutes on an 8-core AMD EPYC at 2.45 GHz (Cost of the sign-off run in the layout reference); its bench figures come from the extracted vco with every other block's schematic and estimated wire loads, except the model rows (the phase-domain model on that corner's block runs), the logic rows (RTL in Icarus) and the flow rows (the routed logic, from the flow's own reports).
+The table below is generated from the report of the last ``signoff run signoff/teamclock.toml`` by ``make datasheet``. The run that made it is the fresh-clone run of .ci/run on 9a260a9, 56.2 minutes of wall time and 191.7 CPU minutes on an 8-core AMD EPYC at 2.45 GHz (Cost of the sign-off run in the layout reference). The project's own rows are not in the table: temperature_hold is open (signoff/pending), and the window monitor's rows are met; its bench figures come from the extracted vco with every other block's schematic and estimated wire loads, except the model rows (the phase-domain model on that corner's block runs), the logic rows (RTL in Icarus) and the flow rows (the routed logic, from the flow's own reports).
 
 .. include:: datasheet_results.rst
 

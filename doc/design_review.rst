@@ -148,7 +148,7 @@ Cases raised since
 Review of the signed-off design
 -------------------------------
 
-The rows below are those of the calibration's transitions, the phase spacing at the skewed process and the transistor run's lock. T7 to T9 and P3 to P5 concern the ring's noise, supply and temperature margin and the model's evidence, and are not built yet.
+The rows below are those of the calibration's transitions, the phase spacing at the skewed process, the band switches' noise, the temperature margin and the transistor run's lock. T8 and P3 to P5 concern the model's evidence and the figures' single source, and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -189,6 +189,16 @@ The rows below are those of the calibration's transitions, the phase spacing at 
      - major
      - locked also needs the transistor run's offset to have settled: it moves by at least 70 ps the way that corrects the 100 ps nudge, and the least-squares slope of its last 8 offsets is under 1 ps a cycle (teamclock/loop.py, settled). The run keeps 40 reference cycles.
      - rows lock and lock_typical (loop bench at tt, slow and fast), the unit cases of settled in tests/test_loop.py, the release-only fault loop_pump_held_off (the transistor run with cp_en held low, aimed at lock), and the run of that patched bench at slow recorded in the loop design failures (Lock that a free-running ring passed).
+   * - T7
+     - Each band switch, a 2 by 0.13 um PMOS, drove about 0.8 pF of leg gates on a line that sets about 40% of a stage's current, and its thermal noise was estimated as large as the ring's whole free-running figure, while the model counted it in no source.
+     - major
+     - Each switch is a transmission gate (row S3), and the model carries the gate lines as a source of their own (band switches: jitter_switches_ps and pn_switches_dbc_hz, with the lines' lag switch_line_ns), printed with the other sources. Not met yet: the aim of 10 dB under the ring's own noise at 1 MHz holds at tt (10.0 dB under pn_ring_free_dbc_hz) and fast (13.0 dB) but not at slow (9.4 dB), in the model bench of the fresh-clone run of 9a260a9.
+     - model bench at tt, slow and fast (jitter row with the switches counted).
+   * - T9
+     - temperature_hold kept only 0.41% at fast on the extracted vco of the single-ended ring.
+     - major
+     - Not met yet. The own row is raised to 5% and listed open in signoff/pending: the pseudo-differential ring keeps 6.25, 6.17 and 1.46% at tt, slow and fast (drift bench), because its frequency rises about 10% from -40 to 125 C at fast and falls about 2% at slow, so the replica's coefficient must both move and spread less over the processes.
+     - row temperature_hold (drift bench at tt, slow and fast), open.
    * - P1
      - Two exact 256-cycle windows do not fit inside the sixteen-window timeout after phase settling, so the backstop fired before the flag.
      - critical

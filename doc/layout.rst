@@ -123,3 +123,7 @@ The fresh-clone run on the commit that brought vmon, the filter bypass, the tran
 The next commit changes no circuit. The transient decks of the oscillator, the loop, the ring's jitter runs and the start-up solve with KLU, which took 69 and 81 s of CPU against 76 and 87 s with the default solver for 100 ns of the whole pll, two pairs each run side by side on this machine, and 8.8 against 9.3 CPU minutes for the model bench at tt (gear in place of trap took 124 s). ngspice has no noise analysis under KLU, so the .noise and .ac decks keep the default. The tuning bench sends its 32 runs to one ngspice process (4.7 against 5.3 CPU minutes at tt, side by side, every band end within 0.03%), and the loop bench's idle runs stop half a feedback period after the divider's first edge (48 ns in place of 80 ns). Its fresh-clone run (88e307b), with nothing else on the machine, took 60.2 minutes for the rows alone, and the benches' own cpu_min add up to 273 CPU minutes against 145 in the run above: loop 128.0, phases 50.7, model 41.2, tuning 26.3, startup 11.6, drift 8.7, logic 3.7, divider 2.8 and window 0.4. The machine itself ran at about half its earlier speed that day. The logic bench, which runs Icarus and Python and no ngspice, took 3.7 CPU minutes against 1.7, the divider bench, whose decks did not change, 2.8 against 1.7, and one unchanged deck of the tuning bench took 14.2 s alone against about 12 s inside the earlier run. The whole run exited 0 in 90.5 minutes of wall time with 333.3 CPU minutes (19846 s user and 150 s system), teamclock SIGNOFF OPEN (spec 34 of 35, faults 3 of 4, both misses pending) and the vco SIGNOFF PASS. Other simulations (about 35 CPU minutes of phases and tuning runs of a vco under design) shared the machine during its fault runs. The cuts are therefore not measured against the budget by that run, and CI's CPU minutes stay over 180 on that machine.
 
 The next commits simulate identical parallel transistors as one device (Extraction) and bring the pseudo-differential ring (vco design failures, Complement phases apart at the skewed process), whose extracted netlist holds 408 transistors (297 merged) against 358 (257 merged) for the single-ended ring. The fresh-clone run of 68f8c5d, with nothing else on the machine, exited 0 in 61.5 minutes of wall time with 204.5 CPU minutes (12137 s user and 131 s system) on an 8-core AMD EPYC at 2.45 GHz (/proc/cpuinfo), over the 180 CPU minutes and 45 minutes that CI allows. teamclock ended SIGNOFF OPEN (spec 35 of 35, faults 3 of 4 with the pump fault's listed miss) and the vco SIGNOFF PASS. The benches' own cpu_min add up to 193.3: loop 78.2 (26.4, 21.2 and 30.6 at tt, slow and fast, of which the transistor runs 19.0, 14.7 and 22.7), phases 28.1 (45 runs, 0.62 a run), model 26.3, the pump fault's model runs 23.2, tuning 14.7, startup 5.4 and its fault 4.3, drift 3.9, logic 2.3 and its fault 2.3, divider 2.1 and its fault 2.1, and window 0.3. The rows took 36.4 minutes and the faults 23.3. Each look at the machine during the faults found one ngspice process, the pump fault's model runs at slow and then at fast among them, so the faults' benches ran one at a time. The merged netlist took 13.5 against 17.7 CPU minutes for the loop bench's transistor run at tt on the single-ended ring, and the larger ring gives most of that back, so the loop bench remains the share to cut, with the faults' serial model runs setting the wall time.
+
+The next commits cut three costs and change no circuit. The loop bench's transistor runs relax the truncation-error estimate (trtol 25; teamclock/loop.py gives the comparison with the default, 13.3 against 17.0 CPU minutes for the transistor run at tt side by side). The search for 500 MHz in the phases and ring benches probes band 6 first, where 500 MHz lies at tt and skew_sf, and confirms the law's band by a run of its neighbour at mid-window where the law puts that neighbour nearer, so each of the 40 mismatch runs makes one frequency run fewer. The configurations in signoff/ run side by side in .ci/run. The fresh-clone run of 17b13df exited 0 in 49.9 minutes of wall time with 167.6 CPU minutes (9941 s user and 115 s system) on the 8-core AMD EPYC at 2.45 GHz (/proc/cpuinfo); loop benches of a validation, three to five ngspice processes, shared the machine during its first 40 minutes. teamclock ended SIGNOFF OPEN (spec 35 of 35 in 1591 s, faults 3 of 4 in 1382 s with the pump fault's listed miss) and the vco SIGNOFF PASS. Its shares, from each command's own cpu_min: loop 55.2 (18.0 to 19.0 a corner, of which the transistor runs 12.1 to 12.6), phases 19.9 (45 runs, 0.44 a run), model 23.5, the pump fault's model runs 22.9, tuning 14.0, startup 4.8 and its fault 4.3, drift 3.8, logic 2.5 and its fault 2.2, divider 1.9 and its fault 2.0, window 0.2, and about 10 minutes for the flow bench, the vco's sign-off, the builds, the tests and signoff's own work.
+
+The fresh-clone run of 9a260a9, which adds the transistor run's settling rule, the stand-in's load on vctrl, the reference's edge times to twelve digits (loop design failures, the last two sections) and temperature_hold at 5%, exited 0 in 56.2 minutes of wall time with 191.7 CPU minutes (11375 s user and 126 s system) on the same machine, with nothing else on it. teamclock ended SIGNOFF OPEN (spec 34 of 35 in 1774 s, the miss temperature_hold at fast listed in signoff/pending; faults 3 of 4 in 1568 s) and the vco SIGNOFF PASS. Its shares: loop 69.6 (22.1 to 24.2 a corner, of which the transistor runs 16.1 to 17.4), phases 20.6, model 24.7, the pump fault's model runs 26.0, tuning 14.9, startup 4.8 and its fault 4.9, drift 4.0, logic 2.3 and its fault 2.5, divider 2.4 and its fault 2.2, and window 0.3. Its transistor runs held the same number of time points as those of the run before (66,151 against 66,147 at tt), so the machine itself ran slower: a static vco deck of the model bench (band 6 at 0.70 V, tt, one ngspice process) took 8.2 and 8.4 s of CPU at the start of this work and 12.0 s during that run's faults. The two runs bracket CI's cost on this machine at 168 to 192 CPU minutes and 50 to 56 minutes of wall time. The wall time is the rows' 26 to 30 minutes, set by the loop bench at fast, and the faults' 23 to 26, set by the pump fault's three model runs, which signoff runs one after another; both stay over the 45 minutes that CI allows.

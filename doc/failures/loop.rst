@@ -72,3 +72,15 @@ First pumped pulse cut short by the enable
 ------------------------------------------
 
 With cp_en rising at the first reference edge of the transistor run, the step comparison read 31.7% of the step at slow, because the first pumped cycle corrected 33 ps where the model corrected 75 ps. The enable gates of the pump's switch drivers were still turning on while the detector's first up pulse ran, so that pulse delivered less than a settled one. A loop that is already locked has its pump enabled long before, so the bench now enables the pump 1.5 ns before the first reference edge, after the clearing edge has emptied the detector. The comparison then read 4.0, 18.9 and 5.4% at tt, slow and fast (loop bench, after the pump was cut to six units). The slow corner keeps little margin against the 20% of the row.
+
+Lock that a free-running ring passed
+------------------------------------
+
+The transistor run starts from a vctrl trimmed until an idle run is within 100 ppm of 500 MHz, so a ring whose pump never acts stays close to the reference for its 40 cycles. Its lock was judged by the count (32 edges in the last 32 reference cycles), by every offset lying within 100 ps of their mean over the judged microsecond, and by the sign of the first pumped correction, and a free-running ring can pass all three. locked now also needs the offset to have settled: from the first pumped offset to the mean of the last 8 it must move by at least 70 ps the way that corrects the 100 ps nudge, and the least-squares slope of those last 8 offsets must be under 1 ps a cycle (teamclock/loop.py, settled, with its cases in tests/test_loop.py).
+
+The loop bench at slow with the transistor run's cp_en held low (the patch tests/faults/loop_pump_held_off.patch applied to a copy, `signoff sim signoff/teamclock.toml loop --corner slow`, before the reference's edge times were kept to twelve digits) read transistor_count 32, transistor_locked 1 and a first correction of +0.18 mV, of the same sign as the first offset, so the earlier rule would have read locked 1. Its offset moved by only 15.0 ps towards the correction, with a tail slope of -0.29 ps a cycle, so transistor_settled and locked read 0. The same patch is kept as the release-only fault loop_pump_held_off, aimed at the lock row.
+
+Reference edges rounded past 1 us
+---------------------------------
+
+The transistor run's reference is a piecewise-linear source whose times were written with six significant digits, so every edge after 1 us was rounded to 10 ps. The offset then stepped back at the 32nd pumped cycle, by 0.5, 3.6 and 4.1 ps at tt, slow and fast in the fresh-clone run of 17b13df, where it had been rising by 0.4 to 0.9 ps a cycle, and the loop's recovery from that step set the tail slope: 0.53, 0.64 and 1.10 ps a cycle, so the settling rule above would have failed the lock at fast. The times are now written with twelve digits, and a case in tests/test_loop.py checks the edges past 1 us to the femtosecond. The loop bench at tt and fast with the fix (`signoff sim`, both corners side by side) read tail slopes of 0.42 and 0.45 ps a cycle, travels of 115.9 and 121.3 ps, and locked 1.
