@@ -160,17 +160,9 @@ def load_capacitance(frequency, node, alone, band=LOAD_BAND):
 
     `node` and `alone` are the impedances of the whole vctrl node and of the filter by itself.
     """
-    frequency = np.asarray(frequency, float)
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    if inside.sum() < 3:
-        raise MeasurementError(f"{inside.sum()} impedance points inside {band[0]:g} to {band[1]:g} Hz, 3 needed")
-    loads = 1 / np.asarray(node, complex)[inside] - 1 / np.asarray(alone, complex)[inside]
-    if not np.all(np.isfinite(loads)):
-        raise MeasurementError("impedance sample not finite")
-    capacitance = loads.imag / (2 * np.pi * frequency[inside])
-    if not np.all(capacitance > 0):
-        raise MeasurementError("the loads on vctrl do not add capacitance")
-    return float(np.mean(capacitance))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        loads = 1 / np.asarray(node, complex) - 1 / np.asarray(alone, complex)
+    return input_load(frequency, loads, band)[0]
 
 
 def input_load(frequency, admittance, band=LOAD_BAND):
