@@ -220,3 +220,8 @@ The starving units were widened from 12 um to 14 um (PMOS) and from 3 um to 3.5 
      - 13.10
 
 The samples at skew_sf range from 3.68 to 13.30 ps and those at tt from 3.59 to 13.10 ps. The vco's own sign-off gives 1.66, 2.29 and 1.96 ps on the ring bench at tt, slow and fast.
+
+Search from band 6 one band off at slow
+---------------------------------------
+
+The search for 500 MHz in the phases and ring benches was moved to probe band 6 first, where 500 MHz lies at tt and skew_sf, so that its run is also the search's first point for the 40 mismatch runs. Taken alone, the (6 + band) law from band 6 then picked band 8 at slow (500 MHz at 0.727 V, near the top of the window, against band 9 at 0.620 V from band 7's run), because the bands' spacing departs from the law far from the probe, and a check of the neighbour by the law alone picked band 3 at fast where band 4 is nearer (phases bench at the five corners, `signoff sim`). The search now runs the neighbour towards 500 MHz at mid-window where the law puts it nearer, and searches there only if that run confirms it (teamclock/oscillator.py, search, with cases in tests/test_phases.py); it then keeps band 6 at tt, skew_sf and skew_fs, band 9 at slow and band 4 at fast.
