@@ -42,8 +42,10 @@ loop: netlist layout
 loop-split: netlist layout
 	signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt) --out build/signoff/loop-split
 
+# RUN names the run whose report is read, for example RUN="fresh-clone run of .ci/run on abc1234"
 datasheet:
-	$(PYTHON) -m teamclock.datasheet
+	@test -n "$(RUN)" || (echo "make datasheet needs RUN, the run that made the report"; exit 1)
+	$(PYTHON) -m teamclock.datasheet --run "$(RUN)"
 
 flow:
 	SIGNOFF_DIR=build/flow $(PYTHON) flow/flow.py
