@@ -1,14 +1,16 @@
 """Short block runs at one corner that give the model its parameters."""
 
 import re
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 from teamclock import measure, oscillator
 from teamclock.measure import MeasurementError
-from teamclock.ngspice import STDCELLS, SimulationError, run
-from teamclock.parameters import BANDS, DIVIDE, REFERENCE_HZ, Parameters
+from teamclock.ngspice import STDCELLS, SimulationError, run, side_by_side
+from teamclock.parameters import BANDS, DETECTOR_SPAN, DIVIDE, GAIN_STEP, REFERENCE_HZ, Parameters
+from teamclock.parameters import curve_gain, detector_gain
 
 PERIOD = 1 / REFERENCE_HZ
 TARGET_HZ = REFERENCE_HZ * DIVIDE
@@ -28,6 +30,9 @@ LOAD_BAND = (1e5, 1e7)
 OFFSETS_PS = (2, 5, 10, 15, 20, 30, 50, 100, 200, 500, 1000, 2000, 4000, 8000, 16000, 24000, 30000)
 NEAR_ZERO_PS = 30
 MISMATCH_SEEDS = (1, 2, 3, 4, 5)
+# the linear bench's charge runs, and its guess of a static run's frequency away from the preset
+CHARGE_PARTS = 3
+RELATIVE_GAIN = oscillator.GAIN_GUESS / TARGET_HZ
 
 CONTROL = """.options method=trap
 .control
@@ -108,8 +113,8 @@ def preset_drive(voltage, current):
     return float(preset), float(-1 / slope)
 
 
-def filter_deck(context, vctrl, save_ac, save_dc):
-    """The lpf alone, the whole vctrl node, and the lpf with preset asserted, in one deck."""
+def filter_deck(context, vctrl, save):
+    """The lpf alone and the whole vctrl node, in one AC deck."""
     return f"""* teamclock filter at {context.corner}
 {context.includes(STDCELLS)}
 {context.temperature_line()}
@@ -139,10 +144,6 @@ xbiasv vdd 0 vdd ib_vcov ib_cpv ib_ugbv bias
 vcpv ib_cpv 0 0
 vugbv ib_ugbv 0 0
 xvcov vdd 0 fv ib_vcov low low high low {' '.join(f'pv{k}' for k in range(10))} tapv low vco
-
-* preset asserted
-vforce fc 0 0
-xlpfc vdd 0 fc high lpf
 """ + CONTROL.format(analyses=f"""ac dec 10 1e3 1e9
 let zfilter_re = real(-1/i(vfilter))
 let zfilter_im = imag(-1/i(vfilter))
@@ -150,9 +151,24 @@ let znode_re = real(-1/i(vnode))
 let znode_im = imag(-1/i(vnode))
 let yosc_re = real(-i(vosc))
 let yosc_im = imag(-i(vosc))
-wrdata {save_ac} zfilter_re zfilter_im znode_re znode_im yosc_re yosc_im
-dc vforce 0 {context.vdd:.4f} 0.005
-wrdata {save_dc} i(vforce)""")
+wrdata {save} zfilter_re zfilter_im znode_re znode_im yosc_re yosc_im""")
+
+
+def preset_deck(context, save):
+    """The lpf with preset asserted, its vctrl forced from 0 V to vdd.
+
+    It is a deck of its own because a DC sweep solves every circuit in its deck at each point, and
+    with the vctrl node's loads beside it the sweep took most of the filter's time.
+    """
+    return f"""* teamclock preset drive at {context.corner}
+{context.includes()}
+{context.temperature_line()}
+vdd vdd 0 {{vdd}}
+vhigh high 0 {{vdd}}
+vforce fc 0 0
+xlpfc vdd 0 fc high lpf
+""" + CONTROL.format(analyses=f"""dc vforce 0 {context.vdd:.4f} 0.005
+wrdata {save} i(vforce)""")
 
 
 def load_capacitance(frequency, node, alone, band=LOAD_BAND):
@@ -180,18 +196,28 @@ def input_load(frequency, admittance, band=LOAD_BAND):
     return float(np.mean(capacitance)), float(np.mean(admittance[inside].real))
 
 
-def measure_filter(context, vctrl):
-    run(context, "filter", filter_deck(context, vctrl, "filter_ac.dat", "filter_dc.dat"))
-    table = read_table(context.folder / "filter_ac.dat", "frequency")
+def measure_preset(context):
+    """Preset voltage and drive resistance."""
+    run(context, "preset", preset_deck(context, "preset.dat"))
+    sweep = read_table(context.folder / "preset.dat", "v-sweep")
+    return preset_drive(sweep["v-sweep"], sweep["i(vforce)"])
+
+
+def measure_loads(context, vctrl):
+    """R, C1 and C2 of the lpf with every other capacitance on vctrl in C2, and the vco's own load."""
+    run(context, "filter", filter_deck(context, vctrl, "filter.dat"))
+    table = read_table(context.folder / "filter.dat", "frequency")
     frequency = table["frequency"]
     alone = table["zfilter_re"] + 1j * table["zfilter_im"]
     r, c1, c2 = filter_elements(frequency, alone)
     loads = load_capacitance(frequency, table["znode_re"] + 1j * table["znode_im"], alone)
-    sweep = read_table(context.folder / "filter_dc.dat", "v-sweep")
-    preset, switch = preset_drive(sweep["v-sweep"], sweep["i(vforce)"])
     vco_f, vco_s = input_load(frequency, table["yosc_re"] + 1j * table["yosc_im"])
-    return dict(r_ohm=r, c1_f=c1, c2_f=c2 + loads, lpf_c2_f=c2, load_f=loads, vco_load_f=vco_f, vco_load_s=vco_s,
-                preset_v=preset, switch_ohm=switch)
+    return dict(r_ohm=r, c1_f=c1, c2_f=c2 + loads, lpf_c2_f=c2, load_f=loads, vco_load_f=vco_f, vco_load_s=vco_s)
+
+
+def measure_filter(context, vctrl):
+    preset, switch = measure_preset(context)
+    return dict(measure_loads(context, vctrl), preset_v=preset, switch_ohm=switch)
 
 
 # oscillator
@@ -347,19 +373,26 @@ def fine_curve(points, coarse, grid, window=WINDOW):
     the coarse curve keeps its shape, times a correction that is exact at each static point and
     linear in vctrl between them.
     """
-    from scipy.interpolate import PchipInterpolator
-
     vctrl = np.array(sorted(points))
     if vctrl.size < 4 or vctrl[0] > grid[0] + 1e-9 or vctrl[-1] < grid[-1] - 1e-9:
         raise MeasurementError("the static points do not span the grid")
     values = np.array([points[value] for value in vctrl])
     curve = np.asarray(coarse, float) * np.interp(grid, vctrl, values / np.interp(vctrl, grid, coarse))
-    inner = (vctrl >= window[0]) & (vctrl <= window[1])
-    if inner.sum() < 3:
-        raise MeasurementError("fewer than three static points inside the control window")
-    inside = (grid >= vctrl[inner][0]) & (grid <= vctrl[inner][-1])
-    curve[inside] = PchipInterpolator(vctrl[inner], values[inner])(grid[inside])
+    inside, cubic = window_curve(points, grid, window)
+    curve[inside] = cubic
     return curve
+
+
+def window_curve(points, grid, window=WINDOW):
+    """The monotone cubic through the static points inside the control window, at the grid nodes
+    that those points span; returns the nodes' mask and the curve there."""
+    from scipy.interpolate import PchipInterpolator
+
+    vctrl = np.array(sorted(value for value in points if window[0] <= value <= window[1]))
+    if vctrl.size < 3:
+        raise MeasurementError("fewer than three static points inside the control window")
+    inside = (grid >= vctrl[0]) & (grid <= vctrl[-1])
+    return inside, PchipInterpolator(vctrl, [points[value] for value in vctrl])(grid[inside])
 
 
 def law_band(context, preset, probe=7):
@@ -371,21 +404,24 @@ def law_band(context, preset, probe=7):
     return min(range(BANDS), key=lambda band: abs((6 + band) * unit - TARGET_HZ)), {probe: found}
 
 
-def measure_tuning(context, grid, preset):
-    """The band that the search keeps, its curve, and its neighbours' frequencies at the preset.
+def search_preset(context, preset, ahead=False):
+    """The band that the search keeps, from static runs at the preset, and {band: frequency} of
+    every band run there.
 
-    The search starts from the (6 + band) law and a static run of band 7 at the preset, and steps
-    by static runs at the preset until two bands bracket 500 MHz; the nearer one is kept. Its curve
-    comes from one fast ramp of vctrl, made exact at static points across the band. Its neighbours,
-    where a retry goes, get a static run at the preset too. Every other band has the kept band's
-    shape, scaled to a frequency at the preset taken in proportion between the measured bands
-    around it, or by the law beyond them, and is listed in the notes. The bracketing pair is
-    measured, so every band below it runs below 500 MHz and every band above it above, which is
-    all that the search's counts read; static runs that do not rise with the band fail.
+    The (6 + band) law applied to a static run of band 7 names the first band, and static runs
+    step from it until two bands bracket 500 MHz; the nearer one is kept. With `ahead` the law's
+    band and both its neighbours run side by side first, which leaves the choice as it is and
+    usually spares the steps that follow in turn.
     """
     band, at_preset = law_band(context, preset)
     (probe, found), = at_preset.items()
     unit = found / (6 + probe)
+
+    if ahead:
+        keys = [key for key in (band - 1, band, band + 1) if 0 <= key < BANDS and key not in at_preset]
+        found = side_by_side(context, [(f"static_b{key}", partial(static_frequency, band=key, vctrl=preset,
+                                                                   guess_hz=(6 + key) * unit)) for key in keys])
+        at_preset.update(zip(keys, found))
 
     def at(key):
         # each run's length and step follow the law's guess, since band 0 runs far below 500 MHz
@@ -393,7 +429,6 @@ def measure_tuning(context, grid, preset):
             at_preset[key] = static_frequency(context, key, preset, (6 + key) * unit)
         return at_preset[key]
 
-    # the search's choice, from static runs at the preset, stepping until two bands bracket 500 MHz
     stepped = [band]
     direction = 1 if at(band) < TARGET_HZ else -1
     while 0 <= band + direction < BANDS:
@@ -401,7 +436,30 @@ def measure_tuning(context, grid, preset):
         stepped.append(band)
         if (at(band) < TARGET_HZ) != (direction > 0):
             break
-    band = min(stepped[-2:], key=lambda key: abs(at_preset[key] - TARGET_HZ))
+    return min(stepped[-2:], key=lambda key: abs(at_preset[key] - TARGET_HZ)), at_preset, unit
+
+
+def rising(at_preset):
+    """The bands run at the preset and their frequencies, in order; fails unless they rise with the band."""
+    measured = sorted(at_preset)
+    values = [at_preset[key] for key in measured]
+    if any(low >= high for low, high in zip(values, values[1:])):
+        raise MeasurementError(f"the static runs at the preset do not rise with the band: {at_preset}")
+    return measured, values
+
+
+def measure_tuning(context, grid, preset):
+    """The band that the search keeps, its curve, and its neighbours' frequencies at the preset.
+
+    The search is search_preset's. The kept band's curve comes from one fast ramp of vctrl, made
+    exact at static points across the band. Its neighbours, where a retry goes, get a static run
+    at the preset too. Every other band has the kept band's shape, scaled to a frequency at the
+    preset taken in proportion between the measured bands around it, or by the law beyond them,
+    and is listed in the notes. The bracketing pair is measured, so every band below it runs
+    below 500 MHz and every band above it above, which is all that the search's counts read;
+    static runs that do not rise with the band fail.
+    """
+    band, at_preset, unit = search_preset(context, preset)
 
     # the kept band's coarse curve, the guess of its ends from its frequency at the preset
     coarse, lag, mismatch = coarse_band(context, band, grid, (0.7 * at_preset[band], 1.35 * at_preset[band]))
@@ -415,12 +473,9 @@ def measure_tuning(context, grid, preset):
 
     # the neighbours, where a retry goes, through their own static points at the preset
     for key in (band - 1, band + 1):
-        if 0 <= key < BANDS:
-            at(key)
-    measured = sorted(at_preset)
-    values = [at_preset[key] for key in measured]
-    if any(low >= high for low, high in zip(values, values[1:])):
-        raise MeasurementError(f"the static runs at the preset do not rise with the band: {at_preset}")
+        if 0 <= key < BANDS and key not in at_preset:
+            at_preset[key] = static_frequency(context, key, preset, (6 + key) * unit)
+    measured, values = rising(at_preset)
 
     # every band at the preset: measured, between two measured bands in proportion, or beyond them by the law
     def preset_hz(key):
@@ -677,20 +732,30 @@ def measure_mismatch(context, vctrl, seeds=MISMATCH_SEEDS):
 
 # all blocks
 
-def measure_parameters(context):
+def vctrl_grid(context):
     grid = np.arange(0, context.vdd + GRID_STEP / 2, GRID_STEP)
     grid[-1] = min(grid[-1], context.vdd)
+    return grid
+
+
+def curve_error(band, vctrl, grid, curve, static):
+    """The curve's error at the lock point against a static run there, which must stay within TUNING_ERROR."""
+    error = float(np.interp(vctrl, grid, curve) / static - 1)
+    if abs(error) > TUNING_ERROR:
+        raise MeasurementError(f"band {band}: the curve gives {error:+.2%} against a static run at {vctrl:.3f} V")
+    return error
+
+
+def measure_parameters(context):
+    grid = vctrl_grid(context)
     middle = sum(oscillator.WINDOW) / 2
 
     filter_ = measure_filter(context, middle)
     frequency_hz, band, tuning = measure_tuning(context, grid, filter_["preset_v"])
     vctrl = lock_vctrl(frequency_hz[band], grid)
 
-    # the interpolated curve against a static run at the lock point
     static = static_frequency(context, band, vctrl, TARGET_HZ)
-    lock_error = float(np.interp(vctrl, grid, frequency_hz[band]) / static - 1)
-    if abs(lock_error) > TUNING_ERROR:
-        raise MeasurementError(f"band {band}: the curve gives {lock_error:+.2%} against a static run at {vctrl:.3f} V")
+    lock_error = curve_error(band, vctrl, grid, frequency_hz[band], static)
 
     pump_v, up_a, down_a = measure_pump(context)
     charge = measure_charge(context, vctrl)
@@ -708,3 +773,61 @@ def measure_parameters(context):
         pump_v=pump_v.tolist(), up_a=up_a.tolist(), down_a=down_a.tolist(),
         offset_s=charge["offset_s"].tolist(), charge_c=charge["charge_c"].tolist(), charge_v=vctrl,
         reset_pulse_s=charge["reset_pulse_s"], notes=notes)
+
+
+# the linear loop alone
+
+def near_charge(context, vctrl, offsets):
+    """measure_charge's run and reading over the given offsets alone: the offsets, charges and reset pulse."""
+    reference, feedback, groups = offset_schedule(offsets)
+    run(context, "charge", charge_deck(context, vctrl, reference, feedback, reference[-1] + PERIOD, "charge.dat"))
+    time, signals = measure.read_waveforms(context.folder / "charge.dat")
+    return charge_curve(time, signals, context.vdd / 2, groups, offsets)[:3]
+
+
+def measure_linear(context):
+    """The figures of the linear loop at the corner, each taken as measure_parameters takes it.
+
+    The filter and the search's band are measured alike. The kept band is run at the static points
+    inside the control window alone, where its curve is the same monotone cubic, so the lock point
+    must lie inside them. The charge deck runs over the offsets within the detector gain's span
+    alone, split into CHARGE_PARTS runs. Runs that do not wait on each other go side by side.
+    """
+    grid = vctrl_grid(context)
+    middle = sum(WINDOW) / 2
+    preset, switch = measure_preset(context)
+
+    # the filter beside the search
+    filter_, (band, at_preset, unit) = side_by_side(context, [
+        ("filter", partial(measure_loads, vctrl=middle)),
+        ("search", partial(search_preset, preset=preset, ahead=True))])
+    rising(at_preset)
+
+    # static points inside the window, each run's step from a straight guess through the preset
+    window = [vctrl for vctrl in FINE_POINTS if WINDOW[0] <= vctrl <= WINDOW[1]]
+    guesses = [at_preset[band] * (1 + RELATIVE_GAIN * (vctrl - preset)) for vctrl in window]
+    points = {preset: at_preset[band]}
+    points.update(zip(window, side_by_side(context, [
+        (f"static_{vctrl * 1000:.0f}mv", partial(static_frequency, band=band, vctrl=vctrl, guess_hz=guess))
+        for vctrl, guess in zip(window, guesses)])))
+    inside, curve = window_curve(points, grid)
+    span = grid[inside]
+    vctrl = lock_vctrl(curve, span) if curve[0] < TARGET_HZ <= curve[-1] else None
+    if vctrl is None or not span[0] + GAIN_STEP <= vctrl <= span[-1] - GAIN_STEP:
+        raise MeasurementError(f"band {band}: 500 MHz lies outside {span[0] + GAIN_STEP:.3f} to "
+                               f"{span[-1] - GAIN_STEP:.3f} V, where the static points give the curve and its slope")
+
+    # the lock point's static run beside the charge runs
+    steps = np.array([step for step in OFFSETS_PS if step <= round(DETECTOR_SPAN * 1e12)], float) * 1e-12
+    parts = np.array_split(np.concatenate([-steps[::-1], [0], steps]), CHARGE_PARTS)
+    static, *charges = side_by_side(context, [
+        ("lock", partial(static_frequency, band=band, vctrl=vctrl, guess_hz=TARGET_HZ)),
+        *[(f"charge_{index}", partial(near_charge, vctrl=vctrl, offsets=part)) for index, part in enumerate(parts)]])
+    offsets, charge, pulses = zip(*charges)
+
+    return dict(band=band, vctrl_v=vctrl, kvco_hz_per_v=float(curve_gain(span, curve, vctrl)),
+                lock_error=curve_error(band, vctrl, span, curve, static),
+                detector_gain_a=detector_gain(np.concatenate(offsets), np.concatenate(charge)),
+                reset_pulse_s=float(np.average(pulses, weights=[part.size for part in parts])),
+                preset_v=preset, switch_ohm=switch, preset_hz=at_preset, static_points=points,
+                **{name: filter_[name] for name in ("r_ohm", "c1_f", "c2_f")})

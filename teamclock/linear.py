@@ -6,8 +6,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from teamclock import blocks
-from teamclock.ngspice import figure
-from teamclock.parameters import ParameterError
+from teamclock.ngspice import Context, command, cpu_minutes, figure
+from teamclock.parameters import DIVIDE, REFERENCE_HZ, ParameterError
 
 
 def lock_point(parameters):
@@ -35,10 +35,15 @@ class LinearLoop:
     def from_parameters(cls, parameters, band=None, vctrl=None):
         if band is None or vctrl is None:
             band, vctrl = lock_point(parameters)
-        charge_per_radian = parameters.detector_gain() / (2 * np.pi * parameters.reference_hz)
-        return cls(kd=charge_per_radian * parameters.reference_hz, kvco=float(parameters.gain(band, vctrl)),
-                   r=parameters.r_ohm, c1=parameters.c1_f, c2=parameters.c2_f, divide=parameters.divide,
-                   delay=parameters.period_s / 2)
+        return cls.from_figures(parameters.detector_gain(), float(parameters.gain(band, vctrl)), parameters.r_ohm,
+                                parameters.c1_f, parameters.c2_f, parameters.reference_hz, parameters.divide)
+
+    @classmethod
+    def from_figures(cls, detector_gain, kvco, r, c1, c2, reference_hz=REFERENCE_HZ, divide=DIVIDE):
+        """From the charge per unit of time offset (A): per radian it is q' / (2 pi f_ref), so Kd = q' / (2 pi)."""
+        charge_per_radian = detector_gain / (2 * np.pi * reference_hz)
+        return cls(kd=charge_per_radian * reference_hz, kvco=kvco, r=r, c1=c1, c2=c2, divide=divide,
+                   delay=1 / reference_hz / 2)
 
     # filter
     def impedance(self, s):
@@ -132,6 +137,23 @@ def reference_spur(parameters, loop, offset, up, down):
     return float(20 * np.log10(beta / 2))
 
 
+def loop_figures(band, vctrl, loop, detector_gain, reset_pulse, preset, switch, lock_error):
+    """The lock point, the block figures that set the loop, its bandwidth and its phase margin, printed."""
+    figure("lock_band", band)
+    figure("lock_vctrl_v", vctrl)
+    figure("kvco_mhz_per_v", loop.kvco / 1e6)
+    figure("detector_gain_ua", detector_gain * 1e6)
+    figure("reset_pulse_ps", reset_pulse * 1e12)
+    figure("r_kohm", loop.r / 1e3)
+    figure("c1_pf", loop.c1 * 1e12)
+    figure("c2_pf", loop.c2 * 1e12)
+    figure("preset_v", preset)
+    figure("switch_kohm", switch / 1e3)
+    figure("tuning_lock_error_pct", 100 * lock_error)
+    figure("bandwidth_mhz", loop.bandwidth() / 1e6)
+    figure("phase_margin_deg", loop.phase_margin())
+
+
 def report(parameters):
     """The block figures, the lock point and the linear loop at the corner, printed; returns
     (band, vctrl, loop). The loop bench prints the same before its runs."""
@@ -140,22 +162,11 @@ def report(parameters):
         raise ParameterError(f"the stored curves keep band {band}, the static runs band {parameters.notes['lock_band']}")
     loop = LinearLoop.from_parameters(parameters, band, vctrl)
     up, down = parameters.pump_current(vctrl)
-    figure("lock_band", band)
-    figure("lock_vctrl_v", vctrl)
-    figure("kvco_mhz_per_v", loop.kvco / 1e6)
-    figure("detector_gain_ua", parameters.detector_gain() * 1e6)
-    figure("reset_pulse_ps", parameters.reset_pulse_s * 1e12)
-    figure("r_kohm", parameters.r_ohm / 1e3)
-    figure("c1_pf", parameters.c1_f * 1e12)
-    figure("c2_pf", parameters.c2_f * 1e12)
-    figure("preset_v", parameters.preset_v)
-    figure("switch_kohm", parameters.switch_ohm / 1e3)
+    loop_figures(band, vctrl, loop, parameters.detector_gain(), parameters.reset_pulse_s, parameters.preset_v,
+                 parameters.switch_ohm, parameters.notes["lock_error"])
     figure("pump_up_ua", up * 1e6)
     figure("pump_down_ua", down * 1e6)
-    figure("tuning_lock_error_pct", 100 * parameters.notes["lock_error"])
     figure("tuning_coarse_error_pct", 100 * parameters.notes["coarse_error"])
-    figure("bandwidth_mhz", loop.bandwidth() / 1e6)
-    figure("phase_margin_deg", loop.phase_margin())
     figure("static_phase_error_ps", static_offset(parameters) * 1e12)
 
     # pump mismatch, as information
@@ -168,3 +179,21 @@ def report(parameters):
     figure("mismatch_phase_error_ps", abs(offset) * 1e12)
     figure("mismatch_spur_dbc", reference_spur(parameters, loop, offset, worst_up, worst_down))
     return band, vctrl, loop
+
+
+def main():
+    """The linear bench: the filter, the lock band's tuning at the preset and the detector and pump's
+    charge near zero offset at the corner, then the loop's bandwidth and phase margin."""
+    context = Context.from_environment()
+    found = blocks.measure_linear(context)
+    for band, hz in sorted(found["preset_hz"].items()):
+        figure(f"preset_b{band}_mhz", hz / 1e6)
+    loop = LinearLoop.from_figures(found["detector_gain_a"], found["kvco_hz_per_v"], found["r_ohm"], found["c1_f"],
+                                   found["c2_f"])
+    loop_figures(found["band"], found["vctrl_v"], loop, found["detector_gain_a"], found["reset_pulse_s"],
+                 found["preset_v"], found["switch_ohm"], found["lock_error"])
+    figure("cpu_min", cpu_minutes())
+
+
+if __name__ == "__main__":
+    command(main, "linear", ParameterError)

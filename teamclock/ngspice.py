@@ -1,10 +1,13 @@
 """Writing and running the benches' ngspice decks inside a signoff run folder."""
 
+import copy
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -147,6 +150,49 @@ def merge_parallel(text):
     return "\n".join(lines) + "\n"
 
 
+# A bench may run independent decks side by side, each a one-thread ngspice in a folder of its own.
+# At most min(4, cores) run at once, or TEAMCLOCK_WORKERS where that is set lower (1 runs them in turn).
+MOST_WORKERS = 4
+_slots = {}
+
+
+def workers():
+    try:
+        wanted = int(os.environ.get("TEAMCLOCK_WORKERS", MOST_WORKERS))
+    except ValueError:
+        raise SimulationError(f"TEAMCLOCK_WORKERS={os.environ['TEAMCLOCK_WORKERS']!r} is not a count") from None
+    if wanted < 1:
+        raise SimulationError(f"TEAMCLOCK_WORKERS={wanted} leaves no run")
+    return min(wanted, MOST_WORKERS, os.cpu_count() or 1)
+
+
+def slot():
+    """A hold on one of the workers() places for a running ngspice."""
+    count = workers()
+    return _slots.setdefault(count, threading.BoundedSemaphore(count))
+
+
+def within(context, name):
+    """The context with its folder moved to a subfolder `name` of its own."""
+    inner = copy.copy(context)
+    inner.folder = context.folder / name
+    inner.folder.mkdir(parents=True, exist_ok=True)
+    return inner
+
+
+def side_by_side(context, tasks):
+    """Call each (name, task) as task(within(context, name)), side by side; the results in the tasks' order.
+
+    Every ngspice run inside a task holds a slot(), so no more than workers() simulate at once
+    whatever the tasks' count. The first failure raises after every task has ended.
+    """
+    if not tasks:
+        return []
+    with ThreadPoolExecutor(len(tasks)) as pool:
+        futures = [pool.submit(task, within(context, name)) for name, task in tasks]
+    return [future.result() for future in futures]
+
+
 def run(context, name, deck):
     """Run one deck in the run folder; return its log. Any error or failed measure raises.
 
@@ -156,7 +202,8 @@ def run(context, name, deck):
     path = context.folder / f"{name}.sp"
     log = context.folder / f"{name}.log"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=context.folder, capture_output=True, text=True)
+    with slot():
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=context.folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0:

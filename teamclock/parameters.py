@@ -10,6 +10,8 @@ REFERENCE_HZ = 31.25e6
 DIVIDE = 16
 BANDS = 16
 THRESHOLDS = ("low_fall_v", "low_rise_v", "high_fall_v", "high_rise_v")
+GAIN_STEP = 0.01
+DETECTOR_SPAN = 30e-12
 
 
 class ParameterError(ValueError):
@@ -106,9 +108,8 @@ class Parameters:
         grid = np.asarray(self.vctrl_v, float)
         return np.interp(vctrl, grid, np.asarray(self.frequency_hz[int(band)], float))
 
-    def gain(self, band, vctrl, step=0.01):
-        """Kvco in Hz/V by a central difference of the measured curve."""
-        return (self.frequency(band, vctrl + step) - self.frequency(band, vctrl - step)) / (2 * step)
+    def gain(self, band, vctrl):
+        return curve_gain(self.vctrl_v, self.frequency_hz[int(band)], vctrl)
 
     # pump
     def pump_current(self, vout):
@@ -130,14 +131,8 @@ class Parameters:
         scale = np.where(np.asarray(charge) >= 0, up / up_ref, down / down_ref)
         return charge * scale
 
-    def detector_gain(self, span=30e-12):
-        """Charge per unit of time offset near zero, in A, by a least-squares slope over +-span."""
-        offsets = np.asarray(self.offset_s, float)
-        charges = np.asarray(self.charge_c, float)
-        near = np.abs(offsets) <= span
-        if near.sum() < 3:
-            raise ParameterError(f"fewer than three charge points within {span * 1e12:g} ps of zero")
-        return float(np.polyfit(offsets[near], charges[near], 1)[0])
+    def detector_gain(self):
+        return detector_gain(self.offset_s, self.charge_c)
 
     # files
     def save(self, path):
@@ -156,6 +151,23 @@ class Parameters:
             return cls(**data)
         except TypeError as error:
             raise ParameterError(f"{path}: {error}") from error
+
+
+def curve_gain(grid, curve, vctrl, step=GAIN_STEP):
+    """Kvco in Hz/V by a central difference of a tuning curve on its vctrl grid."""
+    grid = np.asarray(grid, float)
+    curve = np.asarray(curve, float)
+    return (np.interp(vctrl + step, grid, curve) - np.interp(vctrl - step, grid, curve)) / (2 * step)
+
+
+def detector_gain(offsets, charges, span=DETECTOR_SPAN):
+    """Charge per unit of time offset near zero, in A, by a least-squares slope over +-span."""
+    offsets = np.asarray(offsets, float)
+    charges = np.asarray(charges, float)
+    near = np.abs(offsets) <= span
+    if near.sum() < 3:
+        raise ParameterError(f"fewer than three charge points within {span * 1e12:g} ps of zero")
+    return float(np.polyfit(offsets[near], charges[near], 1)[0])
 
 
 def _plain(value):

@@ -1,5 +1,9 @@
+import threading
+import time
+
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from teamclock.linear import LinearLoop
 
@@ -76,3 +80,247 @@ def test_closed_loop_transfers_at_their_limits():
     assert abs(loop.pump(low)) == pytest.approx(DIVIDE / KD, rel=1e-3)
     # the loop holds the phase against a slow resistor voltage
     assert abs(loop.resistor(low)) < abs(loop.resistor(loop.bandwidth()))
+
+
+def test_from_figures_takes_the_detector_gain_per_radian():
+    charge_per_second = 32e-6
+    loop = LinearLoop.from_figures(charge_per_second, KVCO, R, C1, 0.5e-12)
+    assert loop.kd == pytest.approx(charge_per_second / (2 * np.pi), rel=1e-12)
+    assert loop.delay == pytest.approx(16e-9, rel=1e-12)
+    assert loop.divide == DIVIDE
+
+
+def test_from_figures_agrees_with_the_parameter_record():
+    from pathlib import Path
+
+    from teamclock.linear import lock_point
+    from teamclock.parameters import Parameters
+
+    parameters = Parameters.load(Path(__file__).resolve().parent / "cases" / "parameters_typical.json")
+    band, vctrl = lock_point(parameters)
+    stored = LinearLoop.from_parameters(parameters, band, vctrl)
+    direct = LinearLoop.from_figures(parameters.detector_gain(), float(parameters.gain(band, vctrl)),
+                                     parameters.r_ohm, parameters.c1_f, parameters.c2_f)
+    assert direct == stored
+
+
+# the linear bench's measurements on a ring and a detector written here
+
+class BentRing:
+    """Bands of (offset + band) units, bent in vctrl, so that a cubic through a few points is not exact.
+
+    Static runs are exact unless `miss` names a vctrl that reads `miss_by` off, and each run's folder is kept.
+    """
+
+    def __init__(self, offset=6.0, unit=41.5e6, bend=0.15, miss=None, miss_by=0.0):
+        self.offset, self.unit, self.bend, self.miss, self.miss_by = offset, unit, bend, miss, miss_by
+        self.folders = []
+        self.runs = []
+
+    def hz(self, band, vctrl):
+        vctrl = np.asarray(vctrl, float)
+        return (self.offset + band) * self.unit * (0.72 + 0.5 * vctrl - self.bend * (vctrl - 0.575) ** 2)
+
+    def static_frequency(self, context, band, vctrl, guess_hz):
+        self.folders.append(context.folder)
+        self.runs.append((context.folder, vctrl))
+        error = self.miss_by if self.miss is not None and abs(vctrl - self.miss) < 1e-9 else 0.0
+        return float(self.hz(band, vctrl)) * (1 + error)
+
+    def coarse_band(self, context, band, grid, guess_hz):
+        return self.hz(band, grid) * 1.02, 1e-9, 0.01
+
+
+DETECTOR_GAIN = 32e-6
+PULSES = (190e-12, 200e-12, 210e-12)
+
+
+def near_charge(context, vctrl, offsets):
+    """Charge of a detector with a fixed gain and offset, and a reset pulse that tells the runs apart."""
+    offsets = np.asarray(offsets, float)
+    part = {-30e-12: 0, -2e-12: 1, 10e-12: 2}[round(float(offsets[0]), 15)]
+    return offsets, DETECTOR_GAIN * offsets + 0.12e-15, PULSES[part]
+
+
+def fake_blocks(monkeypatch, tmp_path, ring, workers="4"):
+    from types import SimpleNamespace
+
+    from teamclock import blocks
+
+    monkeypatch.setenv("TEAMCLOCK_WORKERS", workers)
+    monkeypatch.setattr(blocks, "static_frequency", ring.static_frequency)
+    monkeypatch.setattr(blocks, "coarse_band", ring.coarse_band)
+    monkeypatch.setattr(blocks, "near_charge", near_charge)
+    monkeypatch.setattr(blocks, "measure_preset", lambda context: (0.576, 4.4e3))
+    monkeypatch.setattr(blocks, "measure_loads", lambda context, vctrl: dict(r_ohm=R, c1_f=C1, c2_f=0.56e-12))
+    return blocks, SimpleNamespace(vdd=1.2, folder=tmp_path, corner="tt")
+
+
+@pytest.mark.parametrize("offset, unit", [(6.0, 41.5e6), (8.9, 41e6), (4.0, 62e6), (3.0, 80e6)])
+def test_the_linear_figures_are_those_of_the_whole_curve(monkeypatch, tmp_path, offset, unit):
+    from teamclock.parameters import curve_gain
+
+    ring = BentRing(offset, unit)
+    blocks, context = fake_blocks(monkeypatch, tmp_path, ring)
+    found = blocks.measure_linear(context)
+
+    grid = blocks.vctrl_grid(context)
+    curves, band, notes = blocks.measure_tuning(context, grid, 0.576)
+    vctrl = blocks.lock_vctrl(curves[band], grid)
+    assert found["band"] == band
+    assert found["vctrl_v"] == pytest.approx(vctrl, abs=1e-12)
+    assert found["kvco_hz_per_v"] == pytest.approx(curve_gain(grid, curves[band], vctrl), rel=1e-12)
+    # the cubic between the static points is not the ring, but close to it
+    assert found["vctrl_v"] == pytest.approx(brentq(lambda v: ring.hz(band, v) - 500e6, 0.3, 0.9), abs=2e-3)
+
+
+def test_the_detector_gain_and_reset_pulse_come_from_every_charge_run(monkeypatch, tmp_path):
+    blocks, context = fake_blocks(monkeypatch, tmp_path, BentRing())
+    found = blocks.measure_linear(context)
+    assert found["detector_gain_a"] == pytest.approx(DETECTOR_GAIN, rel=1e-9)
+    # five offsets in the first run and four in each other
+    assert found["reset_pulse_s"] == pytest.approx((5 * PULSES[0] + 4 * PULSES[1] + 4 * PULSES[2]) / 13, rel=1e-12)
+    assert (found["r_ohm"], found["c1_f"], found["c2_f"]) == (R, C1, 0.56e-12)
+
+
+def test_one_worker_gives_the_same_figures_in_folders_of_their_own(monkeypatch, tmp_path):
+    figures = []
+    for workers in ("1", "4"):
+        ring = BentRing(8.9, 41e6)
+        blocks, context = fake_blocks(monkeypatch, tmp_path / workers, ring, workers)
+        figures.append(blocks.measure_linear(context))
+        # the runs across the window and at the lock point, side by side, each in a folder of its own
+        aside = [folder for folder, vctrl in ring.runs if abs(vctrl - 0.576) > 1e-9]
+        assert len(aside) == 5
+        assert len(set(aside)) == 5 and not set(aside) & {folder for folder, vctrl in ring.runs if vctrl == 0.576}
+    assert figures[0] == figures[1]
+
+
+def test_a_lock_point_beyond_the_window_points_fails(monkeypatch, tmp_path):
+    from teamclock.measure import MeasurementError
+
+    # bands 40% apart with a flat curve: the kept band, 4% short at the preset, reaches 500 MHz near 1.03 V
+    ring = BentRing()
+    ring.hz = lambda band, vctrl: (0.5 + band) * 190e6 * (0.95 + 0.1 * np.asarray(vctrl, float))
+    blocks, context = fake_blocks(monkeypatch, tmp_path, ring)
+    with pytest.raises(MeasurementError, match="outside"):
+        blocks.measure_linear(context)
+
+
+def test_a_curve_that_misses_the_static_run_at_the_lock_point_fails(monkeypatch, tmp_path):
+    from teamclock.measure import MeasurementError
+
+    blocks, context = fake_blocks(monkeypatch, tmp_path, BentRing())
+    vctrl = blocks.measure_linear(context)["vctrl_v"]
+    blocks, context = fake_blocks(monkeypatch, tmp_path / "miss", BentRing(miss=vctrl, miss_by=0.01))
+    with pytest.raises(MeasurementError, match="static run"):
+        blocks.measure_linear(context)
+
+
+def test_a_failed_run_fails_the_bench(monkeypatch, tmp_path):
+    from teamclock.ngspice import SimulationError
+
+    ring = BentRing()
+
+    def broken(context, band, vctrl, guess_hz):
+        if abs(vctrl - 0.7) < 1e-9:
+            raise SimulationError("the ring gave 0 edges")
+        return ring.static_frequency(context, band, vctrl, guess_hz)
+
+    blocks, context = fake_blocks(monkeypatch, tmp_path, ring)
+    monkeypatch.setattr(blocks, "static_frequency", broken)
+    with pytest.raises(SimulationError):
+        blocks.measure_linear(context)
+
+
+# runs side by side
+
+@pytest.mark.parametrize("setting, cores, expected", [("4", 8, 4), ("9", 8, 4), ("2", 8, 2), ("1", 8, 1),
+                                                      ("4", 1, 1), ("4", None, 1)])
+def test_workers_follow_the_setting_and_the_cores(monkeypatch, setting, cores, expected):
+    from teamclock import ngspice
+
+    monkeypatch.setenv("TEAMCLOCK_WORKERS", setting)
+    monkeypatch.setattr(ngspice.os, "cpu_count", lambda: cores)
+    assert ngspice.workers() == expected
+
+
+@pytest.mark.parametrize("setting", ["0", "four", ""])
+def test_a_garbled_worker_setting_fails(monkeypatch, setting):
+    from teamclock.ngspice import SimulationError, workers
+
+    monkeypatch.setenv("TEAMCLOCK_WORKERS", setting)
+    with pytest.raises(SimulationError):
+        workers()
+
+
+def crowd(monkeypatch, tmp_path, setting, count=6):
+    """The largest number of tasks that held a slot at once, and the folders and results in order."""
+    from types import SimpleNamespace
+
+    from teamclock.ngspice import side_by_side, slot
+
+    monkeypatch.setenv("TEAMCLOCK_WORKERS", setting)
+    lock = threading.Lock()
+    holding = [0]
+    most = [0]
+
+    def task(context, index):
+        with slot():
+            with lock:
+                holding[0] += 1
+                most[0] = max(most[0], holding[0])
+            # later tasks end sooner, so results in the order of ending would show
+            time.sleep(0.02 * (count - index))
+            with lock:
+                holding[0] -= 1
+        return index, context.folder
+
+    results = side_by_side(SimpleNamespace(folder=tmp_path),
+                           [(f"task{index}", lambda context, index=index: task(context, index)) for index in range(count)])
+    return most[0], results
+
+
+@pytest.mark.parametrize("setting", ["1", "2"])
+def test_no_more_runs_than_workers_at_once(monkeypatch, tmp_path, setting):
+    most, results = crowd(monkeypatch, tmp_path, setting)
+    assert 1 <= most <= int(setting)
+    assert [index for index, _ in results] == list(range(6))
+    assert [folder for _, folder in results] == [tmp_path / f"task{index}" for index in range(6)]
+    assert all(folder.is_dir() for _, folder in results)
+
+
+def test_runs_overlap_where_workers_allow(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from teamclock.ngspice import side_by_side, slot
+
+    # each task holds its slot until the other has one too, which one worker could never give
+    monkeypatch.setenv("TEAMCLOCK_WORKERS", "2")
+    barrier = threading.Barrier(2, timeout=10)
+
+    def task(context):
+        with slot():
+            return barrier.wait()
+
+    assert sorted(side_by_side(SimpleNamespace(folder=tmp_path), [("a", task), ("b", task)])) == [0, 1]
+
+
+def test_a_failed_task_fails_after_the_others_end(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from teamclock.ngspice import SimulationError, side_by_side
+
+    monkeypatch.setenv("TEAMCLOCK_WORKERS", "2")
+    ended = []
+
+    def good(context):
+        time.sleep(0.1)
+        ended.append(context.folder.name)
+
+    def bad(context):
+        raise SimulationError("ngspice exited 1")
+
+    with pytest.raises(SimulationError):
+        side_by_side(SimpleNamespace(folder=tmp_path), [("bad", bad), ("good", good)])
+    assert ended == ["good"]
