@@ -240,6 +240,6 @@ Not covered
 - The routed pll_ctrl is checked by the flow's own reports (routing DRC, antennas, open nets, slack at the slow and fast library corners with a 5% derate); the flow's LVS is not run, because it fails as installed.
 - The plots of tuning curves and the lock transient are those of the schematic with its estimated wire loads, while the rows above are those of the extracted vco.
 - The jitter and phase noise are estimates from simulated sensitivities and device noise, not measurements of a noisy transient, and leave out the reference's noise. The supply's noise is given apart, per mV rms of white noise at vdd (Supply).
-- A pump whose up side has twelve units against five in the sink keeps the bandwidth inside its row, so the planted fault that draws it is not caught by the model (signoff/pending). On a patched copy the transistor loop's phase_error reads 301.0 ps at tt and 325.6 ps at slow, over the row's 200 ps, and the fault entry aimed at that row runs in release runs only. In the one release run made so far it ran out of time before its fast run ended.
+- A pump whose up side has twelve units against five in the sink keeps the bandwidth inside its row, so the planted fault that draws it is not caught by the linear bench (signoff/pending). On a patched copy the transistor loop's phase_error reads 301.0 ps at tt and 325.6 ps at slow, over the row's 200 ps, and the fault entry aimed at that row runs in release runs only. In the one release run made so far it ran out of time before its fast run ended.
 - The closed loop on transistors was run at tt, slow and fast only. At the six crossings of the ranges each block's shortest run and the model were run once, outside CI (doc/crossings.rst).
 - Antenna and density rules of the vco's DRC are not run; ESD, pads and the supply network are outside the IP.

@@ -86,7 +86,8 @@ The benches are Python commands in the package `teamclock` that write their own 
 | Bench | Command | Cells | Figures |
 |---|---|---|---|
 | loop | python3 -m teamclock.loop | every leaf | the model's linear figures, then locked phase_error_ps spur_dbc power_mw monitor_error step_error_pct cpu_min |
-| model | python3 -m teamclock.model | every leaf | bandwidth_mhz phase_margin_deg jitter_ps cold_start_us lol_windows, the phase noise at 1 MHz of every source, the measured parameters, and pushing_mhz_per_v supply_jitter_ps_per_mv at the lock point |
+| model | python3 -m teamclock.model | every leaf | jitter_ps cold_start_us lol_windows, the phase noise at 1 MHz of every source, the measured parameters with bandwidth_mhz and phase_margin_deg as information, and pushing_mhz_per_v supply_jitter_ps_per_mv at the lock point |
+| linear | python3 -m teamclock.linear | every leaf | bandwidth_mhz phase_margin_deg, with the lock point, kvco_mhz_per_v detector_gain_ua r_kohm c1_pf c2_pf and cpu_min |
 | tuning | python3 -m teamclock.tuning | bias, vco, div2 | fmin_mhz fmax_mhz overlap_pct, and the reach of bands 15 and 0, every band's ends, pushing_mhz_per_v at mid-window in pushing_band with its two runs' frequencies |
 | divider | python3 -m teamclock.divider | div2 | margin, and toggle_mhz lowest_clock_mhz fast_margin slow_margin |
 | phases | python3 -m teamclock.phases | bias, vco, div2 | spacing_ps edge_ps, at 500 MHz found within 0.2% in a middle band |
@@ -112,7 +113,7 @@ bench/standins.spice holds behavioural stand-ins of every leaf, used only while 
 
 ## Faults
 
-Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, test the benches and the layout checks: a div2 stage drawn with a long evaluating device (divider_margin), the pump's up source drawn with twelve units (aimed at the model's bandwidth, a listed miss in signoff/pending, and at the transistor loop's phase_error), the filter's zero capacitor drawn as one plate of ten (the model's phase_margin), the vco's filter bypass with its gates swapped, so that the fixed-share line charges through the whole filter during BIAS (search_settling), lock judged on a single 32-cycle window (the logic bench), and, in signoff/vco.toml, a layout script that forgets the schematic's m and draws every multi-unit transistor at the width of one unit (lvs). The two entries aimed at phase_error and phase_margin run only with `signoff run --release`, because they rerun the loop and model benches at three corners (about 60 and 19 CPU minutes), which CI's budget cannot hold. In the one release run made so far (on the commit that brought the five-unit pump, SIGNOFF FAIL) the filter fault was caught (phase margin 9.8 to 19.3 deg), and the phase-error entry ran out of signoff's 60 minutes in its third loop run, after its tt and slow runs had read 301.0 and 325.6 ps. The configuration's patience of 2 now gives it 120 minutes.
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, test the benches and the layout checks: a div2 stage drawn with a long evaluating device (divider_margin), the pump's up source drawn with twelve units (aimed at the linear bench's bandwidth, a listed miss in signoff/pending, and at the transistor loop's phase_error), the filter's zero capacitor drawn as one plate of ten (the linear bench's phase_margin), the vco's filter bypass with its gates swapped, so that the fixed-share line charges through the whole filter during BIAS (search_settling), lock judged on a single 32-cycle window (the logic bench), and, in signoff/vco.toml, a layout script that forgets the schematic's m and draws every multi-unit transistor at the width of one unit (lvs). The two entries aimed at the loop bench's rows (phase_error and lock) run only with `signoff run --release`, because they rerun the loop bench at three corners (about 60 CPU minutes), which CI's budget cannot hold. In the one release run made so far (on the commit that brought the five-unit pump, SIGNOFF FAIL) the phase-error entry ran out of signoff's 60 minutes in its third loop run, after its tt and slow runs had read 301.0 and 325.6 ps. The configuration's patience of 2 now gives it 120 minutes. The entries aimed at bandwidth and phase_margin rerun the linear bench, so they run in CI.
 
 ## Use
 
