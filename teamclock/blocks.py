@@ -31,7 +31,7 @@ OFFSETS_PS = (2, 5, 10, 15, 20, 30, 50, 100, 200, 500, 1000, 2000, 4000, 8000, 1
 NEAR_ZERO_PS = 30
 MISMATCH_SEEDS = (1, 2, 3, 4, 5)
 # the linear bench's charge runs, and its guess of a static run's frequency away from the preset
-CHARGE_PARTS = 3
+CHARGE_PARTS = 4
 RELATIVE_GAIN = oscillator.GAIN_GUESS / TARGET_HZ
 
 CONTROL = """.options method=trap
@@ -738,14 +738,6 @@ def vctrl_grid(context):
     return grid
 
 
-def curve_error(band, vctrl, grid, curve, static):
-    """The curve's error at the lock point against a static run there, which must stay within TUNING_ERROR."""
-    error = float(np.interp(vctrl, grid, curve) / static - 1)
-    if abs(error) > TUNING_ERROR:
-        raise MeasurementError(f"band {band}: the curve gives {error:+.2%} against a static run at {vctrl:.3f} V")
-    return error
-
-
 def measure_parameters(context):
     grid = vctrl_grid(context)
     middle = sum(oscillator.WINDOW) / 2
@@ -754,8 +746,11 @@ def measure_parameters(context):
     frequency_hz, band, tuning = measure_tuning(context, grid, filter_["preset_v"])
     vctrl = lock_vctrl(frequency_hz[band], grid)
 
+    # the interpolated curve against a static run at the lock point
     static = static_frequency(context, band, vctrl, TARGET_HZ)
-    lock_error = curve_error(band, vctrl, grid, frequency_hz[band], static)
+    lock_error = float(np.interp(vctrl, grid, frequency_hz[band]) / static - 1)
+    if abs(lock_error) > TUNING_ERROR:
+        raise MeasurementError(f"band {band}: the curve gives {lock_error:+.2%} against a static run at {vctrl:.3f} V")
 
     pump_v, up_a, down_a = measure_pump(context)
     charge = measure_charge(context, vctrl)
@@ -790,15 +785,16 @@ def measure_linear(context):
 
     The filter and the search's band are measured alike. The kept band is run at the static points
     inside the control window alone, where its curve is the same monotone cubic, so the lock point
-    must lie inside them. The charge deck runs over the offsets within the detector gain's span
-    alone, split into CHARGE_PARTS runs. Runs that do not wait on each other go side by side.
+    must lie inside them. The static run that checks the curve at the lock point is left to the
+    model bench. The charge deck runs over the offsets within the detector gain's span alone, split
+    into CHARGE_PARTS runs. Runs that do not wait on each other go side by side.
     """
     grid = vctrl_grid(context)
     middle = sum(WINDOW) / 2
     preset, switch = measure_preset(context)
 
     # the filter beside the search
-    filter_, (band, at_preset, unit) = side_by_side(context, [
+    filter_, (band, at_preset, _) = side_by_side(context, [
         ("filter", partial(measure_loads, vctrl=middle)),
         ("search", partial(search_preset, preset=preset, ahead=True))])
     rising(at_preset)
@@ -817,16 +813,13 @@ def measure_linear(context):
         raise MeasurementError(f"band {band}: 500 MHz lies outside {span[0] + GAIN_STEP:.3f} to "
                                f"{span[-1] - GAIN_STEP:.3f} V, where the static points give the curve and its slope")
 
-    # the lock point's static run beside the charge runs
+    # the charge runs side by side
     steps = np.array([step for step in OFFSETS_PS if step <= round(DETECTOR_SPAN * 1e12)], float) * 1e-12
     parts = np.array_split(np.concatenate([-steps[::-1], [0], steps]), CHARGE_PARTS)
-    static, *charges = side_by_side(context, [
-        ("lock", partial(static_frequency, band=band, vctrl=vctrl, guess_hz=TARGET_HZ)),
-        *[(f"charge_{index}", partial(near_charge, vctrl=vctrl, offsets=part)) for index, part in enumerate(parts)]])
-    offsets, charge, pulses = zip(*charges)
+    offsets, charge, pulses = zip(*side_by_side(context, [
+        (f"charge_{index}", partial(near_charge, vctrl=vctrl, offsets=part)) for index, part in enumerate(parts)]))
 
     return dict(band=band, vctrl_v=vctrl, kvco_hz_per_v=float(curve_gain(span, curve, vctrl)),
-                lock_error=curve_error(band, vctrl, span, curve, static),
                 detector_gain_a=detector_gain(np.concatenate(offsets), np.concatenate(charge)),
                 reset_pulse_s=float(np.average(pulses, weights=[part.size for part in parts])),
                 preset_v=preset, switch_ohm=switch, preset_hz=at_preset, static_points=points,

@@ -137,7 +137,7 @@ def reference_spur(parameters, loop, offset, up, down):
     return float(20 * np.log10(beta / 2))
 
 
-def loop_figures(band, vctrl, loop, detector_gain, reset_pulse, preset, switch, lock_error):
+def loop_figures(band, vctrl, loop, detector_gain, reset_pulse, preset, switch):
     """The lock point, the block figures that set the loop, its bandwidth and its phase margin, printed."""
     figure("lock_band", band)
     figure("lock_vctrl_v", vctrl)
@@ -149,7 +149,6 @@ def loop_figures(band, vctrl, loop, detector_gain, reset_pulse, preset, switch, 
     figure("c2_pf", loop.c2 * 1e12)
     figure("preset_v", preset)
     figure("switch_kohm", switch / 1e3)
-    figure("tuning_lock_error_pct", 100 * lock_error)
     figure("bandwidth_mhz", loop.bandwidth() / 1e6)
     figure("phase_margin_deg", loop.phase_margin())
 
@@ -163,7 +162,8 @@ def report(parameters):
     loop = LinearLoop.from_parameters(parameters, band, vctrl)
     up, down = parameters.pump_current(vctrl)
     loop_figures(band, vctrl, loop, parameters.detector_gain(), parameters.reset_pulse_s, parameters.preset_v,
-                 parameters.switch_ohm, parameters.notes["lock_error"])
+                 parameters.switch_ohm)
+    figure("tuning_lock_error_pct", 100 * parameters.notes["lock_error"])
     figure("pump_up_ua", up * 1e6)
     figure("pump_down_ua", down * 1e6)
     figure("tuning_coarse_error_pct", 100 * parameters.notes["coarse_error"])
@@ -191,7 +191,7 @@ def main():
     loop = LinearLoop.from_figures(found["detector_gain_a"], found["kvco_hz_per_v"], found["r_ohm"], found["c1_f"],
                                    found["c2_f"])
     loop_figures(found["band"], found["vctrl_v"], loop, found["detector_gain_a"], found["reset_pulse_s"],
-                 found["preset_v"], found["switch_ohm"], found["lock_error"])
+                 found["preset_v"], found["switch_ohm"])
     figure("cpu_min", cpu_minutes())
 
 

@@ -109,11 +109,11 @@ def test_from_figures_agrees_with_the_parameter_record():
 class BentRing:
     """Bands of (offset + band) units, bent in vctrl, so that a cubic through a few points is not exact.
 
-    Static runs are exact unless `miss` names a vctrl that reads `miss_by` off, and each run's folder is kept.
+    Static runs are exact, and each run's folder is kept.
     """
 
-    def __init__(self, offset=6.0, unit=41.5e6, bend=0.15, miss=None, miss_by=0.0):
-        self.offset, self.unit, self.bend, self.miss, self.miss_by = offset, unit, bend, miss, miss_by
+    def __init__(self, offset=6.0, unit=41.5e6, bend=0.15):
+        self.offset, self.unit, self.bend = offset, unit, bend
         self.folders = []
         self.runs = []
 
@@ -124,21 +124,20 @@ class BentRing:
     def static_frequency(self, context, band, vctrl, guess_hz):
         self.folders.append(context.folder)
         self.runs.append((context.folder, vctrl))
-        error = self.miss_by if self.miss is not None and abs(vctrl - self.miss) < 1e-9 else 0.0
-        return float(self.hz(band, vctrl)) * (1 + error)
+        return float(self.hz(band, vctrl))
 
     def coarse_band(self, context, band, grid, guess_hz):
         return self.hz(band, grid) * 1.02, 1e-9, 0.01
 
 
 DETECTOR_GAIN = 32e-6
-PULSES = (190e-12, 200e-12, 210e-12)
+PULSES = (190e-12, 200e-12, 210e-12, 240e-12)
 
 
 def near_charge(context, vctrl, offsets):
     """Charge of a detector with a fixed gain and offset, and a reset pulse that tells the runs apart."""
     offsets = np.asarray(offsets, float)
-    part = {-30e-12: 0, -2e-12: 1, 10e-12: 2}[round(float(offsets[0]), 15)]
+    part = {-30e-12: 0, -5e-12: 1, 2e-12: 2, 15e-12: 3}[round(float(offsets[0]), 15)]
     return offsets, DETECTOR_GAIN * offsets + 0.12e-15, PULSES[part]
 
 
@@ -178,8 +177,9 @@ def test_the_detector_gain_and_reset_pulse_come_from_every_charge_run(monkeypatc
     blocks, context = fake_blocks(monkeypatch, tmp_path, BentRing())
     found = blocks.measure_linear(context)
     assert found["detector_gain_a"] == pytest.approx(DETECTOR_GAIN, rel=1e-9)
-    # five offsets in the first run and four in each other
-    assert found["reset_pulse_s"] == pytest.approx((5 * PULSES[0] + 4 * PULSES[1] + 4 * PULSES[2]) / 13, rel=1e-12)
+    # four offsets in the first run and three in each other
+    expected = (4 * PULSES[0] + 3 * PULSES[1] + 3 * PULSES[2] + 3 * PULSES[3]) / 13
+    assert found["reset_pulse_s"] == pytest.approx(expected, rel=1e-12)
     assert (found["r_ohm"], found["c1_f"], found["c2_f"]) == (R, C1, 0.56e-12)
 
 
@@ -189,10 +189,10 @@ def test_one_worker_gives_the_same_figures_in_folders_of_their_own(monkeypatch, 
         ring = BentRing(8.9, 41e6)
         blocks, context = fake_blocks(monkeypatch, tmp_path / workers, ring, workers)
         figures.append(blocks.measure_linear(context))
-        # the runs across the window and at the lock point, side by side, each in a folder of its own
+        # the runs across the window, side by side, each in a folder of its own
         aside = [folder for folder, vctrl in ring.runs if abs(vctrl - 0.576) > 1e-9]
-        assert len(aside) == 5
-        assert len(set(aside)) == 5 and not set(aside) & {folder for folder, vctrl in ring.runs if vctrl == 0.576}
+        assert len(aside) == 4
+        assert len(set(aside)) == 4 and not set(aside) & {folder for folder, vctrl in ring.runs if vctrl == 0.576}
     assert figures[0] == figures[1]
 
 
@@ -204,16 +204,6 @@ def test_a_lock_point_beyond_the_window_points_fails(monkeypatch, tmp_path):
     ring.hz = lambda band, vctrl: (0.5 + band) * 190e6 * (0.95 + 0.1 * np.asarray(vctrl, float))
     blocks, context = fake_blocks(monkeypatch, tmp_path, ring)
     with pytest.raises(MeasurementError, match="outside"):
-        blocks.measure_linear(context)
-
-
-def test_a_curve_that_misses_the_static_run_at_the_lock_point_fails(monkeypatch, tmp_path):
-    from teamclock.measure import MeasurementError
-
-    blocks, context = fake_blocks(monkeypatch, tmp_path, BentRing())
-    vctrl = blocks.measure_linear(context)["vctrl_v"]
-    blocks, context = fake_blocks(monkeypatch, tmp_path / "miss", BentRing(miss=vctrl, miss_by=0.01))
-    with pytest.raises(MeasurementError, match="static run"):
         blocks.measure_linear(context)
 
 
