@@ -52,17 +52,20 @@ module sequencer (
   logic       up_next;
   logic       down_next;
   logic       locked;
+  logic       timeout;
   logic       pinned;
   logic       retry;
   logic       up;
   logic       down;
 
-  // in LOCKING, at a window's end: lock, an early retry on a pinned loop, or the timeout
-  assign locked = checked && full && exact && quiet;
-  assign pinned = checked && timer >= EARLY && (pinned_low || pinned_high);
-  assign retry  = !override && (pinned || (checked && timer == TIMEOUT));
-  assign up     = pinned ? pinned_high : slow;
-  assign down   = pinned ? !pinned_high : fast;
+  // in LOCKING and LOST, at a window's end: lock, a step on a pinned loop, or the backstop
+  assign locked  = checked && full && exact && quiet;
+  assign timeout = checked && timer == TIMEOUT;
+  assign pinned  = checked && (pinned_low || pinned_high)
+                   && (state == LOST || (!override && timer >= EARLY));
+  assign retry   = pinned || timeout;
+  assign up      = pinned ? pinned_high : slow;
+  assign down    = pinned ? !pinned_high : fast;
 
   always_comb begin
     state_next   = state;
@@ -102,13 +105,15 @@ module sequencer (
             timer_next = '0;
           end
 
-        // the timer counts 32-cycle windows here
-        LOCKING: begin
+        // the timer counts 32-cycle windows from here on; LOST retries as LOCKING does, and a step
+        // taken in either counts against the one retry allowed since the last lock
+        LOCKING, LOST: begin
           timer_next = checked ? timer + 7'd1 : timer;
-          if (locked)
+          if (locked) begin
             state_next = LOCKED;
-          else if (retry) begin
-            if (retried || !(up || down) || (up && band == 4'd15) || (down && band == 4'd0))
+            timer_next = '0;
+          end else if (retry) begin
+            if (override || retried || !(up || down) || (up && band == 4'd15) || (down && band == 4'd0))
               state_next = FAIL;
             else begin
               state_next   = PRESET;
@@ -117,17 +122,18 @@ module sequencer (
               up_next      = up;
               down_next    = down;
             end
-          end else if (checked && timer == TIMEOUT)
-            state_next = FAIL;
+          end
         end
 
-        LOCKED:
-          if (checked && (far || pinned_low || pinned_high))
+        // a lock held for a whole 256-cycle window allows one more retry
+        LOCKED: begin
+          timer_next = checked ? timer + 7'd1 : timer;
+          if (checked && (far || pinned_low || pinned_high)) begin
             state_next = LOST;
-
-        LOST:
-          if (locked)
-            state_next = LOCKED;
+            timer_next = '0;
+          end else if (checked && timer == 7'd7)
+            retried_next = 1'b0;
+        end
 
         default: ;
       endcase

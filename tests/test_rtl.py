@@ -166,6 +166,13 @@ def test_monitor_counts_rising_edges(tmp_path):
     "rail_in_lock",
     "fb_stopped",
     "fb_stops_in_lock",
+    "lost_steps",
+    "lost_steps_again",
+    "lost_steps_twice",
+    "lost_backstop",
+    "lost_top_band",
+    "override_lost",
+    "override_lost_backstop",
     "override",
     "self_test",
 ])

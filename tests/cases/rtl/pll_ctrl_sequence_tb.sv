@@ -159,6 +159,21 @@ module pll_ctrl_sequence_tb;
   int          mark;
   string       name;
 
+  // LOCKED to LOST with nothing pinned: the backstop steps by the count's sign, and LOCKING's timeout then fails
+  task automatic backstop_from_lost(input int stepped, input string reason);
+    wait_state(LOST, 1000);
+    check(state == LOST, {"no LOST with ", reason});
+    wait_state(PRESET, 1000);
+    check(entered[PRESET] - entered[LOST] == 16 * 32, {"LOST not left at sixteen windows with ", reason});
+    @(posedge clk_ref);
+    #2 check(band == stepped, {"the backstop in LOST steps against the count's sign with ", reason});
+    wait_state(LOCKING, 200);
+    mark = cycle;
+    wait_state(FAIL, 1000);
+    check(state == FAIL, {"no FAIL at the timeout after the step from LOST with ", reason});
+    check(cycle - mark == 16 * 32 + 1, {"FAIL away from LOCKING's timeout with ", reason});
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", name))
       name = "cold_start";
@@ -338,10 +353,83 @@ module pll_ctrl_sequence_tb;
       restart();
       wait_state(LOCKED, 3000);
       stopped = 1'b1;
+      backstop_from_lost(6, "fb stopped");
+    end else if (name == "lost_steps" || name == "lost_steps_again" || name == "lost_steps_twice") begin
+      gain = 0.1;
+      restart();
+      wait_state(LOCKED, 3000);
+      check(state == LOCKED && band == 5, "no lock in band 5");
+      drift = -0.07;
       wait_state(LOST, 1000);
-      check(state == LOST, "no LOST when fb stops in lock");
-      repeat (600) @(posedge clk_ref);
-      check(state == LOST, "LOST left with fb stopped");
+      check(state == LOST, "no LOST with band 5 too slow");
+      wait_state(PRESET, 1000);
+      check(state == PRESET, "LOST does not step the band with vctrl pinned high");
+      check((entered[PRESET] - entered[LOST]) % 32 == 0, "step from LOST away from a window's end");
+      check(entered[PRESET] - entered[LOST] < 16 * 32, "step from LOST at the backstop, not on the pinned loop");
+      mark = cycle;
+      $display("lost_step_cycles = %0d", entered[PRESET] - entered[LOST]);
+      @(posedge clk_ref);
+      #2 check(band == 6, "LOST does not step up to band 6");
+      check(preset && !cp_en, "the step from LOST does not preset with the pump off");
+      wait_state(LOCKING, 200);
+      check(cycle - mark == 80, "the preset after LOST does not last 80 cycles");
+      wait_state(LOCKED, 1000);
+      check(state == LOCKED && band == 6, "no lock in band 6 after the step from LOST");
+      if (name == "lost_steps_again") begin
+        repeat (8 * 32 + 4) @(posedge clk_ref);
+        check(state == LOCKED, "lock in band 6 not held");
+        drift = -0.13;
+        wait_state(PRESET, 2000);
+        @(posedge clk_ref);
+        #2 check(band == 7, "a lock held for 256 cycles does not allow another step");
+        wait_state(LOCKED, 1000);
+        check(state == LOCKED && band == 7, "no lock in band 7 after the second loss");
+      end else if (name == "lost_steps_twice") begin
+        drift = -0.13;
+        wait_state(FAIL, 2000);
+        check(state == FAIL, "a second step within 256 cycles of the lock does not end in FAIL");
+        check(entered[LOST] - entered[LOCKED] < 8 * 32, "lock in band 6 held for 256 cycles");
+        check(band == 6, "FAIL moved the band");
+      end
+    end else if (name == "lost_backstop") begin
+      restart();
+      wait_state(LOCKED, 3000);
+      opened = 1'b1;
+      offset = 1.015;
+      backstop_from_lost(4, "the loop open 1.5% fast");
+    end else if (name == "lost_top_band") begin
+      gain = 0.1;
+      drift = -0.605;
+      restart();
+      wait_state(LOCKED, 3000);
+      check(state == LOCKED && band == 15, "no lock in band 15");
+      mark = entered[PRESET];
+      drift = -0.7;
+      wait_state(FAIL, 2000);
+      check(state == FAIL, "a step from LOST past band 15 does not fail");
+      check(entered[PRESET] == mark, "a step from LOST past band 15 presets again");
+      check(entered[FAIL] - entered[LOST] < 16 * 32, "a pinned band 15 in LOST waits for the backstop");
+    end else if (name == "override_lost" || name == "override_lost_backstop") begin
+      restart();
+      repeat (4) @(posedge clk_ref);
+      write(3'd0, 16'h0053);
+      wait_state(LOCKED, 2000);
+      check(state == LOCKED && band == 5, "no lock in the override band");
+      mark = entered[PRESET];
+      if (name == "override_lost")
+        forced_high = 1'b1;
+      else begin
+        opened = 1'b1;
+        offset = 0.985;
+      end
+      wait_state(LOST, 1000);
+      check(state == LOST, "no LOST with the band overridden");
+      wait_state(FAIL, 1000);
+      check(state == FAIL, "LOST with the band overridden does not end in FAIL");
+      check(entered[FAIL] - entered[LOST] == (name == "override_lost" ? 32 : 16 * 32),
+            "FAIL from LOST with the band overridden away from its window");
+      check(entered[PRESET] == mark, "a step from LOST with the band overridden");
+      check(band == 5, "the override band was stepped");
     end else if (name == "override") begin
       restart();
       repeat (4) @(posedge clk_ref);
