@@ -50,6 +50,9 @@ class Loop:
         self.time = 0.0
         self.phase = 0.0
         self.frequency_scale = 1.0
+        self.drift_change = 0.0
+        self.drift_start = 0.0
+        self.drift_s = 1.0
         self.period = parameters.period_s
         self.substep = self.period / steps
         self.reference_index = 1
@@ -83,9 +86,24 @@ class Loop:
         self.preset_inverse = np.linalg.inv(vectors.real).tolist()
         self.series_tau = r * c1 * c2 / (c1 + c2)
 
-    def frequency(self, vctrl=None):
+    def scale(self, time=None):
+        """Factor on every tuning curve: frequency_scale, times 1 + drift_change reached linearly over drift_s."""
+        time = self.time if time is None else time
+        progress = min(max((time - self.drift_start) / self.drift_s, 0.0), 1.0)
+        return self.frequency_scale * (1 + self.drift_change * progress)
+
+    def drift(self, change, duration_s, start_s=None):
+        """Move every tuning curve by the fraction `change` of its present scale over duration_s from start_s."""
+        if not duration_s > 0:
+            raise ParameterError(f"a drift needs a positive duration, not {duration_s}")
+        self.frequency_scale = self.scale()
+        self.drift_change = change
+        self.drift_start = self.time if start_s is None else start_s
+        self.drift_s = duration_s
+
+    def frequency(self, vctrl=None, time=None):
         vctrl = self.vctrl if vctrl is None else vctrl
-        return self.frequency_scale * self.curves[self.band](vctrl)
+        return self.scale(time) * self.curves[self.band](vctrl)
 
     def pump(self, cp_en):
         """Pump current into vctrl while one side of the detector is on alone."""
@@ -133,6 +151,15 @@ class Loop:
     def delay_feedback(self, seconds):
         """Move the feedback later by `seconds`, which is the reference moving earlier."""
         self.phase -= seconds * self.frequency()
+
+    def align(self, lag_s):
+        """Restart fb so that it next rises lag_s after the reference edge just passed, which the detector holds alone."""
+        last = (self.reference_index - 1) * self.period
+        if abs(self.time - last) > EPSILON or not 0 <= lag_s < self.period:
+            raise ParameterError(f"fb can be aligned only at a reference edge and within a period, not {lag_s} s "
+                                 f"after {self.time} s")
+        self.up_since, self.down_since, self.clear_at, self.offset = last, None, None, None
+        self.phase = self.parameters.divide - lag_s * self.frequency()
 
     # detector
     def detector_edge(self, side, time):
@@ -194,15 +221,17 @@ class Loop:
             current = self.pump(cp_en)
             start_frequency = self.frequency()
             vctrl, vc1 = self.filter(current, preset, duration)
-            cycles = 0.5 * (start_frequency + self.frequency(vctrl)) * duration
+            cycles = 0.5 * (start_frequency + self.frequency(vctrl, stop)) * duration
             target = divide / 2 if self.phase < divide / 2 else divide
             if self.phase + cycles >= target:
 
                 # the edge: a few passes, because vctrl moves fast while one side of the pump is on
                 for _ in range(3):
+                    if cycles == 0:
+                        break
                     duration *= (target - self.phase) / cycles
                     vctrl, vc1 = self.filter(current, preset, duration)
-                    cycles = 0.5 * (start_frequency + self.frequency(vctrl)) * duration
+                    cycles = 0.5 * (start_frequency + self.frequency(vctrl, self.time + duration)) * duration
                 self.vctrl, self.vc1 = vctrl, vc1
                 self.time += duration
                 self.watch(monitor)

@@ -3,9 +3,11 @@
 import json
 import math
 import os
+import re
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
@@ -14,6 +16,7 @@ from teamclock.acquisition import Loop, phase_errors, settling_time
 from teamclock.parameters import ParameterError, Parameters
 
 CTRL, WINDOW, LIMIT_LO, LIMIT_HI, STATUS, COUNT = range(6)
+STATES = ("OFF", "BIAS", "PRESET", "SEARCH", "LOCKING", "LOCKED", "LOST", "FAIL")
 OFF, BIAS, PRESET, SEARCH, LOCKING, LOCKED, LOST, FAIL = range(8)
 ENABLE = 1
 OVERRIDE = 1 << 1
@@ -53,15 +56,18 @@ class Bench:
     Every reference cycle goes through step(): the outputs are read once they have settled after
     the edge, the model runs to the next edge with them, and its fb edges and the rail monitor's
     changes are scheduled on the pins. The oscillator starts `phase` of an fb period after its last
-    rising edge.
+    rising edge, or, with at_locking, fb is restarted at LOCKING's first entry to rise `phase` of a
+    period after that reference edge, so that phase 0 enters LOCKING in phase.
     """
 
-    def __init__(self, dut, parameters, cycles, phase=0.0):
+    def __init__(self, dut, parameters, cycles, phase=0.0, at_locking=False):
         self.dut = dut
         self.parameters = parameters
         self.period_ps = round(parameters.period_s * 1e12)
         self.loop = Loop(parameters, 0, 0.0)
-        self.loop.phase = phase * parameters.divide
+        self.lag = phase * parameters.period_s if at_locking else None
+        if not at_locking:
+            self.loop.phase = phase * parameters.divide
         self.limit = cycles
         self.cycle = 0
         self.opened = False
@@ -120,14 +126,24 @@ class Bench:
             self.trace.append((now_ps * 1e-12, self.status.state, outputs["band"], outputs["cp_en"],
                                outputs["preset"], outputs["lock"], outputs["lol"], self.loop.low, self.loop.high))
 
-        # model to the next edge
+        # fb restarted at LOCKING's first entry, from low
         now = now_ps * 1e-12
+        restart = []
+        if self.lag is not None and outputs["cp_en"]:
+            try:
+                self.loop.align(self.lag)
+            except ParameterError as error:
+                raise CaseFailure(str(error)) from error
+            self.lag = None
+            restart = [(now, "fb", 0)]
+
+        # model to the next edge
         pump = outputs["cp_en"] and not self.opened
         rises = self.loop.advance(now + self.parameters.period_s, outputs["band"], pump, outputs["preset"],
                                   monitor=outputs["bias_en"])
         self.reference_edges.append(now)
         self.fb_edges += rises
-        edges = sorted([(time, "fb", 1) for time in rises] + [(time, "fb", 0) for time in self.loop.falls]
+        edges = sorted(restart + [(time, "fb", 1) for time in rises] + [(time, "fb", 0) for time in self.loop.falls]
                        + self.loop.rail_edges)
         if edges:
             cocotb.start_soon(self.drive(edges))
@@ -184,6 +200,32 @@ class Bench:
     def retries(self):
         enables = [row[3] for row in self.trace]
         return sum(1 for before, after in zip(enables, enables[1:]) if after and not before) - 1
+
+    def path(self):
+        """The states from LOCKING's first entry on, one entry a visit, with the band in LOCKING and after."""
+        first = next((index for index, row in enumerate(self.trace) if row[1] == LOCKING), len(self.trace))
+        labels = []
+        for row in self.trace[first:]:
+            label = STATES[row[1]] + (f" {row[2]}" if row[1] in (LOCKING, LOCKED, LOST, FAIL) else "")
+            if not labels or labels[-1] != label:
+                labels.append(label)
+        return ", ".join(labels)
+
+    def visits(self, state):
+        """(start, end) times of each visit to state, the end being the first row after it or None."""
+        spans = []
+        for before, row in zip([None] + self.trace, self.trace):
+            if row[1] == state and (before is None or before[1] != state):
+                spans.append([row[0], None])
+            elif row[1] != state and before is not None and before[1] == state:
+                spans[-1][1] = row[0]
+        return [tuple(span) for span in spans]
+
+    def counts(self, window, first=0):
+        """fb's rising edges in each run of `window` reference cycles that starts at reference edge `first` or later."""
+        reference = np.asarray(self.reference_edges, float)
+        edges = np.searchsorted(np.asarray(self.fb_edges, float), reference)[first:]
+        return edges[window:] - edges[:max(len(edges) - window, 0)]
 
     def settled(self):
         """Release to the phase error staying within 100 ps, in us."""
@@ -258,12 +300,7 @@ async def loss_of_lock(bench, case):
         check(figures["lol_windows"] <= case["lol_windows"],
               f"lol took {figures['lol_windows']} windows of 256 cycles, over {case['lol_windows']}")
 
-    # a loop that stays open must stay LOST
-    held = len(bench.trace)
     await bench.cycles(case.get("open_cycles", 0))
-    left = [row for row in bench.trace[held:] if row[1] != LOST]
-    if left:
-        raise CaseFailure(f"state {left[0][1]} at {bench.since_release(left[0][0]):.1f} us with the loop still open")
     return figures
 
 
@@ -273,12 +310,9 @@ async def rail_in_lock(bench, case):
     side = "high" if case["drift"] < 1 else "low"
     column = 8 if side == "high" else 7
     first = len(bench.trace)
-    for cycle in range(case["drift_cycles"] + case["lol_cycles"]):
-        bench.loop.frequency_scale = 1 + (case["drift"] - 1) * min(1, (cycle + 1) / case["drift_cycles"])
-        await bench.step()
-        if bench.outputs["lol"]:
-            break
-    check(bench.outputs["lol"], f"no loss-of-lock flag within {len(bench.trace) - first} cycles of the drift")
+    bench.loop.drift(case["drift"] - 1, case["drift_cycles"] * bench.parameters.period_s)
+    await bench.until(lambda: bench.outputs["lol"], case["drift_cycles"] + case["lol_cycles"],
+                      "no loss-of-lock flag after the drift")
     trace = bench.trace[first:]
     crossed = [index for index, row in enumerate(trace) if row[column]]
     check(crossed, f"vctrl never crossed the {side} threshold")
@@ -334,7 +368,7 @@ async def fb_stops(bench, case):
     else:
         await cold_start(bench, case)
         bench.loop.frequency_scale = 0
-    await bench.until(lambda: bench.status.state in (LOST, FAIL), case["stop_cycles"], "neither LOST nor FAIL")
+    await bench.until(lambda: bench.status.state == FAIL, case["stop_cycles"], "no FAIL")
     check(not bench.outputs["lock"], "lock is still asserted")
     return {"state": bench.status.state}
 
@@ -380,20 +414,86 @@ async def registers(bench, case):
     return {}
 
 
-async def self_test(bench, case):
-    await cold_start(bench, case)
-    await bench.write(WINDOW, case["window"])
-    await bench.write(LIMIT_LO, case["limits"][0])
-    await bench.write(LIMIT_HI, case["limits"][1])
-    await bench.write(CTRL, ENABLE | SELF_TEST)
-    window = 2 ** min(max(case["window"], 5), 10)
+async def run_self_test(bench, test, control=ENABLE):
+    """Start a self-test, wait for its result; its count and window in reference cycles."""
+    await bench.write(WINDOW, test["window"])
+    await bench.write(LIMIT_LO, test["limits"][0])
+    await bench.write(LIMIT_HI, test["limits"][1])
+    await bench.write(CTRL, control | SELF_TEST)
+    window = 2 ** min(max(test["window"], 5), 10)
     await bench.until(lambda: bench.status.done, 3 * window + 8, "no self-test done")
     count = await bench.read(COUNT)
+    check(not await bench.read(CTRL) & SELF_TEST, "CTRL.self-test start does not clear itself")
+    return count, window
+
+
+async def self_test(bench, case):
+    await cold_start(bench, case)
+    count, window = await run_self_test(bench, case)
     check(abs(count - window) <= 1, f"self-test counted {count} over {window} cycles")
     check(bench.status.passed == case["passes"],
           f"self-test {'failed' if case['passes'] else 'passed'} a count of {count} against {case['limits']}")
-    check(not await bench.read(CTRL) & SELF_TEST, "CTRL.self-test start does not clear itself")
     return {"count": count, "passed": int(bench.status.passed)}
+
+
+async def recovery(bench, case):
+    """A loop that loses lock or cannot hold its band, run on after LOCKING's first entry; it must not end LOST."""
+    await bench.start()
+    control = ENABLE
+    if "override" in case:
+        control |= OVERRIDE | case["override"] << 4
+        await bench.cycles(RESET_CYCLES)
+        await bench.write(CTRL, control)
+    await bench.until(lambda: bench.status.state == LOCKING, case["cycles"], "no LOCKING")
+    end = bench.cycle + case["after_locking"]
+
+    # the ring drifts, or the loop opens, once the lock flag is up
+    if "drift" in case or "open" in case:
+        await bench.until(lambda: bench.outputs["lock"] or bench.status.state == FAIL, case["cycles"], "no lock flag")
+        check(bench.status.state == LOCKED, f"state {bench.status.state}, not LOCKED, before the ring changed")
+        if "drift" in case:
+            bench.loop.drift(case["drift"] - 1, case["drift_us"] * 1e-6)
+        if "open" in case:
+            bench.opened = True
+            bench.loop.frequency_scale = 1 + case["open"]
+
+    # a self-test started in LOST counts the ring while the sequence goes on
+    figures = {}
+    if "self_test" in case:
+        await bench.until(lambda: bench.status.state == LOST, end - bench.cycle, "no LOST")
+        started = len(bench.reference_edges)
+        count, window = await run_self_test(bench, case["self_test"], control)
+        counts = bench.counts(window, started)
+        check(counts.size, f"no whole window of {window} cycles since the self-test started")
+        check(min(counts) - 1 <= count <= max(counts) + 1,
+              f"self-test counted {count}, while the ring gave {min(counts)} to {max(counts)} over {window} cycles")
+        figures["self_test_count"] = count
+
+    await bench.cycles(end - bench.cycle)
+    state = bench.status.state
+    check(state in (LOCKED, FAIL), f"ended in state {state}, neither LOCKED nor FAIL")
+    if state == LOCKED:
+        start, _ = bench.visits(LOCKED)[-1]
+        held = round((bench.trace[-1][0] - start) / bench.parameters.period_s)
+        check(held >= case["held_cycles"], f"the last lock was held for {held} cycles, under {case['held_cycles']}")
+    dropped = [stop - start for start, stop in bench.visits(LOCKED) if stop is not None]
+    lock = bench.lock_time()
+    return {**figures, "end_state": state, "band": bench.outputs["band"], "retries": bench.retries(),
+            **({"lock_flag_us": bench.since_release(lock)} if lock is not None else {}),
+            "flag_to_lost_us": max(dropped, default=0.0) * 1e6}
+
+
+def check_path(bench, case):
+    """The states taken from LOCKING's first entry, and the length of the first LOST, where the case gives them."""
+    path = bench.path()
+    if "path" in case:
+        check(re.fullmatch(case["path"], path), f"took the path {path}, not {case['path']}")
+    if "lost_cycles" in case:
+        visits = bench.visits(LOST)
+        check(visits and visits[0][1] is not None, "LOST was never left")
+        start, end = visits[0]
+        cycles = round((end - start) / bench.parameters.period_s)
+        check(cycles == case["lost_cycles"], f"LOST lasted {cycles} cycles, not {case['lost_cycles']}")
 
 
 SCENARIOS = {
@@ -406,6 +506,7 @@ SCENARIOS = {
     "band_override": band_override,
     "registers": registers,
     "self_test": self_test,
+    "recovery": recovery,
 }
 
 
@@ -414,13 +515,15 @@ async def case(dut):
     """The case named by TEAMCLOCK_CASE, with the parameters in TEAMCLOCK_PARAMETERS."""
     case = json.loads(Path(os.environ["TEAMCLOCK_CASE"]).read_text())
     parameters = Parameters.load(os.environ["TEAMCLOCK_PARAMETERS"])
-    bench = Bench(dut, parameters, case["limit"], case.get("phase", 0.0))
+    bench = Bench(dut, parameters, case["limit"], case.get("phase", 0.0), case.get("phase_at") == "locking")
     result = {"case": case["name"]}
     try:
         result["figures"] = await SCENARIOS[case["scenario"]](bench, case)
+        check_path(bench, case)
     except CaseFailure as failure:
         result["failure"] = str(failure)
         raise
     finally:
+        result["path"] = bench.path()
         result["cycles"] = bench.cycle
         Path(os.environ["TEAMCLOCK_RESULT"]).write_text(json.dumps(result))

@@ -19,9 +19,10 @@ REPORTED = {
     "calibration_fails": ("fail_us", "band", "retries"),
     "loss_of_lock": ("lol_cycles", "lol_windows"),
     "rail_in_lock": ("crossing_us", "lol_cycles"),
+    "recovery": ("end_state", "band", "retries", "lock_flag_us", "flag_to_lost_us"),
 }
 # printed as the worst over a case's starting phases as well
-WORST = ("cold_start_us", "lock_flag_us", "fail_us", "lol_cycles", "lol_windows")
+WORST = ("cold_start_us", "lock_flag_us", "fail_us", "lol_cycles", "lol_windows", "flag_to_lost_us")
 
 
 class LogicError(RuntimeError):
@@ -41,6 +42,8 @@ def variant(parameters, case):
         curves *= case["lowest_hz"] / curves.min()
     for band, ceiling in case.get("ceiling_hz", {}).items():
         curves[int(band)] = np.minimum(curves[int(band)], ceiling)
+    for band, floor in case.get("floor_hz", {}).items():
+        curves[int(band)] = np.maximum(curves[int(band)], floor)
     data = {**vars(parameters), "frequency_hz": curves.tolist()}
     data["notes"] = {**parameters.notes, "case": case["name"]}
     return Parameters(**data)

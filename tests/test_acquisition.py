@@ -9,6 +9,7 @@ import pytest
 from scipy import optimize, signal
 
 from teamclock.acquisition import Loop, phase_errors, settling_time, step_response
+from teamclock.cosim import FAIL, LOCKED, LOCKING, LOST, PRESET, SEARCH, Bench
 from teamclock.logic import LogicError, load_case, runs, variant
 from teamclock.parameters import ParameterError, Parameters
 
@@ -160,6 +161,69 @@ def test_a_side_left_on_for_periods_stays_on(typical):
     assert loop.events == [(pytest.approx(typical.period_s), pytest.approx(feedback - typical.period_s))]
 
 
+# drift of the tuning curves
+def test_a_drift_moves_every_curve_linearly_over_its_duration(typical):
+    loop = Loop(typical, 7, 0.575)
+    loop.drift(-0.03, 300e-6)
+    assert loop.scale(0.0) == 1
+    assert loop.scale(100e-6) == pytest.approx(0.99, rel=1e-12)
+    assert loop.scale(300e-6) == pytest.approx(0.97, rel=1e-12)
+    assert loop.scale(1e-3) == pytest.approx(0.97, rel=1e-12)
+    assert loop.frequency(0.7, 150e-6) == pytest.approx(0.985 * typical.frequency(7, 0.7), rel=1e-12)
+
+
+def test_a_later_drift_starts_from_the_scale_reached(typical):
+    loop = Loop(typical, 7, 0.575)
+    loop.frequency_scale = 1.02
+    loop.drift(0.1, 10e-6, start_s=-5e-6)
+    loop.drift(-0.5, 1e-6)
+    assert loop.scale(0.0) == pytest.approx(1.02 * 1.05, rel=1e-12)
+    assert loop.scale(2e-6) == pytest.approx(1.02 * 1.05 * 0.5, rel=1e-12)
+
+
+def test_a_drift_needs_a_positive_duration(typical):
+    with pytest.raises(ParameterError):
+        Loop(typical, 7, 0.575).drift(-0.03, 0.0)
+
+
+def test_a_drifting_ring_gives_the_edges_of_its_mean_frequency(typical):
+    loop = Loop(typical, 7, 0.575)
+    loop.drift(-0.06, 20e-6)
+    rises = loop.advance(20e-6, 7, False, False)
+    expected = typical.frequency(7, 0.575) * 20e-6 * (1 - 0.03) / typical.divide
+    assert abs(len(rises) - expected) <= 1
+
+
+# fb aligned at a reference edge
+def test_an_aligned_fb_rises_with_the_reference_and_pairs_at_zero(typical):
+    loop = Loop(typical, 7, 0.575)
+    loop.advance(10 * typical.period_s, 7, False, False)
+    loop.align(0.0)
+    first = len(loop.events)
+    rises = loop.advance(11 * typical.period_s, 7, True, False)
+    assert rises[0] == pytest.approx(10 * typical.period_s, abs=1e-15)
+    assert loop.events[first] == (pytest.approx(10 * typical.period_s), pytest.approx(0.0, abs=1e-15))
+
+
+def test_an_aligned_fb_lags_the_reference_by_the_given_time(typical):
+    loop = Loop(typical, 7, 0.575)
+    loop.advance(10 * typical.period_s, 7, False, False)
+    loop.align(0.25 * typical.period_s)
+    first = len(loop.events)
+    loop.advance(11 * typical.period_s, 7, False, False)
+    assert loop.events[first][1] == pytest.approx(0.25 * typical.period_s, rel=1e-3)
+
+
+def test_fb_is_aligned_only_at_a_reference_edge_and_within_a_period(typical):
+    loop = Loop(typical, 7, 0.575)
+    loop.advance(10.5 * typical.period_s, 7, False, False)
+    with pytest.raises(ParameterError):
+        loop.align(0.0)
+    loop.advance(11 * typical.period_s, 7, False, False)
+    with pytest.raises(ParameterError):
+        loop.align(typical.period_s)
+
+
 # loop
 def slow_loop(typical):
     """A weak linear detector and a small R, so the loop rings well below the reference."""
@@ -260,10 +324,14 @@ def test_a_case_sets_the_reach_of_the_ring(typical):
     slow = variant(typical, {"name": "slow", "highest_hz": 490e6})
     fast = variant(typical, {"name": "fast", "lowest_hz": 650e6})
     capped = variant(typical, {"name": "capped", "ceiling_hz": {"7": 480e6}})
+    floored = variant(typical, {"name": "floored", "floor_hz": {"8": 520e6}})
     assert slow.frequency(15, typical.vdd) == pytest.approx(490e6)
     assert fast.frequency(0, 0.0) == pytest.approx(650e6)
     assert capped.frequency(7, typical.vdd) == pytest.approx(480e6)
     assert capped.frequency(8, 0.575) == pytest.approx(typical.frequency(8, 0.575))
+    assert floored.frequency(8, 0.0) == pytest.approx(520e6)
+    assert floored.frequency(8, 0.7) == pytest.approx(typical.frequency(8, 0.7))
+    assert floored.frequency(7, 0.0) == pytest.approx(typical.frequency(7, 0.0))
 
 
 def test_a_case_runs_once_for_each_starting_phase(tmp_path):
@@ -294,3 +362,36 @@ def test_a_missing_or_garbled_case_fails(tmp_path):
     garbled.write_text('{"scenario": "cold_start"}')
     with pytest.raises(LogicError):
         load_case(garbled)
+
+
+# the logic bench's record
+def record(typical, states):
+    """A bench whose trace holds one row a reference cycle for each (state, band) given."""
+    bench = Bench(None, typical, 100)
+    bench.trace = [(index * typical.period_s, state, band, 0, 0, state == LOCKED, state == LOST, False, False)
+                   for index, (state, band) in enumerate(states)]
+    return bench
+
+
+def test_the_path_starts_at_locking_and_names_each_visit_once(typical):
+    bench = record(typical, [(SEARCH, 8), (SEARCH, 7), (LOCKING, 7), (LOCKING, 7), (LOCKED, 7), (LOST, 7),
+                             (PRESET, 7), (PRESET, 8), (LOCKING, 8), (LOCKED, 8), (LOCKED, 8)])
+    assert bench.path() == "LOCKING 7, LOCKED 7, LOST 7, PRESET, LOCKING 8, LOCKED 8"
+    assert record(typical, [(SEARCH, 7), (PRESET, 7)]).path() == ""
+
+
+def test_visits_end_at_the_first_row_after_them(typical):
+    bench = record(typical, [(LOCKING, 7), (LOCKED, 7), (LOCKED, 7), (LOST, 7), (LOCKED, 7)])
+    period = typical.period_s
+    assert bench.visits(LOCKED) == [(pytest.approx(period), pytest.approx(3 * period)), (pytest.approx(4 * period), None)]
+    assert bench.visits(FAIL) == []
+
+
+def test_counts_are_taken_over_every_run_of_reference_cycles(typical):
+    bench = Bench(None, typical, 100)
+    period = typical.period_s
+    bench.reference_edges = [index * period for index in range(6)]
+    bench.fb_edges = [0.5 * period, 1.2 * period, 1.7 * period, 4.5 * period]
+    assert list(bench.counts(2)) == [3, 2, 0, 1]
+    assert list(bench.counts(2, first=2)) == [0, 1]
+    assert bench.counts(8).size == 0
