@@ -23,6 +23,7 @@ OVERRIDE = 1 << 1
 SELF_TEST = 1 << 8
 OUTPUTS = ("bias_en", "preset", "cp_en", "band", "lock", "lol", "reg_rdata")
 RESET_CYCLES = 4
+FAIL_HELD = 64
 
 
 class CaseFailure(AssertionError):
@@ -66,6 +67,7 @@ class Bench:
         self.period_ps = round(parameters.period_s * 1e12)
         self.loop = Loop(parameters, 0, 0.0)
         self.lag = phase * parameters.period_s if at_locking else None
+        self.locking_cycle = None
         if not at_locking:
             self.loop.phase = phase * parameters.divide
         self.limit = cycles
@@ -129,6 +131,8 @@ class Bench:
         # fb restarted at LOCKING's first entry, from low
         now = now_ps * 1e-12
         restart = []
+        if self.locking_cycle is None and outputs["cp_en"]:
+            self.locking_cycle = self.cycle
         if self.lag is not None and outputs["cp_en"]:
             try:
                 self.loop.align(self.lag)
@@ -328,6 +332,8 @@ async def rail_in_lock(bench, case):
     check(getattr(bench.status, side) and getattr(bench.status, f"{side}_seen"), f"STATUS does not show {side}")
     other = "low" if side == "high" else "high"
     check(not getattr(bench.status, other), f"STATUS shows {other} with vctrl beyond the {side} threshold")
+    if "after_locking" in case:
+        figures.update(await run_on(bench, case))
     return figures
 
 
@@ -445,7 +451,6 @@ async def recovery(bench, case):
         await bench.cycles(RESET_CYCLES)
         await bench.write(CTRL, control)
     await bench.until(lambda: bench.status.state == LOCKING, case["cycles"], "no LOCKING")
-    end = bench.cycle + case["after_locking"]
 
     # the ring drifts, or the loop opens, once the lock flag is up
     if "drift" in case or "open" in case:
@@ -460,7 +465,7 @@ async def recovery(bench, case):
     # a self-test started in LOST counts the ring while the sequence goes on
     figures = {}
     if "self_test" in case:
-        await bench.until(lambda: bench.status.state == LOST, end - bench.cycle, "no LOST")
+        await bench.until(lambda: bench.status.state == LOST, case["after_locking"], "no LOST")
         started = len(bench.reference_edges)
         count, window = await run_self_test(bench, case["self_test"], control)
         counts = bench.counts(window, started)
@@ -468,8 +473,16 @@ async def recovery(bench, case):
         check(min(counts) - 1 <= count <= max(counts) + 1,
               f"self-test counted {count}, while the ring gave {min(counts)} to {max(counts)} over {window} cycles")
         figures["self_test_count"] = count
+    return {**figures, **await run_on(bench, case)}
 
-    await bench.cycles(end - bench.cycle)
+
+async def run_on(bench, case):
+    """Run to after_locking cycles from LOCKING's first entry, or a while into FAIL; the end must not be LOST."""
+    while bench.cycle < bench.locking_cycle + case["after_locking"]:
+        await bench.step()
+        if bench.status.state == FAIL:
+            await bench.cycles(FAIL_HELD)
+            break
     state = bench.status.state
     check(state in (LOCKED, FAIL), f"ended in state {state}, neither LOCKED nor FAIL")
     if state == LOCKED:
@@ -478,7 +491,7 @@ async def recovery(bench, case):
         check(held >= case["held_cycles"], f"the last lock was held for {held} cycles, under {case['held_cycles']}")
     dropped = [stop - start for start, stop in bench.visits(LOCKED) if stop is not None]
     lock = bench.lock_time()
-    return {**figures, "end_state": state, "band": bench.outputs["band"], "retries": bench.retries(),
+    return {"end_state": state, "band": bench.outputs["band"], "retries": bench.retries(),
             **({"lock_flag_us": bench.since_release(lock)} if lock is not None else {}),
             "flag_to_lost_us": max(dropped, default=0.0) * 1e6}
 

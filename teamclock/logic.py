@@ -18,7 +18,7 @@ REPORTED = {
     "cold_start": ("cold_start_us", "lock_flag_us", "band", "retries"),
     "calibration_fails": ("fail_us", "band", "retries"),
     "loss_of_lock": ("lol_cycles", "lol_windows"),
-    "rail_in_lock": ("crossing_us", "lol_cycles"),
+    "rail_in_lock": ("crossing_us", "lol_cycles", "end_state", "band", "flag_to_lost_us"),
     "recovery": ("end_state", "band", "retries", "lock_flag_us", "flag_to_lost_us"),
 }
 # printed as the worst over a case's starting phases as well
