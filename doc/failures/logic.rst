@@ -25,3 +25,10 @@ Lock reported for a pinned ring
 -------------------------------
 
 A ring whose every band tops out 0.05% or 0.5% short of the target was reported locked at all 10 starting phases, because a 256-cycle count within 1 of 256 admits 0.39%. The count is now sampled on the falling reference edge, half a period away from the fb edges of a locked loop, so a locked loop counts exactly 256, and lock needs an exact count with low and high deasserted over the same 256 cycles. Both rings, and the ones 2% short and 0.5% fast, now end in FAIL at the retry that would leave bands 0 to 15, without a lock flag.
+
+LOST as a final state
+---------------------
+
+LOST had a single exit, back to LOCKED on a clean 256-cycle window. A band 7 that tops out 0.01% short of 500 MHz, entered in phase, drifts by about 3 ps a cycle, so the window counted exactly 256 before vctrl reached the high threshold. In the logic bench the lock flag was asserted 24.2 us after the release of reset, LOST followed 4.1 us later, and 4000 cycles after LOCKING's entry the loop was still in LOST, with no retry and no FAIL.
+
+LOST now steps the band as LOCKING does. A whole window of low or high moves it one band towards that rail's side, a LOST of sixteen windows moves it by the sign of the last 256-cycle count, and the filter is preset again before LOCKING is re-entered. The step is counted with LOCKING's retries until a lock has been held for a whole 256-cycle window, so a ring that can hold no band ends in FAIL. With the same ring, the logic bench's case ring_short_0p01pct_band7 now ends LOCKED in band 8 at all ten phases of fb at LOCKING's entry. In phase the lock flag is asserted for 4.1 us in band 7 and LOST steps the band one window later, and at the other nine phases band 7 is left by LOCKING's early retry without a lock flag (RTL in Icarus around the model, typical parameters).

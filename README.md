@@ -40,7 +40,7 @@ The bias cell's outputs sink current from a diode-connected PMOS in each consume
 
 ## Control logic
 
-pll_ctrl runs on the reference clock, except the frequency monitor's 12-bit Gray counter, which counts fb in its own domain behind its own reset synchroniser and crosses to the reference domain through two flip-flops. The first of them samples on the falling edge of clk_ref, half a period away from the fb edges of a locked loop, so a locked loop counts exactly 256 in every 256-cycle window. Every window count (64 cycles in the search, 256 for lock, 2^k for the self-test) is a difference of sampled counts at window boundaries. The rail monitor's outputs low and high are asynchronous and pass through two flip-flops each. Synthesis on the typical sg13g2_stdcell library gives about 1370 cells with no latch (`make rtl`).
+pll_ctrl runs on the reference clock, except the frequency monitor's 12-bit Gray counter, which counts fb in its own domain behind its own reset synchroniser and crosses to the reference domain through two flip-flops. The first of them samples on the falling edge of clk_ref, half a period away from the fb edges of a locked loop, so a locked loop counts exactly 256 in every 256-cycle window. Every window count (64 cycles in the search, 256 for lock, 2^k for the self-test) is a difference of sampled counts at window boundaries. The rail monitor's outputs low and high are asynchronous and pass through two flip-flops each. Synthesis on the typical sg13g2_stdcell library gives about 1360 cells with no latch (`make rtl`).
 
 | Port | Dir | Width | Function |
 |---|---|---|---|
@@ -71,9 +71,15 @@ pll_ctrl runs on the reference clock, except the frequency monitor's 12-bit Gray
 
 The sequence starts when reset is released. BIAS lasts 32 cycles with bias_en and preset asserted, and PRESET holds the pump off until 3 us after the start. SEARCH keeps preset asserted and runs a binary search from the top band bit, each step settling 16 cycles and counting fb over 64. It finds the highest band whose count is below 64, counts the next band up, and keeps whichever count lies nearer 64. LOCKING is entered with preset released and cp_en asserted in the same cycle.
 
-From then on the fb count and the rail monitor are checked at the end of every 32-cycle window. Lock is declared (LOCKING or LOST to LOCKED) when the last 256 cycles count exactly 256 and neither low nor high was asserted in any of them. Loss of lock (LOCKED to LOST) follows a 256-cycle count 2 or more away from 256, or a whole 32-cycle window with low or high asserted. A ring pinned at a rail is therefore never reported locked, however close to the target it runs. Note that vctrl rises from 0 V through the low threshold in BIAS, so STATUS shows low seen after every start until CTRL is written.
+From then on the fb count and the rail monitor are checked at the end of every 32-cycle window. Lock is declared (LOCKING or LOST to LOCKED) when the last 256 cycles count exactly 256 and neither low nor high was asserted in any of them. Loss of lock (LOCKED to LOST) follows a 256-cycle count 2 or more away from 256, or a whole 32-cycle window with low or high asserted. Note that vctrl rises from 0 V through the low threshold in BIAS, so STATUS shows low seen after every start until CTRL is written.
 
-LOCKING retries early when low or high stays asserted for a whole window after its first four windows, because the loop is then pinned. High steps the band up and low steps it down. After sixteen windows without lock it retries as a backstop, up when the last 256-cycle count is short of 256 and down when it is long. Either retry moves the band by one, presets the filter again for 80 cycles and re-enters LOCKING. A second retry, a retry that would leave bands 0 to 15, or a timeout whose count is exactly 256 ends in FAIL. With the band override set the band is never stepped, so no retry is made and the timeout ends in FAIL in the override band. An fb that stops ends in FAIL or LOST.
+A ring that tops out within about 100 ppm of the target drifts by only about 3 ps a cycle, so its vctrl can take several hundred cycles to reach a threshold, and a whole 256-cycle window can count exactly 256 before it does. The lock flag can then be asserted for a few microseconds and drop through LOST, which steps the band (figure flag_to_lost_us of the logic bench's case ring_short_0p01pct_band7, entered in phase).
+
+LOCKING retries early when low or high stays asserted for a whole window after its first four windows, because the loop is then pinned. High steps the band up and low steps it down. After sixteen windows without lock it retries as a backstop, up when the last 256-cycle count is short of 256 and down when it is long. Either retry moves the band by one, presets the filter again for 80 cycles and re-enters LOCKING.
+
+LOST recovers in the same way. A whole window of low or high in LOST steps the band towards that rail's side (high up, low down), presets the filter for 80 cycles and re-enters LOCKING, and a LOST that has not returned to LOCKED after sixteen windows steps by the sign of the last 256-cycle count. A loop whose frequency comes back returns from LOST to LOCKED directly. LOCKING's retries and LOST's steps are counted together, and only one is allowed until a lock has been held for a whole 256-cycle window, which allows one again. A warming ring whose band runs out of the window thus re-locks in the next band, and a ring that can hold no band ends in FAIL where it would step a second time. A second step, a step that would leave bands 0 to 15, or a backstop whose count is exactly 256 ends in FAIL. With the band override set the band is never stepped: LOCKING ends in FAIL at its timeout, and LOST ends in FAIL after a whole window of low or high or after sixteen windows, in the override band. An fb that stops ends in FAIL.
+
+A self-test can be started in any state. It counts fb over the next whole window of 2^k cycles while the sequence goes on, and changes neither the state, the band nor the lock detection, so a self-test started in LOST reports the ring as it ran over that window (across a band step, if LOST took one) while LOST recovers as it would without it. CTRL is written whole, so the write that starts a self-test must carry the present enable and override fields.
 
 ## Model
 
