@@ -70,6 +70,21 @@ class Context:
     def temperature_tag(self):
         return "" if self.temperature is None else f"_{self.temperature:g}c"
 
+    def sample(self):
+        """The seed of the mismatch sample that signoff runs, or None outside a sample.
+
+        signoff sets SIGNOFF_SEED and writes the kit's mismatch libraries and that seed into the
+        header. A sample whose header lacks either fails, because its runs would repeat the nominal one.
+        """
+        seed = os.environ.get("SIGNOFF_SEED", "").strip()
+        if not seed:
+            return None
+        text = self.header.read_text()
+        found = SEED.search(text)
+        if not MISMATCH.search(text) or not found or found.group(1) != seed:
+            raise SimulationError(f"sample {seed}: {self.header} does not hold the mismatch libraries with that seed")
+        return int(seed)
+
     def mismatch_netlist(self):
         """The netlist with every finger its own device, for a deck under the kit's mismatch libraries."""
         return self.unmerged or self.netlist
@@ -102,6 +117,7 @@ def with_standins(context, standins):
 # count, which the kit's model passes to PSP as its multiplier. Under the kit's mismatch libraries
 # every finger draws its own sample, so a mismatch run keeps them apart.
 MISMATCH = re.compile(r"(?im)^\.lib\s+\S+\s+\w+_mismatch\s*$")
+SEED = re.compile(r"(?im)^\.option\s+seed\s*=\s*(\d+)\b")
 TRANSISTOR = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.I)
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 

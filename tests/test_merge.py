@@ -68,15 +68,16 @@ X4 a g b vdd sg13_lv_pmos ad=1p pd=6u as=2p ps=9u w=3u l=0.26u pre_layout=0 m={{
     assert "m={units}" in merged
 
 
-def context(tmp_path, monkeypatch, suffix):
+def context(tmp_path, monkeypatch, suffix, seed=1):
     header = tmp_path / "header.spice"
-    header.write_text(f".lib /kit/models/cornerMOSlv.lib mos_tt{suffix}\n.option seed=1\n")
+    header.write_text(f".lib /kit/models/cornerMOSlv.lib mos_tt{suffix}\n.option seed={seed}\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f".subckt cell a b vdd\nX1 a g b vdd {PMOS}\nX2 a g b vdd {PMOS}\n.ends cell\n")
     for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
                         ("SIGNOFF_VDD", "1.2")):
         monkeypatch.setenv(name, str(value))
     monkeypatch.delenv("TEAMCLOCK_STANDINS", raising=False)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     return Context.from_environment()
 
 
@@ -105,3 +106,33 @@ def test_a_missing_netlist_fails(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text("* header\n")
     with pytest.raises(SimulationError):
         Context.from_environment()
+
+
+# mismatch samples
+
+def test_a_sample_reads_its_seed_from_a_mismatch_header(tmp_path, monkeypatch):
+    run = context(tmp_path, monkeypatch, "_mismatch", seed=12)
+    assert run.sample() is None
+    monkeypatch.setenv("SIGNOFF_SEED", "12")
+    assert run.sample() == 12
+
+
+def test_a_sample_with_another_seed_in_its_header_fails(tmp_path, monkeypatch):
+    run = context(tmp_path, monkeypatch, "_mismatch", seed=12)
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    with pytest.raises(SimulationError, match="sample 1"):
+        run.sample()
+
+
+def test_a_sample_without_mismatch_libraries_fails(tmp_path, monkeypatch):
+    run = context(tmp_path, monkeypatch, "", seed=3)
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    with pytest.raises(SimulationError, match="mismatch libraries"):
+        run.sample()
+
+
+def test_a_sample_with_a_garbled_seed_fails(tmp_path, monkeypatch):
+    run = context(tmp_path, monkeypatch, "_mismatch", seed="x")
+    monkeypatch.setenv("SIGNOFF_SEED", "x")
+    with pytest.raises(SimulationError):
+        run.sample()
