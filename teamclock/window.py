@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from teamclock import measure
+from teamclock import measure, oscillator
 from teamclock.measure import MeasurementError
 from teamclock.ngspice import STDCELLS, Context, command, cpu_minutes, figure, run
 
@@ -21,7 +21,7 @@ GUARD = 50e-9
 AFTER = 300e-9
 
 # bias points of the capacitance run: the control window and both sides of each threshold
-CAPACITANCE_POINTS = (0.25, 0.295, 0.305, 0.315, 0.35, 0.575, 0.8, 0.835, 0.845, 0.855, 0.9)
+CAPACITANCE_POINTS = (0.25, 0.295, 0.305, 0.315, 0.35, 0.575, 0.8, 0.855, 0.865, 0.875, 0.9)
 CAPACITANCE_BAND = (1e5, 1e7)
 
 # supply current: the largest mean over 1 us of the ramp, which passes through every static state
@@ -189,6 +189,28 @@ def largest_average(time, signal, window, start, stop):
     return float(means.max())
 
 
+def margin(thresholds, window=oscillator.WINDOW):
+    """Smallest distance of the four thresholds outside the control window, in volts.
+
+    The low thresholds count below the window's bottom and the high ones above its top, so a
+    threshold inside the window, or beyond the far end, gives a negative value.
+    """
+    names = ("low_fall_v", "low_rise_v", "high_rise_v", "high_fall_v")
+    missing = [name for name in names if name not in thresholds]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} missing, the margin needs all four thresholds")
+    try:
+        values = {name: float(thresholds[name]) for name in names}
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"a threshold is not a number: {error}") from None
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasurementError("a threshold is not finite")
+    bottom, top = window
+    below = [bottom - values[name] for name in names[:2]]
+    above = [values[name] - top for name in names[2:]]
+    return min(below + above)
+
+
 def judge_ramp(path, vdd, turn):
     """The four thresholds and the largest kickback from the ramp's record, and the record itself.
 
@@ -213,6 +235,7 @@ def judge_ramp(path, vdd, turn):
 
 def main():
     context = Context.from_environment()
+    context.sample()
 
     # thresholds and kickback on the ramp
     points = ramp_points(context.vdd)
@@ -237,6 +260,7 @@ def main():
         figure(name, thresholds[name])
     figure("low_hysteresis_mv", 1e3 * (thresholds["low_rise_v"] - thresholds["low_fall_v"]))
     figure("high_hysteresis_mv", 1e3 * (thresholds["high_rise_v"] - thresholds["high_fall_v"]))
+    figure("margin_mv", 1e3 * margin(thresholds))
     figure("supply_ua", 1e6 * supply)
     figure("disabled_supply_ua", 1e6 * off_current)
     figure("disabled_output_v", off_output)

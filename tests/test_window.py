@@ -5,7 +5,8 @@ import pytest
 
 from teamclock import window
 from teamclock.measure import MeasurementError
-from teamclock.window import capacitance, judge_ramp, kickback, largest_average, largest_input, ramp_points, threshold
+from teamclock.window import (capacitance, judge_ramp, kickback, largest_average, largest_input, margin, ramp_points,
+                              threshold)
 
 CASES = Path(__file__).parent / "cases" / "window"
 VDD = 1.2
@@ -204,12 +205,12 @@ def test_ramp_runs_up_and_back_slow_across_each_threshold():
     assert np.all(np.diff(level[1:turn + 1]) >= 0) and np.all(np.diff(level[turn + 1:]) <= 0)
     rates = np.abs(np.diff(level)) / np.diff(time)
     middles = (level[1:] + level[:-1]) / 2
-    for target in (0.30, 0.31, 0.84, 0.85):
+    for target in (0.30, 0.31, 0.86, 0.87):
         near = np.abs(middles - target) < 0.03
         assert near.any() and np.allclose(rates[near], window.SLOW)
 
 
-def ramp_record(path, low_at=(0.31, 0.30), high_at=(0.85, 0.84), missing=None):
+def ramp_record(path, low_at=(0.31, 0.30), high_at=(0.87, 0.86), missing=None):
     """A record of the bench's ramp with ideal comparators switching at the given levels."""
     points = np.array(ramp_points(VDD))
     time = np.unique(np.concatenate([np.linspace(0, points[-1, 0], 20001), points[:, 0]]))
@@ -237,12 +238,13 @@ def ramp_record(path, low_at=(0.31, 0.30), high_at=(0.85, 0.84), missing=None):
 
 def test_judge_ramp_gives_each_threshold_from_its_own_direction(tmp_path):
     path = tmp_path / "ramp.dat"
-    turn = ramp_record(path, low_at=(0.312, 0.297), high_at=(0.853, 0.838))
+    turn = ramp_record(path, low_at=(0.312, 0.297), high_at=(0.873, 0.858))
     thresholds, kick, _, _ = judge_ramp(path, VDD, turn)
     assert thresholds["low_rise_v"] == pytest.approx(0.312, abs=2e-5)
     assert thresholds["low_fall_v"] == pytest.approx(0.297, abs=2e-5)
-    assert thresholds["high_rise_v"] == pytest.approx(0.853, abs=2e-5)
-    assert thresholds["high_fall_v"] == pytest.approx(0.838, abs=2e-5)
+    assert thresholds["high_rise_v"] == pytest.approx(0.873, abs=2e-5)
+    assert thresholds["high_fall_v"] == pytest.approx(0.858, abs=2e-5)
+    assert margin(thresholds) == pytest.approx(0.038, abs=3e-5)
     assert kick < 1e-7
 
 
@@ -256,3 +258,44 @@ def test_judge_ramp_with_a_column_missing_fails(tmp_path):
 def test_judge_ramp_of_a_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         judge_ramp(tmp_path / "none.dat", VDD, 100e-6)
+
+
+# margin to the control window
+
+PLACED = {"low_fall_v": 0.300, "low_rise_v": 0.310, "high_rise_v": 0.870, "high_fall_v": 0.860}
+
+
+def test_margin_is_the_nearest_threshold_to_its_end_of_the_window():
+    assert margin(PLACED) == pytest.approx(0.040, abs=1e-12)
+    assert margin(PLACED, window=(0.33, 0.85)) == pytest.approx(0.010, abs=1e-12)
+
+
+def test_margin_picks_the_worse_side_in_either_order():
+    low_worse = dict(PLACED, low_rise_v=0.335, high_fall_v=0.825)
+    high_worse = dict(PLACED, low_rise_v=0.325, high_fall_v=0.815)
+    assert margin(low_worse) == pytest.approx(0.015, abs=1e-12)
+    assert margin(high_worse) == pytest.approx(0.015, abs=1e-12)
+    assert margin(dict(PLACED, low_rise_v=0.345)) == pytest.approx(0.005, abs=1e-12)
+    assert margin(dict(PLACED, high_fall_v=0.805)) == pytest.approx(0.005, abs=1e-12)
+
+
+def test_a_threshold_inside_the_window_gives_a_negative_margin():
+    assert margin(dict(PLACED, high_fall_v=0.790)) == pytest.approx(-0.010, abs=1e-12)
+    assert margin(dict(PLACED, low_fall_v=0.380)) == pytest.approx(-0.030, abs=1e-12)
+
+
+def test_a_threshold_beyond_the_far_end_gives_a_negative_margin():
+    assert margin(dict(PLACED, low_rise_v=0.850)) == pytest.approx(-0.500, abs=1e-12)
+
+
+def test_margin_with_a_threshold_missing_fails():
+    for name in PLACED:
+        with pytest.raises(MeasurementError, match=name):
+            margin({key: value for key, value in PLACED.items() if key != name})
+
+
+def test_margin_of_a_threshold_that_is_not_finite_fails():
+    with pytest.raises(MeasurementError, match="not finite"):
+        margin(dict(PLACED, high_rise_v=float("nan")))
+    with pytest.raises(MeasurementError, match="not a number"):
+        margin(dict(PLACED, high_rise_v="0.8x7"))
