@@ -57,8 +57,8 @@ class Parameters:
     # asserts above high_rise_v and releases below high_fall_v
     low_fall_v: float = 0.300
     low_rise_v: float = 0.310
-    high_fall_v: float = 0.840
-    high_rise_v: float = 0.850
+    high_fall_v: float = 0.860
+    high_rise_v: float = 0.870
 
     noise: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)

@@ -93,8 +93,8 @@ def test_a_locked_loop_trips_neither_comparator(typical):
 @pytest.mark.parametrize("side, path, levels", [
     ("low", (0.32, 0.305, 0.299, 0.305, 0.309, 0.311, 0.305), (0, 0, 1, 1, 1, 0, 0)),
     ("low", (0.299, 0.311, 0.305, 0.299), (1, 0, 0, 1)),
-    ("high", (0.80, 0.845, 0.851, 0.845, 0.841, 0.839, 0.845), (0, 0, 1, 1, 1, 0, 0)),
-    ("high", (0.851, 0.839, 0.845, 0.851), (1, 0, 0, 1)),
+    ("high", (0.80, 0.865, 0.871, 0.865, 0.861, 0.859, 0.865), (0, 0, 1, 1, 1, 0, 0)),
+    ("high", (0.871, 0.859, 0.865, 0.871), (1, 0, 0, 1)),
 ])
 def test_each_comparator_asserts_at_one_threshold_and_releases_at_the_other(typical, side, path, levels):
     loop = quiet(typical)
@@ -122,7 +122,7 @@ def test_thresholds_out_of_order_fail(typical):
     with pytest.raises(ParameterError):
         dataclasses.replace(typical, low_rise_v=0.29)
     with pytest.raises(ParameterError):
-        dataclasses.replace(typical, high_fall_v=0.86)
+        dataclasses.replace(typical, high_fall_v=0.88)
     with pytest.raises(ParameterError):
         dataclasses.replace(typical, high_rise_v=typical.vdd)
     with pytest.raises(ParameterError):
@@ -130,12 +130,12 @@ def test_thresholds_out_of_order_fail(typical):
 
 
 def test_measured_thresholds_replace_the_design_values(typical):
-    moved = dataclasses.replace(typical, high_fall_v=0.86, high_rise_v=0.87)
+    moved = dataclasses.replace(typical, high_fall_v=0.88, high_rise_v=0.89)
     loop = quiet(moved)
-    loop.vctrl = 0.86
+    loop.vctrl = 0.88
     loop.watch(True)
     assert not loop.high
-    loop.vctrl = 0.871
+    loop.vctrl = 0.891
     loop.watch(True)
     assert loop.high
 

@@ -28,20 +28,20 @@ C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=enb}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=vl}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1 w=0.5e-6 l=135.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {with R3 and M4 places t85 at 0.85 V} 1000 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1 w=0.5e-6 l=106.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {with R3 and M4 places t87 at 0.87 V, shorter than for 0.85 V to raise the diode's current with its tap} 1000 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 -30 0 0 {name=l13 lab=vl}
-C {lab_pin.sym} 960 30 0 0 {name=l14 lab=t85}
-C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R2 w=0.5e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {10 mV of hysteresis at 5 uA} 1320 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1280 -30 0 0 {name=l15 lab=t85}
-C {lab_pin.sym} 1280 30 0 0 {name=l16 lab=t84}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R3 w=0.5e-6 l=56.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {sets the diode's current near 3.5 uA} 1640 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=t84}
+C {lab_pin.sym} 960 30 0 0 {name=l14 lab=t87}
+C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R2 w=0.5e-6 l=2.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 mV of hysteresis at 6 uA} 1320 -60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1280 -30 0 0 {name=l15 lab=t87}
+C {lab_pin.sym} 1280 30 0 0 {name=l16 lab=t86}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R3 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {a larger share of the supply than for 0.85 V, which with the wider diode narrows the spread over the crossings} 1640 -60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=t86}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=x}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M4 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode at about 45 uA/sq, its vgs rises at ss and with heat, which holds t85 as vdd moves} 1960 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M4 l=4u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode at about 40 uA/sq, its vgs rises at ss and with heat, which holds t87 as vdd moves} 1960 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1940 -30 0 0 {name=l19 lab=x}
 C {lab_pin.sym} 1900 0 0 0 {name=l20 lab=x}
 C {lab_pin.sym} 1940 30 0 0 {name=l21 lab=vss}
@@ -52,11 +52,11 @@ C {lab_pin.sym} 2260 -30 0 0 {name=l23 lab=x}
 C {lab_pin.sym} 2220 0 0 0 {name=l24 lab=enb}
 C {lab_pin.sym} 2260 30 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 2260 0 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R4 w=0.5e-6 l=702.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {low branch of 1.5 uA hung from t84, so the low taps share its correction} 40 200 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 230 0 0 {name=l27 lab=t84}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R4 w=0.5e-6 l=735e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {low branch of 1.5 uA hung from t86, so the low taps share its correction, longer as t86 rose} 40 200 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 230 0 0 {name=l27 lab=t86}
 C {lab_pin.sym} 0 290 0 0 {name=l28 lab=t31}
-C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R5 w=0.5e-6 l=12.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R5 w=0.5e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {10 mV of hysteresis at 1.5 uA} 360 200 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 230 0 0 {name=l29 lab=t31}
 C {lab_pin.sym} 320 290 0 0 {name=l30 lab=t30}
@@ -88,49 +88,49 @@ C {lab_pin.sym} 1940 230 0 0 {name=l45 lab=th}
 C {lab_pin.sym} 1900 260 0 0 {name=l46 lab=x}
 C {lab_pin.sym} 1940 290 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1940 260 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 260 0 0 {name=M10 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {small, near 1 fF on vctrl} 2280 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 260 0 0 {name=M10 l=1u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {twice the area of 0.5 um square for 1.4 times less offset, long rather than wide for less overlap on vctrl} 2280 200 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2260 230 0 0 {name=l49 lab=ha}
 C {lab_pin.sym} 2220 260 0 0 {name=l50 lab=vctrl}
 C {lab_pin.sym} 2260 290 0 0 {name=l51 lab=th}
 C {lab_pin.sym} 2260 260 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M11 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M11 l=1u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M10} 40 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 490 0 0 {name=l53 lab=hb}
 C {lab_pin.sym} -20 520 0 0 {name=l54 lab=rh}
 C {lab_pin.sym} 20 550 0 0 {name=l55 lab=th}
 C {lab_pin.sym} 20 520 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=M12 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {diode load of gain near 1, so ha moves little and M10 kicks little back} 360 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=M12 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode load of gain near 1, so ha moves little and M10 kicks little back, square so that ha sits high enough to keep M10 saturated up to 0.95 V at ff, 125 C and 1.14 V, 16 um2 for its match} 360 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 340 490 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 300 520 0 0 {name=l58 lab=ha}
 C {lab_pin.sym} 340 550 0 0 {name=l59 lab=ha}
 C {lab_pin.sym} 340 520 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=M13 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=M13 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as M12} 680 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 660 490 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 620 520 0 0 {name=l62 lab=hb}
 C {lab_pin.sym} 660 550 0 0 {name=l63 lab=hb}
 C {lab_pin.sym} 660 520 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=M14 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=M14 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of M12, long for its match} 1000 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 490 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 940 520 0 0 {name=l66 lab=ha}
 C {lab_pin.sym} 980 550 0 0 {name=l67 lab=hx}
 C {lab_pin.sym} 980 520 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=M15 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=M15 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of M13} 1320 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1300 490 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 1260 520 0 0 {name=l70 lab=hb}
 C {lab_pin.sym} 1300 550 0 0 {name=l71 lab=hy}
 C {lab_pin.sym} 1300 520 0 0 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=M16 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror diode, long for gain and match} 1640 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=M16 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror diode, long for gain, 16 um2 so that the mirror adds 1.3 mV of offset, not 2.6} 1640 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 490 0 0 {name=l73 lab=hy}
 C {lab_pin.sym} 1580 520 0 0 {name=l74 lab=hy}
 C {lab_pin.sym} 1620 550 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1620 520 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 520 0 0 {name=M17 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 520 0 0 {name=M17 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M16} 1960 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1940 490 0 0 {name=l77 lab=hx}
 C {lab_pin.sym} 1900 520 0 0 {name=l78 lab=hy}
@@ -192,13 +192,13 @@ C {lab_pin.sym} 2260 810 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 2260 780 0 0 {name=l116 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M27 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum size, its charge on rh cancels that of M28} 40 980 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 1010 0 0 {name=l117 lab=t85}
+C {lab_pin.sym} 20 1010 0 0 {name=l117 lab=t87}
 C {lab_pin.sym} -20 1040 0 0 {name=l118 lab=high}
 C {lab_pin.sym} 20 1070 0 0 {name=l119 lab=rh}
 C {lab_pin.sym} 20 1040 0 0 {name=l120 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1040 0 0 {name=M28 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as M27} 360 980 0 0 0.15 0.15 {}
-C {lab_pin.sym} 340 1010 0 0 {name=l121 lab=t84}
+C {lab_pin.sym} 340 1010 0 0 {name=l121 lab=t86}
 C {lab_pin.sym} 300 1040 0 0 {name=l122 lab=highb}
 C {lab_pin.sym} 340 1070 0 0 {name=l123 lab=rh}
 C {lab_pin.sym} 340 1040 0 0 {name=l124 lab=vdd}
@@ -208,49 +208,49 @@ C {lab_pin.sym} 660 1010 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 620 1040 0 0 {name=l126 lab=pb}
 C {lab_pin.sym} 660 1070 0 0 {name=l127 lab=tl}
 C {lab_pin.sym} 660 1040 0 0 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1040 0 0 {name=M30 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {small, near 1 fF on vctrl} 1000 980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1040 0 0 {name=M30 l=0.6u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {area of 0.5 um square, narrower for less overlap on vctrl} 1000 980 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 1010 0 0 {name=l129 lab=tl}
 C {lab_pin.sym} 940 1040 0 0 {name=l130 lab=vctrl}
 C {lab_pin.sym} 980 1070 0 0 {name=l131 lab=la}
 C {lab_pin.sym} 980 1040 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1040 0 0 {name=M31 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1040 0 0 {name=M31 l=0.6u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as M30} 1320 980 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1300 1010 0 0 {name=l133 lab=tl}
 C {lab_pin.sym} 1260 1040 0 0 {name=l134 lab=rl}
 C {lab_pin.sym} 1300 1070 0 0 {name=l135 lab=lb}
 C {lab_pin.sym} 1300 1040 0 0 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=M32 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode load of gain near 1, so la moves little and M30 kicks little back} 1640 980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=M32 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode load of gain near 1, so la moves little and M30 kicks little back, 8 um2 for its match} 1640 980 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1010 0 0 {name=l137 lab=la}
 C {lab_pin.sym} 1580 1040 0 0 {name=l138 lab=la}
 C {lab_pin.sym} 1620 1070 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 1620 1040 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1040 0 0 {name=M33 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1040 0 0 {name=M33 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M32} 1960 980 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1940 1010 0 0 {name=l141 lab=lb}
 C {lab_pin.sym} 1900 1040 0 0 {name=l142 lab=lb}
 C {lab_pin.sym} 1940 1070 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 1940 1040 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1040 0 0 {name=M34 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1040 0 0 {name=M34 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of M33, long for its match} 2280 980 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2260 1010 0 0 {name=l145 lab=lx}
 C {lab_pin.sym} 2220 1040 0 0 {name=l146 lab=lb}
 C {lab_pin.sym} 2260 1070 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 2260 1040 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M35 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M35 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of M32} 40 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1270 0 0 {name=l149 lab=ly}
 C {lab_pin.sym} -20 1300 0 0 {name=l150 lab=la}
 C {lab_pin.sym} 20 1330 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1300 0 0 {name=M36 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror diode, long for gain and match} 360 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1300 0 0 {name=M36 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode, long for gain, 16 um2 for its match} 360 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 340 1270 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 300 1300 0 0 {name=l154 lab=ly}
 C {lab_pin.sym} 340 1330 0 0 {name=l155 lab=ly}
 C {lab_pin.sym} 340 1300 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1300 0 0 {name=M37 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1300 0 0 {name=M37 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as M36} 680 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 660 1270 0 0 {name=l157 lab=vdd}
 C {lab_pin.sym} 620 1300 0 0 {name=l158 lab=ly}
@@ -338,13 +338,13 @@ C {capa.sym} 320 1820 0 0 {name=Cw_vl m=1 value=2.0f footprint=1206 device="cera
 T {20 um of metal1/2} 360 1760 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 1790 0 0 {name=l211 lab=vl}
 C {lab_pin.sym} 320 1850 0 0 {name=l212 lab=vss}
-C {capa.sym} 640 1820 0 0 {name=Cw_t85 m=1 value=2.0f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 640 1820 0 0 {name=Cw_t87 m=1 value=2.0f footprint=1206 device="ceramic capacitor"}
 T {20 um of metal1/2} 680 1760 0 0 0.15 0.15 {}
-C {lab_pin.sym} 640 1790 0 0 {name=l213 lab=t85}
+C {lab_pin.sym} 640 1790 0 0 {name=l213 lab=t87}
 C {lab_pin.sym} 640 1850 0 0 {name=l214 lab=vss}
-C {capa.sym} 960 1820 0 0 {name=Cw_t84 m=1 value=2.0f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 960 1820 0 0 {name=Cw_t86 m=1 value=2.0f footprint=1206 device="ceramic capacitor"}
 T {20 um of metal1/2} 1000 1760 0 0 0.15 0.15 {}
-C {lab_pin.sym} 960 1790 0 0 {name=l215 lab=t84}
+C {lab_pin.sym} 960 1790 0 0 {name=l215 lab=t86}
 C {lab_pin.sym} 960 1850 0 0 {name=l216 lab=vss}
 C {capa.sym} 1280 1820 0 0 {name=Cw_x m=1 value=3.0f footprint=1206 device="ceramic capacitor"}
 T {30 um of metal1/2} 1320 1760 0 0 0.15 0.15 {}

@@ -30,7 +30,7 @@ STEP_C = 2e-15
 STEP_RISE_S = 150e-12
 RESET_PULSE_S = 200e-12
 LOW_V = (0.300, 0.310)
-HIGH_V = (0.840, 0.850)
+HIGH_V = (0.860, 0.870)
 
 
 def ramp(excess, knee=0.02):

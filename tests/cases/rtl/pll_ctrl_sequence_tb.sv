@@ -75,9 +75,9 @@ module pll_ctrl_sequence_tb;
       below = 1'b1;
     else if (vctrl > 0.31)
       below = 1'b0;
-    if (vctrl > 0.85)
+    if (vctrl > 0.87)
       above = 1'b1;
-    else if (vctrl < 0.84)
+    else if (vctrl < 0.86)
       above = 1'b0;
   end
 
