@@ -417,7 +417,7 @@ The earlier run with six pump units gave 4.17 MHz at ss_rc_bcs, over the bandwid
 Start-up and window monitor
 ---------------------------
 
-The startup bench (``make crossing-startup-NAME``) runs bias, vco and divider from bias_en with preset asserted at band 8 and reads the ring 1 us later against its settled frequency. The window bench (``make crossing-window-NAME``) ramps vctrl through vmon both ways. Both were run once at every crossing on the final design: the startup bench on the extracted vco with the transmission-gate band switches (vco design failures, Band leg lines slow at ss and -40 C), the window bench on the vmon schematic. The first startup runs, with single-device band switches, read 8.6% at ss_cold and at most 0.10% elsewhere.
+The startup bench (``make crossing-startup-NAME``) runs bias, vco and divider from bias_en with preset asserted at band 8 and reads the ring 1 us later against its settled frequency. The window bench (``make crossing-window-NAME``) ramps vctrl through vmon both ways. Both were run once at every crossing: the startup bench on the extracted vco with the transmission-gate band switches (vco design failures, Band leg lines slow at ss and -40 C), the window bench on the vmon schematic with its high threshold at 0.87 V, without mismatch samples, as of commit 98af1cd (``signoff sim bench/crossings.toml window --corner NAME --samples 0``). The window columns come from that run and the startup columns from the earlier one. The first startup runs, with single-device band switches, read 8.6% at ss_cold and at most 0.10% elsewhere.
 
 .. list-table::
    :header-rows: 1
@@ -435,58 +435,58 @@ The startup bench (``make crossing-startup-NAME``) runs bias, vco and divider fr
      - 0.0024
      - 573.8
      - -0.68
-     - 0.2864, 0.2976
-     - 0.8221, 0.8116
-     - 7.96
-     - 3.91
-     - 0.062
+     - 0.2875, 0.2979
+     - 0.8478, 0.8378
+     - 8.08
+     - 4.23
+     - 0.060
    * - ff_hot_low
      - 0.0015
      - 775.7
      - -0.80
-     - 0.2933, 0.3050
-     - 0.8371, 0.8264
-     - 9.84
-     - 4.15
-     - 0.018
+     - 0.2935, 0.3045
+     - 0.8609, 0.8507
+     - 10.34
+     - 4.24
+     - 0.032
    * - tt_rc_wcs
      - 0.0018
      - 648.1
      - -0.71
-     - 0.2959, 0.3075
-     - 0.8466, 0.8350
-     - 9.12
-     - 3.90
-     - 0.050
+     - 0.2984, 0.3093
+     - 0.8768, 0.8658
+     - 9.34
+     - 4.21
+     - 0.052
    * - tt_rc_bcs
      - 0.0025
      - 757.5
      - -0.86
-     - 0.3028, 0.3146
-     - 0.8658, 0.8546
-     - 10.23
-     - 3.91
-     - 0.061
+     - 0.3039, 0.3148
+     - 0.8925, 0.8819
+     - 10.58
+     - 4.27
+     - 0.060
    * - ss_rc_bcs
      - 0.0026
      - 672.9
      - -0.80
-     - 0.3054, 0.3178
-     - 0.8733, 0.8636
-     - 7.62
-     - 3.83
-     - 0.046
+     - 0.3033, 0.3148
+     - 0.8912, 0.8818
+     - 8.12
+     - 4.11
+     - 0.044
    * - ff_rc_wcs
      - 0.0208
      - 701.5
      - -0.75
-     - 0.2914, 0.3025
-     - 0.8335, 0.8199
-     - 11.82
-     - 4.05
-     - 0.050
+     - 0.2986, 0.3091
+     - 0.8762, 0.8639
+     - 11.87
+     - 4.40
+     - 0.064
 
-The ring is settled at the end of BIAS at every crossing, and the release of preset moves the fixed-share line by less than 1 mV. vmon's high threshold misses its 25 mV band at ss_cold (0.822 V rising and 0.812 V falling against 0.85 and 0.84 V), because the diode that hangs the ladder's high end tracks the process and temperature of the slow corner but not of the cold one, and it sits 23 mV high at ss_rc_bcs. Both thresholds stay outside the control window of 0.35 to 0.80 V and more than 0.15 V from the rails at every crossing, so a locked loop never trips vmon and a pinned loop always does. The miss is listed in signoff/pending (vmon design failures).
+The ring is settled at the end of BIAS at every crossing, and the release of preset moves the fixed-share line by less than 1 mV. vmon's thresholds hold their 25 mV bands at every crossing. The high threshold is lowest at ss_cold (0.8478 V rising and 0.8378 V falling against 0.870 and 0.860 V) and highest at tt_rc_bcs and ss_rc_bcs, 2.5 to 3.2 mV inside either end of its bands. Both thresholds stay outside the control window of 0.35 to 0.80 V and more than 0.15 V from the rails at every crossing, so a locked loop never trips vmon and a pinned loop always does.
 
 Tuning and phase spacing of the pseudo-differential ring
 --------------------------------------------------------

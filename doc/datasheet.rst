@@ -68,7 +68,7 @@ The analog top cell ``pll`` (spice/pll.spice):
    * - low, high
      - out
      - CMOS
-     - Rail monitor, low asserted while vctrl is below 0.30 V and high while it is above 0.85 V (about 10 mV of hysteresis each), both deasserted inside the control window of 0.35 to 0.80 V
+     - Rail monitor, low asserted while vctrl is below 0.30 V and high while it is above 0.87 V (about 10 mV of hysteresis each), both deasserted inside the control window of 0.35 to 0.80 V, also at 3 sigma of device mismatch (row vmon_margin)
 
 The control block ``pll_ctrl`` (rtl/pll_ctrl.sv), on the kit's standard cells:
 

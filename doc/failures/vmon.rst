@@ -37,9 +37,18 @@ The supply current was first taken from DC sweeps of vctrl. The largest value de
 
 With vntol at 1e-9 V one mismatch sample at tt stopped with a time step too small at the enable cell's inner node. vntol is now 1e-7 V, and the kickback at tt moves by 0.05 uV.
 
+Thresholds inside the window at 3 sigma of mismatch
+---------------------------------------------------
+
+The threshold rows were judged without mismatch. In 20 fixed-seed samples of the window bench at tt, the 0.5 um square input pairs gave the high thresholds a sigma of 12.8 mV and the low ones 7.7 mV, so the high release at the mean less 3 sigma was 0.806 V, 6 mV above the control window, and at ss_cold, where it sat at 0.812 V without mismatch, it fell inside the window. The row vmon_margin now judges the nearest threshold's distance outside the window at the mean less 3 sigma of 20 samples at tt, slow and fast.
+
+DC sweeps of vctrl over 40 seeds at tt, each with mismatch on one group of devices alone, gave the high comparator 12.4 mV from its input pair, 2.6 mV from the NMOS load mirror, 2.0 mV from the ladder's diode and about 1 mV from each PMOS pair, and the low comparator 7.1 mV from its pair and 4.8 mV from its loads and mirror. The kit's offset per device falls with the square root of the gate area only, so the pair was the one large term, and its area is bounded by the 5 fF on vctrl. The high pair went to 0.45 by 1 um, long rather than wide because the overlap scales with the width. The high loads, copies and mirror went to 16 um2 and the low loads to 8 um2, and the low pair to 0.4 by 0.6 um for less overlap at the same area. The sigma fell to 9.6 mV (high) and 6.8 mV (low) at tt in the 20-sample run of the window bench on the schematic of commit 98af1cd (``signoff sim signoff/teamclock.toml window --corner tt --samples 20``).
+
+With 2 by 8 um high loads the first stage's drain sat low enough that M10 entered triode above 0.87 V at ff, 125 C and 1.14 V, and the input capacitance at 0.90 V reached 5.36 fF at the crossing ff_hot_low. Square 4 by 4 um loads raise that node, and the largest input capacitance at ff_hot_low is 4.24 fF. Beyond the points of the capacitance run, DC-biased ac runs of the schematic at 1 MHz gave 3.8 fF at slow and 4.0 fF at ff_hot_low with vctrl at 0.95 V, against 5.4 and 6.1 fF with the 2 by 8 um loads.
+
+The high threshold moved from 0.85 to 0.87 V, where the pump at slow still sources 28 uA at 0.90 V. A higher tap from the same ladder takes a larger share of the supply, which widened the spread over the corners and crossings. Wider diodes at a lower current density narrowed it, and in DC sweeps at the nine corners a diode of 0.45 by 4 um with R3 at 80 um gave 45 mV between ss_cold and ss_rc_bcs, against 51 mV before. R1 places the thresholds in the middle of that spread, so tt sits 14 mV above 0.870 V, and R2 and R5 were shortened to hold about 10 mV of hysteresis on the ramp, where the comparator's delay adds 1 to 2 mV to what a DC sweep shows.
+
 Open
 ----
 
-The diode's current is set by R3, so the high taps also follow the rppd corner. At tt the high threshold moves from 0.8467 V with wcs passives to 0.8658 V with bcs passives, and at ss, 1.14 V and 125 C with bcs passives it reaches 0.8733 V. Across the sign-off corners, the skewed processes and the six crossings of the ranges the high thresholds stay between 0.812 and 0.873 V and the low ones between 0.286 and 0.318 V, so a locked loop inside 0.35 to 0.80 V never trips either comparator and a loop pinned within 0.15 V of a rail always trips one. The high threshold was placed 5 mV above 0.85 V at tt to keep the slow and cold crossing over 20 mV above the control window.
-
-The input pairs are 0.5 um square, because the monitor may put at most 5 fF on vctrl. In twelve fixed-seed mismatch samples at tt the high threshold spread from 0.839 to 0.881 V (sigma 13.7 mV) and the low one from 0.286 to 0.315 V (sigma 8.8 mV). The threshold rows are judged without mismatch.
+The diode's current is set by the ladder's resistors, so the high taps also follow the rppd corner, by about 16 mV between wcs and bcs passives at tt. The thresholds hold their 25 mV bands at every sign-off corner and crossing, but the high ones keep only about 3 mV to either end of their bands at ss_cold, tt_rc_bcs and ss_rc_bcs (Crossings of the ranges, Start-up and window monitor).

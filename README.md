@@ -36,7 +36,7 @@ In that table, "extracted vco" means the netlist that signoff extracts from the 
 | pll | spice/pll.spice | vdd vss ref ph0 .. ph9 fb band3 band2 band1 band0 cp_en preset bias_en low high |
 | pll_ctrl | rtl/pll_ctrl.sv | see Control logic |
 
-The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump and to the buffer at tt). The pump has five source and five sink units (about 25 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. A transmission gate bypasses that filter while preset is asserted, so the line settles within BIAS and the band search counts a settled ring, and the filter takes over when preset is released with the pump's enable. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. vmon compares vctrl with 0.30 and 0.85 V, 50 mV outside the control window of 0.35 to 0.80 V, and asserts low or high to pll_ctrl when the loop is pinned beyond either end. Every net of a leaf other than the vco carries an estimated wire load named Cw_ with its assumed length beside it. The vco's wiring comes from the extraction of its layout (doc/layout.rst).
+The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump and to the buffer at tt). The pump has five source and five sink units (about 25 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. A transmission gate bypasses that filter while preset is asserted, so the line settles within BIAS and the band search counts a settled ring, and the filter takes over when preset is released with the pump's enable. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. vmon compares vctrl with 0.30 and 0.87 V, 50 mV below and 70 mV above the control window of 0.35 to 0.80 V, so that every threshold stays outside the window at 3 sigma of device mismatch (row vmon_margin), and asserts low or high to pll_ctrl when the loop is pinned beyond either end. Every net of a leaf other than the vco carries an estimated wire load named Cw_ with its assumed length beside it. The vco's wiring comes from the extraction of its layout (doc/layout.rst).
 
 ## Control logic
 
