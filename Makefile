@@ -71,8 +71,9 @@ crossing-model-%: netlist layout
 crossing-startup-%: netlist layout
 	signoff sim $(CROSSING_CONFIG) startup --corner $* --out build/crossings/startup-$*
 
+# the thresholds at the crossing's own process, without mismatch samples
 crossing-window-%: netlist layout
-	signoff sim $(CROSSING_CONFIG) window --corner $* --out build/crossings/window-$*
+	signoff sim $(CROSSING_CONFIG) window --corner $* --samples 0 --out build/crossings/window-$*
 
 crossing-tuning-%: netlist layout
 	signoff sim $(CROSSING_CONFIG) tuning --corner $* --out build/crossings/tuning-$*

@@ -207,7 +207,7 @@ The rows below are those of the calibration's transitions, the phase spacing at 
    * - P2
      - vmon's thresholds at the window's own ends would trip loss of lock on a warming chip whose band was chosen cold.
      - major
-     - vmon's thresholds sit 50 mV outside the window (0.30 and 0.85 V), and the drift row still counts its margin to the window's ends.
+     - vmon's thresholds sit 50 mV outside the window (0.30 and 0.85 V, the high one since moved to 0.87 V by U3), and the drift row still counts its margin to the window's ends.
      - window bench rows at tt, slow and fast and at the crossings; temperature_hold.
    * - S3
      - At the crossing ss_cold (ss, 1.14 V, -40 C) the leg gate lines of a band charged through single switches in weak inversion with time constants near 1 us, so band 8 ran 8.6% slow 1 us after bias_en and a search step's 16 settling cycles were too short.

@@ -1,13 +1,16 @@
 """Logic bench: pll_ctrl in Icarus through cocotb, with its loop closed around the time-stepped model."""
 
+import copy
 import json
 import os
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from teamclock.ngspice import ROOT, cpu_minutes, figure
+from teamclock.ngspice import ROOT, cpu_minutes, figure, workers
 from teamclock.parameters import ParameterError, Parameters
 from teamclock.rtl import SOURCES, RtlError, reset_test
 
@@ -121,20 +124,32 @@ def runs(case):
 
 
 def run_case(typical, path, folder, runner):
-    """The case's scenario, and (name, figures, the reason it failed or None) of each of its runs."""
+    """The case's scenario, and (name, figures, the reason it failed or None) of each of its runs.
+
+    A case's starting phases run side by side, at most workers() at once. cocotb's runner keeps
+    each test's settings on itself, so every thread gets its own copy of the built runner.
+    """
     try:
         case = load_case(path)
         parameters = variant(typical, case)
     except (LogicError, ParameterError) as error:
         return None, [(Path(path).stem, {}, str(error))]
-    results = []
-    for run in runs(case):
+    local = threading.local()
+
+    def one(run):
+        if not hasattr(local, "runner"):
+            local.runner = copy.copy(runner)
         try:
-            record = simulate(parameters, run, folder, runner)
+            record = simulate(parameters, run, folder, local.runner)
         except (LogicError, ParameterError) as error:
-            results.append((run["name"], {}, str(error)))
-            continue
-        results.append((run["name"], record.get("figures") or {}, record.get("failure") if record["failed"] else None))
+            return run["name"], {}, str(error)
+        return run["name"], record.get("figures") or {}, record.get("failure") if record["failed"] else None
+
+    planned = runs(case)
+    if len(planned) == 1:
+        return case["scenario"], [one(planned[0])]
+    with ThreadPoolExecutor(min(workers(), len(planned))) as pool:
+        results = list(pool.map(one, planned))
     return case["scenario"], results
 
 

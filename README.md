@@ -52,7 +52,7 @@ pll_ctrl runs on the reference clock, except the frequency monitor's 12-bit Gray
 | rst_n | in | 1 | Reset, asserted low asynchronously and released synchronously in each domain |
 | fb | in | 1 | Divided oscillator, counted in its own clock domain |
 | low | in | 1 | Rail monitor, asserted while vctrl is below 0.30 V |
-| high | in | 1 | Rail monitor, asserted while vctrl is above 0.85 V |
+| high | in | 1 | Rail monitor, asserted while vctrl is above 0.87 V |
 | bias_en | out | 1 | Bias cell enable, high in every state except OFF |
 | preset | out | 1 | Drives vctrl to the filter's preset divider (0.48 of vdd) in BIAS, PRESET and SEARCH |
 | cp_en | out | 1 | Pump enable in LOCKING, LOCKED and LOST |
