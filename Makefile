@@ -87,9 +87,10 @@ signoff: netlist layout
 	signoff run $(CONFIG)
 	signoff run signoff/vco.toml
 
-# reads the tt runs that make tuning, make model and make loop leave in build/signoff
+# reads the tt runs that make tuning, make model and make loop leave in build/signoff; PLOTS picks some
+# of tuning, lock and noise, and TEAMCLOCK_LOOP_RUN gives the --out folder of a loop run kept elsewhere
 plots:
-	$(PYTHON) -m teamclock.plots
+	$(PYTHON) -m teamclock.plots $(PLOTS)
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ import numpy as np
 
 from teamclock import measure, oscillator
 from teamclock.measure import MeasurementError
-from teamclock.ngspice import STDCELLS, SimulationError, run
+from teamclock.ngspice import ROOT, STDCELLS, SimulationError, run
 from teamclock.parameters import BANDS, DIVIDE, REFERENCE_HZ, Parameters
 
 PERIOD = 1 / REFERENCE_HZ
@@ -25,8 +25,21 @@ TUNING_ERROR = 0.005
 WINDOW = oscillator.WINDOW
 FIT_BAND = (1e4, 2e8)
 LOAD_BAND = (1e5, 1e7)
-OFFSETS_PS = (2, 5, 10, 15, 20, 30, 50, 100, 200, 500, 1000, 2000, 4000, 8000, 16000, 24000, 30000)
+# the loop settles with fb 30 to 50 ps early at tt and slow, so 40 and 75 ps keep points about it
+OFFSETS_PS = (2, 5, 10, 15, 20, 30, 40, 50, 75, 100, 200, 500, 1000, 2000, 4000, 8000, 16000, 24000, 30000)
 NEAR_ZERO_PS = 30
+# offsets up to FILTERED_PS are measured with the pump on the filter; beyond, the net charge of a
+# cycle (up to 0.75 pC at 30 ns) would walk vctrl by tens of mV, so the pump's output is held there
+FILTERED_PS = 500
+DELAY_CYCLES = 3
+# the detector loads fb a little differently with the state it is in, so the divider's edge moves by up
+# to 6 ps with the offset (tt and slow); the curve uses the offsets measured at the detector
+SCHEDULE_ERROR = 10e-12
+PARTS_CYCLES = 4
+PLL = ROOT / "spice/pll.spice"
+DIVIDER = ROOT / "spice/divider.spice"
+# clock of the divider's last stage
+LAST_CLOCK = "d3"
 MISMATCH_SEEDS = (1, 2, 3, 4, 5)
 
 CONTROL = """.options method=trap
@@ -545,13 +558,13 @@ def overlap_width(time, up, down, level, start, stop):
     return float(np.sum(np.diff(time[inside]) * (both[1:] + both[:-1]) / 2))
 
 
-def source(name, edges, vdd, edge=100e-12):
-    """A 50 Ohm source that falls at each edge time for half a period. The kit inverter after it
-    turns each fall into a rising edge at the detector."""
+def source(name, edges, vdd, edge=100e-12, width=PERIOD / 2):
+    """A 50 Ohm source that falls at each edge time for `width`. The kit inverter after it
+    turns each fall into a rising edge."""
     high = f"{vdd:g}"
     points = [(0, high)]
     for time in edges:
-        points += [(time, high), (time + edge, "0"), (time + PERIOD / 2, "0"), (time + PERIOD / 2 + edge, high)]
+        points += [(time, high), (time + edge, "0"), (time + width, "0"), (time + width + edge, high)]
     return f"vsource_{name} source_{name} 0 pwl(" + " ".join(f"{time:.12g} {level}" for time, level in points) + ")"
 
 
@@ -578,17 +591,105 @@ cw_dnb dnb 0 4f
 cw_dump dump 0 6f"""
 
 
-def charge_deck(context, vctrl, reference, feedback, stop, save):
-    return f"""* teamclock detector and pump charge at {context.corner}, output held at {vctrl:.4f} V
+def wire(name, path=PLL):
+    """An estimated wire load of the top cell or the divider, as `cw_NAME NODE vss VALUE` gives it."""
+    found = re.search(rf"(?m)^cw_{name} \S+ vss (\S+)$", Path(path).read_text())
+    if not found:
+        raise SimulationError(f"{path} has no wire load cw_{name}")
+    return found.group(1)
+
+
+def last_stage(output, prefix=""):
+    """The divider's last div2 and the wire on its clock, as the divider cell has them, with its output on
+    `output`; its instance name."""
+    text = DIVIDER.read_text()
+    stage = re.search(rf"(?m)^(x\w+) vdd vss {LAST_CLOCK} out (\w+) div2$", text)
+    if not stage:
+        raise SimulationError(f"{DIVIDER} no longer has its last stage on {LAST_CLOCK}")
+    clock, instance = prefix + LAST_CLOCK, stage.group(1) + prefix
+    return (f"cw_{clock} {clock} vss {wire(LAST_CLOCK, DIVIDER)}\n"
+            f"{instance} vdd vss {clock} {output} {prefix}{stage.group(2)} div2"), instance
+
+
+def last_stage_start(instance, clock_high, vdd):
+    """.ic values for a div2 about to raise its output at its clock's next rising edge, with the output low.
+
+    A tspc stage holds a floating node in either clock phase, and the operating point with the output
+    alone set lets it rise at the start (Detector held the divider's start-up edge, in the loop's design
+    failures), so every internal node of the div2 schematic is set.
+    """
+    if clock_high:
+        nodes = dict(first=0, second=0, third=vdd)
+    else:
+        nodes = dict(first=0, second=vdd, third=vdd)
+    return " ".join(f"v({instance}.{node})={value:g}" for node, value in nodes.items())
+
+
+def clock_edges(feedback, delay):
+    """Rising edges of the last div2's clock that make it rise at `feedback` and fall half way, for a
+    clock path `delay` slower than the reference's."""
+    feedback = np.asarray(feedback, float) - delay
+    return np.sort(np.concatenate([feedback, feedback + PERIOD / 2]))
+
+
+def loop_inputs(context, reference, clock, edge=100e-12, copy=""):
+    """The detector's inputs as in the loop: the reference through the kit inverter that drives it from
+    50 Ohm, and fb from the divider's last stage, whose clock comes from a kit inverter as from the
+    stage before it; each loaded by its wire and the logic's input cell."""
+    vdd = context.vdd
+    last = last_stage(f"fb{copy}", f"{copy}_")[0].replace(" vss ", " 0 ")
+    return f"""{source(f"ref{copy}", reference, vdd, edge)}
+{source(f"clock{copy}", clock, vdd, edge, PERIOD / 4)}
+rref{copy} source_ref{copy} drive_ref{copy} 50
+rclock{copy} source_clock{copy} drive_clock{copy} 50
+xdriver_ref{copy} ref{copy} drive_ref{copy} vddref 0 sg13g2_inv_2
+xdriver_clock{copy} {copy}_{LAST_CLOCK} drive_clock{copy} vdd 0 sg13g2_inv_1
+{last}
+cw_fb{copy} fb{copy} 0 {wire("fb")}
+xlogic_ref{copy} logic_ref{copy} ref{copy} vddlogic 0 sg13g2_buf_1
+xlogic_fb{copy} logic_fb{copy} fb{copy} vddlogic 0 sg13g2_buf_1"""
+
+
+def loop_pump(vctrl, vdd, copy="", sources=True, held=False):
+    """Detector, pump with its bias cell and buffer, the pump's output through a sense source onto the
+    filter, wires and the window monitor on vctrl, as the pll has them; preset off. With `held` the
+    sense source holds the pump's output at vctrl instead, and the filter carries the buffer's input.
+
+    For the split of the charge at zero offset, a copy may have its pump's current sources off, with
+    the input of its mirror tied to vdd.
+    """
+    name = lambda node: f"{node}{copy}"
+    current = name("ib_cp") if sources else "vdd"
+    lines = [f"xbias{copy} vdd 0 vdd {name('ib_vco')} {name('ib_cp')} {name('ib_ugb')} bias",
+             f"vvco{copy} {name('ib_vco')} vdd 0",
+             f"xpfd{copy} vdd 0 {name('ref')} {name('fb')} {name('up')} {name('upb')} {name('dn')} {name('dnb')} pfd",
+             f"xcp{copy} vdd 0 {current} {name('up')} {name('upb')} {name('dn')} {name('dnb')} vdd {name('out')} {name('dump')} cp",
+             f"vsense{copy} {name('out')} {f'0 {vctrl:.5f}' if held else name('vctrl') + ' 0'}",
+             f"xugb{copy} vdd 0 {name('ib_ugb')} {name('vctrl')} {name('dump')} ugb",
+             f"xlpf{copy} vdd 0 {name('vctrl')} 0 lpf",
+             f"xvmon{copy} vdd 0 vdd {name('vctrl')} {name('low')} {name('high')} vmon"]
+    lines += [f"cw_{node}{copy} {name(node)} 0 {wire(node)}" for node in ("vctrl", "dump", "up", "upb", "dn", "dnb")]
+    if not sources:
+        lines.append(f"vcp{copy} {name('ib_cp')} vdd 0")
+    lines.append(f".ic v({name('vctrl')})={vctrl:.5f} v(xlpf{copy}.c1)={vctrl:.5f} v({name('up')})=0 v({name('dn')})=0 "
+                 f"v({name('fb')})=0 v({copy}_{LAST_CLOCK})=0 {last_stage_start(last_stage('fb', f'{copy}_')[1], False, vdd)}")
+    return "\n".join(lines)
+
+
+def charge_deck(context, vctrl, reference, clock, stop, save, filtered=True):
+    """Detector and pump with the loop's inputs, the output on the filter or held at vctrl."""
+    return f"""* teamclock detector and pump charge at {context.corner}, output {'on the filter' if filtered else 'held'} at {vctrl:.4f} V
 {context.includes(STDCELLS)}
 {context.temperature_line()}
-{detector_and_pump(context, reference, feedback, "out")}
-vhold out 0 {vctrl:.5f}
-.ic v(up)=0 v(dn)=0
+vdd vdd 0 {{vdd}}
+vddref vddref 0 {{vdd}}
+vddlogic vddlogic 0 {{vdd}}
+{loop_inputs(context, reference, clock)}
+{loop_pump(vctrl, context.vdd, held=not filtered)}
 * the default trtol steps across a detector edge in one step and scatters the charge near zero offset
 .options trtol=1
 """ + CONTROL.format(analyses=f"""tran 2p {stop:.6g} 0 200p
-wrdata {save} v(ref) v(fb) v(up) v(dn) i(vhold)""")
+wrdata {save} v(ref) v(fb) v(up) v(dn) i(vsense) v(vctrl) v(dump)""")
 
 
 def charge_curve(time, signals, level, groups, offsets):
@@ -600,26 +701,145 @@ def charge_curve(time, signals, level, groups, offsets):
         raise MeasurementError(f"the charge run gave {ref_edges.size} reference and {fb_edges.size} feedback edges")
     starts = np.minimum(ref_edges, fb_edges) - 0.5e-9
     starts = np.append(starts, starts[-1] + PERIOD)
-    cycles = [charge_per_cycle(time, signals["i(vhold)"], starts, group) for group in groups]
+    cycles = [charge_per_cycle(time, signals["i(vsense)"], starts, group) for group in groups]
     measured = np.array([np.mean(fb_edges[group] - ref_edges[group]) for group in groups])
-    if np.any(np.abs(measured - offsets) > 5e-12):
-        raise MeasurementError("an offset at the detector differs from its schedule by more than 5 ps")
+    if np.any(np.abs(measured - offsets) > SCHEDULE_ERROR):
+        raise MeasurementError(f"an offset at the detector differs from its schedule by more than {SCHEDULE_ERROR * 1e12:g} ps")
     spread = float(max(np.ptp(charge) for charge in cycles))
     near = [group for group, offset in zip(groups, offsets) if abs(offset) <= NEAR_ZERO_PS * 1e-12]
     pulses = [overlap_width(time, signals["v(up)"], signals["v(dn)"], level, starts[index], starts[index + 1])
               for group in near for index in group]
-    return measured, np.array([np.mean(charge) for charge in cycles]), float(np.mean(pulses)), spread
+    return measured, np.array([np.mean(charge) for charge in cycles]), pulses, spread
+
+
+def clock_delay(time, signals, level, reference, clock):
+    """How much later fb reaches the detector after its clock's source falls than ref after its own:
+    the mean over the rising fb edges, each paired with the clock edge that caused it."""
+    ref_edges = measure.edge_times(time, signals["v(ref)"], level, "rise")
+    fb_edges = measure.edge_times(time, signals["v(fb)"], level, "rise")
+    reference, clock = np.asarray(reference, float), np.asarray(clock, float)
+    if ref_edges.size != reference.size or fb_edges.size != reference.size:
+        raise MeasurementError(f"the delay run gave {ref_edges.size} reference and {fb_edges.size} feedback edges, "
+                               f"{reference.size} expected")
+    index = np.searchsorted(clock, fb_edges) - 1
+    if np.any(index < 0) or np.any(index % 2) or np.any(fb_edges - clock[index] > PERIOD / 4):
+        raise MeasurementError("a feedback edge follows no rising-phase clock edge within a quarter period")
+    causes = clock[index]
+    return float(np.mean((fb_edges - causes) - (ref_edges - reference)))
+
+
+def measure_delay(context, vctrl, cycles=DELAY_CYCLES):
+    """The clock path's delay over the reference's, at zero offset."""
+    reference = 2e-9 + PERIOD * np.arange(1, cycles + 1)
+    clock = clock_edges(reference, 0)
+    run(context, "charge_delay", charge_deck(context, vctrl, reference, clock, reference[-1] + PERIOD / 2, "charge_delay.dat"))
+    time, signals = measure.read_waveforms(context.folder / "charge_delay.dat")
+    return clock_delay(time, signals, context.vdd / 2, reference, clock)
 
 
 def measure_charge(context, vctrl):
+    """Charge per cycle against the offset at the detector, near zero with the pump on the filter and
+    beyond FILTERED_PS with its output held, both with the loop's inputs."""
     steps = np.array(OFFSETS_PS, float) * 1e-12
     offsets = np.concatenate([-steps[::-1], [0], steps])
-    reference, feedback, groups = offset_schedule(offsets)
-    stop = reference[-1] + PERIOD
-    run(context, "charge", charge_deck(context, vctrl, reference, feedback, stop, "charge.dat"))
-    time, signals = measure.read_waveforms(context.folder / "charge.dat")
-    measured, charges, pulse, spread = charge_curve(time, signals, context.vdd / 2, groups, offsets)
-    return dict(offset_s=measured, charge_c=charges, reset_pulse_s=pulse, charge_spread_c=spread)
+    near = np.abs(offsets) <= FILTERED_PS * 1e-12
+    delay = measure_delay(context, vctrl)
+    curves = []
+    for name, inside in (("charge", near), ("charge_held", ~near)):
+        reference, feedback, groups = offset_schedule(offsets[inside])
+        deck = charge_deck(context, vctrl, reference, clock_edges(feedback, delay), reference[-1] + PERIOD,
+                           f"{name}.dat", filtered=name == "charge")
+        run(context, name, deck)
+        time, signals = measure.read_waveforms(context.folder / f"{name}.dat")
+        curves.append(charge_curve(time, signals, context.vdd / 2, groups, offsets[inside]))
+    order = np.argsort(np.concatenate([offsets[near], offsets[~near]]))
+    measured = np.concatenate([curve[0] for curve in curves])[order]
+    if np.any(np.diff(measured) <= 0):
+        raise MeasurementError("the offsets measured at the detector do not rise with their schedule")
+    return dict(offset_s=measured,
+                charge_c=np.concatenate([curve[1] for curve in curves])[order],
+                reset_pulse_s=float(np.mean(curves[0][2])), charge_spread_c=max(curve[3] for curve in curves),
+                clock_delay_s=delay)
+
+
+PARTS = ("", "_off")
+
+
+def parts_deck(context, vctrl, reference, clock, stop, save):
+    """Two copies at zero offset, each with its own inputs: the loop's pump and the pump with its
+    current sources off."""
+    copies = []
+    for copy in PARTS:
+        copies += [loop_inputs(context, reference, clock, copy=copy),
+                   loop_pump(vctrl, context.vdd, copy, sources=copy != "_off")]
+    saved = " ".join(f"v(ref{copy}) v(fb{copy}) i(vsense{copy})" for copy in PARTS)
+    return f"""* teamclock split of the detector and pump charge at zero offset at {context.corner}, {vctrl:.4f} V
+{context.includes(STDCELLS)}
+{context.temperature_line()}
+vdd vdd 0 {{vdd}}
+vddref vddref 0 {{vdd}}
+vddlogic vddlogic 0 {{vdd}}
+{chr(10).join(copies)}
+.options trtol=1
+""" + CONTROL.format(analyses=f"""tran 2p {stop:.6g} 0 200p
+wrdata {save} {saved} v(up) v(dn) v(vctrl) v(dump)""")
+
+
+def pulse_widths(time, signal, level, starts):
+    """Width of the first pulse above level after each start, to the next start."""
+    rises = measure.edge_times(time, signal, level, "rise")
+    falls = measure.edge_times(time, signal, level, "fall")
+    widths = []
+    for start, stop in zip(starts[:-1], starts[1:]):
+        rise = rises[(rises >= start) & (rises < stop)]
+        fall = falls[(falls > start) & (falls < stop)]
+        if rise.size != 1 or fall.size != 1 or fall[0] < rise[0]:
+            raise MeasurementError(f"no single pulse between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        widths.append(fall[0] - rise[0])
+    return np.array(widths)
+
+
+def charge_parts(time, signals, level, kept=1):
+    """The net charge of a cycle at zero offset and its parts, each the mean over the cycles after the
+    first `kept`: the switches' injection and feedthrough (the copy with its sources off), and the up
+    and down pulses with the charge shared at the dump node (the rest); with the pulse widths and the
+    buffer's offset, which sets that sharing."""
+    missing = [name for copy in PARTS for name in (f"v(ref{copy})", f"v(fb{copy})", f"i(vsense{copy})")
+               if name not in signals] + [name for name in ("v(up)", "v(dn)", "v(vctrl)", "v(dump)") if name not in signals]
+    if missing:
+        raise MeasurementError(f"the split run has no {', '.join(missing)}")
+    charges = {}
+    for copy in PARTS:
+        ref = measure.edge_times(time, signals[f"v(ref{copy})"], level, "rise")
+        fb = measure.edge_times(time, signals[f"v(fb{copy})"], level, "rise")
+        if ref.size < kept + 1 or ref.size != fb.size:
+            raise MeasurementError(f"copy {copy or 'loop'}: {ref.size} reference and {fb.size} feedback edges")
+        starts = np.minimum(ref, fb) - 0.5e-9
+        starts = np.append(starts, starts[-1] + PERIOD)
+        cycles = np.arange(kept, ref.size)
+        charges[copy] = charge_per_cycle(time, signals[f"i(vsense{copy})"], starts, cycles)
+        if copy == "":
+            offset = float(np.mean(fb[kept:] - ref[kept:]))
+            up = pulse_widths(time, signals["v(up)"], level, starts[kept:])
+            down = pulse_widths(time, signals["v(dn)"], level, starts[kept:])
+            quiet = np.zeros_like(time, bool)
+            for start in starts[kept:-1]:
+                quiet |= (time > start - 5e-9) & (time < start)
+            if not quiet.any():
+                raise MeasurementError("no quiet time before the edges to read the buffer's offset")
+            buffer = float(np.mean(signals["v(dump)"][quiet] - signals["v(vctrl)"][quiet]))
+    total, off = (float(np.mean(charges[copy])) for copy in PARTS)
+    return dict(offset_s=offset, total_c=total, injection_c=off, pulses_c=total - off, up_width_s=float(np.mean(up)),
+                down_width_s=float(np.mean(down)), buffer_offset_v=buffer)
+
+
+def measure_charge_parts(context, vctrl, delay, cycles=PARTS_CYCLES):
+    """The charge at zero offset and its parts, with the clock path `delay` of measure_delay."""
+    reference = 2e-9 + PERIOD * np.arange(1, cycles + 1)
+    run(context, "charge_parts", parts_deck(context, vctrl, reference, clock_edges(reference, delay),
+                                            reference[-1] + PERIOD, "charge_parts.dat"))
+    time, signals = measure.read_waveforms(context.folder / "charge_parts.dat")
+    return charge_parts(time, signals, context.vdd / 2)
 
 
 # pump mismatch
@@ -699,6 +919,7 @@ def measure_parameters(context):
     notes = dict(lock_band=band, lock_vctrl_v=vctrl, lock_error=lock_error, lock_static_hz=static,
                  lpf_c2_f=filter_["lpf_c2_f"], load_f=filter_["load_f"], vco_load_f=filter_["vco_load_f"],
                  vco_load_s=filter_["vco_load_s"], charge_spread_c=charge["charge_spread_c"],
+                 clock_delay_s=charge["clock_delay_s"],
                  mismatch=[list(sample) for sample in samples], **tuning)
     return Parameters(
         corner=context.corner, vdd=context.vdd,

@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 
 from teamclock import blocks
 from teamclock.ngspice import figure
-from teamclock.parameters import ParameterError
+from teamclock.parameters import ParameterError, rising_zero
 
 
 def lock_point(parameters):
@@ -102,11 +102,7 @@ def static_offset(parameters, up=None, down=None):
     extra_down = 0 if down is None else down - down_ref
     pulse = parameters.reset_pulse_s
     net = charges + extra_up * (np.maximum(offsets, 0) + pulse) - extra_down * (np.maximum(-offsets, 0) + pulse)
-    crossing = np.flatnonzero(np.diff(np.sign(net)) > 0)
-    if crossing.size == 0:
-        raise blocks.MeasurementError("the net charge never rises through zero")
-    index = int(crossing[np.argmin(np.abs(offsets[crossing]))])
-    return float(np.interp(0, net[index:index + 2], offsets[index:index + 2]))
+    return rising_zero(offsets, net)
 
 
 def reference_spur(parameters, loop, offset, up, down):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from teamclock import measure, oscillator
+from teamclock import blocks, measure, oscillator
 from teamclock.acquisition import step_response
 from teamclock.linear import lock_point, report
 from teamclock.netlist import foreign_elements
@@ -33,6 +33,8 @@ FIRST_FEEDBACK = 10e-9
 TIME_STEP = 20e-12
 SETTLING_STEP = 50e-12
 TAIL = 8
+# the static phase error is the mean offset over the judged microsecond
+STATIC_CYCLES = int(JUDGED / PERIOD)
 # the transistor run's offset has settled when it moves by less than 1 ps a cycle over the last TAIL
 # cycles, after moving by at least 70 ps the way that corrects the 100 ps nudge
 SETTLED_RATE = 1e-12
@@ -43,6 +45,8 @@ TRIMS = 2
 FILTER_NODE = "xpll.xlpf.c1"
 PLL = ROOT / "spice/pll.spice"
 FITTED = ROOT / "bench/fitted.spice"
+# the fitted part stops before the divider's last stage, which stays on transistors
+FITTED_DIVIDE = DIVIDE // 2
 
 # frequency monitor in d_cosim
 MONITOR_SOURCES = (ROOT / "bench/monitor_cosim.sv", ROOT / "rtl/freq_monitor.sv", ROOT / "rtl/reset_sync.sv")
@@ -194,7 +198,9 @@ xpll vdd 0 ref {' '.join(oscillator.PHASES)} fb band3 band2 band1 band0 cp_en pr
 
 
 def fitted_pll(parameters, band):
-    """The top cell with its oscillator and divider replaced by the model fitted to the band's measured curve."""
+    """The top cell with its oscillator and first three divider stages replaced by the model fitted to
+    the band's measured curve; the last div2 stays on transistors, so fb reaches the detector with its
+    real edge."""
     text = PLL.read_text()
     header = re.search(r"(?m)^\.subckt pll .*$", text)
     vco = re.search(r"(?m)^xvco .*$", text)
@@ -208,7 +214,9 @@ def fitted_pll(parameters, band):
     # the oscillator's own load on vctrl, measured on its transistors at the corner, stays with its stand-in
     load = (f"cvco_load vctrl vss {parameters.notes['vco_load_f']:.6g}\n"
             f"gvco_load vctrl vss vctrl vss {parameters.notes['vco_load_s']:.6g}")
-    fit = f"bcurve curve vss v=pwl(v(vctrl), {table})\nxfit vdd vss vctrl fb curve vco_divider_fit\n{load}"
+    clock = blocks.LAST_CLOCK
+    fit = (f"bcurve curve vss v=pwl(v(vctrl), {table})\nxfit vdd vss vctrl {clock}b curve vco_divider_fit\n"
+           f"xclock {clock} {clock}b vdd vss sg13g2_inv_1\n{blocks.last_stage('fb')[0]}\n{load}")
     text = text.replace(header.group(0), ".subckt pll_fitted vdd vss ref fb band3 band2 band1 band0 cp_en preset bias_en low high")
     text = text.replace(vco.group(0), fit)
     text = text.replace(divider.group(0) + "\n", "").replace(tap.group(0) + "\n", "")
@@ -216,7 +224,11 @@ def fitted_pll(parameters, band):
 
 
 def settling_deck(context, parameters, band, vctrl, stop, save, largest_step=SETTLING_STEP):
-    """Transistor pump, detector, buffer, filter and bias around the fitted oscillator and divider."""
+    """Transistor pump, detector, buffer, filter, bias and last div2 around the fitted oscillator and divider.
+
+    The fitted clock of the last div2 starts high and rises at FIRST_FEEDBACK, with fb low, so the
+    div2 toggles fb high there, a little after.
+    """
     f0 = float(parameters.frequency(band, vctrl))
     fitted = context.folder / "pll_fitted.spice"
     fitted.write_text(fitted_pll(parameters, band))
@@ -226,7 +238,8 @@ def settling_deck(context, parameters, band, vctrl, stop, save, largest_step=SET
 {surroundings(context, band, reference(first_edge), first_edge)}
 xpll vdd 0 ref fb band3 band2 band1 band0 cp_en preset bias_en low high pll_fitted
 .ic v(xpll.vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f} v(xpll.up)=0 v(xpll.dn)=0
-.ic v(xpll.xfit.cycles)={-FIRST_FEEDBACK * f0 / DIVIDE:.6f}
+.ic v(xpll.xfit.cycles)={-FIRST_FEEDBACK * f0 / FITTED_DIVIDE:.6f} v(xpll.{blocks.LAST_CLOCK})={context.vdd} v(fb)=0
+.ic {blocks.last_stage_start("xpll." + blocks.last_stage("fb")[1], True, context.vdd)}
 {analysis(stop, save, ["ref", "fb", "xpll.vctrl", FILTER_NODE], largest_step=largest_step)}"""
 
 
@@ -398,6 +411,17 @@ def settled(offsets, nudge=NUDGE, tail=TAIL, rate=SETTLED_RATE, travel=SETTLED_T
     return bool(abs(slope) < rate and moved >= travel), slope, moved
 
 
+def settled_offset(offsets, cycles):
+    """Mean of the last `cycles` offsets and their least-squares slope in s a cycle."""
+    offsets = np.asarray(offsets, float)
+    if offsets.ndim != 1 or offsets.size < max(cycles, 2):
+        raise measure.MeasurementError(f"{offsets.size} offsets, {cycles} needed for the settled offset")
+    last = offsets[-cycles:]
+    if not np.all(np.isfinite(last)):
+        raise measure.MeasurementError("an offset is not finite")
+    return float(last.mean()), float(np.polyfit(np.arange(last.size), last, 1)[0])
+
+
 def step_error(measured, model, step):
     """Largest gap between two step responses, each taken from its own locked offset, as a share of the step.
 
@@ -441,6 +465,23 @@ def report_transistor(held):
     figure("foreign_elements", held.foreign)
 
 
+def report_parts(parts):
+    """The detector and pump's net charge at zero offset and its parts, as information."""
+    figure("zero_offset_ps", parts["offset_s"] * 1e12)
+    for name in ("total", "pulses", "injection"):
+        figure(f"zero_{name}_fc", parts[f"{name}_c"] * 1e15)
+    figure("zero_up_width_ps", parts["up_width_s"] * 1e12)
+    figure("zero_down_width_ps", parts["down_width_s"] * 1e12)
+    figure("zero_buffer_offset_mv", parts["buffer_offset_v"] * 1e3)
+
+
+def report_static(prefix, offsets):
+    """The signed static phase error (fb - ref, negative when fb leads) and the slope under it."""
+    offset, slope = settled_offset(offsets, STATIC_CYCLES)
+    figure(f"{prefix}static_offset_ps", offset * 1e12)
+    figure(f"{prefix}static_slope_ps", slope * 1e12)
+
+
 def report_monitor(context, held):
     """The monitor's counts against the waveform, last, because a monitor with no complete window fails the bench."""
     outcome = held.outcome
@@ -482,6 +523,7 @@ def single(context, parameters, band, vctrl, idle):
     figure("step_applied_ps", offsets[0] * 1e12)
     figure("locked", int(held.outcome.locked))
     report_transistor(held)
+    report_static("", offsets)
     step = offsets[0] - offsets[-TAIL:].mean()
     model = model_response(parameters, band, vctrl, step, offsets.size)
     figure("step_error_pct", 100 * step_error(offsets, model, step))
@@ -498,9 +540,13 @@ def split(context, parameters, band, vctrl, found):
     settling = judge(context, context.folder / "settling.dat", STOP - JUDGED, STOP)
     lock_voltage = float(np.mean(settling.signals[f"v({FILTER_NODE})"][settling.time > STOP - JUDGED]))
     figure("settling_step_applied_ps", settling.offsets[0] * 1e12)
+    if not 0.5 * STEP < settling.offsets[0] < 1.5 * STEP:
+        raise SimulationError(f"the settling run's first feedback edge gave a step of {settling.offsets[0] * 1e12:.0f} ps, "
+                              f"not about {STEP * 1e12:.0f} ps")
     figure("settling_locked", int(settling.locked))
     figure("settling_phase_error_ps", abs(settling.phase_error) * 1e12)
     figure("settling_spread_ps", settling.spread * 1e12)
+    report_static("settling_", settling.offsets)
     figure("settling_vctrl_v", lock_voltage)
     step = settling.offsets[0] - settling.offsets[-TAIL:].mean()
     model = model_response(parameters, band, lock_voltage, step, settling.offsets.size)
@@ -553,6 +599,7 @@ def main():
     parameters.save(context.folder / "parameters.json")
     figure("blocks_cpu_min", cpu_minutes())
     report(parameters)
+    report_parts(blocks.measure_charge_parts(context, parameters.charge_v, parameters.notes["clock_delay_s"]))
     run(context, parameters)
 
 

@@ -16,6 +16,17 @@ class ParameterError(ValueError):
     """A parameter set that the model cannot use."""
 
 
+def rising_zero(offsets, charges):
+    """Offset at which the charge rises through zero, the crossing nearest zero offset where there are several."""
+    offsets = np.asarray(offsets, float)
+    charges = np.asarray(charges, float)
+    crossing = np.flatnonzero(np.diff(np.sign(charges)) > 0)
+    if crossing.size == 0:
+        raise ParameterError("the net charge never rises through zero")
+    index = int(crossing[np.argmin(np.abs(offsets[crossing]))])
+    return float(np.interp(0, charges[index:index + 2], offsets[index:index + 2]))
+
+
 @dataclass
 class Parameters:
     """Every figure the model takes from one corner's block runs.
@@ -130,13 +141,17 @@ class Parameters:
         scale = np.where(np.asarray(charge) >= 0, up / up_ref, down / down_ref)
         return charge * scale
 
+    def lock_offset(self):
+        """Offset at which the charge curve rises through zero, where the loop settles."""
+        return rising_zero(self.offset_s, self.charge_c)
+
     def detector_gain(self, span=30e-12):
-        """Charge per unit of time offset near zero, in A, by a least-squares slope over +-span."""
+        """Charge per unit of time offset near lock, in A, by a least-squares slope over +-span about lock_offset."""
         offsets = np.asarray(self.offset_s, float)
         charges = np.asarray(self.charge_c, float)
-        near = np.abs(offsets) <= span
+        near = np.abs(offsets - self.lock_offset()) <= span
         if near.sum() < 3:
-            raise ParameterError(f"fewer than three charge points within {span * 1e12:g} ps of zero")
+            raise ParameterError(f"fewer than three charge points within {span * 1e12:g} ps of the lock offset")
         return float(np.polyfit(offsets[near], charges[near], 1)[0])
 
     # files

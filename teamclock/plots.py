@@ -2,7 +2,9 @@
 transient and the phase noise by source."""
 
 import json
+import os
 import re
+import sys
 
 import matplotlib
 import numpy as np
@@ -52,7 +54,9 @@ def tuning_curves(folder=None):
 
 
 def lock_transient(folder=None):
-    time, signals = measure.read_waveforms((folder or run_folder("loop")) / "loop.dat")
+    """The 3 us transistor run of make loop; TEAMCLOCK_LOOP_RUN names its --out folder where it is not the default."""
+    folder = folder or run_folder("loop", out=os.environ.get("TEAMCLOCK_LOOP_RUN"))
+    time, signals = measure.read_waveforms(folder / "loop.dat")
     vdd = max(signals["v(ref)"])
     ref = measure.edge_times(time, signals["v(ref)"], vdd / 2, "rise")
     fb = measure.edge_times(time, signals["v(fb)"], vdd / 2, "rise")
@@ -65,7 +69,7 @@ def lock_transient(folder=None):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     upper.plot(time * 1e6, signals["v(xpll.vctrl)"] * 1e3, linewidth=0.6)
     upper.set_ylabel("vctrl (mV)")
-    upper.set_title("Loop bench at tt: 2 ns reference step, every block on transistors", fontsize=10)
+    upper.set_title("Loop bench at tt: 2 ns reference step, every block on transistors\n(extracted vco)", fontsize=10)
     lower.plot(ref * 1e6, offsets * 1e12, marker=".", markersize=3, linewidth=0.6)
     lower.set_ylabel("fb - ref (ps)")
     lower.set_xlabel("time (us)")
@@ -104,11 +108,18 @@ def phase_noise(folder=None):
     figure.savefig(OUT / "phase_noise_tt.png")
 
 
+PLOTS = {"tuning": tuning_curves, "lock": lock_transient, "noise": phase_noise}
+
+
 def main():
+    """Every plot, or those named on the command line."""
+    names = sys.argv[1:] or list(PLOTS)
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        raise FileNotFoundError(f"no plot named {', '.join(unknown)}; the plots are {', '.join(PLOTS)}")
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning_curves()
-    lock_transient()
-    phase_noise()
+    for name in names:
+        PLOTS[name]()
 
 
 if __name__ == "__main__":

@@ -4,12 +4,19 @@ import numpy as np
 import pytest
 
 from teamclock.blocks import (
+    DIVIDER,
+    PARTS,
     PERIOD,
+    charge_parts,
     charge_per_cycle,
+    clock_delay,
+    clock_edges,
     filter_elements,
     fine_curve,
     lagged,
     input_load,
+    last_stage,
+    last_stage_start,
     load_capacitance,
     mismatch_header,
     offset_schedule,
@@ -20,6 +27,7 @@ from teamclock.blocks import (
     search_band,
     triangle_curve,
     tuning_curve,
+    wire,
 )
 from teamclock.measure import MeasurementError
 from teamclock.ngspice import SimulationError
@@ -324,3 +332,108 @@ def test_input_load_fails_on_an_inductive_broken_or_missing_sweep():
         input_load(frequency, broken)
     with pytest.raises(MeasurementError):
         input_load(frequency[:5], broken[:5])
+
+
+# the loop's inputs to the detector
+
+def square(time, rises, width, vdd=1.2, edge=20e-12):
+    """A trace that rises at each time in `rises` for `width`, with linear edges centred on the times."""
+    signal = np.zeros_like(time)
+    for rise in rises:
+        signal += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - width) / edge + 0.5, 0, 1)
+    return vdd * signal
+
+
+def test_the_last_stage_clock_rises_at_each_feedback_edge_and_half_way():
+    feedback = np.array([40e-9, 72.01e-9, 104.03e-9])
+    clock = clock_edges(feedback, 130e-12)
+    assert clock == pytest.approx(np.sort(np.concatenate([feedback, feedback + PERIOD / 2])) - 130e-12, abs=1e-18)
+    assert clock[::2] == pytest.approx(feedback - 130e-12, abs=1e-18)
+
+
+def clock_run(lag, reference_delay=25e-12, cycles=3, skip=0):
+    reference = 2e-9 + PERIOD * np.arange(1, cycles + 1)
+    clock = clock_edges(reference, 0)
+    time = np.arange(0, reference[-1] + PERIOD / 2, 1e-12)
+    fb = square(time, clock[skip::2][:cycles] + lag, PERIOD / 2)
+    return time, {"v(ref)": square(time, reference + reference_delay, PERIOD / 2), "v(fb)": fb}, reference, clock
+
+
+def test_the_clock_delay_is_the_fb_path_less_the_reference_path():
+    time, signals, reference, clock = clock_run(155e-12)
+    assert clock_delay(time, signals, 0.6, reference, clock) == pytest.approx(130e-12, abs=1e-13)
+    time, signals, reference, clock = clock_run(5e-12, reference_delay=40e-12)
+    assert clock_delay(time, signals, 0.6, reference, clock) == pytest.approx(-35e-12, abs=1e-13)
+
+
+def test_feedback_on_the_falling_phase_of_the_clock_or_missing_fails():
+    time, signals, reference, clock = clock_run(155e-12, skip=1)
+    with pytest.raises(MeasurementError):
+        clock_delay(time, signals, 0.6, reference, clock)
+    time, signals, reference, clock = clock_run(155e-12)
+    signals["v(fb)"][time > reference[-1] - 1e-9] = 0
+    with pytest.raises(MeasurementError):
+        clock_delay(time, signals, 0.6, reference, clock)
+
+
+def test_wire_loads_are_read_from_the_cells(tmp_path):
+    assert wire("fb") == "8f" and wire("d3", DIVIDER) == "2f"
+    text, instance = last_stage("fb", "_")
+    assert "x4_ vdd vss _d3 fb _outb div2" in text and instance == "x4_"
+    path = tmp_path / "pll.spice"
+    path.write_text("* nokit\ncw_ref ref vss 4f\n")
+    with pytest.raises(SimulationError):
+        wire("fb", path)
+
+
+# the charge at zero offset and its parts
+
+def parts_run(charges, widths=(220e-12, 200e-12), buffer=3e-3, cycles=4, level=0.6):
+    """Two copies at zero offset whose cycles each move the given net charge in a 100 ps pulse."""
+    reference = 2e-9 + PERIOD * np.arange(1, cycles + 1)
+    time = np.arange(0, reference[-1] + PERIOD, 1e-12)
+    signals = {"v(up)": square(time, reference + 30e-12, widths[0]), "v(dn)": square(time, reference + 30e-12, widths[1]),
+               "v(vctrl)": np.full_like(time, 0.5), "v(dump)": np.full_like(time, 0.5 + buffer)}
+    for copy, charge in zip(PARTS, charges):
+        signals[f"v(ref{copy})"] = square(time, reference, PERIOD / 2)
+        signals[f"v(fb{copy})"] = square(time, reference, PERIOD / 2)
+        current = np.zeros_like(time)
+        for edge in reference:
+            current[(time >= edge + 50e-12) & (time < edge + 150e-12)] = charge / 100e-12
+        signals[f"i(vsense{copy})"] = current
+    return time, signals
+
+
+def test_the_parts_of_the_zero_offset_charge():
+    # loop 1.0 fC, sources off 0.3 fC
+    time, signals = parts_run((1.0e-15, 0.3e-15))
+    parts = charge_parts(time, signals, 0.6)
+    assert parts["total_c"] == pytest.approx(1.0e-15, rel=1e-3)
+    assert parts["injection_c"] == pytest.approx(0.3e-15, rel=1e-3)
+    assert parts["pulses_c"] == pytest.approx(0.7e-15, rel=1e-3)
+    assert parts["up_width_s"] == pytest.approx(220e-12, abs=1e-12)
+    assert parts["down_width_s"] == pytest.approx(200e-12, abs=1e-12)
+    assert parts["buffer_offset_v"] == pytest.approx(3e-3, rel=1e-6)
+    assert parts["offset_s"] == pytest.approx(0, abs=1e-13)
+    swapped = charge_parts(*parts_run((0.3e-15, 1.0e-15), widths=(200e-12, 220e-12), buffer=-3e-3), 0.6)
+    assert swapped["injection_c"] == pytest.approx(1.0e-15, rel=1e-3)
+    assert swapped["pulses_c"] == pytest.approx(-0.7e-15, rel=1e-3)
+    assert swapped["up_width_s"] < swapped["down_width_s"] and swapped["buffer_offset_v"] < 0
+
+
+def test_a_split_run_missing_a_copy_or_a_pulse_fails():
+    time, signals = parts_run((1.0e-15, 0.3e-15))
+    del signals["i(vsense_off)"]
+    with pytest.raises(MeasurementError):
+        charge_parts(time, signals, 0.6)
+    time, signals = parts_run((1.0e-15, 0.3e-15))
+    signals["v(up)"] = np.zeros_like(time)
+    with pytest.raises(MeasurementError):
+        charge_parts(time, signals, 0.6)
+
+
+def test_the_last_stage_starts_with_its_output_low_in_either_clock_phase():
+    high = last_stage_start("xpll.x4", True, 1.2)
+    low = last_stage_start("x4_", False, 1.08)
+    assert high == "v(xpll.x4.first)=0 v(xpll.x4.second)=0 v(xpll.x4.third)=1.2"
+    assert low == "v(x4_.first)=0 v(x4_.second)=1.08 v(x4_.third)=1.08"

@@ -1,7 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from teamclock.linear import LinearLoop
+from teamclock.parameters import ParameterError, Parameters, rising_zero
+
+TYPICAL = Path(__file__).parent / "cases/parameters_typical.json"
 
 KD = 35e-6 / (2 * np.pi)
 KVCO = 300e6
@@ -76,3 +81,46 @@ def test_closed_loop_transfers_at_their_limits():
     assert abs(loop.pump(low)) == pytest.approx(DIVIDE / KD, rel=1e-3)
     # the loop holds the phase against a slow resistor voltage
     assert abs(loop.resistor(low)) < abs(loop.resistor(loop.bandwidth()))
+
+
+# the lock offset and the detector gain about it
+
+def curve(lock, below=33e-6, above=25e-6):
+    """A charge curve through zero at `lock`, with a steeper slope below it than above."""
+    offsets = np.array([-200, -100, -75, -50, -40, -30, -20, -15, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100]) * 1e-12
+    return offsets, np.where(offsets < lock, below, above) * (offsets - lock)
+
+
+def test_the_static_offset_is_where_the_curve_rises_through_zero():
+    offsets, charges = curve(-32e-12, 30e-6, 30e-6)
+    assert rising_zero(offsets, charges) == pytest.approx(-32e-12, abs=1e-15)
+    assert rising_zero(offsets, curve(12e-12, 30e-6, 30e-6)[1]) == pytest.approx(12e-12, abs=1e-15)
+    # linear between the measured points on either side
+    assert rising_zero(*curve(-32e-12)) == pytest.approx(-40e-12 + 10e-12 * 264 / 314, abs=1e-15)
+    # two rising crossings: the one nearer zero offset
+    charges[:2] = -1e-15, 1e-15
+    assert rising_zero(offsets, charges) == pytest.approx(-32e-12, abs=1e-15)
+
+
+def test_a_curve_that_never_rises_through_zero_fails():
+    offsets, charges = curve(-32e-12)
+    with pytest.raises(ParameterError):
+        rising_zero(offsets, -charges)
+    with pytest.raises(ParameterError):
+        rising_zero(offsets, np.abs(charges) + 1e-18)
+
+
+def test_the_detector_gain_is_the_slope_about_the_lock_offset():
+    parameters = Parameters.load(TYPICAL)
+    for lock, slope in ((-40e-12, 33e-6), (40e-12, 25e-6)):
+        parameters.offset_s, parameters.charge_c = (values.tolist() for values in curve(lock, 33e-6, 33e-6))
+        assert parameters.detector_gain() == pytest.approx(33e-6, rel=1e-6)
+        offsets, charges = curve(lock, slope, slope)
+        parameters.offset_s, parameters.charge_c = offsets.tolist(), charges.tolist()
+        assert parameters.lock_offset() == pytest.approx(lock, abs=1e-15)
+        assert parameters.detector_gain() == pytest.approx(slope, rel=1e-6)
+    # too few points near a lock offset far out
+    offsets, charges = curve(-150e-12)
+    parameters.offset_s, parameters.charge_c = offsets.tolist(), charges.tolist()
+    with pytest.raises(ParameterError):
+        parameters.detector_gain()

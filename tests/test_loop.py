@@ -1,11 +1,14 @@
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from teamclock.loop import reference as reference_source
-from teamclock.loop import MONITOR_SOURCES, PERIOD, monitor_error, monitor_records, settled, step_error, window_count
+from teamclock.loop import (MONITOR_SOURCES, PERIOD, fitted_pll, monitor_error, monitor_records, settled, settled_offset,
+                            step_error, window_count)
 from teamclock.measure import MeasurementError
+from teamclock.parameters import Parameters
 from teamclock.rtl import simulate
 
 CASES = Path(__file__).parent / "cases/loop"
@@ -228,3 +231,32 @@ def test_the_reference_keeps_its_edges_to_the_femtosecond_past_a_microsecond():
     expected = first + PERIOD * np.round((falls - first) / PERIOD)
     assert falls.max() > 1.3e-6
     assert np.max(np.abs(falls - expected)) < 1e-15
+
+
+# static phase error over the last cycles
+def test_the_settled_offset_is_the_mean_of_the_tail_with_its_slope():
+    offsets = np.concatenate([np.linspace(100e-12, -20e-12, 40), -30e-12 + 0.2e-12 * np.arange(31)])
+    mean, slope = settled_offset(offsets, 31)
+    assert mean == pytest.approx(-27e-12, abs=1e-15)
+    assert slope == pytest.approx(0.2e-12, rel=1e-9)
+    mean, slope = settled_offset(-offsets, 31)
+    assert mean == pytest.approx(27e-12, abs=1e-15) and slope == pytest.approx(-0.2e-12, rel=1e-9)
+
+
+def test_a_short_or_broken_tail_fails():
+    with pytest.raises(MeasurementError):
+        settled_offset(np.zeros(10), 31)
+    with pytest.raises(MeasurementError):
+        settled_offset(np.append(np.zeros(40), np.nan), 31)
+
+
+# settling run
+def test_the_settling_run_keeps_the_last_div2_on_a_kit_inverter():
+    parameters = Parameters.load(Path(__file__).parent / "cases/parameters_typical.json")
+    parameters.notes.update(vco_load_f=250e-15, vco_load_s=2e-9)
+    text = fitted_pll(parameters, 6)
+    assert re.search(r"(?m)^xfit vdd vss vctrl d3b curve vco_divider_fit$", text)
+    assert re.search(r"(?m)^xclock d3 d3b vdd vss sg13g2_inv_1$", text)
+    assert re.search(r"(?m)^x4 vdd vss d3 fb outb div2$", text)
+    assert re.search(r"(?m)^cw_d3 d3 vss 2f$", text) and re.search(r"(?m)^cw_fb fb vss ", text)
+    assert not re.search(r"(?m)^(xvco|xdivider|cw_tap) ", text)
