@@ -217,7 +217,30 @@ Lock transient
 
 .. image:: plots/lock_tt.png
 
-The 3 us transistor run of ``make loop`` at tt on the schematic with estimated wire loads, with the 2 ns reference step (doc/failures/loop.rst).
+The 3 us transistor run of ``make loop`` at tt on the extracted vco with every other leaf's schematic and estimated wire loads, with the 2 ns reference step (doc/failures/loop.rst).
+
+Static phase error
+------------------
+
+The row phase_error holds the mean fb - ref offset over the last microsecond of the loop bench's 40-cycle transistor run. That run starts in lock with the reference 100 ps ahead, and its offset is still moving when it ends, so the row holds the unsettled tail of that response, not the loop's settled offset. The settled offset comes from runs that have settled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Settled fb - ref
+   * - 3 us transistor run of ``make loop`` at tt (the loop's design failures, The 3 us run)
+     - every block on transistors, extracted vco, the other leaves' schematics with estimated wire loads
+     - -32.8 ps, moving 0.10 ps a cycle
+   * - settling runs of the loop bench at tt, slow and fast (figures settling_static_offset_ps and settling_static_slope_ps)
+     - fitted oscillator and first three divider stages, every other block on transistors
+     - -29.9, -48.5 and FAST_SETTLING ps (loop bench at 2089bf6)
+   * - model (figure static_phase_error_ps)
+     - charge curve of the detector and pump with the loop's inputs
+     - -30.9, -50.6 and FAST_MODEL ps (same runs)
+
+fb leads the reference because the divider's last div2 gives fb a slower edge than the reference's kit inverter gives the reference, and the detector fires later after the 50% crossing of the slower edge (Static phase error of the model, in the loop's design failures).
 
 Phase noise by source
 ---------------------
@@ -238,7 +261,7 @@ Not covered
 
 - Only the vco is drawn. Every other analog block is simulated from its schematic with estimated wire loads, and the top cell is a netlist, not a layout.
 - The routed pll_ctrl is checked by the flow's own reports (routing DRC, antennas, open nets, slack at the slow and fast library corners with a 5% derate); the flow's LVS is not run, because it fails as installed.
-- The plots of tuning curves and the lock transient are those of the schematic with its estimated wire loads, while the rows above are those of the extracted vco.
+- The plot of tuning curves is that of the schematic with its estimated wire loads, while the rows above are those of the extracted vco.
 - The jitter and phase noise are estimates from simulated sensitivities and device noise, not measurements of a noisy transient, and leave out the reference's noise. The supply's noise is given apart, per mV rms of white noise at vdd (Supply).
 - A pump whose up side has twelve units against five in the sink keeps the bandwidth inside its row, so the planted fault that draws it is not caught by the model (signoff/pending). On a patched copy the transistor loop's phase_error reads 301.0 ps at tt and 325.6 ps at slow, over the row's 200 ps, and the fault entry aimed at that row runs in release runs only. In the one release run made so far it ran out of time before its fast run ended.
 - The closed loop on transistors was run at tt, slow and fast only. At the six crossings of the ranges each block's shortest run and the model were run once, outside CI (doc/crossings.rst).

@@ -6,7 +6,7 @@ The model describes the loop in the phase domain with parameters measured on the
 Measured parameters
 -------------------
 
-Each block is simulated with the real neighbours that it has in the pll: the pump and the buffer take their currents from the bias cell, the buffer holds the pump's dump node, the oscillator drives the spine and sampler pi on every phase and a div2 on its tap, and clocks come from a 50 Ohm source with 100 ps edges through a kit inverter (sg13g2_inv_2).
+Each block is simulated with the real neighbours that it has in the pll: the pump and the buffer take their currents from the bias cell, the buffer holds the pump's dump node, the oscillator drives the spine and sampler pi on every phase and a div2 on its tap, and clocks come from a 50 Ohm source with 100 ps edges through a kit inverter (sg13g2_inv_2). The detector takes its inputs as in the loop: the reference through that inverter, and fb from the divider's last div2, whose clock comes from a kit inverter (sg13g2_inv_1) as from the stage before it, each loaded by its wire and the logic's input cell.
 
 .. list-table::
    :header-rows: 1
@@ -30,11 +30,14 @@ Each block is simulated with the real neighbours that it has in the pll: the pum
    * - Pump currents
      - DC sweep of the output from 0 V to vdd in 61 points, with up on in one copy and down on in another
      - Up current into the output and down current out of it
+   * - Delay of the fb path
+     - Transient of the detector and pump with the loop's inputs, three cycles at zero offset
+     - How much later fb reaches the detector after its clock's source than ref after its own, so that the schedules below place each offset at the detector
    * - Charge per cycle
-     - Transient of the detector and pump with the output held at the lock voltage, 35 offsets from -30 ns to +30 ns in rising order, each after one settling cycle
-     - Net charge into the held output over each kept cycle (two within 200 ps of zero, one beyond), against the offset measured at the detector inputs
+     - Two transients of the detector and pump with the loop's inputs, 39 offsets from -30 ns to +30 ns in rising order, each after one settling cycle: within 500 ps of zero the pump drives the lpf, the buffer, the window monitor and the wire on vctrl as in the pll, and beyond it the pump's output is held at the lock voltage, because a cycle's charge there would move vctrl by tens of mV
+     - Net charge out of the pump over each kept cycle (two within 200 ps of zero, one beyond), against the offset measured at the detector inputs
    * - Reset pulse
-     - Same run
+     - The first of the two runs
      - Time for which up and dn are both high, mean over the cycles within 30 ps of zero offset
    * - Pump mismatch
      - DC runs of one pump with up on and then down on, for seeds 1 to 5 of the kit's mismatch libraries
@@ -71,7 +74,7 @@ with N = 16 and T the reference period. The sampling delay T/2 is 16 ns. The fil
 
     Z(s) = (1 + s R C1) / (s (C1 + C2 + s R C1 C2))
 
-where C2 holds every capacitance on vctrl. The detector gain Kd in A/rad is the charge per radian of reference phase times the reference frequency. With the charge per unit of time offset q' (the least-squares slope of the charge curve within 30 ps of zero, in A), the charge per radian is q' / (2 pi f_ref), so Kd = q' / (2 pi). The bench prints q' as detector_gain_ua.
+where C2 holds every capacitance on vctrl. The detector gain Kd in A/rad is the charge per radian of reference phase times the reference frequency. With the charge per unit of time offset q' (the least-squares slope of the charge curve within 30 ps of the lock offset, where the curve rises through zero, in A), the charge per radian is q' / (2 pi f_ref), so Kd = q' / (2 pi). The bench prints q' as detector_gain_ua.
 
 The bandwidth is the frequency at which the magnitude of G is 1, and the phase margin is 180 deg plus the phase of G there:
 
@@ -109,8 +112,13 @@ Conventions
 
 An offset is t_fb - t_ref at the detector inputs, positive when the feedback lags. Charge is positive into vctrl, which raises the frequency. Pump currents are magnitudes, the up source into the output and the down sink out of it. The charge curve is taken at the lock voltage and scaled by the pump's current at any other voltage, the up side for a lagging feedback and the down side for a leading one, so that it falls to nothing where the pump runs out of headroom.
 
-Static phase error and spur from mismatch
------------------------------------------
+Static phase error
+------------------
+
+The static phase error (static_phase_error_ps) is the offset at which the charge curve rises through zero, the crossing nearest zero offset where there are several. A locked loop settles there, so it is compared with the settled fb - ref offset of the loop runs. That holds only when the detector sees its inputs as in the loop. The reference comes through its kit inverter, and fb from the divider's last div2, whose output edge (about 108 ps from 20 to 80% at tt) is much slower than an inverter's (about 30 ps). The detector fires later after the 50% crossing of the slower edge, so at zero offset its up pulse is wider than its down pulse, and the loop settles with fb early (Static phase error of the model, in the loop's design failures). The loop bench prints, as information, the net charge of a cycle at zero offset and its parts from one more run of the detector and pump with the loop's inputs, in two copies: zero_total_fc, zero_injection_fc (the copy with its current sources off, which leaves the switches' charge injection and clock feedthrough), zero_pulses_fc (the rest: the up and down pulses and the charge shared at the dump node), the pulse widths zero_up_width_ps and zero_down_width_ps, and the buffer's offset zero_buffer_offset_mv, which sets that sharing.
+
+Spur from mismatch
+------------------
 
 As information the bench takes the seed whose up and down currents differ most and shifts the charge curve by the change of each current over the time that it flows (the reset pulse, plus the offset for the leading side). The static phase error is the offset where that curve crosses zero. The spur comes from the fundamental of the up and down current pulses at that offset, through the pump's closed-loop transfer, as a peak phase deviation beta and a sideband of 20 log10(beta / 2). It leaves out the current's shape within a pulse.
 

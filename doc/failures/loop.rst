@@ -26,7 +26,9 @@ The loop was first closed with behavioural stand-ins of every leaf (bench/standi
 The 3 us run
 ------------
 
-The single transistor run of `make loop` (TEAMCLOCK_LOOP=single), every block on transistors with the pump of six units, C2 of 0.25 pF and the vco with 16-unit current lines, answered the 2 ns reference step at tt (1996 ps applied) and locked: fb at 31.2499 MHz, offsets within 1.9 ps of their mean over the last 1 us, a phase error of 35.4 ps, a reference spur of -78.6 dBc and 7.16 mW. The frequency monitor on its record counted 32 with no error, and the model's answer to the same 2 ns step stayed within 5.9% of the step. The transistor run took 23.6 CPU minutes and the whole command 31.8, on the 8-core 2.45 GHz machine while other runs shared it. doc/plots/lock_tt.png is drawn from it.
+The single transistor run of `make loop` (TEAMCLOCK_LOOP=single) on the design of 9feebcc, the extracted vco with every other leaf's schematic and estimated wire loads, answered the 2 ns reference step at tt (1998 ps applied) and locked: fb at 31.2499 MHz, offsets within 2.3 ps of their mean over the last 1 us, a reference spur of -86.2 dBc and 9.30 mW, and the model's answer to the same step stayed within 2.4% of the step. Its offset settled at -32.8 ps (fb leading), the mean over the last 31 cycles, with a slope of +0.10 ps a cycle there and +0.016 ps a cycle over the last 8, whose mean is -32.0 ps. The frequency monitor counted its two complete windows with no error. The transistor run took 59.5 CPU minutes and the whole command 65.6, on the 8-core machine while other runs shared it (`signoff sim signoff/teamclock.toml loop --corner tt`, build/signoff/loop3us). doc/plots/lock_tt.png is drawn from it.
+
+An earlier run on the schematic of every block, with the pump of six units, C2 of 0.25 pF and the vco with 16-unit current lines, answered the 2 ns reference step at tt (1996 ps applied) and locked: fb at 31.2499 MHz, offsets within 1.9 ps of their mean over the last 1 us, a phase error of 35.4 ps, a reference spur of -78.6 dBc and 7.16 mW. The frequency monitor on its record counted 32 with no error, and the model's answer to the same 2 ns step stayed within 5.9% of the step. The transistor run took 23.6 CPU minutes and the whole command 31.8, on the 8-core 2.45 GHz machine while other runs shared it.
 
 Stand-in oscillator never started
 ---------------------------------
@@ -84,3 +86,42 @@ Reference edges rounded past 1 us
 ---------------------------------
 
 The transistor run's reference is a piecewise-linear source whose times were written with six significant digits, so every edge after 1 us was rounded to 10 ps. The offset then stepped back at the 32nd pumped cycle, by 0.5, 3.6 and 4.1 ps at tt, slow and fast in the fresh-clone run of 17b13df, where it had been rising by 0.4 to 0.9 ps a cycle, and the loop's recovery from that step set the tail slope: 0.53, 0.64 and 1.10 ps a cycle, so the settling rule above would have failed the lock at fast. The times are now written with twelve digits, and a case in tests/test_loop.py checks the edges past 1 us to the femtosecond. The loop bench at tt and fast with the fix (`signoff sim`, both corners side by side) read tail slopes of 0.42 and 0.45 ps a cycle, travels of 115.9 and 121.3 ps, and locked 1.
+
+Static phase error of the model
+-------------------------------
+
+The model's static phase error is the offset at which its charge curve rises through zero. In the loop bench at 9feebcc it read -3.8 ps at tt and -9.7 ps at slow, while the settling run settled at -18.1 and -20.4 ps (fb leading) and the 3 us transistor run at -32.8 ps at tt. At fast the fresh-clone run of 8d7082d gave -2.0 ps against a settling run of 1.3 ps in magnitude. The charge curve had both detector inputs from one kind of kit inverter and the pump's output held by a source, and the settling run's fb came straight from the fitted model.
+
+Runs of the detector and pump with the loop's inputs found the cause. At zero offset at tt the detector's up pulse lasted 217.7 ps and its down pulse 188.7 ps, where inverter-driven inputs had given 195.8 and 194.9 ps. fb from the divider's last div2 rises from 20 to 80% of vdd in 108 ps at the detector, against 30 ps for the reference from its inverter and 73 ps for the fitted model's fb. The detector fires later after the 50% crossing of the slower edge, so reset comes later and the up pulse runs longer. Of the net charge of a cycle at zero offset, 0.84 fC at tt and 1.91 fC at slow, the up and down pulses with the sharing at the dump node gave 0.82 and 1.94 fC and the switches' injection and feedthrough 0.017 and -0.030 fC (zero_* figures of the loop bench at 2089bf6). The buffer's offset was -0.22 and -0.14 mV. A copy with the dump node on an ideal follower of vctrl, run once outside the benches as an investigation, moved the charge by 0.017 fC at tt and 0.006 fC at slow, so the sharing is small. The vco's own load on vctrl (0.25 pF, left out of the charge runs) moved the crossing by 0.3 ps at tt and at slow in the same kind of investigation.
+
+The charge curve is now measured with the loop's inputs: the reference through its kit inverter, and fb from a div2 whose clock comes from a kit inverter (sg13g2_inv_1), each with its wire and the logic's input cell. Within 500 ps of zero the pump drives the filter, the buffer and the window monitor. The settling run keeps the divider's last div2 behind the same kit inverter, and its fitted part divides by 8. The detector gain is read within 30 ps of the lock offset instead of zero offset, because the loop sits there. At tt that gain is 29.4 uA against 32.2 uA from the earlier curve, and bandwidth_mhz fell from 1.59 to 1.46 MHz (loop bench at 9feebcc and 2089bf6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model before
+     - Settling run before
+     - Model after
+     - Settling run after (slope a cycle)
+     - 3 us transistor run
+   * - tt
+     - -3.8
+     - -18.1
+     - -30.9
+     - -29.9 (-0.005)
+     - -32.8
+   * - slow
+     - -9.7
+     - -20.4
+     - -50.6
+     - -48.5 (+0.33)
+     -
+   * - fast
+     - -2.0
+     - 1.3 in magnitude
+     - FAST_MODEL
+     - FAST_SETTLING
+     -
+
+Offsets are in ps, the mean of fb - ref at the detector over the last 1 us. The figures before come from the loop bench at 9feebcc (fast: the fresh-clone run of 8d7082d), those after from the loop bench at 2089bf6 (`signoff sim signoff/teamclock.toml loop` at each corner), and the 3 us run is the one above. The model now agrees with the settling run within 2.1 ps at tt and slow, and with the 3 us run within 1.9 ps at tt. The settling run's offset at slow still moves by 0.33 ps a cycle, and its last offset was -45.2 ps. The settling run took 4.4 and 4.5 CPU minutes at tt and slow against 4.3 and 4.0 before, and the block runs 8.3 and 7.7 against 5.3 and 4.6, because the charge runs with the filter, the div2 and the window monitor cost about 3 CPU minutes more, on a machine shared with other runs.

@@ -18,7 +18,7 @@ teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on
 
 The results table is generated from the sign-off report of a fresh-clone run of .ci/run by `make datasheet` (teamclock/datasheet.py) into doc/datasheet_results.rst, which names the run, its verdict and, for each row, the worst value, its corner and what was simulated; no other document copies its figures. The run that made the present table is named in doc/layout.rst (Cost of the sign-off run), with its wall time and CPU minutes. Rows still open are listed in signoff/pending with their reasons.
 
-In that table, "extracted vco" means the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45; every model figure rests on that corner's own block runs in the same run; the logic figures come from pll_ctrl's RTL in Icarus; and the flow's figures from the routed pll_ctrl. The tuning and lock plots in doc/plots, and the 3 us transistor run of `make loop` at tt recorded in doc/failures/loop.rst, are still those of the schematic with estimated wire loads.
+In that table, "extracted vco" means the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45; every model figure rests on that corner's own block runs in the same run; the logic figures come from pll_ctrl's RTL in Icarus; and the flow's figures from the routed pll_ctrl. The tuning plot in doc/plots is still that of the schematic with estimated wire loads; the lock plot and the 3 us transistor run of `make loop` at tt recorded in doc/failures/loop.rst come from the extracted vco.
 
 ## Blocks
 
@@ -104,7 +104,7 @@ The startup bench enables the bias cell, the vco and the divider from a kit inve
 
 The divider bench clocks one div2 through a 50 Ohm source and a kit sg13g2_inv_2, loads it with a second div2, and judges the last half of 16 clock periods, with a step of a two-hundredth of the period. Acquisition can take vctrl to either rail, so the range it must cover is that of the extracted ring at its extremes: band 15 at vctrl = vdd at the fast corner (1420.5 MHz) and band 0 at vctrl = 0 V at the slow corner (222.4 MHz, 27.8 MHz at the last stage). margin is the smaller of the toggle limit over 1420.5 MHz and 27.8 MHz over the lowest clock divided. `make extremes` measures the two extremes again after a change to the vco.
 
-The loop bench first runs the model bench's block runs and linear figures at the same corner (not its noise and acquisition parts, which the model bench judges), and then two shorter runs on its lock point. The settling run replaces the oscillator and divide-by-16 with a phase integrator driven by the lock band's measured tuning curve, which carries the oscillator's own load on vctrl (its capacitance and conductance over 0.1 to 10 MHz, from an AC run of the bias cell and vco on transistors at the corner, in the block runs' filter deck), and every other block is on transistors. The reference is stepped by 2 ns at its source and the run lasts 3 us with a largest step of 50 ps, judged over the last 1 us. The transistor run starts at the settling run's vctrl, trimmed until an idle run gives 500 MHz within 100 ppm. Every block is on transistors, the pump is enabled 1.5 ns before the first reference edge, and the reference leads its locked offset by 100 ps for 40 cycles. Its steps are at most 20 ps, with the truncation-error estimate relaxed (trtol 25) as in the frequency runs, so that the step limit sets the accuracy (teamclock/loop.py gives the comparison with the default). locked is 1 when the settling run locks and the transistor run holds lock over its length, counts 32 edges in 32 reference cycles, first moves vctrl the way that shortens the first offset, and has settled: its offset has moved by at least 70 ps the way that corrects the nudge, from the first offset to the mean of the last 8, and the least-squares slope of those last 8 offsets is under 1 ps a cycle. A free-running ring trimmed to 100 ppm drifts by 3.2 ps a cycle and one trimmed exactly never moves, so neither passes. Of the lock rows, lock and lock_typical thus hold both runs: the settling run on the stand-in for the oscillator and divider with every other block on transistors, and the transistor run with every block on transistors; phase_error, spur, monitor, power and model_agreement come from the transistor run alone. The frequency monitor (freq_monitor in Icarus through d_cosim, window of 32 cycles) then counts the ref and fb waveforms that the transistor run recorded at the logic's input cells (kit sg13g2_buf_1). It runs after the transistor run, on its record, because it drives nothing in the loop and an adc_bridge inside the transistor deck more than doubled that deck's time points. monitor_error is the worst difference from the edges counted in each complete 32-cycle window, with an edge within one time step of a boundary allowed on either side. step_error_pct is the largest gap between the transistor and model responses to the 100 ps step, each taken from its own locked offset, as a share of the step. The model's comparison with the settling run's 2 ns step is printed as information. The bench reads ngspice's expanded listing of the transistor run and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim, estimated wire load or extracted wire capacitance. `make loop` (TEAMCLOCK_LOOP=single) runs the single 3 us transistor run instead, the main job outside CI.
+The loop bench first runs the model bench's block runs and linear figures at the same corner (not its noise and acquisition parts, which the model bench judges), and then two shorter runs on its lock point. The settling run replaces the oscillator and the divider's first three stages with a phase integrator driven by the lock band's measured tuning curve, which carries the oscillator's own load on vctrl (its capacitance and conductance over 0.1 to 10 MHz, from an AC run of the bias cell and vco on transistors at the corner, in the block runs' filter deck). Its clock reaches the divider's last div2 through a kit inverter (sg13g2_inv_1), so fb reaches the detector from transistors with its real edge, and every other block is on transistors. The reference is stepped by 2 ns at its source and the run lasts 3 us with a largest step of 50 ps, judged over the last 1 us, where settling_static_offset_ps and settling_static_slope_ps give the signed mean offset (negative when fb leads) and its slope a cycle. The transistor run starts at the settling run's vctrl, trimmed until an idle run gives 500 MHz within 100 ppm. Every block is on transistors, the pump is enabled 1.5 ns before the first reference edge, and the reference leads its locked offset by 100 ps for 40 cycles. Its steps are at most 20 ps, with the truncation-error estimate relaxed (trtol 25) as in the frequency runs, so that the step limit sets the accuracy (teamclock/loop.py gives the comparison with the default). locked is 1 when the settling run locks and the transistor run holds lock over its length, counts 32 edges in 32 reference cycles, first moves vctrl the way that shortens the first offset, and has settled: its offset has moved by at least 70 ps the way that corrects the nudge, from the first offset to the mean of the last 8, and the least-squares slope of those last 8 offsets is under 1 ps a cycle. A free-running ring trimmed to 100 ppm drifts by 3.2 ps a cycle and one trimmed exactly never moves, so neither passes. Of the lock rows, lock and lock_typical thus hold both runs: the settling run on the stand-in for the oscillator and divider with every other block on transistors, and the transistor run with every block on transistors; phase_error, spur, monitor, power and model_agreement come from the transistor run alone. The frequency monitor (freq_monitor in Icarus through d_cosim, window of 32 cycles) then counts the ref and fb waveforms that the transistor run recorded at the logic's input cells (kit sg13g2_buf_1). It runs after the transistor run, on its record, because it drives nothing in the loop and an adc_bridge inside the transistor deck more than doubled that deck's time points. monitor_error is the worst difference from the edges counted in each complete 32-cycle window, with an edge within one time step of a boundary allowed on either side. step_error_pct is the largest gap between the transistor and model responses to the 100 ps step, each taken from its own locked offset, as a share of the step. The model's comparison with the settling run's 2 ns step is printed as information. The bench reads ngspice's expanded listing of the transistor run and fails when anything inside the pll is not a kit transistor, rppd, cap_cmim, estimated wire load or extracted wire capacitance. `make loop` (TEAMCLOCK_LOOP=single) runs the single 3 us transistor run instead, the main job outside CI, and prints its signed mean offset over the last 1 us and that offset's slope as static_offset_ps and static_slope_ps.
 
 The logic bench runs pll_ctrl in Icarus through cocotb, with its loop closed around the time-stepped model at the typical parameters in tests/cases/parameters_typical.json (written by tests/cases/make_parameters.py from figures of the schematic at tt). Each case in tests/cases/logic/ gives its scenario, a bound in reference cycles and any change to the tuning curves, and a case that runs out of cycles fails. The cases are cold start, a retry into the next band, a ring 2% short of the target, calibration that cannot succeed at the top and at the bottom, loss of lock with the loop opened 2% slow and 2% fast, reset during a search step, fb stopping at start and in lock, band override, register access, and self-test passing, failing and with its window held to 5..10. unknown_outputs comes from a reset test in Icarus (bench/pll_ctrl_reset_tb.sv) that checks every output bit during and after reset.
 
@@ -131,7 +131,7 @@ The tests:
 
     make test
 
-Other targets: `make netlist` (xschem netlists into build/xschem), `make tuning`, `make divider`, `make phases`, `make drift` and `make model` (one bench at tt, or at CORNER=name), `make loop-split` (the loop bench as CI runs it), `make logic`, `make rtl` (reset test and synthesis of pll_ctrl), `make layout` (the drawn vco into build/layout/vco.gds), `make layout-plot` (doc/plots/layout_vco.png), `make -j3 -k crossings` (each block's shortest run and the model bench at the six crossings of the ranges, doc/crossings.rst), `make extremes` (the ring's extremes for the divider bench), `make signoff` (the whole sign-off, as CI runs it) and `make plots` (doc/plots from the tt runs of `make tuning`, `make model` and `make loop`). CI runs .ci/run.
+Other targets: `make netlist` (xschem netlists into build/xschem), `make tuning`, `make divider`, `make phases`, `make drift` and `make model` (one bench at tt, or at CORNER=name), `make loop-split` (the loop bench as CI runs it), `make logic`, `make rtl` (reset test and synthesis of pll_ctrl), `make layout` (the drawn vco into build/layout/vco.gds), `make layout-plot` (doc/plots/layout_vco.png), `make -j3 -k crossings` (each block's shortest run and the model bench at the six crossings of the ranges, doc/crossings.rst), `make extremes` (the ring's extremes for the divider bench), `make signoff` (the whole sign-off, as CI runs it) and `make plots` (doc/plots from the tt runs of `make tuning`, `make model` and `make loop`; PLOTS=lock draws one, and TEAMCLOCK_LOOP_RUN names a loop run's --out folder). CI runs .ci/run.
 
 ## Documents
 
