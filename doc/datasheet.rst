@@ -235,10 +235,10 @@ The row phase_error holds the mean fb - ref offset over the last microsecond of 
      - -32.8 ps, moving 0.10 ps a cycle
    * - settling runs of the loop bench at tt, slow and fast (figures settling_static_offset_ps and settling_static_slope_ps)
      - fitted oscillator and first three divider stages, every other block on transistors
-     - -29.9, -48.5 and FAST_SETTLING ps (loop bench at 2089bf6)
+     - -29.9, -48.5 and -9.6 ps (loop bench at 2089bf6); -17.2 ps at fast with a largest step of 20 ps in place of the bench's 50 ps (the loop's design failures, Static phase error of the model)
    * - model (figure static_phase_error_ps)
      - charge curve of the detector and pump with the loop's inputs
-     - -30.9, -50.6 and FAST_MODEL ps (same runs)
+     - -30.9, -50.6 and -19.7 ps (same runs)
 
 fb leads the reference because the divider's last div2 gives fb a slower edge than the reference's kit inverter gives the reference, and the detector fires later after the 50% crossing of the slower edge (Static phase error of the model, in the loop's design failures).
 
