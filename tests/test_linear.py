@@ -1,11 +1,15 @@
 import threading
 import time
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
 from teamclock.linear import LinearLoop
+from teamclock.parameters import ParameterError, Parameters, rising_zero
+
+TYPICAL = Path(__file__).parent / "cases/parameters_typical.json"
 
 KD = 35e-6 / (2 * np.pi)
 KVCO = 300e6
@@ -134,11 +138,18 @@ DETECTOR_GAIN = 32e-6
 PULSES = (190e-12, 200e-12, 210e-12, 240e-12)
 
 
-def near_charge(context, vctrl, offsets):
-    """Charge of a detector with a fixed gain and offset, and a reset pulse that tells the runs apart."""
+LOCK_OFFSET = -35e-12
+CLOCK_DELAY = 42e-12
+
+
+def near_charge(context, vctrl, offsets, delay):
+    """Charge of a detector with a fixed gain that locks with fb 35 ps early, and reset pulses near zero
+    offset that tell the runs apart."""
+    assert delay == CLOCK_DELAY
     offsets = np.asarray(offsets, float)
-    part = {-30e-12: 0, -5e-12: 1, 2e-12: 2, 15e-12: 3}[round(float(offsets[0]), 15)]
-    return offsets, DETECTOR_GAIN * offsets + 0.12e-15, PULSES[part]
+    part = {-100e-12: 0, -15e-12: 1, 2e-12: 2, 30e-12: 3}[round(float(offsets[0]), 15)]
+    near = int(np.sum(np.abs(offsets) <= 30.5e-12))
+    return offsets, DETECTOR_GAIN * (offsets - LOCK_OFFSET), [PULSES[part]] * near
 
 
 def fake_blocks(monkeypatch, tmp_path, ring, workers="4"):
@@ -150,6 +161,7 @@ def fake_blocks(monkeypatch, tmp_path, ring, workers="4"):
     monkeypatch.setattr(blocks, "static_frequency", ring.static_frequency)
     monkeypatch.setattr(blocks, "coarse_band", ring.coarse_band)
     monkeypatch.setattr(blocks, "near_charge", near_charge)
+    monkeypatch.setattr(blocks, "measure_delay", lambda context, vctrl: CLOCK_DELAY)
     monkeypatch.setattr(blocks, "measure_preset", lambda context: (0.576, 4.4e3))
     monkeypatch.setattr(blocks, "measure_loads", lambda context, vctrl: dict(r_ohm=R, c1_f=C1, c2_f=0.56e-12))
     return blocks, SimpleNamespace(vdd=1.2, folder=tmp_path, corner="tt")
@@ -177,8 +189,8 @@ def test_the_detector_gain_and_reset_pulse_come_from_every_charge_run(monkeypatc
     blocks, context = fake_blocks(monkeypatch, tmp_path, BentRing())
     found = blocks.measure_linear(context)
     assert found["detector_gain_a"] == pytest.approx(DETECTOR_GAIN, rel=1e-9)
-    # four offsets in the first run and three in each other
-    expected = (4 * PULSES[0] + 3 * PULSES[1] + 3 * PULSES[2] + 3 * PULSES[3]) / 13
+    # pulses within 30 ps of zero: two in the first run, five in each of the next two, one in the last
+    expected = (2 * PULSES[0] + 5 * PULSES[1] + 5 * PULSES[2] + 1 * PULSES[3]) / 13
     assert found["reset_pulse_s"] == pytest.approx(expected, rel=1e-12)
     assert (found["r_ohm"], found["c1_f"], found["c2_f"]) == (R, C1, 0.56e-12)
 
@@ -314,3 +326,44 @@ def test_a_failed_task_fails_after_the_others_end(monkeypatch, tmp_path):
     with pytest.raises(SimulationError):
         side_by_side(SimpleNamespace(folder=tmp_path), [("bad", bad), ("good", good)])
     assert ended == ["good"]
+# the lock offset and the detector gain about it
+
+def curve(lock, below=33e-6, above=25e-6):
+    """A charge curve through zero at `lock`, with a steeper slope below it than above."""
+    offsets = np.array([-200, -100, -75, -50, -40, -30, -20, -15, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100]) * 1e-12
+    return offsets, np.where(offsets < lock, below, above) * (offsets - lock)
+
+
+def test_the_static_offset_is_where_the_curve_rises_through_zero():
+    offsets, charges = curve(-32e-12, 30e-6, 30e-6)
+    assert rising_zero(offsets, charges) == pytest.approx(-32e-12, abs=1e-15)
+    assert rising_zero(offsets, curve(12e-12, 30e-6, 30e-6)[1]) == pytest.approx(12e-12, abs=1e-15)
+    # linear between the measured points on either side
+    assert rising_zero(*curve(-32e-12)) == pytest.approx(-40e-12 + 10e-12 * 264 / 314, abs=1e-15)
+    # two rising crossings: the one nearer zero offset
+    charges[:2] = -1e-15, 1e-15
+    assert rising_zero(offsets, charges) == pytest.approx(-32e-12, abs=1e-15)
+
+
+def test_a_curve_that_never_rises_through_zero_fails():
+    offsets, charges = curve(-32e-12)
+    with pytest.raises(ParameterError):
+        rising_zero(offsets, -charges)
+    with pytest.raises(ParameterError):
+        rising_zero(offsets, np.abs(charges) + 1e-18)
+
+
+def test_the_detector_gain_is_the_slope_about_the_lock_offset():
+    parameters = Parameters.load(TYPICAL)
+    for lock, slope in ((-40e-12, 33e-6), (40e-12, 25e-6)):
+        parameters.offset_s, parameters.charge_c = (values.tolist() for values in curve(lock, 33e-6, 33e-6))
+        assert parameters.detector_gain() == pytest.approx(33e-6, rel=1e-6)
+        offsets, charges = curve(lock, slope, slope)
+        parameters.offset_s, parameters.charge_c = offsets.tolist(), charges.tolist()
+        assert parameters.lock_offset() == pytest.approx(lock, abs=1e-15)
+        assert parameters.detector_gain() == pytest.approx(slope, rel=1e-6)
+    # too few points near a lock offset far out
+    offsets, charges = curve(-150e-12)
+    parameters.offset_s, parameters.charge_c = offsets.tolist(), charges.tolist()
+    with pytest.raises(ParameterError):
+        parameters.detector_gain()
