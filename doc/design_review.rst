@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and its findings R1 to R6 are folded into it. A second reading of the plan raised cases C1 to C3, a review of the first transistor loop raised L1 to L7, the crossings and the routed logic raised S1 and S2, and the review of the signed-off design raised T1 to T9 and, on the plan revised for them, P1 to P5. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so.
+The plan was reviewed before any circuit was designed, and its findings R1 to R6 are folded into it. A second reading of the plan raised cases C1 to C3, a review of the first transistor loop raised L1 to L7, the crossings and the routed logic raised S1 and S2, the review of the signed-off design raised T1 to T9 and, on the plan revised for them, P1 to P5, and the review of the calibrated design raised U1 to U5 and, on the plan revised for them, V1 to V5. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so.
 
 Findings of the first review
 ----------------------------
@@ -219,3 +219,53 @@ The rows below are those of the calibration's transitions, the phase spacing at 
      - minor
      - None yet: both thresholds stay outside the control window at every crossing, so lock and loss of lock are unaffected. Listed in signoff/pending.
      - window bench at the six crossings, once, outside CI (Crossings of the ranges).
+
+Findings of the review of the calibrated design
+-----------------------------------------------
+
+U5, V1 and V2 concern the regulated ring, which is not built yet, so supply_jitter is listed open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - No fault that moves a row of the loop's linear figures ran on a landing. The pump fault reran the model bench at three corners, and the filter fault ran only at a release.
+     - major
+     - Bandwidth and phase margin come from the short bench linear (the filter, the lock band's static points inside the window and the detector and pump's charge within 100 ps of zero, with independent runs side by side). lpf_one_plate runs on every landing, and cp_up_twelve_units reruns the linear bench and stays a listed miss. No fault reruns the model or loop benches in CI.
+     - rows bandwidth and phase_margin (linear bench at tt, slow and fast), the faults lpf_one_plate and cp_up_twelve_units, and the check times of the fresh-clone run in the closing records.
+   * - U2
+     - LOST was a final state. A ring that tops out 0.01% short, entered in phase, was flagged locked, lost lock with vctrl at the rail, and stayed in LOST with no retry and no FAIL.
+     - critical
+     - A rail held for a whole window in LOST steps the band towards it and re-enters LOCKING through the preset, and sixteen windows of LOST take the backstop's direction. The steps count with LOCKING's retries until a lock has held for 256 cycles, so a ring that holds no band ends in FAIL. The lock flag of a ring within 100 ppm can stand for a few microseconds before LOST steps the band, as the README and the datasheet state (control logic design failures, LOST as a final state).
+     - logic bench cases ring_short_0p01pct_band7, ring_warming_3pct, rail_high_in_lock, rail_low_in_lock, ring_holds_no_band, override_rail_in_lost, override_lost_timeout and self_test_in_lost, each over ten starting phases with fb in phase at LOCKING's entry among them, and the sequence test bench's LOST cases (`make rtl`).
+   * - U3
+     - vmon's thresholds spread with mismatch (sigma 12.8 mV high, 7.7 mV low at tt), so at the mean less 3 sigma the high release came within the window's top at the cold slow crossing.
+     - major
+     - The high threshold moved to 0.87 V (release 0.86 V). The comparators' input pairs are longer and their loads and mirrors larger within 5 fF on vctrl, which cuts the sigma to about 9.6 mV (high) and 6.8 mV (low) at tt, and the ladder's diode follows the cold ss process more closely (window monitor design failures, Thresholds inside the window at 3 sigma of mismatch).
+     - row vmon_margin (window bench, 20 fixed-seed samples at tt, slow and fast, mean less 3 sigma), the vmon rows at tt, slow and fast, and the window bench at the six crossings, once, outside CI.
+   * - U4
+     - The model's static phase error was compared with a 40-cycle transistor run whose offset had not settled.
+     - minor
+     - The settling run keeps the divider's last div2 on transistors, the charge curve takes the reference through its input cell and fb from a real div2 with the pump on the filter near zero, and the detector gain is read about the lock offset. The cause of the earlier gap was fb's slower edge from the div2, which the old charge deck did not see (loop design failures, Static phase error of the model). At fast the model still stands 10.1 ps from the settling run at its 50 ps step, and 2.5 ps from a run at a 20 ps step.
+     - static_phase_error_ps of the model and loop benches against settling_static_offset_ps at tt, slow and fast; the 3 us run of `make loop` at tt (static_offset_ps), recorded in the loop design failures.
+   * - V3
+     - At 0.85 V the high threshold's margin to the window at 3 sigma was within the error of a sigma from 20 samples.
+     - major
+     - As U3: 0.87 V, with the mismatch budget of the high side 40 mV.
+     - row vmon_margin.
+   * - V4
+     - The model could not agree with the settling run by construction, because their fb edges came from different circuits.
+     - major
+     - As U4: both take fb from the divider's last div2 on transistors.
+     - as U4.
+   * - V5
+     - The faults could not fit in a quarter of the rows' time, because each fault reruns its corners one after another.
+     - major
+     - The faults take at most half of the rows' phase. The linear bench replaces the model bench in the two loop faults, and the logic bench runs a case's starting phases side by side.
+     - the check times of the fresh-clone run in the closing records.

@@ -110,9 +110,9 @@ Closed-loop transfers
 Linear bench
 ------------
 
-The rows bandwidth, bandwidth_stretch and phase_margin read the bench ``linear`` (``python3 -m teamclock.linear``, ``teamclock.blocks.measure_linear``). It takes the figures of the linear loop at the corner the way the block runs above take them, and leaves out the pump sweep, the mismatch runs, the noise, the supply runs and the acquisition. The filter's R, C1 and C2 with every other capacitance on vctrl and the preset voltage come from the same decks. The band comes from the same static runs at the preset, with the band that the (6 + band) law names and both its neighbours run side by side after band 7. The kept band is then run at the static points inside the control window alone (0.35, 0.45, 0.7 and 0.8 V and the preset). The model bench's curve inside the window is the monotone cubic through exactly these points, so the lock voltage and Kvco are the model bench's without the ramp and the points outside the window. The bench fails where 500 MHz lies so near the outer points that Kvco's central difference would reach beyond them. The static run that checks the curve at the lock voltage is left out, because the model bench makes that check at every corner. The charge deck runs over the offsets that the detector gain reads alone, split into four runs. A static run takes its time step and length from a guess of its frequency. Here the guess is a straight line through the band's frequency at the preset with the slope that the oscillator's secant search starts from, where the model bench takes the ramp's curve, so the two benches' static points differ through the step alone.
+The rows bandwidth, bandwidth_stretch and phase_margin read the bench ``linear`` (``python3 -m teamclock.linear``, ``teamclock.blocks.measure_linear``). It takes the figures of the linear loop at the corner the way the block runs above take them, and leaves out the pump sweep, the mismatch runs, the noise, the supply runs and the acquisition. The filter's R, C1 and C2 with every other capacitance on vctrl and the preset voltage come from the same decks. The band comes from the same static runs at the preset, with the band that the (6 + band) law names and both its neighbours run side by side after band 7. The kept band is then run at the static points inside the control window alone (0.35, 0.45, 0.7 and 0.8 V and the preset). The model bench's curve inside the window is the monotone cubic through exactly these points, so the lock voltage and Kvco are the model bench's without the ramp and the points outside the window. The bench fails where 500 MHz lies so near the outer points that Kvco's central difference would reach beyond them. The static run that checks the curve at the lock voltage is left out, because the model bench makes that check at every corner. The charge deck runs over the offsets within 100 ps of zero alone, which hold the detector gain's span about the lock offset, split into eight runs, and the clock path's delay is taken at the preset beside the search, because vctrl does not load the detector's inputs. A static run takes its time step and length from a guess of its frequency. Here the guess is a straight line through the band's frequency at the preset with the slope that the oscillator's secant search starts from, where the model bench takes the ramp's curve, so the two benches' static points differ through the step alone.
 
-Runs that do not wait on each other's results go side by side, each a one-thread ngspice in a folder of its own: the filter beside the search, the window's points, and the charge runs. At most four run at once, and never more than the machine's cores. The environment variable TEAMCLOCK_WORKERS sets fewer, and 1 runs them in turn with the same figures.
+Runs that do not wait on each other's results go side by side, each a one-thread ngspice in a folder of its own: the filter and the clock path's delay beside the search, the window's points, and the charge runs. At most eight run at once, and never more than the machine's cores. The environment variable TEAMCLOCK_WORKERS sets fewer, and 1 runs them in turn with the same figures.
 
 The bench prints bandwidth_mhz and phase_margin_deg, and the figures that set them: lock_band, lock_vctrl_v, kvco_mhz_per_v, detector_gain_ua, reset_pulse_ps, r_kohm, c1_pf, c2_pf, preset_v, switch_kohm, the frequency of each band run at the preset (preset_bN_mhz) and cpu_min. The model bench prints its own bandwidth_mhz and phase_margin_deg from its whole block runs, as information. The planted faults aimed at the bandwidth and phase margin rows rerun this bench, never the model bench.
 

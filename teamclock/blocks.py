@@ -44,7 +44,7 @@ DIVIDER = ROOT / "spice/divider.spice"
 LAST_CLOCK = "d3"
 MISMATCH_SEEDS = (1, 2, 3, 4, 5)
 # the linear bench's charge runs, and its guess of a static run's frequency away from the preset
-CHARGE_PARTS = 4
+CHARGE_PARTS = 8
 # the loop settles with fb up to about 50 ps early, so the linear bench's charge runs reach 100 ps
 # either side of zero, which holds the detector gain's span about the lock offset
 LOCK_REACH_PS = 100
@@ -1019,9 +1019,11 @@ def measure_linear(context):
     middle = sum(WINDOW) / 2
     preset, switch = measure_preset(context)
 
-    # the filter beside the search
-    filter_, (band, at_preset, _) = side_by_side(context, [
+    # the filter and the clock path's delay beside the search; the delay is that of the detector's
+    # inputs, which vctrl does not load, so it is taken at the preset
+    filter_, delay, (band, at_preset, _) = side_by_side(context, [
         ("filter", partial(measure_loads, vctrl=middle)),
+        ("delay", partial(measure_delay, vctrl=preset)),
         ("search", partial(search_preset, preset=preset, ahead=True))])
     rising(at_preset)
 
@@ -1039,8 +1041,7 @@ def measure_linear(context):
         raise MeasurementError(f"band {band}: 500 MHz lies outside {span[0] + GAIN_STEP:.3f} to "
                                f"{span[-1] - GAIN_STEP:.3f} V, where the static points give the curve and its slope")
 
-    # the clock path's delay, then the charge runs side by side
-    delay = measure_delay(context, vctrl)
+    # the charge runs side by side
     steps = np.array([step for step in OFFSETS_PS if step <= LOCK_REACH_PS], float) * 1e-12
     parts = np.array_split(np.concatenate([-steps[::-1], [0], steps]), CHARGE_PARTS)
     offsets, charge, pulses = zip(*side_by_side(context, [

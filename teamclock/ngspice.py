@@ -167,8 +167,8 @@ def merge_parallel(text):
 
 
 # A bench may run independent decks side by side, each a one-thread ngspice in a folder of its own.
-# At most min(4, cores) run at once, or TEAMCLOCK_WORKERS where that is set lower (1 runs them in turn).
-MOST_WORKERS = 4
+# At most min(8, cores) run at once, or TEAMCLOCK_WORKERS where that is set lower (1 runs them in turn).
+MOST_WORKERS = 8
 _slots = {}
 
 

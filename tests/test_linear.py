@@ -142,14 +142,17 @@ LOCK_OFFSET = -35e-12
 CLOCK_DELAY = 42e-12
 
 
+def pulse(offset):
+    return PULSES[int(offset > 0) + 2 * int(abs(offset) > 10e-12)]
+
+
 def near_charge(context, vctrl, offsets, delay):
-    """Charge of a detector with a fixed gain that locks with fb 35 ps early, and reset pulses near zero
-    offset that tell the runs apart."""
+    """Charge of a detector with a fixed gain that locks with fb 35 ps early, and reset pulses within
+    30 ps of zero offset that tell the offsets apart."""
     assert delay == CLOCK_DELAY
     offsets = np.asarray(offsets, float)
-    part = {-100e-12: 0, -15e-12: 1, 2e-12: 2, 30e-12: 3}[round(float(offsets[0]), 15)]
-    near = int(np.sum(np.abs(offsets) <= 30.5e-12))
-    return offsets, DETECTOR_GAIN * (offsets - LOCK_OFFSET), [PULSES[part]] * near
+    return offsets, DETECTOR_GAIN * (offsets - LOCK_OFFSET), [pulse(offset) for offset in offsets
+                                                             if abs(offset) <= 30.5e-12]
 
 
 def fake_blocks(monkeypatch, tmp_path, ring, workers="4"):
@@ -161,7 +164,7 @@ def fake_blocks(monkeypatch, tmp_path, ring, workers="4"):
     monkeypatch.setattr(blocks, "static_frequency", ring.static_frequency)
     monkeypatch.setattr(blocks, "coarse_band", ring.coarse_band)
     monkeypatch.setattr(blocks, "near_charge", near_charge)
-    monkeypatch.setattr(blocks, "measure_delay", lambda context, vctrl: CLOCK_DELAY)
+    monkeypatch.setattr(blocks, "measure_delay", lambda context, vctrl: CLOCK_DELAY if vctrl == 0.576 else None)
     monkeypatch.setattr(blocks, "measure_preset", lambda context: (0.576, 4.4e3))
     monkeypatch.setattr(blocks, "measure_loads", lambda context, vctrl: dict(r_ohm=R, c1_f=C1, c2_f=0.56e-12))
     return blocks, SimpleNamespace(vdd=1.2, folder=tmp_path, corner="tt")
@@ -189,8 +192,9 @@ def test_the_detector_gain_and_reset_pulse_come_from_every_charge_run(monkeypatc
     blocks, context = fake_blocks(monkeypatch, tmp_path, BentRing())
     found = blocks.measure_linear(context)
     assert found["detector_gain_a"] == pytest.approx(DETECTOR_GAIN, rel=1e-9)
-    # pulses within 30 ps of zero: two in the first run, five in each of the next two, one in the last
-    expected = (2 * PULSES[0] + 5 * PULSES[1] + 5 * PULSES[2] + 1 * PULSES[3]) / 13
+    # every offset within 30 ps of zero gives one pulse: 0, 2, 5 and 10 ps each side, then 15 to 30 ps
+    near = [0, -2, -5, -10, 2, 5, 10, -15, -20, -30, 15, 20, 30]
+    expected = np.mean([pulse(offset * 1e-12) for offset in near])
     assert found["reset_pulse_s"] == pytest.approx(expected, rel=1e-12)
     assert (found["r_ohm"], found["c1_f"], found["c2_f"]) == (R, C1, 0.56e-12)
 
@@ -237,7 +241,7 @@ def test_a_failed_run_fails_the_bench(monkeypatch, tmp_path):
 
 # runs side by side
 
-@pytest.mark.parametrize("setting, cores, expected", [("4", 8, 4), ("9", 8, 4), ("2", 8, 2), ("1", 8, 1),
+@pytest.mark.parametrize("setting, cores, expected", [("4", 8, 4), ("9", 8, 8), ("9", 16, 8), ("9", 6, 6), ("2", 8, 2), ("1", 8, 1),
                                                       ("4", 1, 1), ("4", None, 1)])
 def test_workers_follow_the_setting_and_the_cores(monkeypatch, setting, cores, expected):
     from teamclock import ngspice
