@@ -127,4 +127,5 @@ The next commits simulate identical parallel transistors as one device (Extracti
 The next commits cut three costs and change no circuit. The loop bench's transistor runs relax the truncation-error estimate (trtol 25; teamclock/loop.py gives the comparison with the default, 13.3 against 17.0 CPU minutes for the transistor run at tt side by side). The search for 500 MHz in the phases and ring benches probes band 6 first, where 500 MHz lies at tt and skew_sf, and confirms the law's band by a run of its neighbour at mid-window where the law puts that neighbour nearer, so each of the 40 mismatch runs makes one frequency run fewer. The configurations in signoff/ run side by side in .ci/run. The fresh-clone run of 17b13df exited 0 in 49.9 minutes of wall time with 167.6 CPU minutes (9941 s user and 115 s system) on the 8-core AMD EPYC at 2.45 GHz (/proc/cpuinfo); loop benches of a validation, three to five ngspice processes, shared the machine during its first 40 minutes. teamclock ended SIGNOFF OPEN (spec 35 of 35 in 1591 s, faults 3 of 4 in 1382 s with the pump fault's listed miss) and the vco SIGNOFF PASS. Its shares, from each command's own cpu_min: loop 55.2 (18.0 to 19.0 a corner, of which the transistor runs 12.1 to 12.6), phases 19.9 (45 runs, 0.44 a run), model 23.5, the pump fault's model runs 22.9, tuning 14.0, startup 4.8 and its fault 4.3, drift 3.8, logic 2.5 and its fault 2.2, divider 1.9 and its fault 2.0, window 0.2, and about 10 minutes for the flow bench, the vco's sign-off, the builds, the tests and signoff's own work.
 
 The fresh-clone run of 9a260a9, which adds the transistor run's settling rule, the stand-in's load on vctrl, the reference's edge times to twelve digits (loop design failures, the last two sections) and temperature_hold at 5%, exited 0 in 56.2 minutes of wall time with 191.7 CPU minutes (11375 s user and 126 s system) on the same machine, with nothing else on it. teamclock ended SIGNOFF OPEN (spec 34 of 35 in 1774 s, the miss temperature_hold at fast listed in signoff/pending; faults 3 of 4 in 1568 s) and the vco SIGNOFF PASS. Its shares: loop 69.6 (22.1 to 24.2 a corner, of which the transistor runs 16.1 to 17.4), phases 20.6, model 24.7, the pump fault's model runs 26.0, tuning 14.9, startup 4.8 and its fault 4.9, drift 4.0, logic 2.3 and its fault 2.5, divider 2.4 and its fault 2.2, and window 0.3. Its transistor runs held the same number of time points as those of the run before (66,151 against 66,147 at tt), so the machine itself ran slower: a static vco deck of the model bench (band 6 at 0.70 V, tt, one ngspice process) took 8.2 and 8.4 s of CPU at the start of this work and 12.0 s during that run's faults. The two runs bracket CI's cost on this machine at 168 to 192 CPU minutes and 50 to 56 minutes of wall time. The wall time is the rows' 26 to 30 minutes, set by the loop bench at fast, and the faults' 23 to 26, set by the pump fault's three model runs, which signoff runs one after another; both stay over the 45 minutes that CI allows.
+
 The fresh-clone run of e382512, which brings the linear bench, LOST's recovery, vmon at 0.87 V with its mismatch row and the charge curve with the loop's detector inputs, exited 0 in 70.9 minutes of wall time with 418.1 CPU minutes (24892 s user and 197 s system) on the 8-core AMD EPYC (lscpu gives no clock; /proc/cpuinfo read 1996 MHz after the run), with nothing else on the machine. teamclock ended SIGNOFF OPEN (spec 35 of 37 in 3553 s, the misses supply_jitter and temperature_hold listed; faults 4 of 5 in 660 s, the miss cp_up_twelve_units listed) and the vco SIGNOFF PASS. The faults took 19% of the rows' time. lpf_one_plate now runs on every landing through the linear bench, and no fault reruns the model or loop benches. The machine's speed on that day was not measured against a fixed deck, so the CPU minutes are not compared with the runs above.
