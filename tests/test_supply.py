@@ -154,3 +154,96 @@ def test_pushing_band_is_nearest_500_mhz_at_mid_window():
     band, middle = tuning.pushing_band(curve)
     assert band == 8
     assert middle == pytest.approx(14 * 36e6)
+
+
+# paths from vdd to the ring
+
+FLAT = {"vdd": 2e6, "vreg": 700e6, "nbias": 900e6, "pbias": -800e6}
+
+
+def flat_table(vreg=0.05, nbias=0.01, pbias=0.02):
+    frequency = np.geomspace(1e4, 1e8, 81)
+    columns = {}
+    for path, value in (("vreg", vreg), ("nbias", nbias), ("pbias", pbias)):
+        columns[f"re_{path}"] = np.full(frequency.shape, float(np.real(value)))
+        columns[f"im_{path}"] = np.full(frequency.shape, float(np.imag(value)))
+    return supply.transfer_table(frequency, columns)
+
+
+def test_sensitivity_is_the_rise_over_twice_the_half_span():
+    assert supply.sensitivity(496e6, 504e6, 0.01) == pytest.approx(400e6, rel=1e-12)
+    assert supply.sensitivity(504e6, 496e6, 0.01) == pytest.approx(-400e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("arguments", [(None, 504e6, 0.01), (496e6, "504e6", 0.01), (496e6, 504e6, 0.0),
+                                       (-496e6, 504e6, 0.01), (496e6, float("nan"), 0.01)])
+def test_a_missing_or_garbled_sensitivity_run_fails(arguments):
+    with pytest.raises(SupplyError):
+        supply.sensitivity(*arguments)
+
+
+def test_the_pushing_adds_each_path_through_its_transfer():
+    frequency, table = flat_table()
+    kp = supply.path_pushing(FLAT, frequency, table)
+    expected = 2e6 + 700e6 * 0.05 + 900e6 * 0.01 - 800e6 * 0.02
+    assert kp(np.array([1e6]))[0] == pytest.approx(expected, rel=1e-9)
+    alone = supply.path_pushing(FLAT, frequency, table, paths=("pbias",))
+    assert alone(np.array([1e6]))[0] == pytest.approx(-16e6, rel=1e-9)
+
+
+def test_paths_of_opposite_sign_cancel_before_the_square():
+    frequency, table = flat_table(vreg=0.02, nbias=0.0, pbias=0.0175)
+    sensitivities = dict(FLAT, vdd=0.0)
+    both = supply.jitter(supply.path_pushing(sensitivities, frequency, table), CARRIER, np.ones_like)
+    vreg = supply.jitter(supply.path_pushing(sensitivities, frequency, table, ("vreg",)), CARRIER, np.ones_like)
+    assert vreg == pytest.approx(free_jitter(14e6, 10e3, 15.6e6), rel=1e-4)
+    assert both < vreg * 1e-6
+
+
+def test_a_transfer_that_falls_with_frequency_is_interpolated_in_log_frequency():
+    frequency = np.array([1e4, 1e6, 1e8])
+    _, table = supply.transfer_table(frequency, {"re_vreg": [1.0, 0.1, 0.01], "im_vreg": [0, 0, 0],
+                                                 "re_nbias": [0, 0, 0], "im_nbias": [0, 0, 0],
+                                                 "re_pbias": [0, 0, 0], "im_pbias": [0, 0, 0]})
+    at = supply.interpolate(frequency, table["vreg"], np.array([1e5, 1e7, 1e9]))
+    assert at.real == pytest.approx([0.55, 0.055, 0.01])
+
+
+def test_a_constant_transfer_gives_the_jitter_of_its_number():
+    frequency, table = flat_table()
+    kp = supply.path_pushing(FLAT, frequency, table)
+    number = kp(np.array([1e6]))[0].real
+    assert supply.jitter(kp, CARRIER, np.ones_like) == pytest.approx(supply.jitter(number, CARRIER, np.ones_like), rel=1e-9)
+
+
+@pytest.mark.parametrize("columns", [
+    {"re_vreg": [1, 1], "im_vreg": [0, 0], "re_nbias": [0, 0], "im_nbias": [0, 0], "re_pbias": [0, 0]},
+    {"re_vreg": [1, "x"], "im_vreg": [0, 0], "re_nbias": [0, 0], "im_nbias": [0, 0], "re_pbias": [0, 0], "im_pbias": [0, 0]},
+    {"re_vreg": [1, float("nan")], "im_vreg": [0, 0], "re_nbias": [0, 0], "im_nbias": [0, 0], "re_pbias": [0, 0],
+     "im_pbias": [0, 0]},
+])
+def test_a_missing_or_garbled_transfer_fails(columns):
+    with pytest.raises((SupplyError, ValueError)):
+        supply.transfer_table(np.array([1e4, 1e5]), columns)
+
+
+def test_a_missing_sensitivity_or_unknown_path_fails():
+    frequency, table = flat_table()
+    with pytest.raises(SupplyError):
+        supply.path_pushing({"vdd": 1.0, "vreg": 1.0, "nbias": 1.0}, frequency, table)
+    with pytest.raises(SupplyError):
+        supply.path_pushing(FLAT, frequency, table, paths=("vss",))
+
+
+def test_cycle_means_average_whole_cycles():
+    time = np.linspace(0, 10e-9, 10001)
+    signals = {"v(vreg)": 1.0 + 0.1 * np.sin(2 * np.pi * 500e6 * time), "v(xvco.nbias)": 0.4 + 0 * time,
+               "v(xvco.pbias)": 0.5 + 0.2 * time / 10e-9}
+    means = supply.cycle_means(time, signals, np.array([2e-9, 4e-9, 6e-9]), supply.WATCHED)
+    assert means["vreg"] == pytest.approx(1.0, abs=1e-5)
+    assert means["xvco.nbias"] == pytest.approx(0.4, abs=1e-9)
+    assert means["xvco.pbias"] == pytest.approx(0.58, abs=1e-5)
+    with pytest.raises(SupplyError):
+        supply.cycle_means(time, {"v(vreg)": signals["v(vreg)"]}, np.array([2e-9, 4e-9]), supply.WATCHED)
+    with pytest.raises(SupplyError):
+        supply.cycle_means(time, signals, np.array([2e-9]), supply.WATCHED)
