@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/teamclock.toml
-LEAVES := bias vco div2 pfd cp ugb lpf vmon
+LEAVES := bias vco div2 pfd cp ugb lpf vmon reg
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
