@@ -145,7 +145,8 @@ xlpfa vdd 0 fa low lpf
 * every load on vctrl, pump idle
 vnode fb 0 dc {vctrl:.4f} ac 1
 xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
-xvco vdd 0 fb ib_vco low low high low {' '.join(f'p{k}' for k in range(10))} tap low vco
+{oscillator.regulated_supply()}
+xvco vdd vreg 0 fb ib_vco low low high low {' '.join(f'p{k}' for k in range(10))} tap low vco
 xcp vdd 0 ib_cp low high low high vdd fb dump cp
 xugb vdd 0 ib_ugb fb dump ugb
 xlpfb vdd 0 fb low lpf
@@ -159,7 +160,7 @@ vosc fv 0 dc {vctrl:.4f} ac 1
 xbiasv vdd 0 vdd ib_vcov ib_cpv ib_ugbv bias
 vcpv ib_cpv 0 0
 vugbv ib_ugbv 0 0
-xvcov vdd 0 fv ib_vcov low low high low {' '.join(f'pv{k}' for k in range(10))} tapv low vco
+xvcov vdd vreg 0 fv ib_vcov low low high low {' '.join(f'pv{k}' for k in range(10))} tapv low vco
 """ + CONTROL.format(analyses=f"""ac dec 10 1e3 1e9
 let zfilter_re = real(-1/i(vfilter))
 let zfilter_im = imag(-1/i(vfilter))

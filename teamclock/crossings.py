@@ -310,7 +310,8 @@ xbias vdd 0 en ib_vco ib_cp ib_ugb bias
 vsense_vco ib_vco_load ib_vco 0
 vsense_cp ib_cp_load ib_cp 0
 vsense_ugb ib_ugb_load ib_ugb 0
-xvco vdd 0 vctrl ib_vco_load band0 band1 band2 band3 {' '.join(oscillator.PHASES)} tap high vco
+{oscillator.regulated_supply()}
+xvco vdd vreg 0 vctrl ib_vco_load band0 band1 band2 band3 {' '.join(oscillator.PHASES)} tap high vco
 xdiv vdd 0 tap q qb div2
 xnext vdd 0 q q2 q2b div2
 {oscillator.loads()}

@@ -1,5 +1,6 @@
 """Open-loop oscillator runs: frequency at a band and control voltage, and the search for 500 MHz."""
 
+import os
 import re
 import subprocess
 
@@ -43,6 +44,18 @@ csampler far 0 50f
 """
 
 
+# the bench supply of vreg in the vco's benches, until the regulator takes its place
+REGULATED = float(os.environ.get("TEAMCLOCK_VREG", "1.00"))
+ALONE_REGULATED = 1.00
+
+
+def regulated_supply(volts=REGULATED):
+    """vreg from a bench source through about 1 Ohm of rppd, with 100 pF of cap_cmim on vreg."""
+    return f"""vregulated vreg_source 0 {volts:.4f}
+xrregulated vreg_source vreg 0 rppd w=20e-6 l=0.5e-6 b=0 m=10
+xcregulated vreg 0 cap_cmim w=258e-6 l=258e-6 m=1"""
+
+
 def loads(prefix=""):
     """Spine and sampler on every phase; the samplers' nodes are s0..s9."""
     return "\n".join(f"xspine{k} {prefix}ph{k} {prefix}s{k} spine" for k in range(10))
@@ -82,7 +95,8 @@ vctrl vctrl 0 {vctrl:.6f}
 xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
 vcp ib_cp 0 0
 vugb ib_ugb 0 0
-xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(PHASES)} tap 0 vco
+{regulated_supply()}
+xvco vdd vreg 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(PHASES)} tap 0 vco
 xdiv vdd 0 tap q qb div2
 xnext vdd 0 q q2 q2b div2
 {loads()}"""
@@ -94,6 +108,8 @@ def vco_alone(context, band, vctrl):
     A bench current source draws the bias cell's 20 uA from ib, into the vco's own diode. vctrl
     comes through the loop filter's resistor and sees its shunt capacitor, the band bits come
     through about 1 kOhm, like a logic output, and the tap drives the gates of a div2's clock input.
+    vreg comes from a bench source at 1.00 V through about 1 Ohm, with 100 pF of cap_cmim on it, the
+    source impedance and decoupling that the regulator will have.
     """
     bits = "\n".join(f"xrband{bit} source_band{bit} band{bit} 0 rppd w=0.5e-6 l=2e-6 b=0 m=1" for bit in range(4))
     return f"""{context.includes()}
@@ -106,7 +122,8 @@ xrctrl vctrl_source vctrl 0 rppd w=1e-6 l=77e-6 b=0 m=1
 xcctrl vctrl 0 cap_cmim w=13e-6 l=13e-6 m=1
 {band_sources(band, "source_band")}
 {bits}
-xvco vdd 0 vctrl ib band0 band1 band2 band3 {' '.join(PHASES)} tap 0 vco
+{regulated_supply(ALONE_REGULATED)}
+xvco vdd vreg 0 vctrl ib band0 band1 band2 band3 {' '.join(PHASES)} tap 0 vco
 xclock_p vdd tap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xclock_n 0 tap 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 {loads()}"""
@@ -394,7 +411,7 @@ class Session:
             raise SimulationError(f"ngspice session {self.name} exited {code}; see {self.name}.log")
 
 
-def resume(state, held=("vdd", "vctrl", "ib_cp", "ib_ugb", "band0", "band1", "band2", "band3")):
+def resume(state, held=("vdd", "vreg_source", "vctrl", "ib_cp", "ib_ugb", "band0", "band1", "band2", "band3")):
     """An .ic line that starts a run from a state of Session.state(), leaving out the scale, the nodes held
     by sources and the devices' internal nodes."""
     nodes = [f"v({node})={value:.10g}" for node, value in state.items()

@@ -64,7 +64,8 @@ xcctrl vctrl 0 cap_cmim w=13e-6 l=13e-6 m=1
 xbias vdd 0 bias_en ib_vco ib_cp ib_ugb bias
 xload_cp ib_cp ib_cp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=2
 xload_ugb ib_ugb ib_ugb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(oscillator.PHASES)} tap preset vco
+{oscillator.regulated_supply()}
+xvco vdd vreg 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(oscillator.PHASES)} tap preset vco
 xdivider vdd 0 tap fb divider
 xlogic_fb fb_logic fb vdd 0 sg13g2_buf_1
 {oscillator.loads()}
