@@ -237,7 +237,7 @@ def held_runs(context, band, vctrl, guess, means):
     from teamclock.ngspice import TRANSIENT_OPTIONS, run
 
     values = {"vdd": context.vdd, "vreg": means["vreg"], **{name: means[line] for name, line in LINES.items()}}
-    sources = {"vdd": "vdd", "vreg": "vvreg", **{name: f"vhold_{name}" for name in LINES}}
+    sources = {"vdd": "vdd", "vreg": "vregulated", **{name: f"vhold_{name}" for name in LINES}}
     step = 1 / guess / oscillator.SUPPLY_STEPS
     stop = oscillator.SETTLE + oscillator.CYCLES / guess
     runs = [("centre", None, 0.0)] + [(f"{name}_{side}", name, sign * SPANS[name])
