@@ -230,39 +230,41 @@ def held_runs(context, band, vctrl, guess, means):
     """Sensitivities in Hz/V to vdd, vreg, nbias and pbias, each with the other three held by bench sources.
 
     vreg comes from a bench supply at its mean on the regulator and the lines from sources at their
-    cycle means, so that each run moves one node alone. Returns the sensitivities and the held ring's
-    frequency at the means.
+    cycle means, so that each run moves one node alone. Each node's pair of runs is a deck of its own,
+    the four side by side. Returns the sensitivities and the held ring's frequency at the means.
     """
     from teamclock import measure, oscillator
-    from teamclock.ngspice import TRANSIENT_OPTIONS, run
+    from teamclock.ngspice import TRANSIENT_OPTIONS, run, side_by_side
 
     values = {"vdd": context.vdd, "vreg": means["vreg"], **{name: means[line] for name, line in LINES.items()}}
     sources = {"vdd": "vdd", "vreg": "vregulated", **{name: f"vhold_{name}" for name in LINES}}
     step = 1 / guess / oscillator.SUPPLY_STEPS
     stop = oscillator.SETTLE + oscillator.CYCLES / guess
-    runs = [("centre", None, 0.0)] + [(f"{name}_{side}", name, sign * SPANS[name])
-                                      for name in SPANS for side, sign in (("low", -1), ("high", 1))]
-    lines = []
-    for tag, name, offset in runs:
-        if name is not None:
-            lines.append(f"alter {sources[name]} dc={values[name] + offset:.6f}")
-        lines += [f"tran {step:.4g} {stop:.4g}", f"wrdata supply_{tag}.dat v(ph0)"]
-        if name is not None:
-            lines.append(f"alter {sources[name]} dc={values[name]:.6f}")
-        lines.append("destroy all")
-    text = f"""* teamclock ring with vreg and its starving lines held, band {band}
-{oscillator.circuit(context, band, vctrl, vreg=values["vreg"])}
+
+    def pair(name, centre):
+        def task(inner):
+            runs = ([("centre", 0.0)] if centre else []) + [("low", -SPANS[name]), ("high", SPANS[name])]
+            lines = []
+            for tag, offset in runs:
+                lines += [f"alter {sources[name]} dc={values[name] + offset:.6f}", f"tran {step:.4g} {stop:.4g}",
+                          f"wrdata supply_{name}_{tag}.dat v(ph0)", "destroy all"]
+            text = f"""* teamclock ring with vreg and its starving lines held, {name} moved, band {band}
+{oscillator.circuit(inner, band, vctrl, vreg=values["vreg"])}
 {held_lines(values)}
-{oscillator.kick(context, "xvco", ("q", "q2"))}
+{oscillator.kick(inner, "xvco", ("q", "q2"))}
 {TRANSIENT_OPTIONS}
 """ + control(lines)
-    run(context, "supply_held", text)
-    found = {}
-    for tag, _, _ in runs:
-        time, signals = measure.read_waveforms(context.folder / f"supply_{tag}.dat")
-        found[tag] = oscillator.ring_frequency(time, signals, context.vdd, f"supply_{tag}")
-    sensitivities = {name: sensitivity(found[f"{name}_low"], found[f"{name}_high"], SPANS[name]) for name in SPANS}
-    return sensitivities, found["centre"]
+            run(inner, f"supply_{name}", text)
+            found = {}
+            for tag, _ in runs:
+                time, signals = measure.read_waveforms(inner.folder / f"supply_{name}_{tag}.dat")
+                found[tag] = oscillator.ring_frequency(time, signals, context.vdd, f"supply_{name}_{tag}")
+            return found
+        return task
+
+    results = side_by_side(context, [(f"held_{name}", pair(name, index == 0)) for index, name in enumerate(SPANS)])
+    sensitivities = {name: sensitivity(found["low"], found["high"], SPANS[name]) for name, found in zip(SPANS, results)}
+    return sensitivities, results[0]["centre"]
 
 
 def transfers(context, band, vctrl):
