@@ -6,6 +6,7 @@ import re
 import numpy as np
 
 from teamclock import measure
+from teamclock.blocks import CONTROL
 from teamclock.measure import MeasurementError
 from teamclock.ngspice import Context, command, cpu_minutes, figure, run, side_by_side
 
@@ -53,17 +54,6 @@ xbias{tag} vdd{tag} 0 {enable} ib_vco{tag} ib_cp{tag} ib_ugb{tag} ib_reg{tag} bi
 vvco{tag} ib_vco{tag} 0 0
 vcp{tag} ib_cp{tag} 0 0
 vugb{tag} ib_ugb{tag} 0 0"""
-
-CONTROL = """.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-{analyses}
-.endc
-.end
-"""
-
 
 def supply(tag="", ac=False):
     return SUPPLY.format(tag=tag, ac=" ac 1" if ac else "")
@@ -159,7 +149,6 @@ xreg vddreg 0 vdd ib vreg reg
 iring vreg 0 pwl({wave})
 xrring vreg ring 0 rppd w=20e-6 l=0.5e-6 b=0 m=1
 xcring ring 0 cap_cmim w=115e-6 l=115e-6 m=1
-.options method=trap
 """ + CONTROL.format(analyses=f"""tran 1n {RECOVERY_STOP:.6g} 0 2n
 wrdata {save} v(vreg)""")
 
@@ -175,7 +164,6 @@ renable enable_source en 50
 {cells(enable="en")}
 xreg vddreg 0 en ib vreg reg
 {ring(CURRENTS["lock"])}
-.options method=trap
 """ + CONTROL.format(analyses=f"""tran 1n {SETTLE_STOP:.6g} 0 2n
 wrdata {save} v(vreg) v(en)""")
 
