@@ -211,8 +211,8 @@ def settle_cycles(time, signal, start, band, period=PERIOD, final=FINAL, stop=No
     """Whole reference cycles after `start` until signal stays within `band` of its final value.
 
     The final value is the mean over the last `final` seconds before `stop` (the record's end by
-    default). A signal that is still outside the band within that last stretch has not settled,
-    which fails.
+    default). A signal that leaves the band within that last stretch, or drifts there by more than
+    a quarter of the band, has not settled, which fails.
     """
     time, signal = measure._trace(time, signal)
     stop = time[-1] if stop is None else stop
@@ -221,6 +221,9 @@ def settle_cycles(time, signal, start, band, period=PERIOD, final=FINAL, stop=No
     span = (time >= start) & (time <= stop)
     tail = span & (time >= stop - final)
     settled = float(signal[tail].mean())
+    drift = abs(float(np.interp(stop, time, signal) - np.interp(stop - final, time, signal)))
+    if drift > band / 4:
+        raise MeasurementError(f"the signal still drifts {1e3 * drift:.3g} mV over the last {1e9 * final:.3g} ns")
     outside = np.flatnonzero(span & (np.abs(signal - settled) > band))
     if outside.size == 0:
         return 0, settled
@@ -285,7 +288,10 @@ def small_signal(context, name, current, cell):
     run(context, name, small_signal_deck(context, current, stem.name, cell))
     operating, frequency, pin, out, loop = read_small_signal(stem)
     rejection = {key: rejection_db(frequency, out, pin, at) for key, at in FREQUENCIES.items()}
-    crossing, margin = phase_margin(frequency, loop)
+    try:
+        crossing, margin = phase_margin(frequency, loop)
+    except MeasurementError as error:
+        crossing, margin = None, error
     quiescent = operating["i(vsense_vdd)"] - operating["iload"]
     return dict(vreg=operating["v(vreg)"], quiescent=quiescent, ib=operating["i(vsense_ib)"],
                 rejection=rejection, crossing=crossing, margin=margin)
@@ -334,10 +340,6 @@ def main():
         figure(f"rejection_{key}_db", worst({name: result["rejection"][key] for name, result in points.items()})[1])
     figure("rejection_db", worst({f"{key} {name}": result["rejection"][key]
                                   for key in FREQUENCIES for name, result in points.items()})[1])
-    for name, result in points.items():
-        figure(f"loop_unity_{name}_mhz", result["crossing"] / 1e6)
-        figure(f"loop_phase_margin_{name}_deg", result["margin"])
-    figure("loop_phase_margin_deg", worst({name: result["margin"] for name, result in points.items()})[1])
     figure("recovery_up_cycles", up)
     figure("recovery_down_cycles", down)
     figure("recovery_cycles", max(up, down))
@@ -346,6 +348,15 @@ def main():
     figure("ib_ua", 1e6 * points["lock"]["ib"])
     figure("quiescent_ua", 1e6 * points["lock"]["quiescent"])
     figure("quiescent_largest_ua", 1e6 * points["largest"]["quiescent"])
+
+    # a loop that cannot be judged fails after every other figure is out
+    broken = [f"{name}: {result['margin']}" for name, result in points.items() if result["crossing"] is None]
+    if broken:
+        raise MeasurementError(f"no phase margin at {'; '.join(broken)}")
+    for name, result in points.items():
+        figure(f"loop_unity_{name}_mhz", result["crossing"] / 1e6)
+        figure(f"loop_phase_margin_{name}_deg", result["margin"])
+    figure("loop_phase_margin_deg", worst({name: result["margin"] for name, result in points.items()})[1])
     figure("cpu_min", cpu_minutes())
 
 
