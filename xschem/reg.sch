@@ -37,10 +37,10 @@ C {lab_pin.sym} 1260 0 0 0 {name=l16 lab=nvgs}
 C {lab_pin.sym} 1300 30 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1300 0 0 0 {name=l18 lab=vss}
 T {vgs share; at this size its spread at slow and fast is equal} 1320 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R2 w=0.5e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R2 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l19 lab=nref}
 C {lab_pin.sym} 1600 30 0 0 {name=l20 lab=vref}
-T {with C1 about 1 MHz, so vref settles within BIAS} 1640 -60 0 0 0.15 0.15 {}
+T {with C1 about 1.4 MHz, so vref settles within BIAS} 1640 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l21 lab=vref}
 C {lab_pin.sym} 0 290 0 0 {name=l22 lab=vss}
@@ -79,15 +79,15 @@ C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R3 w=0.5e-6 l=300e-6 model=rppd body=vss 
 C {lab_pin.sym} 0 490 0 0 {name=l43 lab=vreg}
 C {lab_pin.sym} 0 550 0 0 {name=l44 lab=fbn}
 T {sense divider, about 3.7 uA} 40 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=R4 w=0.5e-6 l=125.71e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=R4 w=0.5e-6 l=125.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 490 0 0 {name=l45 lab=fbn}
 C {lab_pin.sym} 320 550 0 0 {name=l46 lab=vss}
 T {sense divider, vreg = 3.39 vref, centred over the corners} 360 460 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 640 520 0 0 {name=R5 w=0.5e-6 l=34.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 490 0 0 {name=l47 lab=o}
 C {lab_pin.sym} 640 550 0 0 {name=l48 lab=z}
-T {lag zero, sets the gain above 100 kHz} 680 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 520 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+T {lag zero near 1.5 MHz, sets the gain at the crossover} 680 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 960 520 0 0 {name=C2 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 490 0 0 {name=l49 lab=z}
 C {lab_pin.sym} 960 550 0 0 {name=l50 lab=vss}
 T {lag capacitor, dc gain for load regulation} 1000 460 0 0 0.15 0.15 {}
@@ -103,12 +103,12 @@ C {lab_pin.sym} 1580 520 0 0 {name=l56 lab=en}
 C {lab_pin.sym} 1620 550 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1620 520 0 0 {name=l58 lab=vss}
 T {driver off with en low} 1640 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M12 l=0.26u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M12 l=0.26u w=50u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l60 lab=g}
 C {lab_pin.sym} 20 810 0 0 {name=l61 lab=g}
 C {lab_pin.sym} 20 780 0 0 {name=l62 lab=vdd}
-T {gate diode, 1/50 of M14, holds g on vdd} 40 720 0 0 0.15 0.15 {}
+T {gate diode, 1/40 of M14, holds g on vdd} 40 720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 750 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 300 780 0 0 {name=l64 lab=en}
