@@ -197,7 +197,7 @@ The fb count is sampled on the reference's falling edge, half a period from the 
 Supply
 ------
 
-The ring runs from the analog vdd, and its frequency moves with that supply, both in its own stages and through the bias cell that sets its current. The loop removes the resulting frequency error at offsets below its bandwidth, but supply noise above the bandwidth reaches the phases as jitter. The tuning bench prints this pushing as pushing_mhz_per_v at every corner, at the band nearest 500 MHz with vctrl held at mid-window, from two runs with vdd 10 mV below and 10 mV above its value and every cell on that supply (extracted vco, schematic bias cell and loads). The model bench measures the pushing again at its own lock point (its own pushing_mhz_per_v) and prints supply_jitter_ps_per_mv, the output jitter from 10 kHz to 15.6 MHz for each mV rms of white noise at vdd spread from 10 kHz to 100 MHz. That figure is an estimate from the simulated pushing through the model's loop, and it scales with the noise's rms over the same band. The supply's noise is outside the IP and is kept out of the jitter row, which holds the IP's own noise.
+The ring, its bank and the V-to-I run from the regulated rail vreg, and the phase buffers and the bias cell from vdd. The ring's frequency moves with both, in its own stages and through the bias cell that sets its current. The loop removes the resulting frequency error at offsets below its bandwidth, but supply noise above the bandwidth reaches the phases as jitter. In the vco's own benches vreg comes from a bench source through about 1 Ohm with 100 pF of cap_cmim, at 1.00 V unless TEAMCLOCK_VREG gives another value. The tuning bench prints the pushing by vdd as pushing_mhz_per_v at every corner, at the band nearest 500 MHz with vctrl held at mid-window, from two runs with vdd 10 mV below and 10 mV above its value and vreg held by its bench source (extracted vco, schematic bias cell and loads). The model bench measures the pushing again at its own lock point (its own pushing_mhz_per_v) and prints supply_jitter_ps_per_mv, the output jitter from 10 kHz to 15.6 MHz for each mV rms of white noise at vdd spread from 10 kHz to 100 MHz. That figure is an estimate from the simulated pushing through the model's loop, and it scales with the noise's rms over the same band. The supply's noise is outside the IP and is kept out of the jitter row, which holds the IP's own noise.
 
 Results
 -------

@@ -225,3 +225,45 @@ Search from band 6 one band off at slow
 ---------------------------------------
 
 The search for 500 MHz in the phases and ring benches was moved to probe band 6 first, where 500 MHz lies at tt and skew_sf, so that its run is also the search's first point for the 40 mismatch runs. Taken alone, the (6 + band) law from band 6 then picked band 8 at slow (500 MHz at 0.727 V, near the top of the window, against band 9 at 0.620 V from band 7's run), because the bands' spacing departs from the law far from the probe, and a check of the neighbour by the law alone picked band 3 at fast where band 4 is nearer (phases bench at the five corners, `signoff sim`). The search now runs the neighbour towards 500 MHz at mid-window where the law puts it nearer, and searches there only if that run confirms it (teamclock/oscillator.py, search, with cases in tests/test_phases.py); it then keeps band 6 at tt, skew_sf and skew_fs, band 9 at slow and band 4 at fast.
+
+Top band short on the regulated rail
+------------------------------------
+
+When the ring, its bank and the V-to-I moved onto vreg, band 15 at 0.80 V reached only 474.9 MHz at the slow corner with vreg at its lowest value of 0.975 V (tuning bench on the extracted vco, build/signoff/tuning_slow_a), against 560 MHz for range_high, while band 0 at 0.35 V ran at 250.2 MHz at fast with vreg at 1.025 V (build/signoff/tuning_fast_a). The lower rail had two effects. The pbias line sat at 0.37 V, so the tuning transistor kept only about 33 mV across it at the top of the window and left saturation, and pbias moved by only 31 mV from 0.35 to 0.80 V. The ring's own stack also ran out of headroom, so its frequency followed the line current weakly: a unit current 12.5% higher gave 3.3% more at the top.
+
+Variants of the schematic were drawn and extracted one at a time and run by hand on a copy (band 15 at 0.80 V, slow, vreg at 0.975 V, oscillator.deck on each extracted netlist with the bias cell's schematic, build/exp). The current is the mean from vreg over whole cycles.
+
+.. list-table:: Band 15 at 0.80 V at slow with vreg at 0.975 V (extracted variants, hand runs)
+   :header-rows: 1
+
+   * - Variant
+     - Frequency
+     - Current from vreg
+   * - as moved onto vreg
+     - 475.9 MHz
+     - 3.71 mA
+   * - inverters and latches 1.5 times wider
+     - 478.9 MHz
+     - 4.01 mA
+   * - starving units and line diodes 1.5 times wider, line current 12.5% higher
+     - 515.6 MHz
+     - 4.24 mA
+   * - starving units and line diodes twice as wide
+     - 520.4 MHz
+     - 4.09 mA
+   * - starving units and line diodes three times as wide
+     - 533.2 MHz
+     - 4.24 mA
+   * - starving units and line diodes 2.5 times wider, line current 12.5% higher
+     - 547.7 MHz
+     - 4.51 mA
+   * - the same with line current 37.5% higher
+     - 570.5 MHz
+     - 5.08 mA
+   * - starving units 2.5 times wider, line current 12.5% higher, latch halved
+     - 613.9 MHz
+     - 4.48 mA
+
+Wider starving units lower their overdrive, so pbias rises and the tuning transistor stays saturated, at the same line current and the same mirror ratio. Beyond three times the width they gained nothing more. More current alone cost more than the 4.5 mA for which the regulator is sized. The latch at half the stage's inverter fought every transition at the top of the range, and at a quarter of it the ring reached 613.9 MHz for the same current. The starving units are now 35 um and 8.75 um at 0.26 um, the line diodes 28.88 um, 28.25 um and 7.5 um, the fixed share and the tuning transistor 18 units where they were 16, and the latch 6 um and 3 um.
+
+The split wells widened each column by about 12 um, so the ring nodes carry more wire than before (118.6 fF against 108.2 to 109.7 fF, `signoff extract` before the resizing). Twice the distance from the shields (3 um) left them at 119.6 fF, so the shields no longer set most of that capacitance, and the spacing was kept at 1.5 um.

@@ -68,7 +68,7 @@ Made from the fresh-clone run of .ci/run on e382512 (2026-12-24), whose verdict 
 | Cell | File | Ports |
 |---|---|---|
 | bias | xschem/bias.sch | vdd vss en ib_vco ib_cp ib_ugb |
-| vco | xschem/vco.sch | vdd vss vctrl ib band0 band1 band2 band3 ph0 .. ph9 tap preset |
+| vco | xschem/vco.sch | vdd vreg vss vctrl ib band0 band1 band2 band3 ph0 .. ph9 tap preset |
 | div2 | xschem/div2.sch | vdd vss clk q qb |
 | pfd | xschem/pfd.sch | vdd vss ref fb up upb dn dnb |
 | cp | xschem/cp.sch | vdd vss ib up upb dn dnb en out dump |
