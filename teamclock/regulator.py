@@ -299,6 +299,7 @@ def small_signal(context, name, current, cell):
 
 def main():
     context = Context.from_environment()
+    context.sample()
     cell = context.folder / "reg_open.spice"
     cell.write_text(open_loop_cell(context.netlist.read_text()))
 
