@@ -55,6 +55,7 @@ vvco{tag} ib_vco{tag} 0 0
 vcp{tag} ib_cp{tag} 0 0
 vugb{tag} ib_ugb{tag} 0 0"""
 
+
 def supply(tag="", ac=False):
     return SUPPLY.format(tag=tag, ac=" ac 1" if ac else "")
 
@@ -325,14 +326,13 @@ def main():
         time, signals = measure.read_waveforms(inner.folder / "settle.dat")
         return settle_cycles(time, signals["v(vreg)"], ENABLE_AT, SETTLE_BAND)
 
-    tasks = [(name, point(name, current)) for name, current in CURRENTS.items()]
-    tasks += [("dropout", sweep), ("recovery", recovery), ("settle", settle)]
-    *points, dropout, (up, down), (settled, final) = side_by_side(context, tasks)
-    points = dict(zip(CURRENTS, points))
-
+    # the operating points first, so that vreg is out even where a later run fails
+    points = dict(zip(CURRENTS, side_by_side(context, [(name, point(name, current)) for name, current in CURRENTS.items()])))
     for name, result in points.items():
         figure(f"vreg_{name}_v", result["vreg"])
     figure("vreg_v", farthest(result["vreg"] for result in points.values()))
+
+    dropout, (up, down), (settled, final) = side_by_side(context, [("dropout", sweep), ("recovery", recovery), ("settle", settle)])
     figure("dropout_mv", dropout)
     figure("headroom_mv", 1e3 * HEADROOM_SUPPLY - 1e3 * points["largest"]["vreg"] - dropout)
     for key in FREQUENCIES:
