@@ -52,3 +52,8 @@ Dropout read from the reference's supply slope
 ----------------------------------------------
 
 At fast the dropout sweep with the largest current lets vreg fall 10 mV by the time vdd reaches 1.14 V, so the headroom reads -1.2 mV (regulator bench at 927614c) while the pass device is still far from triode. vref rises 1.2 mV from 1.20 to 1.26 V of vdd, which the divider makes about 75 mV per volt at vreg, because the bias cell's output current rises with vdd and the vgs of M4 follows it. At tt and slow the headroom holds with 14.1 and 16.8 mV.
+
+Driver too strong at 125 C and light load
+-----------------------------------------
+
+At 125 C the driver M10 carries the 15 uA of band 0 with so little gate voltage that the amplifier's output falls to 0.16 V, where its NMOS mirror leaves saturation and its gain collapses. vreg then reads 0.955 V at 0.6 mA and 0.895 V at 4.5 mA at tt and 125 C (``--at temp=125`` at 927614c, where the sense input stands 19 mV off the reference at 0.6 mA), and the slow corner loses 14 mV between 0.6 and 2 mA the same way. A driver twice as long raised the output's level but cost load regulation and phase margin at the three corners, so M10 stays at 0.5 um and this is not fixed.
