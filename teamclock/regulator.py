@@ -69,11 +69,11 @@ def ring(current, tag=""):
 
 
 def open_loop_cell(netlist):
-    """The reg subcircuit as reg_open, its sense resistor moved from vreg to a port of its own.
+    """The reg subcircuit as reg_open, every rppd fed from vreg moved to a port of its own.
 
-    The loop is broken where the feedback leaves vreg, at the one rppd that touches vreg, so that
-    the bench can drive the sense node through a large capacitor and feed it vreg's DC through a
-    large inductor.
+    The loop is broken where the feedback leaves vreg, at each rppd that touches vreg (the sense
+    divider and the reference's feed), so that the bench can drive the sense node through a large
+    capacitor and feed it vreg's DC through a large inductor.
     """
     found = re.search(r"(?ims)^\.subckt\s+reg\s+(.*?)$(.*?)^\.ends\b", netlist)
     if not found:
@@ -88,8 +88,8 @@ def open_loop_cell(netlist):
             words[words.index("vreg", 1)] = "sense"
             line, moved = " ".join(words), moved + 1
         lines.append(line)
-    if moved != 1:
-        raise MeasurementError(f"{moved} sense resistors on vreg in reg, one expected for the loop break")
+    if moved == 0:
+        raise MeasurementError("no resistor on vreg in reg to break the loop at")
     return "\n".join([f".subckt reg_open {' '.join(ports)} sense", *lines, ".ends reg_open"]) + "\n"
 
 

@@ -219,10 +219,13 @@ def test_open_loop_cell_moves_the_sense_resistor_alone():
     assert "XR1" not in cell
 
 
-def test_open_loop_cell_without_one_sense_resistor_fails():
-    with pytest.raises(MeasurementError, match="0 sense"):
+def test_open_loop_cell_moves_every_resistor_on_vreg():
+    cell = open_loop_cell(NETLIST.replace("XR4 fbn vss", "XR4 fbn vreg"))
+    assert "XR3 sense fbn vss rppd" in cell and "XR4 fbn sense vss rppd" in cell
+
+
+def test_open_loop_cell_without_a_sense_resistor_fails():
+    with pytest.raises(MeasurementError, match="no resistor on vreg"):
         open_loop_cell(NETLIST.replace("XR3 vreg fbn", "XR3 out fbn"))
-    with pytest.raises(MeasurementError, match="2 sense"):
-        open_loop_cell(NETLIST.replace("XR4 fbn vss", "XR4 fbn vreg"))
     with pytest.raises(MeasurementError, match="no subcircuit"):
         open_loop_cell(NETLIST.replace(".subckt reg ", ".subckt ldo "))
