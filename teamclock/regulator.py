@@ -16,6 +16,9 @@ LOCK_BAND = 8
 STEP_BAND = 12
 NOMINAL = 1.0
 
+# the elements through which feedback leaves vreg
+FEEDBACK = {"rppd", "cap_cmim"}
+
 FREQUENCIES = {"1mhz": 1e6, "4mhz": 4e6, "15p6mhz": 15.6e6}
 PERIOD = 32e-9
 
@@ -69,11 +72,11 @@ def ring(current, tag=""):
 
 
 def open_loop_cell(netlist):
-    """The reg subcircuit as reg_open, every rppd fed from vreg moved to a port of its own.
+    """The reg subcircuit as reg_open, every rppd or cap_cmim from vreg to a node other than vss moved to a port of its own.
 
-    The loop is broken where the feedback leaves vreg, at each rppd that touches vreg (the sense
-    divider and the reference's feed), so that the bench can drive the sense node through a large
-    capacitor and feed it vreg's DC through a large inductor.
+    The loop is broken where the feedback leaves vreg, at each resistor or capacitor that joins vreg
+    to another node of the cell (the sense divider and its lead capacitor), so that the bench can
+    drive the sense node through a large capacitor and feed it vreg's DC through a large inductor.
     """
     found = re.search(r"(?ims)^\.subckt\s+reg\s+(.*?)$(.*?)^\.ends\b", netlist)
     if not found:
@@ -84,12 +87,13 @@ def open_loop_cell(netlist):
     lines, moved = [], 0
     for line in body.splitlines():
         words = line.split()
-        if len(words) >= 5 and words[0][0] in "xX" and words[4].lower() == "rppd" and "vreg" in words[1:3]:
+        models = {word.lower() for word in words[3:5]}
+        if words and words[0][0] in "xX" and models & FEEDBACK and "vreg" in words[1:3] and "vss" not in words[1:3]:
             words[words.index("vreg", 1)] = "sense"
             line, moved = " ".join(words), moved + 1
         lines.append(line)
     if moved == 0:
-        raise MeasurementError("no resistor on vreg in reg to break the loop at")
+        raise MeasurementError("no resistor or capacitor on vreg in reg to break the loop at")
     return "\n".join([f".subckt reg_open {' '.join(ports)} sense", *lines, ".ends reg_open"]) + "\n"
 
 

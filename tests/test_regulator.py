@@ -224,8 +224,13 @@ def test_open_loop_cell_moves_every_resistor_on_vreg():
     assert "XR3 sense fbn vss rppd" in cell and "XR4 fbn sense vss rppd" in cell
 
 
+def test_open_loop_cell_moves_a_lead_capacitor_but_not_the_decoupling():
+    cell = open_loop_cell(NETLIST.replace("XR4 fbn vss", "XC9 vreg fbn cap_cmim w=10e-6 l=10e-6 m=1\nXR4 fbn vss"))
+    assert "XC9 sense fbn cap_cmim" in cell and "XC3 vreg vss" in cell
+
+
 def test_open_loop_cell_without_a_sense_resistor_fails():
-    with pytest.raises(MeasurementError, match="no resistor on vreg"):
+    with pytest.raises(MeasurementError, match="no resistor or capacitor on vreg"):
         open_loop_cell(NETLIST.replace("XR3 vreg fbn", "XR3 out fbn"))
     with pytest.raises(MeasurementError, match="no subcircuit"):
         open_loop_cell(NETLIST.replace(".subckt reg ", ".subckt ldo "))
