@@ -79,24 +79,24 @@ C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R3 w=0.5e-6 l=300e-6 model=rppd body=vss 
 C {lab_pin.sym} 0 490 0 0 {name=l43 lab=vreg}
 C {lab_pin.sym} 0 550 0 0 {name=l44 lab=fbn}
 T {sense divider, about 3.7 uA} 40 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=R4 w=0.5e-6 l=117.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=R4 w=0.5e-6 l=116.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 490 0 0 {name=l45 lab=fbn}
 C {lab_pin.sym} 320 550 0 0 {name=l46 lab=vss}
-T {sense divider, vreg = 3.52 vref, centred over the corners} 360 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 640 520 0 0 {name=R5 w=0.5e-6 l=68.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sense divider, vreg = 3.58 vref, centred over the corners} 360 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 640 520 0 0 {name=R5 w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 490 0 0 {name=l47 lab=o}
 C {lab_pin.sym} 640 550 0 0 {name=l48 lab=z}
 T {lag zero near 1.5 MHz, sets the gain at the crossover} 680 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 520 0 0 {name=C2 model=cap_cmim w=42e-6 l=42e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 520 0 0 {name=C2 model=cap_cmim w=35e-6 l=35e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 490 0 0 {name=l49 lab=z}
 C {lab_pin.sym} 960 550 0 0 {name=l50 lab=vss}
 T {lag capacitor, dc gain for load regulation} 1000 460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 520 0 0 {name=M10 l=0.26u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l51 lab=g}
 C {lab_pin.sym} 1260 520 0 0 {name=l52 lab=o}
-C {lab_pin.sym} 1300 550 0 0 {name=l53 lab=sd}
+C {lab_pin.sym} 1300 550 0 0 {name=l53 lab=sr}
 C {lab_pin.sym} 1300 520 0 0 {name=l54 lab=vss}
-T {gate driver, sinks 1/50 of the load, wide for a small swing on o} 1320 460 0 0 0.15 0.15 {}
+T {gate driver, sinks 1/40 of the load, small so that o carries little capacitance} 1320 460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=M11 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 0 {name=l55 lab=sd}
 C {lab_pin.sym} 1580 520 0 0 {name=l56 lab=en}
@@ -133,6 +133,10 @@ C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=C5 model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 1600 750 0 0 {name=l105 lab=vreg}
 C {lab_pin.sym} 1600 810 0 0 {name=l106 lab=fbn}
 T {lead across R3, zero below the crossover for phase margin} 1640 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1920 520 0 0 {name=R7 w=2e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 490 0 0 {name=l107 lab=sr}
+C {lab_pin.sym} 1920 550 0 0 {name=l108 lab=sd}
+T {degeneration, holds the driver's gm near 1/R7 at the largest current for the phase margin} 1960 460 0 0 0.15 0.15 {}
 C {capa.sym} 0 1040 0 0 {name=Cw_vdd m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 1010 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 0 1070 0 0 {name=l76 lab=vss}
