@@ -49,7 +49,12 @@ lpackage{tag} package{tag} vdd{tag} 1n"""
 # falls with vreg, as a starved ring's does, so that the start-up run begins from a real load
 RING = """bring{tag} vreg{tag} 0 i = {current:.6g}*min(1, max(v(vreg{tag}), 0)/0.5)
 xrring{tag} vreg{tag} ring{tag} 0 rppd w=20e-6 l=0.5e-6 b=0 m=1
-xcring{tag} ring{tag} 0 cap_cmim w=115e-6 l=115e-6 m=1"""
+xcring{tag} ring{tag} 0 cap_cmim w={side:.4g} l={side:.4g} m=1"""
+RING_SIDE = 115e-6
+
+# the rejection and loop runs give the ring only its switched capacitance over a cycle, about 10 pF,
+# so that the decoupling they judge is the cell's own
+RING_SMALL_SIGNAL_SIDE = 81e-6
 
 CELLS = """vsense_vdd{tag} vdd{tag} vddreg{tag} 0
 vsense_ib{tag} ib{tag} ib_reg{tag} 0
@@ -67,8 +72,8 @@ def cells(tag="", enable=None):
     return CELLS.format(tag=tag, enable=enable or f"vdd{tag}")
 
 
-def ring(current, tag=""):
-    return RING.format(tag=tag, current=current)
+def ring(current, tag="", side=RING_SIDE):
+    return RING.format(tag=tag, current=current, side=side)
 
 
 def open_loop_cell(netlist):
@@ -105,14 +110,14 @@ def small_signal_deck(context, current, save, cell):
 {supply(ac=True)}
 {cells()}
 xreg vddreg 0 vdd ib vreg reg
-{ring(current)}
+{ring(current, side=RING_SMALL_SIGNAL_SIDE)}
 {supply("_open")}
 {cells("_open")}
 xreg_open vddreg_open 0 vdd_open ib_open vreg_open sense reg_open
 lbreak vreg_open sense 1e6
 cbreak sense drive 1
 vdrive drive 0 dc 0 ac 1
-{ring(current, "_open")}
+{ring(current, "_open", RING_SMALL_SIGNAL_SIDE)}
 """ + CONTROL.format(analyses=f"""dc vsupply {context.vdd - 1e-3:g} {context.vdd:g} 1m
 let iload = {current:.6g}
 wrdata {save}_op.dat v(vreg) v(vddreg) i(vsense_vdd) i(vsense_ib) iload
@@ -153,7 +158,7 @@ def recovery_deck(context, save):
 xreg vddreg 0 vdd ib vreg reg
 iring vreg 0 pwl({wave})
 xrring vreg ring 0 rppd w=20e-6 l=0.5e-6 b=0 m=1
-xcring ring 0 cap_cmim w=115e-6 l=115e-6 m=1
+xcring ring 0 cap_cmim w={RING_SIDE:.4g} l={RING_SIDE:.4g} m=1
 """ + CONTROL.format(analyses=f"""tran 1n {RECOVERY_STOP:.6g} 0 2n
 wrdata {save} v(vreg)""")
 
