@@ -16,6 +16,9 @@ LOCK_BAND = 8
 STEP_BAND = 12
 NOMINAL = 1.0
 
+# the elements through which feedback leaves vreg
+FEEDBACK = {"rppd", "cap_cmim"}
+
 FREQUENCIES = {"1mhz": 1e6, "4mhz": 4e6, "15p6mhz": 15.6e6}
 PERIOD = 32e-9
 
@@ -46,7 +49,12 @@ lpackage{tag} package{tag} vdd{tag} 1n"""
 # falls with vreg, as a starved ring's does, so that the start-up run begins from a real load
 RING = """bring{tag} vreg{tag} 0 i = {current:.6g}*min(1, max(v(vreg{tag}), 0)/0.5)
 xrring{tag} vreg{tag} ring{tag} 0 rppd w=20e-6 l=0.5e-6 b=0 m=1
-xcring{tag} ring{tag} 0 cap_cmim w=115e-6 l=115e-6 m=1"""
+xcring{tag} ring{tag} 0 cap_cmim w={side:.4g} l={side:.4g} m=1"""
+RING_SIDE = 115e-6
+
+# the rejection and loop runs give the ring only its switched capacitance over a cycle, about 10 pF,
+# so that the decoupling they judge is the cell's own
+RING_SMALL_SIGNAL_SIDE = 81e-6
 
 CELLS = """vsense_vdd{tag} vdd{tag} vddreg{tag} 0
 vsense_ib{tag} ib{tag} ib_reg{tag} 0
@@ -54,6 +62,7 @@ xbias{tag} vdd{tag} 0 {enable} ib_vco{tag} ib_cp{tag} ib_ugb{tag} ib_reg{tag} bi
 vvco{tag} ib_vco{tag} 0 0
 vcp{tag} ib_cp{tag} 0 0
 vugb{tag} ib_ugb{tag} 0 0"""
+
 
 def supply(tag="", ac=False):
     return SUPPLY.format(tag=tag, ac=" ac 1" if ac else "")
@@ -63,16 +72,16 @@ def cells(tag="", enable=None):
     return CELLS.format(tag=tag, enable=enable or f"vdd{tag}")
 
 
-def ring(current, tag=""):
-    return RING.format(tag=tag, current=current)
+def ring(current, tag="", side=RING_SIDE):
+    return RING.format(tag=tag, current=current, side=side)
 
 
 def open_loop_cell(netlist):
-    """The reg subcircuit as reg_open, its sense resistor moved from vreg to a port of its own.
+    """The reg subcircuit as reg_open, every rppd or cap_cmim from vreg to a node other than vss moved to a port of its own.
 
-    The loop is broken where the feedback leaves vreg, at the one rppd that touches vreg, so that
-    the bench can drive the sense node through a large capacitor and feed it vreg's DC through a
-    large inductor.
+    The loop is broken where the feedback leaves vreg, at each resistor or capacitor that joins vreg
+    to another node of the cell (the sense divider and its lead capacitor), so that the bench can
+    drive the sense node through a large capacitor and feed it vreg's DC through a large inductor.
     """
     found = re.search(r"(?ims)^\.subckt\s+reg\s+(.*?)$(.*?)^\.ends\b", netlist)
     if not found:
@@ -83,12 +92,13 @@ def open_loop_cell(netlist):
     lines, moved = [], 0
     for line in body.splitlines():
         words = line.split()
-        if len(words) >= 5 and words[0][0] in "xX" and words[4].lower() == "rppd" and "vreg" in words[1:3]:
+        models = {word.lower() for word in words[3:5]}
+        if words and words[0][0] in "xX" and models & FEEDBACK and "vreg" in words[1:3] and "vss" not in words[1:3]:
             words[words.index("vreg", 1)] = "sense"
             line, moved = " ".join(words), moved + 1
         lines.append(line)
-    if moved != 1:
-        raise MeasurementError(f"{moved} sense resistors on vreg in reg, one expected for the loop break")
+    if moved == 0:
+        raise MeasurementError("no resistor or capacitor on vreg in reg to break the loop at")
     return "\n".join([f".subckt reg_open {' '.join(ports)} sense", *lines, ".ends reg_open"]) + "\n"
 
 
@@ -100,14 +110,14 @@ def small_signal_deck(context, current, save, cell):
 {supply(ac=True)}
 {cells()}
 xreg vddreg 0 vdd ib vreg reg
-{ring(current)}
+{ring(current, side=RING_SMALL_SIGNAL_SIDE)}
 {supply("_open")}
 {cells("_open")}
 xreg_open vddreg_open 0 vdd_open ib_open vreg_open sense reg_open
 lbreak vreg_open sense 1e6
 cbreak sense drive 1
 vdrive drive 0 dc 0 ac 1
-{ring(current, "_open")}
+{ring(current, "_open", RING_SMALL_SIGNAL_SIDE)}
 """ + CONTROL.format(analyses=f"""dc vsupply {context.vdd - 1e-3:g} {context.vdd:g} 1m
 let iload = {current:.6g}
 wrdata {save}_op.dat v(vreg) v(vddreg) i(vsense_vdd) i(vsense_ib) iload
@@ -148,7 +158,7 @@ def recovery_deck(context, save):
 xreg vddreg 0 vdd ib vreg reg
 iring vreg 0 pwl({wave})
 xrring vreg ring 0 rppd w=20e-6 l=0.5e-6 b=0 m=1
-xcring ring 0 cap_cmim w=115e-6 l=115e-6 m=1
+xcring ring 0 cap_cmim w={RING_SIDE:.4g} l={RING_SIDE:.4g} m=1
 """ + CONTROL.format(analyses=f"""tran 1n {RECOVERY_STOP:.6g} 0 2n
 wrdata {save} v(vreg)""")
 
@@ -299,6 +309,7 @@ def small_signal(context, name, current, cell):
 
 def main():
     context = Context.from_environment()
+    context.sample()
     cell = context.folder / "reg_open.spice"
     cell.write_text(open_loop_cell(context.netlist.read_text()))
 
@@ -324,14 +335,13 @@ def main():
         time, signals = measure.read_waveforms(inner.folder / "settle.dat")
         return settle_cycles(time, signals["v(vreg)"], ENABLE_AT, SETTLE_BAND)
 
-    tasks = [(name, point(name, current)) for name, current in CURRENTS.items()]
-    tasks += [("dropout", sweep), ("recovery", recovery), ("settle", settle)]
-    *points, dropout, (up, down), (settled, final) = side_by_side(context, tasks)
-    points = dict(zip(CURRENTS, points))
-
+    # the operating points first, so that vreg is out even where a later run fails
+    points = dict(zip(CURRENTS, side_by_side(context, [(name, point(name, current)) for name, current in CURRENTS.items()])))
     for name, result in points.items():
         figure(f"vreg_{name}_v", result["vreg"])
     figure("vreg_v", farthest(result["vreg"] for result in points.values()))
+
+    dropout, (up, down), (settled, final) = side_by_side(context, [("dropout", sweep), ("recovery", recovery), ("settle", settle)])
     figure("dropout_mv", dropout)
     figure("headroom_mv", 1e3 * HEADROOM_SUPPLY - 1e3 * points["largest"]["vreg"] - dropout)
     for key in FREQUENCIES:
