@@ -9,19 +9,19 @@ C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=en}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=ib}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=vreg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {ib diode, short enough that ib stays near 0.6 V at slow, where the bias cell's mirror needs headroom} 40 -60 0 0 0.15 0.15 {}
+T {ib diode, short enough that ib stays near 0.6 V at slow, where the bias cell's mirror needs headroom, and long for matching} 40 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vdd}
 T {en low turns every copy of ib off} 360 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=nref}
@@ -45,7 +45,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1
 C {lab_pin.sym} 0 230 0 0 {name=l21 lab=vref}
 C {lab_pin.sym} 0 290 0 0 {name=l22 lab=vss}
 T {reference filter} 40 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M5 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M5 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 300 260 0 0 {name=l24 lab=ib}
 C {lab_pin.sym} 340 290 0 0 {name=l25 lab=tail}
@@ -79,7 +79,7 @@ C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R3 w=0.5e-6 l=300e-6 model=rppd body=vss 
 C {lab_pin.sym} 0 490 0 0 {name=l43 lab=vreg}
 C {lab_pin.sym} 0 550 0 0 {name=l44 lab=fbn}
 T {sense divider, about 3.7 uA} 40 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=R4 w=0.5e-6 l=116.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=R4 w=0.5e-6 l=116.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 490 0 0 {name=l45 lab=fbn}
 C {lab_pin.sym} 320 550 0 0 {name=l46 lab=vss}
 T {sense divider, vreg = 3.58 vref, centred over the corners} 360 460 0 0 0.15 0.15 {}
