@@ -36,24 +36,57 @@ The gate pole moves with the diode's current, which is the ring's current over t
 Supply rejection below its row
 ------------------------------
 
-The rejection row is not met. The pass device works at 0.14 to 0.26 V of vds, close to triode at slow, and its output conductance there is 1 to 10 mS, while 220 pF on vreg is 21.6 mS at 15.6 MHz. At 15.6 MHz the gate also follows vdd only as well as the diode's conductance holds it against the pass device's gate-drain capacitance, and the small difference times the pass device's 30 to 60 mS of transconductance is of the same order as its output conductance. At 1 and 4 MHz the loop gain is set by the gate pole, which needs the gate diode's current: a crossover near 15 MHz with the 6 pF of the pass device's gate needs about 100 uA in the diode at the lock band's current, which the 100 uA quiescent row cannot hold with the amplifier and the reference. With the present sizes the loop crosses at 1.9 to 12.9 MHz.
+The rejection row is not met. With the changes below the regulator bench on the schematic at 0bf3dc8 reads 15.8, 14.1 and 17.5 dB at 1, 4 and 15.6 MHz at tt, 10.4, 10.0 and 12.6 dB at slow and 19.2, 16.4 and 17.4 dB at fast, the worst of the three ring currents at each frequency (runs build/signoff/reg2_tt, reg2_slow and reg2_fast), where the first design read 12.3, 8.1 and 9.9 dB at tt. Three causes remain, in this order of weight.
+
+The pass device works on 0.14 to 0.26 V of vds, and at the largest current it is near triode at every corner, so the largest current gives the worst figure at 1 and 4 MHz everywhere. Read on the kit's model alone at 2 mA, a pass device of 2000 by 0.26 um has 1.3, 3.0 and 1.2 mS of output conductance at tt, slow and fast with 4.1 pF on its gate, 2000 by 0.5 um has 1.0, 3.4 and 0.8 mS with 7.9 pF, and 4000 by 0.5 um 0.8, 2.3 and 0.7 mS with 14 pF. At slow, 125 C and 0.14 V of vds a device in weak inversion keeps about exp(-4) of its current per thermal voltage as output conductance, so no width brings it below about 1 mS, and a longer device loads the gate pole more than it saves.
+
+The reference's own supply path sets a floor near 10 kHz of 20 dB at tt and 16 dB at slow. The bias cell's ib_reg rises about 4% per 100 mV of vdd at DC, the vgs of M4 follows by about 24 mV per volt, and the divider multiplies that by 3.58, so the floor is still about 0.08 of vdd at 1 MHz behind the reference filter.
+
+The loop crosses at 5 to 32 MHz over the corners and currents with 45.7 deg of phase margin at the largest current at fast, and the gate pole of the smallest current (15 uA in the gate diode against the pass device's gate) leaves 17.4 dB at 15.6 MHz at tt in band 0. More crossover needs more current in the gate diode than the quiescent row leaves.
 
 Reference that leans on the corners' temperatures
 -------------------------------------------------
 
 The vgs of M4 falls with temperature and rises with the ss process, and the corners pair ss with 125 C and ff with -40 C, so at this size the two shifts cancel at slow and at fast, and vreg at the lock band's current reads 1.018, 0.985 and 0.983 V at tt, slow and fast (regulator bench on the schematic at 927614c). Run at one process across temperature (``--at temp=-40,27,125``, same commit) it reads 1.091, 1.018 and 0.908 V at tt, about -1.1 mV/K, and 1.116 V at ss and 0.919 V at ff at 27 C. The corner rows hold, but the slope is far from the small tuned slope that the temperature row could use, and a part at ss and 27 C would sit 12% high. R1 adds a share of the bias current through an rppd that rises with temperature, but the constant-gm current rises too little to cancel the vgs at 0.29 V. A reference whose process spread does not depend on the corners' temperatures needs a bandgap, for example on the kit's HBTs.
 
+At 0bf3dc8 (``--at temp=-40,27,125``, runs build/signoff/reg2_temp_tt, reg2_temp_slow and reg2_temp_fast) vreg at the lock band's current reads 1.109, 1.015 and 0.887 V at tt's process, about -1.3 mV/K, and 0.992, 0.906 and 0.801 V at ff's, about -1.2 mV/K. At ss's process it reads 0.991 V at 125 C, but at 27 and -40 C the reference asks for more than the supply can give, so the pass device is in dropout at 1.11 and 1.12 V and the loop has no gain. The crossings fail the same way: ss_cold leaves the loop in dropout at 1.10 to 1.13 V, and ff_hot_low regulates at 0.77 to 0.83 V with 100.7 uA of quiescent current (build/crossings/regulator-ss_cold and regulator-ff_hot_low). The tempco knob is R1 beside M4, and it cannot cancel -1.3 mV/K with the constant-gm current, so this stays open until the reference is a bandgap.
+
 Offset beyond the band at 3 sigma
 ---------------------------------
 
 Six seeded mismatch samples at tt (``--samples 6``, same commit) give vreg at the lock band's current a sigma of 3.7 mV, with the pair of 10 by 1 um, the mirror of 4 by 4 um and M4 of 8 by 1 um, which the divider multiplies by 3.39. The mean plus three sigma at the smallest current is 1.038 V, above the band's 1.025 V, because the corners and the load already take 24.2 of the 25 mV above 1.00 V.
+
+At 0bf3dc8 six samples (build/signoff/x_mismatch) give a sigma of 6.0 mV at the lock band's current with the divider at 3.58, and the mean plus three sigma at the smallest current is 1.045 V. M1, M3 and M5 at 8 by 1 um gave 6.7 mV, and at 16 by 2 um 6.0 mV, so the input pair, its mirror and M4 set most of it. This is not fixed.
 
 Dropout read from the reference's supply slope
 ----------------------------------------------
 
 At fast the dropout sweep with the largest current lets vreg fall 10 mV by the time vdd reaches 1.14 V, so the headroom reads -1.2 mV (regulator bench at 927614c) while the pass device is still far from triode. vref rises 1.2 mV from 1.20 to 1.26 V of vdd, which the divider makes about 75 mV per volt at vreg, because the bias cell's output current rises with vdd and the vgs of M4 follows it. At tt and slow the headroom holds with 14.1 and 16.8 mV.
 
+At 0bf3dc8 the headroom reads 14.1, 37.4 and -8.9 mV at tt, slow and fast (reg2_tt, reg2_slow, reg2_fast). The extra gain after the lag zero and R7 move the amplifier's output with the load, which cost fast a few millivolts, and the ib diode at 16 by 2 um gave some of them back. The cause is still the reference's supply slope.
+
 Driver too strong at 125 C and light load
 -----------------------------------------
 
 At 125 C the driver M10 carries the 15 uA of band 0 with so little gate voltage that the amplifier's output falls to 0.16 V, where its NMOS mirror leaves saturation and its gain collapses. vreg then reads 0.955 V at 0.6 mA and 0.895 V at 4.5 mA at tt and 125 C (``--at temp=125`` at 927614c, where the sense input stands 19 mV off the reference at 0.6 mA), and the slow corner loses 14 mV between 0.6 and 2 mA the same way. A driver twice as long raised the output's level but cost load regulation and phase margin at the three corners, so M10 stays at 0.5 um and this is not fixed.
+
+Reference starved at slow
+-------------------------
+
+The ib diode M1 of 4 by 4 um needed 0.92 V of vsg at slow for its 10 uA, so the bias cell's ib_reg leg, whose drain is that diode's gate, sat at 0.22 V in triode. Its current then followed vdd, and vref moved 116 mV per volt of vdd, so vdd reached vreg at -7 dB near 10 kHz at slow with 40 dB of loop gain (build/signoff/b_slow). With M1, its copy M3 and the tail M5 at 8 by 1 um, ib sat at 0.59 V at slow and the floor there rose to 16 dB. They are now 16 by 2 um for matching, with the same ratio of width to length. The vgs of M4 then no longer fell at slow, so M4 went from 8 to 12 um to keep vreg at slow and at fast equal, and the divider went to 3.58.
+
+Loop gain after the lag zero
+----------------------------
+
+The amplifier's gain above the lag zero (about gm of the pair times R5) set a loop crossover of 2 to 13 MHz with the phase 30 to 50 deg below -90 there, so the loop amplified vdd near 15.6 MHz. R5 at twice its length raised the rejection at 4 MHz by 4 dB at tt but left 35 deg of phase margin at the largest current, where the pole of the amplifier's output with the driver's gate (24 by 0.5 um) had come down to an estimated 15 MHz. The driver is now 8 by 0.26 um, a cap_cmim of 10 um square (C5) across the sense resistor R3 adds a zero near the crossover, R5 is 100 um long with C2 at 35 um square to keep the lag zero near 1.5 MHz, and R7 (one square of rppd) degenerates the driver, so that the loop's gain at the largest current, where the driver's gm is highest, stays below the phase margin's limit. The bench's loop break now moves every rppd or cap_cmim from vreg to another node of the cell, C5 with R3.
+
+Attempts that did not pay
+-------------------------
+
+Each of these was run on the schematic between 54a7e46 and 0bf3dc8 and taken back. The runs before f69e188 gave the ring 20 pF in the rejection runs.
+
+- Three quarters of the reference current from vreg through an rppd (R6, 135 um) raised the floor near 10 kHz from 20 to 28 dB at tt, but with one divider vreg read 0.964, 0.909 and 0.943 V at tt, slow and fast, because the rppd's corners and the temperature move that current in other directions than ib. With half from vreg the corners needed M4 at 7 um, and the tt run then drifted at the end of its settling run (runs build/signoff/a_*, p_*, q_*, r_*).
+- A pass device of 3000 um with its gate diode at 1/40 raised the worst rejection at tt by 0.6 dB and lowered fast's at 15.6 MHz from 17.4 to 14.3 dB in band 0, where the larger gate slows the gate pole (t_*).
+- Decoupling of two plates of 290 um square (about 250 pF) lost loop gain at 4 MHz and left 41.6 deg of phase margin at fast (i_*).
+- A lead capacitor of 14 um square left 31 deg of phase margin at fast (v_*).
+- The reference filter at 0.9 MHz (R2 at 320 um) gained 0.3 dB at 1 MHz and took settling from en to 36 cycles at slow (u_*).
