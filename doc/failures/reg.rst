@@ -90,3 +90,4 @@ Each of these was run on the schematic between 54a7e46 and 0bf3dc8 and taken bac
 - Decoupling of two plates of 290 um square (about 250 pF) lost loop gain at 4 MHz and left 41.6 deg of phase margin at fast (i_*).
 - A lead capacitor of 14 um square left 31 deg of phase margin at fast (v_*).
 - The reference filter at 0.9 MHz (R2 at 320 um) gained 0.3 dB at 1 MHz and took settling from en to 36 cycles at slow (u_*).
+- The input pair's n-well on its tail in place of vdd. Above about 3 MHz vdd reaches vref mostly through the gate-to-well capacitance of M6 and not through R2, so R2 with C1 takes only 3.3 dB off vref's ripple at 10 MHz, and vref carries about -30 dB of vdd from 10 to 100 MHz at tt. With both wells on the tail the worst rejection rose 0.6 dB at tt but fell 0.3 dB at slow and 1.6 dB at fast, where 15.6 MHz lost the share of vdd that the well of M7 had put on the sense node against the pass device's (y_*). With only M6's well on the tail the pair's body effect differed by side, and vreg left its band at every corner (z_*).
