@@ -137,6 +137,10 @@ C {sg13g2_pr/rppd.sym} 1920 520 0 0 {name=R7 w=2e-6 l=2e-6 model=rppd body=vss s
 C {lab_pin.sym} 1920 490 0 0 {name=l107 lab=sr}
 C {lab_pin.sym} 1920 550 0 0 {name=l108 lab=sd}
 T {degeneration, holds the driver's gm near 1/R7 at the largest current for the phase margin} 1960 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 780 0 0 {name=C6 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 750 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 1920 810 0 0 {name=l110 lab=fbn}
+T {vdd fed forward to the sense node, so the loop takes back the pass device's feedthrough; at 3.5 um it stops short of overcorrecting 15.6 MHz} 1960 720 0 0 0.15 0.15 {}
 C {capa.sym} 0 1040 0 0 {name=Cw_vdd m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 1010 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 0 1070 0 0 {name=l76 lab=vss}
