@@ -36,13 +36,13 @@ The gate pole moves with the diode's current, which is the ring's current over t
 Supply rejection below its row
 ------------------------------
 
-The rejection row is not met. With the changes below the regulator bench on the schematic at 0bf3dc8 reads 15.8, 14.1 and 17.5 dB at 1, 4 and 15.6 MHz at tt, 10.4, 10.0 and 12.6 dB at slow and 19.2, 16.4 and 17.4 dB at fast, the worst of the three ring currents at each frequency (runs build/signoff/reg2_tt, reg2_slow and reg2_fast), where the first design read 12.3, 8.1 and 9.9 dB at tt. Three causes remain, in this order of weight.
+The rejection row is not met. With the changes below the regulator bench on the schematic at ffb58aa reads 16.2, 15.3 and 17.0 dB at 1, 4 and 15.6 MHz at tt, 10.7, 10.9 and 15.1 dB at slow and 19.7, 17.5 and 16.7 dB at fast, the worst of the three ring currents at each frequency (runs build/signoff/reg3_tt, reg3_slow and reg3_fast), where the first design read 12.3, 8.1 and 9.9 dB at tt. Three causes remain, in this order of weight.
 
 The pass device works on 0.14 to 0.26 V of vds, and at the largest current it is near triode at every corner, so the largest current gives the worst figure at 1 and 4 MHz everywhere. Read on the kit's model alone at 2 mA, a pass device of 2000 by 0.26 um has 1.3, 3.0 and 1.2 mS of output conductance at tt, slow and fast with 4.1 pF on its gate, 2000 by 0.5 um has 1.0, 3.4 and 0.8 mS with 7.9 pF, and 4000 by 0.5 um 0.8, 2.3 and 0.7 mS with 14 pF. At slow, 125 C and 0.14 V of vds a device in weak inversion keeps about exp(-4) of its current per thermal voltage as output conductance, so no width brings it below about 1 mS, and a longer device loads the gate pole more than it saves.
 
-The reference's own supply path sets a floor near 10 kHz of 20 dB at tt and 16 dB at slow. The bias cell's ib_reg rises about 4% per 100 mV of vdd at DC, the vgs of M4 follows by about 24 mV per volt, and the divider multiplies that by 3.58, so the floor is still about 0.08 of vdd at 1 MHz behind the reference filter.
+The reference's own supply path sets a floor near 10 kHz of 20 dB at tt and 16 dB at slow. The bias cell's ib_reg rises about 4% per 100 mV of vdd at DC, the vgs of M4 follows by about 24 mV per volt, and the divider multiplies that by 3.58, so the floor is still about 0.08 of vdd at 1 MHz, where the reference filter has not yet begun to act.
 
-The loop crosses at 5 to 32 MHz over the corners and currents with 45.7 deg of phase margin at the largest current at fast, and the gate pole of the smallest current (15 uA in the gate diode against the pass device's gate) leaves 17.4 dB at 15.6 MHz at tt in band 0. More crossover needs more current in the gate diode than the quiescent row leaves.
+The loop crosses at 5 to 30 MHz over the corners and currents with 46.0 deg of phase margin at the largest current at fast, and the gate pole of the smallest current (15 uA in the gate diode against the pass device's gate) leaves 17.0 dB at 15.6 MHz at tt in band 0. More crossover needs more current in the gate diode than the quiescent row leaves.
 
 Reference that leans on the corners' temperatures
 -------------------------------------------------
@@ -63,7 +63,7 @@ Dropout read from the reference's supply slope
 
 At fast the dropout sweep with the largest current lets vreg fall 10 mV by the time vdd reaches 1.14 V, so the headroom reads -1.2 mV (regulator bench at 927614c) while the pass device is still far from triode. vref rises 1.2 mV from 1.20 to 1.26 V of vdd, which the divider makes about 75 mV per volt at vreg, because the bias cell's output current rises with vdd and the vgs of M4 follows it. At tt and slow the headroom holds with 14.1 and 16.8 mV.
 
-At 0bf3dc8 the headroom reads 14.1, 37.4 and -8.9 mV at tt, slow and fast (reg2_tt, reg2_slow, reg2_fast). The extra gain after the lag zero and R7 move the amplifier's output with the load, which cost fast a few millivolts, and the ib diode at 16 by 2 um gave some of them back. The cause is still the reference's supply slope.
+At ffb58aa the headroom reads 14.1, 37.4 and -8.9 mV at tt, slow and fast (reg3_tt, reg3_slow, reg3_fast). The extra gain after the lag zero and R7 move the amplifier's output with the load, which cost fast a few millivolts, and the ib diode at 16 by 2 um gave some of them back. The cause is still the reference's supply slope.
 
 Driver too strong at 125 C and light load
 -----------------------------------------
@@ -80,10 +80,15 @@ Loop gain after the lag zero
 
 The amplifier's gain above the lag zero (about gm of the pair times R5) set a loop crossover of 2 to 13 MHz with the phase 30 to 50 deg below -90 there, so the loop amplified vdd near 15.6 MHz. R5 at twice its length raised the rejection at 4 MHz by 4 dB at tt but left 35 deg of phase margin at the largest current, where the pole of the amplifier's output with the driver's gate (24 by 0.5 um) had come down to an estimated 15 MHz. The driver is now 8 by 0.26 um, a cap_cmim of 10 um square (C5) across the sense resistor R3 adds a zero near the crossover, R5 is 100 um long with C2 at 35 um square to keep the lag zero near 1.5 MHz, and R7 (one square of rppd) degenerates the driver, so that the loop's gain at the largest current, where the driver's gm is highest, stays below the phase margin's limit. The bench's loop break now moves every rppd or cap_cmim from vreg to another node of the cell, C5 with R3.
 
+Supply fed forward to the sense node
+------------------------------------
+
+The wells of the input pair sit on vdd, and the well of M7 puts a little of vdd on the sense node, which the loop answers by turning the pass device down as vdd rises. A cap_cmim from vdd to the sense node (C6) adds to that share. At 3.5 um square it raised the worst rejection by 1.1, 0.7 and 0.3 dB at tt, slow and fast (ffb58aa against 0bf3dc8), and at 6 um square it raised 1 and 4 MHz further but took 15.6 MHz at tt to 10.8 dB (ff1_*), because the share fed forward does not fall with frequency as the pass device's feedthrough into the decoupling does.
+
 Attempts that did not pay
 -------------------------
 
-Each of these was run on the schematic between 54a7e46 and 0bf3dc8 and taken back. The runs before f69e188 gave the ring 20 pF in the rejection runs.
+Each of these was run on the schematic between 54a7e46 and ffb58aa and taken back. The runs before f69e188 gave the ring 20 pF in the rejection runs.
 
 - Three quarters of the reference current from vreg through an rppd (R6, 135 um) raised the floor near 10 kHz from 20 to 28 dB at tt, but with one divider vreg read 0.964, 0.909 and 0.943 V at tt, slow and fast, because the rppd's corners and the temperature move that current in other directions than ib. With half from vreg the corners needed M4 at 7 um, and the tt run then drifted at the end of its settling run (runs build/signoff/a_*, p_*, q_*, r_*).
 - A pass device of 3000 um with its gate diode at 1/40 raised the worst rejection at tt by 0.6 dB and lowered fast's at 15.6 MHz from 17.4 to 14.3 dB in band 0, where the larger gate slows the gate pole (t_*).
