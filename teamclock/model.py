@@ -18,23 +18,23 @@ def main():
     figure("blocks_cpu_min", cpu_minutes())
     band, vctrl, loop = linear.report(parameters)
 
-    # noise, an estimate from device noise
-    from teamclock import noise
+    # the ring on its regulator at the lock band, whose mean vreg the noise runs hold
+    from teamclock import noise, oscillator, supply
 
-    sources = noise.measure(context, parameters)
+    carrier = parameters.reference_hz * parameters.divide
+    free, means = supply.free_run(context, band, vctrl, carrier)
+
+    # noise, an estimate from device noise
+    sources = noise.measure(context, parameters, vreg=means["vreg"])
     for name, value in noise.jitter(parameters, sources).items():
         figure(name, value)
     for name, value in noise.switch_figures(sources["switches"]).items():
         figure(name, value)
 
     # supply noise through the pushing, kept out of jitter_ps because the supply is outside the IP
-    from teamclock import oscillator, supply
-
-    carrier = parameters.reference_hz * parameters.divide
     with oscillator.Session(context, "pushing") as session:
         supplies, found = oscillator.supply_runs(context, band, vctrl, carrier, session)
     figure("pushing_mhz_per_v", supply.pushing(supplies, found) / 1e6)
-    free, means = supply.free_run(context, band, vctrl, carrier)
     sensitivities, held = supply.held_runs(context, band, vctrl, free, means)
     frequency, table = supply.transfers(context, band, vctrl)
     figure("supply_free_mhz", free / 1e6)
