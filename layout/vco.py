@@ -24,7 +24,8 @@ FINGER = 12.0
 SOURCE_FINGER = 18.0
 DEPTH = SOURCE_FINGER + 0.62
 WIDE = {"vdd": 2.0, "vreg": 2.0, "vss": 2.0}
-# pmos devices on vreg and on vdd sit in n-wells of their own, 1 um past the devices and 1.8 um apart (NW.b1)
+# pmos devices on vreg and on vdd sit in n-wells of their own, 1 um past the devices and 2 um apart,
+# where NW.b1 asks 1.8 um between wells on different nets
 WELL_MARGIN = 1.0
 WELL_STEP = 2 * WELL_MARGIN + 2.0
 
@@ -322,6 +323,8 @@ BIAS = {"n": ("Mctat_top", "Mctat_bottom", "Mctat", "Mfixed_diode", "Mfixed_out"
               "Mpreset_inv_n"),
         "p": ("Mref", "Mfixed", "Mctat_feed", "Mctat_diode", "Mctat_copy", "Mpbias", "Mpmirror", "Mbypass_p",
               "Mpreset_inv_p")}
+
+
 def body(name):
     return devices[name]["nets"][3]
 

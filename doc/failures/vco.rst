@@ -266,7 +266,7 @@ Variants of the schematic were drawn and extracted one at a time and run by hand
 
 Wider starving units lower their overdrive, so pbias rises and the tuning transistor stays saturated, at the same line current and the same mirror ratio. Beyond three times the width they gained nothing more. More current alone cost more than the 4.5 mA for which the regulator is sized. The latch at half the stage's inverter fought every transition at the top of the range, and at a quarter of it the ring reached 613.9 MHz for the same current. The starving units are now 35 um and 8.75 um at 0.26 um, the line diodes 28.88 um, 28.25 um and 7.5 um, the fixed share and the tuning transistor 18 units where they were 16, and the latch 6 um and 3 um.
 
-The split wells widened each column by about 12 um, so the ring nodes carry more wire than before (118.6 fF against 108.2 to 109.7 fF, `signoff extract` before the resizing). Twice the distance from the shields (3 um) left them at 119.6 fF, so the shields no longer set most of that capacitance, and the spacing was kept at 1.5 um.
+The split wells widened the cell from 714 to 815 um, so the ring nodes carry more wire than before (118.6 fF against 108.2 to 109.7 fF, `signoff extract` before the resizing). Twice the distance from the shields (3 um) left them at 119.6 fF, so the shields no longer set most of that capacitance, and the spacing was kept at 1.5 um.
 
 With the resized ring the tuning bench gives range_high 613.0 MHz at slow with vreg at 0.975 V and range_low 400.5 MHz at fast with vreg at 1.025 V (build/signoff/tuning_slow_b, tuning_fast_b and tuning_tt_b, the last at 1.00 V). 500 MHz falls in band 8 at slow, band 3 at tt and band 1 at fast. The current that vreg must supply was read by hand in the same way as the variants above, with the bias cell and every load, over whole cycles.
 
@@ -297,4 +297,4 @@ Phase spacing with the buffers on vdd
 
 The buffers' first stage stayed a plain inverter on vdd. With its input at vreg its pmos is held below threshold: one first stage (12 um and 6 um at 0.16 um) draws 0.43 uA from vdd and one tap inverter 0.09 uA at fast with vdd at 1.26 V and the input at 0.975 V, and 0.10 uA and 0.01 uA at slow (operating points of the two inverters alone). Five of the ten ring nodes are high at any time, so the static current is about 2.6 uA at worst.
 
-The systematic spacing error rose from 1.68 ps to 5.85 ps at tt and to 5.75 ps at skew_sf (phases bench, build/signoff/phases_tt_b and phases_sf_b), and the ring bench of the vco's sign-off gives 5.83, 5.40 and 6.19 ps at tt, slow and fast. The odd phases, which come from the complement ring, arrive about 4 ps late. The complement phases' first buffer nodes carry about 1.5 fF more wiring than the true ones, and the latch at a quarter of the stage holds the two rings less tightly: with the latch at three eighths of the stage the error at tt was 4.83 ps (build/signoff/phases_tt_l075), and the top band at slow fell to 579.8 MHz. The quarter was kept for the range. The duty cycle at the samplers lies between 48.4% and 48.7% near 500 MHz at tt, slow and fast (the runs of the table above).
+The systematic spacing error rose from 1.68 ps to 5.85 ps at tt and to 5.75 ps at skew_sf (phases bench, build/signoff/phases_tt_b and phases_sf_b), and the ring bench of the vco's sign-off gives 5.83, 5.40 and 6.19 ps at tt, slow and fast. The odd phases, which come from the complement ring, arrive about 4 ps late. The complement phases' first buffer nodes carry about 1.5 fF more wiring than the true ones, and the latch at a quarter of the stage holds the two rings less tightly: with the latch at three eighths of the stage the error at tt was 4.83 ps (build/signoff/phases_tt_l075), and the top band at slow fell to 579.8 MHz. The quarter was kept for the range. The 20 mismatch samples at tt give 5.08 to 18.55 ps, worst in sample 2, against 3.59 to 13.10 ps with the ring on vdd (build/signoff/phases_tt20_b), so the row keeps 1.45 ps of its 20 ps. The duty cycle at the samplers lies between 48.4% and 48.7% near 500 MHz at tt, slow and fast (the runs of the table above).
