@@ -292,6 +292,10 @@ With the resized ring the tuning bench gives range_high 613.0 MHz at slow with v
 
 Band 15 at 0.80 V runs at 1039 MHz at fast, so the largest draw is there and not at slow. The regulator must carry 7.0 mA at fast, where its pass device is strongest.
 
+The wider line devices load pbias and nbias with more gate, and the startup bench still reads band 8 within 0.006% of its settled frequency 1 us after bias_en at slow, with vreg at 1.00 V (build/signoff/startup_slow_b).
+
+The ring's whole range stays inside the one that the divider bench covers: band 15 with vctrl at vdd runs at 1053.6 MHz at fast with vreg at 1.025 V, and band 0 with vctrl at 0 V at 257.7 MHz at slow with vreg at 0.975 V (``TEAMCLOCK_TUNING=extremes``, build/signoff/extremes_fast_b and extremes_slow_b). tt and the skewed corners were not run.
+
 Phase spacing with the buffers on vdd
 -------------------------------------
 
