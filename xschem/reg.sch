@@ -37,14 +37,14 @@ C {lab_pin.sym} 1260 0 0 0 {name=l16 lab=nvgs}
 C {lab_pin.sym} 1300 30 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1300 0 0 0 {name=l18 lab=vss}
 T {vgs share; its width sets vreg at slow against fast, equal at 12 um} 1320 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R2 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R2 w=0.5e-6 l=2000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l19 lab=nref}
 C {lab_pin.sym} 1600 30 0 0 {name=l20 lab=vref}
-T {with C1 about 1.4 MHz, so vref settles within BIAS} 1640 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+T {with C1 about 25 kHz, so the bias cell's supply ripple stops here} 1640 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l21 lab=vref}
 C {lab_pin.sym} 0 290 0 0 {name=l22 lab=vss}
-T {reference filter} 40 200 0 0 0.15 0.15 {}
+T {reference filter, 5.4 pF} 40 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M5 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 300 260 0 0 {name=l24 lab=ib}
@@ -129,7 +129,7 @@ C {sg13g2_pr/cap_cmim.sym} 1280 780 0 0 {name=C4 model=cap_cmim w=258e-6 l=258e-
 C {lab_pin.sym} 1280 750 0 0 {name=l73 lab=vreg}
 C {lab_pin.sym} 1280 810 0 0 {name=l74 lab=vss}
 T {decoupling, 100 pF} 1320 720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=C5 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=C5 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 750 0 0 {name=l105 lab=vreg}
 C {lab_pin.sym} 1600 810 0 0 {name=l106 lab=fbn}
 T {lead across R3, zero below the crossover for phase margin} 1640 720 0 0 0.15 0.15 {}
@@ -197,3 +197,37 @@ C {capa.sym} 320 1440 0 0 {name=Cw_vreg m=1 value=30f footprint=1206 device="cer
 C {lab_pin.sym} 320 1410 0 0 {name=l101 lab=vreg}
 C {lab_pin.sym} 320 1470 0 0 {name=l102 lab=vss}
 T {300 um of wide metal} 360 1390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=M15 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 0 {name=l111 lab=nref}
+C {lab_pin.sym} -20 1700 0 0 {name=l112 lab=bypass}
+C {lab_pin.sym} 20 1730 0 0 {name=l113 lab=vref}
+C {lab_pin.sym} 20 1700 0 0 {name=l114 lab=vss}
+T {shorts R2 while the bias cell starts; long enough that its leakage at 125 C leaves R2 in charge} 40 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 320 1700 0 0 {name=R8 w=0.5e-6 l=800e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 1670 0 0 {name=l115 lab=en}
+C {lab_pin.sym} 320 1730 0 0 {name=l116 lab=late}
+T {start-up timer, with C7 about 0.6 us to the inverter threshold, after the bias cell has settled} 360 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 640 1700 0 0 {name=C7 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1670 0 0 {name=l117 lab=late}
+C {lab_pin.sym} 640 1730 0 0 {name=l118 lab=vss}
+T {start-up timer} 680 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1700 0 0 {name=M16 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1670 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 940 1700 0 0 {name=l120 lab=late}
+C {lab_pin.sym} 980 1730 0 0 {name=l121 lab=bypass}
+C {lab_pin.sym} 980 1700 0 0 {name=l122 lab=vdd}
+T {bypass inverter, long so that the slow input draws little} 1000 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1700 0 0 {name=M17 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1670 0 0 {name=l123 lab=bypass}
+C {lab_pin.sym} 1260 1700 0 0 {name=l124 lab=late}
+C {lab_pin.sym} 1300 1730 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} 1300 1700 0 0 {name=l126 lab=vss}
+T {bypass inverter} 1320 1640 0 0 0.15 0.15 {}
+C {capa.sym} 1600 1700 0 0 {name=Cw_late m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 1670 0 0 {name=l127 lab=late}
+C {lab_pin.sym} 1600 1730 0 0 {name=l128 lab=vss}
+T {10 um of metal} 1640 1650 0 0 0.15 0.15 {}
+C {capa.sym} 1920 1700 0 0 {name=Cw_bypass m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1920 1670 0 0 {name=l129 lab=bypass}
+C {lab_pin.sym} 1920 1730 0 0 {name=l130 lab=vss}
+T {10 um of metal} 1960 1650 0 0 0.15 0.15 {}
