@@ -44,6 +44,54 @@ The reference's own supply path sets a floor near 10 kHz of 20 dB at tt and 16 d
 
 The loop crosses at 5 to 30 MHz over the corners and currents with 46.0 deg of phase margin at the largest current at fast, and the gate pole of the smallest current (15 uA in the gate diode against the pass device's gate) leaves 17.0 dB at 15.6 MHz at tt in band 0. More crossover needs more current in the gate diode than the quiescent row leaves.
 
+Reference filtered below 1 MHz
+------------------------------
+
+On the extracted vco at the lock band (band 12 at 0.60 V at slow, band 8 at 0.58 V at tt, band 4 at 0.58 V at fast, with the bias cell and reg of ffb58aa in a copy of each corner's netlist), vdd reached vreg at -16.0, -13.8, -14.9 and -17.8 dB at 10 kHz, 1, 4 and 15.6 MHz at slow, -19.9, -17.8, -18.0 and -23.6 dB at tt and -22.6, -20.5, -19.4 and -24.8 dB at fast. With vref held by a source at its operating point, slow read -27.8 dB at 10 kHz and -16.0 dB at 1 MHz, so the reference's own supply path set the figure below 1 MHz.
+
+R2 is now 2000 um long and C1 60 um square, a corner near 25 kHz, whose time constant of about 6 us would hold vref far behind the bias cell's start-up. An NMOS switch (M15) therefore shorts R2 until a timer from en (R8 with C7 into an inverter) reaches its threshold. With R8 at 500 um and M15 1 um wide the switch opened 0.35 us after en, while the bias cell was still rising, and left vref 7 mV below nref, so settling read 44 cycles at tt (build/signoff/r4a_tt). R8 is now 800 um, about 0.6 us, and M15 4 um wide. Two MOS diodes in anti-parallel across R2 were not tried, because by estimate below about 0.2 V of difference they conduct too little to bring vref within the 1.4 mV that 5 mV at vreg allows before the filter's own time constant takes over.
+
+On the extracted vco, with C5 at 9 um square, vdd reaches vreg at -16.7, -16.3, -16.3 and -17.8 dB at 10 kHz, 1, 4 and 15.6 MHz at slow, -20.4, -22.5, -21.4 and -20.6 dB at tt and -22.9, -27.0, -24.4 and -19.8 dB at fast, with no peak above -7.1 dB. The regulator bench at 938a81e reads the figures of the table below (runs build/signoff/r4_tt, r4_slow and r4_fast), the worst of the three ring currents, where band 0 sets 15.6 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 MHz (dB)
+     - 4 MHz (dB)
+     - 15.6 MHz (dB)
+     - Phase margin (deg)
+     - Settling (cycles)
+     - Recovery (cycles)
+   * - tt
+     - 20.4
+     - 18.1
+     - 16.2
+     - 59.0
+     - 13
+     - 9
+   * - slow
+     - 12.6
+     - 11.7
+     - 15.5
+     - 72.4
+     - 16
+     - 12
+   * - fast
+     - 26.1
+     - 22.4
+     - 15.0
+     - 49.5
+     - 9
+     - 6
+
+The filtered reference gave up some of 15.6 MHz at tt and fast, because vref no longer carries the share of vdd that the gate-to-well capacitance of M6 had put on it in step with the pass device's feedthrough. C5 at 10 um square left 44.8 deg of phase margin at fast with the filtered reference, so it is 9 um square. The target of -26 dB on the extracted vco is not met at any corner. The loop's gain at 1 to 4 MHz is the limit at slow, where the pass device's output conductance is highest.
+
+Loop without the lag network
+----------------------------
+
+Without R5 and C2, a rppd from the amplifier's output to its mirror's diode (R9, tried at 83, 333 and 1000 um) lowers the output's impedance, but the driver's gate then moves about 0.1 V over the ring's current range with no integrator to take it back. On the extracted vco at slow, vreg read 0.875, 0.940 and 0.966 V, and at 1000 um the transfer peaked at +13.6 dB. A lag zero moved up to 2.5 MHz (R5 at 150 um, C2 at 20 um square) gave -22.7 and -22.0 dB at 1 and 4 MHz on the extracted vco at slow, but the regulator bench read 31.5 deg of phase margin at tt and 23.2 deg at fast, and 10.9 dB at 15.6 MHz in band 0 at fast (runs build/signoff/r4b_tt and r4b_fast). Both were taken back.
+
 Reference that leans on the corners' temperatures
 -------------------------------------------------
 
