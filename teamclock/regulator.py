@@ -11,10 +11,15 @@ from teamclock.measure import MeasurementError
 from teamclock.ngspice import Context, command, cpu_minutes, figure, run, side_by_side
 
 # the ring draws (6 + band) units: band 0 at 0.35 V, the lock band near 500 MHz, band 15 at 0.80 V at slow
-CURRENTS = {"smallest": 0.6e-3, "lock": 2.0e-3, "largest": 4.5e-3}
+# the ring's draw from vreg in band 0 at 0.35 V, the band nearest 500 MHz at 0.575 V and band 15 at
+# 0.80 V (extracted vco on a bench supply, runs recorded in the vco's design failures); a corner not
+# listed (the crossings) takes the smallest and largest of all three
+DRAWS = {"tt": (3.43e-3, 4.29e-3, 5.60e-3), "slow": (2.91e-3, 3.89e-3, 4.48e-3), "fast": (4.10e-3, 4.90e-3, 7.02e-3)}
+WIDEST = (2.91e-3, 4.29e-3, 7.02e-3)
 LOCK_BAND = 8
 STEP_BAND = 12
-NOMINAL = 1.0
+# vreg follows vdd at this ratio at dc, through the reference divider
+RATIO = 0.85
 
 # the elements through which feedback leaves vreg
 FEEDBACK = {"rppd", "cap_cmim"}
@@ -132,6 +137,11 @@ let loop_im = imag(loop)
 wrdata {save}_ac.dat pin_re pin_im out_re out_im loop_re loop_im""")
 
 
+def currents(corner):
+    """The ring's smallest, lock-band and largest draw at the corner, by name."""
+    return dict(zip(("smallest", "lock", "largest"), DRAWS.get(corner, WIDEST)))
+
+
 def dropout_deck(context, save):
     return f"""* teamclock regulator dropout with the largest current at {context.corner}
 {context.includes()}
@@ -139,14 +149,14 @@ def dropout_deck(context, save):
 {supply()}
 {cells()}
 xreg vddreg 0 vdd ib vreg reg
-{ring(CURRENTS["largest"])}
+{ring(currents(context.corner)["largest"])}
 """ + CONTROL.format(analyses=f"""dc vsupply {DROPOUT_STOP} {context.vdd:g} 2m
 wrdata {save} v(vddreg) v(vreg)""")
 
 
 def recovery_deck(context, save):
     """The lock band's current stepped to band 12's and back, with 1 ns edges."""
-    low = CURRENTS["lock"]
+    low = currents(context.corner)["lock"]
     high = low * (6 + STEP_BAND) / (6 + LOCK_BAND)
     points = [(0, low), (STEP_AT, low), (STEP_AT + EDGE, high), (BACK_AT, high), (BACK_AT + EDGE, low)]
     wave = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
@@ -173,7 +183,7 @@ venable enable_source 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + EDGE:.6g} {{vdd}}
 renable enable_source en 50
 {cells(enable="en")}
 xreg vddreg 0 en ib vreg reg
-{ring(CURRENTS["lock"])}
+{ring(currents(context.corner)["lock"])}
 """ + CONTROL.format(analyses=f"""tran 1n {SETTLE_STOP:.6g} 0 2n
 wrdata {save} v(vreg) v(en)""")
 
@@ -244,22 +254,29 @@ def settle_cycles(time, signal, start, band, period=PERIOD, final=FINAL, stop=No
 
 
 def dropout_mv(vdd, vreg, fall=DROPOUT_FALL):
-    """vdd - vreg where vreg has first fallen `fall` below its value at the sweep's start, in mV."""
+    """vdd - vreg where vreg has first fallen `fall` below its regulated value, in mV.
+
+    The regulated value follows vdd in proportion from the sweep's start, as the reference divider
+    makes it. Returns the dropout and vreg at HEADROOM_SUPPLY.
+    """
     vdd, vreg = np.asarray(vdd, float), np.asarray(vreg, float)
     _finite(vdd, vreg)
     if vdd.shape != vreg.shape or vdd.size < 2 or np.any(np.diff(vdd) >= 0):
         raise MeasurementError("the sweep must run down in vdd, with vreg beside each point")
-    level = vreg[0] - fall
-    below = np.flatnonzero(vreg < level)
+    if not vdd[-1] <= HEADROOM_SUPPLY <= vdd[0]:
+        raise MeasurementError(f"the sweep does not pass {HEADROOM_SUPPLY:g} V")
+    short = vreg[0] * vdd / vdd[0] - fall - vreg
+    below = np.flatnonzero(short > 0)
     if below.size == 0:
-        raise MeasurementError(f"vreg never fell {1e3 * fall:g} mV within the sweep")
+        raise MeasurementError(f"vreg never fell {1e3 * fall:g} mV below its regulated value within the sweep")
     index = below[0]
-    share = (vreg[index - 1] - level) / (vreg[index - 1] - vreg[index])
+    share = -short[index - 1] / (short[index] - short[index - 1])
     supply_at = vdd[index - 1] + share * (vdd[index] - vdd[index - 1])
-    return 1e3 * (supply_at - level)
+    vreg_at = vreg[index - 1] + share * (vreg[index] - vreg[index - 1])
+    return 1e3 * (supply_at - vreg_at), float(np.interp(HEADROOM_SUPPLY, vdd[::-1], vreg[::-1]))
 
 
-def farthest(values, nominal=NOMINAL):
+def farthest(values, nominal=RATIO):
     """The value farthest from nominal, either side."""
     values = np.asarray(list(values), float)
     _finite(values)
@@ -303,7 +320,7 @@ def small_signal(context, name, current, cell):
     except MeasurementError as error:
         crossing, margin = None, error
     quiescent = operating["i(vsense_vdd)"] - operating["iload"]
-    return dict(vreg=operating["v(vreg)"], quiescent=quiescent, ib=operating["i(vsense_ib)"],
+    return dict(vreg=operating["v(vreg)"], vdd=operating["v(vddreg)"], quiescent=quiescent, ib=operating["i(vsense_ib)"],
                 rejection=rejection, crossing=crossing, margin=margin)
 
 
@@ -336,14 +353,19 @@ def main():
         return settle_cycles(time, signals["v(vreg)"], ENABLE_AT, SETTLE_BAND)
 
     # the operating points first, so that vreg is out even where a later run fails
-    points = dict(zip(CURRENTS, side_by_side(context, [(name, point(name, current)) for name, current in CURRENTS.items()])))
+    draws = currents(context.corner)
+    points = dict(zip(draws, side_by_side(context, [(name, point(name, current)) for name, current in draws.items()])))
     for name, result in points.items():
         figure(f"vreg_{name}_v", result["vreg"])
-    figure("vreg_v", farthest(result["vreg"] for result in points.values()))
+    ratios = [result["vreg"] / result["vdd"] for result in points.values()]
+    figure("vreg_v", points["lock"]["vreg"])
+    figure("vreg_ratio", farthest(ratios))
 
     dropout, (up, down), (settled, final) = side_by_side(context, [("dropout", sweep), ("recovery", recovery), ("settle", settle)])
+    dropout, low_supply = dropout
     figure("dropout_mv", dropout)
-    figure("headroom_mv", 1e3 * HEADROOM_SUPPLY - 1e3 * points["largest"]["vreg"] - dropout)
+    figure("vreg_low_supply_v", low_supply)
+    figure("headroom_mv", 1e3 * (HEADROOM_SUPPLY - low_supply) - dropout)
     for key in FREQUENCIES:
         for name, result in points.items():
             figure(f"rejection_{key}_{name}_db", result["rejection"][key])

@@ -117,34 +117,41 @@ def test_settle_cycles_of_a_garbled_record_fail():
 # dropout
 
 def test_dropout_of_a_known_sweep():
-    # regulated at 1.000 V down to vdd = 1.05 V, then vreg = vdd - 0.04
-    vdd = np.linspace(1.2, 0.9, 301)
-    vreg = np.minimum(1.0, vdd - 0.04)
-    assert dropout_mv(vdd, vreg) == pytest.approx(40.0, abs=1e-6)
+    # regulated at 0.85 of vdd until vdd - 0.12 V takes over at 0.8 V
+    vdd = np.linspace(1.2, 0.7, 501)
+    vreg = np.minimum(0.85 * vdd, vdd - 0.12)
+    dropout, at_low_supply = dropout_mv(vdd, vreg)
+    # 0.85 v - 0.01 = v - 0.12 at v = 0.7333 V, where vdd - vreg = 0.12 V
+    assert dropout == pytest.approx(120.0, abs=1e-3)
+    assert at_low_supply == pytest.approx(0.85 * 1.14, abs=1e-9)
 
 
 def test_dropout_of_a_sloped_line():
-    vdd = np.linspace(1.2, 0.9, 301)
-    # the line's slope leaves 5 mV of the 10 mV fall to the dropout itself, at vdd = 1.09 V
-    vreg = np.minimum(1.0 + 0.05 * (vdd - 1.2), vdd - 0.1)
-    assert dropout_mv(vdd, vreg) == pytest.approx(100.0, abs=1e-6)
+    vdd = np.linspace(1.2, 0.7, 501)
+    # a load line 0.1 of vdd steeper than the reference leaves part of the 10 mV fall to the slope
+    vreg = np.minimum(0.85 * vdd + 0.1 * (vdd - 1.2), vdd - 0.12)
+    dropout, _ = dropout_mv(vdd, vreg)
+    # 0.95 v - 0.12 = 0.85 v - 0.01 at v = 1.1 V, above the point where vdd - 0.12 takes over
+    assert dropout == pytest.approx(1e3 * (1.1 - (0.95 * 1.1 - 0.12)), abs=1e-3)
 
 
 def test_dropout_of_a_rising_or_regulated_sweep_fails():
-    vdd = np.linspace(0.9, 1.2, 301)
+    vdd = np.linspace(0.7, 1.2, 501)
     with pytest.raises(MeasurementError):
-        dropout_mv(vdd, np.minimum(1.0, vdd - 0.04))
+        dropout_mv(vdd, np.minimum(0.85 * vdd, vdd - 0.12))
     with pytest.raises(MeasurementError, match="never fell"):
-        dropout_mv(vdd[::-1], np.full(301, 1.0))
+        dropout_mv(vdd[::-1], 0.85 * vdd[::-1])
+    with pytest.raises(MeasurementError, match="does not pass"):
+        dropout_mv(np.linspace(1.26, 1.15, 12), np.linspace(1.07, 0.98, 12))
 
 
 # worst picks
 
 def test_farthest_from_nominal_in_either_order():
-    assert farthest([0.98, 1.01, 1.005]) == pytest.approx(0.98)
-    assert farthest([1.005, 1.01, 0.98]) == pytest.approx(0.98)
-    assert farthest([0.995, 1.02]) == pytest.approx(1.02)
-    assert farthest([1.02, 0.995]) == pytest.approx(1.02)
+    assert farthest([0.83, 0.86, 0.855]) == pytest.approx(0.83)
+    assert farthest([0.855, 0.86, 0.83]) == pytest.approx(0.83)
+    assert farthest([0.845, 0.87]) == pytest.approx(0.87)
+    assert farthest([0.87, 0.845]) == pytest.approx(0.87)
 
 
 def test_worst_is_the_smallest_in_either_order():

@@ -21,26 +21,18 @@ C {lab_pin.sym} 300 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vdd}
 T {en low turns every copy of ib off} 360 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=ib}
-C {lab_pin.sym} 660 30 0 0 {name=l11 lab=nref}
-C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vdd}
-T {reference branch, one copy of ib} 680 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1 w=0.5e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 -30 0 0 {name=l13 lab=nref}
-C {lab_pin.sym} 960 30 0 0 {name=l14 lab=nvgs}
-T {ir share of the reference; a longer R1 tilts vreg up with temperature} 1000 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M4 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l15 lab=nvgs}
-C {lab_pin.sym} 1260 0 0 0 {name=l16 lab=nvgs}
-C {lab_pin.sym} 1300 30 0 0 {name=l17 lab=vss}
-C {lab_pin.sym} 1300 0 0 0 {name=l18 lab=vss}
-T {vgs share; its width sets vreg at slow against fast, equal at 12 um} 1320 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1 w=0.5e-6 l=1000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 -30 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 960 30 0 0 {name=l14 lab=nref}
+T {reference divider from vdd; R9 over R1 sets vreg at 0.85 of vdd at dc, the same at every process and temperature} 1000 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R9 w=0.5e-6 l=311.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 -30 0 0 {name=l15 lab=nref}
+C {lab_pin.sym} 1280 30 0 0 {name=l16 lab=vss}
+T {reference divider to vss, about 1 uA through both, on while en is low so the filter is settled before en} 1320 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R2 w=0.5e-6 l=2000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l19 lab=nref}
 C {lab_pin.sym} 1600 30 0 0 {name=l20 lab=vref}
-T {with C1 about 25 kHz, so the bias cell's supply ripple stops here} 1640 -60 0 0 0.15 0.15 {}
+T {with C1 below 25 kHz, so vdd's ripple stops here and only its slow drift reaches vreg} 1640 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l21 lab=vref}
 C {lab_pin.sym} 0 290 0 0 {name=l22 lab=vss}
@@ -157,10 +149,6 @@ C {capa.sym} 960 1040 0 0 {name=Cw_nref m=1 value=1f footprint=1206 device="cera
 C {lab_pin.sym} 960 1010 0 0 {name=l81 lab=nref}
 C {lab_pin.sym} 960 1070 0 0 {name=l82 lab=vss}
 T {10 um of metal} 1000 990 0 0 0.15 0.15 {}
-C {capa.sym} 1280 1040 0 0 {name=Cw_nvgs m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1280 1010 0 0 {name=l83 lab=nvgs}
-C {lab_pin.sym} 1280 1070 0 0 {name=l84 lab=vss}
-T {10 um of metal} 1320 990 0 0 0.15 0.15 {}
 C {capa.sym} 1600 1040 0 0 {name=Cw_vref m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 1010 0 0 {name=l85 lab=vref}
 C {lab_pin.sym} 1600 1070 0 0 {name=l86 lab=vss}
@@ -197,37 +185,3 @@ C {capa.sym} 320 1440 0 0 {name=Cw_vreg m=1 value=30f footprint=1206 device="cer
 C {lab_pin.sym} 320 1410 0 0 {name=l101 lab=vreg}
 C {lab_pin.sym} 320 1470 0 0 {name=l102 lab=vss}
 T {300 um of wide metal} 360 1390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=M15 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1670 0 0 {name=l111 lab=nref}
-C {lab_pin.sym} -20 1700 0 0 {name=l112 lab=bypass}
-C {lab_pin.sym} 20 1730 0 0 {name=l113 lab=vref}
-C {lab_pin.sym} 20 1700 0 0 {name=l114 lab=vss}
-T {shorts R2 while the bias cell starts; long enough that its leakage at 125 C leaves R2 in charge} 40 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 1700 0 0 {name=R8 w=0.5e-6 l=800e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 1670 0 0 {name=l115 lab=en}
-C {lab_pin.sym} 320 1730 0 0 {name=l116 lab=late}
-T {start-up timer, with C7 about 0.6 us to the inverter threshold, after the bias cell has settled} 360 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1700 0 0 {name=C7 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1670 0 0 {name=l117 lab=late}
-C {lab_pin.sym} 640 1730 0 0 {name=l118 lab=vss}
-T {start-up timer} 680 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1700 0 0 {name=M16 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1670 0 0 {name=l119 lab=vdd}
-C {lab_pin.sym} 940 1700 0 0 {name=l120 lab=late}
-C {lab_pin.sym} 980 1730 0 0 {name=l121 lab=bypass}
-C {lab_pin.sym} 980 1700 0 0 {name=l122 lab=vdd}
-T {bypass inverter, long so that the slow input draws little} 1000 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1700 0 0 {name=M17 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1670 0 0 {name=l123 lab=bypass}
-C {lab_pin.sym} 1260 1700 0 0 {name=l124 lab=late}
-C {lab_pin.sym} 1300 1730 0 0 {name=l125 lab=vss}
-C {lab_pin.sym} 1300 1700 0 0 {name=l126 lab=vss}
-T {bypass inverter} 1320 1640 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1700 0 0 {name=Cw_late m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1670 0 0 {name=l127 lab=late}
-C {lab_pin.sym} 1600 1730 0 0 {name=l128 lab=vss}
-T {10 um of metal} 1640 1650 0 0 0.15 0.15 {}
-C {capa.sym} 1920 1700 0 0 {name=Cw_bypass m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1920 1670 0 0 {name=l129 lab=bypass}
-C {lab_pin.sym} 1920 1730 0 0 {name=l130 lab=vss}
-T {10 um of metal} 1960 1650 0 0 0.15 0.15 {}
