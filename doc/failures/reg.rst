@@ -92,19 +92,23 @@ Loop without the lag network
 
 Without R5 and C2, a rppd from the amplifier's output to its mirror's diode (R9, tried at 83, 333 and 1000 um) lowers the output's impedance, but the driver's gate then moves about 0.1 V over the ring's current range with no integrator to take it back. On the extracted vco at slow, vreg read 0.875, 0.940 and 0.966 V, and at 1000 um the transfer peaked at +13.6 dB. A lag zero moved up to 2.5 MHz (R5 at 150 um, C2 at 20 um square) gave -22.7 and -22.0 dB at 1 and 4 MHz on the extracted vco at slow, but the regulator bench read 31.5 deg of phase margin at tt and 23.2 deg at fast, and 10.9 dB at 15.6 MHz in band 0 at fast (runs build/signoff/r4b_tt and r4b_fast). Both were taken back.
 
+Two other trials on the filtered reference were taken back (runs build/signoff/t7_* and t8_* to t9_*). R7 at two squares with R5 at 130 um, to hold the driver's gm at fast while raising the gain at slow, cost load regulation, so vreg read 0.968 V at slow, and the rejection fell at every corner. Half the reference current in M3 and M4 with one and a half times the tail current in M5, at the same quiescent current, raised the pair's gm and gave -18.8, -18.9 and -19.4 dB at 1, 4 and 15.6 MHz on the extracted vco at slow, but lost 2 dB at tt and fast at 15.6 MHz, left 42.1 deg of phase margin at fast, took settling from en to 34 cycles at tt, and with the divider centred again vreg read 1.028 V at tt.
+
+On the extracted vco alone, a PMOS from vdd to the pass device's gate with its own gate on a tap of the divider near 0.6 V, which lowers the driver's share as vdd rises and so cancels part of the pass device's output conductance, gained 0.8 dB at slow and 1.9 dB at tt at 1 MHz at 1 um wide but lost 2.9 dB at tt and 4.2 dB at fast at 15.6 MHz, and its current spread from 1.7 uA at slow to 6.7 uA at fast. C6 at 2 um square gave the worst of the three frequencies -15.2, -20.2 and -23.7 dB at slow, tt and fast, and at 5 um square -16.5, -15.0 and -14.0 dB, so it stays at 3.5 um square.
+
 Reference that leans on the corners' temperatures
 -------------------------------------------------
 
 The vgs of M4 falls with temperature and rises with the ss process, and the corners pair ss with 125 C and ff with -40 C, so at this size the two shifts cancel at slow and at fast, and vreg at the lock band's current reads 1.018, 0.985 and 0.983 V at tt, slow and fast (regulator bench on the schematic at 927614c). Run at one process across temperature (``--at temp=-40,27,125``, same commit) it reads 1.091, 1.018 and 0.908 V at tt, about -1.1 mV/K, and 1.116 V at ss and 0.919 V at ff at 27 C. The corner rows hold, but the slope is far from the small tuned slope that the temperature row could use, and a part at ss and 27 C would sit 12% high. R1 adds a share of the bias current through an rppd that rises with temperature, but the constant-gm current rises too little to cancel the vgs at 0.29 V. A reference whose process spread does not depend on the corners' temperatures needs a bandgap, for example on the kit's HBTs.
 
-At 0bf3dc8 (``--at temp=-40,27,125``, runs build/signoff/reg2_temp_tt, reg2_temp_slow and reg2_temp_fast) vreg at the lock band's current reads 1.109, 1.015 and 0.887 V at tt's process, about -1.3 mV/K, and 0.992, 0.906 and 0.801 V at ff's, about -1.2 mV/K. At ss's process it reads 0.991 V at 125 C, but at 27 and -40 C the reference asks for more than the supply can give, so the pass device is in dropout at 1.11 and 1.12 V and the loop has no gain. The crossings fail the same way: ss_cold leaves the loop in dropout at 1.10 to 1.13 V, and ff_hot_low regulates at 0.77 to 0.83 V with 100.7 uA of quiescent current (build/crossings/regulator-ss_cold and regulator-ff_hot_low). The tempco knob is R1 beside M4, and it cannot cancel -1.3 mV/K with the constant-gm current, so this stays open until the reference is a bandgap.
+At 0bf3dc8 (``--at temp=-40,27,125``, runs build/signoff/reg2_temp_tt, reg2_temp_slow and reg2_temp_fast) vreg at the lock band's current reads 1.109, 1.015 and 0.887 V at tt's process, about -1.3 mV/K, and 0.992, 0.906 and 0.801 V at ff's, about -1.2 mV/K. At ss's process it reads 0.991 V at 125 C, but at 27 and -40 C the reference asks for more than the supply can give, so the pass device is in dropout at 1.11 and 1.12 V and the loop has no gain. The crossings fail the same way: ss_cold leaves the loop in dropout at 1.10 to 1.13 V, and ff_hot_low regulates at 0.77 to 0.83 V with 100.7 uA of quiescent current (build/crossings/regulator-ss_cold and regulator-ff_hot_low). With the filtered reference (938a81e) tt's process reads the same three figures across temperature (build/signoff/r4_temp_tt), because R2 carries no DC current. The tempco knob is R1 beside M4, and it cannot cancel -1.3 mV/K with the constant-gm current, so this stays open until the reference is a bandgap.
 
 Offset beyond the band at 3 sigma
 ---------------------------------
 
 Six seeded mismatch samples at tt (``--samples 6``, same commit) give vreg at the lock band's current a sigma of 3.7 mV, with the pair of 10 by 1 um, the mirror of 4 by 4 um and M4 of 8 by 1 um, which the divider multiplies by 3.39. The mean plus three sigma at the smallest current is 1.038 V, above the band's 1.025 V, because the corners and the load already take 24.2 of the 25 mV above 1.00 V.
 
-At 0bf3dc8 six samples (build/signoff/x_mismatch) give a sigma of 6.0 mV at the lock band's current with the divider at 3.58, and the mean plus three sigma at the smallest current is 1.045 V. M1, M3 and M5 at 8 by 1 um gave 6.7 mV, and at 16 by 2 um 6.0 mV, so the input pair, its mirror and M4 set most of it. This is not fixed.
+At 0bf3dc8 six samples (build/signoff/x_mismatch) give a sigma of 6.0 mV at the lock band's current with the divider at 3.58, and the mean plus three sigma at the smallest current is 1.045 V. M1, M3 and M5 at 8 by 1 um gave 6.7 mV, and at 16 by 2 um 6.0 mV, so the input pair, its mirror and M4 set most of it. With the filtered reference (938a81e, six samples in build/signoff/r4_mismatch) the sigma is 6.05 mV and settling from en reads 12 to 13 cycles in every sample. This is not fixed.
 
 Dropout read from the reference's supply slope
 ----------------------------------------------
