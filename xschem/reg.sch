@@ -40,11 +40,11 @@ T {vgs share; its width sets vreg at slow against fast, equal at 12 um} 1320 -60
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R2 w=0.5e-6 l=2000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l19 lab=nref}
 C {lab_pin.sym} 1600 30 0 0 {name=l20 lab=vref}
-T {with C1 about 25 kHz, so the bias cell's supply ripple stops here} 1640 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+T {with C1 about 20 kHz, so the bias cell's supply ripple stops here} 1640 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l21 lab=vref}
 C {lab_pin.sym} 0 290 0 0 {name=l22 lab=vss}
-T {reference filter, 5.4 pF} 40 200 0 0 0.15 0.15 {}
+T {reference filter, 7.4 pF} 40 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M5 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 300 260 0 0 {name=l24 lab=ib}

@@ -49,9 +49,9 @@ Reference filtered below 1 MHz
 
 On the extracted vco at the lock band (band 12 at 0.60 V at slow, band 8 at 0.58 V at tt, band 4 at 0.58 V at fast, with the bias cell and reg of ffb58aa in a copy of each corner's netlist), vdd reached vreg at -16.0, -13.8, -14.9 and -17.8 dB at 10 kHz, 1, 4 and 15.6 MHz at slow, -19.9, -17.8, -18.0 and -23.6 dB at tt and -22.6, -20.5, -19.4 and -24.8 dB at fast. With vref held by a source at its operating point, slow read -27.8 dB at 10 kHz and -16.0 dB at 1 MHz, so the reference's own supply path set the figure below 1 MHz.
 
-R2 is now 2000 um long and C1 60 um square, a corner near 25 kHz, whose time constant of about 6 us would hold vref far behind the bias cell's start-up. An NMOS switch (M15) therefore shorts R2 until a timer from en (R8 with C7 into an inverter) reaches its threshold. With R8 at 500 um and M15 1 um wide the switch opened 0.35 us after en, while the bias cell was still rising, and left vref 7 mV below nref, so settling read 44 cycles at tt (build/signoff/r4a_tt). R8 is now 800 um, about 0.6 us, and M15 4 um wide. Two MOS diodes in anti-parallel across R2 were not tried, because by estimate below about 0.2 V of difference they conduct too little to bring vref within the 1.4 mV that 5 mV at vreg allows before the filter's own time constant takes over.
+R2 is now 2000 um long and C1 70 um square (about 7.4 pF), a corner of 21 kHz on the kit's typical models, whose time constant of about 7.6 us would hold vref far behind the bias cell's start-up. An NMOS switch (M15) therefore shorts R2 until a timer from en (R8 with C7 into an inverter) reaches its threshold. With R8 at 500 um and M15 1 um wide the switch opened 0.35 us after en, while the bias cell was still rising, and left vref 7 mV below nref, so settling read 44 cycles at tt (build/signoff/r4a_tt). R8 is now 800 um, about 0.6 us, and M15 4 um wide. Two MOS diodes in anti-parallel across R2 were not tried, because by estimate below about 0.2 V of difference they conduct too little to bring vref within the 1.4 mV that 5 mV at vreg allows before the filter's own time constant takes over.
 
-On the extracted vco, with C5 at 9 um square, vdd reaches vreg at -16.7, -16.3, -16.3 and -17.8 dB at 10 kHz, 1, 4 and 15.6 MHz at slow, -20.4, -22.5, -21.4 and -20.6 dB at tt and -22.9, -27.0, -24.4 and -19.8 dB at fast, with no peak above -7.1 dB. The regulator bench at 938a81e reads the figures of the table below (runs build/signoff/r4_tt, r4_slow and r4_fast), the worst of the three ring currents, where band 0 sets 15.6 MHz.
+On the extracted vco, with C5 at 9 um square, vdd reaches vreg at -17.2, -16.4, -16.4 and -17.8 dB at 10 kHz, 1, 4 and 15.6 MHz at slow, -20.8, -22.8, -21.6 and -20.4 dB at tt and -23.2, -27.6, -24.8 and -19.7 dB at fast, with no peak above -7.1 dB. The regulator bench on the schematic reads the figures of the table below (runs build/signoff/r5_tt, r5_slow and r5_fast), the worst of the three ring currents, where band 0 sets 15.6 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -64,25 +64,25 @@ On the extracted vco, with C5 at 9 um square, vdd reaches vreg at -16.7, -16.3, 
      - Settling (cycles)
      - Recovery (cycles)
    * - tt
-     - 20.4
-     - 18.1
-     - 16.2
-     - 59.0
-     - 13
+     - 20.6
+     - 18.3
+     - 16.1
+     - 58.9
+     - 14
      - 9
    * - slow
-     - 12.6
+     - 12.7
      - 11.7
      - 15.5
      - 72.4
-     - 16
+     - 17
      - 12
    * - fast
-     - 26.1
-     - 22.4
-     - 15.0
+     - 26.6
+     - 22.8
+     - 14.9
      - 49.5
-     - 9
+     - 10
      - 6
 
 The filtered reference gave up some of 15.6 MHz at tt and fast, because vref no longer carries the share of vdd that the gate-to-well capacitance of M6 had put on it in step with the pass device's feedthrough. C5 at 10 um square left 44.8 deg of phase margin at fast with the filtered reference, so it is 9 um square. The target of -26 dB on the extracted vco is not met at any corner. The loop's gain at 1 to 4 MHz is the limit at slow, where the pass device's output conductance is highest.
@@ -101,14 +101,14 @@ Reference that leans on the corners' temperatures
 
 The vgs of M4 falls with temperature and rises with the ss process, and the corners pair ss with 125 C and ff with -40 C, so at this size the two shifts cancel at slow and at fast, and vreg at the lock band's current reads 1.018, 0.985 and 0.983 V at tt, slow and fast (regulator bench on the schematic at 927614c). Run at one process across temperature (``--at temp=-40,27,125``, same commit) it reads 1.091, 1.018 and 0.908 V at tt, about -1.1 mV/K, and 1.116 V at ss and 0.919 V at ff at 27 C. The corner rows hold, but the slope is far from the small tuned slope that the temperature row could use, and a part at ss and 27 C would sit 12% high. R1 adds a share of the bias current through an rppd that rises with temperature, but the constant-gm current rises too little to cancel the vgs at 0.29 V. A reference whose process spread does not depend on the corners' temperatures needs a bandgap, for example on the kit's HBTs.
 
-At 0bf3dc8 (``--at temp=-40,27,125``, runs build/signoff/reg2_temp_tt, reg2_temp_slow and reg2_temp_fast) vreg at the lock band's current reads 1.109, 1.015 and 0.887 V at tt's process, about -1.3 mV/K, and 0.992, 0.906 and 0.801 V at ff's, about -1.2 mV/K. At ss's process it reads 0.991 V at 125 C, but at 27 and -40 C the reference asks for more than the supply can give, so the pass device is in dropout at 1.11 and 1.12 V and the loop has no gain. The crossings fail the same way: ss_cold leaves the loop in dropout at 1.10 to 1.13 V, and ff_hot_low regulates at 0.77 to 0.83 V with 100.7 uA of quiescent current (build/crossings/regulator-ss_cold and regulator-ff_hot_low). With the filtered reference (938a81e) tt's process reads the same three figures across temperature (build/signoff/r4_temp_tt), because R2 carries no DC current. The tempco knob is R1 beside M4, and it cannot cancel -1.3 mV/K with the constant-gm current, so this stays open until the reference is a bandgap.
+At 0bf3dc8 (``--at temp=-40,27,125``, runs build/signoff/reg2_temp_tt, reg2_temp_slow and reg2_temp_fast) vreg at the lock band's current reads 1.109, 1.015 and 0.887 V at tt's process, about -1.3 mV/K, and 0.992, 0.906 and 0.801 V at ff's, about -1.2 mV/K. At ss's process it reads 0.991 V at 125 C, but at 27 and -40 C the reference asks for more than the supply can give, so the pass device is in dropout at 1.11 and 1.12 V and the loop has no gain. The crossings fail the same way: ss_cold leaves the loop in dropout at 1.10 to 1.13 V, and ff_hot_low regulates at 0.77 to 0.83 V with 100.7 uA of quiescent current (build/crossings/regulator-ss_cold and regulator-ff_hot_low). With the reference filtered at 938a81e (C1 at 60 um square) tt's process reads the same three figures across temperature (build/signoff/r4_temp_tt), because R2 carries no DC current. The tempco knob is R1 beside M4, and it cannot cancel -1.3 mV/K with the constant-gm current, so this stays open until the reference is a bandgap.
 
 Offset beyond the band at 3 sigma
 ---------------------------------
 
 Six seeded mismatch samples at tt (``--samples 6``, same commit) give vreg at the lock band's current a sigma of 3.7 mV, with the pair of 10 by 1 um, the mirror of 4 by 4 um and M4 of 8 by 1 um, which the divider multiplies by 3.39. The mean plus three sigma at the smallest current is 1.038 V, above the band's 1.025 V, because the corners and the load already take 24.2 of the 25 mV above 1.00 V.
 
-At 0bf3dc8 six samples (build/signoff/x_mismatch) give a sigma of 6.0 mV at the lock band's current with the divider at 3.58, and the mean plus three sigma at the smallest current is 1.045 V. M1, M3 and M5 at 8 by 1 um gave 6.7 mV, and at 16 by 2 um 6.0 mV, so the input pair, its mirror and M4 set most of it. With the filtered reference (938a81e, six samples in build/signoff/r4_mismatch) the sigma is 6.05 mV and settling from en reads 12 to 13 cycles in every sample. This is not fixed.
+At 0bf3dc8 six samples (build/signoff/x_mismatch) give a sigma of 6.0 mV at the lock band's current with the divider at 3.58, and the mean plus three sigma at the smallest current is 1.045 V. M1, M3 and M5 at 8 by 1 um gave 6.7 mV, and at 16 by 2 um 6.0 mV, so the input pair, its mirror and M4 set most of it. With the reference filtered at 938a81e (C1 at 60 um square, six samples in build/signoff/r4_mismatch) the sigma is 6.05 mV and settling from en reads 12 to 13 cycles in every sample. This is not fixed.
 
 Dropout read from the reference's supply slope
 ----------------------------------------------
