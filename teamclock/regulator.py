@@ -30,6 +30,8 @@ PERIOD = 32e-9
 # dropout: vdd swept down with the largest current until vreg has fallen this far
 DROPOUT_FALL = 10e-3
 DROPOUT_STOP = 0.9
+# the sweep starts above the corner's vdd, so that it passes 1.14 V at the pin at slow too
+DROPOUT_ABOVE = 0.05
 HEADROOM_SUPPLY = 1.14
 
 # recovery: a band step at STEP_AT and back at BACK_AT, each judged against the last FINAL of its span
@@ -150,7 +152,7 @@ def dropout_deck(context, save):
 {cells()}
 xreg vddreg 0 vdd ib vreg reg
 {ring(currents(context.corner)["largest"])}
-""" + CONTROL.format(analyses=f"""dc vsupply {DROPOUT_STOP} {context.vdd:g} 2m
+""" + CONTROL.format(analyses=f"""dc vsupply {DROPOUT_STOP} {context.vdd + DROPOUT_ABOVE:g} 2m
 wrdata {save} v(vddreg) v(vreg)""")
 
 
