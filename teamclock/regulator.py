@@ -19,7 +19,7 @@ WIDEST = (2.91e-3, 4.29e-3, 7.02e-3)
 LOCK_BAND = 8
 STEP_BAND = 12
 # vreg follows vdd at this ratio at dc, through the reference divider
-RATIO = 0.85
+RATIO = 0.875
 
 # the elements through which feedback leaves vreg
 FEEDBACK = {"rppd", "cap_cmim"}

@@ -24,8 +24,8 @@ T {en low turns every copy of ib off} 360 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1 w=0.5e-6 l=1000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 960 30 0 0 {name=l14 lab=nref}
-T {reference divider from vdd; R9 over R1 sets vreg at 0.85 of vdd at dc, the same at every process and temperature} 1000 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R9 w=0.5e-6 l=311.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {reference divider from vdd; R9 over R1 sets vreg at 0.875 of vdd at dc, high enough for band 15 at slow, the same at every process and temperature} 1000 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R9 w=0.5e-6 l=328e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -30 0 0 {name=l15 lab=nref}
 C {lab_pin.sym} 1280 30 0 0 {name=l16 lab=vss}
 T {reference divider to vss, about 1 uA through both, on while en is low so the filter is settled before en} 1320 -60 0 0 0.15 0.15 {}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1580 520 0 0 {name=l56 lab=en}
 C {lab_pin.sym} 1620 550 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1620 520 0 0 {name=l58 lab=vss}
 T {driver off with en low} 1640 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M12 l=0.26u w=50u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M12 l=0.26u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l60 lab=g}
 C {lab_pin.sym} 20 810 0 0 {name=l61 lab=g}
@@ -107,12 +107,12 @@ C {lab_pin.sym} 300 780 0 0 {name=l64 lab=en}
 C {lab_pin.sym} 340 810 0 0 {name=l65 lab=g}
 C {lab_pin.sym} 340 780 0 0 {name=l66 lab=vdd}
 T {pass device off with en low} 360 720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=M14 l=0.26u w=2000u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=M14 l=0.26u w=3600u ng=360 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 750 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 620 780 0 0 {name=l68 lab=g}
 C {lab_pin.sym} 660 810 0 0 {name=l69 lab=vreg}
 C {lab_pin.sym} 660 780 0 0 {name=l70 lab=vdd}
-T {pass device, 10 um fingers, twice the minimum length for its output resistance} 680 720 0 0 0.15 0.15 {}
+T {pass device, 10 um fingers at twice the minimum length; 3600 um so that band 15 at slow keeps vreg at 0.875 of 1.14 V} 680 720 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 960 780 0 0 {name=C3 model=cap_cmim w=258e-6 l=258e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 750 0 0 {name=l71 lab=vreg}
 C {lab_pin.sym} 960 810 0 0 {name=l72 lab=vss}

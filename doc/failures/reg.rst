@@ -148,3 +148,12 @@ Each of these was run on the schematic between 54a7e46 and ffb58aa and taken bac
 - A lead capacitor of 14 um square left 31 deg of phase margin at fast (v_*).
 - The reference filter at 0.9 MHz (R2 at 320 um) gained 0.3 dB at 1 MHz and took settling from en to 36 cycles at slow (u_*).
 - The input pair's n-well on its tail in place of vdd. Above about 3 MHz vdd reaches vref mostly through the gate-to-well capacitance of M6 and not through R2, so R2 with C1 takes only 3.3 dB off vref's ripple at 10 MHz, and vref carries about -30 dB of vdd from 10 to 100 MHz at tt. With both wells on the tail the worst rejection rose 0.6 dB at tt but fell 0.3 dB at slow and 1.6 dB at fast, where 15.6 MHz lost the share of vdd that the well of M7 had put on the sense node against the pass device's (y_*). With only M6's well on the tail the pair's body effect differed by side, and vreg left its band at every corner (z_*).
+
+Reference from a divider of vdd
+-------------------------------
+
+With the two-supply vco drawing its real currents from reg, the drift bench at fast (build/signoff/int_drift_fast, on the reference of the vgs of M4) read a margin of -20.7%: band 4, chosen at -40 C, ran 405 MHz at 0.35 V and 397 MHz at 0.80 V at 125 C, because vreg had fallen to about 0.80 V at ff's process and 125 C and the V-to-I ran out of headroom, so the band no longer tuned upward. A reference whose slope moves vreg by 0.2 V over the temperature range cannot carry the ring, whatever the loop does. The kit's MOS devices and rppd give no reference flat in both process and temperature within the ring's headroom, so the reference is now a divider of vdd in rppd (R1 of 1000 um over R9 of 311.3 um), filtered by R2 and C1 near 20 kHz, and vreg sits at 0.85 of vdd at DC at every process and temperature. Below the filter's corner vdd's drift reaches vreg in proportion, which the PLL's loop takes out as it takes out any slow drift of the ring, and above it the filter and the regulator's loop reject it. The timer that bypassed R2 while the bias cell started is gone, because the divider stays on while en is low and the filter has settled before en rises. On the extracted vco at slow (band 12 at 0.60 V, the harness of the third round) the rejection at 1 and 4 MHz went from -16.3 to -21.4 and -21.5 dB, and at 10 kHz it is -2.6 dB, the proportion itself. The plan's reference from the bias cell, whose slope the temperature row could have used, is given up for this.
+
+The regulator bench (regulator at tt, slow and fast, build/signoff/teamclock.sim.regulator, schematic) then gives the figures of its rows with the ring's draws of the drawn vco (band 0 at 0.35 V, the band nearest 500 MHz, band 15 at 0.80 V at each corner, 2.9 to 7.0 mA, in place of the first estimate of 0.6 to 4.5 mA). The rejection still misses its row at every corner, because at the lock band's draw the pass device runs with 0.15 to 0.2 V of vds and the loop's crossover is held by the lag network that load regulation needs. The quiescent current misses too, because the gate diode carries 1/40 of the pass current, about 100 uA at the lock band's 4 mA. A diode of 1/80 brought the quiescent current down but lost 5 dB at 15.6 MHz on the extracted vco at slow (-17.9 to -13.0 dB), where the gate pole falls with the diode's current, so the diode stays at 1/40. The headroom at 1.14 V misses by a few millivolts at slow and fast with the largest draw, where vreg at 0.85 of 1.14 V leaves 0.17 V to the pass device at up to 7 mA.
+
+At 0.85 of vdd the tuning bench at slow on the extracted vco read range_high 525.9 MHz (build/signoff/v_tuning_slow of the first divider), below its row, because vreg under band 15's draw sat at 0.948 V where the vco was centred for 0.975 V. The divider now sets 0.875 of vdd (R9 at 328 um), and the pass device is 3600 um with its gate diode at 90 um, so that the largest draw at slow keeps regulation at 0.99 V. The regulator bench (build/signoff/teamclock.sim.regulator at tt, slow and fast) then reads vreg at 0.874 to 0.878 of vdd and a phase margin of 56.8 deg at worst, but the pass device at slow now has about 0.15 V, and the rejection there fell from 14.8 to 11.9 dB. range_high and the supply rejection pull the rail in opposite directions at 1.14 V, and range_high is the locked row, so the rail follows it.

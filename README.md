@@ -154,7 +154,7 @@ The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm wi
 
 The startup bench enables the bias cell, the vco and the divider from a kit inverter with preset asserted and band 8 (the search's first step), vctrl held at the preset voltage through 20 kOhm, and runs 1.07 us from bias_en at 50 steps to a settled cycle. It reads the ring's frequency over the 50 ns that follow the end of BIAS (1 us after bias_en) against a short run of the same circuit from its operating point, which then releases preset and gives the fixed-share line's step. Its row, search_settling, is judged at slow, where the line settles slowest, and the crossings run the others.
 
-reg makes vreg for the ring, its bank and the V-to-I converter. A PMOS pass device of 2000 by 0.26 um is mirrored from a gate diode of 1/40 of its width, which an NMOS driver sinks through one square of rppd, so the gate follows vdd and the driver's current sets the ring's. The error amplifier is a PMOS pair with an NMOS mirror load, so its output is referred to ground like the driver, with a lag network on that output for DC gain, a cap_cmim across the sense resistor for phase margin, and a small cap_cmim from vdd to the sense node that feeds supply ripple forward to the loop. Its reference is the vgs of one NMOS diode at the regulator's copy of ib, about 0.29 V, filtered near 20 kHz, and an rppd divider sets vreg at 3.58 times it. Two cap_cmim plates of 258 um square (133,000 um2, about 200 pF) decouple vreg. While the bias cell starts, an NMOS switch shorts the reference filter's resistor, and a timer of rppd and cap_cmim from en opens it about 0.6 us after en rises. With en low the pass device's gate is pulled to vdd and every copy of ib is off.
+reg makes vreg for the ring, its bank and the V-to-I converter. A PMOS pass device of 3600 by 0.26 um is mirrored from a gate diode of 1/40 of its width, which an NMOS driver sinks through one square of rppd, so the gate follows vdd and the driver's current sets the ring's. The error amplifier is a PMOS pair with an NMOS mirror load, so its output is referred to ground like the driver, with a lag network on that output for DC gain, a cap_cmim across the sense resistor for phase margin, and a small cap_cmim from vdd to the sense node that feeds supply ripple forward to the loop. Its reference is a divider of vdd in rppd, filtered near 20 kHz by 2000 um of rppd and 7.4 pF of cap_cmim, and the sense divider sets vreg at 3.58 times it, so vreg follows 0.875 of vdd at DC and is the same fraction at every process and temperature, while the loop and the filter hold it against vdd's ripple. The reference divider draws about 1 uA and stays on while en is low, so the filter has settled before en rises. Two cap_cmim plates of 258 um square (133,000 um2, about 200 pF) decouple vreg. With en low the pass device's gate is pulled to vdd and every copy of ib is off.
 
 The regulator bench feeds the bias cell and reg from the corner's vdd through 1 Ohm and 1 nH of package and grid (plain bench elements) and reads vdd at reg's own pin. The ring is a current of 0.6, 2.0 or 4.5 mA (band 0 at 0.35 V, the lock band, band 15 at 0.80 V at slow) that falls with vreg below 0.5 V, beside 20 pF of cap_cmim behind an rppd of about 8 Ohm for its own device capacitance. At each current an ac run gives vdd's rejection at 1, 4 and 15.6 MHz, and a second copy of reg, whose sense resistor and lead capacitor are moved to a node held through 1 F from the test source and fed vreg's DC through 1 MH, gives the loop gain and its phase margin. These ac runs give the ring 10 pF, its switched capacitance over a cycle, so that the decoupling judged is the cell's own. A DC sweep of vdd with the largest current gives the dropout, a transient steps the lock band's current to band 12's and back with 1 ns edges, and another enables the bias cell and reg together with a 1 ns edge on bias_en. quiescent_ua is reg's vdd current less the ring's at the lock band, so the regulator's own ib is inside it.
 
