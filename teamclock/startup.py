@@ -14,11 +14,13 @@ READ_AFTER = 1.0e-6
 READ_SPAN = 50e-9
 STOP = ENABLE + READ_AFTER + READ_SPAN + 2e-9
 STEPS = 50
-# the settled run reads the ring from 30 ns, after the drift that follows its kick, releases preset at
-# 60 ns and watches the line for 20 ns more
-SETTLED_FROM = 30e-9
-RELEASE = 60e-9
+# the settled run reads the ring from 0.9 us, after the regulator has answered the ring's start from the
+# operating point (its settling takes up to about 0.6 us at slow), releases preset at 0.95 us and watches
+# the line for 20 ns more; a first run of GUESS_SPAN sets the step
+SETTLED_FROM = 0.9e-6
+RELEASE = 0.95e-6
 RELEASE_SPAN = 20e-9
+GUESS_SPAN = 30e-9
 DIVIDER = ROOT / "spice/divider.spice"
 
 
@@ -106,7 +108,7 @@ def main():
     # settled: the same circuit enabled from its operating point, then preset released as the pump takes over;
     # a first short run sets the step, so that both runs read the ring at the same step
     guess = 1e9
-    run(context, "guess", deck(context, "guess.dat", SETTLED_FROM, 1 / guess / STEPS))
+    run(context, "guess", deck(context, "guess.dat", GUESS_SPAN, 1 / guess / STEPS))
     time, signals = measure.read_waveforms(context.folder / "guess.dat")
     step = 1 / ring_frequency(time, signals, context.vdd, oscillator.SETTLE, None, "first run") / STEPS
     run(context, "settled", deck(context, "settled.dat", RELEASE + RELEASE_SPAN, step, release_at=RELEASE))
