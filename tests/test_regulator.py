@@ -148,10 +148,10 @@ def test_dropout_of_a_rising_or_regulated_sweep_fails():
 # worst picks
 
 def test_farthest_from_nominal_in_either_order():
-    assert farthest([0.83, 0.86, 0.855]) == pytest.approx(0.83)
-    assert farthest([0.855, 0.86, 0.83]) == pytest.approx(0.83)
-    assert farthest([0.845, 0.87]) == pytest.approx(0.87)
-    assert farthest([0.87, 0.845]) == pytest.approx(0.87)
+    assert farthest([0.855, 0.885, 0.88]) == pytest.approx(0.855)
+    assert farthest([0.88, 0.885, 0.855]) == pytest.approx(0.855)
+    assert farthest([0.87, 0.895]) == pytest.approx(0.895)
+    assert farthest([0.895, 0.87]) == pytest.approx(0.895)
 
 
 def test_worst_is_the_smallest_in_either_order():
