@@ -302,3 +302,34 @@ Phase spacing with the buffers on vdd
 The buffers' first stage stayed a plain inverter on vdd. With its input at vreg its pmos is held below threshold: one first stage (12 um and 6 um at 0.16 um) draws 0.43 uA from vdd and one tap inverter 0.09 uA at fast with vdd at 1.26 V and the input at 0.975 V, and 0.10 uA and 0.01 uA at slow (operating points of the two inverters alone). Five of the ten ring nodes are high at any time, so the static current is about 2.6 uA at worst.
 
 The systematic spacing error rose from 1.68 ps to 5.85 ps at tt and to 5.75 ps at skew_sf (phases bench, build/signoff/phases_tt_b and phases_sf_b), and the ring bench of the vco's sign-off gives 5.83, 5.40 and 6.19 ps at tt, slow and fast. The odd phases, which come from the complement ring, arrive about 4 ps late. The complement phases' first buffer nodes carry about 1.5 fF more wiring than the true ones, and the latch at a quarter of the stage holds the two rings less tightly: with the latch at three eighths of the stage the error at tt was 4.83 ps (build/signoff/phases_tt_l075), and the top band at slow fell to 579.8 MHz. The quarter was kept for the range. The 20 mismatch samples at tt give 5.08 to 18.55 ps, worst in sample 2, against 3.59 to 13.10 ps with the ring on vdd (build/signoff/phases_tt20_b), and those at skew_sf 5.58 to 18.37 ps, worst in sample 2 (build/signoff/phases_sf20_b), so the rows keep 1.45 and 1.63 ps of their 20 ps. The duty cycle at the samplers lies between 48.4% and 48.7% near 500 MHz at tt, slow and fast (the runs of the table above).
+
+Temperature hold on the regulated rail
+--------------------------------------
+
+With the ring on vdd the drift bench held 500 MHz 6.25, 6.17 and 1.46% inside the chosen band at tt, slow and fast. On vreg the ring runs on about 1.0 V, where its speed follows the devices' threshold more closely, and it gains far more speed from -40 to 125 C. Three regulator references were run on the drift bench, each on the two-supply vco:
+
+.. list-table:: Drift bench, margin_pct (extracted vco, schematic bias cell and reg)
+   :header-rows: 1
+
+   * - Reference of reg
+     - Run
+     - tt
+     - slow
+     - fast
+   * - vgs of an NMOS at the bias cell's current, about -1.3 mV/K on vreg
+     - build/signoff/int_drift_fast
+     - 
+     - 
+     - -20.7
+   * - divider of vdd, vreg at 0.85 of vdd
+     - build/signoff/v_drift_fast (first)
+     - 
+     - 
+     - -9.0
+   * - divider of vdd, vreg at 0.875 of vdd
+     - build/signoff/v_drift_tt, v_drift_slow, v_drift_fast
+     - -2.8
+     - -3.3
+     - -3.7
+
+With the vgs reference vreg fell to about 0.80 V at ff and 125 C, and the band no longer tuned upward there. The row stays open: a reference whose slope takes back the ring's own, about -0.5 mV/K on vreg by these figures, with the slow corner's headroom kept, is not designed yet.
