@@ -1,15 +1,14 @@
 * behavioural stand-ins for the leaf cells, with the leaves' ports
 * they close the loop before the transistor cells exist and never enter the ip
 
-.subckt bias vdd vss en ib_vco ib_cp ib_ugb ib_reg
+.subckt bias vdd vss en ib_vco ib_cp ib_ugb
 gvco ib_vco vss value={20u*(v(en) > 0.6)}
 gcp ib_cp vss value={10u*(v(en) > 0.6)}
 gugb ib_ugb vss value={10u*(v(en) > 0.6)}
-greg ib_reg vss value={10u*(v(en) > 0.6)}
 .ends bias
 
 * quadrature oscillator held at unit amplitude, f = (6 + band) * g(vctrl)
-.subckt vco vdd vreg vss vctrl ib band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 tap preset
+.subckt vco vdd vss vctrl ib band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 tap preset
 bband band 0 v = (v(band0) > 0.6) + 2*(v(band1) > 0.6) + 4*(v(band2) > 0.6) + 8*(v(band3) > 0.6)
 bomega omega 0 v = 2*pi*(6 + v(band))*29.0e6*(1 + 0.667*(v(vctrl) - 0.35))*1e-9
 cx x 0 1p

@@ -197,13 +197,7 @@ The fb count is sampled on the reference's falling edge, half a period from the 
 Supply
 ------
 
-The ring, its bank and the V-to-I run from the regulated rail vreg, made from vdd by the regulator reg, and the phase buffers, the taps and the bias cell run from vdd. reg is a PMOS pass device whose gate follows vdd through a diode that it mirrors, an error amplifier biased from the bias cell's ib_reg leg, a reference from a filtered divider of vdd, so that vreg sits at 0.875 of vdd at DC, and cap_cmim decoupling on vreg. The regulator bench (cells bias and reg, the ring's load as a current with its own capacitance, vdd through 1 Ohm and 1 nH) prints vreg, the dropout and headroom at 1.14 V with the ring's largest current, the rejection of vdd at 1, 4 and 15.6 MHz, the loop's phase margin, the recovery after a band step, the settling from en and the quiescent current, held by the project's regulator rows at tt, slow and fast.
-
-The ring's frequency still moves with vdd along several paths at once: through reg to vreg, through the bias cell and the V-to-I to the starving lines nbias and pbias, and directly through the load of the buffers and taps on the ring's nodes. The model bench runs the ring on its regulator at the lock band to find the cycle means of vreg and the two lines, then holds all but one of vdd, vreg, nbias and pbias with bench sources and moves the last by a few mV, which gives the ring's static sensitivity to each (figures sensitivity_NODE_mhz_per_v). An .ac run of the same circuit from vdd gives the transfer to each node (transfer_NODE_db_1mhz at 1 MHz). The pushing is then a transfer, Kp(f) = S_vdd + sum of S_k H_k(f), whose paths add before the square, and supply_jitter_ps_per_mv is the output jitter from 10 kHz to 15.6 MHz for each mV rms of white noise at vdd spread from 10 kHz to 100 MHz, through the model's loop. The figures supply_jitter_vdd_ps_per_mv, supply_jitter_vreg_ps_per_mv, supply_jitter_nbias_ps_per_mv and supply_jitter_pbias_ps_per_mv give each path alone. The tuning bench and the model bench also print the static pushing by vdd with the regulator in place (pushing_mhz_per_v, two runs 20 mV apart), and the model bench prints the paths' sum at 10 kHz beside it (pushing_paths_mhz_per_v). Because vreg follows vdd below the reference filter's corner near 20 kHz, the static pushing is larger than on the ring's own rail alone; the loop takes out that slow drift, and the jitter comes from the paths above the loop's bandwidth. These are estimates from simulated sensitivities and transfers, not a noisy transient. The .ac run holds the ring at its metastable point, where the starving devices carry about the running ring's current. The supply's noise is outside the IP and is kept out of the jitter row, which holds the IP's own noise. In the vco's own benches (signoff/vco.toml) vreg comes from a bench source at 1.00 V through about 1 Ohm with 100 pF of cap_cmim.
-
-.. image:: plots/rejection.png
-
-vreg over vdd at the lock band's current at tt, slow and fast, from the regulator bench's .ac runs (schematic, ``make regulator CORNER=tt,slow,fast`` and then ``make plots PLOTS=rejection``).
+The ring runs from the analog vdd, and its frequency moves with that supply, both in its own stages and through the bias cell that sets its current. The loop removes the resulting frequency error at offsets below its bandwidth, but supply noise above the bandwidth reaches the phases as jitter. The tuning bench prints this pushing as pushing_mhz_per_v at every corner, at the band nearest 500 MHz with vctrl held at mid-window, from two runs with vdd 10 mV below and 10 mV above its value and every cell on that supply (extracted vco, schematic bias cell and loads). The model bench measures the pushing again at its own lock point (its own pushing_mhz_per_v) and prints supply_jitter_ps_per_mv, the output jitter from 10 kHz to 15.6 MHz for each mV rms of white noise at vdd spread from 10 kHz to 100 MHz. That figure is an estimate from the simulated pushing through the model's loop, and it scales with the noise's rms over the same band. The supply's noise is outside the IP and is kept out of the jitter row, which holds the IP's own noise.
 
 Results
 -------

@@ -8,9 +8,9 @@ doc/plots/layout_vco.png shows the cell (`make layout-plot`, layout/plot.py), wi
 Floorplan
 ---------
 
-Every transistor stands in one of two rows, nmos below and pmos above, with a wiring channel between them. Each device is drawn in a frame whose channel side carries its gate bar (poly contacted above every finger) and its drain strap on metal 2, and whose far side carries the source strap. A substrate tie (ptap1) runs along the far edge of the nmos row. The pmos row lies in separate n-wells on its two supplies, because the ring, its bank and the V-to-I run from vreg while the phase buffers, the tap inverters and the inverters that make the complements of the band bits and of preset run from vdd. Every pmos body goes to the supply of its own source, so a well never carries vdd into the ring through the body effect or its junction capacitance. Each n-well has its own well tie (ntap1) along the far edge of the row and its own drop to its supply track. Where the row passes from one supply to the other the devices stand 4 um apart, which leaves 2 um of p-substrate between the two wells (NW.b1 asks 1.8 um), and devices of one supply that follow one another share one well. Each device pin drops on metal 3 straight into the channel, where every net has one metal 4 track. The drops of the two rows sit on two grids 0.5 um apart, so drops never meet. There is no router: every wire is a straight drop or a straight track.
+Every transistor stands in one of two rows, nmos below and pmos above, with a wiring channel between them. Each device is drawn in a frame whose channel side carries its gate bar (poly contacted above every finger) and its drain strap on metal 2, and whose far side carries the source strap. A substrate tie (ptap1) runs along the far edge of the nmos row and a well tie (ntap1) along the far edge of the pmos row, which lies in one n-well. Each device pin drops on metal 3 straight into the channel, where every net has one metal 4 track. The drops of the two rows sit on two grids 0.5 um apart, so drops never meet. There is no router: every wire is a straight drop or a straight track.
 
-From left to right the rows hold the V-to-I and the band switches, the resistors (hanging below the nmos row), and then five identical columns, one a stage. In the pmos row the four band inverters, the preset inverter and the tap's output inverter come first in a vdd well, and the V-to-I and the band switches follow in a vreg well. Each column holds the stage's tail devices (base leg and the four band legs) and then two halves drawn alike. The true half holds the stage's true inverter, its latch inverter, its tap inverter and the buffer chain of ring{n}, and the complement half holds the same devices of ringb{n}. In the pmos row each column therefore holds four wells: the tail devices with the true inverter and latch on vreg, the true tap and buffers on vdd, the complement inverter and latch on vreg, and the complement tap and buffers on vdd. The step between two wells is counted before each half starts, so both halves and all five columns stay alike. A vss fence on metal 3 crosses the channel before each half and at the column's end. The channel holds a wide vreg track beside the wide vdd track, at the pmos side. Both rings run left to right, from column 0 to column 4 and back. The loop filter's capacitor (cap_cmim, 63 by 63 um) sits left of the rows, its top plate brought to an island on metal 5 and its bottom plate on vss.
+From left to right the rows hold the V-to-I and the band switches, the resistors (hanging below the nmos row), and then five identical columns, one a stage. Each column holds the stage's tail devices (base leg and the four band legs) and then two halves drawn alike. The true half holds the stage's true inverter, its latch inverter, its tap inverter and the buffer chain of ring{n}, and the complement half holds the same devices of ringb{n}. A vss fence on metal 3 crosses the channel before each half and at the column's end. Both rings run left to right, from column 0 to column 4 and back. The loop filter's capacitor (cap_cmim, 63 by 63 um) sits left of the rows, its top plate brought to an island on metal 5 and its bottom plate on vss.
 
 Symmetry
 --------
@@ -23,7 +23,7 @@ The wiring that sets the phase spacing is the same for every stage and every buf
 - Nets inside one column (tails, buffer nodes, phase outputs, taps) are sorted by their role and then by column, so the tracks beside any one of them belong to other columns and never overlap it. Each group of tracks is fenced by vss shields from the long nets (bias lines, band lines, supplies).
 - The ten phase outputs rise on metal 5 to the top edge, each above the first drop of its own spine driver in the pmos row, in the order ph0 ph5 ph6 ph1 ph2 ph7 ph8 ph3 ph4 ph9, where the spine starts. The spine and samplers stay outside the cell, as a pi model in the benches.
 
-Fingers are as tall as the rows allow, because every finger is a device of its own in the extracted netlist and the simulations' time grows with the number of devices that differ (Extraction): 12 um for switching devices, whose gates are contacted at one end, and 18 um for the current sources, whose gate resistance does not matter and which must lie within 20 um of the well tie (LU.a). The 18 parallel units of Rtune and of Rfixed_out are drawn as two wider units each, and Rfilter as 20 segments in series, which LVS merges back to the schematic's values.
+Fingers are as tall as the rows allow, because every finger is a device of its own in the extracted netlist and the simulations' time grows with the number of devices that differ (Extraction): 12 um for switching devices, whose gates are contacted at one end, and 18 um for the current sources, whose gate resistance does not matter and which must lie within 20 um of the well tie (LU.a). The 16 parallel units of Rtune and of Rfixed_out are drawn as two wider units each, and Rfilter as 20 segments in series, which LVS merges back to the schematic's values.
 
 Extraction
 ----------
@@ -41,32 +41,29 @@ On the single-ended ring, a band 7 static run at tt (the model bench's deck, vco
      - Extracted
      - Schematic estimate
    * - ring0 to ring4 and ringb0 to ringb4
-     - 118.4 to 122.8 fF
+     - 108.2 to 109.7 fF
      - 90 fF
    * - first buffer node
-     - 21.3 to 23.3 fF
+     - 18.8 to 19.3 fF
      - 1 fF
    * - phase outputs
-     - 22.9 to 23.5 fF
+     - 21.0 to 21.8 fF
      - 1 fF
    * - pbias and nbias lines
-     - 481 and 297 fF
+     - 339 and 227 fF
      - 20 fF
-   * - vreg and vdd
-     - 952 and 445 fF
-     - none
 
 Sign-off of the drawn cell
 --------------------------
 
-`signoff run signoff/vco.toml` checks the cell against the kit's KLayout DRC deck with no error (antenna and density rules are not run), matches it against the schematic with Magic and netgen, extracts it, and runs the ring bench (teamclock/ring.py) on the extracted netlist at tt, slow and fast. The ring bench feeds the vco alone from a current source through a diode-connected PMOS, as the bias cell does in the pll, and its vreg from a bench source at 1.00 V through about 1 Ohm with 100 pF of cap_cmim, drives vctrl through the filter's rppd with its cap_cmim and each band bit through rppd, loads every phase with the spine and sampler and the tap with a div2's clock input, finds 500 MHz, and prints spacing_ps, the worst systematic spacing error. The last fresh-clone run gives 3.44, 11.28 and 9.35 ps at tt, slow and fast against the 20 ps of ring_spacing (3.48, 10.78 and 9.51 ps in the run before, whose vctrl search started from another gain and so stopped at another vctrl inside its 0.2% of 500 MHz). With the pseudo-differential ring on vdd it gave 1.66, 2.29 and 1.96 ps. With the ring on vreg and the buffers on vdd it gives 5.83, 5.40 and 6.19 ps (`signoff run signoff/vco.toml -j 3`, build/signoff/vco), which ends in SIGNOFF PASS with the planted fault caught.
+`signoff run signoff/vco.toml` checks the cell against the kit's KLayout DRC deck with no error (antenna and density rules are not run), matches it against the schematic with Magic and netgen, extracts it, and runs the ring bench (teamclock/ring.py) on the extracted netlist at tt, slow and fast. The ring bench feeds the vco alone from a current source through a diode-connected PMOS, as the bias cell does in the pll, drives vctrl through the filter's rppd with its cap_cmim and each band bit through rppd, loads every phase with the spine and sampler and the tap with a div2's clock input, finds 500 MHz, and prints spacing_ps, the worst systematic spacing error. The last fresh-clone run gives 3.44, 11.28 and 9.35 ps at tt, slow and fast against the 20 ps of ring_spacing (3.48, 10.78 and 9.51 ps in the run before, whose vctrl search started from another gain and so stopped at another vctrl inside its 0.2% of 500 MHz). With the pseudo-differential ring it gives 1.66, 2.29 and 1.96 ps (build/signoff/vco).
 
 The configuration's planted fault (tests/faults/vco_units_forgotten.patch) makes the script draw every transistor at the width of one of its m units. LVS then fails, and signoff counts the fault as caught.
 
 Not covered
 -----------
 
-Wire resistance is not extracted, because the cell is extracted with capacitance only. Antenna and density rules are not run. The columns have no dummy neighbours, and the ring nodes' wiring falls by about 0.8 fF a column from column 0 (ring0 122.8 fF) to column 4 (ring4 119.0 fF). The first buffer nodes of the complement phases carry about 1.5 fF more than those of the true phases (23.3 against 21.8 fF), because their tracks in the channel have other neighbours. The layout holds no guard ring around the ring or the bias.
+Wire resistance is not extracted, because the cell is extracted with capacitance only. Antenna and density rules are not run. The columns have no dummy neighbours, so the outer column's nets see slightly less coupling (ring4 and ringb4 carry 108.4 and 108.2 fF against 108.9 to 109.7 fF for the others). The layout holds no guard ring around the ring or the bias.
 
 Speed against the schematic
 ---------------------------

@@ -23,11 +23,7 @@ GAP = 0.6
 FINGER = 12.0
 SOURCE_FINGER = 18.0
 DEPTH = SOURCE_FINGER + 0.62
-WIDE = {"vdd": 2.0, "vreg": 2.0, "vss": 2.0}
-# pmos devices on vreg and on vdd sit in n-wells of their own, 1 um past the devices and 2 um apart,
-# where NW.b1 asks 1.8 um between wells on different nets
-WELL_MARGIN = 1.0
-WELL_STEP = 2 * WELL_MARGIN + 2.0
+WIDE = {"vdd": 2.0, "vss": 2.0}
 
 # ring nodes keep their distance from the shields, which sets most of their wiring capacitance
 RING_SPACE = 1.5
@@ -86,7 +82,7 @@ def read_netlist(path):
 class Row:
     """Devices side by side on one baseline, each drawn in a frame whose +y side faces the channel."""
 
-    def __init__(self, baseline, flip, offset, wells=False):
+    def __init__(self, baseline, flip, offset):
         self.baseline = baseline
         self.flip = flip
         self.offset = offset
@@ -95,22 +91,6 @@ class Row:
         self.pins = []
         self.rail = []
         self.depth = 0.0
-        self.wells = [] if wells else None
-
-    def well(self, net):
-        """Continue the n-well of net, or start a new one WELL_STEP past the last, with its own tie."""
-        if self.wells is None:
-            return
-        if self.wells and self.wells[-1][2] == net:
-            return
-        if self.wells:
-            self.x = max(self.x, self.wells[-1][1] + WELL_STEP)
-        self.wells.append([self.x, self.x, net])
-        self.tie(net)
-
-    def grown(self):
-        if self.wells:
-            self.wells[-1][1] = self.x - GAP
 
     def frame(self, x):
         return db.DCplxTrans(1, 0, self.flip, x, self.baseline)
@@ -139,8 +119,6 @@ class Row:
 
     def mos(self, device, drops=None):
         model = device["model"]
-        if "pmos" in model:
-            self.well(device["nets"][3])
         count = int(device.get("m", 1))
         total = microns(device["w"]) * count
         length = microns(device["l"])
@@ -187,7 +165,6 @@ class Row:
         self.rail.append((x, x + slot))
         self.depth = max(self.depth, height + 0.62)
         self.x += slot + GAP
-        self.grown()
 
     def resistors(self, device, series=1, units=None):
         """Equal rppd segments hanging from the row, in parallel or in series, ends on two drops. In
@@ -228,9 +205,7 @@ class Row:
         self.x += slot + GAP
 
     def tie(self, net):
-        """A drop from the row's tie rail, or from the n-well's own, to its supply track."""
-        if self.wells is not None and (not self.wells or self.wells[-1][2] != net):
-            return self.well(net)
+        """A drop from the row's tie rail to its supply track."""
         slot, columns = self.slot(DROP_PITCH, 1)
         x = columns[0] - self.x
         place = self.frame(self.x)
@@ -238,23 +213,17 @@ class Row:
         box("m2", x - 0.145, -1.6, x + 0.145, -1.0, place)
         self.pin(columns[0], -1.3, net)
         self.x += slot + GAP
-        self.grown()
 
     def taps(self, kind):
-        """One substrate tie along the whole row, or one well tie along each n-well, on the far side from
-        the channel, with the n-wells themselves."""
+        """One substrate or well tie along the whole row, on the far side from the channel."""
         place = self.frame(0)
+        length = f"{round(self.x - self.start, 1):.1f}u"
+        box("m1", self.start, -1.45, self.x, -1.15, place)
         if kind == "ptap1":
-            box("m1", self.start, -1.45, self.x, -1.15, place)
-            length = f"{round(self.x - self.start, 1):.1f}u"
             pcell("ptap1", {"w": length, "l": "0.3u"}, place * db.DCplxTrans(1, 0, False, self.start, -1.45))
-            return
-        box("psd", self.start, -0.3, self.x, DEPTH + 0.3, place)
-        for left, right, net in self.wells:
-            box("m1", left, -1.45, right, -1.15, place)
-            length = f"{round(right - left, 1):.1f}u"
-            pcell("ntap1", {"w": length, "l": "1u"}, place * db.DCplxTrans(1, 0, False, left, -1.8))
-            box("nwell", left - WELL_MARGIN, -2.1, right + WELL_MARGIN, DEPTH + 0.7, place)
+        else:
+            pcell("ntap1", {"w": length, "l": "1u"}, place * db.DCplxTrans(1, 0, False, self.start, -1.8))
+            box("psd", self.start, -0.3, self.x, DEPTH + 0.3, place)
 
 
 # five identical columns, the ring running left to right, each stage with the buffers of its node
@@ -280,7 +249,7 @@ def local_nets():
 def channel_tracks(devices):
     """Track centres from the bottom of the channel, every group of nets fenced by vss shields: vss, the long
     nets of nmos devices alone, the local ones, the long nets of both, the local ones, the ring nodes, the
-    local nets of pmos devices alone, the long ones, vreg and vdd."""
+    local nets of pmos devices alone, the long ones, vdd."""
     sides = {}
     for device in devices.values():
         side = "p" if device["model"] == "sg13_lv_pmos" else "n"
@@ -300,7 +269,7 @@ def channel_tracks(devices):
         groups = [long, short] if side != {"p"} else [short, long]
         for group in groups:
             order += [(net, 0.2, 0.21) for net in group] + [("vss", 0.2, 0.21)]
-    order += [("vreg", WIDE["vreg"], 0.21), ("vdd", WIDE["vdd"], 0.21)]
+    order += [("vdd", WIDE["vdd"], 0.21)]
     tracks, y, last = [], 0.0, 0.21
     for net, width, space in order:
         y += max(TRACK_PITCH, width / 2 + max(space, last) + 0.145)
@@ -314,7 +283,7 @@ devices = read_netlist(netlist)
 tracks, channel = channel_tracks(devices)
 bottom = DEPTH + 0.6
 lower = Row(0.0, False, 0.0)
-upper = Row(bottom + channel + 0.6 + DEPTH, True, 0.5, wells=True)
+upper = Row(bottom + channel + 0.6 + DEPTH, True, 0.5)
 for row in (lower, upper):
     row.x = row.start = 0.0
 
@@ -323,24 +292,17 @@ BIAS = {"n": ("Mctat_top", "Mctat_bottom", "Mctat", "Mfixed_diode", "Mfixed_out"
               "Mpreset_inv_n"),
         "p": ("Mref", "Mfixed", "Mctat_feed", "Mctat_diode", "Mctat_copy", "Mpbias", "Mpmirror", "Mbypass_p",
               "Mpreset_inv_p")}
-
-
-def body(name):
-    return devices[name]["nets"][3]
-
-
-for row, kind in ((lower, "n"), (upper, "p")):
+for row, kind, supply in ((lower, "n", "vss"), (upper, "p", "vdd")):
+    for name in BIAS[kind]:
+        row.mos(devices[name])
+    row.tie(supply)
     # each bias line's switch pairs with a device of the row's own type on the other line
     other = "p" if kind == "n" else "n"
-    names = [*BIAS[kind]]
     for bit in range(4):
-        names += [f"Minv_{kind}{bit}", f"Mon_{kind}{bit}", f"Moff_{kind}{bit}", f"Mon2_{other}{bit}"]
-    names.append(f"Mtap_out_{kind}")
-    # the logic-level inverters on vdd first, then one n-well on vreg for the bias and the band switches
-    names.sort(key=lambda name: body(name) != "vdd")
-    for name in names:
-        row.mos(devices[name])
-    row.tie(body(names[-1]))
+        for name in (f"Minv_{kind}{bit}", f"Mon_{kind}{bit}", f"Moff_{kind}{bit}", f"Mon2_{other}{bit}"):
+            row.mos(devices[name])
+    row.mos(devices[f"Mtap_out_{kind}"])
+    row.tie(supply)
 for name in ("Rctat", "Rfixed_diode"):
     lower.resistors(devices[name])
 for name in ("Rfixed_out", "Rtune"):
@@ -354,8 +316,8 @@ for k, (true, complement) in enumerate(CHAINS):
     column = ring_start + k * (width or 0)
     for row, kind in ((lower, "n"), (upper, "p")):
         row.x = column
+        row.tie("vss" if kind == "n" else "vdd")
         base = "Mnbase" if kind == "n" else "Mpbase"
-        row.tie(body(f"{base}{k}"))
         row.mos(devices[f"{base}{k}"])
         for bit in range(4):
             row.mos(devices[f"M{kind}leg{bit}_{k}"])
@@ -363,12 +325,11 @@ for k, (true, complement) in enumerate(CHAINS):
     # the true and complement halves drawn alike from a common start in both rows, each between two
     # vss fences across the channel, so that every ringb drop has the same neighbours as its ring drop
     for suffix, phase in (("", true), ("b", complement)):
-        # the upper row's step to a new n-well counted before the half, so that both halves start alike
-        start = math.ceil(max(lower.x, upper.x + WELL_STEP)) + 2.0
+        start = math.ceil(max(lower.x, upper.x)) + 2.0
         fences.append(start - 1.0)
         for row, kind in ((lower, "n"), (upper, "p")):
             row.x = start
-            row.tie(body(f"M{kind}inv{suffix}{k}"))
+            row.tie("vss" if kind == "n" else "vdd")
             for name in ("inv", "lat"):
                 row.mos(devices[f"M{kind}{name}{suffix}{k}"])
             row.mos(devices[f"Mtap{suffix}{k}_{kind}"])
@@ -376,7 +337,7 @@ for k, (true, complement) in enumerate(CHAINS):
                 row.mos(devices[f"Mph{phase}_{stage}_{kind}"])
     for row, kind in ((lower, "n"), (upper, "p")):
         row.tie("vss" if kind == "n" else "vdd")
-    fences.append(math.ceil(max(lower.x, upper.x + WELL_STEP)) + 1.0)
+    fences.append(math.ceil(max(lower.x, upper.x)) + 1.0)
     lower.x = upper.x = fences[-1] + 1.0
     if width is None:
         width = 2 * math.ceil((max(lower.x, upper.x) - ring_start + 1.0) / 2)
@@ -444,8 +405,9 @@ for net, x in exits.items():
 for net, (y, width) in main.items():
     left, right = min(spans[net]), max(max(spans[net]), min(spans[net]) + 2.0)
     box("m4", left - 0.145, y - width / 2, right + 0.145, y + width / 2)
-    if net in ("vdd", "vreg", "vss", "vctrl", "ib", "tap", "preset") or net.startswith("band"):
+    if net in ("vdd", "vss", "vctrl", "ib", "tap", "preset") or net.startswith("band"):
         label("m4", net, left + 0.1, y)
 
+box("nwell", upper.start - 1.0, upper.baseline - DEPTH - 0.7, upper.x + 1.0, upper.baseline + 2.1)
 top.write(gds)
 print(f"vco: {len(devices)} devices, {len(main)} nets, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")

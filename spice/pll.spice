@@ -1,8 +1,7 @@
 * teamclock top cell
 .subckt pll vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 fb band3 band2 band1 band0 cp_en preset bias_en low high
-xbias vdd vss bias_en ib_vco ib_cp ib_ugb ib_reg bias
-xreg vdd vss bias_en ib_reg vreg reg
-xvco vdd vreg vss vctrl ib_vco band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 tap preset vco
+xbias vdd vss bias_en ib_vco ib_cp ib_ugb bias
+xvco vdd vss vctrl ib_vco band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 tap preset vco
 xdivider vdd vss tap fb divider
 xpfd vdd vss ref fb up upb dn dnb pfd
 xcp vdd vss ib_cp up upb dn dnb cp_en vctrl dump cp
@@ -16,7 +15,6 @@ xvmon vdd vss bias_en vctrl low high vmon
 cw_ib_vco ib_vco vss 10f
 cw_ib_cp ib_cp vss 10f
 cw_ib_ugb ib_ugb vss 10f
-cw_ib_reg ib_reg vss 10f
 cw_up up vss 4f
 cw_upb upb vss 4f
 cw_dn dn vss 4f

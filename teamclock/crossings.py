@@ -238,8 +238,7 @@ vlow low 0 0
 vhigh high 0 {{vdd}}
 vstep source 0 pwl({drive})
 rsource source vctrl 50
-xbias vdd 0 vdd ib_vco ib_cp ib_ugb ib_reg bias
-vibreg ib_reg 0 0
+xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
 vvco ib_vco vdd 0
 xcp vdd 0 ib_cp low high low high vdd vctrl dump cp
 xugb vdd 0 ib_ugb vctrl dump ugb
@@ -307,12 +306,11 @@ vctrl vctrl 0 {MIDDLE:.4f}
 vsource_en source_en 0 pwl(0 {context.vdd:g} {enable:.6g} {context.vdd:g} {enable + CLOCK_EDGE:.6g} 0)
 ren source_en drive_en 50
 xdriver_en en drive_en vdd 0 sg13g2_inv_2
-xbias vdd 0 en ib_vco ib_cp ib_ugb ib_reg bias
-{oscillator.regulator(en="en")}
+xbias vdd 0 en ib_vco ib_cp ib_ugb bias
 vsense_vco ib_vco_load ib_vco 0
 vsense_cp ib_cp_load ib_cp 0
 vsense_ugb ib_ugb_load ib_ugb 0
-xvco vdd vreg 0 vctrl ib_vco_load band0 band1 band2 band3 {' '.join(oscillator.PHASES)} tap high vco
+xvco vdd 0 vctrl ib_vco_load band0 band1 band2 band3 {' '.join(oscillator.PHASES)} tap high vco
 xdiv vdd 0 tap q qb div2
 xnext vdd 0 q q2 q2b div2
 {oscillator.loads()}

@@ -266,9 +266,9 @@ wrdata {save} {' '.join(f'v({node})' for node in nodes)}
 """
 
 
-def ring_run(context, name, band, vctrl, stop, step, nodes, extra="", vreg=None):
+def ring_run(context, name, band, vctrl, stop, step, nodes, extra=""):
     deck = f"""* teamclock ring noise run {name} at {context.corner}, band {band}, vctrl {vctrl:.4f} V
-{oscillator.circuit(context, band, vctrl, vreg=vreg)}
+{oscillator.circuit(context, band, vctrl)}
 {extra}
 {oscillator.kick(context, "xvco", ("q", "q2"))}
 {transient(step, stop, f"{name}.dat", nodes)}"""
@@ -635,14 +635,9 @@ def path_jitter(results, crossings, vdd):
 
 # measurement
 
-def measure_ring(context, band, vctrl, carrier, vreg=None):
+def measure_ring(context, band, vctrl, carrier):
     """The ring's sensitivity, its device noise at bias points, the bias lines' noise and gains, the
-    band switches' noise and gains, and the buffers' edges.
-
-    A number in vreg holds the ring's rail with a bench supply at that voltage (the regulator's mean
-    at the lock band), so that a current step on a line is read before the regulator answers the
-    ring's changed load; the regulator's own noise is then left out.
-    """
+    band switches' noise and gains, and the buffers' edges."""
     period = 1 / carrier
     step = period / STEPS_PER_CYCLE
     level = context.vdd / 2
@@ -655,7 +650,7 @@ def measure_ring(context, band, vctrl, carrier, vreg=None):
 
     # the plain run ends with a current step into nbias and then one through each switch on the n
     # side, the kicked run with the same on pbias and the p side
-    time, signals = ring_run(context, "ring_plain", band, vctrl, stop, step, saved, vreg=vreg, extra=
+    time, signals = ring_run(context, "ring_plain", band, vctrl, stop, step, saved,
                              gain_source("xvco.nbias", gain_start) + "\n" + switch_currents["n"])
     rising = timing.edge_times(time, signals["v(xvco.ring0)"], level, "rise")
     settled = rising[rising > SETTLE_CYCLES * period / 2]
@@ -670,7 +665,7 @@ def measure_ring(context, band, vctrl, carrier, vreg=None):
     kicked_time, kicked = ring_run(context, "ring_kicked", band, vctrl, stop, step,
                                    RING + ["xvco.pbias"] + [line for line, _, _ in lines["p"]],
                                    kick_source(zip(times, charges), "xvco.ring0") + "\n" + gain_source("xvco.pbias", gain_start)
-                                   + "\n" + switch_currents["p"], vreg=vreg)
+                                   + "\n" + switch_currents["p"])
     window = (settled[0], gain_start - period / 4)
     plain_edges = ring_edges(time, signals, level, *window)
     margin = period / (4 * STAGES)
@@ -698,7 +693,7 @@ def measure_ring(context, band, vctrl, carrier, vreg=None):
     # bias points of one settled cycle, the last before the gain steps
     start = before[-2]
     point_phase = np.arange(BIAS_POINTS) / BIAS_POINTS
-    deck = NoiseDeck(context, "ring_noise", oscillator.circuit(context, band, vctrl, vreg=vreg), OSCILLATOR_HELD,
+    deck = NoiseDeck(context, "ring_noise", oscillator.circuit(context, band, vctrl), OSCILLATOR_HELD,
                      free_lines=GATE_LINES, nodeset=values_at(time, signals, start, OSCILLATOR_FREE))
     for index, phase in enumerate(point_phase):
         deck.add(f"point{index}", values_at(time, signals, start + phase * period, OSCILLATOR_HELD), "xvco.ring0", devices=True)
@@ -774,8 +769,7 @@ xtap tap tap_drive vddref 0 sg13g2_inv_1
 vref ref_source 0 pulse({{vdd}} 0 {first_reference:.6e} 100p 100p {reference / 2 - 100e-12:.6e} {reference:.6e})
 rref ref_source ref_drive 50
 xref ref ref_drive vddref 0 sg13g2_inv_2
-xbias vdd 0 vdd ib_vco ib_cp ib_ugb ib_reg bias
-vibreg ib_reg 0 0
+xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
 vvco ib_vco vdd 0
 xdivider vdd 0 tap fb divider
 xpfd vdd 0 ref fb up upb dn dnb pfd
@@ -845,12 +839,11 @@ def worst_path(paths):
     return max(paths, key=lambda name: paths[name]["white_s2"])
 
 
-def measure(context, parameters, vreg=None):
-    """Every noise source of the locked loop at the corner, from short runs on the corner's netlist; vreg
-    as in measure_ring."""
+def measure(context, parameters):
+    """Every noise source of the locked loop at the corner, from short runs on the corner's netlist."""
     band, vctrl = linear.lock_point(parameters)
     carrier = parameters.reference_hz * parameters.divide
-    ring, bias, switches, buffers, tap = measure_ring(context, band, vctrl, carrier, vreg)
+    ring, bias, switches, buffers, tap = measure_ring(context, band, vctrl, carrier)
     divider, feedback, reference_path, pump = measure_path(context, vctrl, carrier, parameters.period_s)
     pump["duty"] = parameters.reset_pulse_s * parameters.reference_hz
     edges = dict(white_s2=divider["white_s2"] + tap["white_s2"] + feedback["white_s2"] + reference_path["white_s2"],

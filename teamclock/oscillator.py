@@ -43,22 +43,6 @@ csampler far 0 50f
 """
 
 
-def regulator(suffix="", en="vdd"):
-    """The regulator on the bias cell's ib_reg leg, supplying vreg to the vco of the same suffix."""
-    return f"xreg{suffix} vdd 0 {en} ib_reg{suffix} vreg{suffix} reg"
-
-
-ALONE_REGULATED = 1.00
-
-
-def regulated_supply(volts):
-    """vreg from a bench source through about 1 Ohm of rppd, with 100 pF of cap_cmim on vreg, the source
-    impedance and decoupling of the regulator, for the runs of the vco alone and the sensitivity runs."""
-    return f"""vregulated vreg_source 0 {volts:.4f}
-xrregulated vreg_source vreg 0 rppd w=20e-6 l=0.5e-6 b=0 m=10
-xcregulated vreg 0 cap_cmim w=258e-6 l=258e-6 m=1"""
-
-
 def loads(prefix=""):
     """Spine and sampler on every phase; the samplers' nodes are s0..s9."""
     return "\n".join(f"xspine{k} {prefix}ph{k} {prefix}s{k} spine" for k in range(10))
@@ -82,27 +66,23 @@ def kick(context, vco, dividers=(), high=()):
     return ".ic " + " ".join(nodes)
 
 
-def circuit(context, band, vctrl, alone=False, vreg=None):
-    """The vco with the bias cell, its regulator and its real loads: spine and sampler on each phase, a div2
-    on the tap.
+def circuit(context, band, vctrl, alone=False):
+    """The vco with the bias cell and its real loads: spine and sampler on each phase, a div2 on the tap.
 
-    With `alone` the netlist holds the vco only, so vco_alone() builds the circuit. A number in `vreg`
-    puts a bench supply at that voltage in the regulator's place, for the sensitivity runs.
+    With `alone` the netlist holds the vco only, so vco_alone() builds the circuit.
     """
     if alone:
         return vco_alone(context, band, vctrl)
-    supply = regulator() if vreg is None else f"vibreg ib_reg 0 0\n{regulated_supply(vreg)}"
     return f"""{context.includes()}
 {context.temperature_line()}
 {SPINE}
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {vctrl:.6f}
 {band_sources(band)}
-xbias vdd 0 vdd ib_vco ib_cp ib_ugb ib_reg bias
+xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
 vcp ib_cp 0 0
 vugb ib_ugb 0 0
-{supply}
-xvco vdd vreg 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(PHASES)} tap 0 vco
+xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(PHASES)} tap 0 vco
 xdiv vdd 0 tap q qb div2
 xnext vdd 0 q q2 q2b div2
 {loads()}"""
@@ -114,8 +94,6 @@ def vco_alone(context, band, vctrl):
     A bench current source draws the bias cell's 20 uA from ib, into the vco's own diode. vctrl
     comes through the loop filter's resistor and sees its shunt capacitor, the band bits come
     through about 1 kOhm, like a logic output, and the tap drives the gates of a div2's clock input.
-    vreg comes from a bench source at 1.00 V through about 1 Ohm, with 100 pF of cap_cmim on it, the
-    source impedance and decoupling that the regulator will have.
     """
     bits = "\n".join(f"xrband{bit} source_band{bit} band{bit} 0 rppd w=0.5e-6 l=2e-6 b=0 m=1" for bit in range(4))
     return f"""{context.includes()}
@@ -128,8 +106,7 @@ xrctrl vctrl_source vctrl 0 rppd w=1e-6 l=77e-6 b=0 m=1
 xcctrl vctrl 0 cap_cmim w=13e-6 l=13e-6 m=1
 {band_sources(band, "source_band")}
 {bits}
-{regulated_supply(ALONE_REGULATED)}
-xvco vdd vreg 0 vctrl ib band0 band1 band2 band3 {' '.join(PHASES)} tap 0 vco
+xvco vdd 0 vctrl ib band0 band1 band2 band3 {' '.join(PHASES)} tap 0 vco
 xclock_p vdd tap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xclock_n 0 tap 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 {loads()}"""

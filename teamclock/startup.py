@@ -14,13 +14,11 @@ READ_AFTER = 1.0e-6
 READ_SPAN = 50e-9
 STOP = ENABLE + READ_AFTER + READ_SPAN + 2e-9
 STEPS = 50
-# the settled run reads the ring from 0.9 us, after the regulator has answered the ring's start from the
-# operating point (its settling takes up to about 0.6 us at slow), releases preset at 0.95 us and watches
-# the line for 20 ns more; a first run of GUESS_SPAN sets the step
-SETTLED_FROM = 0.9e-6
-RELEASE = 0.95e-6
+# the settled run reads the ring from 30 ns, after the drift that follows its kick, releases preset at
+# 60 ns and watches the line for 20 ns more
+SETTLED_FROM = 30e-9
+RELEASE = 60e-9
 RELEASE_SPAN = 20e-9
-GUESS_SPAN = 30e-9
 DIVIDER = ROOT / "spice/divider.spice"
 
 
@@ -63,11 +61,10 @@ xrctrl vctrl_source vctrl 0 rppd w=1e-6 l=77e-6 b=0 m=1
 xcctrl vctrl 0 cap_cmim w=13e-6 l=13e-6 m=1
 {band_sources(BAND, "source_band")}
 {chr(10).join(f"xrband{bit} source_band{bit} band{bit} 0 rppd w=0.5e-6 l=2e-6 b=0 m=1" for bit in range(4))}
-xbias vdd 0 bias_en ib_vco ib_cp ib_ugb ib_reg bias
-{oscillator.regulator(en="bias_en")}
+xbias vdd 0 bias_en ib_vco ib_cp ib_ugb bias
 xload_cp ib_cp ib_cp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=2
 xload_ugb ib_ugb ib_ugb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xvco vdd vreg 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(oscillator.PHASES)} tap preset vco
+xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(oscillator.PHASES)} tap preset vco
 xdivider vdd 0 tap fb divider
 xlogic_fb fb_logic fb vdd 0 sg13g2_buf_1
 {oscillator.loads()}
@@ -108,7 +105,7 @@ def main():
     # settled: the same circuit enabled from its operating point, then preset released as the pump takes over;
     # a first short run sets the step, so that both runs read the ring at the same step
     guess = 1e9
-    run(context, "guess", deck(context, "guess.dat", GUESS_SPAN, 1 / guess / STEPS))
+    run(context, "guess", deck(context, "guess.dat", SETTLED_FROM, 1 / guess / STEPS))
     time, signals = measure.read_waveforms(context.folder / "guess.dat")
     step = 1 / ring_frequency(time, signals, context.vdd, oscillator.SETTLE, None, "first run") / STEPS
     run(context, "settled", deck(context, "settled.dat", RELEASE + RELEASE_SPAN, step, release_at=RELEASE))
