@@ -1,14 +1,14 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/teamclock.toml
-LEAVES := bias vco div2 pfd cp ugb lpf vmon
+LEAVES := bias vco div2 pfd cp ugb lpf vmon reg
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CROSSING_CONFIG := bench/crossings.toml
 CROSSINGS := ss_cold ff_hot_low tt_rc_wcs tt_rc_bcs ss_rc_bcs ff_rc_wcs
 
-.PHONY: all netlist layout layout-plot test tuning divider phases drift startup model loop loop-split datasheet flow logic rtl crossings extremes signoff plots clean
+.PHONY: all netlist layout layout-plot test tuning divider phases drift startup model regulator loop loop-split datasheet flow logic rtl crossings extremes signoff plots clean
 
 all: netlist layout
 
@@ -31,7 +31,7 @@ build/layout/vco.gds: layout/vco.py build/xschem/vco.spice
 test:
 	$(PYTHON) -m pytest -q
 
-tuning divider phases drift startup model: netlist layout
+tuning divider phases drift startup model regulator: netlist layout
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
 # the whole loop on transistors for 3 us, the main job; CI runs the two shorter runs instead
@@ -60,7 +60,7 @@ rtl:
 # each block's shortest run at the crossings of the ranges, the ring's start-up, the window monitor,
 # the tuning curves, the phase spacing and the loop gain at each, once, outside CI; make -j3 -k
 # crossings keeps to three ngspice runs at once and finishes every corner
-crossings: $(foreach kind,crossing crossing-model crossing-startup crossing-window crossing-tuning crossing-phases,$(CROSSINGS:%=$(kind)-%))
+crossings: $(foreach kind,crossing crossing-model crossing-startup crossing-window crossing-tuning crossing-phases crossing-regulator,$(CROSSINGS:%=$(kind)-%))
 
 crossing-%: netlist layout
 	signoff sim $(CROSSING_CONFIG) crossings --corner $* --out build/crossings/$*
@@ -77,6 +77,9 @@ crossing-window-%: netlist layout
 
 crossing-tuning-%: netlist layout
 	signoff sim $(CROSSING_CONFIG) tuning --corner $* --out build/crossings/tuning-$*
+
+crossing-regulator-%: netlist
+	signoff sim $(CROSSING_CONFIG) regulator --corner $* --out build/crossings/regulator-$*
 
 # the spacing at the crossing's own process, without mismatch samples
 crossing-phases-%: netlist layout

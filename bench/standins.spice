@@ -1,10 +1,11 @@
 * behavioural stand-ins for the leaf cells, with the leaves' ports
 * they close the loop before the transistor cells exist and never enter the ip
 
-.subckt bias vdd vss en ib_vco ib_cp ib_ugb
+.subckt bias vdd vss en ib_vco ib_cp ib_ugb ib_reg
 gvco ib_vco vss value={20u*(v(en) > 0.6)}
 gcp ib_cp vss value={10u*(v(en) > 0.6)}
 gugb ib_ugb vss value={10u*(v(en) > 0.6)}
+greg ib_reg vss value={10u*(v(en) > 0.6)}
 .ends bias
 
 * quadrature oscillator held at unit amplitude, f = (6 + band) * g(vctrl)

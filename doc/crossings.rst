@@ -580,6 +580,73 @@ The tuning bench (``make crossing-tuning-NAME``) and the phases bench without mi
 
 The range rows and the overlap hold at every crossing. The highest band at 0.80 V is slowest at ss_cold (fmax_mhz above), where the cold ss process and the low supply meet, and the least overlap is there too. The systematic spacing error stays near 2 ps at every crossing, against the 20 ps of phase_spacing. The pushing is largest at the two crossings of the ss process with 1.14 V (ss_rc_bcs and ss_cold) and least at ff_rc_wcs; why the ss process doubles it was not run apart.
 
+Regulator
+---------
+
+The regulator bench ran once at each crossing on the design with vreg at 0.875 of vdd and the pass device of 3600 um (``make crossing-regulator-CORNER``, runs build/crossings/regulator-CORNER, schematic of reg and the bias cell). A corner that the bench does not list draws the widest range of the ring's currents, 2.9 to 7.0 mA, which no single process draws, so these runs are harder on the headroom than any real part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vreg_ratio
+     - headroom_mv
+     - rejection_db
+     - loop_phase_margin_deg
+     - recovery_cycles
+     - settle_cycles
+     - quiescent_ua
+   * - ss_cold
+     - 0.855
+     - 1.4
+     - 13.1
+     - 61.1
+     - 12
+     - 19
+     - 151.3
+   * - ff_hot_low
+     - 0.886
+     - 1.8
+     - 9.5
+     - 75.2
+     - 10
+     - 11
+     - 159.8
+   * - tt_rc_wcs
+     - 0.862
+     - 1.9
+     - 13.4
+     - 61.6
+     - 13
+     - 18
+     - 148.0
+   * - tt_rc_bcs
+     - 0.865
+     - 3.6
+     - 13.3
+     - 64.3
+     - 8
+     - 12
+     - 155.1
+   * - ss_rc_bcs
+     - 0.855
+     - -1.1
+     - 7.5
+     - 76.4
+     - 10
+     - 12
+     - 161.2
+   * - ff_rc_wcs
+     - 0.865
+     - 4.1
+     - 13.8
+     - 54.2
+     - 12
+     - 17
+     - 146.5
+
+vreg stays within its share of vdd, the loop keeps its phase margin, and it recovers and settles within its rows at every crossing. The rejection, the headroom and the quiescent current miss their rows here as they do at the sign-off corners (signoff/pending), and the rejection is least at ss_rc_bcs and ff_hot_low, where the pass device has the least vds at 1.14 V. The tuning bench was not run again at the crossings on the regulated ring; its figures above come from the ring on vdd.
+
 What was not run
 ----------------
 

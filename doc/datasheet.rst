@@ -199,6 +199,12 @@ Supply
 
 The ring runs from the analog vdd, and its frequency moves with that supply, both in its own stages and through the bias cell that sets its current. The loop removes the resulting frequency error at offsets below its bandwidth, but supply noise above the bandwidth reaches the phases as jitter. The tuning bench prints this pushing as pushing_mhz_per_v at every corner, at the band nearest 500 MHz with vctrl held at mid-window, from two runs with vdd 10 mV below and 10 mV above its value and every cell on that supply (extracted vco, schematic bias cell and loads). The model bench measures the pushing again at its own lock point (its own pushing_mhz_per_v) and prints supply_jitter_ps_per_mv, the output jitter from 10 kHz to 15.6 MHz for each mV rms of white noise at vdd spread from 10 kHz to 100 MHz. That figure is an estimate from the simulated pushing through the model's loop, and it scales with the noise's rms over the same band. The supply's noise is outside the IP and is kept out of the jitter row, which holds the IP's own noise.
 
+The regulator reg, which is to make the regulated rail vreg for the ring, its bank and the V-to-I, is built and judged on its own bench; the ring still runs from vdd in the pll, and the bias cell's regulator leg is tied off there. reg is a PMOS pass device whose gate follows vdd through a diode that it mirrors, an error amplifier biased from the bias cell's ib_reg leg, a reference from a filtered divider of vdd, so that vreg sits at 0.875 of vdd at DC, and cap_cmim decoupling on vreg. The regulator bench (cells bias and reg, the ring's load as a current with its own capacitance, vdd through 1 Ohm and 1 nH) prints vreg, the dropout and headroom at 1.14 V with the ring's largest current, the rejection of vdd at 1, 4 and 15.6 MHz, the loop's phase margin, the recovery after a band step, the settling from en and the quiescent current, held by the project's regulator rows at tt, slow and fast.
+
+.. image:: plots/rejection.png
+
+vreg over vdd at the lock band's current at tt, slow and fast, from the regulator bench's .ac runs (schematic, ``make regulator CORNER=tt,slow,fast`` and then ``make plots PLOTS=rejection``).
+
 Results
 -------
 

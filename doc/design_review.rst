@@ -223,7 +223,7 @@ The rows below are those of the calibration's transitions, the phase spacing at 
 Findings of the review of the calibrated design
 -----------------------------------------------
 
-U5, V1 and V2 concern the regulated ring, which is not built yet, so supply_jitter is listed open in signoff/pending.
+U5, V1 and V2 concern the regulated ring. The regulator reg is built and judged on its own bench, but the ring still runs from vdd in the pll, so supply_jitter is listed open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +254,21 @@ U5, V1 and V2 concern the regulated ring, which is not built yet, so supply_jitt
      - minor
      - The settling run keeps the divider's last div2 on transistors, the charge curve takes the reference through its input cell and fb from a real div2 with the pump on the filter near zero, and the detector gain is read about the lock offset. The cause of the earlier gap was fb's slower edge from the div2, which the old charge deck did not see (loop design failures, Static phase error of the model). At fast the model still stands 10.1 ps from the settling run at its 50 ps step, and 2.5 ps from a run at a 20 ps step.
      - static_phase_error_ps of the model and loop benches against settling_static_offset_ps at tt, slow and fast; the 3 us run of `make loop` at tt (static_offset_ps), recorded in the loop design failures.
+   * - U5
+     - Supply noise, not device noise, set the jitter: the pseudo-differential ring on vdd moved 298, 445 and 190 MHz/V with vdd at tt, slow and fast, 10.2 to 14.7 ps rms per mV rms of white supply noise against 5.3 to 6.9 ps from all device noise.
+     - critical
+     - Open. The new leaf reg (a PMOS pass device mirrored from a gate diode, an error amplifier biased from the bias cell, a filtered reference, 200 pF of cap_cmim) is built and judged on the regulator bench. The ring still runs from vdd: with the ring on vreg, the loop bench's transistor run started before the regulator had settled, and phase_spacing_skew missed its row (the vco's design failures). The regulator misses its own rejection, headroom and quiescent rows (signoff/pending).
+     - the regulator rows at tt, slow and fast (regulator bench), and the regulator bench at the six crossings, once, outside CI; locked row supply_jitter stays in signoff/pending.
+   * - V1
+     - The top of the range fell at slow with the ring on about 1.0 V (band 15 at 0.80 V from 945.9 to 763.3 MHz on the bare schematic).
+     - critical
+     - Open with the ring on vdd. reg sets vreg at 0.875 of vdd, so about 0.99 V at slow under band 15's draw, with a pass device of 3600 um that keeps it there (regulator design failures, Reference from a divider of vdd). The ring's wider starving units for that rail are not in the product while the ring runs from vdd.
+     - the regulator's vreg and headroom rows; rows range_high, range_low and band_overlap stay judged on the ring on vdd.
+   * - V2
+     - 15 dB of rejection could not meet supply_jitter, and the bias cell on vdd reached the ring through its lines.
+     - critical
+     - Open. The reference is a divider of vdd filtered near 20 kHz, because the plan's reference from the bias cell moved vreg by about -1.3 mV/K and left the ring untunable at fast and 125 C. The regulator stays short of the plan's 23 dB from 1 to 15.6 MHz at every corner (row regulator_rejection), because at 1.14 V the pass device has about 0.15 V and the loop's crossover is held by the lag network that load regulation needs.
+     - the regulator rows and the rejection plot in the datasheet; row supply_jitter stays in signoff/pending.
    * - V3
      - At 0.85 V the high threshold's margin to the window at 3 sigma was within the error of a sigma from 20 samples.
      - major

@@ -1,6 +1,7 @@
 * teamclock top cell
 .subckt pll vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 fb band3 band2 band1 band0 cp_en preset bias_en low high
-xbias vdd vss bias_en ib_vco ib_cp ib_ugb bias
+* the bias cell's regulator leg (ib_reg) is tied to vss, so it carries no current, until the ring moves onto reg
+xbias vdd vss bias_en ib_vco ib_cp ib_ugb vss bias
 xvco vdd vss vctrl ib_vco band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 tap preset vco
 xdivider vdd vss tap fb divider
 xpfd vdd vss ref fb up upb dn dnb pfd

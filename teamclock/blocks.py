@@ -144,7 +144,7 @@ xlpfa vdd 0 fa low lpf
 
 * every load on vctrl, pump idle
 vnode fb 0 dc {vctrl:.4f} ac 1
-xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
+xbias vdd 0 vdd ib_vco ib_cp ib_ugb 0 bias
 xvco vdd 0 fb ib_vco low low high low {' '.join(f'p{k}' for k in range(10))} tap low vco
 xcp vdd 0 ib_cp low high low high vdd fb dump cp
 xugb vdd 0 ib_ugb fb dump ugb
@@ -156,7 +156,7 @@ cwire fb 0 {VCTRL_WIRE}
 
 * the vco alone on vctrl, the load that the settling run's stand-in carries
 vosc fv 0 dc {vctrl:.4f} ac 1
-xbiasv vdd 0 vdd ib_vcov ib_cpv ib_ugbv bias
+xbiasv vdd 0 vdd ib_vcov ib_cpv ib_ugbv 0 bias
 vcpv ib_cpv 0 0
 vugbv ib_ugbv 0 0
 xvcov vdd 0 fv ib_vcov low low high low {' '.join(f'pv{k}' for k in range(10))} tapv low vco
@@ -542,7 +542,7 @@ def pump_deck(context, save):
     copies = []
     for name, up, upb, dn, dnb in (("up", "high", "low", "low", "high"), ("down", "low", "high", "high", "low")):
         copies.append(f"""vsense_{name} out out_{name} 0
-xbias_{name} vdd 0 vdd ib_vco_{name} ib_cp_{name} ib_ugb_{name} bias
+xbias_{name} vdd 0 vdd ib_vco_{name} ib_cp_{name} ib_ugb_{name} 0 bias
 vvco_{name} ib_vco_{name} vdd 0
 xcp_{name} vdd 0 ib_cp_{name} {up} {upb} {dn} {dnb} vdd out_{name} dump_{name} cp
 xugb_{name} vdd 0 ib_ugb_{name} out_{name} dump_{name} ugb""")
@@ -637,7 +637,7 @@ rref source_ref drive_ref 50
 rfb source_fb drive_fb 50
 xdriver_ref ref drive_ref vddref 0 sg13g2_inv_2
 xdriver_fb fb drive_fb vddref 0 sg13g2_inv_2
-xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
+xbias vdd 0 vdd ib_vco ib_cp ib_ugb 0 bias
 vvco ib_vco vdd 0
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xcp vdd 0 ib_cp up upb dn dnb vdd {output} dump cp
@@ -718,7 +718,7 @@ def loop_pump(vctrl, vdd, copy="", sources=True, held=False):
     """
     name = lambda node: f"{node}{copy}"
     current = name("ib_cp") if sources else "vdd"
-    lines = [f"xbias{copy} vdd 0 vdd {name('ib_vco')} {name('ib_cp')} {name('ib_ugb')} bias",
+    lines = [f"xbias{copy} vdd 0 vdd {name('ib_vco')} {name('ib_cp')} {name('ib_ugb')} 0 bias",
              f"vvco{copy} {name('ib_vco')} vdd 0",
              f"xpfd{copy} vdd 0 {name('ref')} {name('fb')} {name('up')} {name('upb')} {name('dn')} {name('dnb')} pfd",
              f"xcp{copy} vdd 0 {current} {name('up')} {name('upb')} {name('dn')} {name('dnb')} vdd {name('out')} {name('dump')} cp",
@@ -928,7 +928,7 @@ xup up select vdd 0 sg13g2_inv_1
 xupb upb up vdd 0 sg13g2_inv_1
 xdn dn up vdd 0 sg13g2_inv_1
 xdnb dnb dn vdd 0 sg13g2_inv_1
-xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
+xbias vdd 0 vdd ib_vco ib_cp ib_ugb 0 bias
 vvco ib_vco vdd 0
 xcp vdd 0 ib_cp up upb dn dnb vdd out dump cp
 xugb vdd 0 ib_ugb out dump ugb

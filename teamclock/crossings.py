@@ -238,7 +238,7 @@ vlow low 0 0
 vhigh high 0 {{vdd}}
 vstep source 0 pwl({drive})
 rsource source vctrl 50
-xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
+xbias vdd 0 vdd ib_vco ib_cp ib_ugb 0 bias
 vvco ib_vco vdd 0
 xcp vdd 0 ib_cp low high low high vdd vctrl dump cp
 xugb vdd 0 ib_ugb vctrl dump ugb
@@ -306,7 +306,7 @@ vctrl vctrl 0 {MIDDLE:.4f}
 vsource_en source_en 0 pwl(0 {context.vdd:g} {enable:.6g} {context.vdd:g} {enable + CLOCK_EDGE:.6g} 0)
 ren source_en drive_en 50
 xdriver_en en drive_en vdd 0 sg13g2_inv_2
-xbias vdd 0 en ib_vco ib_cp ib_ugb bias
+xbias vdd 0 en ib_vco ib_cp ib_ugb 0 bias
 vsense_vco ib_vco_load ib_vco 0
 vsense_cp ib_cp_load ib_cp 0
 vsense_ugb ib_ugb_load ib_ugb 0

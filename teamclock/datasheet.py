@@ -31,6 +31,7 @@ SOURCES = {
     "drift": "extracted vco, schematic bias and div2",
     "startup": "extracted vco, schematic bias and div2",
     "window": "schematic vmon",
+    "regulator": "schematic bias and reg",
     "loop": "extracted vco, other blocks schematic",
     "model": "model on block runs of the extracted vco and schematic blocks",
     "linear": "model on block runs of the extracted vco and schematic blocks",

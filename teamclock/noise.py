@@ -769,7 +769,7 @@ xtap tap tap_drive vddref 0 sg13g2_inv_1
 vref ref_source 0 pulse({{vdd}} 0 {first_reference:.6e} 100p 100p {reference / 2 - 100e-12:.6e} {reference:.6e})
 rref ref_source ref_drive 50
 xref ref ref_drive vddref 0 sg13g2_inv_2
-xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
+xbias vdd 0 vdd ib_vco ib_cp ib_ugb 0 bias
 vvco ib_vco vdd 0
 xdivider vdd 0 tap fb divider
 xpfd vdd 0 ref fb up upb dn dnb pfd

@@ -79,7 +79,7 @@ def circuit(context, band, vctrl, alone=False):
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {vctrl:.6f}
 {band_sources(band)}
-xbias vdd 0 vdd ib_vco ib_cp ib_ugb bias
+xbias vdd 0 vdd ib_vco ib_cp ib_ugb 0 bias
 vcp ib_cp 0 0
 vugb ib_ugb 0 0
 xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(PHASES)} tap 0 vco

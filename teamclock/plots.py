@@ -1,5 +1,5 @@
 """Datasheet plots from the run folders of `signoff sim` at tt: tuning curves, the lock
-transient and the phase noise by source."""
+transient and the phase noise by source; and the regulator's supply rejection at tt, slow and fast."""
 
 import json
 import os
@@ -108,7 +108,31 @@ def phase_noise(folder=None):
     figure.savefig(OUT / "phase_noise_tt.png")
 
 
-PLOTS = {"tuning": tuning_curves, "lock": lock_transient, "noise": phase_noise}
+def rejection(folders=None):
+    """vreg over vdd at the lock band's current, at tt, slow and fast, from the regulator bench's .ac runs."""
+    corners = ("tt", "slow", "fast")
+    folders = folders or [run_folder("regulator", corner) for corner in corners]
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner, folder in zip(corners, folders):
+        frequency, columns = measure.read_waveforms(folder / "lock/lock_ac.dat", "frequency")
+        try:
+            transfer = (columns["out_re"] + 1j * columns["out_im"]) / (columns["pin_re"] + 1j * columns["pin_im"])
+        except KeyError as error:
+            raise measure.MeasurementError(f"{folder}: no column {error}") from None
+        axes.semilogx(frequency, 20 * np.log10(np.abs(transfer)), linewidth=1, label=corner)
+    for edge in (1e6, 15.6e6):
+        axes.axvline(edge, color="0.6", linewidth=0.6, linestyle="--")
+    axes.axhline(-23, color="0.6", linewidth=0.6)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("vreg / vdd (dB)")
+    axes.set_title("Regulator bench: vdd to vreg at the lock band's current\n(schematic, vdd at the cell's pin)", fontsize=10)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(OUT / "rejection.png")
+
+
+PLOTS = {"tuning": tuning_curves, "lock": lock_transient, "noise": phase_noise, "rejection": rejection}
 
 
 def main():

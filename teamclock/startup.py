@@ -61,7 +61,7 @@ xrctrl vctrl_source vctrl 0 rppd w=1e-6 l=77e-6 b=0 m=1
 xcctrl vctrl 0 cap_cmim w=13e-6 l=13e-6 m=1
 {band_sources(BAND, "source_band")}
 {chr(10).join(f"xrband{bit} source_band{bit} band{bit} 0 rppd w=0.5e-6 l=2e-6 b=0 m=1" for bit in range(4))}
-xbias vdd 0 bias_en ib_vco ib_cp ib_ugb bias
+xbias vdd 0 bias_en ib_vco ib_cp ib_ugb 0 bias
 xload_cp ib_cp ib_cp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=2
 xload_ugb ib_ugb ib_ugb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 {' '.join(oscillator.PHASES)} tap preset vco

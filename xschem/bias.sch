@@ -141,6 +141,17 @@ C {lab_pin.sym} 220 570 0 0 {name=l93 lab=ib_ugb}
 C {lab_pin.sym} 180 600 0 0 {name=l94 lab=nc}
 C {lab_pin.sym} 220 630 0 0 {name=l95 lab=xu}
 C {lab_pin.sym} 220 600 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M23 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 0 {name=l133 lab=xr}
+C {lab_pin.sym} 1580 400 0 0 {name=l134 lab=nb}
+C {lab_pin.sym} 1620 430 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 1620 400 0 0 {name=l136 lab=vss}
+T {one unit for the regulator} 1640 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M24 l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 0 {name=l137 lab=ib_reg}
+C {lab_pin.sym} 1780 400 0 0 {name=l138 lab=nc}
+C {lab_pin.sym} 1820 430 0 0 {name=l139 lab=xr}
+C {lab_pin.sym} 1820 400 0 0 {name=l140 lab=vss}
 C {capa.sym} 400 600 0 0 {name=Cw_vdd m=1 value=8f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 400 570 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 400 630 0 0 {name=l98 lab=vss}
@@ -213,9 +224,18 @@ C {capa.sym} 600 1000 0 0 {name=Cw_ib_ugb m=1 value=20f footprint=1206 device="c
 C {lab_pin.sym} 600 970 0 0 {name=l131 lab=ib_ugb}
 C {lab_pin.sym} 600 1030 0 0 {name=l132 lab=vss}
 T {200 um of metal} 640 950 0 0 0.15 0.15 {}
+C {capa.sym} 800 1000 0 0 {name=Cw_ib_reg m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 970 0 0 {name=l141 lab=ib_reg}
+C {lab_pin.sym} 800 1030 0 0 {name=l142 lab=vss}
+T {200 um of metal} 840 950 0 0 0.15 0.15 {}
+C {capa.sym} 1000 1000 0 0 {name=Cw_xr m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 970 0 0 {name=l143 lab=xr}
+C {lab_pin.sym} 1000 1030 0 0 {name=l144 lab=vss}
+T {10 um of metal} 1040 950 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=en}
 C {opin.sym} -400 -340 0 0 {name=p4 lab=ib_vco}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=ib_cp}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=ib_ugb}
+C {opin.sym} -400 -280 0 0 {name=p7 lab=ib_reg}

@@ -127,3 +127,11 @@ The charge curve is now measured with the loop's inputs: the reference through i
 Offsets are in ps, the mean of fb - ref at the detector over the last 1 us. The figures before come from the loop bench at 9feebcc (fast: the fresh-clone run of 8d7082d), those after from the loop bench at 2089bf6 (`signoff sim signoff/teamclock.toml loop` at each corner), and the 3 us run is the one above. The model now agrees with the settling run within 2.1 ps at tt and slow, and with the 3 us run within 1.9 ps at tt. At fast it missed the settling run by 10.1 ps, and the settling run's offsets there scattered by 12.4 ps about their mean over the last 1 us. The settling run's offset at slow still moves by 0.33 ps a cycle, and its last offset was -45.2 ps. The settling run took 4.4 and 4.5 CPU minutes at tt and slow against 4.3 and 4.0 before, and the block runs 8.3 and 7.7 against 5.3 and 4.6, because the charge runs with the filter, the div2 and the window monitor cost about 3 CPU minutes more, on a machine shared with other runs.
 
 Four further runs looked at fast, each from the block runs of the loop bench at 2089bf6 and outside the benches. The settling run over 5 us with its largest step of 50 ps settled at -9.6 ps, with a slope of -0.009 ps a cycle and a spread of 2.3 ps over its last 1 us, so the figure at 3 us was no tail. The settling run over 3 us with a largest step of 20 ps settled at -17.2 ps, with a slope of -0.045 ps a cycle and a spread of 1.1 ps, 2.5 ps from the model. A 50 ps step is therefore too coarse at fast for the div2's edge, where the fitted edge had given an offset within 2 ps of a 20 ps step at tt (Settling run at a 100 ps step, above). With a largest step of 30 ps the offset had not settled at 3 us (mean -18.0 ps, still moving 0.78 ps a cycle, last offset -29.5 ps). The vco's load on vctrl moved the model's crossing by 0.55 ps at fast (-19.1 against -19.7 ps over the offsets within 100 ps). The bench keeps its largest step of 50 ps, so its settling figure at fast misses the model by 10.1 ps, and the best agreement seen at fast is the 2.5 ps of the 20 ps run, which took 8.5 CPU minutes against about 3.9 at 50 ps.
+
+Regulated ring started unsettled
+--------------------------------
+
+With the ring, its bank and the V-to-I on vreg (the two-supply vco at cbf3618), the loop bench's transistor run read no lock in the fresh-clone run of cbf3618. Its runs started from an operating point in which reg had not yet answered the ring's draw, and reg's lag network takes several hundred nanoseconds, so vreg and the ring's frequency were still moving through the 40 cycles that the lock is judged over. Frequency runs read 17 ns after the ring's kick read band 3 at tt 4.5% low and band 15 more than 7% low for the same cause.
+
+Later trials on a branch, whose commits were not kept, started the transistor run from warm-up runs of the whole pll with the pump off, each carrying reg's nodes from the run before, and started static runs from reg's dc solution at the ring's draw. In a fresh-clone run of .ci/run on that branch the loop locked at tt, slow and fast, but model_agreement read 10.4, 27.2 and 3.8% at tt, slow and fast, and phase_spacing_skew still read 20.21 ps. Its warm-up runs showed the nbias line following vctrl by about 60 mV/V at slow with a lag of hundreds of nanoseconds, so part of the ring's gain arrives late while the model's static gain has it at once: a model with two thirds of the gain fitted the transistor run within 8.2%, and carrying nbias, pbias and ib_filt in the warm-up's state read 25.8%. Those records are given here from the closing notes of that work; its run folders were not kept. The ring stays on vdd until the lines' lag is in the model's gain and the start state holds reg settled.
+

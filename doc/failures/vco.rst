@@ -225,3 +225,113 @@ Search from band 6 one band off at slow
 ---------------------------------------
 
 The search for 500 MHz in the phases and ring benches was moved to probe band 6 first, where 500 MHz lies at tt and skew_sf, so that its run is also the search's first point for the 40 mismatch runs. Taken alone, the (6 + band) law from band 6 then picked band 8 at slow (500 MHz at 0.727 V, near the top of the window, against band 9 at 0.620 V from band 7's run), because the bands' spacing departs from the law far from the probe, and a check of the neighbour by the law alone picked band 3 at fast where band 4 is nearer (phases bench at the five corners, `signoff sim`). The search now runs the neighbour towards 500 MHz at mid-window where the law puts it nearer, and searches there only if that run confirms it (teamclock/oscillator.py, search, with cases in tests/test_phases.py); it then keeps band 6 at tt, skew_sf and skew_fs, band 9 at slow and band 4 at fast.
+
+Top band short on the regulated rail
+------------------------------------
+
+This section and the three that follow record the two-supply vco, with the ring, its bank and the V-to-I on vreg. That vco is not in the product: the ring runs from vdd, because with it on vreg the loop bench's transistor run started before the regulator had settled and read no lock, and phase_spacing_skew read 20.21 ps, in the fresh-clone run of cbf3618 (loop design failures, Regulated ring started unsettled). Its schematic, layout script and benches stand in the history at cbf3618.
+
+When the ring, its bank and the V-to-I moved onto vreg, band 15 at 0.80 V reached only 474.9 MHz at the slow corner with vreg at its lowest value of 0.975 V (tuning bench on the extracted vco, build/signoff/tuning_slow_a), against 560 MHz for range_high, while band 0 at 0.35 V ran at 250.2 MHz at fast with vreg at 1.025 V (build/signoff/tuning_fast_a). The lower rail had two effects. The pbias line sat at 0.37 V, so the tuning transistor kept only about 33 mV across it at the top of the window and left saturation, and pbias moved by only 31 mV from 0.35 to 0.80 V. The ring's own stack also ran out of headroom, so its frequency followed the line current weakly: a unit current 12.5% higher gave 3.3% more at the top.
+
+Variants of the schematic were drawn and extracted one at a time and run by hand on a copy (band 15 at 0.80 V, slow, vreg at 0.975 V, oscillator.deck on each extracted netlist with the bias cell's schematic, build/exp). The current is the mean from vreg over whole cycles.
+
+.. list-table:: Band 15 at 0.80 V at slow with vreg at 0.975 V (extracted variants, hand runs)
+   :header-rows: 1
+
+   * - Variant
+     - Frequency
+     - Current from vreg
+   * - as moved onto vreg
+     - 475.9 MHz
+     - 3.71 mA
+   * - inverters and latches 1.5 times wider
+     - 478.9 MHz
+     - 4.01 mA
+   * - starving units and line diodes 1.5 times wider, line current 12.5% higher
+     - 515.6 MHz
+     - 4.24 mA
+   * - starving units and line diodes twice as wide
+     - 520.4 MHz
+     - 4.09 mA
+   * - starving units and line diodes three times as wide
+     - 533.2 MHz
+     - 4.24 mA
+   * - starving units and line diodes 2.5 times wider, line current 12.5% higher
+     - 547.7 MHz
+     - 4.51 mA
+   * - the same with line current 37.5% higher
+     - 570.5 MHz
+     - 5.08 mA
+   * - starving units 2.5 times wider, line current 12.5% higher, latch halved
+     - 613.9 MHz
+     - 4.48 mA
+
+Wider starving units lower their overdrive, so pbias rises and the tuning transistor stays saturated, at the same line current and the same mirror ratio. Beyond three times the width they gained nothing more. More current alone cost more than the 4.5 mA for which the regulator is sized. The latch at half the stage's inverter fought every transition at the top of the range, and at a quarter of it the ring reached 613.9 MHz for the same current. The starving units are now 35 um and 8.75 um at 0.26 um, the line diodes 28.88 um, 28.25 um and 7.5 um, the fixed share and the tuning transistor 18 units where they were 16, and the latch 6 um and 3 um.
+
+The split wells widened the cell from 714 to 815 um, so the ring nodes carry more wire than before (118.6 fF against 108.2 to 109.7 fF, `signoff extract` before the resizing). Twice the distance from the shields (3 um) left them at 119.6 fF, so the shields no longer set most of that capacitance, and the spacing was kept at 1.5 um.
+
+With the resized ring the tuning bench gives range_high 613.0 MHz at slow with vreg at 0.975 V and range_low 400.5 MHz at fast with vreg at 1.025 V (build/signoff/tuning_slow_b, tuning_fast_b and tuning_tt_b, the last at 1.00 V). 500 MHz falls in band 8 at slow, band 3 at tt and band 1 at fast. The current that vreg must supply was read by hand in the same way as the variants above, with the bias cell and every load, over whole cycles.
+
+.. list-table:: Current from vreg (extracted vco, hand runs, build/exp/final_*_i)
+   :header-rows: 1
+
+   * - Corner and vreg
+     - Band 0 at 0.35 V
+     - Band near 500 MHz at 0.575 V
+     - Band 15 at 0.80 V
+   * - slow, 0.975 V
+     - 2.91 mA
+     - 3.89 mA (band 8)
+     - 4.48 mA
+   * - tt, 1.00 V
+     - 3.43 mA
+     - 4.29 mA (band 3)
+     - 5.60 mA
+   * - fast, 1.025 V
+     - 4.10 mA
+     - 4.90 mA (band 1)
+     - 7.02 mA
+
+Band 15 at 0.80 V runs at 1039 MHz at fast, so the largest draw is there and not at slow. The regulator must carry 7.0 mA at fast, where its pass device is strongest.
+
+The wider line devices load pbias and nbias with more gate, and the startup bench still reads band 8 within 0.006% of its settled frequency 1 us after bias_en at slow, with vreg at 1.00 V (build/signoff/startup_slow_b).
+
+The ring's whole range stays inside the one that the divider bench covers: band 15 with vctrl at vdd runs at 1053.6 MHz at fast with vreg at 1.025 V, and band 0 with vctrl at 0 V at 257.7 MHz at slow with vreg at 0.975 V (``TEAMCLOCK_TUNING=extremes``, build/signoff/extremes_fast_b and extremes_slow_b). tt and the skewed corners were not run.
+
+Phase spacing with the buffers on vdd
+-------------------------------------
+
+The buffers' first stage stayed a plain inverter on vdd. With its input at vreg its pmos is held below threshold: one first stage (12 um and 6 um at 0.16 um) draws 0.43 uA from vdd and one tap inverter 0.09 uA at fast with vdd at 1.26 V and the input at 0.975 V, and 0.10 uA and 0.01 uA at slow (operating points of the two inverters alone). Five of the ten ring nodes are high at any time, so the static current is about 2.6 uA at worst.
+
+The systematic spacing error rose from 1.68 ps to 5.85 ps at tt and to 5.75 ps at skew_sf (phases bench, build/signoff/phases_tt_b and phases_sf_b), and the ring bench of the vco's sign-off gives 5.83, 5.40 and 6.19 ps at tt, slow and fast. The odd phases, which come from the complement ring, arrive about 4 ps late. The complement phases' first buffer nodes carry about 1.5 fF more wiring than the true ones, and the latch at a quarter of the stage holds the two rings less tightly: with the latch at three eighths of the stage the error at tt was 4.83 ps (build/signoff/phases_tt_l075), and the top band at slow fell to 579.8 MHz. The quarter was kept for the range. The 20 mismatch samples at tt give 5.08 to 18.55 ps, worst in sample 2, against 3.59 to 13.10 ps with the ring on vdd (build/signoff/phases_tt20_b), and those at skew_sf 5.58 to 18.37 ps, worst in sample 2 (build/signoff/phases_sf20_b), so the rows keep 1.45 and 1.63 ps of their 20 ps. The duty cycle at the samplers lies between 48.4% and 48.7% near 500 MHz at tt, slow and fast (the runs of the table above).
+
+Temperature hold on the regulated rail
+--------------------------------------
+
+With the ring on vdd the drift bench held 500 MHz 6.25, 6.17 and 1.46% inside the chosen band at tt, slow and fast. On vreg the ring runs on about 1.0 V, where its speed follows the devices' threshold more closely, and it gains far more speed from -40 to 125 C. Three regulator references were run on the drift bench, each on the two-supply vco:
+
+.. list-table:: Drift bench, margin_pct (extracted vco, schematic bias cell and reg)
+   :header-rows: 1
+
+   * - Reference of reg
+     - Run
+     - tt
+     - slow
+     - fast
+   * - vgs of an NMOS at the bias cell's current, about -1.3 mV/K on vreg
+     - build/signoff/int_drift_fast
+     - 
+     - 
+     - -20.7
+   * - divider of vdd, vreg at 0.85 of vdd
+     - build/signoff/v_drift_fast (first)
+     - 
+     - 
+     - -9.0
+   * - divider of vdd, vreg at 0.875 of vdd
+     - build/signoff/v_drift_tt, v_drift_slow, v_drift_fast
+     - -2.8
+     - -3.3
+     - -3.7
+
+With the vgs reference vreg fell to about 0.80 V at ff and 125 C, and the band no longer tuned upward there. The row stays open: a reference whose slope takes back the ring's own, about -0.5 mV/K on vreg by these figures, with the slow corner's headroom kept, is not designed yet.

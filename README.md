@@ -67,7 +67,7 @@ Made from the fresh-clone run of .ci/run on e382512 (2026-12-24), whose verdict 
 
 | Cell | File | Ports |
 |---|---|---|
-| bias | xschem/bias.sch | vdd vss en ib_vco ib_cp ib_ugb |
+| bias | xschem/bias.sch | vdd vss en ib_vco ib_cp ib_ugb ib_reg |
 | vco | xschem/vco.sch | vdd vss vctrl ib band0 band1 band2 band3 ph0 .. ph9 tap preset |
 | div2 | xschem/div2.sch | vdd vss clk q qb |
 | pfd | xschem/pfd.sch | vdd vss ref fb up upb dn dnb |
@@ -75,11 +75,12 @@ Made from the fresh-clone run of .ci/run on e382512 (2026-12-24), whose verdict 
 | ugb | xschem/ugb.sch | vdd vss ib in out |
 | lpf | xschem/lpf.sch | vdd vss vctrl preset |
 | vmon | xschem/vmon.sch | vdd vss en vctrl low high |
+| reg | xschem/reg.sch | vdd vss en ib vreg |
 | divider | spice/divider.spice | vdd vss clk out |
 | pll | spice/pll.spice | vdd vss ref ph0 .. ph9 fb band3 band2 band1 band0 cp_en preset bias_en low high |
 | pll_ctrl | rtl/pll_ctrl.sv | see Control logic |
 
-The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump and to the buffer at tt). The pump has five source and five sink units (about 25 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. A transmission gate bypasses that filter while preset is asserted, so the line settles within BIAS and the band search counts a settled ring, and the filter takes over when preset is released with the pump's enable. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. vmon compares vctrl with 0.30 and 0.87 V, 50 mV below and 70 mV above the control window of 0.35 to 0.80 V, so that every threshold stays outside the window at 3 sigma of device mismatch (row vmon_margin), and asserts low or high to pll_ctrl when the loop is pinned beyond either end. Every net of a leaf other than the vco carries an estimated wire load named Cw_ with its assumed length beside it. The vco's wiring comes from the extraction of its layout (doc/layout.rst).
+The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump, to the buffer and to the regulator at tt). The regulator's leg is tied to vss in the pll, where it carries no current, until the ring moves onto reg. The pump has five source and five sink units (about 25 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. A transmission gate bypasses that filter while preset is asserted, so the line settles within BIAS and the band search counts a settled ring, and the filter takes over when preset is released with the pump's enable. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. vmon compares vctrl with 0.30 and 0.87 V, 50 mV below and 70 mV above the control window of 0.35 to 0.80 V, so that every threshold stays outside the window at 3 sigma of device mismatch (row vmon_margin), and asserts low or high to pll_ctrl when the loop is pinned beyond either end. Every net of a leaf other than the vco carries an estimated wire load named Cw_ with its assumed length beside it. The vco's wiring comes from the extraction of its layout (doc/layout.rst).
 
 ## Control logic
 
@@ -143,6 +144,7 @@ The benches are Python commands in the package `teamclock` that write their own 
 | drift | python3 -m teamclock.drift | bias, vco, div2 | margin_pct |
 | startup | python3 -m teamclock.startup | bias, vco, div2 | settle_error_pct, the ring at the search's first band (8) 1 us after bias_en with preset asserted against its settled frequency, and release_step_mv, the fixed-share line's step when preset is released |
 | window | python3 -m teamclock.window | vmon | the four thresholds of vmon, margin_mv (the nearest threshold's distance outside the control window, in each of 20 fixed-seed mismatch samples), its supply current, its capacitance on vctrl and its kickback |
+| regulator | python3 -m teamclock.regulator | bias, reg | vreg_v (at the lock band's draw), vreg_ratio (vreg over vdd, the farthest from 0.875 of the three draws), headroom_mv dropout_mv, rejection_db (the worst of 1, 4 and 15.6 MHz and of the three currents) with each frequency's worst, loop_phase_margin_deg with each current's crossover, recovery_cycles settle_cycles quiescent_ua |
 | flow | python3 flow/flow.py | none | violations (routing DRC, antenna nets and open nets), setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns, and cells area_um2 power_tt_mw of the routed pll_ctrl |
 | logic | python3 -m teamclock.logic | none | failures unknown_outputs, and case_NAME for each case |
 | ring (signoff/vco.toml) | python3 -m teamclock.ring | vco | spacing_ps at 500 MHz, the drawn vco alone with its spine and sampler loads, fed from a current source through a diode-connected PMOS |
@@ -151,6 +153,10 @@ The benches are Python commands in the package `teamclock` that write their own 
 The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. A frequency run takes 100 trap steps to a period of the expected frequency with trtol=25 and runs six periods after 3 ns; the tuning bench's band ends take 60, which read them 0.13% lower at tt. The pushing takes two runs at 60 steps with vdd 10 mV below and 10 mV above the corner's value, with the bias cell, the vco, the band bits and every load on that supply and vctrl held. The tuning bench runs them at mid-window in the band whose mean of the two window ends lies nearest 500 MHz, after its band ends and in the same ngspice process, and the model bench at its lock band and lock voltage. The phases bench keeps its search's runs in one ngspice process, continues from every node voltage at the end of the last one (15 ns at 100 steps a cycle), and reads the spacing over the complete cycles of 2.2 periods at 6 ps steps. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
 
 The startup bench enables the bias cell, the vco and the divider from a kit inverter with preset asserted and band 8 (the search's first step), vctrl held at the preset voltage through 20 kOhm, and runs 1.07 us from bias_en at 50 steps to a settled cycle. It reads the ring's frequency over the 50 ns that follow the end of BIAS (1 us after bias_en) against a short run of the same circuit from its operating point, which then releases preset and gives the fixed-share line's step. Its row, search_settling, is judged at slow, where the line settles slowest, and the crossings run the others.
+
+reg makes vreg for the ring, its bank and the V-to-I converter. It is built and judged on its own bench, and the ring still runs from vdd in the pll and in every other bench: with the ring on vreg the loop bench's transistor run started before the regulator had settled, and the phase spacing missed its row (signoff/pending). A PMOS pass device of 3600 by 0.26 um is mirrored from a gate diode of 1/40 of its width, which an NMOS driver sinks through one square of rppd, so the gate follows vdd and the driver's current sets the ring's. The error amplifier is a PMOS pair with an NMOS mirror load, so its output is referred to ground like the driver, with a lag network on that output for DC gain, a cap_cmim across the sense resistor for phase margin, and a small cap_cmim from vdd to the sense node that feeds supply ripple forward to the loop. Its reference is a divider of vdd in rppd, filtered near 20 kHz by 2000 um of rppd and 7.4 pF of cap_cmim, and the sense divider sets vreg at 3.58 times it, so vreg follows 0.875 of vdd at DC and is the same fraction at every process and temperature, while the loop and the filter hold it against vdd's ripple. The reference divider draws about 1 uA and stays on while en is low, so the filter has settled before en rises. Two cap_cmim plates of 258 um square (133,000 um2, about 200 pF) decouple vreg. With en low the pass device's gate is pulled to vdd and every copy of ib is off.
+
+The regulator bench feeds the bias cell and reg from the corner's vdd through 1 Ohm and 1 nH of package and grid (plain bench elements) and reads vdd at reg's own pin. The ring is a current, its draw from vreg in band 0 at 0.35 V, in the band nearest 500 MHz and in band 15 at 0.80 V at the corner (2.9 to 7.0 mA over tt, slow and fast, from runs of the extracted vco on a bench supply recorded in the vco's design failures), that falls with vreg below 0.5 V, beside 20 pF of cap_cmim behind an rppd of about 8 Ohm for its own device capacitance. At each current an ac run gives vdd's rejection at 1, 4 and 15.6 MHz, and a second copy of reg, whose sense resistor and lead capacitor are moved to a node held through 1 F from the test source and fed vreg's DC through 1 MH, gives the loop gain and its phase margin. These ac runs give the ring 10 pF, its switched capacitance over a cycle, so that the decoupling judged is the cell's own. A DC sweep of vdd with the largest current gives the dropout, a transient steps the lock band's current to band 12's and back with 1 ns edges, and another enables the bias cell and reg together with a 1 ns edge on bias_en. quiescent_ua is reg's vdd current less the ring's at the lock band, so the regulator's own ib is inside it.
 
 The divider bench clocks one div2 through a 50 Ohm source and a kit sg13g2_inv_2, loads it with a second div2, and judges the last half of 16 clock periods, with a step of a two-hundredth of the period. Acquisition can take vctrl to either rail, so the range it must cover is that of the extracted ring at its extremes: band 15 at vctrl = vdd at the fast corner (1420.5 MHz) and band 0 at vctrl = 0 V at the slow corner (222.4 MHz, 27.8 MHz at the last stage). margin is the smaller of the toggle limit over 1420.5 MHz and 27.8 MHz over the lowest clock divided. `make extremes` measures the two extremes again after a change to the vco.
 
