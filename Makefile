@@ -21,12 +21,13 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || (echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1)
 
-# the drawn vco, from the kit's PCells
-layout: build/layout/vco.gds
+# the drawn cells, from the kit's PCells
+DRAWN := vco div2 pfd
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/vco.gds: layout/vco.py build/xschem/vco.spice
+build/layout/%.gds: layout/%.py build/xschem/%.spice
 	@mkdir -p $(@D)
-	$(KLAYOUT) -rd netlist=build/xschem/vco.spice -rd gds=$@ -r layout/vco.py
+	$(KLAYOUT) -rd netlist=build/xschem/$*.spice -rd gds=$@ -r layout/$*.py
 
 test:
 	$(PYTHON) -m pytest -q
@@ -60,7 +61,7 @@ rtl:
 # each block's shortest run at the crossings of the ranges, the ring's start-up, the window monitor,
 # the tuning curves, the phase spacing and the loop gain at each, once, outside CI; make -j3 -k
 # crossings keeps to three ngspice runs at once and finishes every corner
-crossings: $(foreach kind,crossing crossing-model crossing-startup crossing-window crossing-tuning crossing-phases crossing-regulator,$(CROSSINGS:%=$(kind)-%))
+crossings: $(foreach kind,crossing crossing-model crossing-startup crossing-window crossing-tuning crossing-phases crossing-regulator crossing-divider crossing-detector,$(CROSSINGS:%=$(kind)-%))
 
 crossing-%: netlist layout
 	signoff sim $(CROSSING_CONFIG) crossings --corner $* --out build/crossings/$*
@@ -77,6 +78,12 @@ crossing-window-%: netlist layout
 
 crossing-tuning-%: netlist layout
 	signoff sim $(CROSSING_CONFIG) tuning --corner $* --out build/crossings/tuning-$*
+
+crossing-divider-%: netlist layout
+	signoff sim $(CROSSING_CONFIG) divider --corner $* --out build/crossings/divider-$*
+
+crossing-detector-%: netlist layout
+	signoff sim bench/crossings_pfd.toml detector --corner $* --out build/crossings/detector-$*
 
 crossing-regulator-%: netlist
 	signoff sim $(CROSSING_CONFIG) regulator --corner $* --out build/crossings/regulator-$*
@@ -102,5 +109,8 @@ clean:
 	rm -rf build
 
 # plot of the drawn vco for the datasheet
-layout-plot: build/layout/vco.gds
-	$(KLAYOUT) -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/plots/layout_vco.png -r layout/plot.py
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+layout-plot: $(DRAWN:%=build/layout/%.gds)
+	$(KLAYOUT) -rd gds=build/layout/vco.gds -rd lyp=$(LYP) -rd png=doc/plots/layout_vco.png -r layout/plot.py
+	$(KLAYOUT) -rd gds=build/layout/div2.gds -rd lyp=$(LYP) -rd png=doc/plots/layout_div2.png -rd bar=2 -r layout/plot.py
+	$(KLAYOUT) -rd gds=build/layout/pfd.gds -rd lyp=$(LYP) -rd png=doc/plots/layout_pfd.png -rd bar=10 -r layout/plot.py

@@ -647,10 +647,63 @@ The regulator bench ran once at each crossing on the design with vreg at 0.875 o
 
 vreg stays within its share of vdd, the loop keeps its phase margin, and it recovers and settles within its rows at every crossing. The rejection, the headroom and the quiescent current miss their rows here as they do at the sign-off corners (signoff/pending), and the rejection is least at ss_rc_bcs and ff_hot_low, where the pass device has the least vds at 1.14 V. The tuning bench was not run again at the crossings on the regulated ring; its figures above come from the ring on vdd.
 
+Drawn divider stage and detector
+--------------------------------
+
+The divider bench (``make crossing-divider-NAME``) and the detector bench of signoff/pfd.toml (``make crossing-detector-NAME``, configuration bench/crossings_pfd.toml, which includes signoff/pfd.toml and the six corners of bench/crossing_corners.toml) ran once at every crossing on the extracted div2 and pfd (runs build/crossings/divider-NAME and detector-NAME).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - div2 toggle (MHz)
+     - fast_margin
+     - slow_margin
+     - reset_ps
+     - up and dn widths (ps)
+   * - ss_cold
+     - 3526.6
+     - 3.18
+     - 17.6 or more
+     - 248.9
+     - 247.2, 248.9
+   * - ff_hot_low
+     - not measured
+     - not measured
+     - not measured
+     - 170.4
+     - 168.9, 170.4
+   * - tt_rc_wcs
+     - 4933.6
+     - 4.45
+     - 17.6 or more
+     - 219.0
+     - 217.6, 219.0
+   * - tt_rc_bcs
+     - 4933.6
+     - 4.45
+     - 17.6 or more
+     - 182.4
+     - 181.1, 182.4
+   * - ss_rc_bcs
+     - 3526.6
+     - 3.18
+     - 17.6 or more
+     - 174.3
+     - 170.5, 174.3
+   * - ff_rc_wcs
+     - 7130.0
+     - 6.43
+     - 17.6 or more
+     - 210.8
+     - 209.6, 210.8
+
+The toggle search halves its interval a fixed number of times, so crossings of one process land on the same step of its grid. At ff_hot_low the divider bench stopped with an error: its run at a 2.77 MHz clock aborted with a time step too small at the kit inverter's input (node drive), the failure that the crossings bench met on the schematic at 3.26 MHz there (Findings), so that crossing has no divider figure on the extracted stage. The reset pulse stays inside 150 to 250 ps at every crossing, but at ss_cold only 1.1 ps inside the upper end, where the schematic with estimated wire loads gave 237.7 ps.
+
 What was not run
 ----------------
 
-Only the vco is extracted. The other blocks are their schematics with estimated wire loads, so their drawn wiring is not in these figures. The bias cell was started from en with the supply already up, and the supply ramps of 1 ns to 10 us were not run at the crossings. The start-up run lasts eight reference cycles, so a cell that started later than 256 ns would read as not started. The pfd was run at zero offset only, and the detector's gain and dead zone at the crossings were measured only inside the model bench's charge curve. The closed loop on transistors was not run at the crossings.
+Only the vco is extracted in the sections before Drawn divider stage and detector, whose runs alone have the extracted div2 and pfd. In the other sections every block but the vco is its schematic with estimated wire loads, so the drawn wiring of div2 and pfd is not in those figures, and they were not run again on the extracted cells. The bias cell was started from en with the supply already up, and the supply ramps of 1 ns to 10 us were not run at the crossings. The start-up run lasts eight reference cycles, so a cell that started later than 256 ns would read as not started. The pfd was run at zero offset only, and the detector's gain and dead zone at the crossings were measured only inside the model bench's charge curve. The closed loop on transistors was not run at the crossings.
 
 Run time
 --------

@@ -263,12 +263,22 @@ Layout
 
 .. image:: plots/layout_vco.png
 
-The drawn vco (layout/vco.py), 541.7 x 164.9 um, with its five identical columns, the channel of metal-4 tracks and the ten outputs on metal 5 at the top edge. DRC clean in the kit's deck, LVS matched, and simulated extracted in every bench that holds it (signoff/vco.toml).
+The drawn vco (layout/vco.py), 713.7 x 187.5 um, with its five identical columns, the channel of metal-4 tracks and the ten outputs on metal 5 at the top edge.
+
+.. image:: plots/layout_div2.png
+
+The drawn divide-by-two stage (layout/div2.py), 6.53 x 6.73 um, of which the divider holds four instances.
+
+.. image:: plots/layout_pfd.png
+
+The drawn detector (layout/pfd.py), 81.8 x 21.9 um, its two flip-flops mirrored about the reset NAND and delay.
+
+Each drawn cell is DRC clean in the kit's deck, LVS matched and simulated extracted in every bench that holds it, and signed off alone by its own configuration (signoff/vco.toml, div2.toml and pfd.toml, doc/layout.rst).
 
 Not covered
 -----------
 
-- Only the vco is drawn. Every other analog block is simulated from its schematic with estimated wire loads, and the top cell is a netlist, not a layout.
+- The vco, div2 and pfd are drawn. Every other analog block is simulated from its schematic with estimated wire loads, and the top cell is a netlist, not a layout.
 - The routed pll_ctrl is checked by the flow's own reports (routing DRC, antennas, open nets, slack at the slow and fast library corners with a 5% derate); the flow's LVS is not run, because it fails as installed.
 - The plot of tuning curves is that of the schematic with its estimated wire loads, while the rows above are those of the extracted vco.
 - The jitter and phase noise are estimates from simulated sensitivities and device noise, not measurements of a noisy transient, and leave out the reference's noise. The supply's noise is given apart, per mV rms of white noise at vdd (Supply).

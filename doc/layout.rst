@@ -1,7 +1,9 @@
-Drawn oscillator
-================
+Drawn cells
+===========
 
-The vco is the one drawn block of the IP. layout/vco.py draws it in KLayout from the kit's SG13_dev PCells (nmos, pmos, rppd, cmim, ptap1, ntap1) and writes build/layout/vco.gds (`make layout`). The script reads the sizes and nets of every device from the xschem netlist, so a change of size in xschem/vco.sch is drawn by the next `make layout`, and the placement and wiring are the script's own. signoff/vco.toml signs the drawn cell off on its own (kind analog): zero DRC errors in the kit's KLayout deck, an LVS match against the schematic, and the ring bench on the extracted netlist. signoff/teamclock.toml gives the vco the same layout, so every bench that holds the vco simulates the extracted netlist.
+Three leaves of the IP are drawn: the vco, the TSPC divide-by-two stage div2 and the TSPC detector pfd. Each is drawn by one short KLayout script from the kit's SG13_dev PCells with straight wiring, signed off alone by its own configuration of kind analog (signoff/vco.toml, div2.toml and pfd.toml: zero DRC errors in the kit's KLayout deck, an LVS match against the schematic, and one row on the extracted netlist), and listed with its layout in signoff/teamclock.toml, so every bench that holds it simulates its extracted netlist. Each script reads the sizes and nets of every device from the xschem netlist, so a change of size in the schematic is drawn by the next `make layout`. The sections below describe the vco first and then the two TSPC cells.
+
+The vco was the first drawn block of the IP. layout/vco.py draws it in KLayout from the kit's SG13_dev PCells (nmos, pmos, rppd, cmim, ptap1, ntap1) and writes build/layout/vco.gds (`make layout`). The script reads the sizes and nets of every device from the xschem netlist, so a change of size in xschem/vco.sch is drawn by the next `make layout`, and the placement and wiring are the script's own. signoff/vco.toml signs the drawn cell off on its own (kind analog): zero DRC errors in the kit's KLayout deck, an LVS match against the schematic, and the ring bench on the extracted netlist. signoff/teamclock.toml gives the vco the same layout, so every bench that holds the vco simulates the extracted netlist.
 
 doc/plots/layout_vco.png shows the cell (`make layout-plot`, layout/plot.py), with metal 3 and above drawn faint.
 
@@ -129,3 +131,24 @@ The next commits cut three costs and change no circuit. The loop bench's transis
 The fresh-clone run of 9a260a9, which adds the transistor run's settling rule, the stand-in's load on vctrl, the reference's edge times to twelve digits (loop design failures, the last two sections) and temperature_hold at 5%, exited 0 in 56.2 minutes of wall time with 191.7 CPU minutes (11375 s user and 126 s system) on the same machine, with nothing else on it. teamclock ended SIGNOFF OPEN (spec 34 of 35 in 1774 s, the miss temperature_hold at fast listed in signoff/pending; faults 3 of 4 in 1568 s) and the vco SIGNOFF PASS. Its shares: loop 69.6 (22.1 to 24.2 a corner, of which the transistor runs 16.1 to 17.4), phases 20.6, model 24.7, the pump fault's model runs 26.0, tuning 14.9, startup 4.8 and its fault 4.9, drift 4.0, logic 2.3 and its fault 2.5, divider 2.4 and its fault 2.2, and window 0.3. Its transistor runs held the same number of time points as those of the run before (66,151 against 66,147 at tt), so the machine itself ran slower: a static vco deck of the model bench (band 6 at 0.70 V, tt, one ngspice process) took 8.2 and 8.4 s of CPU at the start of this work and 12.0 s during that run's faults. The two runs bracket CI's cost on this machine at 168 to 192 CPU minutes and 50 to 56 minutes of wall time. The wall time is the rows' 26 to 30 minutes, set by the loop bench at fast, and the faults' 23 to 26, set by the pump fault's three model runs, which signoff runs one after another; both stay over the 45 minutes that CI allows.
 
 The fresh-clone run of e382512, which brings the linear bench, LOST's recovery, vmon at 0.87 V with its mismatch row and the charge curve with the loop's detector inputs, exited 0 in 70.9 minutes of wall time with 418.1 CPU minutes (24892 s user and 197 s system) on the 8-core AMD EPYC (lscpu gives no clock; /proc/cpuinfo read 1996 MHz after the run), with nothing else on the machine. teamclock ended SIGNOFF OPEN (spec 35 of 37 in 3553 s, the misses supply_jitter and temperature_hold listed; faults 4 of 5 in 660 s, the miss cp_up_twelve_units listed) and the vco SIGNOFF PASS. The faults took 19% of the rows' time. lpf_one_plate now runs on every landing through the linear bench, and no fault reruns the model or loop benches. The machine's speed on that day was not measured against a fixed deck, so the CPU minutes are not compared with the runs above.
+
+Divide-by-two stage
+-------------------
+
+layout/div2.py draws div2 in 6.53 by 6.73 um (43.9 um2, the lvs check's div2.area_um2), and the divider's four stages are instances of that one cell wired in spice/divider.spice. The cell holds its 13 transistors in two rows, nmos above a vss rail along the bottom edge and pmos below a vdd rail along the top edge. A substrate tie (ptap1) lies under the vss rail and a well tie (ntap1, 1 um wide) under the vdd rail, and the n-well and both pSD areas span the whole width. The devices stand in four diffusion strips, one for each TSPC stage and one for the two output inverters. Devices in series share their diffusion, so the three stack nodes carry no wiring. Every pmos and nmos gate on one net lies in one poly column that crosses the channel between the rows, contacted once on the metal 1 lane of its net. The channel holds five lanes, from the nmos row up: first and third, second, q, qb and clk. Drains reach their lanes through straight metal 2 drops. The dynamic nodes (first, second, third) span at most 1.8 um, and q and qb run the full width side by side with the same length, so they are loaded alike. The rails, wells, pSD and the ties' implants meet the boundary, so stages placed at a pitch of 6.53 um, or mirrored about a shared rail, join their supplies. The ports are labelled on metal 1: vdd and vss on their rails, clk at the left end of its lane, q and qb at the right end of theirs.
+
+.. image:: plots/layout_div2.png
+
+signoff/div2.toml runs the divider bench (teamclock/divider.py, the bench of teamclock's own divider_margin row) on the extracted stage alone for the locked row div2_margin at tt, slow and fast. Its planted fault (tests/faults/div2_clock_on_second.patch) swaps two entries of the script's strip table, so that the third stage's clocked device is drawn with its gate on second and the stage becomes a plain inverter; LVS then finds clk short of one gate. The circuit fault div2_long_evaluate of signoff/teamclock.toml patches the schematic and rebuilds the layout, so its long evaluating device reaches the extracted stage.
+
+Detector
+--------
+
+layout/pfd.py draws pfd in 81.8 by 21.9 um (1787 um2, the lvs check's pfd.area_um2), in two rows, nmos below and pmos above, with a wiring channel between them. Every device pin drops on metal 3 into the channel, where each net runs on one metal 2 track. The drop grid of the pmos row is offset by half a micron from that of the nmos row, so drops of the two rows never meet. Tracks are 1 um apart, and a ref net and its fb counterpart share one track. A substrate tie runs along the outer edge of the nmos row and a well tie along the outer edge of the pmos row. The reset NAND, its inverter and the columns of the delay resistor are placed in the middle, with the NAND's two stacks in swapped order on either side. The ref flip-flop lies to the left and the fb flip-flop to the right, drawn identically and mirrored about the middle's centre line, so every ref net and its fb counterpart carry the same wiring. Each flip-flop starts at the NAND with its clear devices, which keeps the reset net short, followed by its two stages, its sense inverter and its output paths. The delay rppd is drawn as equal segments in series, at most 17 um each, stacked under the nmos row's middle, and LVS merges them back to the schematic's value. The ports are labelled on their metal 2 tracks in the top cell.
+
+.. image:: plots/layout_pfd.png
+
+The reset net's wiring sets part of the reset pulse, so the delay resistor was shortened once the cell was drawn (pfd design failures, Drawn reset pulse too wide). signoff/pfd.toml runs the detector bench (teamclock/detector.py) on the extracted detector alone for the locked row reset_pulse at tt, slow and fast: ref and fb from 50 Ohm sources through kit inverters, rising together at the reference's period, with up, upb, dn and dnb loaded by kit transistors of the pump's switch sizes. Its planted fault (tests/faults/pfd_delay_shorted.patch) links the delay's segments at both ends, which shorts the resistor, and LVS finds no rppd in the layout.
+
+Both TSPC cells are extracted with capacitance only, so wire resistance is not in their netlists, and antenna and density rules are not run. No mismatch run was made on the extracted cells.
+

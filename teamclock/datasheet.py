@@ -25,16 +25,16 @@ END = "<!-- end of results -->"
 
 # where each bench's figures come from
 SOURCES = {
-    "tuning": "extracted vco, schematic bias and div2",
-    "divider": "schematic div2, extracted ring's extremes",
-    "phases": "extracted vco, schematic bias and div2",
-    "drift": "extracted vco, schematic bias and div2",
-    "startup": "extracted vco, schematic bias and div2",
+    "tuning": "extracted vco and div2, schematic bias",
+    "divider": "extracted div2, extracted ring's extremes",
+    "phases": "extracted vco and div2, schematic bias",
+    "drift": "extracted vco and div2, schematic bias",
+    "startup": "extracted vco and div2, schematic bias",
     "window": "schematic vmon",
     "regulator": "schematic bias and reg",
-    "loop": "extracted vco, other blocks schematic",
-    "model": "model on block runs of the extracted vco and schematic blocks",
-    "linear": "model on block runs of the extracted vco and schematic blocks",
+    "loop": "extracted vco, div2 and pfd, other blocks schematic",
+    "model": "model on block runs of the extracted vco, div2 and pfd and schematic blocks",
+    "linear": "model on block runs of the extracted vco, div2 and pfd and schematic blocks",
     "logic": "RTL in Icarus around the model",
     "flow": "routed logic, the flow's reports",
 }

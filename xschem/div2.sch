@@ -80,46 +80,6 @@ C {lab_pin.sym} 1620 -130 0 0 {name=l49 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1580 -100 2 0 {name=l50 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1620 -70 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 -100 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {capa.sym} 0 400 0 0 {name=Cw_vdd m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 370 0 0 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 430 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {20 um metal1} 30 380 0 0 0.15 0.15 {}
-C {capa.sym} 200 400 0 0 {name=Cw_clk m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 370 0 0 {name=l55 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 200 430 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {10 um metal1} 230 380 0 0 0.15 0.15 {}
-C {capa.sym} 400 400 0 0 {name=Cw_first_stack m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 370 0 0 {name=l57 sig_type=std_logic lab=first_stack}
-C {lab_pin.sym} 400 430 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {1 um metal1} 430 380 0 0 0.15 0.15 {}
-C {capa.sym} 600 400 0 0 {name=Cw_first m=1 value=0.4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 370 0 0 {name=l59 sig_type=std_logic lab=first}
-C {lab_pin.sym} 600 430 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {4 um metal1} 630 380 0 0 0.15 0.15 {}
-C {capa.sym} 800 400 0 0 {name=Cw_second m=1 value=0.4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 370 0 0 {name=l61 sig_type=std_logic lab=second}
-C {lab_pin.sym} 800 430 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {4 um metal1} 830 380 0 0 0.15 0.15 {}
-C {capa.sym} 1000 400 0 0 {name=Cw_second_stack m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 370 0 0 {name=l63 sig_type=std_logic lab=second_stack}
-C {lab_pin.sym} 1000 430 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {1 um metal1} 1030 380 0 0 0.15 0.15 {}
-C {capa.sym} 1200 400 0 0 {name=Cw_third m=1 value=0.4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 370 0 0 {name=l65 sig_type=std_logic lab=third}
-C {lab_pin.sym} 1200 430 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {4 um metal1} 1230 380 0 0 0.15 0.15 {}
-C {capa.sym} 1400 400 0 0 {name=Cw_third_stack m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 370 0 0 {name=l67 sig_type=std_logic lab=third_stack}
-C {lab_pin.sym} 1400 430 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {1 um metal1} 1430 380 0 0 0.15 0.15 {}
-C {capa.sym} 1600 400 0 0 {name=Cw_q m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 370 0 0 {name=l69 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1600 430 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {10 um metal1} 1630 380 0 0 0.15 0.15 {}
-C {capa.sym} 1800 400 0 0 {name=Cw_qb m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 370 0 0 {name=l71 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1800 430 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {10 um metal1} 1830 380 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -480 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -460 0 0 {name=p3 lab=clk}

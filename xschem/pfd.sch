@@ -248,122 +248,10 @@ C {lab_pin.sym} 2980 -100 2 0 {name=l174 sig_type=std_logic lab=reset_n}
 C {lab_pin.sym} 3020 -70 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 -100 0 0 {name=l176 sig_type=std_logic lab=vss}
 T {release only, light load on the nand} 3050 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3400 -600 0 0 {name=R1 w=0.5e-6 l=34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3400 -600 0 0 {name=R1 w=0.5e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 -630 0 0 {name=l177 sig_type=std_logic lab=reset_fast}
 C {lab_pin.sym} 3400 -570 0 0 {name=l178 sig_type=std_logic lab=reset}
-T {reset delay, length centres the pulse over corners} 3430 -650 0 0 0.15 0.15 {}
-C {capa.sym} 0 1600 0 0 {name=Cw_vdd m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1570 0 0 {name=l179 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 1630 0 0 {name=l180 sig_type=std_logic lab=vss}
-T {40 um metal1} 30 1580 0 0 0.15 0.15 {}
-C {capa.sym} 200 1600 0 0 {name=Cw_ref m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1570 0 0 {name=l181 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 200 1630 0 0 {name=l182 sig_type=std_logic lab=vss}
-T {10 um metal1} 230 1580 0 0 0.15 0.15 {}
-C {capa.sym} 400 1600 0 0 {name=Cw_fb m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1570 0 0 {name=l183 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 400 1630 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {10 um metal1} 430 1580 0 0 0.15 0.15 {}
-C {capa.sym} 600 1600 0 0 {name=Cw_reset m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1570 0 0 {name=l185 sig_type=std_logic lab=reset}
-C {lab_pin.sym} 600 1630 0 0 {name=l186 sig_type=std_logic lab=vss}
-T {15 um metal1} 630 1580 0 0 0.15 0.15 {}
-C {capa.sym} 800 1600 0 0 {name=Cw_reset_fast m=1 value=0.3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1570 0 0 {name=l187 sig_type=std_logic lab=reset_fast}
-C {lab_pin.sym} 800 1630 0 0 {name=l188 sig_type=std_logic lab=vss}
-T {3 um metal1} 830 1580 0 0 0.15 0.15 {}
-C {capa.sym} 1000 1600 0 0 {name=Cw_reset_n m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 1570 0 0 {name=l189 sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 1000 1630 0 0 {name=l190 sig_type=std_logic lab=vss}
-T {5 um metal1} 1030 1580 0 0 0.15 0.15 {}
-C {capa.sym} 1200 1600 0 0 {name=Cw_nand_stack_a m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1570 0 0 {name=l191 sig_type=std_logic lab=nand_stack_a}
-C {lab_pin.sym} 1200 1630 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {1 um metal1} 1230 1580 0 0 0.15 0.15 {}
-C {capa.sym} 1400 1600 0 0 {name=Cw_nand_stack_b m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 1570 0 0 {name=l193 sig_type=std_logic lab=nand_stack_b}
-C {lab_pin.sym} 1400 1630 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {1 um metal1} 1430 1580 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1600 0 0 {name=Cw_ref_stack m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1570 0 0 {name=l195 sig_type=std_logic lab=ref_stack}
-C {lab_pin.sym} 1600 1630 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {1 um metal1} 1630 1580 0 0 0.15 0.15 {}
-C {capa.sym} 1800 1600 0 0 {name=Cw_ref_first m=1 value=0.3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1570 0 0 {name=l197 sig_type=std_logic lab=ref_first}
-C {lab_pin.sym} 1800 1630 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {3 um metal1} 1830 1580 0 0 0.15 0.15 {}
-C {capa.sym} 2000 1600 0 0 {name=Cw_ref_hold m=1 value=0.4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 1570 0 0 {name=l199 sig_type=std_logic lab=ref_hold}
-C {lab_pin.sym} 2000 1630 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {4 um metal1} 2030 1580 0 0 0.15 0.15 {}
-C {capa.sym} 2200 1600 0 0 {name=Cw_ref_hold_stack m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 1570 0 0 {name=l201 sig_type=std_logic lab=ref_hold_stack}
-C {lab_pin.sym} 2200 1630 0 0 {name=l202 sig_type=std_logic lab=vss}
-T {1 um metal1} 2230 1580 0 0 0.15 0.15 {}
-C {capa.sym} 0 1800 0 0 {name=Cw_ref_sense m=1 value=0.4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1770 0 0 {name=l203 sig_type=std_logic lab=ref_sense}
-C {lab_pin.sym} 0 1830 0 0 {name=l204 sig_type=std_logic lab=vss}
-T {4 um metal1} 30 1780 0 0 0.15 0.15 {}
-C {capa.sym} 200 1800 0 0 {name=Cw_ref_true m=1 value=0.4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1770 0 0 {name=l205 sig_type=std_logic lab=ref_true}
-C {lab_pin.sym} 200 1830 0 0 {name=l206 sig_type=std_logic lab=vss}
-T {4 um metal1} 230 1780 0 0 0.15 0.15 {}
-C {capa.sym} 400 1800 0 0 {name=Cw_ref_mid m=1 value=0.2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1770 0 0 {name=l207 sig_type=std_logic lab=ref_mid}
-C {lab_pin.sym} 400 1830 0 0 {name=l208 sig_type=std_logic lab=vss}
-T {2 um metal1} 430 1780 0 0 0.15 0.15 {}
-C {capa.sym} 600 1800 0 0 {name=Cw_ref_pass m=1 value=0.2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1770 0 0 {name=l209 sig_type=std_logic lab=ref_pass}
-C {lab_pin.sym} 600 1830 0 0 {name=l210 sig_type=std_logic lab=vss}
-T {2 um metal1} 630 1780 0 0 0.15 0.15 {}
-C {capa.sym} 800 1800 0 0 {name=Cw_up m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1770 0 0 {name=l211 sig_type=std_logic lab=up}
-C {lab_pin.sym} 800 1830 0 0 {name=l212 sig_type=std_logic lab=vss}
-T {10 um metal1} 830 1780 0 0 0.15 0.15 {}
-C {capa.sym} 1000 1800 0 0 {name=Cw_upb m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 1770 0 0 {name=l213 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1000 1830 0 0 {name=l214 sig_type=std_logic lab=vss}
-T {10 um metal1} 1030 1780 0 0 0.15 0.15 {}
-C {capa.sym} 1200 1800 0 0 {name=Cw_fb_stack m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1770 0 0 {name=l215 sig_type=std_logic lab=fb_stack}
-C {lab_pin.sym} 1200 1830 0 0 {name=l216 sig_type=std_logic lab=vss}
-T {1 um metal1} 1230 1780 0 0 0.15 0.15 {}
-C {capa.sym} 1400 1800 0 0 {name=Cw_fb_first m=1 value=0.3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 1770 0 0 {name=l217 sig_type=std_logic lab=fb_first}
-C {lab_pin.sym} 1400 1830 0 0 {name=l218 sig_type=std_logic lab=vss}
-T {3 um metal1} 1430 1780 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1800 0 0 {name=Cw_fb_hold m=1 value=0.4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1770 0 0 {name=l219 sig_type=std_logic lab=fb_hold}
-C {lab_pin.sym} 1600 1830 0 0 {name=l220 sig_type=std_logic lab=vss}
-T {4 um metal1} 1630 1780 0 0 0.15 0.15 {}
-C {capa.sym} 1800 1800 0 0 {name=Cw_fb_hold_stack m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1770 0 0 {name=l221 sig_type=std_logic lab=fb_hold_stack}
-C {lab_pin.sym} 1800 1830 0 0 {name=l222 sig_type=std_logic lab=vss}
-T {1 um metal1} 1830 1780 0 0 0.15 0.15 {}
-C {capa.sym} 2000 1800 0 0 {name=Cw_fb_sense m=1 value=0.4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 1770 0 0 {name=l223 sig_type=std_logic lab=fb_sense}
-C {lab_pin.sym} 2000 1830 0 0 {name=l224 sig_type=std_logic lab=vss}
-T {4 um metal1} 2030 1780 0 0 0.15 0.15 {}
-C {capa.sym} 2200 1800 0 0 {name=Cw_fb_true m=1 value=0.4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 1770 0 0 {name=l225 sig_type=std_logic lab=fb_true}
-C {lab_pin.sym} 2200 1830 0 0 {name=l226 sig_type=std_logic lab=vss}
-T {4 um metal1} 2230 1780 0 0 0.15 0.15 {}
-C {capa.sym} 0 2000 0 0 {name=Cw_fb_mid m=1 value=0.2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1970 0 0 {name=l227 sig_type=std_logic lab=fb_mid}
-C {lab_pin.sym} 0 2030 0 0 {name=l228 sig_type=std_logic lab=vss}
-T {2 um metal1} 30 1980 0 0 0.15 0.15 {}
-C {capa.sym} 200 2000 0 0 {name=Cw_fb_pass m=1 value=0.2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1970 0 0 {name=l229 sig_type=std_logic lab=fb_pass}
-C {lab_pin.sym} 200 2030 0 0 {name=l230 sig_type=std_logic lab=vss}
-T {2 um metal1} 230 1980 0 0 0.15 0.15 {}
-C {capa.sym} 400 2000 0 0 {name=Cw_dn m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1970 0 0 {name=l231 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 400 2030 0 0 {name=l232 sig_type=std_logic lab=vss}
-T {10 um metal1} 430 1980 0 0 0.15 0.15 {}
-C {capa.sym} 600 2000 0 0 {name=Cw_dnb m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1970 0 0 {name=l233 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 600 2030 0 0 {name=l234 sig_type=std_logic lab=vss}
-T {10 um metal1} 630 1980 0 0 0.15 0.15 {}
+T {reset delay, length centres the extracted pulse over corners} 3430 -650 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -1800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -1780 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -1760 0 0 {name=p3 lab=ref}

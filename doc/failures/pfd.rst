@@ -33,3 +33,8 @@ Detector gain of 1.5 from a shared NAND input
 
 With the NAND and the output paths on the same inverter, weakening that inverter gave a gain of 1.4 to 1.56 (156 ps of up minus dn width for 100 ps of offset). The NAND gate loads the late input more when the early input is already high, so the late output rose later than at zero offset. The NAND now has its own inverter on each flag (ref_sense, fb_sense), and the gain through zero is 1.02 to 1.08.
 
+
+Drawn reset pulse too wide
+--------------------------
+
+The first layout of the detector, with the clear devices fourth from the NAND in each flip-flop and the channel tracks 0.5 um apart, gave a reset pulse of 366 ps at tt on the extracted netlist (289 ps at fast, 385 ps at slow), against 173 ps on the schematic without wire loads. The reset net carried 14.3 fF of wiring where the schematic had estimated 1.5 fF, and behind the 17.6 kOhm delay resistor each femtofarad on that net adds about 12 ps (0.69 RC). The clear devices now stand next to the NAND, at the inner end of each flip-flop, and the tracks are 1 um apart, which brought the reset net to 8.6 fF and the pulse to 254 ps at tt. The rppd was then shortened from 34 to 27 um, so that the extracted pulse is 179, 201 and 222 ps at fast, tt and slow. The schematic alone now gives 124 to 145 ps, because the wiring of the drawn cell sets part of the pulse.

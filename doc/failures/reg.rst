@@ -157,3 +157,39 @@ With the two-supply vco drawing its real currents from reg, the drift bench at f
 The regulator bench (regulator at tt, slow and fast, build/signoff/teamclock.sim.regulator, schematic) then gives the figures of its rows with the ring's draws of the drawn vco (band 0 at 0.35 V, the band nearest 500 MHz, band 15 at 0.80 V at each corner, 2.9 to 7.0 mA, in place of the first estimate of 0.6 to 4.5 mA). The rejection still misses its row at every corner, because at the lock band's draw the pass device runs with 0.15 to 0.2 V of vds and the loop's crossover is held by the lag network that load regulation needs. The quiescent current misses too, because the gate diode carries 1/40 of the pass current, about 100 uA at the lock band's 4 mA. A diode of 1/80 brought the quiescent current down but lost 5 dB at 15.6 MHz on the extracted vco at slow (-17.9 to -13.0 dB), where the gate pole falls with the diode's current, so the diode stays at 1/40. The headroom at 1.14 V misses by a few millivolts at slow and fast with the largest draw, where vreg at 0.85 of 1.14 V leaves 0.17 V to the pass device at up to 7 mA.
 
 At 0.85 of vdd the tuning bench at slow on the extracted vco read range_high 525.9 MHz (build/signoff/v_tuning_slow of the first divider), below its row, because vreg under band 15's draw sat at 0.948 V where the vco was centred for 0.975 V. The divider now sets 0.875 of vdd (R9 at 328 um), and the pass device is 3600 um with its gate diode at 90 um, so that the largest draw at slow keeps regulation at 0.99 V. The regulator bench (build/signoff/teamclock.sim.regulator at tt, slow and fast) then reads vreg at 0.874 to 0.878 of vdd and a phase margin of 56.8 deg at worst, but the pass device at slow now has about 0.15 V, and the rejection there fell from 14.8 to 11.9 dB. range_high and the supply rejection pull the rail in opposite directions at 1.14 V, and range_high is the locked row, so the rail follows it.
+
+Pass device, pair and tail widened
+----------------------------------
+
+Three variants of the regulator at 0.875 of vdd were run on the regulator bench at tt, slow and fast (schematic of reg and the bias cell, runs build/signoff/rx1_CORNER to rx3_CORNER) against the committed design (build/signoff/reg_CORNER), and each was taken back. The figures are the worst of the three ring currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Rejection at 1, 4 and 15.6 MHz, tt (dB)
+     - The same at slow (dB)
+     - The same at fast (dB)
+     - headroom_mv at tt, slow and fast
+   * - committed: pass device 3600 um, pair 10 by 1 um, ib diode and tail 16 by 2 um
+     - 18.3, 15.5, 14.8
+     - 13.9, 12.8, 11.9
+     - 21.2, 16.4, 17.5
+     - 8.7, 7.0, 5.6
+   * - pass device 4800 um with its gate diode at 120 um
+     - 19.1, 16.4, 12.6
+     - 14.8, 13.7, 10.1
+     - 21.7, 17.1, 15.0
+     - 9.2, 7.7, 5.9
+   * - pair 30 by 1 um, ib diode and tail 32 by 2 um
+     - 20.8, 17.9, 7.0
+     - 16.0, 16.5, 7.0
+     - 22.8, 18.3, 7.5
+     - 8.4, 4.2, 7.6
+   * - ib diode and tail 32 by 2 um alone
+     - 18.3, 15.5, 14.8
+     - 13.9, 12.8, 11.9
+     - 21.2, 16.5, 17.5
+     - 8.7, 7.1, 5.6
+
+The wider pass device barely moved the dropout (143 against 144 mV at tt), because with a proportional reference vreg tracks vdd with a slope of about 0.90 to 0.92 and an offset of -45 to -53 mV over the top of the sweep, so the pass device's vds shrinks only slowly as vdd falls, and its larger gate lowered the gate pole and cost 15.6 MHz. The wider pair gained 1.6 to 3.7 dB at 1 and 4 MHz but lost 5 to 10 dB at 15.6 MHz, through the gate-to-well capacitance of a pair whose well sits on vdd (Supply fed forward to the sense node). A tail with more headroom changed nothing, so the amplifier's tail is not what limits the loop near 1 V.

@@ -305,6 +305,42 @@ The buffers' first stage stayed a plain inverter on vdd. With its input at vreg 
 
 The systematic spacing error rose from 1.68 ps to 5.85 ps at tt and to 5.75 ps at skew_sf (phases bench, build/signoff/phases_tt_b and phases_sf_b), and the ring bench of the vco's sign-off gives 5.83, 5.40 and 6.19 ps at tt, slow and fast. The odd phases, which come from the complement ring, arrive about 4 ps late. The complement phases' first buffer nodes carry about 1.5 fF more wiring than the true ones, and the latch at a quarter of the stage holds the two rings less tightly: with the latch at three eighths of the stage the error at tt was 4.83 ps (build/signoff/phases_tt_l075), and the top band at slow fell to 579.8 MHz. The quarter was kept for the range. The 20 mismatch samples at tt give 5.08 to 18.55 ps, worst in sample 2, against 3.59 to 13.10 ps with the ring on vdd (build/signoff/phases_tt20_b), and those at skew_sf 5.58 to 18.37 ps, worst in sample 2 (build/signoff/phases_sf20_b), so the rows keep 1.45 and 1.63 ps of their 20 ps. The duty cycle at the samplers lies between 48.4% and 48.7% near 500 MHz at tt, slow and fast (the runs of the table above).
 
+Supply jitter on the regulated rail
+-----------------------------------
+
+Four arrangements of the two-supply vco were run against supply_jitter (2 ps per mV at tt, slow and fast). All four are estimates of the model from the ring's simulated static sensitivities and the .ac transfers from vdd, not noisy transients.
+
+.. list-table:: supply_jitter_ps_per_mv on the two-supply vco (model bench)
+   :header-rows: 1
+
+   * - Arrangement
+     - Run
+     - tt
+     - slow
+     - fast
+   * - ring, bank and V-to-I on vreg, buffers and taps on vdd, reg with the reference of the bias cell's vgs
+     - model bench at tt, build/signoff/int_model_tt
+     - 1.69
+     -
+     -
+   * - the same with reg's reference from a filtered divider of vdd (cbf3618)
+     - model bench at slow, build/signoff/v_model_slow
+     -
+     - 3.09
+     -
+   * - the same, with the model's static runs reading the ring after reg had settled
+     - fresh-clone run of .ci/run on a branch commit that was not kept
+     - 1.37
+     - 2.05
+     - 2.94
+   * - the first buffer stages and tap inverters moved onto vreg as well
+     - hand decks on a scratch copy, not kept
+     - 1.78
+     - 3.93
+     - 1.07
+
+The direct path from vdd (S_vdd of -65 to -88 MHz/V on the held-supply runs) came entirely through the first buffer stages and the tap inverters, because it vanished when they were moved onto vreg in those runs. The vreg path then grew at slow, where reg rejects vdd by only 12 dB, and the sum rose there. By these runs slow needs about 6 dB more rejection from reg than its 12 to 16 dB (row regulator_rejection), and the ring stays on vdd until reg has it.
+
 Temperature hold on the regulated rail
 --------------------------------------
 

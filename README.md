@@ -1,6 +1,6 @@
 # teamclock
 
-teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on IHP SG13G2 (1.2 V, sg13_lv devices). It multiplies a 31.25 MHz reference by 16 and delivers ten phases spaced 200 ps apart to the lanes' samplers. A five-stage current-starved ring with a 4-bit band bank is tuned by the filter voltage, and the divider and the phase-frequency detector are built from TSPC flip-flops. A small control block (pll_ctrl, SystemVerilog) starts the loop, searches the band with its frequency monitor, reports lock and loss of lock and runs a self-test. A phase-domain model, measured on the blocks at each corner, gives the loop's bandwidth, phase margin, jitter, cold start and loss-of-lock time. The vco is drawn (layout/vco.py), signed off on its own (signoff/vco.toml), and every bench that holds it simulates its extracted netlist. pll_ctrl goes through the kit's stock OpenROAD flow (flow/, `make flow`), and doc/datasheet.rst is the IP's reference manual.
+teamclock is a 500 MHz receive-clock PLL for a four-lane serial-link receiver on IHP SG13G2 (1.2 V, sg13_lv devices). It multiplies a 31.25 MHz reference by 16 and delivers ten phases spaced 200 ps apart to the lanes' samplers. A five-stage current-starved ring with a 4-bit band bank is tuned by the filter voltage, and the divider and the phase-frequency detector are built from TSPC flip-flops. A small control block (pll_ctrl, SystemVerilog) starts the loop, searches the band with its frequency monitor, reports lock and loss of lock and runs a self-test. A phase-domain model, measured on the blocks at each corner, gives the loop's bandwidth, phase margin, jitter, cold start and loss-of-lock time. The vco, the TSPC divide-by-two stage div2 and the detector pfd are drawn (layout/vco.py, div2.py and pfd.py), each signed off on its own (signoff/vco.toml, div2.toml and pfd.toml), and every bench that holds them simulates their extracted netlists. pll_ctrl goes through the kit's stock OpenROAD flow (flow/, `make flow`), and doc/datasheet.rst is the IP's reference manual.
 
 ```
              +-------+  up/upb   +------+  out   +-----+ vctrl +---------------------+ ph0..ph9
@@ -61,7 +61,7 @@ Made from the fresh-clone run of .ci/run on e382512 (2026-12-24), whose verdict 
 
 <!-- end of results -->
 
-"Extracted vco" means the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst), with every other block's xschem netlist and its estimated wire loads, simulated in ngspice 45. Every model figure rests on that corner's own block runs in the same run, the logic figures come from pll_ctrl's RTL in Icarus, and the flow's figures from the routed pll_ctrl. The lock row's transistor run holds every block on transistors, while its settling run replaces the oscillator and the first three divider stages with a fitted stand-in (Benches). The row phase_error is read at the end of the 40-cycle transistor run, whose offset is still settling there; the settled figures of the 3 us run of `make loop` and of the settling runs are given in doc/datasheet.rst. The tuning plot in doc/plots is still that of the schematic with estimated wire loads, while the lock plot comes from the 3 us transistor run of `make loop` at tt on the extracted vco, recorded in doc/failures/loop.rst.
+"Extracted vco" means the netlist that signoff extracts from the drawn vco (capacitance only, doc/layout.rst). The drawn div2 and pfd are extracted the same way and stand in every bench that holds them, and every other block is its xschem netlist with its estimated wire loads, simulated in ngspice 45. Every model figure rests on that corner's own block runs in the same run, the logic figures come from pll_ctrl's RTL in Icarus, and the flow's figures from the routed pll_ctrl. The lock row's transistor run holds every block on transistors, while its settling run replaces the oscillator and the first three divider stages with a fitted stand-in (Benches). The row phase_error is read at the end of the 40-cycle transistor run, whose offset is still settling there; the settled figures of the 3 us run of `make loop` and of the settling runs are given in doc/datasheet.rst. The tuning plot in doc/plots is still that of the schematic with estimated wire loads, while the lock plot comes from the 3 us transistor run of `make loop` at tt on the extracted vco, recorded in doc/failures/loop.rst.
 
 ## Blocks
 
@@ -80,7 +80,7 @@ Made from the fresh-clone run of .ci/run on e382512 (2026-12-24), whose verdict 
 | pll | spice/pll.spice | vdd vss ref ph0 .. ph9 fb band3 band2 band1 band0 cp_en preset bias_en low high |
 | pll_ctrl | rtl/pll_ctrl.sv | see Control logic |
 
-The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump, to the buffer and to the regulator at tt). The regulator's leg is tied to vss in the pll, where it carries no current, until the ring moves onto reg. The pump has five source and five sink units (about 25 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. A transmission gate bypasses that filter while preset is asserted, so the line settles within BIAS and the band search counts a settled ring, and the filter takes over when preset is released with the pump's enable. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. vmon compares vctrl with 0.30 and 0.87 V, 50 mV below and 70 mV above the control window of 0.35 to 0.80 V, so that every threshold stays outside the window at 3 sigma of device mismatch (row vmon_margin), and asserts low or high to pll_ctrl when the loop is pinned beyond either end. Every net of a leaf other than the vco carries an estimated wire load named Cw_ with its assumed length beside it. The vco's wiring comes from the extraction of its layout (doc/layout.rst).
+The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump, to the buffer and to the regulator at tt). The regulator's leg is tied to vss in the pll, where it carries no current, until the ring moves onto reg. The pump has five source and five sink units (about 25 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. A transmission gate bypasses that filter while preset is asserted, so the line settles within BIAS and the band search counts a settled ring, and the filter takes over when preset is released with the pump's enable. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. vmon compares vctrl with 0.30 and 0.87 V, 50 mV below and 70 mV above the control window of 0.35 to 0.80 V, so that every threshold stays outside the window at 3 sigma of device mismatch (row vmon_margin), and asserts low or high to pll_ctrl when the loop is pinned beyond either end. Every net of a leaf other than the drawn vco, div2 and pfd carries an estimated wire load named Cw_ with its assumed length beside it. The drawn cells' wiring comes from the extraction of their layouts (doc/layout.rst).
 
 ## Control logic
 
@@ -148,6 +148,8 @@ The benches are Python commands in the package `teamclock` that write their own 
 | flow | python3 flow/flow.py | none | violations (routing DRC, antenna nets and open nets), setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns, and cells area_um2 power_tt_mw of the routed pll_ctrl |
 | logic | python3 -m teamclock.logic | none | failures unknown_outputs, and case_NAME for each case |
 | ring (signoff/vco.toml) | python3 -m teamclock.ring | vco | spacing_ps at 500 MHz, the drawn vco alone with its spine and sampler loads, fed from a current source through a diode-connected PMOS |
+| divider (signoff/div2.toml) | python3 -m teamclock.divider | div2 | margin, the divider bench of teamclock's own rows on the drawn div2 alone |
+| detector (signoff/pfd.toml) | python3 -m teamclock.detector | pfd | reset_ps (the wider of the up and dn pulses at vdd/2 with both edges together), up_ps dn_ps, fb_ahead_up_ps fb_ahead_dn_ps fb_behind_up_ps fb_behind_dn_ps, the drawn pfd alone with its inputs through kit cells and its outputs loaded by kit transistors of the pump's switch sizes |
 | crossings (bench/crossings.toml) | python3 -m teamclock.crossings | every leaf | each block's shortest run at one crossing of the ranges (doc/crossings.rst) |
 
 The oscillator benches load each phase with the spine (a pi of 63 fF, 190 Ohm with the temperature coefficient of aluminium, 63 fF) and 50 fF of sampler, and the tap with a div2 that drives another div2. A frequency run takes 100 trap steps to a period of the expected frequency with trtol=25 and runs six periods after 3 ns; the tuning bench's band ends take 60, which read them 0.13% lower at tt. The pushing takes two runs at 60 steps with vdd 10 mV below and 10 mV above the corner's value, with the bias cell, the vco, the band bits and every load on that supply and vctrl held. The tuning bench runs them at mid-window in the band whose mean of the two window ends lies nearest 500 MHz, after its band ends and in the same ngspice process, and the model bench at its lock band and lock voltage. The phases bench keeps its search's runs in one ngspice process, continues from every node voltage at the end of the last one (15 ns at 100 steps a cycle), and reads the spacing over the complete cycles of 2.2 periods at 6 ps steps. The drift bench picks the band nearest 500 MHz at mid-window at one end of the temperature range (-40 or 125 C) and measures how far inside that band's window 500 MHz lies at the other end. Its row, temperature_hold, is the project's own.
@@ -168,7 +170,7 @@ bench/standins.spice holds behavioural stand-ins of every leaf, used only while 
 
 ## Faults
 
-Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, test the benches and the layout checks: a div2 stage drawn with a long evaluating device (divider_margin), the pump's up source drawn with twelve units (aimed at the linear bench's bandwidth, a listed miss in signoff/pending, and at the transistor loop's phase_error), the filter's zero capacitor drawn as one plate of ten (the linear bench's phase_margin), the vco's filter bypass with its gates swapped, so that the fixed-share line charges through the whole filter during BIAS (search_settling), lock judged on a single 32-cycle window (the logic bench), and, in signoff/vco.toml, a layout script that forgets the schematic's m and draws every multi-unit transistor at the width of one unit (lvs). The two entries aimed at the loop bench's rows (phase_error and lock) run only with `signoff run --release`, because they rerun the loop bench at three corners (about 60 CPU minutes), which CI's budget cannot hold. In the one release run made so far (on the commit that brought the five-unit pump, SIGNOFF FAIL) the phase-error entry ran out of signoff's 60 minutes in its third loop run, after its tt and slow runs had read 301.0 and 325.6 ps. The configuration's patience of 2 now gives it 120 minutes. The entries aimed at bandwidth and phase_margin rerun the linear bench, so they run in CI.
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, test the benches and the layout checks: a div2 stage drawn with a long evaluating device (divider_margin), the pump's up source drawn with twelve units (aimed at the linear bench's bandwidth, a listed miss in signoff/pending, and at the transistor loop's phase_error), the filter's zero capacitor drawn as one plate of ten (the linear bench's phase_margin), the vco's filter bypass with its gates swapped, so that the fixed-share line charges through the whole filter during BIAS (search_settling), lock judged on a single 32-cycle window (the logic bench), and three layout slips, each in its cell's own configuration: in signoff/vco.toml a layout script that forgets the schematic's m and draws every multi-unit transistor at the width of one unit, in signoff/div2.toml the third stage's clocked device drawn with its gate on the second stage's node, and in signoff/pfd.toml the reset delay's rppd segments linked at both ends, which shorts the delay (each lvs). The regulator's input pair with its gates swapped (regulator_vreg) reruns only the regulator bench. The two entries aimed at the loop bench's rows (phase_error and lock) run only with `signoff run --release`, because they rerun the loop bench at three corners (about 60 CPU minutes), which CI's budget cannot hold. In the one release run made so far (on the commit that brought the five-unit pump, SIGNOFF FAIL) the phase-error entry ran out of signoff's 60 minutes in its third loop run, after its tt and slow runs had read 301.0 and 325.6 ps. The configuration's patience of 2 now gives it 120 minutes. The entries aimed at bandwidth and phase_margin rerun the linear bench, so they run in CI.
 
 ## Use
 
@@ -187,13 +189,13 @@ The tests:
 
     make test
 
-Other targets: `make netlist` (xschem netlists into build/xschem), `make tuning`, `make divider`, `make phases`, `make drift` and `make model` (one bench at tt, or at CORNER=name), `make loop-split` (the loop bench as CI runs it), `make logic`, `make rtl` (reset test and synthesis of pll_ctrl), `make layout` (the drawn vco into build/layout/vco.gds), `make layout-plot` (doc/plots/layout_vco.png), `make -j3 -k crossings` (each block's shortest run and the model bench at the six crossings of the ranges, doc/crossings.rst), `make extremes` (the ring's extremes for the divider bench), `make signoff` (the whole sign-off, as CI runs it) and `make plots` (doc/plots from the tt runs of `make tuning`, `make model` and `make loop`; PLOTS=lock draws one, and TEAMCLOCK_LOOP_RUN names a loop run's --out folder). CI runs .ci/run.
+Other targets: `make netlist` (xschem netlists into build/xschem), `make tuning`, `make divider`, `make phases`, `make drift` and `make model` (one bench at tt, or at CORNER=name), `make loop-split` (the loop bench as CI runs it), `make logic`, `make rtl` (reset test and synthesis of pll_ctrl), `make regulator`, `make layout` (the drawn vco, div2 and pfd into build/layout), `make layout-plot` (doc/plots/layout_vco.png, layout_div2.png and layout_pfd.png), `make -j3 -k crossings` (each block's shortest run and the model bench at the six crossings of the ranges, doc/crossings.rst), `make extremes` (the ring's extremes for the divider bench), `make signoff` (the whole sign-off, as CI runs it) and `make plots` (doc/plots from the tt runs of `make tuning`, `make model` and `make loop`; PLOTS=lock draws one, and TEAMCLOCK_LOOP_RUN names a loop run's --out folder). CI runs .ci/run.
 
 ## Documents
 
 - doc/design_review.rst: findings of the plan's reviews and the cases raised since, with the run or test that covers each.
 - doc/model.rst: the loop model, what it measures at each corner, its equations and its results at the corners and crossings.
 - doc/failures/: design failures met per block, each with its cause and fix.
-- doc/layout.rst: the drawn vco, its floorplan and symmetry, and its extracted figures.
+- doc/layout.rst: the drawn vco, div2 and pfd, their floorplans and symmetry, and the vco's extracted figures.
 - doc/crossings.rst: each block's shortest run at the crossings of the ranges.
-- doc/plots/: tuning curves, the lock transient, the phase noise by source at tt and the drawn vco.
+- doc/plots/: tuning curves, the lock transient, the phase noise by source at tt, the regulator's supply rejection and the three drawn cells.
