@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 
 import numpy as np
 
@@ -54,7 +55,8 @@ lpackage{tag} package{tag} vdd{tag} 1n"""
 
 # the ring's own device capacitance, about 20 pF behind a few ohms of rppd; below 0.5 V its current
 # falls with vreg, as a starved ring's does, so that the start-up run begins from a real load
-RING = """bring{tag} vreg{tag} 0 i = {current:.6g}*min(1, max(v(vreg{tag}), 0)/0.5)
+RING = """vsense_ring{tag} vreg{tag} draw{tag} 0
+bring{tag} draw{tag} 0 i = {current:.6g}*min(1, max(v(vreg{tag}), 0)/0.5)
 xrring{tag} vreg{tag} ring{tag} 0 rppd w=20e-6 l=0.5e-6 b=0 m=1
 xcring{tag} ring{tag} 0 cap_cmim w={side:.4g} l={side:.4g} m=1"""
 RING_SIDE = 115e-6
@@ -126,7 +128,7 @@ cbreak sense drive 1
 vdrive drive 0 dc 0 ac 1
 {ring(current, "_open", RING_SMALL_SIGNAL_SIDE)}
 """ + CONTROL.format(analyses=f"""dc vsupply {context.vdd - 1e-3:g} {context.vdd:g} 1m
-let iload = {current:.6g}
+let iload = i(vsense_ring)
 wrdata {save}_op.dat v(vreg) v(vddreg) i(vsense_vdd) i(vsense_ib) iload
 ac dec 40 1e4 1e9
 let pin_re = real(v(vddreg))
@@ -340,19 +342,30 @@ def main():
         supply_pin, signals = measure.read_waveforms(inner.folder / "dropout.dat", "v-sweep")
         if "v(vddreg)" not in signals or "v(vreg)" not in signals:
             raise MeasurementError("dropout.dat: v(vddreg) or v(vreg) missing")
-        return dropout_mv(signals["v(vddreg)"][::-1], signals["v(vreg)"][::-1])
+        try:
+            return dropout_mv(signals["v(vddreg)"][::-1], signals["v(vreg)"][::-1])
+        except MeasurementError as error:
+            if "never fell" not in str(error):
+                raise
+            return error
 
     def recovery(inner):
         run(inner, "recovery", recovery_deck(inner, "recovery.dat"))
         time, signals = measure.read_waveforms(inner.folder / "recovery.dat")
-        up, _ = settle_cycles(time, signals["v(vreg)"], STEP_AT, RECOVERY_BAND, stop=BACK_AT)
-        down, _ = settle_cycles(time, signals["v(vreg)"], BACK_AT, RECOVERY_BAND)
+        try:
+            up, _ = settle_cycles(time, signals["v(vreg)"], STEP_AT, RECOVERY_BAND, stop=BACK_AT)
+            down, _ = settle_cycles(time, signals["v(vreg)"], BACK_AT, RECOVERY_BAND)
+        except MeasurementError as error:
+            return error
         return up, down
 
     def settle(inner):
         run(inner, "settle", settle_deck(inner, "settle.dat"))
         time, signals = measure.read_waveforms(inner.folder / "settle.dat")
-        return settle_cycles(time, signals["v(vreg)"], ENABLE_AT, SETTLE_BAND)
+        try:
+            return settle_cycles(time, signals["v(vreg)"], ENABLE_AT, SETTLE_BAND)
+        except MeasurementError as error:
+            return error
 
     # the operating points first, so that vreg is out even where a later run fails
     draws = currents(context.corner)
@@ -363,35 +376,46 @@ def main():
     figure("vreg_v", points["lock"]["vreg"])
     figure("vreg_ratio", farthest(ratios))
 
-    dropout, (up, down), (settled, final) = side_by_side(context, [("dropout", sweep), ("recovery", recovery), ("settle", settle)])
-    dropout, low_supply = dropout
-    figure("dropout_mv", dropout)
-    figure("vreg_low_supply_v", low_supply)
-    figure("headroom_mv", 1e3 * (HEADROOM_SUPPLY - low_supply) - dropout)
+    dropout, recovery, settling = side_by_side(context, [("dropout", sweep), ("recovery", recovery), ("settle", settle)])
+    # a sweep in which vreg never leaves its share prints no dropout, so the headroom row reads as not measured
+    if isinstance(dropout, MeasurementError):
+        print(f"regulator: no dropout, {dropout}", file=sys.stderr)
+    else:
+        dropout, low_supply = dropout
+        figure("dropout_mv", dropout)
+        figure("vreg_low_supply_v", low_supply)
+        figure("headroom_mv", 1e3 * (HEADROOM_SUPPLY - low_supply) - dropout)
     for key in FREQUENCIES:
         for name, result in points.items():
             figure(f"rejection_{key}_{name}_db", result["rejection"][key])
         figure(f"rejection_{key}_db", worst({name: result["rejection"][key] for name, result in points.items()})[1])
     figure("rejection_db", worst({f"{key} {name}": result["rejection"][key]
                                   for key in FREQUENCIES for name, result in points.items()})[1])
-    figure("recovery_up_cycles", up)
-    figure("recovery_down_cycles", down)
-    figure("recovery_cycles", max(up, down))
-    figure("settle_cycles", settled)
-    figure("settled_v", final)
+    for name, result in (("recovery", recovery), ("settling", settling)):
+        if isinstance(result, MeasurementError):
+            print(f"regulator: no {name}, {result}", file=sys.stderr)
+    if not isinstance(recovery, MeasurementError):
+        figure("recovery_up_cycles", recovery[0])
+        figure("recovery_down_cycles", recovery[1])
+        figure("recovery_cycles", max(recovery))
+    if not isinstance(settling, MeasurementError):
+        figure("settle_cycles", settling[0])
+        figure("settled_v", settling[1])
     figure("ib_ua", 1e6 * points["lock"]["ib"])
     figure("quiescent_ua", 1e6 * points["lock"]["quiescent"])
     figure("quiescent_largest_ua", 1e6 * points["largest"]["quiescent"])
 
-    # a loop that cannot be judged fails after every other figure is out
+    figure("cpu_min", cpu_minutes())
+
+    # a loop that cannot be judged prints no margin, so its row reads as not measured and fails
     broken = [f"{name}: {result['margin']}" for name, result in points.items() if result["crossing"] is None]
     if broken:
-        raise MeasurementError(f"no phase margin at {'; '.join(broken)}")
+        print(f"regulator: no phase margin at {'; '.join(broken)}", file=sys.stderr)
+        return
     for name, result in points.items():
         figure(f"loop_unity_{name}_mhz", result["crossing"] / 1e6)
         figure(f"loop_phase_margin_{name}_deg", result["margin"])
     figure("loop_phase_margin_deg", worst({name: result["margin"] for name, result in points.items()})[1])
-    figure("cpu_min", cpu_minutes())
 
 
 if __name__ == "__main__":
