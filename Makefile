@@ -25,9 +25,12 @@ build/xschem/%.spice: xschem/%.sch
 DRAWN := vco div2 pfd
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# the kit's PCell library writes its preprocessed code under a fixed name in TMPDIR, so every run gets
+# a TMPDIR of its own; layouts built at once in the sign-off's copies otherwise remove each other's file
 build/layout/%.gds: layout/%.py build/xschem/%.spice
 	@mkdir -p $(@D)
-	$(KLAYOUT) -rd netlist=build/xschem/$*.spice -rd gds=$@ -r layout/$*.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -rd netlist=build/xschem/$*.spice -rd gds=$@ -r layout/$*.py; \
+	  status=$$?; rm -rf $$scratch; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q

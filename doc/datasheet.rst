@@ -226,7 +226,7 @@ Lock transient
 
 .. image:: plots/lock_tt.png
 
-The 3 us transistor run of ``make loop`` at tt on the extracted vco with every other leaf's schematic and estimated wire loads, with the 2 ns reference step (doc/failures/loop.rst).
+The 3 us transistor run of ``make loop`` at tt on the extracted vco, div2 and pfd with every other leaf's schematic and estimated wire loads, with the 2 ns reference step (doc/failures/loop.rst, The 3 us run).
 
 Static phase error
 ------------------
@@ -240,8 +240,8 @@ The row phase_error holds the mean fb - ref offset over the last microsecond of 
      - Circuit
      - Settled fb - ref
    * - 3 us transistor run of ``make loop`` at tt (the loop's design failures, The 3 us run)
-     - every block on transistors, extracted vco, the other leaves' schematics with estimated wire loads
-     - -32.8 ps, moving 0.10 ps a cycle
+     - every block on transistors, extracted vco, div2 and pfd, the other leaves' schematics with estimated wire loads
+     - -50.0 ps, moving 0.07 ps a cycle
    * - settling runs of the loop bench at tt, slow and fast (figures settling_static_offset_ps and settling_static_slope_ps)
      - fitted oscillator and first three divider stages, every other block on transistors
      - -29.9, -48.5 and -9.6 ps (loop bench at 2089bf6); -17.2 ps at fast with a largest step of 20 ps in place of the bench's 50 ps (the loop's design failures, Static phase error of the model)

@@ -69,7 +69,7 @@ def lock_transient(folder=None):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     upper.plot(time * 1e6, signals["v(xpll.vctrl)"] * 1e3, linewidth=0.6)
     upper.set_ylabel("vctrl (mV)")
-    upper.set_title("Loop bench at tt: 2 ns reference step, every block on transistors\n(extracted vco)", fontsize=10)
+    upper.set_title("Loop bench at tt: 2 ns reference step, every block on transistors\n(extracted vco, div2 and pfd)", fontsize=10)
     lower.plot(ref * 1e6, offsets * 1e12, marker=".", markersize=3, linewidth=0.6)
     lower.set_ylabel("fb - ref (ps)")
     lower.set_xlabel("time (us)")

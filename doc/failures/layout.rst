@@ -35,3 +35,8 @@ Simulation time of the extracted vco
 ------------------------------------
 
 Drawn with the schematic's fingers, the vco extracted to 1184 devices, each finger a device of its own, and a frequency run took five times as long as on the schematic (25.9 against 5.1 CPU seconds for the same deck). Taller fingers (12 um for switching devices, 18 um for current sources) and two wide units in place of the 16 parallel units of Rtune and Rfixed_out bring it to 373 devices and twice the schematic's time (8.4 against 4.2 CPU seconds).
+
+Layouts built at once removed each other's PCell code
+-----------------------------------------------------
+
+In a fresh-clone run of .ci/run the circuit fault div2_long_evaluate, whose build redraws the layouts in its own copy, failed to build: the kit's PCell library could not find /tmp/ntap1_code_pre.py. The library writes the preprocessed code of a PCell under that fixed name in TMPDIR and removes it after loading, so KLayout runs started at the same time in the sign-off's copies (the faults of signoff/div2.toml and signoff/pfd.toml build their layouts too) removed each other's file. Every layout run now gets a TMPDIR of its own from the Makefile.

@@ -26,6 +26,8 @@ The loop was first closed with behavioural stand-ins of every leaf (bench/standi
 The 3 us run
 ------------
 
+The single transistor run of `make loop` (TEAMCLOCK_LOOP=single, run build/signoff/x_loop3us_tt) on the extracted vco, div2 and pfd, with every other leaf's schematic and estimated wire loads, answered the 2 ns reference step at tt (1999 ps applied) and locked: fb at 31.2499 MHz, offsets within 1.6 ps of their mean over the last 1 us, a reference spur of -84.8 dBc and 9.30 mW, and the model's answer to the same step stayed within 2.7% of the step. Its offset settled at -50.0 ps (fb leading) with a slope of +0.07 ps a cycle. The frequency monitor counted its two complete windows with no error. The transistor run took 32.4 CPU minutes and the whole command 37.0. The model's static phase error in the same run is -49.8 ps, and the loop bench's settling run at tt (build/signoff/x_loop_tt, same design) settled at -46.1 ps with a slope of +0.09 ps a cycle, both within 4 ps of the 3 us run. On the schematic div2 and pfd with their estimated wire loads the same figures were -32.8, -30.9 and -29.9 ps (the runs below), so the drawn cells moved the static offset by about 17 ps. Which of the two cells moves it was not run apart. The run below it, on the design of 9feebcc, is kept as the record of the schematic cells.
+
 The single transistor run of `make loop` (TEAMCLOCK_LOOP=single) on the design of 9feebcc, the extracted vco with every other leaf's schematic and estimated wire loads, answered the 2 ns reference step at tt (1998 ps applied) and locked: fb at 31.2499 MHz, offsets within 2.3 ps of their mean over the last 1 us, a reference spur of -86.2 dBc and 9.30 mW, and the model's answer to the same step stayed within 2.4% of the step. Its offset settled at -32.8 ps (fb leading), the mean over the last 31 cycles, with a slope of +0.10 ps a cycle there and +0.016 ps a cycle over the last 8, whose mean is -32.0 ps. The frequency monitor counted its two complete windows with no error. The transistor run took 59.5 CPU minutes and the whole command 65.6, on the 8-core machine while other runs shared it (`signoff sim signoff/teamclock.toml loop --corner tt`, build/signoff/loop3us). doc/plots/lock_tt.png is drawn from it.
 
 An earlier run on the schematic of every block, with the pump of six units, C2 of 0.25 pF and the vco with 16-unit current lines, answered the 2 ns reference step at tt (1996 ps applied) and locked: fb at 31.2499 MHz, offsets within 1.9 ps of their mean over the last 1 us, a phase error of 35.4 ps, a reference spur of -78.6 dBc and 7.16 mW. The frequency monitor on its record counted 32 with no error, and the model's answer to the same 2 ns step stayed within 5.9% of the step. The transistor run took 23.6 CPU minutes and the whole command 31.8, on the 8-core 2.45 GHz machine while other runs shared it.
