@@ -668,9 +668,9 @@ The divider bench (``make crossing-divider-NAME``) and the detector bench of sig
      - 248.9
      - 247.2, 248.9
    * - ff_hot_low
-     - not measured
-     - not measured
-     - not measured
+     - 5636 or more (crossings bench)
+     - 5.96 or more (crossings bench)
+     - 5.96 or more (crossings bench)
      - 170.4
      - 168.9, 170.4
    * - tt_rc_wcs
@@ -698,7 +698,7 @@ The divider bench (``make crossing-divider-NAME``) and the detector bench of sig
      - 210.8
      - 209.6, 210.8
 
-The toggle search halves its interval a fixed number of times, so crossings of one process land on the same step of its grid. At ff_hot_low the divider bench stopped with an error: its run at a 2.77 MHz clock aborted with a time step too small at the kit inverter's input (node drive), the failure that the crossings bench met on the schematic at 3.26 MHz there (Findings), so that crossing has no divider figure on the extracted stage. The reset pulse stays inside 150 to 250 ps at every crossing, but at ss_cold only 1.1 ps inside the upper end, where the schematic with estimated wire loads gave 237.7 ps.
+The toggle search halves its interval a fixed number of times, so crossings of one process land on the same step of its grid. At ff_hot_low the divider bench stopped with an error: its run at a 2.77 MHz clock aborted with a time step too small at the kit inverter's input (node drive), the failure that the crossings bench met on the schematic at 3.26 MHz there (Findings), so the divider bench gives no figure there. The crossings bench, which counts an aborted run as a failure to divide so that a margin it bounds is a lower bound, ran once more at ff_hot_low with the extracted div2 and pfd (build/crossings/x_ff_hot_low, against that crossing's own ring extremes of 945.8 and 263.0 MHz): the stage toggled up to 5636 MHz and divided down to 5.52 MHz with three aborted runs, so both margins are at least 5.96, and the reset pulse there read 169.8 ps. The reset pulse stays inside 150 to 250 ps at every crossing, but at ss_cold only 1.1 ps inside the upper end, where the schematic with estimated wire loads gave 237.7 ps.
 
 What was not run
 ----------------

@@ -208,7 +208,7 @@ vreg over vdd at the lock band's current at tt, slow and fast, from the regulato
 Results
 -------
 
-The table below is generated from the report of the last ``signoff run signoff/teamclock.toml`` by ``make datasheet``. The run that made it is the fresh-clone run of .ci/run on 9a260a9, 56.2 minutes of wall time and 191.7 CPU minutes on an 8-core AMD EPYC at 2.45 GHz (Cost of the sign-off run in the layout reference). The project's own rows are not in the table: temperature_hold is open (signoff/pending), and the window monitor's rows are met; its bench figures come from the extracted vco with every other block's schematic and estimated wire loads, except the model rows (the phase-domain model on that corner's block runs), the logic rows (RTL in Icarus) and the flow rows (the routed logic, from the flow's own reports).
+The table below is generated from the report of the last ``signoff run signoff/teamclock.toml`` by ``make datasheet``. The run that made it is the fresh-clone run of .ci/run on 0fdee56, 43.0 minutes of wall time and 238.0 CPU minutes on an 8-core AMD EPYC at 2.45 GHz. The project's own rows are not in the table: temperature_hold and the regulator's rejection, headroom and quiescent current are open (signoff/pending), and the window monitor's rows and the regulator's other rows are met. Its bench figures come from the extracted vco, div2 and pfd with every other block's schematic and estimated wire loads, except the model rows (the phase-domain model on that corner's block runs), the logic rows (RTL in Icarus) and the flow rows (the routed logic, from the flow's own reports).
 
 .. include:: datasheet_results.rst
 
@@ -244,10 +244,10 @@ The row phase_error holds the mean fb - ref offset over the last microsecond of 
      - -50.0 ps, moving 0.07 ps a cycle
    * - settling runs of the loop bench at tt, slow and fast (figures settling_static_offset_ps and settling_static_slope_ps)
      - fitted oscillator and first three divider stages, every other block on transistors
-     - -29.9, -48.5 and -9.6 ps (loop bench at 2089bf6); -17.2 ps at fast with a largest step of 20 ps in place of the bench's 50 ps (the loop's design failures, Static phase error of the model)
+     - -46.1, -85.1 and -22.4 ps, moving 0.09, 0.25 and -0.07 ps a cycle (fresh-clone run of .ci/run on 0fdee56, extracted vco, div2 and pfd)
    * - model (figure static_phase_error_ps)
      - charge curve of the detector and pump with the loop's inputs
-     - -30.9, -50.6 and -19.7 ps (same runs)
+     - -49.8, -76.9 and -26.8 ps (same run)
 
 fb leads the reference because the divider's last div2 gives fb a slower edge than the reference's kit inverter gives the reference, and the detector fires later after the 50% crossing of the slower edge (Static phase error of the model, in the loop's design failures).
 

@@ -132,6 +132,8 @@ The fresh-clone run of 9a260a9, which adds the transistor run's settling rule, t
 
 The fresh-clone run of e382512, which brings the linear bench, LOST's recovery, vmon at 0.87 V with its mismatch row and the charge curve with the loop's detector inputs, exited 0 in 70.9 minutes of wall time with 418.1 CPU minutes (24892 s user and 197 s system) on the 8-core AMD EPYC (lscpu gives no clock; /proc/cpuinfo read 1996 MHz after the run), with nothing else on the machine. teamclock ended SIGNOFF OPEN (spec 35 of 37 in 3553 s, the misses supply_jitter and temperature_hold listed; faults 4 of 5 in 660 s, the miss cp_up_twelve_units listed) and the vco SIGNOFF PASS. The faults took 19% of the rows' time. lpf_one_plate now runs on every landing through the linear bench, and no fault reruns the model or loop benches. The machine's speed on that day was not measured against a fixed deck, so the CPU minutes are not compared with the runs above.
 
+The fresh-clone run of 0fdee56, which brings the regulator's bench and the drawn div2 and pfd with their own configurations, exited 0 in 43.0 minutes of wall time with 238.0 CPU minutes (14122.6 s user and 160.0 s system) on the 8-core AMD EPYC (/proc/cpuinfo gives 2445 MHz). The teamclock rows took 2169 s and its faults 367 s, and the configurations of div2 and pfd ended while teamclock's rows still ran. The loop bench took 25.8, 25.3 and 27.6 CPU minutes at tt, slow and fast.
+
 Divide-by-two stage
 -------------------
 
