@@ -111,7 +111,7 @@ plots:
 clean:
 	rm -rf build
 
-# plot of the drawn vco for the datasheet
+# plots of the drawn cells for the datasheet
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 layout-plot: $(DRAWN:%=build/layout/%.gds)
 	$(KLAYOUT) -rd gds=build/layout/vco.gds -rd lyp=$(LYP) -rd png=doc/plots/layout_vco.png -r layout/plot.py

@@ -15,26 +15,27 @@ def test_the_lock_plot_reads_the_loop_run_named_by_the_environment(monkeypatch, 
         plots.lock_transient()
 
 
-def test_the_rejection_plot_fails_without_a_column(monkeypatch, tmp_path):
-    monkeypatch.setattr(plots, "OUT", tmp_path)
+def regulator_runs(root, header, rows):
+    """Three corners' regulator run folders, each with the lock band's .ac table."""
     folders = []
     for corner in ("tt", "slow", "fast"):
-        folder = tmp_path / corner
+        folder = root / corner
         (folder / "lock").mkdir(parents=True)
-        (folder / "lock/lock_ac.dat").write_text("frequency out_re out_im\n1e4 0.1 0\n1e5 0.1 0\n")
+        (folder / "lock/lock_ac.dat").write_text(header + "\n" + rows + "\n")
         folders.append(folder)
+    return folders
+
+
+def test_the_rejection_plot_fails_without_a_column(monkeypatch, tmp_path):
+    monkeypatch.setattr(plots, "OUT", tmp_path)
+    folders = regulator_runs(tmp_path, "frequency out_re out_im", "1e4 0.1 0\n1e5 0.1 0")
     with pytest.raises(plots.measure.MeasurementError, match="pin_re"):
         plots.rejection(folders)
 
 
 def test_the_rejection_plot_draws_three_corners(monkeypatch, tmp_path):
     monkeypatch.setattr(plots, "OUT", tmp_path)
-    folders = []
-    for corner in ("tt", "slow", "fast"):
-        folder = tmp_path / corner
-        (folder / "lock").mkdir(parents=True)
-        rows = "\n".join(f"{f:g} 0.05 0 1 0" for f in (1e4, 1e6, 1e8))
-        (folder / "lock/lock_ac.dat").write_text("frequency out_re out_im pin_re pin_im\n" + rows + "\n")
-        folders.append(folder)
+    rows = "\n".join(f"{f:g} 0.05 0 1 0" for f in (1e4, 1e6, 1e8))
+    folders = regulator_runs(tmp_path, "frequency out_re out_im pin_re pin_im", rows)
     plots.rejection(folders)
     assert (tmp_path / "rejection.png").stat().st_size > 1000
