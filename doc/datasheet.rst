@@ -68,7 +68,7 @@ The analog top cell ``pll`` (spice/pll.spice):
    * - low, high
      - out
      - CMOS
-     - Rail monitor, low asserted while vctrl is below 0.30 V and high while it is above 0.87 V (about 10 mV of hysteresis each), both deasserted inside the control window of 0.35 to 0.80 V, also at 3 sigma of device mismatch (row vmon_margin)
+     - Rail monitor, low asserted while vctrl is below about 0.30 V and high while it is above about 0.87 V at tt (about 10 mV of hysteresis each), both thresholds moving with vdd and temperature; both deasserted inside the control window of 0.35 to 0.80 V at tt, slow and fast, also at 3 sigma of device mismatch (row vmon_margin), but at 3 sigma high reaches inside the window's top at ff, bcs, 1.14 V and -40 C, and low inside its bottom at ss, wcs, 1.26 V and 125 C
 
 The control block ``pll_ctrl`` (rtl/pll_ctrl.sv), on the kit's standard cells:
 
@@ -192,12 +192,14 @@ Modes and start-up
      - bias_en, band, STATUS.fail
      - until CTRL.enable is cleared and set again
 
-The fb count is sampled on the reference's falling edge, half a period from the fb edges of a locked loop, so a locked loop counts exactly 256 in every window. LOCKING's retries and LOST's steps are counted together, so a band that runs out of the control window as the die warms is left for the next one, and a ring that can hold no band ends in FAIL. A ring that tops out within about 100 ppm of the target can count exactly 256 for a whole window before its vctrl reaches a rail monitor threshold, so the lock flag can be asserted for a few microseconds and then drop through LOST, which steps the band (figure flag_to_lost_us of the logic bench's case ring_short_0p01pct_band7, pll_ctrl's RTL in Icarus around the phase-domain model). Lock is flagged at the first 32-cycle boundary after one exact 256-cycle window, about 8 us after the phase has settled within 100 ps. The model bench's cold_start row gives the settling time at tt, slow and fast, and its figure lock_flag_us and the logic bench's cold_start case give the flag's time (pll_ctrl's RTL in Icarus around the phase-domain model). A start whose band must be retried once adds about 8 us. The ring at the search's first band is settled at the end of BIAS (row search_settling), because the vco's fixed-share filter is bypassed while preset is asserted.
+The fb count is sampled on the reference's falling edge, half a period from the fb edges of a locked loop, so a locked loop counts exactly 256 in every window. LOCKING's retries and LOST's steps are counted together, so a band that runs out of the control window as the die warms, or as vdd moves across its range after the search (Supply), is left for the next one, and lock is lost until the loop has re-locked there, and a ring that can hold no band ends in FAIL. A ring that tops out within about 100 ppm of the target can count exactly 256 for a whole window before its vctrl reaches a rail monitor threshold, so the lock flag can be asserted for a few microseconds and then drop through LOST, which steps the band (figure flag_to_lost_us of the logic bench's case ring_short_0p01pct_band7, pll_ctrl's RTL in Icarus around the phase-domain model). Lock is flagged at the first 32-cycle boundary after one exact 256-cycle window, about 8 us after the phase has settled within 100 ps. The model bench's cold_start row gives the settling time at tt, slow and fast, and its figure lock_flag_us and the logic bench's cold_start case give the flag's time (pll_ctrl's RTL in Icarus around the phase-domain model). A start whose band must be retried once adds about 8 us. The ring at the search's first band is settled at the end of BIAS (row search_settling), because the vco's fixed-share filter is bypassed while preset is asserted.
 
 Supply
 ------
 
-The ring runs from the analog vdd, and its frequency moves with that supply, both in its own stages and through the bias cell that sets its current. The loop removes the resulting frequency error at offsets below its bandwidth, but supply noise above the bandwidth reaches the phases as jitter. The tuning bench prints this pushing as pushing_mhz_per_v at every corner, at the band nearest 500 MHz with vctrl held at mid-window, from two runs with vdd 10 mV below and 10 mV above its value and every cell on that supply (extracted vco, schematic bias cell and loads). The model bench measures the pushing again at its own lock point (its own pushing_mhz_per_v) and prints supply_jitter_ps_per_mv, the output jitter from 10 kHz to 15.6 MHz for each mV rms of white noise at vdd spread from 10 kHz to 100 MHz. That figure is an estimate from the simulated pushing through the model's loop, and it scales with the noise's rms over the same band. The supply's noise is outside the IP and is kept out of the jitter row, which holds the IP's own noise.
+The ring runs from the analog vdd, and its frequency moves with that supply, both in its own stages and through the bias cell that sets its current. The loop removes the resulting frequency error at offsets below its bandwidth while vctrl stays inside the control window, but supply noise above the bandwidth reaches the phases as jitter. The tuning bench prints this pushing as pushing_mhz_per_v at every corner, at the band nearest 500 MHz with vctrl held at mid-window, from two runs with vdd 10 mV below and 10 mV above its value and every cell on that supply (extracted vco, schematic bias cell and loads). The model bench measures the pushing again at its own lock point (its own pushing_mhz_per_v) and prints supply_jitter_ps_per_mv, the output jitter from 10 kHz to 15.6 MHz for each mV rms of white noise at vdd spread from 10 kHz to 100 MHz. That figure is an estimate from the simulated pushing through the model's loop, and it scales with the noise's rms over the same band. The supply's noise is outside the IP and is kept out of the jitter row, which holds the IP's own noise.
+
+The band that the search keeps holds 500 MHz only while vdd stays near the value at which it was found, because the ring's pushing is about as large as its tuning gain, and the specification sets no hold across a supply move. A move across the whole supply range after the search can lose lock. At slow, with the band found at 1.14 V and vdd then raised to 1.26 V, 500 MHz needs vctrl below the low threshold, so the loop cannot hold lock in that band. At fast, with the band found at 1.26 V and vdd then lowered to 1.14 V, 500 MHz needs vctrl above the control window and close to the high threshold, so high asserts where device mismatch puts that threshold lower. In either case a rail monitor output asserted for a whole window takes the loop from LOCKED to LOST, which steps the band and re-locks in the next one (Modes and start-up), so lock is lost for that time.
 
 The regulator reg, which is to make the regulated rail vreg for the ring, its bank and the V-to-I, is built and judged on its own bench; the ring still runs from vdd in the pll, and the bias cell's regulator leg is tied off there. reg is a PMOS pass device whose gate follows vdd through a diode that it mirrors, an error amplifier biased from the bias cell's ib_reg leg, a reference from a filtered divider of vdd, so that vreg sits at 0.875 of vdd at DC, and cap_cmim decoupling on vreg. The regulator bench (cells bias and reg, the ring's load as a current with its own capacitance, vdd through 1 Ohm and 1 nH) prints vreg, the dropout and headroom at 1.14 V with the ring's largest current, the rejection of vdd at 1, 4 and 15.6 MHz, the loop's phase margin, the recovery after a band step, the settling from en and the quiescent current, held by the project's regulator rows at tt, slow and fast.
 

@@ -219,6 +219,11 @@ The rows below are those of the calibration's transitions, the phase spacing at 
      - minor
      - None yet: both thresholds stay outside the control window at every crossing, so lock and loss of lock are unaffected. Listed in signoff/pending.
      - window bench at the six crossings, once, outside CI (Crossings of the ranges).
+   * - S5
+     - At 3 sigma high enters the window at ff, 1.14 V, -40 C, low at ss, 1.26 V, 125 C; a supply move after the search can lose lock.
+     - minor
+     - None; README and datasheet say so.
+     - Not in CI.
 
 Findings of the review of the calibrated design
 -----------------------------------------------

@@ -80,7 +80,7 @@ Made from the fresh-clone run of .ci/run on 0fdee56 (2026-12-25), whose verdict 
 | pll | spice/pll.spice | vdd vss ref ph0 .. ph9 fb band3 band2 band1 band0 cp_en preset bias_en low high |
 | pll_ctrl | rtl/pll_ctrl.sv | see Control logic |
 
-The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump, to the buffer and to the regulator at tt). The regulator's leg is tied to vss in the pll, where it carries no current, until the ring moves onto reg. The pump has five source and five sink units (about 25 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. A transmission gate bypasses that filter while preset is asserted, so the line settles within BIAS and the band search counts a settled ring, and the filter takes over when preset is released with the pump's enable. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. vmon compares vctrl with 0.30 and 0.87 V, 50 mV below and 70 mV above the control window of 0.35 to 0.80 V, so that every threshold stays outside the window at 3 sigma of device mismatch (row vmon_margin), and asserts low or high to pll_ctrl when the loop is pinned beyond either end. Every net of a leaf other than the drawn vco, div2 and pfd carries an estimated wire load named Cw_ with its assumed length beside it. The drawn cells' wiring comes from the extraction of their layouts (doc/layout.rst).
+The bias cell's outputs sink current from a diode-connected PMOS in each consumer (20 uA to the vco, 10 uA to the pump, to the buffer and to the regulator at tt). The regulator's leg is tied to vss in the pll, where it carries no current, until the ring moves onto reg. The pump has five source and five sink units (about 25 uA at tt). The vco's current lines are 16-unit diodes, its tuning transistor sinks straight from the PMOS line, and its fixed share (0.8 of the bias current plus a replica whose current falls with temperature) is filtered near 60 kHz. A transmission gate bypasses that filter while preset is asserted, so the line settles within BIAS and the band search counts a settled ring, and the filter takes over when preset is released with the pump's enable. The lpf holds R of 20 kOhm, C1 of 24 pF and C2 of 0.25 pF, and its preset divider sits at 0.48 of vdd. vmon compares vctrl with about 0.30 and 0.87 V at tt, 50 mV below and 70 mV above the control window of 0.35 to 0.80 V, and asserts low or high to pll_ctrl when the loop is pinned beyond either end. Both thresholds move with vdd and temperature. They stay outside the window at 3 sigma of device mismatch at tt, slow and fast (row vmon_margin), but at 3 sigma the high one falls inside it at fast devices with bcs passives, 1.14 V and -40 C, and the low one at slow devices with wcs passives, 1.26 V and 125 C. The band search and LOCKING's retries still cover the range there. Every net of a leaf other than the drawn vco, div2 and pfd carries an estimated wire load named Cw_ with its assumed length beside it. The drawn cells' wiring comes from the extraction of their layouts (doc/layout.rst).
 
 ## Control logic
 
@@ -121,7 +121,7 @@ A ring that tops out within about 100 ppm of the target drifts by only about 3 p
 
 LOCKING retries early when low or high stays asserted for a whole window after its first four windows, because the loop is then pinned. High steps the band up and low steps it down. After sixteen windows without lock it retries as a backstop, up when the last 256-cycle count is short of 256 and down when it is long. Either retry moves the band by one, presets the filter again for 80 cycles and re-enters LOCKING.
 
-LOST recovers in the same way. A whole window of low or high in LOST steps the band towards that rail's side (high up, low down), presets the filter for 80 cycles and re-enters LOCKING, and a LOST that has not returned to LOCKED after sixteen windows steps by the sign of the last 256-cycle count. A loop whose frequency comes back returns from LOST to LOCKED directly. LOCKING's retries and LOST's steps are counted together, and only one is allowed until a lock has been held for a whole 256-cycle window, which allows one again. A warming ring whose band runs out of the window thus re-locks in the next band, and a ring that can hold no band ends in FAIL where it would step a second time. A second step, a step that would leave bands 0 to 15, or a backstop whose count is exactly 256 ends in FAIL. With the band override set the band is never stepped: LOCKING ends in FAIL at its timeout, and LOST ends in FAIL after a whole window of low or high or after sixteen windows, in the override band. An fb that stops ends in FAIL.
+LOST recovers in the same way. A whole window of low or high in LOST steps the band towards that rail's side (high up, low down), presets the filter for 80 cycles and re-enters LOCKING, and a LOST that has not returned to LOCKED after sixteen windows steps by the sign of the last 256-cycle count. A loop whose frequency comes back returns from LOST to LOCKED directly. LOCKING's retries and LOST's steps are counted together, and only one is allowed until a lock has been held for a whole 256-cycle window, which allows one again. A ring whose band runs out of the window as the die warms, or as vdd moves across its range after the search (the datasheet's Supply section), thus re-locks in the next band, and a ring that can hold no band ends in FAIL where it would step a second time. A second step, a step that would leave bands 0 to 15, or a backstop whose count is exactly 256 ends in FAIL. With the band override set the band is never stepped: LOCKING ends in FAIL at its timeout, and LOST ends in FAIL after a whole window of low or high or after sixteen windows, in the override band. An fb that stops ends in FAIL.
 
 A self-test can be started in any state. It counts fb over the next whole window of 2^k cycles while the sequence goes on, and changes neither the state, the band nor the lock detection, so a self-test started in LOST reports the ring as it ran over that window (across a band step, if LOST took one) while LOST recovers as it would without it. CTRL is written whole, so the write that starts a self-test must carry the present enable and override fields.
 
