@@ -192,7 +192,7 @@ Modes and start-up
      - bias_en, band, STATUS.fail
      - until CTRL.enable is cleared and set again
 
-The fb count is sampled on the reference's falling edge, half a period from the fb edges of a locked loop, so a locked loop counts exactly 256 in every window. LOCKING's retries and LOST's steps are counted together, so a band that runs out of the control window as the die warms, or as vdd moves across its range after the search (Supply), is left for the next one, and lock is lost until the loop has re-locked there, and a ring that can hold no band ends in FAIL. A ring that tops out within about 100 ppm of the target can count exactly 256 for a whole window before its vctrl reaches a rail monitor threshold, so the lock flag can be asserted for a few microseconds and then drop through LOST, which steps the band (figure flag_to_lost_us of the logic bench's case ring_short_0p01pct_band7, pll_ctrl's RTL in Icarus around the phase-domain model). Lock is flagged at the first 32-cycle boundary after one exact 256-cycle window, about 8 us after the phase has settled within 100 ps. The model bench's cold_start row gives the settling time at tt, slow and fast, and its figure lock_flag_us and the logic bench's cold_start case give the flag's time (pll_ctrl's RTL in Icarus around the phase-domain model). A start whose band must be retried once adds about 8 us. The ring at the search's first band is settled at the end of BIAS (row search_settling), because the vco's fixed-share filter is bypassed while preset is asserted.
+The fb count is sampled on the reference's falling edge, half a period from the fb edges of a locked loop, so a locked loop counts exactly 256 in every window. LOCKING's retries and LOST's steps are counted together, so a band that runs out of the control window as the die warms, or as vdd moves across its range after the search (Supply), is left for the next one, and a ring that can hold no band ends in FAIL. A ring that tops out within about 100 ppm of the target can count exactly 256 for a whole window before its vctrl reaches a rail monitor threshold, so the lock flag can be asserted for a few microseconds and then drop through LOST, which steps the band (figure flag_to_lost_us of the logic bench's case ring_short_0p01pct_band7, pll_ctrl's RTL in Icarus around the phase-domain model). Lock is flagged at the first 32-cycle boundary after one exact 256-cycle window, about 8 us after the phase has settled within 100 ps. The model bench's cold_start row gives the settling time at tt, slow and fast, and its figure lock_flag_us and the logic bench's cold_start case give the flag's time (pll_ctrl's RTL in Icarus around the phase-domain model). A start whose band must be retried once adds about 8 us. The ring at the search's first band is settled at the end of BIAS (row search_settling), because the vco's fixed-share filter is bypassed while preset is asserted.
 
 Supply
 ------
